@@ -1,0 +1,39 @@
+# the main job characterises the cells and corners built so far; check is the test command
+
+CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8
+CORNERS ?= tt_025C_1v80
+CI_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8
+CI_CORNERS := tt_025C_1v80
+TILK := target/release/tilk
+
+.PHONY: all build characterize test sample check signoff fault-kapwr-floating
+
+all: characterize
+
+build:
+	cargo build --release --locked
+
+# status 3 (cells lost) goes on to signoff, which fails each lost cell that signoff/pending does not name
+characterize: build
+	$(TILK) characterize --cells $(CELLS) --corners $(CORNERS); status=$$?; \
+	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
+
+test: build
+	cargo test --release --locked
+
+sta: build
+	tclsh sta/run_tests.tcl
+
+check: test
+	$(MAKE) characterize CELLS=$(CI_CELLS) CORNERS=$(CI_CORNERS)
+	$(MAKE) sta
+	$(MAKE) signoff
+
+signoff:
+	signoff run signoff/tilk.toml
+
+# the build of the kapwr_floating fault: clkinvkapwr_1 again at tt, where losing the cell is the expected outcome
+fault-kapwr-floating:
+	cargo build --release --locked --offline
+	$(TILK) characterize --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --corners tt_025C_1v80; status=$$?; \
+	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi

@@ -1,0 +1,510 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use crate::error::{setup, Result};
+use crate::kit::pdk_root;
+use crate::liberty::{self, Group, Item};
+
+#[derive(Debug, Clone)]
+pub struct Header {
+    pub library: String,
+    pub items: Vec<Item>,
+    pub time_unit: f64,
+    pub capacitance_unit: f64,
+    pub voltage_unit: f64,
+    pub leakage_power_unit: f64,
+    pub nom_voltage: f64,
+    pub nom_temperature: f64,
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub default_max_transition: f64,
+    pub voltage_map: Vec<(String, f64)>,
+    pub driver_waveform: DriverWaveform,
+}
+
+/// index_1 input_net_transition, index_2 normalized_voltage, values times; library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveform {
+    pub name: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitCell {
+    pub name: String,
+    pub pins: Vec<KitPin>,
+    pub arcs: Vec<KitArc>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitPin {
+    pub name: String,
+    pub direction: String,
+}
+
+/// timing_sense is empty where Liberty has none: constraint and min_pulse_width arcs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
+    pub grids: Vec<(String, Grid)>,
+}
+
+/// Library units. Delay and transition tables index input_net_transition and
+/// total_output_net_capacitance; constraint tables related_pin_transition and
+/// constrained_pin_transition. A "scalar" table has neither index.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Grid {
+    pub template: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub path: PathBuf,
+    pub header: Header,
+    pub cells: BTreeMap<String, KitCell>,
+}
+
+const KEPT: [&str; 34] = [
+    "technology",
+    "delay_model",
+    "bus_naming_style",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "capacitive_load_unit",
+    "default_max_transition",
+    "default_fanout_load",
+    "default_input_pin_cap",
+    "default_output_pin_cap",
+    "default_inout_pin_cap",
+    "default_cell_leakage_power",
+    "default_leakage_power_density",
+    "default_operating_conditions",
+    "operating_conditions",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+    "voltage_map",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "lu_table_template",
+    "power_lut_template",
+    "normalized_driver_waveform",
+];
+
+const DELAY: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
+const CONSTRAINT: [&str; 2] = ["related_pin_transition", "constrained_pin_transition"];
+const TABLES: [(&str, [&str; 2]); 6] = [
+    ("cell_rise", DELAY),
+    ("cell_fall", DELAY),
+    ("rise_transition", DELAY),
+    ("fall_transition", DELAY),
+    ("rise_constraint", CONSTRAINT),
+    ("fall_constraint", CONSTRAINT),
+];
+
+pub fn liberty_path(corner: &str) -> Result<PathBuf> {
+    let path = pdk_root()?.join(format!("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"));
+    if !path.is_file() {
+        return setup(format!("{}: no kit Liberty for corner {corner}", path.display()));
+    }
+    Ok(path)
+}
+
+pub fn read_kit(path: &Path, cells: &[&str]) -> Result<Kit> {
+    let library = liberty::read(path)?;
+    let file = path.display().to_string();
+
+    // requested cells
+    let mut found = Vec::new();
+    for name in cells {
+        match library.groups("cell").find(|cell| cell.names.first().map(String::as_str) == Some(*name)) {
+            Some(cell) => found.push(cell),
+            None => return setup(format!("{file}: no cell {name} in library {}", library.names.join(", "))),
+        }
+    }
+
+    let header = header(&library, &found, &file)?;
+    let mut kit_cells = BTreeMap::new();
+    for cell in found {
+        let kit_cell = kit_cell(cell, &library, &file)?;
+        kit_cells.insert(kit_cell.name.clone(), kit_cell);
+    }
+    Ok(Kit { path: path.to_path_buf(), header, cells: kit_cells })
+}
+
+fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
+    let [name] = library.names.as_slice() else {
+        return setup(format!("{file}:{}: the library group needs one name", library.line));
+    };
+    let missing = |what: &str| setup(format!("{file}:{}: library {name} has no {what}", library.line));
+    let required = |attribute: &str| match library.number(attribute, file)? {
+        Some(value) => Ok(value),
+        None => missing(attribute),
+    };
+
+    // kept items
+    let items = library
+        .items
+        .iter()
+        .filter(|item| match item {
+            Item::Simple { name, .. } | Item::Complex { name, .. } => KEPT.contains(&name.as_str()),
+            Item::Group(group) => KEPT.contains(&group.kind.as_str()),
+        })
+        .cloned()
+        .collect();
+
+    // units
+    let unit = |attribute: &str, base: &str| match library.item(attribute) {
+        Some(Item::Simple { value, line, .. }) => match scaled(value, base) {
+            Some(scale) => Ok(scale),
+            None => setup(format!("{file}:{line}: {attribute} \"{value}\" is not a unit of {base}")),
+        },
+        Some(other) => setup(format!("{file}:{}: {attribute} is not a simple attribute", other.line())),
+        None => missing(attribute),
+    };
+    let capacitance_unit = match library.item("capacitive_load_unit") {
+        Some(Item::Complex { values, line, .. }) => {
+            let scale = match values.as_slice() {
+                [size, base] => liberty::number(size).zip(scaled(&format!("1{base}"), "f")),
+                _ => None,
+            };
+            match scale {
+                Some((size, base)) => Ok(size * base),
+                None => setup(format!("{file}:{line}: capacitive_load_unit({}) is not a capacitance", values.join(", "))),
+            }
+        }
+        Some(other) => setup(format!("{file}:{}: capacitive_load_unit is not a complex attribute", other.line())),
+        None => missing("capacitive_load_unit"),
+    }?;
+
+    // voltage_map
+    let mut voltage_map = Vec::new();
+    for item in &library.items {
+        let Item::Complex { name, values, line, .. } = item else { continue };
+        if name != "voltage_map" {
+            continue;
+        }
+        let voltage = match values.as_slice() {
+            [supply, voltage] => liberty::number(voltage).map(|voltage| (supply.clone(), voltage)),
+            _ => None,
+        };
+        match voltage {
+            Some(voltage) => voltage_map.push(voltage),
+            None => return setup(format!("{file}:{line}: voltage_map({}) needs a supply name and a voltage", values.join(", "))),
+        }
+    }
+
+    Ok(Header {
+        library: name.clone(),
+        items,
+        time_unit: unit("time_unit", "s")?,
+        capacitance_unit,
+        voltage_unit: unit("voltage_unit", "V")?,
+        leakage_power_unit: unit("leakage_power_unit", "W")?,
+        nom_voltage: required("nom_voltage")?,
+        nom_temperature: required("nom_temperature")?,
+        input_threshold_pct_rise: required("input_threshold_pct_rise")?,
+        input_threshold_pct_fall: required("input_threshold_pct_fall")?,
+        output_threshold_pct_rise: required("output_threshold_pct_rise")?,
+        output_threshold_pct_fall: required("output_threshold_pct_fall")?,
+        slew_lower_threshold_pct_rise: required("slew_lower_threshold_pct_rise")?,
+        slew_lower_threshold_pct_fall: required("slew_lower_threshold_pct_fall")?,
+        slew_upper_threshold_pct_rise: required("slew_upper_threshold_pct_rise")?,
+        slew_upper_threshold_pct_fall: required("slew_upper_threshold_pct_fall")?,
+        slew_derate_from_library: required("slew_derate_from_library")?,
+        default_max_transition: required("default_max_transition")?,
+        voltage_map,
+        driver_waveform: driver_waveform(library, cells, file)?,
+    })
+}
+
+/// "1ns" in seconds, "1mV" in volts; base is the unit's last letter.
+fn scaled(value: &str, base: &str) -> Option<f64> {
+    let split = value.find(|c: char| c.is_ascii_alphabetic())?;
+    let (size, unit) = value.split_at(split);
+    let prefix = unit.strip_suffix(base).or_else(|| unit.strip_suffix(&base.to_ascii_uppercase()))?;
+    let scale = match prefix {
+        "" => 1.0,
+        "k" => 1e3,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        _ => return None,
+    };
+    Some(liberty::number(size)? * scale)
+}
+
+fn waveform_names<'a>(cells: impl Iterator<Item = &'a Group>) -> BTreeSet<String> {
+    cells.flat_map(|cell| [cell.simple("driver_waveform_rise"), cell.simple("driver_waveform_fall")]).flatten().map(String::from).collect()
+}
+
+fn driver_waveform(library: &Group, cells: &[&Group], file: &str) -> Result<DriverWaveform> {
+    // decaps and a read without cells name no waveform, so the library's other cells decide
+    let mut names = waveform_names(cells.iter().copied());
+    if names.is_empty() {
+        names = waveform_names(library.groups("cell"));
+    }
+    let names: Vec<String> = names.into_iter().collect();
+    let [name] = names.as_slice() else {
+        return setup(format!(
+            "{file}:{}: the cells name {} driver waveforms ({}); Tilk drives every input with one",
+            library.line,
+            names.len(),
+            names.join(", ")
+        ));
+    };
+
+    let matching: Vec<&Group> = library.groups("normalized_driver_waveform").filter(|group| group.simple("driver_waveform_name") == Some(name)).collect();
+    let [waveform] = matching.as_slice() else {
+        return setup(format!("{file}:{}: {} normalized_driver_waveform groups named {name}, not one", library.line, matching.len()));
+    };
+    let index = |index: &str| match indices(waveform, index, file)? {
+        Some(values) => Ok(values),
+        None => setup(format!("{file}:{}: normalized_driver_waveform {name} has no {index}", waveform.line)),
+    };
+    let index_1 = index("index_1")?;
+    let index_2 = index("index_2")?;
+
+    // values
+    let Some(Item::Complex { values: rows, line, .. }) = waveform.item("values") else {
+        return setup(format!("{file}:{}: normalized_driver_waveform {name} has no values", waveform.line));
+    };
+    let mut values = Vec::new();
+    for row in rows {
+        let times = numbers(row, "values", *line, file)?;
+        if times.len() != index_2.len() {
+            return setup(format!("{file}:{line}: normalized_driver_waveform {name} values row of {} for {} index_2 points", times.len(), index_2.len()));
+        }
+        values.push(times);
+    }
+    if values.len() != index_1.len() {
+        return setup(format!("{file}:{line}: normalized_driver_waveform {name} has {} values rows for {} index_1 points", values.len(), index_1.len()));
+    }
+    Ok(DriverWaveform { name: name.clone(), index_1, index_2, values })
+}
+
+fn numbers(text: &str, name: &str, line: usize, file: &str) -> Result<Vec<f64>> {
+    text.split(',')
+        .map(|entry| match liberty::number(entry) {
+            Some(value) => Ok(value),
+            None => setup(format!("{file}:{line}: {name} entry \"{}\" is not a number", entry.trim())),
+        })
+        .collect()
+}
+
+/// An index_1 or index_2: one quoted list, increasing.
+fn indices(group: &Group, name: &str, file: &str) -> Result<Option<Vec<f64>>> {
+    let Some(item) = group.item(name) else { return Ok(None) };
+    let line = item.line();
+    let Item::Complex { values, .. } = item else {
+        return setup(format!("{file}:{line}: {name} is not a list"));
+    };
+    let [text] = values.as_slice() else {
+        return setup(format!("{file}:{line}: {name} needs one quoted list"));
+    };
+    let index = numbers(text, name, line, file)?;
+    if !index.windows(2).all(|pair| pair[1] > pair[0]) {
+        return setup(format!("{file}:{line}: {name} is not increasing"));
+    }
+    Ok(Some(index))
+}
+
+fn kit_cell(cell: &Group, library: &Group, file: &str) -> Result<KitCell> {
+    let name = cell.names[0].clone();
+    if let Some(bus) = cell.groups("bus").chain(cell.groups("bundle")).next() {
+        return setup(format!("{file}:{}: cell {name} has a {} group, which Tilk does not read", bus.line, bus.kind));
+    }
+
+    let mut pins = Vec::new();
+    let mut arcs = Vec::new();
+    for pin in cell.groups("pin") {
+        let Some(direction) = pin.simple("direction") else {
+            return setup(format!("{file}:{}: pin {} of {name} has no direction", pin.line, pin.names.join(",")));
+        };
+        for pin_name in &pin.names {
+            pins.push(KitPin { name: pin_name.clone(), direction: direction.to_string() });
+        }
+
+        // timing arcs
+        for timing in pin.groups("timing") {
+            let attribute = |attribute: &str| match timing.simple(attribute) {
+                Some(value) => Ok(value.to_string()),
+                None => setup(format!("{file}:{}: timing group of {name} pin {} has no {attribute}", timing.line, pin.names.join(","))),
+            };
+            let related_pin = attribute("related_pin")?;
+            let timing_type = attribute("timing_type")?;
+            let timing_sense = timing.simple("timing_sense").unwrap_or_default().to_string();
+            let when = timing.simple("when").map(String::from);
+            let mut grids = Vec::new();
+            for item in &timing.items {
+                let Item::Group(table) = item else { continue };
+                if let Some((_, variables)) = TABLES.iter().find(|(kind, _)| *kind == table.kind) {
+                    grids.push((table.kind.clone(), grid(table, variables, library, file)?));
+                }
+            }
+            for pin_name in &pin.names {
+                let (related_pin, timing_type, timing_sense) = (related_pin.clone(), timing_type.clone(), timing_sense.clone());
+                arcs.push(KitArc { pin: pin_name.clone(), related_pin, timing_type, timing_sense, when: when.clone(), grids: grids.clone() });
+            }
+        }
+    }
+    Ok(KitCell { name, pins, arcs })
+}
+
+/// The kit's templates carry placeholder indices (1, 2, 3 ...), so each table must give its own.
+fn grid(table: &Group, variables: &[&str; 2], library: &Group, file: &str) -> Result<Grid> {
+    let [template] = table.names.as_slice() else {
+        return setup(format!("{file}:{}: {} needs one template name", table.line, table.kind));
+    };
+    if template == "scalar" {
+        return Ok(Grid { template: template.clone(), index_1: Vec::new(), index_2: Vec::new() });
+    }
+    let Some(found) = library.groups("lu_table_template").find(|group| group.names == [template.as_str()]) else {
+        return setup(format!("{file}:{}: {} uses lu_table_template {template}, which the library lacks", table.line, table.kind));
+    };
+    let used = [found.simple("variable_1"), found.simple("variable_2"), found.simple("variable_3")];
+    let expected = [Some(variables[0]), Some(variables[1]), None];
+    let fits = used[0] == expected[0] && used.iter().zip(expected).skip(1).all(|(used, expected)| used.is_none() || *used == expected);
+    if !fits {
+        let used: Vec<&str> = used.into_iter().flatten().collect();
+        return setup(format!("{file}:{}: {} of lu_table_template {template} indexes {}, not {}", table.line, table.kind, used.join(", "), variables.join(", ")));
+    }
+
+    let index_1 = indices(table, "index_1", file)?;
+    let index_2 = indices(table, "index_2", file)?;
+    match (index_1, index_2, used[1].is_some()) {
+        (Some(index_1), Some(index_2), true) => Ok(Grid { template: template.clone(), index_1, index_2 }),
+        (Some(index_1), None, false) => Ok(Grid { template: template.clone(), index_1, index_2: Vec::new() }),
+        _ => setup(format!("{file}:{}: {} gives other indices than lu_table_template {template} has variables", table.line, table.kind)),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SMALL: &str = include_str!("../tests/cases/kit_reader/small.lib");
+
+    fn kit(text: &str) -> Result<(Header, KitCell)> {
+        let library = liberty::parse(text, "small.lib")?;
+        let cell = library.groups("cell").next().unwrap();
+        Ok((header(&library, &[cell], "small.lib")?, kit_cell(cell, &library, "small.lib")?))
+    }
+
+    fn error(from: &str, to: &str) -> String {
+        assert!(SMALL.contains(from), "{from}");
+        kit(&SMALL.replacen(from, to, 1)).unwrap_err().to_string()
+    }
+
+    #[test]
+    fn units_scale_to_si() {
+        assert_eq!(scaled("1ns", "s"), Some(1e-9));
+        assert_eq!(scaled("100ps", "s"), Some(100.0 * 1e-12));
+        assert_eq!(scaled("1V", "V"), Some(1.0));
+        assert_eq!(scaled("1mV", "V"), Some(1e-3));
+        assert_eq!(scaled("1nW", "W"), Some(1e-9));
+        assert_eq!(scaled("1pf", "f"), Some(1e-12));
+        assert_eq!(scaled("1fF", "f"), Some(1e-15));
+        for garbled in ["ns", "1", "1xs", "1nV", "l1ns"] {
+            assert_eq!(scaled(garbled, "s"), None, "{garbled}");
+        }
+    }
+
+    #[test]
+    fn reads_the_small_library() {
+        let (header, cell) = kit(SMALL).unwrap();
+        assert_eq!(header.library, "small_tt_025C_1v80");
+        assert_eq!((header.time_unit, header.capacitance_unit, header.voltage_unit, header.leakage_power_unit), (1e-9, 1e-12, 1.0, 1e-9));
+        assert_eq!(header.voltage_map, [("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)]);
+        assert_eq!(header.driver_waveform.values[1], [0.0, 1.25, 2.5]);
+        let kept: Vec<String> = header
+            .items
+            .iter()
+            .map(|item| match item {
+                Item::Simple { name, .. } | Item::Complex { name, .. } => name.clone(),
+                Item::Group(group) => group.kind.clone(),
+            })
+            .collect();
+        for dropped in ["define", "revision", "wire_load", "default_wire_load", "default_wire_load_mode", "library_features", "driver_model"] {
+            assert!(!kept.contains(&dropped.to_string()), "{dropped} kept");
+        }
+        assert_eq!(kept[..4], ["technology", "delay_model", "time_unit", "voltage_unit"]);
+        assert_eq!(kept.last().map(String::as_str), Some("slew_upper_threshold_pct_rise"));
+
+        assert_eq!(cell.pins, [KitPin { name: "A".into(), direction: "input".into() }, KitPin { name: "Y".into(), direction: "output".into() }]);
+        let arc = &cell.arcs[0];
+        assert_eq!((arc.pin.as_str(), arc.related_pin.as_str(), arc.timing_sense.as_str(), arc.when.as_deref()), ("Y", "A", "negative_unate", None));
+        assert_eq!(arc.grids, [("cell_fall".to_string(), Grid { template: "del_1_3_2".into(), index_1: vec![0.01, 0.1, 1.5], index_2: vec![0.0005, 0.191355] })]);
+    }
+
+    #[test]
+    fn femtofarad_loads() {
+        let (header, _) = kit(&SMALL.replace("capacitive_load_unit(1.0000000000, \"pf\")", "capacitive_load_unit(2, \"ff\")")).unwrap();
+        assert_eq!(header.capacitance_unit, 2e-15);
+    }
+
+    #[test]
+    fn a_header_it_cannot_use_fails() {
+        assert_eq!(error("    time_unit : \"1ns\";\n", ""), "small.lib:1: library small_tt_025C_1v80 has no time_unit");
+        assert_eq!(error("\"1ns\"", "\"1nss\""), "small.lib:5: time_unit \"1nss\" is not a unit of s");
+        assert_eq!(error("(1.0000000000, \"pf\")", "(1.0, \"pv\")"), "small.lib:10: capacitive_load_unit(1.0, pv) is not a capacitance");
+        assert_eq!(error("voltage_map(\"VGND\", 0.0000000000)", "voltage_map(\"VGND\")"), "small.lib:48: voltage_map(VGND) needs a supply name and a voltage");
+        assert_eq!(error("nom_voltage : 1.8000000000", "nom_voltage : 1.8.0"), "small.lib:54: nom_voltage \"1.8.0\" is not a number");
+        assert_eq!(error("driver_waveform_name : \"ramp\"", "driver_waveform_name : \"step\""), "small.lib:1: 0 normalized_driver_waveform groups named ramp, not one");
+        assert_eq!(error("driver_waveform_fall : \"ramp\"", "driver_waveform_fall : \"step\""), "small.lib:1: the cells name 2 driver waveforms (ramp, step); Tilk drives every input with one");
+        assert_eq!(error("\"0.0000000000, 1.2500000000, 2.5000000000\"", "\"0.0, 1.25\""), "small.lib:43: normalized_driver_waveform ramp values row of 2 for 3 index_2 points");
+        assert_eq!(error("index_1(\"0.0100000000, 1.5000000000\")", "index_1(\"1.5, 0.01\")"), "small.lib:40: index_1 is not increasing");
+    }
+
+    #[test]
+    fn a_grid_it_cannot_read_fails() {
+        let swapped = SMALL.replacen("\"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\"", "\"total_output_net_capacitance\";\n        variable_2 : \"input_net_transition\"", 1);
+        assert_eq!(
+            kit(&swapped).unwrap_err().to_string(),
+            "small.lib:79: cell_fall of lu_table_template del_1_3_2 indexes total_output_net_capacitance, input_net_transition, not input_net_transition, total_output_net_capacitance"
+        );
+        assert_eq!(error("                    index_2(\"0.0005000000, 0.1913550000\");\n", ""), "small.lib:79: cell_fall gives other indices than lu_table_template del_1_3_2 has variables");
+        assert_eq!(error("cell_fall (\"del_1_3_2\")", "cell_fall (\"del_9\")"), "small.lib:79: cell_fall uses lu_table_template del_9, which the library lacks");
+        assert_eq!(error("index_1(\"0.0100000000, 0.1000000000", "index_1(\"0.0100000000, O.1000000000"), "small.lib:80: index_1 entry \"O.1000000000\" is not a number");
+        assert_eq!(error("            direction : \"output\";\n", ""), "small.lib:75: pin Y of small_inv has no direction");
+        assert_eq!(error("                related_pin : \"A\";\n", ""), "small.lib:78: timing group of small_inv pin Y has no related_pin");
+    }
+
+    #[test]
+    fn scalar_and_constraint_tables_keep_their_kind() {
+        let text = SMALL.replacen(
+            "                related_pin : \"A\";",
+            "                rise_transition (\"scalar\") {\n                    values(\"0.0000000000\");\n                }\n                related_pin : \"A\";",
+            1,
+        );
+        let (_, cell) = kit(&text).unwrap();
+        assert_eq!(cell.arcs[0].grids[1], ("rise_transition".to_string(), Grid { template: "scalar".into(), index_1: Vec::new(), index_2: Vec::new() }));
+    }
+}

@@ -1,0 +1,92 @@
+use std::path::PathBuf;
+
+use crate::error::{setup, Error, Result};
+
+pub fn pdk_root() -> Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => Ok(PathBuf::from(root)),
+        _ => setup("PDK_ROOT is not set; Tilk reaches the kit through it"),
+    }
+}
+
+fn existing(path: PathBuf) -> Result<PathBuf> {
+    if path.is_file() {
+        Ok(path)
+    } else {
+        setup(format!("{}: no such kit file", path.display()))
+    }
+}
+
+/// Device models; libs.tech/combined loads several times faster than libs.tech/ngspice.
+pub fn models() -> Result<PathBuf> {
+    existing(pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice"))
+}
+
+pub fn netlist() -> Result<PathBuf> {
+    existing(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
+}
+
+/// One .subckt of the kit's netlist, as text, with its ports.
+#[derive(Debug, Clone)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub text: String,
+}
+
+pub fn subcircuit(netlist: &str, file: &str, cell: &str) -> Result<Subcircuit> {
+    let mut lines = Vec::new();
+    let mut ports = Vec::new();
+    let mut inside = false;
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !inside {
+            if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+                inside = true;
+                ports = words[2..].iter().map(|port| port.to_string()).collect();
+                lines.push(line);
+            }
+            continue;
+        }
+        if line.starts_with('+') {
+            return setup(format!("{file}: .subckt {cell} continues a line, which Tilk does not read"));
+        }
+        lines.push(line);
+        if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
+            let mut text = lines.join("\n");
+            text.push('\n');
+            return Ok(Subcircuit { name: cell.to_string(), ports, text });
+        }
+    }
+    if inside {
+        setup(format!("{file}: .subckt {cell} has no .ends"))
+    } else {
+        setup(format!("{file}: no .subckt {cell}"))
+    }
+}
+
+pub fn read_netlist() -> Result<(String, String)> {
+    let path = netlist()?;
+    let text = std::fs::read_to_string(&path).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
+    Ok((path.display().to_string(), text))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NETLIST: &str = ".subckt other A Y\nX0 Y A VGND VNB n w=1 l=1\n.ends\n\n.subckt inv A KAPWR VGND Y\nX0 Y A KAPWR VPB p w=1 l=1\n.ends\n";
+
+    #[test]
+    fn finds_one_subcircuit() {
+        let found = subcircuit(NETLIST, "n.spice", "inv").unwrap();
+        assert_eq!(found.ports, vec!["A", "KAPWR", "VGND", "Y"]);
+        assert_eq!(found.text.lines().count(), 3);
+    }
+
+    #[test]
+    fn missing_or_open_subcircuit_fails() {
+        assert!(subcircuit(NETLIST, "n.spice", "nokit_inv").unwrap_err().to_string().contains("no .subckt"));
+        assert!(subcircuit(".subckt inv A Y\nX0 Y A\n", "n.spice", "inv").unwrap_err().to_string().contains("no .ends"));
+    }
+}

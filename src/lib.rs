@@ -1,0 +1,14 @@
+pub mod cells;
+pub mod characterize;
+pub mod corner;
+pub mod deck;
+pub mod error;
+pub mod function;
+pub mod header;
+pub mod kit;
+pub mod lef;
+pub mod liberty;
+pub mod measure;
+pub mod ngspice;
+pub mod table;
+pub mod writer;

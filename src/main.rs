@@ -1,0 +1,79 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use tilk::characterize::{self, Options};
+use tilk::error::Error;
+
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]";
+
+/// The cells and corners characterised by default: those built so far.
+const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
+
+fn options(arguments: &[String]) -> Result<Options, String> {
+    let mut options = Options {
+        root: PathBuf::from("."),
+        build: PathBuf::from("build"),
+        cells: CELLS.iter().map(|cell| cell.to_string()).collect(),
+        corners: tilk::corner::DEFAULT.iter().map(|corner| corner.to_string()).collect(),
+        workers: tilk::ngspice::workers_default(),
+    };
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().ok_or(format!("{word} needs a value\n{USAGE}"));
+        let split = |text: String| text.split(',').filter(|part| !part.is_empty()).map(str::to_string).collect::<Vec<_>>();
+        match word.as_str() {
+            "--cells" => options.cells = split(value()?),
+            "--corners" => options.corners = split(value()?),
+            "--workers" => options.workers = value()?.parse().map_err(|_| format!("--workers takes a count\n{USAGE}"))?,
+            "--build" => options.build = PathBuf::from(value()?),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    if options.cells.is_empty() || options.corners.is_empty() || options.workers == 0 {
+        return Err(format!("give at least one cell, one corner and one worker\n{USAGE}"));
+    }
+    Ok(options)
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.first().map(String::as_str) != Some("characterize") {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    }
+    let options = match options(&arguments[1..]) {
+        Ok(options) => options,
+        Err(text) => {
+            eprintln!("tilk: {text}");
+            return ExitCode::from(2);
+        }
+    };
+    let outcome = match characterize::characterize(&options) {
+        Ok(outcome) => outcome,
+        Err(Error::Setup(text)) | Err(Error::Run(text)) => {
+            eprintln!("tilk: {text}");
+            return ExitCode::from(2);
+        }
+    };
+    let records = [
+        characterize::write_misses(&options.build.join("misses.csv"), &outcome.misses),
+        characterize::write_runs(&options.build.join("runs.csv"), &outcome.runs),
+    ];
+    for result in records {
+        if let Err(error) = result {
+            eprintln!("tilk: {error}");
+            return ExitCode::from(2);
+        }
+    }
+    for path in &outcome.written {
+        println!("tilk: wrote {}", path.display());
+    }
+    if outcome.misses.is_empty() {
+        return ExitCode::SUCCESS;
+    }
+    for miss in &outcome.misses {
+        eprintln!("tilk: lost {} at {}: {} {}: {}", miss.cell, miss.corner, miss.arc, miss.point, miss.message);
+    }
+    eprintln!("tilk: {} cells lost; see {}", outcome.misses.len(), options.build.join("misses.csv").display());
+    ExitCode::from(3)
+}

@@ -1,0 +1,151 @@
+use crate::error::{setup, Result};
+
+/// An NLDM table: index_1 input_net_transition, index_2 total_output_net_capacitance.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+fn bracket(index: &[f64], at: f64) -> (usize, f64) {
+    let last = index.len() - 1;
+    if last == 0 {
+        return (0, 0.0);
+    }
+    let mut low = 0;
+    while low + 1 < last && at > index[low + 1] {
+        low += 1;
+    }
+    (low, (at - index[low]) / (index[low + 1] - index[low]))
+}
+
+impl Table {
+    /// Bilinear between points and linear beyond the last interval, as OpenSTA does.
+    pub fn at(&self, slew: f64, load: f64) -> f64 {
+        let (row, across) = bracket(&self.index_1, slew);
+        let (column, along) = bracket(&self.index_2, load);
+        let value = |i: usize, j: usize| self.values[i.min(self.index_1.len() - 1)][j.min(self.index_2.len() - 1)];
+        let low = value(row, column) + along * (value(row, column + 1) - value(row, column));
+        let high = value(row + 1, column) + along * (value(row + 1, column + 1) - value(row + 1, column));
+        if self.index_1.len() == 1 {
+            return low;
+        }
+        low + across * (high - low)
+    }
+
+    pub fn check(&self, what: &str) -> Result<()> {
+        let increasing = |index: &[f64]| !index.is_empty() && index.windows(2).all(|pair| pair[1] > pair[0]);
+        if !increasing(&self.index_1) || !increasing(&self.index_2) {
+            return setup(format!("{what}: an index is empty or not increasing"));
+        }
+        if self.values.len() != self.index_1.len() || self.values.iter().any(|row| row.len() != self.index_2.len()) {
+            return setup(format!("{what}: the values do not match the index"));
+        }
+        Ok(())
+    }
+}
+
+/// The largest load at which every row of every transition table stays at or under the limit,
+/// interpolated along index_2 and never beyond its last point.
+pub fn max_capacitance(transitions: &[&Table], limit: f64) -> Result<f64> {
+    let mut least = f64::INFINITY;
+    for table in transitions {
+        for (row, values) in table.values.iter().enumerate() {
+            if values[0] > limit {
+                return setup(format!(
+                    "the output transition at input transition {} and the smallest load is {} against a limit of {limit}",
+                    table.index_1[row], values[0]
+                ));
+            }
+            let mut reach = *table.index_2.last().unwrap();
+            for column in 1..values.len() {
+                if values[column] > limit {
+                    let share = (limit - values[column - 1]) / (values[column] - values[column - 1]);
+                    reach = table.index_2[column - 1] + share * (table.index_2[column] - table.index_2[column - 1]);
+                    break;
+                }
+            }
+            least = least.min(reach);
+        }
+    }
+    if least.is_finite() {
+        Ok(least)
+    } else {
+        setup("no transition table to bound max_capacitance")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table() -> Table {
+        // corners all differ, and the two axes bend differently
+        Table {
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0, 40.0],
+            values: vec![vec![1.0, 2.0, 5.0], vec![3.0, 7.0, 11.0], vec![6.0, 13.0, 23.0]],
+        }
+    }
+
+    #[test]
+    fn grid_points_are_exact() {
+        let table = table();
+        for (i, slew) in table.index_1.iter().enumerate() {
+            for (j, load) in table.index_2.iter().enumerate() {
+                assert_eq!(table.at(*slew, *load), table.values[i][j]);
+            }
+        }
+    }
+
+    #[test]
+    fn off_grid_in_both_axes_first_interval() {
+        // slew 1.5 and load 15: by hand (1+2+3+7)/4 = 3.25
+        assert!((table().at(1.5, 15.0) - 3.25).abs() < 1e-12);
+    }
+
+    #[test]
+    fn off_grid_in_the_last_interval() {
+        // slew 3, load 30: rows at slew 2 and 4 give 9 and 18 at load 30, so 13.5
+        assert!((table().at(3.0, 30.0) - 13.5).abs() < 1e-12);
+        // slew 3, load 15: rows give 5 and 9.5, so 7.25
+        assert!((table().at(3.0, 15.0) - 7.25).abs() < 1e-12);
+    }
+
+    #[test]
+    fn beyond_the_grid_extrapolates_linearly() {
+        // load 50 along the last row: 23 + (23 - 13) / 20 * 10 = 28
+        assert!((table().at(4.0, 50.0) - 28.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn max_capacitance_takes_the_worst_row() {
+        let slow = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 2.0, 3.0], vec![1.0, 4.0, 8.0]] };
+        let fast = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 1.5, 2.0], vec![1.0, 1.5, 2.0]] };
+        // the second row of slow crosses 6 halfway between 20 and 40
+        assert!((max_capacitance(&[&slow, &fast], 6.0).unwrap() - 30.0).abs() < 1e-12);
+        assert!((max_capacitance(&[&fast, &slow], 6.0).unwrap() - 30.0).abs() < 1e-12);
+        // within the limit everywhere: the last load
+        assert_eq!(max_capacitance(&[&fast], 6.0).unwrap(), 40.0);
+        // just past the limit at the last point
+        assert!(max_capacitance(&[&fast], 1.999).unwrap() < 40.0);
+    }
+
+    #[test]
+    fn max_capacitance_fails_without_a_table_or_at_the_first_load() {
+        assert!(max_capacitance(&[], 1.0).is_err());
+        let heavy = Table { index_1: vec![1.0], index_2: vec![10.0, 20.0], values: vec![vec![2.0, 3.0]] };
+        assert!(max_capacitance(&[&heavy], 1.0).is_err());
+    }
+
+    #[test]
+    fn garbled_tables_fail() {
+        let mut bad = table();
+        bad.index_2 = vec![10.0, 10.0, 40.0];
+        assert!(bad.check("t").is_err());
+        let mut short = table();
+        short.values.pop();
+        assert!(short.check("t").is_err());
+    }
+}

@@ -1,0 +1,120 @@
+use crate::characterize::Content;
+use crate::header::Header;
+use crate::liberty::{Group, Item};
+use crate::table::Table;
+
+fn simple(name: &str, value: impl Into<String>, quoted: bool) -> Item {
+    Item::Simple { name: name.into(), value: value.into(), quoted, line: 0 }
+}
+
+fn quoted(name: &str, value: impl Into<String>) -> Item {
+    simple(name, value, true)
+}
+
+fn plain(name: &str, value: f64) -> Item {
+    simple(name, format!("{value:.10}"), false)
+}
+
+fn group(kind: &str, names: &[&str], items: Vec<Item>) -> Item {
+    Item::Group(Group { kind: kind.into(), names: names.iter().map(|name| name.to_string()).collect(), items, line: 0 })
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| format!("{value:.10}")).collect::<Vec<_>>().join(", ")
+}
+
+fn table(kind: &str, template: &str, table: &Table) -> Item {
+    let index = |name: &str, values: &[f64]| Item::Complex { name: name.into(), values: vec![list(values)], quoted: vec![true], line: 0 };
+    let rows: Vec<String> = table.values.iter().map(|row| list(row)).collect();
+    let count = rows.len();
+    group(kind, &[template], vec![
+        index("index_1", &table.index_1),
+        index("index_2", &table.index_2),
+        Item::Complex { name: "values".into(), values: rows, quoted: vec![true; count], line: 0 },
+    ])
+}
+
+/// Liberty's form of a function: every operand and operator as the cell file gives it, in parentheses.
+fn function(text: &str) -> String {
+    format!("({})", text.replace(' ', ""))
+}
+
+fn cell(content: &Content) -> Item {
+    let cell = &content.cell;
+    let mut items = vec![plain("area", content.area)];
+    if cell.always_on {
+        items.push(quoted("always_on", "true"));
+    }
+    if cell.is_isolation_cell {
+        items.push(quoted("is_isolation_cell", "true"));
+    }
+    for pg in &cell.pg_pin {
+        let mut pg_items = vec![quoted("pg_type", pg.pg_type.clone())];
+        if matches!(pg.pg_type.as_str(), "nwell" | "pwell") {
+            pg_items.push(quoted("physical_connection", "device_layer"));
+        }
+        if let Some(bias) = &pg.related_bias_pin {
+            pg_items.push(quoted("related_bias_pin", bias.clone()));
+        }
+        pg_items.push(quoted("voltage_name", pg.name.clone()));
+        items.push(group("pg_pin", &[&pg.name], pg_items));
+    }
+    for pin in &cell.pin {
+        let mut pin_items = Vec::new();
+        if let Some((rise, fall)) = content.capacitance.get(&pin.name) {
+            pin_items.push(plain("capacitance", (rise + fall) / 2.0));
+        }
+        pin_items.push(quoted("direction", pin.direction.clone()));
+        if let Some((_, fall)) = content.capacitance.get(&pin.name) {
+            pin_items.push(plain("fall_capacitance", *fall));
+        }
+        if let Some(text) = &pin.function {
+            pin_items.push(quoted("function", function(text)));
+        }
+        if pin.isolation_cell_data_pin {
+            pin_items.push(quoted("isolation_cell_data_pin", "true"));
+        }
+        if pin.isolation_cell_enable_pin {
+            pin_items.push(quoted("isolation_cell_enable_pin", "true"));
+        }
+        if let Some(limit) = content.max_capacitance.get(&pin.name) {
+            pin_items.push(plain("max_capacitance", *limit));
+        }
+        pin_items.push(plain("max_transition", content.max_transition));
+        if let Some(text) = &pin.power_down_function {
+            pin_items.push(quoted("power_down_function", function(text)));
+        }
+        pin_items.push(quoted("related_ground_pin", pin.related_ground_pin.clone()));
+        pin_items.push(quoted("related_power_pin", pin.related_power_pin.clone()));
+        if let Some((rise, _)) = content.capacitance.get(&pin.name) {
+            pin_items.push(plain("rise_capacitance", *rise));
+        }
+        for timing in content.timing.iter().filter(|timing| timing.arc.pin == pin.name) {
+            let mut timing_items = vec![
+                table("cell_fall", &timing.template, &timing.cell_fall),
+                table("cell_rise", &timing.template, &timing.cell_rise),
+                table("fall_transition", &timing.template, &timing.fall_transition),
+                quoted("related_pin", timing.arc.related_pin.clone()),
+                table("rise_transition", &timing.template, &timing.rise_transition),
+                quoted("timing_sense", timing.arc.sense.timing_sense()),
+                quoted("timing_type", "combinational"),
+            ];
+            let when = timing.arc.when();
+            if !when.is_empty() {
+                timing_items.push(quoted("when", when));
+            }
+            pin_items.push(group("timing", &[], timing_items));
+        }
+        items.push(group("pin", &[&pin.name], pin_items));
+    }
+    group("cell", &[&cell.name], items)
+}
+
+/// A whole library of one cell: the kit's header of the corner, then the cell.
+pub fn library(header: &Header, content: &Content, command: &str) -> String {
+    let corner = header.library.rsplit("__").next().unwrap_or(&header.library);
+    let mut items = header.items.clone();
+    items.push(cell(content));
+    let library = Group { kind: "library".into(), names: vec![format!("{}__{corner}", content.cell.name)], items, line: 0 };
+    format!("/* Generated by {command}; written by Tilk, not by hand. */\n{}", library.to_liberty())
+}
