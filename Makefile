@@ -6,7 +6,7 @@ CI_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbuf
 CI_CORNERS := tt_025C_1v80
 TILK := target/release/tilk
 
-.PHONY: all build characterize test sample check signoff fault-kapwr-floating
+.PHONY: all build characterize test sta check signoff fault-kapwr-floating
 
 all: characterize
 
@@ -21,8 +21,14 @@ characterize: build
 test: build
 	cargo test --release --locked
 
-sta: build
-	tclsh sta/run_tests.tcl
+# each sta/NAME.tcl prints what sta/NAME.ok holds
+sta:
+	mkdir -p build/sta
+	for script in sta/*.tcl; do \
+	  name=$$(basename $$script .tcl); \
+	  sta -no_init -no_splash -exit $$script > build/sta/$$name.out 2>&1 || { cat build/sta/$$name.out; exit 1; }; \
+	  diff -u sta/$$name.ok build/sta/$$name.out || exit 1; \
+	done
 
 check: test
 	$(MAKE) characterize CELLS=$(CI_CELLS) CORNERS=$(CI_CORNERS)

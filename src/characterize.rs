@@ -49,6 +49,17 @@ pub struct Outcome {
     pub written: Vec<PathBuf>,
     pub misses: Vec<Miss>,
     pub runs: Vec<RunRecord>,
+    pub refined: Vec<Refined>,
+}
+
+/// Index points that refinement added to one output edge of one arc.
+#[derive(Debug, Clone)]
+pub struct Refined {
+    pub cell: String,
+    pub corner: String,
+    pub arc: String,
+    pub slews: usize,
+    pub loads: usize,
 }
 
 #[derive(Debug, Clone)]
@@ -69,7 +80,6 @@ struct Sweep {
     output_rising: bool,
     slews: Vec<f64>,
     loads: Vec<f64>,
-    template: String,
 }
 
 #[derive(Debug, Clone)]
@@ -155,66 +165,214 @@ pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, outp
     let Some(arc) = setting.arcs[0].iter().position(|arc| arc.related_pin == related_pin) else {
         return setup(format!("{cell} has no arc from {related_pin}"));
     };
-    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), template: String::new() };
+    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec() };
     let item = Work::Sweep(sweep.clone());
     let deck = deck(&setting, &item, &Template::read(&root.join("decks/arc.sp"))?, &Template::read(&root.join("decks/capacitance.sp"))?)?;
     let spec = sweep_spec(&setting, &sweep);
     Ok((deck, spec))
 }
 
+/// One output edge of one arc: its grid as refined so far and the measured points of every side state.
+struct Surface {
+    cell: usize,
+    arc: usize,
+    output_rising: bool,
+    template: String,
+    kit_slews: Vec<f64>,
+    kit_loads: Vec<f64>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    /// (slew, load) bits to (delay, transition) in seconds, one map for each side state
+    points: Vec<BTreeMap<(u64, u64), (f64, f64)>>,
+}
+
+impl Surface {
+    /// delay and transition tables in library units, the slowest side state at each point
+    fn tables(&self, time: f64) -> Result<(Table, Table)> {
+        let mut delay = Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values: Vec::new() };
+        let mut transition = delay.clone();
+        for slew in &self.slews {
+            let (mut delays, mut transitions) = (Vec::new(), Vec::new());
+            for load in &self.loads {
+                let key = (slew.to_bits(), load.to_bits());
+                let mut worst: Option<(f64, f64)> = None;
+                for state in &self.points {
+                    let Some(found) = state.get(&key) else { return run(format!("no measured point at slew {slew}, load {load}")) };
+                    worst = Some(match worst {
+                        None => *found,
+                        Some(seen) => (seen.0.max(found.0), seen.1.max(found.1)),
+                    });
+                }
+                let (found_delay, found_transition) = worst.expect("every arc has a side state");
+                delays.push(found_delay / time);
+                transitions.push(found_transition / time);
+            }
+            delay.values.push(delays);
+            transition.values.push(transitions);
+        }
+        Ok((delay, transition))
+    }
+
+    fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points) {
+        for (slew, row) in slews.iter().zip(points) {
+            for (load, value) in loads.iter().zip(row) {
+                self.points[state].insert((slew.to_bits(), load.to_bits()), *value);
+            }
+        }
+    }
+}
+
+/// Refinement bound, in library time units where the floor applies.
+pub fn refinement_bound(time_unit: f64) -> crate::refine::Bound {
+    crate::refine::Bound { share: 0.015, floor: 0.6e-12 / time_unit }
+}
+
+type Ran = (Work, Deck, Result<f64>, Result<Measured>);
+
 pub fn characterize(options: &Options) -> Result<Outcome> {
     let chosen = choose(&options.root, &options.cells)?;
-    let sweep_template = Template::read(&options.root.join("decks/arc.sp"))?;
-    let capacitance_template = Template::read(&options.root.join("decks/capacitance.sp"))?;
+    let templates = (Template::read(&options.root.join("decks/arc.sp"))?, Template::read(&options.root.join("decks/capacitance.sp"))?);
     let netlist = kit::read_netlist()?;
 
     let mut outcome = Outcome::default();
     for corner_name in &options.corners {
         let setting = setting(&chosen, corner_name, &netlist)?;
-        let work = plan(&setting)?;
-        let mut decks = Vec::new();
-        for item in &work {
-            decks.push(deck(&setting, item, &sweep_template, &capacitance_template)?);
-        }
-
-        let jobs: Vec<(Work, Deck)> = work.into_iter().zip(decks).collect();
-        let runs = options.build.join("run");
-        let results = ngspice::pool(jobs, options.workers, &runs, &setting.corner.name, |folder, (item, deck)| {
-            let finished = ngspice::run_deck(folder, &deck);
-            let measured = finished.as_ref().map_err(Clone::clone).and_then(|done| measure_work(&setting, &item, done, &deck));
-            (item, deck, finished.map(|done| done.seconds), measured)
-        })?;
-
-        let mut by_cell: Vec<Vec<(Work, Measured)>> = (0..setting.cells.len()).map(|_| Vec::new()).collect();
+        let time = setting.kit.header.time_unit;
+        let bound = refinement_bound(time);
         let mut lost: BTreeMap<usize, Vec<Miss>> = BTreeMap::new();
-        for (item, deck, seconds, measured) in results {
-            let index = match &item {
-                Work::Sweep(sweep) => sweep.cell,
-                Work::Capacitance(capacitance) => capacitance.cell,
-            };
-            let cell = &setting.cells[index].name;
-            if let Ok(seconds) = seconds {
-                let points = match &item {
-                    Work::Sweep(sweep) => sweep.slews.len() * sweep.loads.len(),
-                    Work::Capacitance(_) => 2,
-                };
-                outcome.runs.push(RunRecord { cell: cell.clone(), corner: corner_name.clone(), deck: deck.name.clone(), points, seconds });
-            }
-            match measured {
-                Ok(values) => by_cell[index].push((item, values)),
-                Err(Error::Setup(text)) => return setup(text),
-                Err(Error::Run(text)) => {
-                    let (arc, point) = describe(&setting, &item, &text);
-                    lost.entry(index).or_default().push(Miss {
-                        cell: cell.clone(),
-                        corner: corner_name.clone(),
+        let mut capacitance: Vec<BTreeMap<String, (f64, f64)>> = vec![BTreeMap::new(); setting.cells.len()];
+
+        // base grids
+        let mut surfaces = Vec::new();
+        for (cell, arcs) in setting.arcs.iter().enumerate() {
+            for (arc, found) in arcs.iter().enumerate() {
+                for output_rising in [true, false] {
+                    let (slews, loads, template) = grid(&setting, cell, found, output_rising)?;
+                    surfaces.push(Surface {
+                        cell,
                         arc,
-                        point,
-                        deck: deck.name.clone(),
-                        message: text,
+                        output_rising,
+                        template,
+                        kit_slews: slews.clone(),
+                        kit_loads: loads.clone(),
+                        slews,
+                        loads,
+                        points: vec![BTreeMap::new(); found.states.len()],
                     });
                 }
             }
+        }
+        let results = run_work(options, &setting, &templates, plan(&setting)?, &mut outcome)?;
+        for (item, measured) in settle(&setting, results, &mut lost)? {
+            match (item, measured) {
+                (Work::Sweep(sweep), Measured::Sweep(points)) => {
+                    let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
+                    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, &points);
+                }
+                (Work::Capacitance(found), Measured::Capacitance { rise, fall }) => {
+                    let unit = setting.kit.header.capacitance_unit;
+                    capacitance[found.cell].insert(found.pin, (rise / unit, fall / unit));
+                }
+                _ => unreachable!("a deck measures what it was planned for"),
+            }
+        }
+
+        // refinement passes
+        for _ in 0..crate::refine::PASSES {
+            let mut work = Vec::new();
+            let mut asked = Vec::new();
+            for (index, surface) in surfaces.iter().enumerate() {
+                if lost.contains_key(&surface.cell) {
+                    continue;
+                }
+                let (delay, transition) = surface.tables(time)?;
+                let (first, second) = crate::refine::flagged(&[&delay, &transition], bound);
+                let new_slews = crate::refine::new_points(&surface.slews, &surface.kit_slews, &first);
+                let new_loads = crate::refine::new_points(&surface.loads, &surface.kit_loads, &second);
+                if new_slews.is_empty() && new_loads.is_empty() {
+                    continue;
+                }
+                let mut every_load = surface.loads.clone();
+                every_load.extend(&new_loads);
+                every_load.sort_by(f64::total_cmp);
+                for state in 0..surface.points.len() {
+                    let sweep = |slews: &[f64], loads: &[f64]| {
+                        Work::Sweep(Sweep {
+                            cell: surface.cell,
+                            arc: surface.arc,
+                            state,
+                            output_rising: surface.output_rising,
+                            slews: slews.to_vec(),
+                            loads: loads.to_vec(),
+                        })
+                    };
+                    if !new_slews.is_empty() {
+                        work.push(sweep(&new_slews, &every_load));
+                    }
+                    if !new_loads.is_empty() {
+                        work.push(sweep(&surface.slews, &new_loads));
+                    }
+                }
+                asked.push((index, new_slews, new_loads, delay, transition));
+            }
+            if work.is_empty() {
+                break;
+            }
+            let results = run_work(options, &setting, &templates, work, &mut outcome)?;
+            for (item, measured) in settle(&setting, results, &mut lost)? {
+                let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("refinement runs sweeps") };
+                let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
+                surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, &points);
+            }
+
+            // keep a new index point only where the simulation confirms the predicted error
+            for (index, new_slews, new_loads, delay, transition) in asked {
+                let surface = &mut surfaces[index];
+                if lost.contains_key(&surface.cell) {
+                    continue;
+                }
+                let old_slews = surface.slews.clone();
+                let old_loads = surface.loads.clone();
+                let confirmed = |surface: &Surface, slew: f64, load: f64| -> Result<bool> {
+                    let key = (slew.to_bits(), load.to_bits());
+                    let mut worst = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+                    for state in &surface.points {
+                        let Some(found) = state.get(&key) else { return run(format!("no refined point at slew {slew}, load {load}")) };
+                        worst = (worst.0.max(found.0 / time), worst.1.max(found.1 / time));
+                    }
+                    Ok(bound.exceeded(delay.at(slew, load) - worst.0, worst.0) || bound.exceeded(transition.at(slew, load) - worst.1, worst.1))
+                };
+                for slew in new_slews {
+                    let mut keep = false;
+                    for load in &old_loads {
+                        keep |= confirmed(surface, slew, *load)?;
+                    }
+                    if keep {
+                        surface.slews.push(slew);
+                    }
+                }
+                for load in new_loads {
+                    let mut keep = false;
+                    for slew in &old_slews {
+                        keep |= confirmed(surface, *slew, load)?;
+                    }
+                    if keep {
+                        surface.loads.push(load);
+                    }
+                }
+                surface.slews.sort_by(f64::total_cmp);
+                surface.loads.sort_by(f64::total_cmp);
+            }
+        }
+        for surface in &surfaces {
+            let arc = &setting.arcs[surface.cell][surface.arc];
+            outcome.refined.push(Refined {
+                cell: setting.cells[surface.cell].name.clone(),
+                corner: corner_name.clone(),
+                arc: format!("{} to {} {}", arc.related_pin, arc.pin, if surface.output_rising { "rise" } else { "fall" }),
+                slews: surface.slews.len() - surface.kit_slews.len(),
+                loads: surface.loads.len() - surface.kit_loads.len(),
+            });
         }
 
         let folder = options.build.join("liberty").join(corner_name);
@@ -226,7 +384,8 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 outcome.misses.extend(misses);
                 continue;
             }
-            match assemble(&setting, index, &by_cell[index]) {
+            let mine: Vec<&Surface> = surfaces.iter().filter(|surface| surface.cell == index).collect();
+            match assemble(&setting, index, &mine, &capacitance[index]) {
                 Ok(content) => {
                     let text = writer::library(&setting.kit.header, &content, &command_line(options));
                     fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
@@ -248,6 +407,57 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         }
     }
     Ok(outcome)
+}
+
+fn run_work(options: &Options, setting: &Setting, templates: &(Template, Template), work: Vec<Work>, outcome: &mut Outcome) -> Result<Vec<Ran>> {
+    let mut jobs = Vec::new();
+    for item in work {
+        let deck = deck(setting, &item, &templates.0, &templates.1)?;
+        jobs.push((item, deck));
+    }
+    let results = ngspice::pool(jobs, options.workers, &options.build.join("run"), &setting.corner.name, |folder, (item, deck)| {
+        let finished = ngspice::run_deck(folder, &deck);
+        let measured = finished.as_ref().map_err(Clone::clone).and_then(|done| measure_work(setting, &item, done, &deck));
+        (item, deck, finished.map(|done| done.seconds), measured)
+    })?;
+    for (item, deck, seconds, _) in &results {
+        if let Ok(seconds) = seconds {
+            let (cell, points) = match item {
+                Work::Sweep(sweep) => (sweep.cell, sweep.slews.len() * sweep.loads.len()),
+                Work::Capacitance(found) => (found.cell, 2),
+            };
+            let cell = setting.cells[cell].name.clone();
+            outcome.runs.push(RunRecord { cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, seconds: *seconds });
+        }
+    }
+    Ok(results)
+}
+
+/// The measured decks; a failed one loses its cell, and a setup error stops Tilk.
+fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<Miss>>) -> Result<Vec<(Work, Measured)>> {
+    let mut kept = Vec::new();
+    for (item, deck, _, measured) in results {
+        let index = match &item {
+            Work::Sweep(sweep) => sweep.cell,
+            Work::Capacitance(found) => found.cell,
+        };
+        match measured {
+            Ok(values) => kept.push((item, values)),
+            Err(Error::Setup(text)) => return setup(text),
+            Err(Error::Run(text)) => {
+                let (arc, point) = describe(setting, &item, &text);
+                lost.entry(index).or_default().push(Miss {
+                    cell: setting.cells[index].name.clone(),
+                    corner: setting.corner.name.clone(),
+                    arc,
+                    point,
+                    deck: deck.name.clone(),
+                    message: text,
+                });
+            }
+        }
+    }
+    Ok(kept)
 }
 
 pub fn command_line(options: &Options) -> String {
@@ -293,9 +503,9 @@ fn plan(setting: &Setting) -> Result<Vec<Work>> {
     for (cell, arcs) in setting.arcs.iter().enumerate() {
         for (index, arc) in arcs.iter().enumerate() {
             for output_rising in [true, false] {
-                let (slews, loads, template) = grid(setting, cell, arc, output_rising)?;
+                let (slews, loads, _) = grid(setting, cell, arc, output_rising)?;
                 for state in 0..arc.states.len() {
-                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone(), template: template.clone() };
+                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone() };
                     work.push(Work::Sweep(sweep));
                 }
             }
@@ -628,10 +838,12 @@ pub fn input_charge(wave: &Waveform, output: &str, vdd: f64, rise: (f64, f64), f
             return run(format!("{}: {output} is at {volts:.4} V at {at:.4e} s, not settled", wave.file));
         }
     }
+    // standing currents as means over the last tenth of each settled stretch, which ngspice rings across
     let current = wave.column("i(vin)")?;
     let peak = current.iter().fold(0.0f64, |most, value| most.max(value.abs()));
-    let standing_high = wave.value_at("i(vin)", fall.0)?;
-    let standing_low = *current.last().unwrap();
+    let mean = |from: f64, to: f64| -> Result<f64> { Ok(wave.integral("i(vin)", from, to)? / (to - from)) };
+    let standing_high = mean(fall.0 - 0.1 * (fall.0 - rise.1), fall.0)?;
+    let standing_low = mean(end - 0.1 * (end - fall.1), end)?;
     for standing in [standing_high, standing_low] {
         if standing.abs() > 1e-3 * peak {
             return run(format!("{}: the input current {standing:.3e} A has not settled", wave.file));
@@ -666,42 +878,22 @@ pub struct Timing {
     pub fall_transition: Table,
 }
 
-fn assemble(setting: &Setting, index: usize, measured: &[(Work, Measured)]) -> Result<Content> {
+fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacitance: &BTreeMap<String, (f64, f64)>) -> Result<Content> {
     let header = &setting.kit.header;
-    let (time, capacitance_unit) = (header.time_unit, header.capacitance_unit);
     let cell = &setting.cells[index];
-    let mut capacitance = BTreeMap::new();
     let mut timing = Vec::new();
     for (arc_index, arc) in setting.arcs[index].iter().enumerate() {
-        let mut tables: BTreeMap<bool, (Table, Table)> = BTreeMap::new();
-        let mut template = String::new();
-        for (item, values) in measured {
-            let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, values) else { continue };
-            if sweep.arc != arc_index {
-                continue;
-            }
-            template = sweep.template.clone();
-            // the slowest side state
-            let entry = tables.entry(sweep.output_rising).or_insert_with(|| {
-                let empty = vec![vec![f64::NEG_INFINITY; sweep.loads.len()]; sweep.slews.len()];
-                let table = Table { index_1: sweep.slews.clone(), index_2: sweep.loads.clone(), values: empty };
-                (table.clone(), table)
-            });
-            for (row, values) in points.iter().enumerate() {
-                for (column, (delay, transition)) in values.iter().enumerate() {
-                    entry.0.values[row][column] = entry.0.values[row][column].max(delay / time);
-                    entry.1.values[row][column] = entry.1.values[row][column].max(transition / time);
-                }
-            }
-        }
-        let (Some((cell_rise, rise_transition)), Some((cell_fall, fall_transition))) = (tables.remove(&true), tables.remove(&false)) else {
+        let edge = |rising: bool| surfaces.iter().find(|surface| surface.arc == arc_index && surface.output_rising == rising);
+        let (Some(rise), Some(fall)) = (edge(true), edge(false)) else {
             return run(format!("{}: {} to {} has no measured table", cell.name, arc.related_pin, arc.pin));
         };
-        timing.push(Timing { arc: arc.clone(), template, cell_rise, cell_fall, rise_transition, fall_transition });
+        let (cell_rise, rise_transition) = rise.tables(header.time_unit)?;
+        let (cell_fall, fall_transition) = fall.tables(header.time_unit)?;
+        timing.push(Timing { arc: arc.clone(), template: rise.template.clone(), cell_rise, cell_fall, rise_transition, fall_transition });
     }
-    for (item, values) in measured {
-        if let (Work::Capacitance(found), Measured::Capacitance { rise, fall }) = (item, values) {
-            capacitance.insert(found.pin.clone(), (rise / capacitance_unit, fall / capacitance_unit));
+    for pin in cell.inputs() {
+        if !capacitance.contains_key(&pin) {
+            return run(format!("{}: {pin} has no measured capacitance", cell.name));
         }
     }
     let max_transition = header.default_max_transition;
@@ -716,7 +908,7 @@ fn assemble(setting: &Setting, index: usize, measured: &[(Work, Measured)]) -> R
             .map_err(|error| Error::Run(format!("{} {}: max_capacitance: {error}", cell.name, output.name)))?;
         max_capacitance.insert(output.name.clone(), limit);
     }
-    Ok(Content { cell: cell.clone(), area: setting.areas[index], capacitance, timing, max_capacitance, max_transition })
+    Ok(Content { cell: cell.clone(), area: setting.areas[index], capacitance: capacitance.clone(), timing, max_capacitance, max_transition })
 }
 
 pub fn write_misses(path: &Path, misses: &[Miss]) -> Result<()> {
@@ -729,10 +921,65 @@ pub fn write_misses(path: &Path, misses: &[Miss]) -> Result<()> {
     fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
 }
 
+pub fn write_refined(path: &Path, refined: &[Refined]) -> Result<()> {
+    let mut text = String::from("cell,corner,arc,added_input_net_transition,added_total_output_net_capacitance\n");
+    for record in refined {
+        text += &format!("{},{},{},{},{}\n", record.cell, record.corner, record.arc, record.slews, record.loads);
+    }
+    fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
+}
+
 pub fn write_runs(path: &Path, runs: &[RunRecord]) -> Result<()> {
     let mut text = String::from("cell,corner,deck,points,seconds\n");
     for record in runs {
         text += &format!("{},{},{},{},{:.2}\n", record.cell, record.corner, record.deck, record.points, record.seconds);
     }
     fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The input rises over [20 ps, 120 ps] and falls over [2020 ps, 2120 ps] drawing constant currents, and the output
+    /// falls and rises after each.
+    fn charge_wave(rise_farads: f64, fall_farads: f64, settled: bool) -> Waveform {
+        let mut text = String::from(" time v(y) i(vin)\n");
+        for step in 0..=4000 {
+            let time = step as f64 * 1e-12;
+            let inside = |from: f64, to: f64| time > from + 0.5e-12 && time < to - 0.5e-12;
+            let current = if inside(20e-12, 120e-12) {
+                -rise_farads * 1.8 / 100e-12
+            } else if inside(2020e-12, 2120e-12) {
+                fall_farads * 1.8 / 100e-12
+            } else {
+                0.0
+            };
+            let output = if time < 120e-12 || time >= 2120e-12 { 1.8 } else if settled { 0.0 } else { 0.9 };
+            text += &format!("{time:e} {output} {current:e}\n");
+        }
+        Waveform::parse(&text, "charge.txt").unwrap()
+    }
+
+    fn charges(wave: &Waveform) -> Result<(f64, f64)> {
+        input_charge(wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
+    }
+
+    #[test]
+    fn rise_and_fall_charges_keep_their_edges() {
+        let (rise, fall) = charges(&charge_wave(3e-15, 2e-15, true)).unwrap();
+        // the sampled edges of the synthetic current lose 1 ps of each 100 ps window
+        assert!((rise - 3e-15).abs() < 0.05e-15 && (fall - 2e-15).abs() < 0.05e-15, "{rise:e} {fall:e}");
+        let (rise, fall) = charges(&charge_wave(2e-15, 3e-15, true)).unwrap();
+        assert!((rise - 2e-15).abs() < 0.05e-15 && (fall - 3e-15).abs() < 0.05e-15, "{rise:e} {fall:e}");
+    }
+
+    #[test]
+    fn unsettled_or_backward_charge_fails() {
+        assert!(charges(&charge_wave(3e-15, 2e-15, false)).unwrap_err().to_string().contains("not settled"));
+        assert!(charges(&charge_wave(-3e-15, 2e-15, true)).unwrap_err().to_string().contains("wrong sign"));
+        let wave = charge_wave(3e-15, 2e-15, true);
+        assert!(input_charge(&wave, "v(x)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
+        assert!(input_charge(&wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
+    }
 }

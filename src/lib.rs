@@ -10,5 +10,6 @@ pub mod lef;
 pub mod liberty;
 pub mod measure;
 pub mod ngspice;
+pub mod refine;
 pub mod table;
 pub mod writer;

@@ -58,6 +58,7 @@ fn main() -> ExitCode {
     let records = [
         characterize::write_misses(&options.build.join("misses.csv"), &outcome.misses),
         characterize::write_runs(&options.build.join("runs.csv"), &outcome.runs),
+        characterize::write_refined(&options.build.join("refined.csv"), &outcome.refined),
     ];
     for result in records {
         if let Err(error) = result {

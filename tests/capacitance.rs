@@ -1,15 +1,531 @@
-use std::path::Path;
-use tilk::measure::Waveform;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use tilk::characterize::input_capacitance;
+use tilk::deck::Template;
+use tilk::kit;
+
+const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+const CORNER: &str = "tt_025C_1v80";
+const PROCESS: &str = "tt";
+const PIN: &str = "A";
+const OUTPUT: &str = "Y";
+/// The deck's `ac oct 1 500k 2meg`, in the order ngspice prints them.
+const FREQUENCIES: [f64; 3] = [0.5e6, 1e6, 2e6];
+/// BSIM4's vacuum permittivity.
+const EPS0: f64 = 8.85418e-12;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn folder(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn femto(farads: f64) -> String {
+    format!("{:.4} fF", farads * 1e15)
+}
+
+fn tilk(folder: &Path) -> (f64, f64) {
+    let (rise, fall) = input_capacitance(root(), folder, CELL, CORNER, PIN).unwrap();
+    println!("tilk: rise_capacitance {}, fall_capacitance {}", femto(rise), femto(fall));
+    (rise, fall)
+}
 
 #[test]
-fn probe() {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let folder = std::env::temp_dir().join(format!("tilk_capacitance_probe_{}", std::process::id()));
-    let (rise, fall) = tilk::characterize::input_capacitance(root, &folder, "sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "tt_025C_1v80", "A").unwrap();
-    println!("rise {rise:e} fall {fall:e} folder {}", folder.display());
-    let wave = Waveform::read(&folder.join("capacitance")).unwrap();
-    let end = *wave.time().last().unwrap();
-    println!("n {} end {end:e}", wave.time().len());
-    println!("int high {:e} int low {:e}", wave.integral("i(vin)", 0.0, 2.02e-9).unwrap(), wave.integral("i(vin)", 2.02e-9, end).unwrap());
-    println!("{:?}", tilk::characterize::input_charge(&wave, "v(y)", 1.8, 2.02e-9));
+fn rise_capacitance_matches_ac_analysis() {
+    let run = folder("capacitance-ac");
+    let (rise, _) = tilk(&run.join("tilk"));
+    let points = ac_capacitance(&run.join("ac"));
+
+    // quasi-static at every frequency
+    let averages: Vec<f64> =
+        (0..FREQUENCIES.len()).map(|index| average(&points.iter().map(|(volts, values)| (*volts, values[index])).collect::<Vec<_>>())).collect();
+    for (frequency, value) in FREQUENCIES.iter().zip(&averages) {
+        println!("ac average at {:.1} MHz: {}", frequency / 1e6, femto(*value));
+        assert!((value / averages[1] - 1.0).abs() < 1e-3, "the ac average changes with frequency: {averages:?}");
+    }
+
+    // measured: rise_capacitance 2.4428 fF, fall_capacitance 2.3479 fF, ac average 2.4522 fF at 0.5, 1 and 2 MHz alike
+    // the ac average is the whole quasi-static charge of the swing, and Tilk's window ends with the input ramp and so
+    // misses the Miller charge after it, 0.4 % on this edge; 2 % covers that, and a factor of 2 either way lies far outside
+    // both edges move the same quasi-static charge, so this cannot tell rise_capacitance from fall_capacitance
+    let ratio = rise / averages[1];
+    assert!((ratio - 1.0).abs() <= 0.02, "rise_capacitance {} is {ratio:.4} times the ac average {}", femto(rise), femto(averages[1]));
+    let _ = fs::remove_dir_all(run);
+}
+
+#[test]
+fn rise_capacitance_matches_gate_area() {
+    let run = folder("capacitance-gate");
+    let (rise, _) = tilk(&run);
+    let estimate = gate_estimate().unwrap();
+    println!("gate-area estimate: {}", femto(estimate));
+
+    // measured: rise_capacitance 2.4428 fF against 3.2905 fF from the gate areas, a ratio of 0.74
+    // the estimate is an upper one: it takes the full oxide capacitance over the whole swing and the bias-dependent
+    // overlap at its largest, while a channel adds little below threshold (about a third of the swing for each transistor)
+    // and less than the oxide capacitance above it; so the ratio belongs in 0.5 to 1.0, and a factor of 2 either way
+    // (0.37 or 1.48) falls outside
+    let ratio = rise / estimate;
+    assert!((0.5..=1.0).contains(&ratio), "rise_capacitance {} is {ratio:.3} times the gate-area estimate {}", femto(rise), femto(estimate));
+    let _ = fs::remove_dir_all(run);
+}
+
+#[test]
+fn missing_or_garbled_bias_line_fails() {
+    let biases = ["0.00".to_string(), "0.01".to_string()];
+    let good = "bias 0.00 2.63408E-15 2.63408E-15 2.63407E-15\n\"bias 0.01 2.62193E-15 2.62193E-15 2.62193E-15\"\n";
+    assert_eq!(read_biases(good, &biases).unwrap()[1], (0.01, [2.62193e-15; 3]));
+
+    let missing = "bias 0.00 2.63408E-15 2.63408E-15 2.63407E-15\n";
+    assert!(read_biases(missing, &biases).unwrap_err().contains("0.01"));
+    for garbled in ["", "2.62193E-15 2.62193E-15", "2.62193E-15 2.6x193E-15 2.62193E-15", "2.62193E-15 nan 2.62193E-15", "-2.6E-15 2.6E-15 2.6E-15"] {
+        let log = format!("{missing}bias 0.01 {garbled}\n");
+        assert!(read_biases(&log, &biases).is_err(), "{garbled} was read");
+    }
+    let twice = format!("{good}bias 0.01 2.62193E-15 2.62193E-15 2.62193E-15\n");
+    assert!(read_biases(&twice, &biases).is_err());
+}
+
+/// Capacitance of the pin at each bias, one value for each of FREQUENCIES.
+fn ac_capacitance(folder: &Path) -> Vec<(f64, [f64; 3])> {
+    fs::create_dir_all(folder).unwrap();
+    let (file, text) = kit::read_netlist().unwrap();
+    let cell = kit::subcircuit(&text, &file, CELL).unwrap();
+    let tied = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"];
+    if let Some(port) = cell.ports.iter().find(|port| !tied.contains(&port.as_str())) {
+        panic!("{CELL}: the ac deck leaves the port {port} open");
+    }
+    // 10 mV steps: the Miller peak at the switching point is under 0.1 V wide
+    let biases: Vec<String> = (0..=180).map(|step| format!("{:.2}", step as f64 * 0.01)).collect();
+
+    // the deck
+    let netlist = format!("{CELL}.spice");
+    fs::write(folder.join(&netlist), &cell.text).unwrap();
+    let template = Template::read(&root().join("tests/cases/capacitance/ac.sp")).unwrap();
+    let values = BTreeMap::from([
+        ("cell", CELL.to_string()),
+        ("models", kit::models().unwrap().display().to_string()),
+        ("netlist", netlist),
+        ("ports", cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" ")),
+        ("biases", biases.join(" ")),
+    ]);
+    fs::write(folder.join("ac.sp"), template.fill(&values).unwrap()).unwrap();
+
+    // ngspice
+    let output = Command::new("ngspice")
+        .args(["-b", "ac.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .unwrap_or_else(|error| panic!("ngspice could not start: {error}"));
+    let log = String::from_utf8_lossy(&output.stdout).into_owned();
+    let complaint = String::from_utf8_lossy(&output.stderr).into_owned();
+    fs::write(folder.join("ac.log"), format!("{log}{complaint}")).unwrap();
+    assert!(output.status.success(), "ngspice exited with {}: {complaint}", output.status);
+    read_biases(&log, &biases).unwrap()
+}
+
+/// The deck's `bias VOLTS C C C` lines, one for each bias; ngspice's echo may quote them.
+fn read_biases(log: &str, biases: &[String]) -> Result<Vec<(f64, [f64; 3])>, String> {
+    let mut points = Vec::new();
+    for bias in biases {
+        let lines: Vec<Vec<&str>> = log
+            .lines()
+            .map(|line| line.trim().trim_matches('"').split_whitespace().collect::<Vec<_>>())
+            .filter(|words| words.len() >= 2 && words[0] == "bias" && words[1] == bias)
+            .collect();
+        let [words] = lines.as_slice() else {
+            return Err(format!("{} lines for the bias {bias} V where one was expected", lines.len()));
+        };
+        let volts: f64 = bias.parse().map_err(|_| format!("the bias {bias} is no number"))?;
+        let mut values = [0.0; 3];
+        if words.len() != 2 + values.len() {
+            return Err(format!("bias {bias} V: {} values where {} were expected", words.len() - 2, values.len()));
+        }
+        for (value, word) in values.iter_mut().zip(&words[2..]) {
+            *value = match word.parse::<f64>() {
+                Ok(number) if number.is_finite() && number > 0.0 => number,
+                _ => return Err(format!("bias {bias} V: {word} is no capacitance")),
+            };
+        }
+        points.push((volts, values));
+    }
+    Ok(points)
+}
+
+/// Mean over the swing, by the trapezoid rule.
+fn average(points: &[(f64, f64)]) -> f64 {
+    let area: f64 = points.windows(2).map(|pair| (pair[1].0 - pair[0].0) * (pair[0].1 + pair[1].1) / 2.0).sum();
+    area / (points[points.len() - 1].0 - points[0].0)
+}
+
+/// Sum over the transistors gated by the pin of W L Cox + W (cgso + cf + cgsl) on each side + cgbo L, with BSIM4's capacitance
+/// length L + xl - 2 dlc and width W + xw - 2 dwc. The overlap on the output counts twice (a Miller factor of 2): the
+/// output swings the full supply against the pin, so the gate-to-output voltage moves by twice the swing.
+fn gate_estimate() -> Result<f64, String> {
+    let (file, text) = kit::read_netlist().map_err(|error| error.to_string())?;
+    let cell = kit::subcircuit(&text, &file, CELL).map_err(|error| error.to_string())?;
+    let models = Models::read()?;
+    let mut total = 0.0;
+    for statement in cell.text.lines() {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        let device = words.first().is_some_and(|word| word.to_lowercase().starts_with(['x', 'm']));
+        if !device || words.len() < 6 || !words[2].eq_ignore_ascii_case(PIN) {
+            continue;
+        }
+
+        // drawn size, in metres
+        let sizes = assignments(statement);
+        if let Some(name) = ["nf", "m", "mult"].iter().find(|name| sizes.contains_key(**name)) {
+            return Err(format!("{}: {name} is set, which this estimate leaves out", words[0]));
+        }
+        let size = |name: &str| match sizes.get(name) {
+            Some(value) => Ok(evaluate(value, &BTreeMap::new(), 0)? * models.scale),
+            None => Err(format!("{}: no {name}", words[0])),
+        };
+        let (width, length) = (size("w")?, size("l")?);
+
+        // the model card
+        let card = models.card(words[5], length, width)?;
+        let value = |name: &str| match card.get(name) {
+            Some(text) => evaluate(text, &models.parameters, 0),
+            None => Err(format!("{}: the card has no {name}", words[5])),
+        };
+        let optional = |name: &str| card.get(name).map_or(Ok(0.0), |text| evaluate(text, &models.parameters, 0));
+        for name in ["llc", "lwc", "lwlc", "wlc", "wwc", "wwlc"] {
+            if optional(name)? != 0.0 {
+                return Err(format!("{}: {name} is not zero, which this estimate leaves out", words[5]));
+            }
+        }
+        for name in ["cf", "cgsl", "cgdl"].iter().flat_map(|name| ["l", "w", "p"].map(|prefix| format!("{prefix}{name}"))) {
+            if card.contains_key(&name) {
+                return Err(format!("{}: {name} bins a capacitance, which this estimate leaves out", words[5]));
+            }
+        }
+
+        // gate capacitance
+        let length = length + optional("xl")? - 2.0 * value("dlc")?;
+        let width = width + optional("xw")? - 2.0 * value("dwc")?;
+        let channel = width * length * value("epsrox")? * EPS0 / value("toxe")?;
+        let miller = |node: &str| if node.eq_ignore_ascii_case(OUTPUT) { 2.0 } else { 1.0 };
+        let overlap = width
+            * (miller(words[1]) * (value("cgdo")? + value("cf")? + optional("cgdl")?)
+                + miller(words[3]) * (value("cgso")? + value("cf")? + optional("cgsl")?))
+            + optional("cgbo")? * length;
+        println!(
+            "{} {}: W {:.4} um, L {:.4} um, channel {}, overlap {}",
+            words[0],
+            words[5],
+            width * 1e6,
+            length * 1e6,
+            femto(channel),
+            femto(overlap)
+        );
+        total += channel + overlap;
+    }
+    if total == 0.0 {
+        return Err(format!("{CELL}: no transistor is gated by {PIN}"));
+    }
+    Ok(total)
+}
+
+/// The statements that `.lib MODELS PROCESS` loads, with the global parameters and the length scale.
+struct Models {
+    statements: Vec<String>,
+    parameters: BTreeMap<String, String>,
+    scale: f64,
+}
+
+impl Models {
+    fn read() -> Result<Models, String> {
+        let library = kit::models().map_err(|error| error.to_string())?;
+        let read = |path: &Path| fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()));
+        let mut inside = false;
+        let mut loaded = Vec::new();
+        for statement in statements(&read(&library)?) {
+            let words: Vec<String> = statement.split_whitespace().map(str::to_lowercase).collect();
+            match words.first().map(String::as_str) {
+                Some(".lib") if words.len() == 2 && words[1] == PROCESS => inside = true,
+                Some(".endl") if inside => break,
+                Some(".include") if inside => {
+                    let path = library.parent().unwrap().join(statement.split_whitespace().nth(1).unwrap().trim_matches('"'));
+                    loaded.extend(statements(&read(&path)?));
+                }
+                _ if inside => loaded.push(statement),
+                _ => {}
+            }
+        }
+
+        // parameters outside subcircuits, last one wins
+        let mut parameters = BTreeMap::new();
+        let mut scale = None;
+        let mut depth = 0;
+        for statement in &loaded {
+            let first = statement.split_whitespace().next().unwrap_or("").to_lowercase();
+            match first.as_str() {
+                ".subckt" => depth += 1,
+                ".ends" => depth -= 1,
+                ".param" if depth == 0 => parameters.extend(assignments(statement)),
+                ".option" | ".options" if depth == 0 => {
+                    if let Some(value) = assignments(statement).get("scale") {
+                        scale = Some(evaluate(value, &BTreeMap::new(), 0)?);
+                    }
+                }
+                _ => {}
+            }
+        }
+        let scale = scale.ok_or(format!("{}: section {PROCESS} sets no scale", library.display()))?;
+        Ok(Models { statements: loaded, parameters, scale })
+    }
+
+    /// The binned card that the subcircuit `device` uses at this length and width, in metres.
+    fn card(&self, device: &str, length: f64, width: f64) -> Result<BTreeMap<String, String>, String> {
+        let Some(start) = self.statements.iter().position(|statement| {
+            let words: Vec<&str> = statement.split_whitespace().collect();
+            words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == device
+        }) else {
+            return Err(format!("the models have no subcircuit {device}"));
+        };
+        let Some(instance) = self.statements[start + 1..]
+            .iter()
+            .take_while(|statement| !statement.to_lowercase().starts_with(".ends"))
+            .find(|statement| statement.to_lowercase().starts_with('m'))
+        else {
+            return Err(format!("{device} holds no transistor"));
+        };
+        let sizes = assignments(instance);
+        if sizes.get("l").map(String::as_str) != Some("{l}") || sizes.get("w").map(String::as_str) != Some("{w}") {
+            return Err(format!("{device} does not pass l and w through unchanged"));
+        }
+        let base = instance.split_whitespace().nth(5).unwrap_or("").to_lowercase();
+
+        // the bin holding this size
+        let mut found = Vec::new();
+        for statement in &self.statements {
+            let words: Vec<&str> = statement.split_whitespace().collect();
+            if words.len() < 2 || !words[0].eq_ignore_ascii_case(".model") || !words[1].to_lowercase().starts_with(&format!("{base}.")) {
+                continue;
+            }
+            let card = assignments(statement);
+            let limit = |name: &str| match card.get(name) {
+                Some(text) => evaluate(text, &self.parameters, 0),
+                None => Err(format!("{}: no {name}", words[1])),
+            };
+            let within = |value: f64, low: f64, high: f64| value >= low * (1.0 - 1e-9) && value < high * (1.0 - 1e-9);
+            if within(length, limit("lmin")?, limit("lmax")?) && within(width, limit("wmin")?, limit("wmax")?) {
+                found.push((words[1].to_string(), card));
+            }
+        }
+        match found.len() {
+            1 => {
+                let (name, card) = found.remove(0);
+                println!("{device}: card {name}");
+                Ok(card)
+            }
+            count => Err(format!("{count} cards of {base} hold L {length:e} m, W {width:e} m")),
+        }
+    }
+}
+
+/// Statements of a SPICE file: continuations joined, comments dropped.
+fn statements(text: &str) -> Vec<String> {
+    let mut found: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let line = line.split(';').next().unwrap().trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match (line.strip_prefix('+'), found.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => found.push(line.to_string()),
+        }
+    }
+    found
+}
+
+/// The `name = value` pairs of a statement, names in lower case; a value in braces is kept whole.
+fn assignments(statement: &str) -> BTreeMap<String, String> {
+    let mut words = Vec::new();
+    let mut word = String::new();
+    let mut depth = 0;
+    for character in statement.chars() {
+        match character {
+            '{' | '}' => {
+                depth += if character == '{' { 1 } else { -1 };
+                word.push(character);
+            }
+            '=' if depth == 0 => {
+                words.push(std::mem::take(&mut word));
+                words.push("=".to_string());
+            }
+            blank if blank.is_whitespace() && depth == 0 => words.push(std::mem::take(&mut word)),
+            other => word.push(other),
+        }
+    }
+    words.push(word);
+    words.retain(|word| !word.is_empty());
+    words.windows(3).filter(|three| three[1] == "=" && three[0] != "=").map(|three| (three[0].to_lowercase(), three[2].clone())).collect()
+}
+
+#[derive(Debug, Clone)]
+enum Token {
+    Number(f64),
+    Name(String),
+    Operator(char),
+}
+
+/// A SPICE number or a braced expression of + - * / and parameters.
+fn evaluate(text: &str, parameters: &BTreeMap<String, String>, depth: usize) -> Result<f64, String> {
+    if depth > 16 {
+        return Err(format!("{text}: parameters nest too deep"));
+    }
+    let tokens = tokens(text.trim().trim_start_matches('{').trim_end_matches('}'))?;
+    let mut expression = Expression { tokens: &tokens, at: 0, parameters, depth };
+    let value = expression.sum()?;
+    if expression.at != tokens.len() {
+        return Err(format!("{text}: cannot evaluate"));
+    }
+    Ok(value)
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>, String> {
+    let characters: Vec<char> = text.chars().collect();
+    let mut found = Vec::new();
+    let mut at = 0;
+    while at < characters.len() {
+        let character = characters[at];
+        let start = at;
+        if character.is_whitespace() {
+            at += 1;
+        } else if "+-*/()".contains(character) {
+            found.push(Token::Operator(character));
+            at += 1;
+        } else if character.is_ascii_digit() || character == '.' {
+            while at < characters.len() && (characters[at].is_ascii_digit() || characters[at] == '.') {
+                at += 1;
+            }
+            if at < characters.len() && characters[at].eq_ignore_ascii_case(&'e') {
+                let sign = usize::from(characters.get(at + 1).is_some_and(|next| *next == '+' || *next == '-'));
+                if characters.get(at + 1 + sign).is_some_and(char::is_ascii_digit) {
+                    at += 1 + sign;
+                    while at < characters.len() && characters[at].is_ascii_digit() {
+                        at += 1;
+                    }
+                }
+            }
+            let number: String = characters[start..at].iter().collect();
+            let mantissa: f64 = number.parse().map_err(|_| format!("{text}: {number} is no number"))?;
+            let unit_start = at;
+            while at < characters.len() && characters[at].is_ascii_alphabetic() {
+                at += 1;
+            }
+            let unit: String = characters[unit_start..at].iter().collect::<String>().to_lowercase();
+            let factor = match unit.chars().next() {
+                None => 1.0,
+                Some(_) if unit.starts_with("meg") => 1e6,
+                Some('t') => 1e12,
+                Some('g') => 1e9,
+                Some('k') => 1e3,
+                Some('m') => 1e-3,
+                Some('u') => 1e-6,
+                Some('n') => 1e-9,
+                Some('p') => 1e-12,
+                Some('f') => 1e-15,
+                Some(_) => return Err(format!("{text}: {unit} is no scale")),
+            };
+            found.push(Token::Number(mantissa * factor));
+        } else if character.is_ascii_alphabetic() || character == '_' {
+            while at < characters.len() && (characters[at].is_ascii_alphanumeric() || characters[at] == '_') {
+                at += 1;
+            }
+            found.push(Token::Name(characters[start..at].iter().collect::<String>().to_lowercase()));
+        } else {
+            return Err(format!("{text}: cannot read {character}"));
+        }
+    }
+    Ok(found)
+}
+
+struct Expression<'a> {
+    tokens: &'a [Token],
+    at: usize,
+    parameters: &'a BTreeMap<String, String>,
+    depth: usize,
+}
+
+impl Expression<'_> {
+    fn next_operator(&self, choices: &str) -> Option<char> {
+        match self.tokens.get(self.at) {
+            Some(Token::Operator(operator)) if choices.contains(*operator) => Some(*operator),
+            _ => None,
+        }
+    }
+
+    fn sum(&mut self) -> Result<f64, String> {
+        let mut value = self.product()?;
+        while let Some(operator) = self.next_operator("+-") {
+            self.at += 1;
+            let right = self.product()?;
+            value = if operator == '+' { value + right } else { value - right };
+        }
+        Ok(value)
+    }
+
+    fn product(&mut self) -> Result<f64, String> {
+        let mut value = self.unary()?;
+        while let Some(operator) = self.next_operator("*/") {
+            self.at += 1;
+            let right = self.unary()?;
+            value = if operator == '*' { value * right } else { value / right };
+        }
+        Ok(value)
+    }
+
+    fn unary(&mut self) -> Result<f64, String> {
+        match self.next_operator("+-") {
+            Some(operator) => {
+                self.at += 1;
+                let value = self.unary()?;
+                Ok(if operator == '-' { -value } else { value })
+            }
+            None => self.primary(),
+        }
+    }
+
+    fn primary(&mut self) -> Result<f64, String> {
+        let token = self.tokens.get(self.at).cloned();
+        self.at += 1;
+        match token {
+            Some(Token::Number(value)) => Ok(value),
+            Some(Token::Name(name)) => {
+                if self.next_operator("(").is_some() {
+                    return Err(format!("{name}: functions are not evaluated here"));
+                }
+                match self.parameters.get(&name) {
+                    Some(text) => evaluate(text, self.parameters, self.depth + 1),
+                    None => Err(format!("no parameter {name}")),
+                }
+            }
+            Some(Token::Operator('(')) => {
+                let value = self.sum()?;
+                if self.next_operator(")").is_none() {
+                    return Err("a parenthesis is not closed".to_string());
+                }
+                self.at += 1;
+                Ok(value)
+            }
+            other => Err(format!("{other:?} where a value was expected")),
+        }
+    }
 }
