@@ -1,0 +1,149 @@
+Design review
+=============
+
+The architecture was reviewed once before design work began, and each finding changed the plan. The table keeps each
+finding with the test or run that covers it, or with the issue that will cover it while that part is not built. Cases
+found later by reading the plan, and a second review of the changes made while building, follow it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Victim nets with 41 offsets a direction and two bisections of 24 halvings cost about 134 transients a
+       configuration, far past the CI budget.
+     - high
+     - 11 coarse offsets and an 8-step golden-section search, 12 halvings (k to 0.002); full k tables are the main
+       job's, CI takes the path design's nets and a fixed sample at tt.
+     - not built; the Miller issue records a timed run of one configuration of isobufsrc_16 and of clkinvkapwr_1
+       (own:miller_victim)
+   * - R2
+     - Characterisation cost was priced as if every cell were the inverter, and simulating every midpoint adds 84
+       points an arc.
+     - high
+     - Refinement predicts midpoint and centre errors from second differences and simulates only flagged intervals;
+       each point has its own stop time; the CI budget follows measured costs.
+     - src/refine.rs and its tests; build/runs.csv and build/refined.csv of every run; the CI time on two cores in
+       each closing note
+   * - R3
+     - A grounded load that matches the coupled delay does not match the coupled transition, which then spends the
+       path bound downstream.
+     - high
+     - The k table keeps the coupled transition at both alignments, and the SDF looks downstream stages up with it.
+     - not built (own:miller_victim, own:sdf, own:paths)
+   * - R4
+     - OpenSTA's read_spef -coupling_reduction_factor rejects a negative factor and takes one factor a file.
+     - high
+     - Folded min and max SPEF (Cg + k Cc, never negative) in separate runs; the coupled SPEF read once with
+       defaults.
+     - not built (own:spef, own:opensta_reading)
+   * - R5
+     - Aggressors placed from an uncoupled run drift by 18 to 24 ps a net.
+     - high
+     - Aggressors are placed in path order from the run that already holds the earlier ones.
+     - not built (own:paths)
+   * - R6
+     - The KAPWR fault loses both KAPWR cells, status 3 fails the fault's build, and a stale library hides the loss.
+     - high
+     - A lost cell's views are deleted and Tilk exits 3; the check target goes on to signoff; the fault's build
+       characterises clkinvkapwr_1 at tt again and accepts status 3.
+     - the kapwr_floating fault (make fault-kapwr-floating), caught by liberty
+       sky130_fd_sc_hd__lpflow_clkinvkapwr_1/tt_025C_1v80/present
+   * - R7
+     - Swapped setup and hold factors move a lightly coupled stage by about 11 ps and stay inside the path bound.
+     - high
+     - A one-point test of an IOPATH's min and max against the written table at Cg + k Cc plus pin capacitance.
+     - not built (own:sdf_triple, own:fault_sdf_swap)
+   * - R8
+     - ss_100C_1v60 showed a 35 percent median difference from the kit against a bound of 25 percent.
+     - high
+     - Only corners that meet the bound are claimed; a corner that misses loses its lib key and stands as
+       tilk:liberty:CORNER/present with its measured median.
+     - signoff reference at each corner built; ss_100C_1v60 is not built yet (issue 4)
+   * - R9
+     - A charge-based window that starts at the input crossing gives k = 3 for clkbufkapwr_8 where the delay barely
+       moves, and runs backwards on a negative-delay arc.
+     - medium
+     - The window starts where the uncoupled victim has moved 1 percent of V; a backward window is a miss.
+     - not built (own:miller_victim)
+   * - R10
+     - Refining each axis against half the bound lets the errors add at a cell's centre.
+     - medium
+     - Centres are predicted too, and the bound is 1.5 percent or 0.6 ps.
+     - src/refine.rs (prediction_by_hand, flags_just_past_the_bound); signoff arcs between points
+   * - H1
+     - ngspice 45 accepts ``alterparam sl = $&slews[$&i]`` and changes nothing, so a sweep repeats its first point.
+     - high
+     - Values are copied to a scalar before alterparam, and every point's own waveform shows the input transition and
+       load that it ran with; a deck whose values differ from the request fails.
+     - tests/sweep_guard.rs runs the hazard form in ngspice, which must fail, and the working form, which must not
+
+Cases from the second review of the plan
+----------------------------------------
+
+These cases were found by reading the plan. Each is entered as it held for the plan, with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - case
+     - resolution
+   * - C1
+     - The slow corner's 35 percent median blocks the first release, since no release may be cut while the pending
+       list holds a row, and the only planned remedy, extracted netlists, comes after that release.
+     - Still open and listed (own:release_rule). The slow corner is characterised in issue 4, which measures its
+       full-table median; whether extracted netlists must move ahead of the first release is decided on that figure.
+   * - C2
+     - A setup factor taken at the first threshold crossing misses a victim that is pushed back under the threshold
+       and crosses again later, so the SDF maximum is too small, and the path check cannot see it.
+     - Not built yet (own:setup_last_crossing). The rule for the Miller issue: setup delays are taken at the last
+       crossing and hold delays at the first, over a stated range of offsets, and the path check sweeps one
+       aggressor's offset on its own against the SDF maximum. Tilk's cell delays already use the last crossing.
+   * - C3
+     - Nothing checks the totals from the folded min and max SPEF, and the fold is undefined when the two victim
+       edges have different factors.
+     - Not built yet (own:folded_spef_check). The rule for the SPEF writer: the max file folds the larger setup factor
+       of the two edges and the min file the smaller hold factor, with one net's capacitance in each file checked by
+       hand with unequal edges in both orders.
+   * - C4
+     - The Verilog model drives valid logic while its supply is off, where the transistors give none.
+     - Not built yet (own:verilog_power_down). The rule for the Verilog writer: under USE_POWER_PINS the output is X
+       while power_down_function is true, tested for a KAPWR cell and a VPWR cell with each supply off in turn.
+   * - C5
+     - The written libraries carry no load limit though their grids reach far past the kit's, so OpenSTA reports no
+       violation at 300 fF.
+     - Fixed. Each output gets max_capacitance from Tilk's own transition tables (the largest load at which every row
+       stays within default_max_transition), and sta/max_capacitance.tcl shows OpenSTA flagging a load 1 percent
+       above it and none 1 percent below.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - case
+     - resolution
+   * - B1
+     - The plan keys the project's own pending rows tilk:own:ITEM, and signoff stops with SIGNOFF ERROR on such a row,
+       because it reads ``own`` as the name of a check of configuration tilk.
+     - The project's own rows are keyed own:ITEM, which signoff leaves to the project; CI fails where an accuracy
+       row (tilk:arcs, tilk:reference, or own:paths, own:unseen, own:kit_median with a reason other than "not
+       built") stands.
+   * - B2
+     - Integrating the input current until the cell has settled gives the charge between two static states, so
+       rise_capacitance equals fall_capacitance by construction and a swapped edge cannot show.
+     - The capacitance window is the input ramp; the charge that flows while the output settles afterwards is left
+       out (0.4 percent of rise_capacitance and 4 percent of fall_capacitance of clkinvkapwr_1 at tt).
