@@ -16,12 +16,18 @@ cload {output}_load 0 'load'
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-compose slews values {slews}
-compose loads values {loads}
-let count = length(slews)
+
+* a spare last value keeps each list a vector, since ngspice indexes no scalar
+compose slews values {slews} 0
+compose loads values {loads} 0
+compose tailguesses values {tailguesses} 0
+compose transitionguesses values {transitionguesses} 0
+let count = length(slews) - 1
 let width = {width}
-let tails = vector(width) * 0
+let tails = vector(width + 1) * 0
+let transitions = vector(width + 1) * 0
 let tail = {tail}
+let estimate = 0
 let ramp = 0
 let column = 0
 let value = 0
@@ -38,11 +44,31 @@ while k < count
   alterparam load = $&value
   let column = k - floor(k / width) * width
   let ramp = slews[k] * {ramp}
-  if tails[column] > 0
-    let tail = tails[column]
+
+  * first tail: given, else the same load a row up, else the previous load scaled
+  if tailguesses[k] > 0
+    let tail = tailguesses[k]
   else
-    if column > 0
-      let tail = tails[column - 1] * loads[k] / loads[k - 1]
+    if tails[column] > 0
+      let tail = tails[column]
+    else
+      if column > 0
+        let tail = tails[column - 1] * loads[k] / loads[k - 1]
+      end
+    end
+  end
+
+  * expected output transition: given, else the same load a row up, else the previous load, else a third of the tail
+  let estimate = 0
+  if transitionguesses[k] > 0
+    let estimate = transitionguesses[k]
+  else
+    if transitions[column] > 0
+      let estimate = transitions[column]
+    else
+      if column > 0
+        let estimate = transitions[column - 1]
+      end
     end
   end
 
@@ -51,11 +77,11 @@ while k < count
   let tries = 0
   while settled = 0 and tries < {tries}
     let stop = {start} + ramp + tail
-    let step = slews[k]
-    if tail < 3 * step
-      let step = tail / 3
+    if estimate > 0
+      let step = estimate / 50
+    else
+      let step = tail / 150
     end
-    let step = step / 50
     reset
     tran $&step $&stop 0 $&step
     let last = v({output})[length(v({output})) - 1]
@@ -69,11 +95,14 @@ while k < count
 
   if settled > 0
     meas tran settle when v({output})={near} cross=last
+    meas tran lower when v({output})={lower} cross=last
+    meas tran upper when v({output})={upper} cross=last
     let tail = (settle - {start} - ramp) * 1.5
     if tail < {tail}
       let tail = {tail}
     end
     let tails[column] = tail
+    let transitions[column] = abs(upper - lower)
     wrdata point$&k {probes}
   end
   echo tilk point $&k settled $&settled stop $&stop

@@ -37,8 +37,8 @@ power_down_function. Area is read from the kit's LEF.
 Arcs are derived from the function. For every input, each assignment of the other inputs under which the output
 follows that input is a side state, and the sense is the sign of the dependence. The side states of one arc and sense
 are joined into its ``when`` string. A cell with one input has no ``when``. A function that does not parse, or names a
-pin that the cell lacks, stops Tilk with status 2. Where an arc has more than one side state, each state is swept and
-each table entry is the slowest state's.
+pin that the cell lacks, stops Tilk with status 2. Where an arc has more than one side state, each state is swept, and
+each entry of the delay table is the largest delay of the states, with the transition of that same state.
 
 Corners
 -------
@@ -80,10 +80,18 @@ transition and the load (charge through the load's source over the output swing)
 either differs from the request by more than 1 percent (``GUARD``).
 
 The stop time follows each point. A point runs to the end of its input ramp plus a tail, and the run is repeated with
-the tail doubled, at most 8 times (``TRIES``), until the output lies within 1 percent of its final rail. The first
-tail of a point is 1.5 times the settling time of the same load in the previous row (or the previous load scaled by
-the ratio of loads), and never under 20 ps. The transient step is bounded to one fiftieth of the smaller of the input
-transition and a third of the tail. Each settled point writes its waveform with ``wrdata`` and echoes
+the tail doubled, at most 10 times (``TRIES``), until the output lies within 1 percent of its final rail. The first
+tail of a point is 1.5 times the settling time of the same load in the previous row (or the previous load's, scaled by
+the ratio of loads), and never under 20 ps. A refinement deck is given each point's first tail from the measured
+points around it (their longest settling), since its first point has no row above it.
+
+The transient step is bounded to one fiftieth of the expected output transition: the measured transition of the same
+load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. A
+refinement deck is given the shortest transition of the measured points around each point. The input transition does
+not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. The earlier rule,
+one fiftieth of the smaller of the input transition and a third of the tail, took 57 s for one point of isobufsrc_16 at
+ss_100C_1v60 (5 ns input, 0.5 fF; finding D4 of the design review). Both KAPWR cells at tt_025C_1v80 characterised under
+the earlier rule and this one differ by at most 0.04 percent (0.37 ps) at their common index points. Each settled point writes its waveform with ``wrdata`` and echoes
 ``tilk point K settled S stop T``.
 
 decks/capacitance.sp drives one input up and, 2 ns later, down again, with the side state of its first arc and the
@@ -104,9 +112,10 @@ rise_transition, fall_transition  time between the slew thresholds of the output
                                   slew_derate_from_library
 rise_capacitance,                 charge into the pin while its input ramp lasts, less the standing current of
 fall_capacitance                  the state that the edge leads to, divided by the swing; capacitance is their mean
-max_capacitance                   the largest load at which every rise_transition and fall_transition row stays
-                                  within default_max_transition, by linear interpolation along index_2, and never
-                                  past the last index point
+max_capacitance                   the largest load at which every rise_transition and fall_transition row up to
+                                  the input pins' max_transition (a row interpolated at that value where the grid
+                                  passes it) stays within default_max_transition, by linear interpolation along
+                                  index_2, and never past the last index point
 max_transition                    the header's default_max_transition, on every pin
 ================================  ================================================================================
 
@@ -125,14 +134,16 @@ table it predicts the bilinear error at the midpoint of every interval on each a
 divided difference (averaged over the interval's two ends where both are interior), and at the centre of every grid
 cell as the sum of the two axes' parts, each averaged over the cell's two rows or columns. Bilinear interpolation holds
 the cross term exactly, so the cross difference adds nothing to the prediction. An interval is flagged where its
-prediction passes 1.5 percent of the value or 0.6 ps, whichever is larger. At a flagged centre, each axis whose part
-carries half of that bound is flagged.
+prediction passes 1.5 percent of the value or 0.6 ps, whichever is larger. A flagged centre flags both of its
+intervals, so that the new row and the new column meet at the centre.
 
-A flagged index_1 interval gets a new row at its midpoint, simulated at every load, and a flagged index_2 interval a
-new column at every input transition. A new index point is kept only where its simulated values confirm an error past
-the bound against the table before it was added. There are at most two passes (``PASSES``) and at most three added
-points inside one kit interval (``MOST_ADDED``), so the cost is fixed by count. Every kit index point stays in the
-table.
+A flagged index_1 interval gets a new row at its midpoint, simulated at every load (the new ones too), and a flagged
+index_2 interval a new column at every input transition. A new index point is kept only where a simulated value
+confirms an error past the bound against the table before the pass: a new row by its points at the old loads, a new
+column by its points at the old input transitions, and a new row and column together by the point where they meet.
+There are at most two passes (``PASSES``) and at most three added points inside one kit interval (``MOST_ADDED``), so
+the cost is fixed by count. Every kit index point stays in the table. build/refined.csv counts the added points of each
+arc and edge, and the intervals whose prediction still passes the bound after the last pass.
 
 Failure handling
 ----------------
@@ -151,7 +162,11 @@ status   meaning
 =======  =======================================================================================
 
 ``make characterize`` goes on after status 3, so that signoff fails every lost cell that signoff/pending does not
-name, and stops on any other failure.
+name, and stops on any other failure. Because a row written before the cell was built would also keep a lost cell
+open, ``tilk pending signoff/pending build/misses.csv`` (run by CI) fails unless every cell lost in the build stands
+under its own row tilk:liberty:CELL/CORNER/present whose reason begins with ``lost:``. It also fails where a row of
+signoff's arcs or reference check stands, or an own accuracy row (own:paths, own:unseen, own:kit_median) whose reason
+does not begin with ``not built:``.
 
 Verification
 ------------

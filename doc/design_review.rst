@@ -147,3 +147,63 @@ Findings while building
        rise_capacitance equals fall_capacitance by construction and a swapped edge cannot show.
      - The capacitance window is the input ramp; the charge that flows while the output settles afterwards is left
        out (0.4 percent of rise_capacitance and 4 percent of fall_capacitance of clkinvkapwr_1 at tt).
+
+Review of the changes made while building
+-----------------------------------------
+
+One reviewer who had not worked on the code read the plan, its review, this manual and the code, and hunted failing
+cases in the changes above (measurement from waveform files, stop and step rules, refinement, capacitance window,
+max_capacitance, corner names, own pending keys, the KAPWR fault, side states). D1, D4 and D6 were run in ngspice by
+the reviewer; D2 and D3 replayed Tilk's rules on the kit's tables; D5 and D7 are by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - D1
+     - A refinement deck of new loads starts its first point from the 20 ps tail, and 8 doublings reach only 5.1 ns:
+       isobufsrc_16 at ss_100C_1v60, 10 ps, 869 fF stood at 87 percent of the rail after the last try, which would
+       lose the cell.
+     - medium
+     - Fixed. Refinement decks take each point's first tail from the measured points around it, and the doublings are
+       10 (20 ns). tests/sweep_guard.rs (single_heavy_point_settles_from_the_least_tail) runs that very point from the
+       least tail.
+   * - D2
+     - max_capacitance counted rows whose input transition is past max_transition; on the kit's ss tables the rule gave
+       50.7 fF for clkinvkapwr_1 where rows up to 1.5 ns give 102.2 fF.
+     - medium
+     - Fixed. Only rows up to the input pins' max_transition count, with a row interpolated at it
+       (src/table.rs, max_capacitance_ignores_input_transitions_past_their_limit).
+   * - D3
+     - A centre flag was confirmed only at old index points, so a centre whose two axis parts are each under the
+       bound could never be refined, which undoes R10.
+     - medium
+     - Fixed. A flagged centre flags both intervals, and the point where the new row and column meet confirms both
+       (src/refine.rs, centre_flag_from_two_parts_under_the_bound). The tables grew: clkinvkapwr_1 cell_fall at tt from
+       12 by 13 to 16 by 22 points.
+   * - D4
+     - The step followed the tail floor where the output settles before the ramp ends, and the input transition
+       throughout: 57 s for one ss point against 10.6 s with a 20 ps step, and the waveform integral was quadratic in
+       its length.
+     - medium
+     - Fixed. The step is one fiftieth of the expected output transition (measured on the neighbouring points), and
+       the integral is one pass.
+   * - D5
+     - A pending row written before its cell is built keeps a lost cell open with SIGNOFF OPEN and exit 0.
+     - medium
+     - Fixed. ``tilk pending`` fails CI for every lost cell whose row does not begin ``lost:`` (src/pending.rs).
+   * - D6
+     - ``vector(1)`` is a scalar in ngspice, so a deck of one load printed an indexing error at every point, which
+       misses.csv would have quoted in place of the real cause.
+     - low
+     - Fixed. Each list in the deck carries a spare last value; the single-point test above checks the log for errors.
+   * - D7
+     - The maximum over side states is never exercised by these six cells, and the transition could come from another
+       state than the delay.
+     - low
+     - Fixed. Each entry takes the slowest state's delay with that state's transition, tested on two states in both
+       orders (slowest_side_state_keeps_its_own_transition).

@@ -17,12 +17,12 @@ use crate::{lef, writer};
 /// Largest relative gap between the requested and the measured input transition or load.
 pub const GUARD: f64 = 0.01;
 /// Doublings of a point's stop time before it counts as unsettled.
-pub const TRIES: u32 = 8;
+pub const TRIES: u32 = 10;
 /// Input transition of the capacitance decks: the kit index point nearest this.
 pub const CAPACITANCE_SLEW: f64 = 50e-12;
 /// Time given to each edge of a capacitance deck.
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
-/// Start of the input ramp in every deck.
+/// Start of the input ramp in every deck, and the least tail of a sweep point.
 pub const START: f64 = 20e-12;
 
 #[derive(Debug, Clone)]
@@ -60,10 +60,13 @@ pub struct Refined {
     pub arc: String,
     pub slews: usize,
     pub loads: usize,
+    /// intervals whose predicted error still passes the bound after the last pass
+    pub flagged: usize,
 }
 
 #[derive(Debug, Clone)]
 pub struct RunRecord {
+    pub stage: String,
     pub cell: String,
     pub corner: String,
     pub deck: String,
@@ -80,6 +83,8 @@ struct Sweep {
     output_rising: bool,
     slews: Vec<f64>,
     loads: Vec<f64>,
+    /// first tail and expected output transition of each point in seconds, 0 where the deck finds its own
+    guesses: Vec<(f64, f64)>,
 }
 
 #[derive(Debug, Clone)]
@@ -165,7 +170,8 @@ pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, outp
     let Some(arc) = setting.arcs[0].iter().position(|arc| arc.related_pin == related_pin) else {
         return setup(format!("{cell} has no arc from {related_pin}"));
     };
-    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec() };
+    let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
+    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses };
     let item = Work::Sweep(sweep.clone());
     let deck = deck(&setting, &item, &Template::read(&root.join("decks/arc.sp"))?, &Template::read(&root.join("decks/capacitance.sp"))?)?;
     let spec = sweep_spec(&setting, &sweep);
@@ -187,23 +193,27 @@ struct Surface {
 }
 
 impl Surface {
-    /// delay and transition tables in library units, the slowest side state at each point
+    /// delay and transition in seconds of the side state with the largest delay, and that state's transition
+    fn slowest(&self, slew: f64, load: f64) -> Result<(f64, f64)> {
+        let key = (slew.to_bits(), load.to_bits());
+        let mut worst: Option<(f64, f64)> = None;
+        for state in &self.points {
+            let Some(found) = state.get(&key) else { return run(format!("no measured point at slew {slew}, load {load}")) };
+            if worst.is_none_or(|seen| found.0 > seen.0) {
+                worst = Some(*found);
+            }
+        }
+        worst.ok_or_else(|| Error::Run("an arc without a side state".into()))
+    }
+
+    /// delay and transition tables in library units
     fn tables(&self, time: f64) -> Result<(Table, Table)> {
         let mut delay = Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values: Vec::new() };
         let mut transition = delay.clone();
         for slew in &self.slews {
             let (mut delays, mut transitions) = (Vec::new(), Vec::new());
             for load in &self.loads {
-                let key = (slew.to_bits(), load.to_bits());
-                let mut worst: Option<(f64, f64)> = None;
-                for state in &self.points {
-                    let Some(found) = state.get(&key) else { return run(format!("no measured point at slew {slew}, load {load}")) };
-                    worst = Some(match worst {
-                        None => *found,
-                        Some(seen) => (seen.0.max(found.0), seen.1.max(found.1)),
-                    });
-                }
-                let (found_delay, found_transition) = worst.expect("every arc has a side state");
+                let (found_delay, found_transition) = self.slowest(*slew, *load)?;
                 delays.push(found_delay / time);
                 transitions.push(found_transition / time);
             }
@@ -211,6 +221,32 @@ impl Surface {
             transition.values.push(transitions);
         }
         Ok((delay, transition))
+    }
+
+    /// First tail and expected output transition of a new point from the measured points around it: the longest
+    /// settling and the shortest transition, so that neither the stop nor the step is too short.
+    fn guess(&self, state: usize, slew: f64, load: f64, setting: &Setting) -> (f64, f64) {
+        let header = &setting.kit.header;
+        let around = |index: &[f64], value: f64| -> Vec<f64> {
+            let below = index.iter().copied().filter(|point| *point <= value).last();
+            let above = index.iter().copied().find(|point| *point >= value);
+            below.into_iter().chain(above).collect()
+        };
+        let ramp = slew * header.time_unit * driver_shape(header, true).map(|shape| shape.last().unwrap().0).unwrap_or(1.0);
+        let (mut tail, mut transition) = (0.0f64, f64::INFINITY);
+        for near_slew in around(&self.slews, slew) {
+            for near_load in around(&self.loads, load) {
+                if let Some((delay, found)) = self.points[state].get(&(near_slew.to_bits(), near_load.to_bits())) {
+                    tail = tail.max(1.5 * (delay + 3.0 * found - ramp / 2.0));
+                    transition = transition.min(*found);
+                }
+            }
+        }
+        if transition.is_finite() {
+            (tail.max(START), transition)
+        } else {
+            (0.0, 0.0)
+        }
     }
 
     fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points) {
@@ -262,7 +298,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 }
             }
         }
-        let results = run_work(options, &setting, &templates, plan(&setting)?, &mut outcome)?;
+        let results = run_work(options, &setting, &templates, plan(&setting)?, "base", &mut outcome)?;
         for (item, measured) in settle(&setting, results, &mut lost)? {
             match (item, measured) {
                 (Work::Sweep(sweep), Measured::Sweep(points)) => {
@@ -278,7 +314,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         }
 
         // refinement passes
-        for _ in 0..crate::refine::PASSES {
+        for pass in 1..=crate::refine::PASSES {
             let mut work = Vec::new();
             let mut asked = Vec::new();
             for (index, surface) in surfaces.iter().enumerate() {
@@ -297,6 +333,12 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 every_load.sort_by(f64::total_cmp);
                 for state in 0..surface.points.len() {
                     let sweep = |slews: &[f64], loads: &[f64]| {
+                        let mut guesses = Vec::new();
+                        for slew in slews {
+                            for load in loads {
+                                guesses.push(surface.guess(state, *slew, *load, &setting));
+                            }
+                        }
                         Work::Sweep(Sweep {
                             cell: surface.cell,
                             arc: surface.arc,
@@ -304,6 +346,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                             output_rising: surface.output_rising,
                             slews: slews.to_vec(),
                             loads: loads.to_vec(),
+                            guesses,
                         })
                     };
                     if !new_slews.is_empty() {
@@ -318,7 +361,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             if work.is_empty() {
                 break;
             }
-            let results = run_work(options, &setting, &templates, work, &mut outcome)?;
+            let results = run_work(options, &setting, &templates, work, &format!("refine{pass}"), &mut outcome)?;
             for (item, measured) in settle(&setting, results, &mut lost)? {
                 let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("refinement runs sweeps") };
                 let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
@@ -334,30 +377,42 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 let old_slews = surface.slews.clone();
                 let old_loads = surface.loads.clone();
                 let confirmed = |surface: &Surface, slew: f64, load: f64| -> Result<bool> {
-                    let key = (slew.to_bits(), load.to_bits());
-                    let mut worst = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-                    for state in &surface.points {
-                        let Some(found) = state.get(&key) else { return run(format!("no refined point at slew {slew}, load {load}")) };
-                        worst = (worst.0.max(found.0 / time), worst.1.max(found.1 / time));
-                    }
-                    Ok(bound.exceeded(delay.at(slew, load) - worst.0, worst.0) || bound.exceeded(transition.at(slew, load) - worst.1, worst.1))
+                    let (found_delay, found_transition) = surface.slowest(slew, load)?;
+                    let (found_delay, found_transition) = (found_delay / time, found_transition / time);
+                    Ok(bound.exceeded(delay.at(slew, load) - found_delay, found_delay)
+                        || bound.exceeded(transition.at(slew, load) - found_transition, found_transition))
                 };
-                for slew in new_slews {
-                    let mut keep = false;
+                let mut kept_slews = Vec::new();
+                let mut kept_loads = Vec::new();
+                for slew in &new_slews {
                     for load in &old_loads {
-                        keep |= confirmed(surface, slew, *load)?;
-                    }
-                    if keep {
-                        surface.slews.push(slew);
+                        if confirmed(surface, *slew, *load)? {
+                            kept_slews.push(*slew);
+                        }
                     }
                 }
-                for load in new_loads {
-                    let mut keep = false;
+                for load in &new_loads {
                     for slew in &old_slews {
-                        keep |= confirmed(surface, *slew, load)?;
+                        if confirmed(surface, *slew, *load)? {
+                            kept_loads.push(*load);
+                        }
                     }
-                    if keep {
-                        surface.loads.push(load);
+                }
+
+                // a centre confirms both of its new index points
+                for slew in &new_slews {
+                    for load in &new_loads {
+                        if confirmed(surface, *slew, *load)? {
+                            kept_slews.push(*slew);
+                            kept_loads.push(*load);
+                        }
+                    }
+                }
+                for (index, kept) in [(&mut surface.slews, kept_slews), (&mut surface.loads, kept_loads)] {
+                    for point in kept {
+                        if !index.contains(&point) {
+                            index.push(point);
+                        }
                     }
                 }
                 surface.slews.sort_by(f64::total_cmp);
@@ -365,13 +420,19 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             }
         }
         for surface in &surfaces {
+            if lost.contains_key(&surface.cell) {
+                continue;
+            }
             let arc = &setting.arcs[surface.cell][surface.arc];
+            let (delay, transition) = surface.tables(time)?;
+            let (first, second) = crate::refine::flagged(&[&delay, &transition], bound);
             outcome.refined.push(Refined {
                 cell: setting.cells[surface.cell].name.clone(),
                 corner: corner_name.clone(),
                 arc: format!("{} to {} {}", arc.related_pin, arc.pin, if surface.output_rising { "rise" } else { "fall" }),
                 slews: surface.slews.len() - surface.kit_slews.len(),
                 loads: surface.loads.len() - surface.kit_loads.len(),
+                flagged: first.len() + second.len(),
             });
         }
 
@@ -409,7 +470,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
     Ok(outcome)
 }
 
-fn run_work(options: &Options, setting: &Setting, templates: &(Template, Template), work: Vec<Work>, outcome: &mut Outcome) -> Result<Vec<Ran>> {
+fn run_work(options: &Options, setting: &Setting, templates: &(Template, Template), work: Vec<Work>, stage: &str, outcome: &mut Outcome) -> Result<Vec<Ran>> {
     let mut jobs = Vec::new();
     for item in work {
         let deck = deck(setting, &item, &templates.0, &templates.1)?;
@@ -427,7 +488,7 @@ fn run_work(options: &Options, setting: &Setting, templates: &(Template, Templat
                 Work::Capacitance(found) => (found.cell, 2),
             };
             let cell = setting.cells[cell].name.clone();
-            outcome.runs.push(RunRecord { cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, seconds: *seconds });
+            outcome.runs.push(RunRecord { stage: stage.to_string(), cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, seconds: *seconds });
         }
     }
     Ok(results)
@@ -505,7 +566,8 @@ fn plan(setting: &Setting) -> Result<Vec<Work>> {
             for output_rising in [true, false] {
                 let (slews, loads, _) = grid(setting, cell, arc, output_rising)?;
                 for state in 0..arc.states.len() {
-                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone() };
+                    let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
+                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone(), guesses };
                     work.push(Work::Sweep(sweep));
                 }
             }
@@ -663,6 +725,12 @@ fn deck(setting: &Setting, item: &Work, sweep_template: &Template, capacitance_t
             values.insert("loads", loads.join(" "));
             values.insert("width", sweep.loads.len().to_string());
             values.insert("tail", number(START));
+            values.insert("tailguesses", sweep.guesses.iter().map(|guess| number(guess.0)).collect::<Vec<_>>().join(" "));
+            values.insert("transitionguesses", sweep.guesses.iter().map(|guess| number(guess.1)).collect::<Vec<_>>().join(" "));
+            let (lower, upper) = (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise);
+            let (lower, upper) = if sweep.output_rising { (lower, upper) } else { (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) };
+            values.insert("lower", format!("{}", lower / 100.0 * corner.vdd));
+            values.insert("upper", format!("{}", upper / 100.0 * corner.vdd));
             values.insert("tries", TRIES.to_string());
             values.insert("start", number(START));
             values.insert(
@@ -904,7 +972,7 @@ fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacitance:
             .filter(|found| found.arc.pin == output.name)
             .flat_map(|found| [&found.rise_transition, &found.fall_transition])
             .collect();
-        let limit = crate::table::max_capacitance(&tables, max_transition)
+        let limit = crate::table::max_capacitance(&tables, max_transition, max_transition)
             .map_err(|error| Error::Run(format!("{} {}: max_capacitance: {error}", cell.name, output.name)))?;
         max_capacitance.insert(output.name.clone(), limit);
     }
@@ -922,17 +990,17 @@ pub fn write_misses(path: &Path, misses: &[Miss]) -> Result<()> {
 }
 
 pub fn write_refined(path: &Path, refined: &[Refined]) -> Result<()> {
-    let mut text = String::from("cell,corner,arc,added_input_net_transition,added_total_output_net_capacitance\n");
+    let mut text = String::from("cell,corner,arc,added_input_net_transition,added_total_output_net_capacitance,still_flagged\n");
     for record in refined {
-        text += &format!("{},{},{},{},{}\n", record.cell, record.corner, record.arc, record.slews, record.loads);
+        text += &format!("{},{},{},{},{},{}\n", record.cell, record.corner, record.arc, record.slews, record.loads, record.flagged);
     }
     fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
 }
 
 pub fn write_runs(path: &Path, runs: &[RunRecord]) -> Result<()> {
-    let mut text = String::from("cell,corner,deck,points,seconds\n");
+    let mut text = String::from("stage,cell,corner,deck,points,seconds\n");
     for record in runs {
-        text += &format!("{},{},{},{},{:.2}\n", record.cell, record.corner, record.deck, record.points, record.seconds);
+        text += &format!("{},{},{},{},{},{:.2}\n", record.stage, record.cell, record.corner, record.deck, record.points, record.seconds);
     }
     fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
 }
@@ -981,5 +1049,32 @@ mod tests {
         let wave = charge_wave(3e-15, 2e-15, true);
         assert!(input_charge(&wave, "v(x)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
         assert!(input_charge(&wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
+    }
+
+    fn surface(states: Vec<BTreeMap<(u64, u64), (f64, f64)>>) -> Surface {
+        Surface {
+            cell: 0,
+            arc: 0,
+            output_rising: true,
+            template: "del_1_7_7".into(),
+            kit_slews: vec![1.0],
+            kit_loads: vec![2.0],
+            slews: vec![1.0],
+            loads: vec![2.0],
+            points: states,
+        }
+    }
+
+    #[test]
+    fn slowest_side_state_keeps_its_own_transition() {
+        let key = (1.0f64.to_bits(), 2.0f64.to_bits());
+        let quick: BTreeMap<_, _> = [(key, (2e-9, 5e-9))].into();
+        let slow: BTreeMap<_, _> = [(key, (3e-9, 1e-9))].into();
+        for states in [vec![quick.clone(), slow.clone()], vec![slow.clone(), quick.clone()]] {
+            let (delay, transition) = surface(states).tables(1e-9).unwrap();
+            assert_eq!((delay.values[0][0], transition.values[0][0]), (3.0, 1.0));
+        }
+        let missing = surface(vec![slow, BTreeMap::new()]);
+        assert!(missing.tables(1e-9).is_err());
     }
 }

@@ -10,6 +10,7 @@ pub mod lef;
 pub mod liberty;
 pub mod measure;
 pub mod ngspice;
+pub mod pending;
 pub mod refine;
 pub mod table;
 pub mod writer;

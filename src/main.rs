@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use tilk::characterize::{self, Options};
 use tilk::error::Error;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES";
 
 /// The cells and corners characterised by default: those built so far.
 const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
@@ -35,8 +35,35 @@ fn options(arguments: &[String]) -> Result<Options, String> {
     Ok(options)
 }
 
+/// Status 1 where an accuracy row stands or a lost cell has no row that says so, 2 where a file is garbled.
+fn pending(arguments: &[String]) -> Result<bool, Error> {
+    let [list, misses] = arguments else { return tilk::error::setup(format!("tilk pending takes two files\n{USAGE}")) };
+    let rows = tilk::pending::parse(&tilk::pending::read(std::path::Path::new(list))?, list)?;
+    let lost = tilk::pending::lost(&tilk::pending::read(std::path::Path::new(misses))?, misses)?;
+    let mut clean = true;
+    for row in tilk::pending::accuracy_rows(&rows) {
+        eprintln!("tilk: {list}:{}: the accuracy row {} stands; an accuracy gate may stand only while it is not built", row.line, row.key);
+        clean = false;
+    }
+    for (cell, corner) in tilk::pending::unlisted_losses(&rows, &lost) {
+        eprintln!("tilk: {cell} was lost at {corner} ({misses}), and no row tilk:liberty:{cell}/{corner}/present says lost:");
+        clean = false;
+    }
+    Ok(clean)
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.first().map(String::as_str) == Some("pending") {
+        return match pending(&arguments[1..]) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::from(1),
+            Err(error) => {
+                eprintln!("tilk: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
     if arguments.first().map(String::as_str) != Some("characterize") {
         eprintln!("{USAGE}");
         return ExitCode::from(2);

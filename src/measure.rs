@@ -122,11 +122,13 @@ pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
 pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
     let mut total = 0.0;
     for at in 1..time.len() {
-        let (start, end) = (time[at - 1].max(from), time[at].min(to));
+        let (left, right) = (time[at - 1], time[at]);
+        let (start, end) = (left.max(from), right.min(to));
         if end <= start {
             continue;
         }
-        let (low, high) = (interpolate(time, values, start), interpolate(time, values, end));
+        let slope = (values[at] - values[at - 1]) / (right - left);
+        let (low, high) = (values[at - 1] + slope * (start - left), values[at - 1] + slope * (end - left));
         total += (low + high) / 2.0 * (end - start);
     }
     total

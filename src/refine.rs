@@ -104,14 +104,9 @@ pub fn flagged(tables: &[&Table], bound: Bound) -> (Vec<usize>, Vec<usize>) {
                 if !bound.exceeded(part_1 + part_2, middle) {
                     continue;
                 }
-                // split each axis that carries half the bound or more
-                let half = Bound { share: bound.share / 2.0, floor: bound.floor / 2.0 };
-                if half.exceeded(*part_1, middle) {
-                    first.push(i);
-                }
-                if half.exceeded(*part_2, middle) {
-                    second.push(j);
-                }
+                // both axes, so that the new row and column meet at the centre and can confirm it
+                first.push(i);
+                second.push(j);
             }
         }
     }
@@ -186,13 +181,30 @@ mod tests {
     #[test]
     fn flags_just_past_the_bound() {
         // by hand, the worst prediction is the centre of cell (1, 0): parts -5/12 and -1/6 over a middle of 7.25,
-        // 8.05 percent, and only the index_1 part carries half the bound
-        assert_eq!(flagged(&[&table()], Bound { share: 0.080, floor: 0.0 }), (vec![1], vec![]));
+        // 8.05 percent
+        assert_eq!(flagged(&[&table()], Bound { share: 0.080, floor: 0.0 }), (vec![1], vec![0]));
         assert_eq!(flagged(&[&table()], Bound { share: 0.081, floor: 0.0 }), (vec![], vec![]));
-        // next come row 1's last interval and the last cell's centre at 7.41 percent, both on index_2
-        assert_eq!(flagged(&[&table()], Bound { share: 0.074, floor: 0.0 }), (vec![1], vec![1]));
+        // next come row 1's last interval and the last cell's centre at 7.41 percent
+        assert_eq!(flagged(&[&table()], Bound { share: 0.074, floor: 0.0 }), (vec![1], vec![0, 1]));
         // a floor above every error flags nothing
         assert_eq!(flagged(&[&table()], Bound { share: 0.0, floor: 1.01 }), (vec![], vec![]));
+    }
+
+    #[test]
+    fn centre_flag_from_two_parts_under_the_bound() {
+        // each axis alone is 0.8 of the bound at the centre of the only cell, and together they pass it
+        let bent = Table { index_1: vec![0.0, 1.0, 2.0], index_2: vec![0.0, 1.0, 2.0], values: vec![vec![0.0; 3]; 3] };
+        let mut values = bent.clone();
+        for (i, row) in values.values.iter_mut().enumerate() {
+            for (j, value) in row.iter_mut().enumerate() {
+                *value = 100.0 + 0.8 * 8.0 * ((i * i + j * j) as f64) / 2.0;
+            }
+        }
+        // f'' = 6.4 on each axis, h = 1: 0.8 a part at the centres, against a floor of 1
+        let found = predict(&values);
+        assert!((found.centre[0][0].0 - 0.8).abs() < 1e-12 && (found.centre[0][0].1 - 0.8).abs() < 1e-12);
+        let (first, second) = flagged(&[&values], Bound { share: 0.0, floor: 1.0 });
+        assert_eq!((first, second), (vec![0, 1], vec![0, 1]));
     }
 
     #[test]

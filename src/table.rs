@@ -46,17 +46,31 @@ impl Table {
     }
 }
 
-/// The largest load at which every row of every transition table stays at or under the limit,
-/// interpolated along index_2 and never beyond its last point.
-pub fn max_capacitance(transitions: &[&Table], limit: f64) -> Result<f64> {
+/// The largest load at which every row of every transition table stays at or under the limit, interpolated along
+/// index_2 and never beyond its last point. Only input transitions up to slew_limit count, with a row interpolated at
+/// slew_limit where the index passes it, since a larger input transition is itself a violation.
+pub fn max_capacitance(transitions: &[&Table], limit: f64, slew_limit: f64) -> Result<f64> {
     let mut least = f64::INFINITY;
     for table in transitions {
-        for (row, values) in table.values.iter().enumerate() {
+        let mut rows: Vec<(f64, Vec<f64>)> = Vec::new();
+        for (row, slew) in table.index_1.iter().enumerate() {
+            if *slew <= slew_limit {
+                rows.push((*slew, table.values[row].clone()));
+            } else {
+                if row > 0 && table.index_1[row - 1] < slew_limit {
+                    let share = (slew_limit - table.index_1[row - 1]) / (slew - table.index_1[row - 1]);
+                    let values = table.values[row - 1].iter().zip(&table.values[row]).map(|(low, high)| low + share * (high - low)).collect();
+                    rows.push((slew_limit, values));
+                }
+                break;
+            }
+        }
+        if rows.is_empty() {
+            return setup(format!("no input transition of the table lies within {slew_limit}"));
+        }
+        for (slew, values) in rows {
             if values[0] > limit {
-                return setup(format!(
-                    "the output transition at input transition {} and the smallest load is {} against a limit of {limit}",
-                    table.index_1[row], values[0]
-                ));
+                return setup(format!("the output transition at input transition {slew} and the smallest load is {} against a limit of {limit}", values[0]));
             }
             let mut reach = *table.index_2.last().unwrap();
             for column in 1..values.len() {
@@ -124,19 +138,24 @@ mod tests {
         let slow = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 2.0, 3.0], vec![1.0, 4.0, 8.0]] };
         let fast = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 1.5, 2.0], vec![1.0, 1.5, 2.0]] };
         // the second row of slow crosses 6 halfway between 20 and 40
-        assert!((max_capacitance(&[&slow, &fast], 6.0).unwrap() - 30.0).abs() < 1e-12);
-        assert!((max_capacitance(&[&fast, &slow], 6.0).unwrap() - 30.0).abs() < 1e-12);
+        assert!((max_capacitance(&[&slow, &fast], 6.0, 2.0).unwrap() - 30.0).abs() < 1e-12);
+        assert!((max_capacitance(&[&fast, &slow], 6.0, 2.0).unwrap() - 30.0).abs() < 1e-12);
         // within the limit everywhere: the last load
-        assert_eq!(max_capacitance(&[&fast], 6.0).unwrap(), 40.0);
+        assert_eq!(max_capacitance(&[&fast], 6.0, 2.0).unwrap(), 40.0);
         // just past the limit at the last point
-        assert!(max_capacitance(&[&fast], 1.999).unwrap() < 40.0);
+        assert!(max_capacitance(&[&fast], 1.999, 2.0).unwrap() < 40.0);
     }
 
     #[test]
-    fn max_capacitance_fails_without_a_table_or_at_the_first_load() {
-        assert!(max_capacitance(&[], 1.0).is_err());
-        let heavy = Table { index_1: vec![1.0], index_2: vec![10.0, 20.0], values: vec![vec![2.0, 3.0]] };
-        assert!(max_capacitance(&[&heavy], 1.0).is_err());
+    fn max_capacitance_ignores_input_transitions_past_their_limit() {
+        let table = Table { index_1: vec![1.0, 2.0, 4.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 2.0, 3.0], vec![1.0, 4.0, 8.0], vec![1.0, 9.0, 20.0]] };
+        // the row at 4 crosses 6 early, but only transitions up to 2 count
+        assert!((max_capacitance(&[&table], 6.0, 2.0).unwrap() - 30.0).abs() < 1e-12);
+        // at 3 the row is interpolated halfway: 1, 6.5, 14, which crosses 6 at 10 + 10 * 5 / 5.5
+        let at_three = max_capacitance(&[&table], 6.0, 3.0).unwrap();
+        assert!((at_three - (10.0 + 10.0 * 5.0 / 5.5)).abs() < 1e-12, "{at_three}");
+        // an index that starts past the limit gives nothing to judge
+        assert!(max_capacitance(&[&table], 6.0, 0.5).is_err());
     }
 
     #[test]

@@ -66,3 +66,15 @@ fn missing_or_garbled_point_line_fails() {
     assert!(no_file.contains("point0"), "{no_file}");
     let _ = std::fs::remove_dir_all(run);
 }
+
+#[test]
+fn single_heavy_point_settles_from_the_least_tail() {
+    // a deck of one point keeps its lists vectors, and 869 fF at 10 ps needs about seven doublings of the 20 ps tail
+    let (deck, spec) = sweep_deck(root(), "sky130_fd_sc_hd__lpflow_isobufsrc_16", "ss_100C_1v60", "A", true, &[0.01], &[0.8692]).unwrap();
+    let run = folder("guard-heavy");
+    let done = run_deck(&run, &deck).unwrap();
+    assert!(!done.log.contains("Error"), "{}", tilk::ngspice::complaint(&done.log));
+    let points = measure_points(&run, &done.log, &deck.name, &spec).unwrap();
+    assert!(points[0][0].0 > 0.0 && points[0][0].1 > 0.0, "{points:?}");
+    let _ = std::fs::remove_dir_all(run);
+}

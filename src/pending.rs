@@ -1,0 +1,132 @@
+use std::path::Path;
+
+use crate::error::{setup, Error, Result};
+
+/// One row of signoff/pending: its key and its reason.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub line: usize,
+    pub key: String,
+    pub reason: String,
+}
+
+pub fn parse(text: &str, file: &str) -> Result<Vec<Row>> {
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = trimmed.split_once(char::is_whitespace).unwrap_or((trimmed, ""));
+        let reason = reason.trim();
+        if !key.contains(':') || reason.split_whitespace().count() < 3 {
+            return setup(format!("{file}:{}: a row is a key with a colon and a reason of three words or more", number + 1));
+        }
+        rows.push(Row { line: number + 1, key: key.to_string(), reason: reason.to_string() });
+    }
+    Ok(rows)
+}
+
+/// The accuracy gates of the project, which may stand only while their check is not built.
+const OWN_ACCURACY: [&str; 3] = ["own:paths", "own:unseen", "own:kit_median"];
+
+/// Rows that must not stand: signoff's accuracy checks, and an own accuracy gate that is built.
+pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
+    rows.iter()
+        .filter(|row| {
+            let check = row.key.split(':').nth(1).unwrap_or("");
+            let signoffs = row.key.starts_with("tilk:") && matches!(check, "arcs" | "reference");
+            let own = OWN_ACCURACY.contains(&row.key.as_str()) && !row.reason.starts_with("not built:");
+            signoffs || own
+        })
+        .collect()
+}
+
+/// (cell, corner) of every failed deck in build/misses.csv.
+pub fn lost(text: &str, file: &str) -> Result<Vec<(String, String)>> {
+    let mut lines = text.lines().enumerate();
+    match lines.next() {
+        Some((_, header)) if header.starts_with("cell,corner,") => {}
+        _ => return setup(format!("{file}:1: the header is not cell,corner,...")),
+    }
+    let mut found = Vec::new();
+    for (number, line) in lines {
+        let fields: Vec<&str> = line.splitn(3, ',').collect();
+        let unquote = |field: &str| field.strip_prefix('"').and_then(|inner| inner.strip_suffix('"')).map(str::to_string);
+        match (fields.first().and_then(|field| unquote(field)), fields.get(1).and_then(|field| unquote(field))) {
+            (Some(cell), Some(corner)) if !cell.is_empty() && !corner.is_empty() && fields.len() == 3 => {
+                if !found.contains(&(cell.clone(), corner.clone())) {
+                    found.push((cell, corner));
+                }
+            }
+            _ => return setup(format!("{file}:{}: the line is garbled", number + 1)),
+        }
+    }
+    Ok(found)
+}
+
+/// Cells lost in this build that no row keeps open with a reason that says so.
+pub fn unlisted_losses(rows: &[Row], lost: &[(String, String)]) -> Vec<(String, String)> {
+    lost.iter()
+        .filter(|(cell, corner)| {
+            let key = format!("tilk:liberty:{cell}/{corner}/present");
+            !rows.iter().any(|row| row.key == key && row.reason.starts_with("lost:"))
+        })
+        .cloned()
+        .collect()
+}
+
+pub fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIST: &str = "# open items\n\ntilk:liberty:ss_100C_1v60/present    corner not characterised yet\nown:paths   not built: the path check\n";
+
+    #[test]
+    fn reads_rows_and_skips_comments() {
+        let rows = parse(LIST, "pending").unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!((rows[1].line, rows[1].key.as_str()), (4, "own:paths"));
+        assert!(accuracy_rows(&rows).is_empty());
+    }
+
+    #[test]
+    fn garbled_rows_fail() {
+        assert!(parse("own:paths\n", "pending").is_err());
+        assert!(parse("own:paths  two words\n", "pending").is_err());
+        assert!(parse("nocolon  a reason here\n", "pending").unwrap_err().to_string().contains("pending:1"));
+    }
+
+    #[test]
+    fn accuracy_rows_are_found() {
+        let text = "tilk:arcs:cell/tt/delay/A-Y/rise  5.1 percent off the table\n\
+                    tilk:reference:ss_100C_1v60/plain  median of 35 percent here\n\
+                    own:paths  12 percent past the bound\n\
+                    own:unseen  not built: the held-out points\n\
+                    own:sdf  12 percent past the bound\n";
+        let rows = parse(text, "pending").unwrap();
+        let keys: Vec<&str> = accuracy_rows(&rows).iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(keys, vec!["tilk:arcs:cell/tt/delay/A-Y/rise", "tilk:reference:ss_100C_1v60/plain", "own:paths"]);
+    }
+
+    #[test]
+    fn lost_cells_need_a_row_that_says_so() {
+        let misses = "cell,corner,arc,point,deck,message\n\"inv\",\"tt_025C_1v80\",\"A to Y rise\",\"3\",\"d\",\"no crossing, at all\"\n\"inv\",\"tt_025C_1v80\",\"A to Y fall\",\"\",\"d\",\"x\"\n\"buf\",\"tt_025C_1v80\",\"\",\"\",\"\",\"x\"\n";
+        let lost = lost(misses, "misses.csv").unwrap();
+        assert_eq!(lost.len(), 2);
+        let rows = parse("tilk:liberty:inv/tt_025C_1v80/present  lost: A to Y rise never crosses\ntilk:liberty:buf/tt_025C_1v80/present  not characterised yet here\n", "pending").unwrap();
+        assert_eq!(unlisted_losses(&rows, &lost), vec![("buf".to_string(), "tt_025C_1v80".to_string())]);
+    }
+
+    #[test]
+    fn garbled_misses_fail() {
+        assert!(lost("", "misses.csv").is_err());
+        assert!(lost("cell,corner\ninv,tt\n", "misses.csv").is_err());
+        assert!(lost("cell,corner,arc\n\"inv\"\n", "misses.csv").unwrap_err().to_string().contains("misses.csv:2"));
+        assert_eq!(lost("cell,corner,arc,point,deck,message\n", "misses.csv").unwrap(), vec![]);
+    }
+}
