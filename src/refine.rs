@@ -138,12 +138,7 @@ mod tests {
     use super::*;
 
     fn table() -> Table {
-        // corners all differ and each axis bends its own way
-        Table {
-            index_1: vec![1.0, 2.0, 4.0],
-            index_2: vec![10.0, 20.0, 40.0],
-            values: vec![vec![1.0, 2.0, 5.0], vec![3.0, 7.0, 11.0], vec![6.0, 13.0, 23.0]],
-        }
+        crate::table::sample()
     }
 
     #[test]

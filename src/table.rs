@@ -90,17 +90,22 @@ pub fn max_capacitance(transitions: &[&Table], limit: f64, slew_limit: f64) -> R
     }
 }
 
+/// A table for tests whose corners all differ and whose two axes bend differently.
+#[cfg(test)]
+pub fn sample() -> Table {
+    Table {
+        index_1: vec![1.0, 2.0, 4.0],
+        index_2: vec![10.0, 20.0, 40.0],
+        values: vec![vec![1.0, 2.0, 5.0], vec![3.0, 7.0, 11.0], vec![6.0, 13.0, 23.0]],
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn table() -> Table {
-        // corners all differ, and the two axes bend differently
-        Table {
-            index_1: vec![1.0, 2.0, 4.0],
-            index_2: vec![10.0, 20.0, 40.0],
-            values: vec![vec![1.0, 2.0, 5.0], vec![3.0, 7.0, 11.0], vec![6.0, 13.0, 23.0]],
-        }
+        sample()
     }
 
     #[test]
