@@ -101,8 +101,12 @@ These cases were found by reading the plan. Each is entered as it held for the p
    * - C1
      - The slow corner's 35 percent median blocks the first release, since no release may be cut while the pending
        list holds a row, and the only planned remedy, extracted netlists, comes after that release.
-     - Still open and listed (own:release_rule). The slow corner is characterised in issue 4, which measures its
-       full-table median; whether extracted netlists must move ahead of the first release is decided on that figure.
+     - Still open and listed (own:release_rule). A probe of the two KAPWR cells alone (``tilk characterize --corners
+       ss_100C_1v60,ff_n40C_1v95`` at commit 8c04c74, judged by ``signoff run --only reference,arcs`` in a scratch
+       configuration) gave full-table medians of 18.3 percent at ss_100C_1v60 and 10.0 percent at ff_n40C_1v95, so
+       these two cells do not block the slow corner. The isolation cells are not characterised yet, and the review
+       found isobufsrc_16 about twice as slow in the kit's ss table as in ngspice; issue 4 measures the whole corner,
+       and whether extracted netlists must move ahead of the first release is decided on that figure.
    * - C2
      - A setup factor taken at the first threshold crossing misses a victim that is pushed back under the threshold
        and crosses again later, so the SDF maximum is too small, and the path check cannot see it.
