@@ -224,15 +224,13 @@ impl Surface {
     }
 
     /// First tail and expected output transition of a new point from the measured points around it: the longest
-    /// settling and the shortest transition, so that neither the stop nor the step is too short.
-    fn guess(&self, state: usize, slew: f64, load: f64, setting: &Setting) -> (f64, f64) {
-        let header = &setting.kit.header;
+    /// settling and the shortest transition, so that neither the stop nor the step is too short. ramp is in seconds.
+    fn guess(&self, state: usize, slew: f64, load: f64, ramp: f64) -> (f64, f64) {
         let around = |index: &[f64], value: f64| -> Vec<f64> {
             let below = index.iter().copied().filter(|point| *point <= value).last();
             let above = index.iter().copied().find(|point| *point >= value);
             below.into_iter().chain(above).collect()
         };
-        let ramp = slew * header.time_unit * driver_shape(header, true).map(|shape| shape.last().unwrap().0).unwrap_or(1.0);
         let (mut tail, mut transition) = (0.0f64, f64::INFINITY);
         for near_slew in around(&self.slews, slew) {
             for near_load in around(&self.loads, load) {
@@ -256,6 +254,11 @@ impl Surface {
             }
         }
     }
+}
+
+fn merge(surfaces: &mut [Surface], sweep: &Sweep, points: &Points) {
+    let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
+    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, points);
 }
 
 /// Refinement bound, in library time units where the floor applies.
@@ -302,8 +305,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         for (item, measured) in settle(&setting, results, &mut lost)? {
             match (item, measured) {
                 (Work::Sweep(sweep), Measured::Sweep(points)) => {
-                    let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
-                    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, &points);
+                    merge(&mut surfaces, &sweep, &points);
                 }
                 (Work::Capacitance(found), Measured::Capacitance { rise, fall }) => {
                     let unit = setting.kit.header.capacitance_unit;
@@ -314,6 +316,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         }
 
         // refinement passes
+        let ramp_per_slew = driver_shape(&setting.kit.header, true)?.last().unwrap().0;
         for pass in 1..=crate::refine::PASSES {
             let mut work = Vec::new();
             let mut asked = Vec::new();
@@ -336,7 +339,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                         let mut guesses = Vec::new();
                         for slew in slews {
                             for load in loads {
-                                guesses.push(surface.guess(state, *slew, *load, &setting));
+                                guesses.push(surface.guess(state, *slew, *load, slew * time * ramp_per_slew));
                             }
                         }
                         Work::Sweep(Sweep {
@@ -364,8 +367,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             let results = run_work(options, &setting, &templates, work, &format!("refine{pass}"), &mut outcome)?;
             for (item, measured) in settle(&setting, results, &mut lost)? {
                 let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("refinement runs sweeps") };
-                let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
-                surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, &points);
+                merge(&mut surfaces, &sweep, &points);
             }
 
             // keep a new index point only where the simulation confirms the predicted error
