@@ -1,7 +1,21 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
+use crate::cells::Cell;
+use crate::corner::Corner;
 use crate::error::{setup, Error, Result};
+use crate::function::Sense;
+use crate::header::Header;
+use crate::ngspice::Deck;
+use crate::plan::{Setting, Work};
+use crate::table;
+
+/// Start of the input ramp in every deck, and the least tail of a sweep point.
+pub const START: f64 = 20e-12;
+/// Doublings of a point's stop time before it counts as unsettled.
+pub const TRIES: u32 = 10;
+/// Time given to each edge of a capacitance deck.
+pub const CAPACITANCE_WINDOW: f64 = 2e-9;
 
 /// A deck template: SPICE text whose {name} placeholders are filled by Tilk.
 /// SPICE expressions in a template are quoted ('slew*0.6'), so every brace is a placeholder.
@@ -56,8 +70,207 @@ impl Template {
     }
 }
 
+/// Deck templates of the sweep and the capacitance runs.
+#[derive(Debug, Clone)]
+pub struct Templates {
+    pub sweep: Template,
+    pub capacitance: Template,
+}
+
+impl Templates {
+    pub fn read(root: &Path) -> Result<Templates> {
+        Ok(Templates { sweep: Template::read(&root.join("decks/arc.sp"))?, capacitance: Template::read(&root.join("decks/capacitance.sp"))? })
+    }
+}
+
+pub fn node(name: &str) -> String {
+    name.to_lowercase()
+}
+
+fn number(value: f64) -> String {
+    format!("{value:e}")
+}
+
+/// PWL points of the driver waveform, as (time per unit transition, share of the swing), from the lower slew threshold.
+pub fn driver_shape(header: &Header, rising: bool) -> Result<Vec<(f64, f64)>> {
+    let waveform = &header.driver_waveform;
+    let (lower, upper) = if rising {
+        (header.slew_lower_threshold_pct_rise / 100.0, header.slew_upper_threshold_pct_rise / 100.0)
+    } else {
+        (1.0 - header.slew_upper_threshold_pct_fall / 100.0, 1.0 - header.slew_lower_threshold_pct_fall / 100.0)
+    };
+    let shares = &waveform.index_2;
+    if shares.len() < 2 || shares.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return setup(format!("normalized_driver_waveform {}: index_2 is not increasing", waveform.name));
+    }
+    let mut shape: Option<Vec<(f64, f64)>> = None;
+    for (row, times) in waveform.values.iter().enumerate() {
+        let at = |share: f64| table::interpolate(shares, times, share);
+        let span = at(upper) - at(lower);
+        if span <= 0.0 || times.len() != shares.len() {
+            return setup(format!("normalized_driver_waveform {}: row {} is garbled", waveform.name, row + 1));
+        }
+        let points: Vec<(f64, f64)> = times
+            .iter()
+            .zip(shares)
+            .map(|(time, share)| ((time - times[0]) / span * header.slew_derate_from_library, (share - shares[0]) / (shares[shares.len() - 1] - shares[0])))
+            .collect();
+        match &shape {
+            None => shape = Some(points),
+            Some(first) => {
+                if first.iter().zip(&points).any(|(a, b)| (a.0 - b.0).abs() > 1e-3 * (1.0 + a.0.abs())) {
+                    return setup(format!(
+                        "normalized_driver_waveform {} changes shape with the input transition; Tilk drives one shape scaled by it",
+                        waveform.name
+                    ));
+                }
+            }
+        }
+    }
+    shape.ok_or_else(|| Error::Setup(format!("normalized_driver_waveform {} has no values", waveform.name)))
+}
+
+fn supplies(cell: &Cell, corner: &Corner) -> String {
+    let mut lines = Vec::new();
+    for pg in &cell.pg_pin {
+        let volts = if pg.is_ground() { 0.0 } else { corner.vdd };
+        lines.push(format!("v{} {} 0 {volts}", node(&pg.name), node(&pg.name)));
+    }
+    lines.join("\n")
+}
+
+fn sides(state: &BTreeMap<String, bool>, corner: &Corner) -> String {
+    state
+        .iter()
+        .map(|(pin, level)| format!("vside_{} {} 0 {}", node(pin), node(pin), if *level { corner.vdd } else { 0.0 }))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+fn ports(setting: &Setting, cell: usize) -> Result<String> {
+    let subcircuit = &setting.subcircuits[cell];
+    let known: Vec<&str> = setting.cells[cell]
+        .pg_pin
+        .iter()
+        .map(|pg| pg.name.as_str())
+        .chain(setting.cells[cell].pin.iter().map(|pin| pin.name.as_str()))
+        .collect();
+    for port in &subcircuit.ports {
+        if !known.contains(&port.as_str()) {
+            return setup(format!("{}: the kit's port {port} is no pin or pg_pin of cells/lpflow.toml", subcircuit.name));
+        }
+    }
+    for name in &known {
+        if !subcircuit.ports.iter().any(|port| port == name) {
+            return setup(format!("{}: {name} of cells/lpflow.toml is no port of the kit's netlist", subcircuit.name));
+        }
+    }
+    Ok(subcircuit.ports.iter().map(|port| node(port)).collect::<Vec<_>>().join(" "))
+}
+
+/// The filled deck of one work item, with the cell's netlist beside it.
+pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Deck> {
+    let header = &setting.kit.header;
+    let corner = &setting.corner;
+    let (cell_index, name) = match item {
+        Work::Sweep(sweep) => (sweep.cell, {
+            let arc = &setting.arcs[sweep.cell][sweep.arc];
+            let edge = if sweep.output_rising { "rise" } else { "fall" };
+            format!("{}_{}_{}_{edge}_{}", setting.cells[sweep.cell].name, arc.related_pin, arc.pin, sweep.state)
+        }),
+        Work::Capacitance(capacitance) => (capacitance.cell, format!("{}_{}_capacitance", setting.cells[capacitance.cell].name, capacitance.pin)),
+    };
+    let cell = &setting.cells[cell_index];
+    let netlist_file = format!("{}.spice", cell.name);
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("cell", cell.name.clone());
+    values.insert("corner", corner.name.clone());
+    values.insert("models", setting.models.display().to_string());
+    values.insert("process", corner.process.clone());
+    values.insert("netlist", netlist_file.clone());
+    values.insert("temp", format!("{}", corner.temp));
+    values.insert("supplies", supplies(cell, corner));
+    values.insert("ports", ports(setting, cell_index)?);
+
+    let text = match item {
+        Work::Sweep(sweep) => {
+            let arc = &setting.arcs[sweep.cell][sweep.arc];
+            let input_rising = sweep.output_rising == (arc.sense == Sense::Positive);
+            let shape = driver_shape(header, input_rising)?;
+            let (from, to) = if input_rising { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
+            let mut pwl = vec![format!("0 {from} {} {from}", number(START))];
+            for (time, share) in shape.iter().skip(1) {
+                pwl.push(format!("'{}+slew*{time:.9}' {}", number(START), from + share * (to - from)));
+            }
+            let ramp = shape.last().unwrap().0;
+            let rail = if sweep.output_rising { corner.vdd } else { 0.0 };
+            let slews: Vec<String> = sweep.slews.iter().flat_map(|slew| sweep.loads.iter().map(move |_| number(slew * header.time_unit))).collect();
+            let loads: Vec<String> = sweep.slews.iter().flat_map(|_| sweep.loads.iter().map(|load| number(load * header.capacitance_unit))).collect();
+            let output = node(&arc.pin);
+            values.insert("related_pin", arc.related_pin.clone());
+            values.insert("pin", arc.pin.clone());
+            values.insert("edge", if sweep.output_rising { "cell_rise".into() } else { "cell_fall".into() });
+            values.insert("slew0", slews[0].clone());
+            values.insert("load0", loads[0].clone());
+            values.insert("sides", sides(&arc.states[sweep.state], corner));
+            values.insert("input", node(&arc.related_pin));
+            values.insert("pwl", pwl.join(" "));
+            values.insert("ramp", format!("{ramp:.9}"));
+            values.insert("output", output.clone());
+            values.insert("slews", slews.join(" "));
+            values.insert("loads", loads.join(" "));
+            values.insert("width", sweep.loads.len().to_string());
+            values.insert("tail", number(START));
+            values.insert("tailguesses", sweep.guesses.iter().map(|guess| number(guess.0)).collect::<Vec<_>>().join(" "));
+            values.insert("transitionguesses", sweep.guesses.iter().map(|guess| number(guess.1)).collect::<Vec<_>>().join(" "));
+            let (lower, upper) = (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise);
+            let (lower, upper) = if sweep.output_rising { (lower, upper) } else { (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) };
+            values.insert("lower", format!("{}", lower / 100.0 * corner.vdd));
+            values.insert("upper", format!("{}", upper / 100.0 * corner.vdd));
+            values.insert("tries", TRIES.to_string());
+            values.insert("start", number(START));
+            values.insert(
+                "settled",
+                if sweep.output_rising { format!("last > {}", 0.99 * rail) } else { format!("last < {}", 0.01 * corner.vdd) },
+            );
+            values.insert("near", format!("{}", if sweep.output_rising { 0.98 * corner.vdd } else { 0.02 * corner.vdd }));
+            values.insert("probes", format!("v({}) v({output}) i(vload) i(vin)", node(&arc.related_pin)));
+            templates.sweep.fill(&values)?
+        }
+        Work::Capacitance(capacitance) => {
+            let arcs = &setting.arcs[capacitance.cell];
+            let arc = arcs.iter().find(|arc| arc.related_pin == capacitance.pin).unwrap();
+            let slew = capacitance.slew * header.time_unit;
+            let rise = driver_shape(header, true)?;
+            let fall = driver_shape(header, false)?;
+            let mut edges = vec![format!("0 0 {} 0", number(START))];
+            for (time, share) in rise.iter().skip(1) {
+                edges.push(format!("{} {}", number(START + slew * time), share * corner.vdd));
+            }
+            let second = START + CAPACITANCE_WINDOW;
+            edges.push(format!("{} {}", number(second), corner.vdd));
+            for (time, share) in fall.iter().skip(1) {
+                edges.push(format!("{} {}", number(second + slew * time), corner.vdd * (1.0 - share)));
+            }
+            values.insert("pin", capacitance.pin.clone());
+            values.insert("sides", sides(&arc.states[0], corner));
+            values.insert("input", node(&capacitance.pin));
+            values.insert("edges", edges.join(" "));
+            values.insert("output", node(&arc.pin));
+            values.insert("load", number(capacitance.load * header.capacitance_unit));
+            values.insert("step", number(slew / 50.0));
+            values.insert("stop", number(second + CAPACITANCE_WINDOW));
+            values.insert("probes", format!("v({}) v({}) i(vin)", node(&capacitance.pin), node(&arc.pin)));
+            templates.capacitance.fill(&values)?
+        }
+    };
+    Ok(Deck { name, text, files: vec![(netlist_file, setting.subcircuits[cell_index].text.clone())] })
+}
+
+
 #[cfg(test)]
 mod tests {
+
     use super::*;
 
     fn template(text: &str) -> Template {

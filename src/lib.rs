@@ -1,5 +1,6 @@
 pub mod cells;
 pub mod characterize;
+pub mod content;
 pub mod corner;
 pub mod deck;
 pub mod error;
@@ -11,6 +12,8 @@ pub mod liberty;
 pub mod measure;
 pub mod ngspice;
 pub mod pending;
+pub mod plan;
+pub mod records;
 pub mod refine;
 pub mod table;
 pub mod writer;

@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use tilk::characterize::{self, Options};
 use tilk::error::Error;
+use tilk::records;
 
 const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES";
 
@@ -83,9 +84,9 @@ fn main() -> ExitCode {
         }
     };
     let records = [
-        characterize::write_misses(&options.build.join("misses.csv"), &outcome.misses),
-        characterize::write_runs(&options.build.join("runs.csv"), &outcome.runs),
-        characterize::write_refined(&options.build.join("refined.csv"), &outcome.refined),
+        records::write_misses(&options.build.join("misses.csv"), &outcome.misses),
+        records::write_runs(&options.build.join("runs.csv"), &outcome.runs),
+        records::write_refined(&options.build.join("refined.csv"), &outcome.refined),
     ];
     for result in records {
         if let Err(error) = result {

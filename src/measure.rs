@@ -1,6 +1,25 @@
 use std::path::Path;
 
-use crate::error::{run, Error, Result};
+use crate::deck::{self, driver_shape, node, Templates, CAPACITANCE_WINDOW, START, TRIES};
+use crate::error::{run, setup, Error, Result};
+use crate::function::Sense;
+use crate::header::Header;
+use crate::kit;
+use crate::ngspice::{self, Deck};
+use crate::plan::{self, Capacitance, Setting, Sweep, Work};
+use crate::table;
+
+/// Largest relative gap between the requested and the measured input transition or load.
+pub const GUARD: f64 = 0.01;
+
+/// delay and transition in seconds, row by row
+pub type Points = Vec<Vec<(f64, f64)>>;
+
+pub enum Measured {
+    Sweep(Points),
+    Capacitance { rise: f64, fall: f64 },
+}
+
 
 /// Columns of one wrdata file, written with wr_singlescale and wr_vecnames.
 #[derive(Debug, Clone)]
@@ -81,7 +100,7 @@ impl Waveform {
 
     pub fn value_at(&self, name: &str, time: f64) -> Result<f64> {
         let values = self.column(name)?;
-        Ok(interpolate(self.time(), values, time))
+        Ok(table::interpolate(self.time(), values, time))
     }
 
     pub fn last(&self, name: &str) -> Result<f64> {
@@ -100,23 +119,6 @@ pub fn crossings(time: &[f64], values: &[f64], level: f64, rising: bool) -> Vec<
         }
     }
     found
-}
-
-pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
-    if at <= time[0] {
-        return values[0];
-    }
-    for index in 1..time.len() {
-        if at <= time[index] {
-            let span = time[index] - time[index - 1];
-            if span <= 0.0 {
-                return values[index];
-            }
-            let share = (at - time[index - 1]) / span;
-            return values[index - 1] + share * (values[index] - values[index - 1]);
-        }
-    }
-    *values.last().unwrap()
 }
 
 pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
@@ -163,6 +165,193 @@ pub fn edge(wave: &Waveform, name: &str, rising: bool, low: f64, high: f64, thre
         return run(format!("{}: {name} crosses {:.4} V only after {:.4} V", wave.file, level(first), level(second)));
     };
     Ok(Edge { crossing, transition: end - start })
+}
+
+fn thresholds(header: &Header, rising: bool, output: bool) -> Thresholds {
+    let delay = match (rising, output) {
+        (true, true) => header.output_threshold_pct_rise,
+        (false, true) => header.output_threshold_pct_fall,
+        (true, false) => header.input_threshold_pct_rise,
+        (false, false) => header.input_threshold_pct_fall,
+    };
+    let (lower, upper) = if rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    };
+    Thresholds { delay: delay / 100.0, lower: lower / 100.0, upper: upper / 100.0 }
+}
+
+/// Measures one finished deck as its work item asks.
+pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+    match item {
+        Work::Sweep(sweep) => measure_sweep(setting, sweep, done, deck).map(Measured::Sweep),
+        Work::Capacitance(capacitance) => measure_capacitance(setting, capacitance, done, deck),
+    }
+}
+
+fn near(measured: f64, wanted: f64, floor: f64) -> bool {
+    (measured - wanted).abs() <= GUARD * wanted.abs() + floor
+}
+
+/// What a sweep deck was asked for, in seconds and farads, point k at slews[k / width] and loads[k % width].
+#[derive(Debug, Clone)]
+pub struct SweepSpec {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub input: String,
+    pub output: String,
+    pub input_rising: bool,
+    pub output_rising: bool,
+    pub vdd: f64,
+    pub input_thresholds: Thresholds,
+    pub output_thresholds: Thresholds,
+    pub slew_derate: f64,
+}
+
+pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
+    let header = &setting.kit.header;
+    let arc = &setting.arcs[sweep.cell][sweep.arc];
+    let input_rising = sweep.output_rising == (arc.sense == Sense::Positive);
+    SweepSpec {
+        slews: sweep.slews.iter().map(|slew| slew * header.time_unit).collect(),
+        loads: sweep.loads.iter().map(|load| load * header.capacitance_unit).collect(),
+        input: format!("v({})", node(&arc.related_pin)),
+        output: format!("v({})", node(&arc.pin)),
+        input_rising,
+        output_rising: sweep.output_rising,
+        vdd: setting.corner.vdd,
+        input_thresholds: thresholds(header, input_rising, false),
+        output_thresholds: thresholds(header, sweep.output_rising, true),
+        slew_derate: header.slew_derate_from_library,
+    }
+}
+
+fn measure_sweep(setting: &Setting, sweep: &Sweep, done: &ngspice::Finished, deck: &Deck) -> Result<Points> {
+    measure_points(&done.folder, &done.log, &deck.name, &sweep_spec(setting, sweep))
+}
+
+/// Delay and transition of every point of a sweep deck, in seconds. A point whose own waveform shows another
+/// input transition or load than requested fails the deck: alterparam can leave a sweep repeating its first point.
+pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<Points> {
+    let lines = ngspice::point_lines(log, deck)?;
+    let mut points = Vec::new();
+    for (row, wanted_slew) in spec.slews.iter().enumerate() {
+        let mut values = Vec::new();
+        for (column, wanted_load) in spec.loads.iter().enumerate() {
+            let index = row * spec.loads.len() + column;
+            let Some(line) = lines.iter().find(|line| line.index == index) else {
+                return run(format!("{deck}: ngspice stopped before point {index}: {}", ngspice::complaint(log)));
+            };
+            if !line.settled {
+                return run(format!("{deck}: point {index}: the output did not settle by {:.4e} s, after {TRIES} doublings", line.stop));
+            }
+            let wave = Waveform::read(&folder.join(format!("point{index}")))?;
+
+            // the alterparam guard
+            let driven = edge(&wave, &spec.input, spec.input_rising, 0.0, spec.vdd, spec.input_thresholds)?;
+            let measured_slew = driven.transition / spec.slew_derate;
+            if !near(measured_slew, *wanted_slew, 0.0) {
+                return run(format!(
+                    "{deck}: point {index}: the input transition measured {measured_slew:.4e} s against {wanted_slew:.4e} s requested"
+                ));
+            }
+            let swing = wave.last(&spec.output)? - wave.column(&spec.output)?[0];
+            let end = *wave.time().last().unwrap();
+            let measured_load = wave.integral("i(vload)", 0.0, end)? / swing;
+            if !near(measured_load, *wanted_load, 1e-17) {
+                return run(format!("{deck}: point {index}: the load measured {measured_load:.4e} F against {wanted_load:.4e} F requested"));
+            }
+
+            let out = edge(&wave, &spec.output, spec.output_rising, 0.0, spec.vdd, spec.output_thresholds)
+                .map_err(|error| Error::Run(format!("point {index}: {error}")))?;
+            values.push((out.crossing - driven.crossing, out.transition / spec.slew_derate));
+        }
+        points.push(values);
+    }
+    Ok(points)
+}
+
+fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+    let arcs = &setting.arcs[capacitance.cell];
+    let arc = arcs.iter().find(|arc| arc.related_pin == capacitance.pin).unwrap();
+    if !done.log.contains("tilk capacitance written") {
+        return run(format!("{}: ngspice wrote no waveform: {}", deck.name, ngspice::complaint(&done.log)));
+    }
+    let wave = Waveform::read(&done.folder.join("capacitance"))?;
+    let output = format!("v({})", node(&arc.pin));
+    let header = &setting.kit.header;
+    let ramp = |rising: bool| -> Result<f64> { Ok(capacitance.slew * header.time_unit * driver_shape(header, rising)?.last().unwrap().0) };
+    let second = START + CAPACITANCE_WINDOW;
+    let (rise, fall) = input_charge(&wave, &output, setting.corner.vdd, (START, START + ramp(true)?), (second, second + ramp(false)?))
+        .map_err(|error| Error::Run(format!("{}: {error}", deck.name)))?;
+    Ok(Measured::Capacitance { rise, fall })
+}
+
+/// rise_capacitance and fall_capacitance in farads: the charge into the pin while it ramps, less the standing
+/// current of the state that the edge leads to, over the swing. Each window is (start, end) of one input ramp.
+pub fn input_charge(wave: &Waveform, output: &str, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
+    let end = *wave.time().last().unwrap();
+    if !(0.0 <= rise.0 && rise.0 < rise.1 && rise.1 < fall.0 && fall.0 < fall.1 && fall.1 < end) {
+        return run(format!("{}: the edges {rise:?} and {fall:?} do not fit in the run of {end:.4e} s", wave.file));
+    }
+
+    // each edge must have settled before the next
+    for at in [fall.0, end] {
+        let volts = wave.value_at(output, at)?;
+        if volts.min(vdd - volts) > 0.01 * vdd {
+            return run(format!("{}: {output} is at {volts:.4} V at {at:.4e} s, not settled", wave.file));
+        }
+    }
+    // standing currents as means over the last tenth of each settled stretch, which ngspice rings across
+    let current = wave.column("i(vin)")?;
+    let peak = current.iter().fold(0.0f64, |most, value| most.max(value.abs()));
+    let mean = |from: f64, to: f64| -> Result<f64> { Ok(wave.integral("i(vin)", from, to)? / (to - from)) };
+    let standing_high = mean(fall.0 - 0.1 * (fall.0 - rise.1), fall.0)?;
+    let standing_low = mean(end - 0.1 * (end - fall.1), end)?;
+    for standing in [standing_high, standing_low] {
+        if standing.abs() > 1e-3 * peak {
+            return run(format!("{}: the input current {standing:.3e} A has not settled", wave.file));
+        }
+    }
+
+    // the source's current counts positive into its own terminal, so a rising pin draws a negative one
+    let rising = -(wave.integral("i(vin)", rise.0, rise.1)? - standing_high * (rise.1 - rise.0)) / vdd;
+    let falling = (wave.integral("i(vin)", fall.0, fall.1)? - standing_low * (fall.1 - fall.0)) / vdd;
+    if rising <= 0.0 || falling <= 0.0 {
+        return run(format!("{}: the input charge has the wrong sign (rise {rising:.3e} F, fall {falling:.3e} F)", wave.file));
+    }
+    Ok((rising, falling))
+}
+
+
+/// One sweep deck of a cell's arc over the given index points (library units), and what it is asked for.
+pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, output_rising: bool, slews: &[f64], loads: &[f64]) -> Result<(Deck, SweepSpec)> {
+    let chosen = plan::choose(root, &[cell.to_string()])?;
+    let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;
+    let Some(arc) = setting.arcs[0].iter().position(|arc| arc.related_pin == related_pin) else {
+        return setup(format!("{cell} has no arc from {related_pin}"));
+    };
+    let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
+    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses };
+    let deck = deck::deck(&setting, &Work::Sweep(sweep.clone()), &Templates::read(root)?)?;
+    Ok((deck, sweep_spec(&setting, &sweep)))
+}
+
+/// rise_capacitance and fall_capacitance of one pin in farads, from the capacitance deck alone.
+pub fn input_capacitance(root: &Path, folder: &Path, cell: &str, corner: &str, pin: &str) -> Result<(f64, f64)> {
+    let chosen = plan::choose(root, &[cell.to_string()])?;
+    let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;
+    let Some(item) = plan::plan(&setting)?.into_iter().find(|item| matches!(item, Work::Capacitance(found) if found.pin == pin)) else {
+        return setup(format!("{cell} has no input {pin}"));
+    };
+    let deck = deck::deck(&setting, &item, &Templates::read(root)?)?;
+    std::fs::create_dir_all(folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+    let done = ngspice::run_deck(folder, &deck)?;
+    match measure(&setting, &item, &done, &deck)? {
+        Measured::Capacitance { rise, fall } => Ok((rise, fall)),
+        Measured::Sweep(_) => unreachable!("a capacitance deck measures capacitance"),
+    }
 }
 
 #[cfg(test)]
@@ -233,5 +422,47 @@ mod tests {
         assert!(Waveform::parse(" time v(y)\n0 0\n1e-9 1.x\n", "text.txt").is_err());
         assert!(Waveform::parse(" time v(y)\n0 0\n", "one.txt").is_err());
         assert!(Waveform::read(Path::new("no/such/point.txt")).is_err());
+    }
+
+    /// The input rises over [20 ps, 120 ps] and falls over [2020 ps, 2120 ps] drawing constant currents, and the output
+    /// falls and rises after each.
+    fn charge_wave(rise_farads: f64, fall_farads: f64, settled: bool) -> Waveform {
+        let mut text = String::from(" time v(y) i(vin)\n");
+        for step in 0..=4000 {
+            let time = step as f64 * 1e-12;
+            let inside = |from: f64, to: f64| time > from + 0.5e-12 && time < to - 0.5e-12;
+            let current = if inside(20e-12, 120e-12) {
+                -rise_farads * 1.8 / 100e-12
+            } else if inside(2020e-12, 2120e-12) {
+                fall_farads * 1.8 / 100e-12
+            } else {
+                0.0
+            };
+            let output = if time < 120e-12 || time >= 2120e-12 { 1.8 } else if settled { 0.0 } else { 0.9 };
+            text += &format!("{time:e} {output} {current:e}\n");
+        }
+        Waveform::parse(&text, "charge.txt").unwrap()
+    }
+
+    fn charges(wave: &Waveform) -> Result<(f64, f64)> {
+        input_charge(wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
+    }
+
+    #[test]
+    fn rise_and_fall_charges_keep_their_edges() {
+        let (rise, fall) = charges(&charge_wave(3e-15, 2e-15, true)).unwrap();
+        // the sampled edges of the synthetic current lose 1 ps of each 100 ps window
+        assert!((rise - 3e-15).abs() < 0.05e-15 && (fall - 2e-15).abs() < 0.05e-15, "{rise:e} {fall:e}");
+        let (rise, fall) = charges(&charge_wave(2e-15, 3e-15, true)).unwrap();
+        assert!((rise - 2e-15).abs() < 0.05e-15 && (fall - 3e-15).abs() < 0.05e-15, "{rise:e} {fall:e}");
+    }
+
+    #[test]
+    fn unsettled_or_backward_charge_fails() {
+        assert!(charges(&charge_wave(3e-15, 2e-15, false)).unwrap_err().to_string().contains("not settled"));
+        assert!(charges(&charge_wave(-3e-15, 2e-15, true)).unwrap_err().to_string().contains("wrong sign"));
+        let wave = charge_wave(3e-15, 2e-15, true);
+        assert!(input_charge(&wave, "v(x)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
+        assert!(input_charge(&wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
     }
 }

@@ -1,3 +1,9 @@
+use std::collections::BTreeMap;
+
+use crate::deck::START;
+use crate::error::{run, Error, Result};
+use crate::measure::Points;
+use crate::plan::{Sweep, Work};
 use crate::table::Table;
 
 /// Refinement bound: an interval is split where the predicted bilinear error passes this share or this floor.
@@ -11,6 +17,11 @@ impl Bound {
     pub fn exceeded(&self, error: f64, value: f64) -> bool {
         error.abs() > (self.share * value.abs()).max(self.floor)
     }
+}
+
+/// The bound of a library, in its time unit where the floor applies.
+pub fn bound(time_unit: f64) -> Bound {
+    Bound { share: 0.015, floor: 0.6e-12 / time_unit }
 }
 
 /// Passes of refinement, and points added inside one kit interval at most.
@@ -77,36 +88,71 @@ pub fn predict(table: &Table) -> Prediction {
     Prediction { along_1, along_2: row_errors, centre }
 }
 
+/// A place whose predicted error passes the bound: the midpoint of interval i of index_1 at column j, the midpoint
+/// of interval j of index_2 at row i, or the centre of grid cell (i, j).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Flag {
+    Along1(usize, usize),
+    Along2(usize, usize),
+    Centre(usize, usize),
+}
+
+impl Flag {
+    /// (input transition, load) of the place in a table's index.
+    pub fn point(&self, table: &Table) -> (f64, f64) {
+        let middle = |index: &[f64], at: usize| (index[at] + index[at + 1]) / 2.0;
+        match *self {
+            Flag::Along1(i, j) => (middle(&table.index_1, i), table.index_2[j]),
+            Flag::Along2(i, j) => (table.index_1[i], middle(&table.index_2, j)),
+            Flag::Centre(i, j) => (middle(&table.index_1, i), middle(&table.index_2, j)),
+        }
+    }
+}
+
+/// Every place of one table whose predicted error passes the bound.
+pub fn flags(table: &Table, bound: Bound) -> Vec<Flag> {
+    let mut found = Vec::new();
+    let prediction = predict(table);
+    let value = |i: usize, j: usize| table.values[i][j];
+    for (i, columns) in prediction.along_1.iter().enumerate() {
+        for (j, error) in columns.iter().enumerate() {
+            if bound.exceeded(*error, (value(i, j) + value(i + 1, j)) / 2.0) {
+                found.push(Flag::Along1(i, j));
+            }
+        }
+    }
+    for (i, intervals) in prediction.along_2.iter().enumerate() {
+        for (j, error) in intervals.iter().enumerate() {
+            if bound.exceeded(*error, (value(i, j) + value(i, j + 1)) / 2.0) {
+                found.push(Flag::Along2(i, j));
+            }
+        }
+    }
+    for (i, intervals) in prediction.centre.iter().enumerate() {
+        for (j, (part_1, part_2)) in intervals.iter().enumerate() {
+            let middle = (value(i, j) + value(i + 1, j) + value(i, j + 1) + value(i + 1, j + 1)) / 4.0;
+            if bound.exceeded(part_1 + part_2, middle) {
+                found.push(Flag::Centre(i, j));
+            }
+        }
+    }
+    found
+}
+
 /// Intervals of index_1 and of index_2 whose predicted error passes the bound, in any of the tables.
 pub fn flagged(tables: &[&Table], bound: Bound) -> (Vec<usize>, Vec<usize>) {
     let mut first = Vec::new();
     let mut second = Vec::new();
     for table in tables {
-        let found = predict(table);
-        let value = |i: usize, j: usize| table.values[i][j];
-        for (i, columns) in found.along_1.iter().enumerate() {
-            for (j, error) in columns.iter().enumerate() {
-                if bound.exceeded(*error, (value(i, j) + value(i + 1, j)) / 2.0) {
+        for flag in flags(table, bound) {
+            match flag {
+                Flag::Along1(i, _) => first.push(i),
+                Flag::Along2(_, j) => second.push(j),
+                // both axes, so that the new row and column meet at the centre and can confirm it
+                Flag::Centre(i, j) => {
                     first.push(i);
-                }
-            }
-        }
-        for (i, intervals) in found.along_2.iter().enumerate() {
-            for (j, error) in intervals.iter().enumerate() {
-                if bound.exceeded(*error, (value(i, j) + value(i, j + 1)) / 2.0) {
                     second.push(j);
                 }
-            }
-        }
-        for (i, intervals) in found.centre.iter().enumerate() {
-            for (j, (part_1, part_2)) in intervals.iter().enumerate() {
-                let middle = (value(i, j) + value(i + 1, j) + value(i, j + 1) + value(i + 1, j + 1)) / 4.0;
-                if !bound.exceeded(part_1 + part_2, middle) {
-                    continue;
-                }
-                // both axes, so that the new row and column meet at the centre and can confirm it
-                first.push(i);
-                second.push(j);
             }
         }
     }
@@ -131,6 +177,199 @@ pub fn new_points(index: &[f64], kit: &[f64], intervals: &[usize]) -> Vec<f64> {
         }
     }
     found
+}
+
+/// One output edge of one arc: its grid as refined so far and the measured points of every side state.
+#[derive(Debug, Clone)]
+pub struct Surface {
+    pub cell: usize,
+    pub arc: usize,
+    pub output_rising: bool,
+    pub template: String,
+    pub kit_slews: Vec<f64>,
+    pub kit_loads: Vec<f64>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// (slew, load) bits to (delay, transition) in seconds, one map for each side state
+    pub points: Vec<BTreeMap<(u64, u64), (f64, f64)>>,
+}
+
+/// The new index points of one pass of one surface, with the tables they were predicted from.
+pub struct Asked {
+    pub surface: usize,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub delay: Table,
+    pub transition: Table,
+}
+
+impl Surface {
+    pub fn new(cell: usize, arc: usize, output_rising: bool, (slews, loads, template): (Vec<f64>, Vec<f64>, String), states: usize) -> Surface {
+        Surface {
+            cell,
+            arc,
+            output_rising,
+            template,
+            kit_slews: slews.clone(),
+            kit_loads: loads.clone(),
+            slews,
+            loads,
+            points: vec![BTreeMap::new(); states],
+        }
+    }
+
+    /// delay and transition in seconds of the side state with the largest delay, and that state's transition
+    pub fn slowest(&self, slew: f64, load: f64) -> Result<(f64, f64)> {
+        let key = (slew.to_bits(), load.to_bits());
+        let mut worst: Option<(f64, f64)> = None;
+        for state in &self.points {
+            let Some(found) = state.get(&key) else { return run(format!("no measured point at slew {slew}, load {load}")) };
+            if worst.is_none_or(|seen| found.0 > seen.0) {
+                worst = Some(*found);
+            }
+        }
+        worst.ok_or_else(|| Error::Run("an arc without a side state".into()))
+    }
+
+    /// delay and transition tables in library units
+    pub fn tables(&self, time: f64) -> Result<(Table, Table)> {
+        let mut delay = Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values: Vec::new() };
+        let mut transition = delay.clone();
+        for slew in &self.slews {
+            let (mut delays, mut transitions) = (Vec::new(), Vec::new());
+            for load in &self.loads {
+                let (found_delay, found_transition) = self.slowest(*slew, *load)?;
+                delays.push(found_delay / time);
+                transitions.push(found_transition / time);
+            }
+            delay.values.push(delays);
+            transition.values.push(transitions);
+        }
+        Ok((delay, transition))
+    }
+
+    /// First tail and expected output transition of a new point from the measured points around it: the longest
+    /// settling and the shortest transition, so that neither the stop nor the step is too short. ramp is in seconds.
+    pub fn guess(&self, state: usize, slew: f64, load: f64, ramp: f64) -> (f64, f64) {
+        let around = |index: &[f64], value: f64| -> Vec<f64> {
+            let below = index.iter().copied().filter(|point| *point <= value).last();
+            let above = index.iter().copied().find(|point| *point >= value);
+            below.into_iter().chain(above).collect()
+        };
+        let (mut tail, mut transition) = (0.0f64, f64::INFINITY);
+        for near_slew in around(&self.slews, slew) {
+            for near_load in around(&self.loads, load) {
+                if let Some((delay, found)) = self.points[state].get(&(near_slew.to_bits(), near_load.to_bits())) {
+                    tail = tail.max(1.5 * (delay + 3.0 * found - ramp / 2.0));
+                    transition = transition.min(*found);
+                }
+            }
+        }
+        if transition.is_finite() {
+            (tail.max(START), transition)
+        } else {
+            (0.0, 0.0)
+        }
+    }
+
+    pub fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points) {
+        for (slew, row) in slews.iter().zip(points) {
+            for (load, value) in loads.iter().zip(row) {
+                self.points[state].insert((slew.to_bits(), load.to_bits()), *value);
+            }
+        }
+    }
+
+    /// A sweep of one side state over the given points, each with its first tail and step from its neighbours.
+    /// ramp_per_slew is the driver ramp's length per unit of input transition.
+    fn sweep(&self, state: usize, slews: &[f64], loads: &[f64], time: f64, ramp_per_slew: f64) -> Work {
+        let mut guesses = Vec::new();
+        for slew in slews {
+            for load in loads {
+                guesses.push(self.guess(state, *slew, *load, slew * time * ramp_per_slew));
+            }
+        }
+        Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses })
+    }
+
+    /// The sweeps of one refinement pass: a new row at every load, new ones too, and a new column at every old
+    /// input transition; None where nothing is flagged or every flagged kit interval is full.
+    pub fn ask(&self, index: usize, bound: Bound, time: f64, ramp_per_slew: f64) -> Result<Option<(Asked, Vec<Work>)>> {
+        let (delay, transition) = self.tables(time)?;
+        let (first, second) = flagged(&[&delay, &transition], bound);
+        let new_slews = new_points(&self.slews, &self.kit_slews, &first);
+        let new_loads = new_points(&self.loads, &self.kit_loads, &second);
+        if new_slews.is_empty() && new_loads.is_empty() {
+            return Ok(None);
+        }
+        let mut every_load = self.loads.clone();
+        every_load.extend(&new_loads);
+        every_load.sort_by(f64::total_cmp);
+        let mut work = Vec::new();
+        for state in 0..self.points.len() {
+            if !new_slews.is_empty() {
+                work.push(self.sweep(state, &new_slews, &every_load, time, ramp_per_slew));
+            }
+            if !new_loads.is_empty() {
+                work.push(self.sweep(state, &self.slews, &new_loads, time, ramp_per_slew));
+            }
+        }
+        Ok(Some((Asked { surface: index, slews: new_slews, loads: new_loads, delay, transition }, work)))
+    }
+
+    /// Keeps a new index point only where the simulation confirms the predicted error.
+    pub fn keep(&mut self, asked: &Asked, bound: Bound, time: f64) -> Result<()> {
+        let old_slews = self.slews.clone();
+        let old_loads = self.loads.clone();
+        let confirmed = |surface: &Surface, slew: f64, load: f64| -> Result<bool> {
+            let (found_delay, found_transition) = surface.slowest(slew, load)?;
+            let (found_delay, found_transition) = (found_delay / time, found_transition / time);
+            Ok(bound.exceeded(asked.delay.at(slew, load) - found_delay, found_delay)
+                || bound.exceeded(asked.transition.at(slew, load) - found_transition, found_transition))
+        };
+        let mut kept_slews = Vec::new();
+        let mut kept_loads = Vec::new();
+        for slew in &asked.slews {
+            for load in &old_loads {
+                if confirmed(self, *slew, *load)? {
+                    kept_slews.push(*slew);
+                }
+            }
+        }
+        for load in &asked.loads {
+            for slew in &old_slews {
+                if confirmed(self, *slew, *load)? {
+                    kept_loads.push(*load);
+                }
+            }
+        }
+
+        // a centre confirms both of its new index points
+        for slew in &asked.slews {
+            for load in &asked.loads {
+                if confirmed(self, *slew, *load)? {
+                    kept_slews.push(*slew);
+                    kept_loads.push(*load);
+                }
+            }
+        }
+        for (index, kept) in [(&mut self.slews, kept_slews), (&mut self.loads, kept_loads)] {
+            for point in kept {
+                if !index.contains(&point) {
+                    index.push(point);
+                }
+            }
+        }
+        self.slews.sort_by(f64::total_cmp);
+        self.loads.sort_by(f64::total_cmp);
+        Ok(())
+    }
+}
+
+/// Puts a sweep's measured points into its surface.
+pub fn merge(surfaces: &mut [Surface], sweep: &Sweep, points: &Points) {
+    let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
+    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, points);
 }
 
 #[cfg(test)]
@@ -218,5 +457,32 @@ mod tests {
         assert_eq!(new_points(&refined, &kit, &[0, 1, 2, 3]), vec![1.0, 12.0]);
         let full = [0.0, 2.0, 4.0, 6.0, 8.0];
         assert_eq!(new_points(&full, &kit, &[0, 3]), Vec::<f64>::new());
+    }
+
+    fn surface(states: Vec<BTreeMap<(u64, u64), (f64, f64)>>) -> Surface {
+        Surface {
+            cell: 0,
+            arc: 0,
+            output_rising: true,
+            template: "del_1_7_7".into(),
+            kit_slews: vec![1.0],
+            kit_loads: vec![2.0],
+            slews: vec![1.0],
+            loads: vec![2.0],
+            points: states,
+        }
+    }
+
+    #[test]
+    fn slowest_side_state_keeps_its_own_transition() {
+        let key = (1.0f64.to_bits(), 2.0f64.to_bits());
+        let quick: BTreeMap<_, _> = [(key, (2e-9, 5e-9))].into();
+        let slow: BTreeMap<_, _> = [(key, (3e-9, 1e-9))].into();
+        for states in [vec![quick.clone(), slow.clone()], vec![slow.clone(), quick.clone()]] {
+            let (delay, transition) = surface(states).tables(1e-9).unwrap();
+            assert_eq!((delay.values[0][0], transition.values[0][0]), (3.0, 1.0));
+        }
+        let missing = surface(vec![slow, BTreeMap::new()]);
+        assert!(missing.tables(1e-9).is_err());
     }
 }

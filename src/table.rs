@@ -46,6 +46,24 @@ impl Table {
     }
 }
 
+/// Linear interpolation of values over an increasing index, held at the end values outside it.
+pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
+    if at <= time[0] {
+        return values[0];
+    }
+    for index in 1..time.len() {
+        if at <= time[index] {
+            let span = time[index] - time[index - 1];
+            if span <= 0.0 {
+                return values[index];
+            }
+            let share = (at - time[index - 1]) / span;
+            return values[index - 1] + share * (values[index] - values[index - 1]);
+        }
+    }
+    *values.last().unwrap()
+}
+
 /// The largest load at which every row of every transition table stays at or under the limit, interpolated along
 /// index_2 and never beyond its last point. Only input transitions up to slew_limit count, with a row interpolated at
 /// slew_limit where the index passes it, since a larger input transition is itself a violation.

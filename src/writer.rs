@@ -1,4 +1,4 @@
-use crate::characterize::Content;
+use crate::content::Content;
 use crate::header::Header;
 use crate::liberty::{Group, Item};
 use crate::table::Table;

@@ -3,7 +3,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use tilk::characterize::input_capacitance;
+use tilk::measure::input_capacitance;
 use tilk::deck::Template;
 use tilk::kit;
 

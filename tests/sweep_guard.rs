@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use tilk::characterize::{measure_points, sweep_deck};
+use tilk::measure::{measure_points, sweep_deck};
 use tilk::ngspice::run_deck;
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
@@ -43,7 +43,7 @@ fn sweep_whose_points_repeat_fails() {
 
 #[test]
 fn missing_or_garbled_point_line_fails() {
-    let spec = tilk::characterize::SweepSpec {
+    let spec = tilk::measure::SweepSpec {
         slews: vec![10e-12],
         loads: vec![0.5e-15],
         input: "v(a)".into(),
