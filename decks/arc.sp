@@ -75,7 +75,7 @@ while k < count
   * stop where the output has settled, doubling the tail at most {tries} times
   let settled = 0
   let tries = 0
-  while settled = 0 and tries < {tries}
+  while settled = 0 and tries <= {tries}
     let stop = {start} + ramp + tail
     if estimate > 0
       let step = estimate / 50

@@ -12,20 +12,24 @@ Flow
 
 For each corner, ``tilk characterize`` runs these steps.
 
-=========  ==============================================================  ===========================================
-step       reads                                                           writes
-=========  ==============================================================  ===========================================
-plan       cells/lpflow.toml, the kit's Liberty header and grids, its LEF  one sweep for each arc, side state and edge,
-                                                                           one capacitance deck for each input
-decks      decks/arc.sp, decks/capacitance.sp                              the filled decks
-run        the decks                                                       ngspice output, one run folder a worker
-measure    the waveform file of every point                                delay, transition and charge
-refine     the measured tables                                             new index points, simulated as in run
-write      the tables                                                      build/liberty/CORNER/CELL.lib
-=========  ==============================================================  ===========================================
+=========  ===================  =====================================================  ====================================
+step       module               reads                                                  writes
+=========  ===================  =====================================================  ====================================
+plan       src/plan.rs          cells/lpflow.toml, the kit's Liberty header and        one sweep for each arc, side state
+                                grids, its LEF                                         and edge, one capacitance deck for
+                                                                                       each input
+decks      src/deck.rs          decks/arc.sp, decks/capacitance.sp                     the filled decks
+run        src/ngspice.rs       the decks                                              ngspice output, one run folder a
+                                                                                       worker
+measure    src/measure.rs       the waveform file of every point                       delay, transition and charge
+refine     src/refine.rs        the measured tables                                    new index points, simulated as in run
+write      src/content.rs,      the tables                                             build/liberty/CORNER/CELL.lib
+           src/writer.rs
+=========  ===================  =====================================================  ====================================
 
-Every run also writes build/runs.csv (deck, points, ngspice seconds), build/refined.csv (index points added to each
-arc and edge) and build/misses.csv (one row for each failed deck).
+src/characterize.rs holds the loop over corners that runs these steps. Every run also writes, through
+src/records.rs, build/runs.csv (deck, points, ngspice seconds), build/refined.csv (index points added to each arc and
+edge, and the places still flagged) and build/misses.csv (one row for each failed deck).
 
 Cells and arcs
 --------------
@@ -52,12 +56,21 @@ Header and grids
 The written header is the kit's: technology, delay_model, the units, the standard default attributes, the
 operating_conditions, nom_process, nom_voltage, nom_temperature, voltage_map, the input, output and slew thresholds,
 slew_derate_from_library, the lu_table_template and power_lut_template groups and the normalized_driver_waveform.
-Attributes that the kit introduces with ``define`` are not copied. Each table starts from the kit's index_1
+Each cell names that waveform in driver_waveform_rise and driver_waveform_fall, on the cell group as the kit writes
+them, so that a reader applies to every input pin the waveform that the tables were made with. Attributes that the kit
+introduces with ``define`` are not copied. Each table starts from the kit's index_1
 (input_net_transition) and index_2 (total_output_net_capacitance) of that cell, arc and edge, whatever their range: the
 slow corner's grids reach past the kit's own max_capacitance and are characterised like any other.
 
-A missing kit file, a garbled line or a missing threshold stops Tilk with status 2 and a message naming the file and
-line.
+Every corner's header and grids are read before any deck runs. A missing kit file, a garbled line or a missing
+attribute stops Tilk with status 2 and a message naming the file and line, and so does a number that parses but cannot
+be used:
+
+* each input, output and slew threshold must lie strictly between 0 and 100 percent, and each lower slew threshold
+  below its upper one;
+* slew_derate_from_library and default_max_transition must be above 0;
+* time_unit, voltage_unit and leakage_power_unit must be one of Liberty's values (1ps to 1ns, 1mV to 1V, 1pW to 1W),
+  and capacitive_load_unit a size above 0 in ff or pf.
 
 Decks
 -----
@@ -80,7 +93,8 @@ transition and the load (charge through the load's source over the output swing)
 either differs from the request by more than 1 percent (``GUARD``).
 
 The stop time follows each point. A point runs to the end of its input ramp plus a tail, and the run is repeated with
-the tail doubled, at most 10 times (``TRIES``), until the output lies within 1 percent of its final rail. The first
+the tail doubled until the output lies within 1 percent of its final rail. The tail is doubled at most 10 times
+(``TRIES``), so the longest tail is 20.48 ns. The first
 tail of a point is 1.5 times the settling time of the same load in the previous row (or the previous load's, scaled by
 the ratio of loads), and never under 20 ps. A refinement deck is given each point's first tail from the measured
 points around it (their longest settling), since its first point has no row above it.
@@ -88,11 +102,8 @@ points around it (their longest settling), since its first point has no row abov
 The transient step is bounded to one fiftieth of the expected output transition: the measured transition of the same
 load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. A
 refinement deck is given the shortest transition of the measured points around each point. The input transition does
-not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. The earlier rule,
-one fiftieth of the smaller of the input transition and a third of the tail, took 57 s for one point of isobufsrc_16 at
-ss_100C_1v60 (5 ns input, 0.5 fF; finding D4 of the design review). Both KAPWR cells at tt_025C_1v80 characterised under
-the earlier rule and this one differ by at most 0.04 percent (0.37 ps) at their common index points. Each settled point writes its waveform with ``wrdata`` and echoes
-``tilk point K settled S stop T``.
+not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. Each settled point
+writes its waveform with ``wrdata`` and echoes ``tilk point K settled S stop T``.
 
 decks/capacitance.sp drives one input up and, 2 ns later, down again, with the side state of its first arc and the
 output loaded with the smallest index load. Its input transition is the kit index point nearest 50 ps.
@@ -112,6 +123,7 @@ rise_transition, fall_transition  time between the slew thresholds of the output
                                   slew_derate_from_library
 rise_capacitance,                 charge into the pin while its input ramp lasts, less the standing current of
 fall_capacitance                  the state that the edge leads to, divided by the swing; capacitance is their mean
+                                  (see below)
 max_capacitance                   the largest load at which every rise_transition and fall_transition row up to
                                   the input pins' max_transition (a row interpolated at that value where the grid
                                   passes it) stays within default_max_transition, by linear interpolation along
@@ -119,12 +131,31 @@ max_capacitance                   the largest load at which every rise_transitio
 max_transition                    the header's default_max_transition, on every pin
 ================================  ================================================================================
 
-The capacitance window is the input ramp, so the charge that still flows while the output settles is left out. With
-the whole window both edges would move the same charge, the difference of two static states, and rise_capacitance
-would equal fall_capacitance by construction.
+rise_capacitance is the charge that flows into the pin while its rising input ramp lasts, from the first to the last
+point of the driver waveform, less the standing current of the high state over the same time, divided by the swing.
+fall_capacitance is taken in the same way over the falling ramp, with the standing current of the low state. The input
+transition is the kit index point nearest 50 ps, the other inputs hold the side state of the pin's first arc, and the
+output carries the smallest index load, so that it settles well inside each 2 ns window. The window is the ramp
+because the driving cell's delay and transition are set while the ramp lasts, and charge drawn after it comes from a
+net that has already reached its rail. Over the whole 2 ns window both edges would move the same charge, the
+difference between two static states, so rise_capacitance would equal fall_capacitance by construction and a swapped
+edge could not show.
+
+In a two-stage cell the charge after the ramp is larger. For clkbufkapwr_8 pin A at tt_025C_1v80 (53.1 ps input
+transition, 0.5 fF load) the ramp gives rise_capacitance 3.088 fF and fall_capacitance 2.870 fF, with a mean of
+2.979 fF, while the whole window gives 3.417 fF on both edges. The difference (0.33 fF on the rising edge, 0.55 fF on
+the falling one) flows after the 88.6 ps ramp has ended, while the inner stage and then the output stage switch. These
+figures are printed by ``cargo test --release --locked --test capacitance buffer_edges_match_charge_deck --
+--nocapture``.
 
 The standing current is the mean over the last tenth of the settled stretch, because the source's current rings
-around zero by some picoamperes from one time step to the next.
+around zero by some picoamperes from one time step to the next. It must lie within 0.1 percent of the peak input
+current, and the output within 1 percent of its rail at the end of each window.
+
+max_capacitance is capped at the last characterised load, as the kit's own value is, because the library vouches for
+no load past its grid. At tt_025C_1v80 both KAPWR cells are capped there (the worse output transition at a 1.5 ns input
+is 1.342 ns for clkinvkapwr_1 at 191.4 fF and 1.255 ns for clkbufkapwr_8 at 950.3 fF), and the transition limit binds
+only at corners whose grids reach further.
 
 Refinement
 ----------
@@ -142,8 +173,15 @@ index_2 interval a new column at every input transition. A new index point is ke
 confirms an error past the bound against the table before the pass: a new row by its points at the old loads, a new
 column by its points at the old input transitions, and a new row and column together by the point where they meet.
 There are at most two passes (``PASSES``) and at most three added points inside one kit interval (``MOST_ADDED``), so
-the cost is fixed by count. Every kit index point stays in the table. build/refined.csv counts the added points of each
-arc and edge, and the intervals whose prediction still passes the bound after the last pass.
+the cost is fixed by count. Every kit index point stays in the table.
+
+An interval can still be predicted past the bound after the last pass, where its kit interval already holds three
+added points. Every place that is still flagged (an interval's midpoint or a cell's centre) is then simulated once, on
+every side state, and the written table is compared with the slowest state there. A place whose delay or transition
+is off by more than the specification's bound (5 percent or 2 ps, whichever is larger) is a miss of its arc: the arc
+is left out of the library, both edges, and Tilk exits with status 3. build/refined.csv has a row for each arc and
+edge with the added index points, the intervals still flagged, the places simulated, and the worst of them (its table,
+index point and error in percent and ps) with ``left_out`` yes or no.
 
 Failure handling
 ----------------
@@ -156,17 +194,25 @@ arc, point, deck and ngspice's message, and the other cells go on.
 =======  =======================================================================================
 status   meaning
 =======  =======================================================================================
-0        every requested library was written
-3        cells were lost (build/misses.csv)
+0        every requested library was written with every arc
+3        cells were lost (build/misses.csv) or arcs left out (build/refined.csv)
 2        Tilk could not run: a missing kit file or tool, a garbled cell file, header or template
 =======  =======================================================================================
 
-``make characterize`` goes on after status 3, so that signoff fails every lost cell that signoff/pending does not
-name, and stops on any other failure. Because a row written before the cell was built would also keep a lost cell
-open, ``tilk pending signoff/pending build/misses.csv`` (run by CI) fails unless every cell lost in the build stands
-under its own row tilk:liberty:CELL/CORNER/present whose reason begins with ``lost:``. It also fails where a row of
-signoff's arcs or reference check stands, or an own accuracy row (own:paths, own:unseen, own:kit_median) whose reason
-does not begin with ``not built:``.
+``make characterize`` goes on after status 3 and stops on any other failure. The STA tests then read the libraries that
+were written, and signoff fails every lost cell that signoff/pending does not name. A row written before the cell was
+built would also keep a lost cell open, so ``tilk pending signoff/pending build/misses.csv build/refined.csv`` (run by
+CI) names every cell lost in the build that does not stand under its own row tilk:liberty:CELL/CORNER/present whose
+reason begins with ``lost:``, and every arc left out that does not stand under own:arc:CELL/CORNER/RELATED-PIN whose
+reason begins with ``miss:``, and fails. It also fails where a row of signoff's arcs or reference check stands, or an
+own accuracy row (own:paths, own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
+
+Releases
+--------
+
+No release is cut while signoff/pending holds a row, whatever part of the work the row belongs to. The extracted
+netlists, the hdll twins and the second corner set are therefore built, in that order, after the path design and before
+the first release.
 
 Verification
 ------------
@@ -179,11 +225,23 @@ functions and senses against the transistors
 delay and slew at grid points, between        signoff, check arcs (5 percent or 2 ps)
 points and at bends
 median error against the kit's tables         signoff, check reference (25 percent for plain netlists)
-capacitance                                   signoff within a factor of 1.35; tests/capacitance.rs against an
-                                              AC simulation (2 percent) and a hand calculation from the gate
-                                              areas
-max_capacitance                               sta/max_capacitance.tcl: OpenSTA flags a load 1 percent above it
-                                              and none 1 percent below
-the alterparam guard                          tests/sweep_guard.rs runs the hazard form and must fail
+capacitance                                   signoff within a factor of 1.35; tests/capacitance.rs: clkinvkapwr_1
+                                              against an AC simulation (2 percent) and a hand calculation from
+                                              the gate areas, clkbufkapwr_8 rise_capacitance and
+                                              fall_capacitance against a second deck of the same definition
+                                              whose charges ngspice integrates (1 percent, against 7.6 percent
+                                              between the edges)
+max_capacitance                               tests/max_capacitance.rs: each KAPWR cell simulated at a 1.5 ns
+                                              input and the written value, both edges, in the form of the
+                                              rule that sets it; and the rule with a 1.0 ns limit that binds
+                                              inside the grid, at the limit within 1 percent and past it
+                                              2 percent above
+max_capacitance read by OpenSTA               sta/max_capacitance.tcl, a reading test: OpenSTA flags a load
+                                              1 percent above the written value and none 1 percent below
+impossible header numbers                     src/header.rs unit tests, and tests/kit_header.rs runs Tilk on
+                                              a copied kit with one bad number (status 2, no ngspice run)
+the alterparam guard and the tail limit       tests/sweep_guard.rs runs the hazard form and must fail, and a
+                                              point at one doubling short of its need must fail
+places still flagged after refinement         src/refine.rs unit tests; build/refined.csv of every run
 KAPWR left out of the decks                   the kapwr_floating fault of signoff/tilk.toml
 ============================================  ===============================================================

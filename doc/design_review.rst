@@ -211,3 +211,75 @@ the reviewer; D2 and D3 replayed Tilk's rules on the kit's tables; D5 and D7 are
      - low
      - Fixed. Each entry takes the slowest state's delay with that state's transition, tested on two states in both
        orders (slowest_side_state_keeps_its_own_transition).
+
+Findings of the first review of the build
+-----------------------------------------
+
+The landed KAPWR work was reviewed by running CI on a clean clone, by drawing 112 off-grid points against fresh ngspice
+runs (none past the bound, worst 3.07 percent), by the kit check at tt_100C_1v80 (kit median 12.3 percent, arcs 18 of
+18) and by reading src/, decks/, sta/, the Makefile and doc/. Those results needed no repair. The findings below did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - F1
+     - The OpenSTA max_capacitance test loads the pin at 0.99 and 1.01 times the library's own value, so a doubled
+       value passes, and OpenSTA left out a violation of about 1 fF.
+     - high
+     - tests/max_capacitance.rs simulates each KAPWR cell at a 1.5 ns input and its written max_capacitance, both
+       edges. At tt both values are the last characterised load (1.342 and 1.255 ns there), which the test checks in
+       that form; the transition form of the issue cannot hold there and stands as two own:max_capacitance_transition
+       rows. The rule with a 1.0 ns limit, which binds inside the grid, gives 0.9996 and 0.9995 ns by simulation and
+       passes 1.0 ns 2 percent above. sta/max_capacitance.tcl stays as a reading test.
+   * - F2
+     - A kit header with a 500 percent threshold, a zero derate or a negative max_transition is accepted, every cell
+       is lost and Tilk exits 3.
+     - high
+     - Such a header stops Tilk with status 2 naming file and line, and every corner's header is read before any run.
+       src/header.rs tests each rule just past and just inside its limit; tests/kit_header.rs runs Tilk on a copied
+       kit with a fake ngspice that must never be called, one corner and two.
+   * - F3
+     - A lost cell stops ``make check`` at the STA step, which names both cells by hand, so signoff never runs; main
+       counts failed decks as lost cells.
+     - high
+     - The STA test reads the libraries that were written, and ``tilk pending`` names an unlisted lost cell. main
+       counts cells (src/records.rs, cells_are_counted_once). A run with clkbufkapwr_8 lost is in the closing note of
+       issue 9.
+   * - F4
+     - Two intervals of clkbufkapwr_8 A to X fall are still predicted past the refinement bound, and nothing
+       measures them.
+     - medium
+     - Every place still flagged is simulated and judged against 5 percent or 2 ps; a miss leaves the arc out and
+       needs an own:arc row. At tt the two places of clkbufkapwr_8 fall are worst at fall_transition, 0.525 percent
+       (2.76 ps) off at 1.5 ns and 610 fF (build/refined.csv of ``tilk characterize`` on both KAPWR cells).
+   * - F5
+     - The written capacitance of clkbufkapwr_8 A is 13 percent below its charge over swing in a whole window, and
+       only the inverter has a second simulation.
+     - medium
+     - The definition is stated once in doc/characterization.rst. tests/capacitance.rs compares the buffer with a
+       second deck whose charges ngspice integrates: within 0.03 percent, against a 1 percent bound and 7.6 percent
+       between the edges.
+   * - F6
+     - The input pins lost driver_waveform_rise and driver_waveform_fall.
+     - low
+     - Both are written on the cell group, where the kit writes them.
+   * - F7
+     - Tests of limits, of worst picks in both orders and of interpolation were missing.
+     - medium
+     - Added: the 1 percent guard, the tail doublings (in ngspice, which also found that the deck allowed one doubling
+       fewer than TRIES; the deck now allows TRIES), the settle and standing-current checks, the driver waveform's shape
+       tolerance, Surface::guess, the nearest slew, the rows of one max_capacitance table, interpolate and value_at.
+   * - F8
+     - characterize.rs held a fifth of the code, every stage, and a cycle with the writer.
+     - medium
+     - Cut into plan, deck, measure, refine, content and records, with the corner loop left in characterize.rs; the tt
+       build after the cut was byte-identical to the one before it.
+   * - F9
+     - own:release_rule stood open although the plan now answers it.
+     - low
+     - The rule is written once in doc/characterization.rst, section Releases, and the row is dropped.

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::PathBuf;
 
@@ -101,13 +101,36 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 }
             }
         }
-        for surface in &surfaces {
+        // places still flagged after the last pass, simulated and judged against the specification's bound
+        let mut places = vec![Vec::new(); surfaces.len()];
+        let mut work = Vec::new();
+        for (index, surface) in surfaces.iter().enumerate() {
+            if !lost.contains_key(&surface.cell) {
+                places[index] = surface.unresolved(bound, time)?;
+                if !places[index].is_empty() {
+                    work.extend(surface.place_sweeps(&places[index], time, ramp_per_slew));
+                }
+            }
+        }
+        if !work.is_empty() {
+            let results = run_work(options, setting, &templates, work, "unresolved", &mut outcome)?;
+            for (item, measured) in settle(setting, results, &mut lost)? {
+                let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
+                refine::merge(&mut surfaces, &sweep, &points);
+            }
+        }
+        let mut left_out: BTreeSet<(usize, usize)> = BTreeSet::new();
+        for (index, surface) in surfaces.iter().enumerate() {
             if lost.contains_key(&surface.cell) {
                 continue;
             }
             let arc = &setting.arcs[surface.cell][surface.arc];
             let (delay, transition) = surface.tables(time)?;
             let (first, second) = refine::flagged(&[&delay, &transition], bound);
+            let worst = surface.judge(&places[index], time)?;
+            if worst.as_ref().is_some_and(|worst| worst.missed()) {
+                left_out.insert((surface.cell, surface.arc));
+            }
             outcome.refined.push(Refined {
                 cell: setting.cells[surface.cell].name.clone(),
                 corner: corner_name.clone(),
@@ -115,6 +138,8 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 slews: surface.slews.len() - surface.kit_slews.len(),
                 loads: surface.loads.len() - surface.kit_loads.len(),
                 flagged: first.len() + second.len(),
+                places: places[index].len(),
+                worst,
             });
         }
 
@@ -129,7 +154,8 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 continue;
             }
             let mine: Vec<&Surface> = surfaces.iter().filter(|surface| surface.cell == index).collect();
-            match content::assemble(setting, index, &mine, &capacitance[index]) {
+            let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
+            match content::assemble(setting, index, &mine, &capacitance[index], &dropped) {
                 Ok(content) => {
                     let text = writer::library(&setting.kit.header, &content, &command_line(options));
                     fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;

@@ -26,12 +26,15 @@ pub struct Timing {
     pub fall_transition: Table,
 }
 
-/// The tables of one cell with its capacitance, max_capacitance and max_transition.
-pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacitance: &BTreeMap<String, (f64, f64)>) -> Result<Content> {
+/// The tables of one cell with its capacitance, max_capacitance and max_transition, less the arcs left out.
+pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacitance: &BTreeMap<String, (f64, f64)>, left_out: &[usize]) -> Result<Content> {
     let header = &setting.kit.header;
     let cell = &setting.cells[index];
     let mut timing = Vec::new();
     for (arc_index, arc) in setting.arcs[index].iter().enumerate() {
+        if left_out.contains(&arc_index) {
+            continue;
+        }
         let edge = |rising: bool| surfaces.iter().find(|surface| surface.arc == arc_index && surface.output_rising == rising);
         let (Some(rise), Some(fall)) = (edge(true), edge(false)) else {
             return run(format!("{}: {} to {} has no measured table", cell.name, arc.related_pin, arc.pin));
@@ -53,6 +56,9 @@ pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacita
             .filter(|found| found.arc.pin == output.name)
             .flat_map(|found| [&found.rise_transition, &found.fall_transition])
             .collect();
+        if tables.is_empty() {
+            return run(format!("{} {}: every arc to the output is left out", cell.name, output.name));
+        }
         let limit = table::max_capacitance(&tables, max_transition, max_transition)
             .map_err(|error| Error::Run(format!("{} {}: max_capacitance: {error}", cell.name, output.name)))?;
         max_capacitance.insert(output.name.clone(), limit);

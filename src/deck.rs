@@ -16,6 +16,8 @@ pub const START: f64 = 20e-12;
 pub const TRIES: u32 = 10;
 /// Time given to each edge of a capacitance deck.
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
+/// Largest change of the driver waveform's shape between its rows, relative to 1 + the normalised time.
+pub const SHAPE_TOLERANCE: f64 = 1e-3;
 
 /// A deck template: SPICE text whose {name} placeholders are filled by Tilk.
 /// SPICE expressions in a template are quoted ('slew*0.6'), so every brace is a placeholder.
@@ -118,7 +120,7 @@ pub fn driver_shape(header: &Header, rising: bool) -> Result<Vec<(f64, f64)>> {
         match &shape {
             None => shape = Some(points),
             Some(first) => {
-                if first.iter().zip(&points).any(|(a, b)| (a.0 - b.0).abs() > 1e-3 * (1.0 + a.0.abs())) {
+                if first.iter().zip(&points).any(|(a, b)| (a.0 - b.0).abs() > SHAPE_TOLERANCE * (1.0 + a.0.abs())) {
                     return setup(format!(
                         "normalized_driver_waveform {} changes shape with the input transition; Tilk drives one shape scaled by it",
                         waveform.name
@@ -312,5 +314,39 @@ mod tests {
             let found = Template::read(&folder.join(name)).unwrap().placeholders().unwrap();
             assert!(found.iter().any(|(_, name)| name == "cell"));
         }
+    }
+
+    fn small_header() -> Header {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit_reader/small.lib");
+        crate::header::read_kit(&path, &["small_inv"]).unwrap().header
+    }
+
+    #[test]
+    fn driver_shape_of_a_straight_ramp() {
+        // times 0, 1.25 and 2.5 ns at 0, 0.5 and 1 of the swing, 20 to 80 percent over 1.5 ns
+        let shape = driver_shape(&small_header(), true).unwrap();
+        let expected = [(0.0, 0.0), (1.25 / 1.5, 0.5), (2.5 / 1.5, 1.0)];
+        for (found, wanted) in shape.iter().zip(expected) {
+            assert!((found.0 - wanted.0).abs() < 1e-6 && found.1 == wanted.1, "{shape:?}");
+        }
+    }
+
+    #[test]
+    fn driver_rows_just_inside_and_past_the_shape_tolerance() {
+        // the second row's middle time moves the middle point alone, since its span from 20 to 80 percent stays 1.5 ns
+        let header = small_header();
+        let middle = driver_shape(&header, true).unwrap()[1].0;
+        for (factor, holds) in [(0.99, true), (1.01, false)] {
+            let mut changed = header.clone();
+            let moved = middle + factor * SHAPE_TOLERANCE * (1.0 + middle);
+            changed.driver_waveform.values[1][1] = 1.5 * moved;
+            assert_eq!(driver_shape(&changed, true).is_ok(), holds, "{factor}");
+        }
+        let mut garbled = header.clone();
+        garbled.driver_waveform.values[1] = vec![0.0, 2.5, 1.25];
+        assert!(driver_shape(&garbled, true).is_err());
+        let mut empty = header;
+        empty.driver_waveform.values.clear();
+        assert!(driver_shape(&empty, false).is_err());
     }
 }

@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use crate::error::{setup, Result};
+use crate::error::{setup, Error, Result};
 use crate::kit::pdk_root;
 use crate::liberty::{self, Group, Item};
 
@@ -116,6 +116,11 @@ const KEPT: [&str; 34] = [
     "normalized_driver_waveform",
 ];
 
+// Liberty's unit values
+const TIME_UNITS: [&str; 4] = ["1ps", "10ps", "100ps", "1ns"];
+const VOLTAGE_UNITS: [&str; 4] = ["1mV", "10mV", "100mV", "1V"];
+const LEAKAGE_POWER_UNITS: [&str; 13] = ["1pW", "10pW", "100pW", "1nW", "10nW", "100nW", "1uW", "10uW", "100uW", "1mW", "10mW", "100mW", "1W"];
+
 const DELAY: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
 const CONSTRAINT: [&str; 2] = ["related_pin_transition", "constrained_pin_transition"];
 const TABLES: [(&str, [&str; 2]); 6] = [
@@ -161,11 +166,18 @@ fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
     let [name] = library.names.as_slice() else {
         return setup(format!("{file}:{}: the library group needs one name", library.line));
     };
-    let missing = |what: &str| setup(format!("{file}:{}: library {name} has no {what}", library.line));
-    let required = |attribute: &str| match library.number(attribute, file)? {
-        Some(value) => Ok(value),
-        None => missing(attribute),
+    let missing = |what: &str| Error::Setup(format!("{file}:{}: library {name} has no {what}", library.line));
+    let located = |attribute: &str| -> Result<(f64, usize)> {
+        let line = library.items.iter().find_map(|item| match item {
+            Item::Simple { name, line, .. } if name == attribute => Some(*line),
+            _ => None,
+        });
+        match (library.number(attribute, file)?, line) {
+            (Some(value), Some(line)) => Ok((value, line)),
+            _ => Err(missing(attribute)),
+        }
     };
+    let required = |attribute: &str| located(attribute).map(|(value, _)| value);
 
     // kept items
     let items = library
@@ -179,27 +191,31 @@ fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
         .collect();
 
     // units
-    let unit = |attribute: &str, base: &str| match library.item(attribute) {
+    let unit = |attribute: &str, base: &str, known: &[&str]| match library.item(attribute) {
         Some(Item::Simple { value, line, .. }) => match scaled(value, base) {
-            Some(scale) => Ok(scale),
-            None => setup(format!("{file}:{line}: {attribute} \"{value}\" is not a unit of {base}")),
+            Some(scale) if known.contains(&value.as_str()) => Ok(scale),
+            _ => setup(format!("{file}:{line}: {attribute} \"{value}\" is not one of {}", known.join(", "))),
         },
         Some(other) => setup(format!("{file}:{}: {attribute} is not a simple attribute", other.line())),
-        None => missing(attribute),
+        None => Err(missing(attribute)),
     };
     let capacitance_unit = match library.item("capacitive_load_unit") {
         Some(Item::Complex { values, line, .. }) => {
             let scale = match values.as_slice() {
-                [size, base] => liberty::number(size).zip(scaled(&format!("1{base}"), "f")),
+                [size, base] => liberty::number(size).filter(|size| *size > 0.0).zip(match base.as_str() {
+                    "ff" => Some(1e-15),
+                    "pf" => Some(1e-12),
+                    _ => None,
+                }),
                 _ => None,
             };
             match scale {
                 Some((size, base)) => Ok(size * base),
-                None => setup(format!("{file}:{line}: capacitive_load_unit({}) is not a capacitance", values.join(", "))),
+                None => setup(format!("{file}:{line}: capacitive_load_unit({}) is not a size above 0 in ff or pf", values.join(", "))),
             }
         }
         Some(other) => setup(format!("{file}:{}: capacitive_load_unit is not a complex attribute", other.line())),
-        None => missing("capacitive_load_unit"),
+        None => Err(missing("capacitive_load_unit")),
     }?;
 
     // voltage_map
@@ -219,25 +235,54 @@ fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
         }
     }
 
+    // thresholds and limits
+    let percent = |attribute: &str| -> Result<(f64, usize)> {
+        let (value, line) = located(attribute)?;
+        if value > 0.0 && value < 100.0 {
+            Ok((value, line))
+        } else {
+            setup(format!("{file}:{line}: {attribute} {value} is not strictly between 0 and 100"))
+        }
+    };
+    let slew = |edge: &str| -> Result<(f64, f64)> {
+        let (lower, upper) = (format!("slew_lower_threshold_pct_{edge}"), format!("slew_upper_threshold_pct_{edge}"));
+        let ((low, low_line), (high, high_line)) = (percent(&lower)?, percent(&upper)?);
+        if low < high {
+            Ok((low, high))
+        } else {
+            setup(format!("{file}:{low_line}: {lower} {low} is not below {upper} {high} ({file}:{high_line})"))
+        }
+    };
+    let positive = |attribute: &str| -> Result<f64> {
+        let (value, line) = located(attribute)?;
+        if value > 0.0 {
+            Ok(value)
+        } else {
+            setup(format!("{file}:{line}: {attribute} {value} is not above 0"))
+        }
+    };
+    let (slew_lower_threshold_pct_rise, slew_upper_threshold_pct_rise) = slew("rise")?;
+    let (slew_lower_threshold_pct_fall, slew_upper_threshold_pct_fall) = slew("fall")?;
+
     Ok(Header {
         library: name.clone(),
         items,
-        time_unit: unit("time_unit", "s")?,
+        time_unit: unit("time_unit", "s", &TIME_UNITS)?,
         capacitance_unit,
-        voltage_unit: unit("voltage_unit", "V")?,
-        leakage_power_unit: unit("leakage_power_unit", "W")?,
+        voltage_unit: unit("voltage_unit", "V", &VOLTAGE_UNITS)?,
+        leakage_power_unit: unit("leakage_power_unit", "W", &LEAKAGE_POWER_UNITS)?,
         nom_voltage: required("nom_voltage")?,
         nom_temperature: required("nom_temperature")?,
-        input_threshold_pct_rise: required("input_threshold_pct_rise")?,
-        input_threshold_pct_fall: required("input_threshold_pct_fall")?,
-        output_threshold_pct_rise: required("output_threshold_pct_rise")?,
-        output_threshold_pct_fall: required("output_threshold_pct_fall")?,
-        slew_lower_threshold_pct_rise: required("slew_lower_threshold_pct_rise")?,
-        slew_lower_threshold_pct_fall: required("slew_lower_threshold_pct_fall")?,
-        slew_upper_threshold_pct_rise: required("slew_upper_threshold_pct_rise")?,
-        slew_upper_threshold_pct_fall: required("slew_upper_threshold_pct_fall")?,
-        slew_derate_from_library: required("slew_derate_from_library")?,
-        default_max_transition: required("default_max_transition")?,
+        input_threshold_pct_rise: percent("input_threshold_pct_rise")?.0,
+        input_threshold_pct_fall: percent("input_threshold_pct_fall")?.0,
+        output_threshold_pct_rise: percent("output_threshold_pct_rise")?.0,
+        output_threshold_pct_fall: percent("output_threshold_pct_fall")?.0,
+        slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall,
+        slew_derate_from_library: positive("slew_derate_from_library")?,
+        default_max_transition: positive("default_max_transition")?,
         voltage_map,
         driver_waveform: driver_waveform(library, cells, file)?,
     })
@@ -473,14 +518,145 @@ mod tests {
     #[test]
     fn a_header_it_cannot_use_fails() {
         assert_eq!(error("    time_unit : \"1ns\";\n", ""), "small.lib:1: library small_tt_025C_1v80 has no time_unit");
-        assert_eq!(error("\"1ns\"", "\"1nss\""), "small.lib:5: time_unit \"1nss\" is not a unit of s");
-        assert_eq!(error("(1.0000000000, \"pf\")", "(1.0, \"pv\")"), "small.lib:10: capacitive_load_unit(1.0, pv) is not a capacitance");
+        assert_eq!(error("\"1ns\"", "\"1nss\""), "small.lib:5: time_unit \"1nss\" is not one of 1ps, 10ps, 100ps, 1ns");
+        assert_eq!(error("(1.0000000000, \"pf\")", "(1.0, \"pv\")"), "small.lib:10: capacitive_load_unit(1.0, pv) is not a size above 0 in ff or pf");
         assert_eq!(error("voltage_map(\"VGND\", 0.0000000000)", "voltage_map(\"VGND\")"), "small.lib:48: voltage_map(VGND) needs a supply name and a voltage");
         assert_eq!(error("nom_voltage : 1.8000000000", "nom_voltage : 1.8.0"), "small.lib:54: nom_voltage \"1.8.0\" is not a number");
         assert_eq!(error("driver_waveform_name : \"ramp\"", "driver_waveform_name : \"step\""), "small.lib:1: 0 normalized_driver_waveform groups named ramp, not one");
         assert_eq!(error("driver_waveform_fall : \"ramp\"", "driver_waveform_fall : \"step\""), "small.lib:1: the cells name 2 driver waveforms (ramp, step); Tilk drives every input with one");
         assert_eq!(error("\"0.0000000000, 1.2500000000, 2.5000000000\"", "\"0.0, 1.25\""), "small.lib:43: normalized_driver_waveform ramp values row of 2 for 3 index_2 points");
         assert_eq!(error("index_1(\"0.0100000000, 1.5000000000\")", "index_1(\"1.5, 0.01\")"), "small.lib:40: index_1 is not increasing");
+    }
+
+    /// small.lib with one simple attribute of the library given another value, on the same line
+    fn set(text: &str, attribute: &str, value: &str) -> String {
+        let start = text.find(&format!("\n    {attribute} :")).unwrap_or_else(|| panic!("no {attribute}")) + 1;
+        let end = start + text[start..].find('\n').unwrap();
+        format!("{}    {attribute} : {value};{}", &text[..start], &text[end..])
+    }
+
+    fn read(settings: &[(&str, &str)]) -> Result<Header> {
+        let text = settings.iter().fold(SMALL.to_string(), |text, (attribute, value)| set(&text, attribute, value));
+        kit(&text).map(|(header, _)| header)
+    }
+
+    fn refused(settings: &[(&str, &str)]) -> String {
+        match read(settings) {
+            Err(Error::Setup(text)) => text,
+            Err(other) => panic!("not a setup error: {other:?}"),
+            Ok(_) => panic!("{settings:?} read"),
+        }
+    }
+
+    const THRESHOLDS: [(&str, usize); 8] = [
+        ("input_threshold_pct_fall", 50),
+        ("input_threshold_pct_rise", 51),
+        ("output_threshold_pct_fall", 55),
+        ("output_threshold_pct_rise", 56),
+        ("slew_lower_threshold_pct_fall", 58),
+        ("slew_lower_threshold_pct_rise", 59),
+        ("slew_upper_threshold_pct_fall", 60),
+        ("slew_upper_threshold_pct_rise", 61),
+    ];
+
+    fn threshold(header: &Header, attribute: &str) -> f64 {
+        match attribute {
+            "input_threshold_pct_fall" => header.input_threshold_pct_fall,
+            "input_threshold_pct_rise" => header.input_threshold_pct_rise,
+            "output_threshold_pct_fall" => header.output_threshold_pct_fall,
+            "output_threshold_pct_rise" => header.output_threshold_pct_rise,
+            "slew_lower_threshold_pct_fall" => header.slew_lower_threshold_pct_fall,
+            "slew_lower_threshold_pct_rise" => header.slew_lower_threshold_pct_rise,
+            "slew_upper_threshold_pct_fall" => header.slew_upper_threshold_pct_fall,
+            "slew_upper_threshold_pct_rise" => header.slew_upper_threshold_pct_rise,
+            _ => panic!("{attribute} is no threshold"),
+        }
+    }
+
+    #[test]
+    fn thresholds_lie_strictly_between_0_and_100() {
+        for (attribute, line) in THRESHOLDS {
+            for (value, shown) in [("0.0", "0"), ("100.0", "100"), ("-0.1", "-0.1"), ("100.1", "100.1")] {
+                assert_eq!(refused(&[(attribute, value)]), format!("small.lib:{line}: {attribute} {shown} is not strictly between 0 and 100"));
+            }
+
+            // a slew threshold just inside a limit takes its partner along, so the pair stays in order
+            let lower = attribute.replace("upper", "lower");
+            let upper = attribute.replace("lower", "upper");
+            let inside: [Vec<(&str, &str)>; 2] = if attribute.starts_with("slew_lower") {
+                [vec![(attribute, "0.1")], vec![(attribute, "99.9"), (&upper, "99.95")]]
+            } else if attribute.starts_with("slew_upper") {
+                [vec![(&lower, "0.05"), (attribute, "0.1")], vec![(attribute, "99.9")]]
+            } else {
+                [vec![(attribute, "0.1")], vec![(attribute, "99.9")]]
+            };
+            for (settings, value) in inside.iter().zip([0.1, 99.9]) {
+                let header = read(settings).unwrap_or_else(|error| panic!("{settings:?}: {error}"));
+                assert_eq!(threshold(&header, attribute), value, "{attribute}");
+            }
+        }
+        assert_eq!(refused(&[("input_threshold_pct_rise", "500.0")]), "small.lib:51: input_threshold_pct_rise 500 is not strictly between 0 and 100");
+        assert_eq!(refused(&[("input_threshold_pct_rise", "5O.0")]), "small.lib:51: input_threshold_pct_rise \"5O.0\" is not a number");
+        assert_eq!(error("    slew_upper_threshold_pct_rise :  80.00000000;\n", ""), "small.lib:1: library small_tt_025C_1v80 has no slew_upper_threshold_pct_rise");
+    }
+
+    #[test]
+    fn slew_lower_threshold_sits_below_upper() {
+        for (edge, lower_line, upper_line) in [("rise", 59, 61), ("fall", 58, 60)] {
+            let (lower, upper) = (format!("slew_lower_threshold_pct_{edge}"), format!("slew_upper_threshold_pct_{edge}"));
+            for (low, high, low_shown, high_shown) in [("80.0", "80.0", "80", "80"), ("80.1", "80.0", "80.1", "80"), ("80.0", "20.0", "80", "20")] {
+                assert_eq!(
+                    refused(&[(&lower, low), (&upper, high)]),
+                    format!("small.lib:{lower_line}: {lower} {low_shown} is not below {upper} {high_shown} (small.lib:{upper_line})")
+                );
+            }
+            let header = read(&[(&lower, "79.9"), (&upper, "80.0")]).unwrap();
+            assert_eq!((threshold(&header, &lower), threshold(&header, &upper)), (79.9, 80.0));
+            let header = read(&[(&lower, "20.0"), (&upper, "80.0")]).unwrap();
+            assert_eq!((threshold(&header, &lower), threshold(&header, &upper)), (20.0, 80.0));
+        }
+    }
+
+    #[test]
+    fn derate_and_max_transition_are_above_0() {
+        assert_eq!(refused(&[("slew_derate_from_library", "0.0")]), "small.lib:57: slew_derate_from_library 0 is not above 0");
+        assert_eq!(refused(&[("slew_derate_from_library", "-0.001")]), "small.lib:57: slew_derate_from_library -0.001 is not above 0");
+        assert_eq!(read(&[("slew_derate_from_library", "0.001")]).unwrap().slew_derate_from_library, 0.001);
+
+        assert_eq!(refused(&[("default_max_transition", "-1.5")]), "small.lib:12: default_max_transition -1.5 is not above 0");
+        assert_eq!(refused(&[("default_max_transition", "0.0")]), "small.lib:12: default_max_transition 0 is not above 0");
+        assert_eq!(read(&[("default_max_transition", "0.001")]).unwrap().default_max_transition, 0.001);
+    }
+
+    #[test]
+    fn units_are_liberty_values() {
+        let cases = [
+            ("time_unit", 5, "1ps, 10ps, 100ps, 1ns", ["1ps", "1ns"], [1e-12, 1e-9], ["100fs", "10ns", "0ns", "-1ns", "1000ps"]),
+            ("voltage_unit", 6, "1mV, 10mV, 100mV, 1V", ["1mV", "1V"], [1e-3, 1.0], ["100uV", "10V", "0V", "-1V", "1000mV"]),
+            ("leakage_power_unit", 7, "1pW, 10pW, 100pW, 1nW, 10nW, 100nW, 1uW, 10uW, 100uW, 1mW, 10mW, 100mW, 1W", ["1pW", "1W"], [1e-12, 1.0], ["100fW", "10W", "0nW", "-1nW", "1000pW"]),
+        ];
+        for (attribute, line, known, inside, scales, outside) in cases {
+            for (value, scale) in inside.into_iter().zip(scales) {
+                let header = read(&[(attribute, &format!("\"{value}\""))]).unwrap();
+                let read = match attribute {
+                    "time_unit" => header.time_unit,
+                    "voltage_unit" => header.voltage_unit,
+                    _ => header.leakage_power_unit,
+                };
+                assert_eq!(read, scale, "{value}");
+            }
+            for value in outside {
+                assert_eq!(refused(&[(attribute, &format!("\"{value}\""))]), format!("small.lib:{line}: {attribute} \"{value}\" is not one of {known}"));
+            }
+        }
+
+        let capacitance = |size: &str, base: &str| SMALL.replacen("capacitive_load_unit(1.0000000000, \"pf\")", &format!("capacitive_load_unit({size}, \"{base}\")"), 1);
+        for (size, base, scale) in [("0.001", "pf", 1e-15), ("1.0", "ff", 1e-15), ("1.0", "pf", 1e-12)] {
+            assert_eq!(kit(&capacitance(size, base)).unwrap().0.capacitance_unit, scale, "{size} {base}");
+        }
+        for (size, base) in [("0.0", "pf"), ("-1.0", "pf"), ("1.0", "nf"), ("1.0", "pF"), ("1.0", "")] {
+            assert_eq!(kit(&capacitance(size, base)).unwrap_err().to_string(), format!("small.lib:10: capacitive_load_unit({size}, {base}) is not a size above 0 in ff or pf"));
+        }
     }
 
     #[test]

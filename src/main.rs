@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES REFINED";
 
 /// The cells and corners characterised by default: those built so far.
 const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
@@ -36,11 +36,13 @@ fn options(arguments: &[String]) -> Result<Options, String> {
     Ok(options)
 }
 
-/// Status 1 where an accuracy row stands or a lost cell has no row that says so, 2 where a file is garbled.
+/// Status 1 where an accuracy row stands or a lost cell or arc has no row that says so, 2 where a file is garbled.
 fn pending(arguments: &[String]) -> Result<bool, Error> {
-    let [list, misses] = arguments else { return tilk::error::setup(format!("tilk pending takes two files\n{USAGE}")) };
-    let rows = tilk::pending::parse(&tilk::pending::read(std::path::Path::new(list))?, list)?;
-    let lost = tilk::pending::lost(&tilk::pending::read(std::path::Path::new(misses))?, misses)?;
+    let [list, misses, refined] = arguments else { return tilk::error::setup(format!("tilk pending takes three files\n{USAGE}")) };
+    let read = |file: &str| tilk::pending::read(std::path::Path::new(file));
+    let rows = tilk::pending::parse(&read(list)?, list)?;
+    let lost = tilk::pending::lost(&read(misses)?, misses)?;
+    let left_out = tilk::pending::left_out(&read(refined)?, refined)?;
     let mut clean = true;
     for row in tilk::pending::accuracy_rows(&rows) {
         eprintln!("tilk: {list}:{}: the accuracy row {} stands; an accuracy gate may stand only while it is not built", row.line, row.key);
@@ -48,6 +50,10 @@ fn pending(arguments: &[String]) -> Result<bool, Error> {
     }
     for (cell, corner) in tilk::pending::unlisted_losses(&rows, &lost) {
         eprintln!("tilk: {cell} was lost at {corner} ({misses}), and no row tilk:liberty:{cell}/{corner}/present says lost:");
+        clean = false;
+    }
+    for key in tilk::pending::unlisted_arcs(&rows, &left_out) {
+        eprintln!("tilk: an arc was left out ({refined}), and no row {key} says miss:");
         clean = false;
     }
     Ok(clean)
@@ -97,12 +103,27 @@ fn main() -> ExitCode {
     for path in &outcome.written {
         println!("tilk: wrote {}", path.display());
     }
-    if outcome.misses.is_empty() {
+    let lost = records::lost_cells(&outcome.misses);
+    let left_out = records::left_out(&outcome.refined);
+    if lost.is_empty() && left_out.is_empty() {
         return ExitCode::SUCCESS;
     }
     for miss in &outcome.misses {
         eprintln!("tilk: lost {} at {}: {} {}: {}", miss.cell, miss.corner, miss.arc, miss.point, miss.message);
     }
-    eprintln!("tilk: {} cells lost; see {}", outcome.misses.len(), options.build.join("misses.csv").display());
+    for record in &left_out {
+        if let Some(worst) = &record.worst {
+            eprintln!(
+                "tilk: left out {} of {} at {}: {} is {:.2} percent ({:.2} ps) off ngspice at {} and {}",
+                record.arc, record.cell, record.corner, worst.table, worst.error_pct, worst.error_seconds * 1e12, worst.slew, worst.load
+            );
+        }
+    }
+    if !lost.is_empty() {
+        eprintln!("tilk: {} cells lost; see {}", lost.len(), options.build.join("misses.csv").display());
+    }
+    if !left_out.is_empty() {
+        eprintln!("tilk: {} output edges left out with their arcs; see {}", left_out.len(), options.build.join("refined.csv").display());
+    }
     ExitCode::from(3)
 }

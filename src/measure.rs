@@ -465,4 +465,61 @@ mod tests {
         assert!(input_charge(&wave, "v(x)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
         assert!(input_charge(&wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
     }
+
+    #[test]
+    fn guard_just_inside_and_past_one_percent() {
+        // input transition, no floor
+        assert!(near(100e-12 * 1.0099, 100e-12, 0.0) && near(100e-12 * 0.9901, 100e-12, 0.0));
+        assert!(!near(100e-12 * 1.0101, 100e-12, 0.0) && !near(100e-12 * 0.9899, 100e-12, 0.0));
+        // load, with its 0.01 fF floor: 1 fF may be off by 0.02 fF
+        assert!(near(1.0199e-15, 1e-15, 1e-17) && !near(1.0201e-15, 1e-15, 1e-17));
+        assert!(!near(f64::NAN, 1e-15, 1e-17));
+    }
+
+    /// A charge wave whose output has not settled by this many volts at the end, and with this standing current.
+    fn standing_wave(offset: f64, standing: f64) -> Waveform {
+        let mut text = String::from(" time v(y) i(vin)\n");
+        for step in 0..=4000 {
+            let time = step as f64 * 1e-12;
+            let inside = |from: f64, to: f64| time > from + 0.5e-12 && time < to - 0.5e-12;
+            let current = if inside(20e-12, 120e-12) {
+                -3e-15 * 1.8 / 100e-12
+            } else if inside(2020e-12, 2120e-12) {
+                2e-15 * 1.8 / 100e-12
+            } else {
+                standing
+            };
+            let output = if time < 120e-12 || time >= 2120e-12 { 1.8 - offset } else { 0.0 };
+            text += &format!("{time:e} {output} {current:e}\n");
+        }
+        Waveform::parse(&text, "standing.txt").unwrap()
+    }
+
+    #[test]
+    fn settle_check_just_inside_and_past_one_percent() {
+        // the output ends 0.99 or 1.01 percent of 1.8 V short of its rail
+        assert!(charges(&standing_wave(0.0099 * 1.8, 0.0)).is_ok());
+        assert!(charges(&standing_wave(0.0101 * 1.8, 0.0)).unwrap_err().to_string().contains("not settled"));
+    }
+
+    #[test]
+    fn standing_current_just_inside_and_past_its_limit() {
+        // the peak current is 3 fF * 1.8 V / 100 ps = 54 uA, so the limit is 54 nA
+        let peak = 3e-15 * 1.8 / 100e-12;
+        assert!(charges(&standing_wave(0.0, 0.99e-3 * peak)).is_ok());
+        assert!(charges(&standing_wave(0.0, 1.01e-3 * peak)).unwrap_err().to_string().contains("has not settled"));
+    }
+
+    #[test]
+    fn value_at_off_the_samples_and_in_the_last_interval() {
+        // samples whose steps all differ: 0 -> 1 V over 1 ps, 1 -> 4 V over 2 ps, 4 -> 2 V over 4 ps
+        let wave = Waveform::parse(" time v(y)\n0 0\n1e-12 1\n3e-12 4\n7e-12 2\n", "steps.txt").unwrap();
+        let at = |time: f64| wave.value_at("v(y)", time).unwrap();
+        assert!((at(0.5e-12) - 0.5).abs() < 1e-12);
+        assert!((at(2e-12) - 2.5).abs() < 1e-12);
+        // last interval: 4 - 2 * 3 / 4 = 2.5
+        assert!((at(6e-12) - 2.5).abs() < 1e-12);
+        assert_eq!((at(-1e-12), at(9e-12)), (0.0, 2.0));
+        assert!(wave.value_at("v(x)", 1e-12).is_err());
+    }
 }

@@ -76,6 +76,45 @@ pub fn unlisted_losses(rows: &[Row], lost: &[(String, String)]) -> Vec<(String, 
         .collect()
 }
 
+/// (cell, corner, related_pin, pin) of every arc that build/refined.csv marks as left out.
+pub fn left_out(text: &str, file: &str) -> Result<Vec<(String, String, String, String)>> {
+    let mut lines = text.lines().enumerate();
+    let Some((_, header)) = lines.next() else { return setup(format!("{file}:1: the file is empty")) };
+    let names: Vec<&str> = header.split(',').collect();
+    let column = |name: &str| names.iter().position(|found| *found == name).ok_or(Error::Setup(format!("{file}:1: no column {name}")));
+    let (cell, corner, arc, flag) = (column("cell")?, column("corner")?, column("arc")?, column("left_out")?);
+    let mut found = Vec::new();
+    for (number, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        let garbled = || setup(format!("{file}:{}: the line is garbled", number + 1));
+        if fields.len() != names.len() {
+            return garbled();
+        }
+        let words: Vec<&str> = fields[arc].split(' ').collect();
+        let [related_pin, "to", pin, "rise" | "fall"] = words.as_slice() else { return garbled() };
+        match fields[flag] {
+            "no" => {}
+            "yes" => {
+                let key = (fields[cell].to_string(), fields[corner].to_string(), related_pin.to_string(), pin.to_string());
+                if !found.contains(&key) {
+                    found.push(key);
+                }
+            }
+            _ => return garbled(),
+        }
+    }
+    Ok(found)
+}
+
+/// Arcs left out in this build that no row own:arc:CELL/CORNER/RELATED-PIN keeps open with a reason that says so.
+pub fn unlisted_arcs(rows: &[Row], left_out: &[(String, String, String, String)]) -> Vec<String> {
+    left_out
+        .iter()
+        .map(|(cell, corner, related_pin, pin)| format!("own:arc:{cell}/{corner}/{related_pin}-{pin}"))
+        .filter(|key| !rows.iter().any(|row| &row.key == key && row.reason.starts_with("miss:")))
+        .collect()
+}
+
 pub fn read(path: &Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
 }
@@ -128,5 +167,29 @@ mod tests {
         assert!(lost("cell,corner\ninv,tt\n", "misses.csv").is_err());
         assert!(lost("cell,corner,arc\n\"inv\"\n", "misses.csv").unwrap_err().to_string().contains("misses.csv:2"));
         assert_eq!(lost("cell,corner,arc,point,deck,message\n", "misses.csv").unwrap(), vec![]);
+    }
+
+    const REFINED: &str = "cell,corner,arc,added_input_net_transition,added_total_output_net_capacitance,still_flagged,places_simulated,\
+                           worst_table,worst_input_net_transition,worst_total_output_net_capacitance,worst_error_pct,worst_error_ps,left_out\n\
+                           buf,tt_025C_1v80,A to X rise,3,5,0,0,,,,,,no\n\
+                           buf,tt_025C_1v80,A to X fall,2,5,2,2,fall_transition,1.5,0.61,5.2,2.7,yes\n";
+
+    #[test]
+    fn left_out_arcs_need_a_row_that_says_so() {
+        let arcs = left_out(REFINED, "refined.csv").unwrap();
+        assert_eq!(arcs, vec![("buf".into(), "tt_025C_1v80".into(), "A".into(), "X".into())]);
+        let listed = parse("own:arc:buf/tt_025C_1v80/A-X  miss: fall_transition 5.2 percent off at 1.5 ns\n", "pending").unwrap();
+        assert!(unlisted_arcs(&listed, &arcs).is_empty());
+        let unsaid = parse("own:arc:buf/tt_025C_1v80/A-X  not built yet here\n", "pending").unwrap();
+        assert_eq!(unlisted_arcs(&unsaid, &arcs), vec!["own:arc:buf/tt_025C_1v80/A-X".to_string()]);
+    }
+
+    #[test]
+    fn garbled_refined_records_fail() {
+        assert!(left_out("", "refined.csv").is_err());
+        assert!(left_out("cell,corner,arc\nbuf,tt,A to X rise\n", "refined.csv").unwrap_err().to_string().contains("left_out"));
+        assert!(left_out(&REFINED.replace(",yes\n", ",maybe\n"), "refined.csv").unwrap_err().to_string().contains("refined.csv:3"));
+        assert!(left_out(&REFINED.replace("A to X fall", "A X fall"), "refined.csv").is_err());
+        assert!(left_out(&REFINED.replace(",2.7,yes", ",yes"), "refined.csv").is_err());
     }
 }

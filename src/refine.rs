@@ -24,6 +24,9 @@ pub fn bound(time_unit: f64) -> Bound {
     Bound { share: 0.015, floor: 0.6e-12 / time_unit }
 }
 
+/// Specification bound of a table entry against ngspice: this share or this floor in seconds, whichever is larger.
+pub const SPECIFICATION: Bound = Bound { share: 0.05, floor: 2e-12 };
+
 /// Passes of refinement, and points added inside one kit interval at most.
 pub const PASSES: usize = 2;
 pub const MOST_ADDED: usize = 3;
@@ -364,6 +367,68 @@ impl Surface {
         self.loads.sort_by(f64::total_cmp);
         Ok(())
     }
+
+    /// Places of the delay and transition tables still predicted past the bound, as (input transition, load).
+    pub fn unresolved(&self, bound: Bound, time: f64) -> Result<Vec<(f64, f64)>> {
+        let (delay, transition) = self.tables(time)?;
+        let mut places: Vec<(f64, f64)> = Vec::new();
+        for table in [&delay, &transition] {
+            for flag in flags(table, bound) {
+                let place = flag.point(table);
+                if !places.iter().any(|seen| seen.0.to_bits() == place.0.to_bits() && seen.1.to_bits() == place.1.to_bits()) {
+                    places.push(place);
+                }
+            }
+        }
+        Ok(places)
+    }
+
+    /// Sweeps of every side state over the rectangle that holds the places.
+    pub fn place_sweeps(&self, places: &[(f64, f64)], time: f64, ramp_per_slew: f64) -> Vec<Work> {
+        let mut slews: Vec<f64> = places.iter().map(|place| place.0).collect();
+        let mut loads: Vec<f64> = places.iter().map(|place| place.1).collect();
+        for list in [&mut slews, &mut loads] {
+            list.sort_by(f64::total_cmp);
+            list.dedup();
+        }
+        (0..self.points.len()).map(|state| self.sweep(state, &slews, &loads, time, ramp_per_slew)).collect()
+    }
+
+    /// The written tables against the simulated places, worst first by its share of the specification's bound.
+    pub fn judge(&self, places: &[(f64, f64)], time: f64) -> Result<Option<Judged>> {
+        let (delay, transition) = self.tables(time)?;
+        let edge = if self.output_rising { "rise" } else { "fall" };
+        let mut worst: Option<Judged> = None;
+        for (slew, load) in places {
+            let (found_delay, found_transition) = self.slowest(*slew, *load)?;
+            for (table, found, kind) in [(&delay, found_delay, format!("cell_{edge}")), (&transition, found_transition, format!("{edge}_transition"))] {
+                let error = table.at(*slew, *load) * time - found;
+                let share = error.abs() / (SPECIFICATION.share * found.abs()).max(SPECIFICATION.floor);
+                if worst.as_ref().is_none_or(|seen| share > seen.share) {
+                    worst = Some(Judged { table: kind, slew: *slew, load: *load, error_pct: 100.0 * error / found, error_seconds: error, share });
+                }
+            }
+        }
+        Ok(worst)
+    }
+}
+
+/// The worst simulated place of a surface: its table, index point (library units), signed error and its share of
+/// the specification's bound, which passes 1 for a miss.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Judged {
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+    pub error_pct: f64,
+    pub error_seconds: f64,
+    pub share: f64,
+}
+
+impl Judged {
+    pub fn missed(&self) -> bool {
+        self.share > 1.0
+    }
 }
 
 /// Puts a sweep's measured points into its surface.
@@ -484,5 +549,104 @@ mod tests {
         }
         let missing = surface(vec![slow, BTreeMap::new()]);
         assert!(missing.tables(1e-9).is_err());
+    }
+
+    /// A surface over slews [1, 2] and loads [10, 20] (library units) from (delay, transition) in seconds, row by row.
+    fn square(values: [[(f64, f64); 2]; 2]) -> Surface {
+        let mut surface = Surface::new(0, 0, false, (vec![1.0, 2.0], vec![10.0, 20.0], "del".into()), 1);
+        let points: Points = values.iter().map(|row| row.to_vec()).collect();
+        surface.merge(0, &[1.0, 2.0], &[10.0, 20.0], &points);
+        surface
+    }
+
+    #[test]
+    fn guess_takes_the_longest_tail_and_the_shortest_transition() {
+        // tails 1.5 (delay + 3 transition - ramp / 2) with a 0.2 ns ramp: 1.5 (1 + 0.6 - 0.1) = 2.25 ns at (1, 10),
+        // 1.5 (2 + 1.5 - 0.1) = 5.1 ns at (2, 20); the shortest transition is 0.2 ns at (1, 10)
+        let low = (1e-9, 0.2e-9);
+        let high = (2e-9, 0.5e-9);
+        let middle = (1.5e-9, 0.3e-9);
+        for surface in [square([[low, middle], [middle, high]]), square([[high, middle], [middle, low]])] {
+            let (tail, transition) = surface.guess(0, 1.5, 15.0, 0.2e-9);
+            assert!((tail - 5.1e-9).abs() < 1e-18 && (transition - 0.2e-9).abs() < 1e-21, "{tail:e} {transition:e}");
+        }
+
+        // a tail under the least one takes START, and a point with nothing measured around it gets no guess
+        let quick = (1e-12, 1e-12);
+        let (tail, _) = square([[quick; 2]; 2]).guess(0, 1.5, 15.0, 0.2e-9);
+        assert_eq!(tail, START);
+        let empty = Surface::new(0, 0, false, (vec![1.0, 2.0], vec![10.0, 20.0], "del".into()), 1);
+        assert_eq!(empty.guess(0, 1.5, 15.0, 0.2e-9), (0.0, 0.0));
+    }
+
+    #[test]
+    fn places_of_each_flag() {
+        let table = crate::table::sample();
+        assert_eq!(Flag::Along1(1, 2).point(&table), (3.0, 40.0));
+        assert_eq!(Flag::Along2(0, 1).point(&table), (1.0, 30.0));
+        assert_eq!(Flag::Centre(1, 0).point(&table), (3.0, 15.0));
+    }
+
+    #[test]
+    fn unresolved_places_of_a_surface() {
+        // the sample table as delays in ns, with a flat transition: only the centre of cell (1, 0) passes 8.0 percent
+        let table = crate::table::sample();
+        let mut surface = Surface::new(0, 0, true, (table.index_1.clone(), table.index_2.clone(), "del".into()), 1);
+        let points: Points = table.values.iter().map(|row| row.iter().map(|value| (value * 1e-9, 1e-9)).collect()).collect();
+        surface.merge(0, &table.index_1, &table.index_2, &points);
+        assert_eq!(surface.unresolved(Bound { share: 0.080, floor: 0.0 }, 1e-9).unwrap(), vec![(3.0, 15.0)]);
+        assert!(surface.unresolved(Bound { share: 0.081, floor: 0.0 }, 1e-9).unwrap().is_empty());
+        let sweeps = surface.place_sweeps(&[(3.0, 15.0), (1.5, 30.0)], 1e-9, 1.0);
+        let Work::Sweep(sweep) = &sweeps[0] else { panic!("a place is swept") };
+        assert_eq!((sweep.slews.clone(), sweep.loads.clone()), (vec![1.5, 3.0], vec![15.0, 30.0]));
+    }
+
+    /// The square with delays 1, 2, 3, 4 ns and flat 1 ns transitions, and its places measured as given.
+    fn judged(places: &[((f64, f64), (f64, f64))]) -> Option<Judged> {
+        let mut surface = square([[(1e-9, 1e-9), (2e-9, 1e-9)], [(3e-9, 1e-9), (4e-9, 1e-9)]]);
+        for ((slew, load), value) in places {
+            surface.merge(0, &[*slew], &[*load], &vec![vec![*value]]);
+        }
+        let at: Vec<(f64, f64)> = places.iter().map(|(place, _)| *place).collect();
+        surface.judge(&at, 1e-9).unwrap()
+    }
+
+    #[test]
+    fn a_place_just_past_five_percent_misses() {
+        // the table gives 2.5 ns at (1.5, 15)
+        let past = judged(&[((1.5, 15.0), (2.5e-9 / 1.0501, 1e-9))]).unwrap();
+        assert!(past.missed() && past.table == "cell_fall" && (past.error_pct - 5.01).abs() < 1e-9, "{past:?}");
+        let inside = judged(&[((1.5, 15.0), (2.5e-9 / 1.0499, 1e-9))]).unwrap();
+        assert!(!inside.missed(), "{inside:?}");
+        // a transition 5.01 percent off on its own
+        let slow = judged(&[((1.5, 15.0), (2.5e-9, 1e-9 / 1.0501))]).unwrap();
+        assert!(slow.missed() && slow.table == "fall_transition", "{slow:?}");
+    }
+
+    #[test]
+    fn the_two_picosecond_floor() {
+        // a surface in ps: 10 ps everywhere; 2.01 ps off is past the floor, 1.99 ps is inside it
+        let flat = (10e-12, 10e-12);
+        let mut surface = square([[flat; 2]; 2]);
+        surface.merge(0, &[1.5], &[15.0], &vec![vec![(12.01e-12, 10e-12)]]);
+        assert!(surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed());
+        surface.merge(0, &[1.5], &[15.0], &vec![vec![(11.99e-12, 10e-12)]]);
+        assert!(!surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed());
+    }
+
+    #[test]
+    fn judge_keeps_the_worst_place_in_both_orders() {
+        // 3 percent at (1.5, 15) and 6 percent at (1.5, 12): the table gives 2.5 and 2.2 ns
+        let small = ((1.5, 15.0), (2.5e-9 / 1.03, 1e-9));
+        let large = ((1.5, 12.0), (2.2e-9 / 1.06, 1e-9));
+        for places in [[small, large], [large, small]] {
+            let worst = judged(&places).unwrap();
+            assert_eq!((worst.slew, worst.load), (1.5, 12.0));
+            assert!(worst.missed());
+        }
+        assert_eq!(judged(&[]), None);
+        // a place that was never simulated fails
+        let surface = square([[(1e-9, 1e-9); 2]; 2]);
+        assert!(surface.judge(&[(1.5, 15.0)], 1e-9).is_err());
     }
 }

@@ -170,6 +170,23 @@ mod tests {
     }
 
     #[test]
+    fn max_capacitance_takes_the_least_row_of_one_table() {
+        // limit 6: the row 1, 7, 9 crosses it at 10 + 10 * (6 - 1) / (7 - 1) = 18.333..,
+        // the row 1, 3, 7 at 20 + 20 * (6 - 3) / (7 - 3) = 35
+        let reach = 10.0 + 10.0 * 5.0 / 6.0;
+        let first = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 7.0, 9.0], vec![1.0, 3.0, 7.0]] };
+        let second = Table { index_1: vec![1.0, 2.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 3.0, 7.0], vec![1.0, 7.0, 9.0]] };
+        let found = max_capacitance(&[&first], 6.0, 2.0).unwrap();
+        assert!((found - reach).abs() < 1e-12, "{found}");
+        let found = max_capacitance(&[&second], 6.0, 2.0).unwrap();
+        assert!((found - reach).abs() < 1e-12, "{found}");
+
+        // with the binding row past slew_limit, the other row sets it
+        let found = max_capacitance(&[&second], 6.0, 1.0).unwrap();
+        assert!((found - 35.0).abs() < 1e-12, "{found}");
+    }
+
+    #[test]
     fn max_capacitance_ignores_input_transitions_past_their_limit() {
         let table = Table { index_1: vec![1.0, 2.0, 4.0], index_2: vec![10.0, 20.0, 40.0], values: vec![vec![1.0, 2.0, 3.0], vec![1.0, 4.0, 8.0], vec![1.0, 9.0, 20.0]] };
         // the row at 4 crosses 6 early, but only transitions up to 2 count
@@ -189,5 +206,19 @@ mod tests {
         let mut short = table();
         short.values.pop();
         assert!(short.check("t").is_err());
+    }
+
+    #[test]
+    fn interpolate_off_the_index_and_in_the_last_interval() {
+        // an index and values whose steps all differ
+        let index = [1.0, 2.0, 4.0, 7.0];
+        let values = [10.0, 12.0, 18.0, 9.0];
+        assert!((interpolate(&index, &values, 1.5) - 11.0).abs() < 1e-12);
+        assert!((interpolate(&index, &values, 3.0) - 15.0).abs() < 1e-12);
+        // last interval: 18 - 9 * 2 / 3 = 12
+        assert!((interpolate(&index, &values, 6.0) - 12.0).abs() < 1e-12);
+        assert_eq!(interpolate(&index, &values, 4.0), 18.0);
+        // held at the ends outside the index
+        assert_eq!((interpolate(&index, &values, 0.0), interpolate(&index, &values, 8.0)), (10.0, 9.0));
     }
 }

@@ -5,7 +5,7 @@ use std::process::Command;
 
 use tilk::measure::input_capacitance;
 use tilk::deck::Template;
-use tilk::kit;
+use tilk::{header, kit};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 const CORNER: &str = "tt_025C_1v80";
@@ -16,6 +16,18 @@ const OUTPUT: &str = "Y";
 const FREQUENCIES: [f64; 3] = [0.5e6, 1e6, 2e6];
 /// BSIM4's vacuum permittivity.
 const EPS0: f64 = 8.85418e-12;
+const BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+const BUFFER_OUTPUT: &str = "X";
+const VDD: f64 = 1.8;
+/// The capacitance deck as doc/characterization.rst defines it: each ramp starts 20 ps into its own 2 ns window,
+/// at the kit's input transition nearest 50 ps.
+const START: f64 = 20e-12;
+const WINDOW: f64 = 2e-9;
+const NEAREST: f64 = 50e-12;
+/// Largest relative gap between Tilk and the charge deck on one edge.
+const AGREEMENT: f64 = 0.01;
+/// The `charge NAME VALUE` lines of charge.sp.
+const CHARGES: [&str; 8] = ["rise_capacitance", "fall_capacitance", "whole_rise", "whole_fall", "standing_high", "standing_low", "output_high", "output_low"];
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -92,6 +104,211 @@ fn missing_or_garbled_bias_line_fails() {
     }
     let twice = format!("{good}bias 0.01 2.62193E-15 2.62193E-15 2.62193E-15\n");
     assert!(read_biases(&twice, &biases).is_err());
+}
+
+#[test]
+fn buffer_edges_match_charge_deck() {
+    let run = folder("capacitance-charge");
+    let (rise, fall) = input_capacitance(root(), &run.join("tilk"), BUFFER, CORNER, PIN).unwrap();
+    println!("tilk: rise_capacitance {}, fall_capacitance {}", femto(rise), femto(fall));
+    let charges = charge_deck(&run.join("charge"));
+    for name in CHARGES {
+        println!("charge deck: {name} {:e}", charges[name]);
+    }
+    let (deck_rise, deck_fall) = (charges["rise_capacitance"], charges["fall_capacitance"]);
+    println!("charge deck: rise_capacitance {}, fall_capacitance {}", femto(deck_rise), femto(deck_fall));
+    println!("charge deck, whole window: rise {}, fall {}", femto(charges["whole_rise"]), femto(charges["whole_fall"]));
+
+    // settled before each next edge
+    settled(charges["output_high"], charges["output_low"]).unwrap();
+
+    // measured: Tilk rise 3.0882 fF, fall 2.8699 fF; this deck rise 3.0875 fF, fall 2.8698 fF, within 0.03 percent
+    // rise lies 7.6 percent above fall, so a swapped edge misses the 1 percent agreement by more than 6 percent
+    for (edge, tilk, deck) in [("rise", rise, deck_rise), ("fall", fall, deck_fall)] {
+        if let Err(error) = agree(tilk, deck) {
+            panic!("{edge}_capacitance: {error}");
+        }
+    }
+    assert!(
+        agree(rise, deck_fall).is_err() && agree(fall, deck_rise).is_err(),
+        "rise {} and fall {} are too close for the agreement to tell a swapped edge",
+        femto(deck_rise),
+        femto(deck_fall)
+    );
+    let _ = fs::remove_dir_all(run);
+}
+
+#[test]
+fn agreement_limit() {
+    assert!(agree(1.0099e-15, 1e-15).is_ok());
+    assert!(agree(0.9901e-15, 1e-15).is_ok());
+    assert!(agree(1.0101e-15, 1e-15).is_err());
+    assert!(agree(0.9899e-15, 1e-15).is_err());
+    assert!(agree(3.0875e-15, 2.8698e-15).is_err());
+    assert!(agree(2.8698e-15, 3.0875e-15).is_err());
+    for (tilk, deck) in [(f64::NAN, 1e-15), (1e-15, f64::NAN), (0.0, 0.0), (-1e-15, -1e-15), (1e-15, f64::INFINITY)] {
+        assert!(agree(tilk, deck).is_err(), "{tilk} against {deck} was accepted");
+    }
+}
+
+#[test]
+fn settled_limit() {
+    assert!(settled(0.991 * VDD, 0.009 * VDD).is_ok());
+    assert!(settled(0.989 * VDD, 0.009 * VDD).is_err());
+    assert!(settled(0.991 * VDD, 0.011 * VDD).is_err());
+    assert!(settled(f64::NAN, 0.0).is_err());
+    assert!(settled(VDD, f64::NAN).is_err());
+}
+
+#[test]
+fn nearest_slew_in_either_order() {
+    let index = [0.0230506, 0.0531329, 0.1224745];
+    assert_eq!(nearest_slew(&index, 1e-9).unwrap(), 0.0531329);
+    let reversed = [0.1224745, 0.0531329, 0.0230506];
+    assert_eq!(nearest_slew(&reversed, 1e-9).unwrap(), 0.0531329);
+    assert_eq!(nearest_slew(&[0.0501, 0.0498], 1e-9).unwrap(), 0.0501);
+    assert_eq!(nearest_slew(&[0.0498, 0.0501], 1e-9).unwrap(), 0.0501);
+    assert!(nearest_slew(&[], 1e-9).is_err());
+    assert!(nearest_slew(&[0.05, f64::NAN], 1e-9).is_err());
+}
+
+#[test]
+fn missing_or_garbled_charge_line_fails() {
+    let names = ["rise_capacitance", "standing_high"];
+    let good = "charge rise_capacitance 3.08753E-15\n\"charge standing_high -1.90114E-15\"\n";
+    let read = read_charges(good, &names).unwrap();
+    assert_eq!((read["rise_capacitance"], read["standing_high"]), (3.08753e-15, -1.90114e-15));
+
+    let missing = "charge rise_capacitance 3.08753E-15\n";
+    assert!(read_charges(missing, &names).unwrap_err().contains("standing_high"));
+    for garbled in ["", "-1.9x114E-15", "nan", "inf", "-1.90114E-15 -1.90114E-15", "$&standing_up"] {
+        let log = format!("{missing}charge standing_high {garbled}\n");
+        assert!(read_charges(&log, &names).is_err(), "{garbled} was read");
+    }
+    let twice = format!("{good}charge standing_high -1.90114E-15\n");
+    assert!(read_charges(&twice, &names).is_err());
+}
+
+/// The kit's input transition nearest NEAREST, in library units.
+fn nearest_slew(index: &[f64], time_unit: f64) -> Result<f64, String> {
+    if index.is_empty() || index.iter().any(|value| !value.is_finite()) {
+        return Err(format!("the index {index:?} is empty or garbled"));
+    }
+    Ok(*index.iter().min_by(|a, b| (*a * time_unit - NEAREST).abs().total_cmp(&(*b * time_unit - NEAREST).abs())).unwrap())
+}
+
+/// The output at the end of each window, within 1 percent of the rail that its edge leads to.
+fn settled(high: f64, low: f64) -> Result<(), String> {
+    if high > 0.99 * VDD && low < 0.01 * VDD {
+        Ok(())
+    } else {
+        Err(format!("{BUFFER_OUTPUT} is at {high} V and {low} V at the ends of its windows, not settled"))
+    }
+}
+
+fn agree(tilk: f64, deck: f64) -> Result<(), String> {
+    if !(tilk.is_finite() && deck.is_finite() && tilk > 0.0 && deck > 0.0) {
+        return Err(format!("{tilk:e} F against {deck:e} F is no pair of capacitances"));
+    }
+    let ratio = tilk / deck;
+    if (ratio - 1.0).abs() > AGREEMENT {
+        return Err(format!("Tilk's {} is {ratio:.4} times the charge deck's {}", femto(tilk), femto(deck)));
+    }
+    Ok(())
+}
+
+/// The buffer's pin by charge.sp: the documented drive, windows and load, with every charge integrated by ngspice.
+fn charge_deck(folder: &Path) -> BTreeMap<String, f64> {
+    fs::create_dir_all(folder).unwrap();
+    let (file, text) = kit::read_netlist().unwrap();
+    let cell = kit::subcircuit(&text, &file, BUFFER).unwrap();
+    let tied = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"];
+    if let Some(port) = cell.ports.iter().find(|port| !tied.contains(&port.as_str())) {
+        panic!("{BUFFER}: the charge deck leaves the port {port} open");
+    }
+
+    // drive and load from the kit's Liberty
+    let kit = header::read_kit(&header::liberty_path(CORNER).unwrap(), &[BUFFER]).unwrap();
+    let units = &kit.header;
+    assert_eq!(units.nom_voltage, VDD, "the kit's nom_voltage");
+    let arc = kit.cells[BUFFER].arcs.iter().find(|arc| arc.related_pin == PIN && arc.pin == BUFFER_OUTPUT).expect("the kit's A to X arc");
+    let (_, grid) = arc.grids.iter().find(|(table, _)| table == "cell_rise").expect("the kit's cell_rise of A to X");
+    let slew = nearest_slew(&grid.index_1, units.time_unit).unwrap();
+    let load = grid.index_2[0] * units.capacitance_unit;
+    let driver = &units.driver_waveform;
+    let row = driver.index_1.iter().position(|value| (value - slew).abs() <= 1e-9 * slew).expect("a driver waveform row at the chosen transition");
+    let times: Vec<f64> = driver.values[row].iter().map(|time| time * units.time_unit).collect();
+    let shares = &driver.index_2;
+    assert!(times.len() == shares.len() && times[0] == 0.0 && shares[0] == 0.0 && shares[shares.len() - 1] == 1.0, "the driver waveform row {times:?}");
+    println!("charge deck: transition {} ps, load {} fF, ramp {} ps", slew * units.time_unit * 1e12, load * 1e15, times[times.len() - 1] * 1e12);
+
+    // windows
+    let ramp = times[times.len() - 1];
+    let (rise_start, fall_start) = (START, START + WINDOW);
+    let (rise_end, fall_end, stop) = (rise_start + ramp, fall_start + ramp, START + 2.0 * WINDOW);
+    let mut pwl = vec!["0 0".to_string()];
+    pwl.extend(times.iter().zip(shares).map(|(time, share)| format!("{:e} {:e}", rise_start + time, VDD * share)));
+    pwl.extend(times.iter().zip(shares).map(|(time, share)| format!("{:e} {:e}", fall_start + time, VDD * (1.0 - share))));
+
+    // the deck, with the time step of Tilk's own deck
+    let netlist = format!("{BUFFER}.spice");
+    fs::write(folder.join(&netlist), &cell.text).unwrap();
+    let template = Template::read(&root().join("tests/cases/capacitance/charge.sp")).unwrap();
+    let number = |value: f64| format!("{value:e}");
+    let values = BTreeMap::from([
+        ("cell", BUFFER.to_string()),
+        ("models", kit::models().unwrap().display().to_string()),
+        ("netlist", netlist),
+        ("ports", cell.ports.iter().map(|port| port.to_lowercase()).collect::<Vec<_>>().join(" ")),
+        ("pwl", pwl.join(" ")),
+        ("load", number(load)),
+        ("step", number(slew * units.time_unit / 50.0)),
+        ("stop", number(stop)),
+        ("rise_start", number(rise_start)),
+        ("rise_end", number(rise_end)),
+        ("fall_start", number(fall_start)),
+        ("fall_end", number(fall_end)),
+        ("settled_high", number(fall_start - 0.1 * (fall_start - rise_end))),
+        ("settled_low", number(stop - 0.1 * (stop - fall_end))),
+    ]);
+    fs::write(folder.join("charge.sp"), template.fill(&values).unwrap()).unwrap();
+
+    // ngspice
+    let output = Command::new("ngspice")
+        .args(["-b", "charge.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .unwrap_or_else(|error| panic!("ngspice could not start: {error}"));
+    let log = String::from_utf8_lossy(&output.stdout).into_owned();
+    let complaint = String::from_utf8_lossy(&output.stderr).into_owned();
+    fs::write(folder.join("charge.log"), format!("{log}{complaint}")).unwrap();
+    assert!(output.status.success(), "ngspice exited with {}: {complaint}", output.status);
+    read_charges(&log, &CHARGES).unwrap()
+}
+
+/// The deck's `charge NAME VALUE` lines, one for each name; ngspice's echo may quote them.
+fn read_charges(log: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, String> {
+    let mut found = BTreeMap::new();
+    for name in names {
+        let lines: Vec<Vec<&str>> = log
+            .lines()
+            .map(|line| line.trim().trim_matches('"').split_whitespace().collect::<Vec<_>>())
+            .filter(|words| words.len() >= 2 && words[0] == "charge" && words[1] == *name)
+            .collect();
+        let [words] = lines.as_slice() else {
+            return Err(format!("{} lines for {name} where one was expected", lines.len()));
+        };
+        let value = match words.as_slice() {
+            [_, _, word] => word.parse::<f64>().ok().filter(|value| value.is_finite()),
+            _ => None,
+        };
+        match value {
+            Some(value) => found.insert(name.to_string(), value),
+            None => return Err(format!("{name}: {:?} is no number", words[2..].join(" "))),
+        };
+    }
+    Ok(found)
 }
 
 /// Capacitance of the pin at each bias, one value for each of FREQUENCIES.

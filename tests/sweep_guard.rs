@@ -1,7 +1,8 @@
 use std::path::{Path, PathBuf};
 
+use tilk::deck::{START, TRIES};
 use tilk::measure::{measure_points, sweep_deck};
-use tilk::ngspice::run_deck;
+use tilk::ngspice::{point_lines, run_deck, Deck};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
@@ -77,4 +78,50 @@ fn single_heavy_point_settles_from_the_least_tail() {
     let points = measure_points(&run, &done.log, &deck.name, &spec).unwrap();
     assert!(points[0][0].0 > 0.0 && points[0][0].1 > 0.0, "{points:?}");
     let _ = std::fs::remove_dir_all(run);
+}
+
+/// The deck's own ramp time per unit of input transition.
+fn ramp_per_slew(deck: &Deck) -> f64 {
+    let line = deck.text.lines().find_map(|line| line.trim().strip_prefix("let ramp = slews[k] * ")).expect("the deck sets no ramp");
+    line.trim().parse().unwrap()
+}
+
+fn with_limit(deck: &Deck, limit: u32) -> Deck {
+    let loop_line = format!("while settled = 0 and tries <= {TRIES}\n");
+    assert!(deck.text.contains(&loop_line), "the template no longer limits the tail doublings this way");
+    Deck { text: deck.text.replace(&loop_line, &format!("while settled = 0 and tries <= {limit}\n")), ..deck.clone() }
+}
+
+#[test]
+fn tail_limit_one_short_fails() {
+    // the largest tt load of the grid at a 10 ps input settles only after several doublings of the least tail
+    let slew = 0.01;
+    let (deck, spec) = sweep_deck(root(), CELL, "tt_025C_1v80", "A", true, &[slew], &[0.191355]).unwrap();
+    let ramp = slew * 1e-9 * ramp_per_slew(&deck);
+    let run = folder("guard-tail");
+    let done = run_deck(&run, &deck).unwrap();
+    let lines = point_lines(&done.log, &deck.name).unwrap();
+    assert!(lines.len() == 1 && lines[0].settled, "{lines:?}");
+    let doublings = ((lines[0].stop - START - ramp) / START).log2();
+    let needed = doublings.round();
+    println!("stop {:.5e} s, {doublings:.4} doublings of the {START:e} s tail", lines[0].stop);
+    assert!((doublings - needed).abs() < 0.01 && needed >= 2.0, "{doublings}");
+    let needed = needed as u32;
+
+    // a limit of d doublings settles, and d - 1 stops one doubling short
+    let enough = folder("guard-tail-enough");
+    let done = run_deck(&enough, &with_limit(&deck, needed)).unwrap();
+    let points = measure_points(&enough, &done.log, &deck.name, &spec).unwrap();
+    println!("limit {needed}: rise_transition {:.4e} s", points[0][0].1);
+    let short = folder("guard-tail-short");
+    let done = run_deck(&short, &with_limit(&deck, needed - 1)).unwrap();
+    let error = measure_points(&short, &done.log, &deck.name, &spec).unwrap_err().to_string();
+    println!("limit {}: {error}", needed - 1);
+    assert!(error.contains("did not settle"), "{error}");
+    let lines = point_lines(&done.log, &deck.name).unwrap();
+    let last_tail = START * 2f64.powi(needed as i32 - 1);
+    assert!((lines[0].stop - (START + ramp + last_tail)).abs() < 1e-4 * lines[0].stop, "{lines:?}");
+    for folder in [run, enough, short] {
+        let _ = std::fs::remove_dir_all(folder);
+    }
 }

@@ -1,0 +1,317 @@
+use std::path::{Path, PathBuf};
+
+use tilk::liberty::{self, Group, Item};
+use tilk::measure::{measure_points, sweep_deck};
+use tilk::ngspice::run_deck;
+use tilk::table::{self, Table};
+
+const CORNER: &str = "tt_025C_1v80";
+const INPUT: &str = "A";
+/// Load past the written max_capacitance that must already break the limit.
+const ABOVE: f64 = 1.02;
+/// Allowed gap between the output transition at max_capacitance and default_max_transition.
+const TOLERANCE: f64 = 0.01;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn folder(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Written limits in library units (ns, pF).
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Limits {
+    max_capacitance: f64,
+    max_transition: f64,
+    default_max_transition: f64,
+    /// last index_2 point of the output's transition tables
+    last_load: f64,
+}
+
+fn attribute(group: &Group, name: &str, file: &str) -> Result<f64, String> {
+    match group.number(name, file) {
+        Ok(Some(value)) => Ok(value),
+        Ok(None) => Err(format!("{file}: {} ({}) has no {name}", group.kind, group.names.join(","))),
+        Err(error) => Err(error.to_string()),
+    }
+}
+
+fn pin<'a>(cell: &'a Group, name: &str, file: &str) -> Result<&'a Group, String> {
+    cell.groups("pin").find(|pin| pin.names.first().map(String::as_str) == Some(name)).ok_or(format!("{file}: no pin {name}"))
+}
+
+fn limits(library: &Group, file: &str, cell: &str, output: &str) -> Result<Limits, String> {
+    if library.simple("time_unit") != Some("1ns") {
+        return Err(format!("{file}: time_unit is {:?}, not 1ns", library.simple("time_unit")));
+    }
+    let Some(group) = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)) else {
+        return Err(format!("{file}: no cell {cell}"));
+    };
+    let tables = transitions(pin(group, output, file)?, file)?;
+    let Some(last_load) = tables.iter().map(|table| *table.index_2.last().unwrap()).reduce(f64::min) else {
+        return Err(format!("{file}: {cell} {output} has no transition table"));
+    };
+    Ok(Limits {
+        max_capacitance: attribute(pin(group, output, file)?, "max_capacitance", file)?,
+        max_transition: attribute(pin(group, INPUT, file)?, "max_transition", file)?,
+        default_max_transition: attribute(library, "default_max_transition", file)?,
+        last_load,
+    })
+}
+
+fn list(item: Option<&Item>, name: &str, file: &str) -> Result<Vec<Vec<f64>>, String> {
+    let Some(Item::Complex { values, .. }) = item else { return Err(format!("{file}: a transition table has no {name}")) };
+    values
+        .iter()
+        .map(|row| row.split(',').map(|entry| liberty::number(entry).ok_or(format!("{file}: {name} entry {entry} is no number"))).collect())
+        .collect()
+}
+
+/// rise_transition and fall_transition tables of every timing group of an output pin.
+fn transitions(pin: &Group, file: &str) -> Result<Vec<Table>, String> {
+    let mut found = Vec::new();
+    for timing in pin.groups("timing") {
+        for kind in ["rise_transition", "fall_transition"] {
+            for group in timing.groups(kind) {
+                let index = |name: &str| -> Result<Vec<f64>, String> {
+                    let rows = list(group.item(name), name, file)?;
+                    rows.into_iter().next().ok_or(format!("{file}: {name} is empty"))
+                };
+                let table = Table { index_1: index("index_1")?, index_2: index("index_2")?, values: list(group.item("values"), "values", file)? };
+                table.check(&format!("{file}: {kind}")).map_err(|error| error.to_string())?;
+                found.push(table);
+            }
+        }
+    }
+    Ok(found)
+}
+
+fn read_limits(cell: &str, output: &str) -> Result<Limits, String> {
+    let path = root().join("liberty").join(CORNER).join(format!("{cell}.lib"));
+    let library = liberty::read(&path).map_err(|error| error.to_string())?;
+    limits(&library, &path.display().to_string(), cell, output)
+}
+
+/// The output edge with the larger transition.
+fn worse(rise: f64, fall: f64) -> (&'static str, f64) {
+    if fall > rise {
+        ("fall", fall)
+    } else {
+        ("rise", rise)
+    }
+}
+
+/// The worse transition at a load found by the transition rule must lie at the limit, and the one at ABOVE times it
+/// past the limit.
+fn judge(at_written: f64, above: f64, limit: f64) -> Result<(), String> {
+    let mut misses = Vec::new();
+    if !((at_written - limit).abs() <= TOLERANCE * limit) {
+        misses.push(format!("at max_capacitance the output transition is {at_written:.6} against {limit} within {TOLERANCE}"));
+    }
+    if !(above > limit) {
+        misses.push(format!("at {ABOVE} times max_capacitance the output transition is {above:.6}, not past {limit}"));
+    }
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(misses.join("; "))
+    }
+}
+
+/// The written rule in both of its forms: where max_capacitance is the last characterised load, the transition there
+/// stays within the limit and ABOVE times it lies past the grid; else the transition form of judge holds.
+fn judge_written(limits: &Limits, at_written: f64, above: f64) -> Result<&'static str, String> {
+    let limit = limits.default_max_transition;
+    if (limits.max_capacitance - limits.last_load).abs() <= 1e-9 * limits.last_load {
+        if !(at_written <= limit * (1.0 + TOLERANCE)) {
+            return Err(format!("at the last characterised load the output transition is {at_written:.6}, past {limit}"));
+        }
+        return Ok("last characterised load");
+    }
+    if limits.max_capacitance > limits.last_load {
+        return Err(format!("max_capacitance {} lies past the last characterised load {}", limits.max_capacitance, limits.last_load));
+    }
+    judge(at_written, above, limit).map(|_| "output transition")
+}
+
+/// A pending row of this key and its reason, if signoff/pending holds one.
+fn pending_row(key: &str) -> Option<String> {
+    let text = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
+    text.lines().find_map(|line| line.strip_prefix(key).filter(|rest| rest.starts_with(char::is_whitespace)).map(|rest| rest.trim().to_string()))
+}
+
+/// Output transitions in ns at a load and ABOVE times it, output rising then falling; label names the run folder.
+fn simulate(cell: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f64); 2] {
+    let loads = [load, ABOVE * load];
+    [true, false].map(|output_rising| {
+        let (deck, spec) = sweep_deck(root(), cell, CORNER, INPUT, output_rising, &[max_transition], &loads).unwrap();
+        let run = folder(&format!("maxcap-{label}-{}", deck.name));
+        let done = run_deck(&run, &deck).unwrap();
+        let points = measure_points(&run, &done.log, &deck.name, &spec).unwrap();
+        let _ = std::fs::remove_dir_all(run);
+        (points[0][0].1 * 1e9, points[0][1].1 * 1e9)
+    })
+}
+
+/// Output transitions in ns at a load and ABOVE times it, at the input pin's max_transition, the worse edge of each.
+fn worse_transitions(cell: &str, output: &str, max_transition: f64, load: f64, label: &str) -> (f64, f64) {
+    let [rise, fall] = simulate(cell, max_transition, load, label);
+    let (edge, at) = worse(rise.0, fall.0);
+    let (edge_above, above) = worse(rise.1, fall.1);
+    println!("{cell} {INPUT} to {output}, input {max_transition} ns: at {load:.7} pF rise {:.6} fall {:.6} ns, worse {edge}", rise.0, fall.0);
+    println!("{cell} {INPUT} to {output}, input {max_transition} ns: at {:.7} pF rise {:.6} fall {:.6} ns, worse {edge_above}", ABOVE * load, rise.1, fall.1);
+    (at, above)
+}
+
+fn check_written(cell: &str, output: &str) {
+    let limits = read_limits(cell, output).unwrap();
+    let (at_written, above) = worse_transitions(cell, output, limits.max_transition, limits.max_capacitance, "written");
+    match judge_written(&limits, at_written, above) {
+        Ok(form) => println!("{cell} {output}: max_capacitance {} pF is set by the {form}", limits.max_capacitance),
+        Err(miss) => panic!("{cell} {output}: {miss}"),
+    }
+
+    // the issue's form, which holds only where the transition binds inside the grid; a miss must stand in pending
+    let key = format!("own:max_capacitance_transition:{cell}/{CORNER}");
+    match (judge(at_written, above, limits.default_max_transition), pending_row(&key)) {
+        (Ok(()), Some(reason)) => panic!("{key} stands in signoff/pending ({reason}), but the transition form holds"),
+        (Err(miss), None) => panic!("{cell} {output}: {miss}; no row {key} in signoff/pending"),
+        (Err(miss), Some(reason)) => println!("listed miss {key}: {miss} ({reason})"),
+        (Ok(()), None) => {}
+    }
+}
+
+/// The rule applied to the written transition tables with a limit that binds inside the grid.
+fn check_binding(cell: &str, output: &str, limit: f64) {
+    let path = root().join("liberty").join(CORNER).join(format!("{cell}.lib"));
+    let file = path.display().to_string();
+    let library = liberty::read(&path).unwrap();
+    let group = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)).unwrap();
+    let limits = read_limits(cell, output).unwrap();
+    let tables = transitions(pin(group, output, &file).unwrap(), &file).unwrap();
+    let load = table::max_capacitance(&tables.iter().collect::<Vec<_>>(), limit, limits.max_transition).unwrap();
+    assert!(load < 0.95 * limits.last_load, "a limit of {limit} ns does not bind inside the grid ({load} pF)");
+    let (at, above) = worse_transitions(cell, output, limits.max_transition, load, "binding");
+    if let Err(miss) = judge(at, above, limit) {
+        panic!("{cell} {output} with a limit of {limit} ns: {miss}");
+    }
+}
+
+#[test]
+fn clkinvkapwr_1_max_capacitance_by_simulation() {
+    check_written("sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y");
+}
+
+#[test]
+fn clkbufkapwr_8_max_capacitance_by_simulation() {
+    check_written("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "X");
+}
+
+#[test]
+fn clkinvkapwr_1_binding_limit_by_simulation() {
+    check_binding("sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y", 1.0);
+}
+
+#[test]
+fn clkbufkapwr_8_binding_limit_by_simulation() {
+    check_binding("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "X", 1.0);
+}
+
+#[test]
+fn written_rule_in_both_forms() {
+    let capped = Limits { max_capacitance: 0.19, max_transition: 1.5, default_max_transition: 1.5, last_load: 0.19 };
+    assert_eq!(judge_written(&capped, 1.34, 1.36), Ok("last characterised load"));
+    assert_eq!(judge_written(&capped, 1.5 * 1.0099, 1.6), Ok("last characterised load"));
+    assert!(judge_written(&capped, 1.5 * 1.0101, 1.6).is_err());
+
+    // halved: the transition form applies and misses; doubled: past the grid
+    let halved = Limits { max_capacitance: 0.095, ..capped };
+    assert!(judge_written(&halved, 0.7, 0.71).is_err());
+    let doubled = Limits { max_capacitance: 0.38, ..capped };
+    assert!(judge_written(&doubled, 2.6, 2.65).unwrap_err().contains("past the last characterised load"));
+    let binding = Limits { max_capacitance: 0.12, ..capped };
+    assert_eq!(judge_written(&binding, 1.5, 1.53), Ok("output transition"));
+}
+
+#[test]
+fn worse_edge_is_the_larger_in_either_order() {
+    assert_eq!(worse(1.2, 1.4), ("fall", 1.4));
+    assert_eq!(worse(1.4, 1.2), ("rise", 1.4));
+}
+
+#[test]
+fn judge_limits() {
+    // at the limit within 1 percent, just inside and just past on both sides
+    assert!(judge(1.5, 1.6, 1.5).is_ok());
+    assert!(judge(1.5 * 1.0099, 1.6, 1.5).is_ok());
+    assert!(judge(1.5 * 0.9901, 1.6, 1.5).is_ok());
+    assert!(judge(1.5 * 1.0101, 1.6, 1.5).is_err());
+    assert!(judge(1.5 * 0.9899, 1.6, 1.5).is_err());
+
+    // the load above must pass the limit, and reaching it is not enough
+    assert!(judge(1.5, 1.5001, 1.5).is_ok());
+    assert!(judge(1.5, 1.5, 1.5).is_err());
+    assert!(judge(1.5, 1.4, 1.5).is_err());
+
+    // a number that is no number never passes
+    assert!(judge(f64::NAN, 1.6, 1.5).is_err());
+    assert!(judge(1.5, f64::NAN, 1.5).is_err());
+}
+
+const SMALL: &str = r#"library ("small") {
+    time_unit : "1ns";
+    default_max_transition : 1.5;
+    cell ("inv") {
+        pin ("A") {
+            direction : "input";
+            max_transition : 1.25;
+        }
+        pin ("Y") {
+            direction : "output";
+            max_capacitance : 0.2;
+            timing () {
+                related_pin : "A";
+                rise_transition ("del") {
+                    index_1("0.1, 1.25");
+                    index_2("0.01, 0.2");
+                    values("0.1, 0.9", "0.3, 1.2");
+                }
+            }
+        }
+    }
+}
+"#;
+
+#[test]
+fn limits_are_read_from_their_groups() {
+    let library = liberty::parse(SMALL, "small.lib").unwrap();
+    let found = limits(&library, "small.lib", "inv", "Y").unwrap();
+    assert_eq!(found, Limits { max_capacitance: 0.2, max_transition: 1.25, default_max_transition: 1.5, last_load: 0.2 });
+}
+
+#[test]
+fn missing_or_garbled_limits_fail() {
+    let cases = [
+        (SMALL.replace("max_capacitance : 0.2;", ""), "no max_capacitance"),
+        (SMALL.replace("max_transition : 1.25;", ""), "no max_transition"),
+        (SMALL.replace("default_max_transition : 1.5;", ""), "no default_max_transition"),
+        (SMALL.replace("max_capacitance : 0.2;", "max_capacitance : 0.2x;"), "not a number"),
+        (SMALL.replace("\"1ns\"", "\"1ps\""), "time_unit"),
+        (SMALL.replace("pin (\"Y\")", "pin (\"Z\")"), "no pin Y"),
+        (SMALL.replace("values(\"0.1, 0.9\", \"0.3, 1.2\");", "values(\"0.1, 0.9\");"), "do not match"),
+        (SMALL.replace("values(\"0.1, 0.9\"", "values(\"0.1, 0.x9\""), "no number"),
+        (SMALL.replace("rise_transition", "rise_power"), "no transition table"),
+    ];
+    for (text, expected) in cases {
+        let library = liberty::parse(&text, "small.lib").unwrap();
+        let error = limits(&library, "small.lib", "inv", "Y").unwrap_err();
+        assert!(error.contains(expected), "{error}");
+    }
+    assert!(limits(&liberty::parse(SMALL, "small.lib").unwrap(), "small.lib", "buf", "X").unwrap_err().contains("no cell buf"));
+    assert!(read_limits("sky130_fd_sc_hd__lpflow_nokit_1", "Y").is_err());
+}
