@@ -203,7 +203,7 @@ fn run_work(options: &Options, setting: &Setting, templates: &Templates, work: V
     Ok(results)
 }
 
-/// The measured decks; a failed one loses its cell, and a setup error stops Tilk.
+// a failed deck loses its cell, and a setup error stops Tilk
 fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<Miss>>) -> Result<Vec<(Work, Measured)>> {
     let mut kept = Vec::new();
     for (item, deck, _, measured) in results {

@@ -7,7 +7,6 @@ use crate::plan::Setting;
 use crate::refine::Surface;
 use crate::table::{self, Table};
 
-/// Measured tables of one cell, ready to write.
 pub struct Content {
     pub cell: Cell,
     pub area: f64,
@@ -26,7 +25,6 @@ pub struct Timing {
     pub fall_transition: Table,
 }
 
-/// The tables of one cell with its capacitance, max_capacitance and max_transition, less the arcs left out.
 pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], capacitance: &BTreeMap<String, (f64, f64)>, left_out: &[usize]) -> Result<Content> {
     let header = &setting.kit.header;
     let cell = &setting.cells[index];

@@ -10,17 +10,16 @@ use crate::ngspice::Deck;
 use crate::plan::{Setting, Work};
 use crate::table;
 
-/// Start of the input ramp in every deck, and the least tail of a sweep point.
+// ramp start, and the least tail of a point
 pub const START: f64 = 20e-12;
-/// Doublings of a point's stop time before it counts as unsettled.
+// tail doublings before a point counts as unsettled
 pub const TRIES: u32 = 10;
-/// Time given to each edge of a capacitance deck.
+// time given to each edge of a capacitance deck
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
-/// Largest change of the driver waveform's shape between its rows, relative to 1 + the normalised time.
+// driver waveform rows may differ in shape by this much, relative to 1 + the normalised time
 pub const SHAPE_TOLERANCE: f64 = 1e-3;
 
-/// A deck template: SPICE text whose {name} placeholders are filled by Tilk.
-/// SPICE expressions in a template are quoted ('slew*0.6'), so every brace is a placeholder.
+// SPICE expressions in a template are quoted ('slew*0.6'), so every brace is a placeholder
 #[derive(Debug, Clone)]
 pub struct Template {
     pub file: String,
@@ -55,7 +54,6 @@ impl Template {
         Ok(found)
     }
 
-    /// Every placeholder must have a value and every value a placeholder.
     pub fn fill(&self, values: &BTreeMap<&str, String>) -> Result<String> {
         let wanted = self.placeholders()?;
         if let Some((line, name)) = wanted.iter().find(|(_, name)| !values.contains_key(name.as_str())) {
@@ -72,7 +70,6 @@ impl Template {
     }
 }
 
-/// Deck templates of the sweep and the capacitance runs.
 #[derive(Debug, Clone)]
 pub struct Templates {
     pub sweep: Template,
@@ -93,7 +90,7 @@ fn number(value: f64) -> String {
     format!("{value:e}")
 }
 
-/// PWL points of the driver waveform, as (time per unit transition, share of the swing), from the lower slew threshold.
+// driver waveform as (time per unit transition, share of the swing)
 pub fn driver_shape(header: &Header, rising: bool) -> Result<Vec<(f64, f64)>> {
     let waveform = &header.driver_waveform;
     let (lower, upper) = if rising {
@@ -170,7 +167,6 @@ fn ports(setting: &Setting, cell: usize) -> Result<String> {
     Ok(subcircuit.ports.iter().map(|port| node(port)).collect::<Vec<_>>().join(" "))
 }
 
-/// The filled deck of one work item, with the cell's netlist beside it.
 pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Deck> {
     let header = &setting.kit.header;
     let corner = &setting.corner;

@@ -7,7 +7,7 @@ use tilk::records;
 
 const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES REFINED";
 
-/// The cells and corners characterised by default: those built so far.
+// cells built so far
 const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
 
 fn options(arguments: &[String]) -> Result<Options, String> {
@@ -36,7 +36,6 @@ fn options(arguments: &[String]) -> Result<Options, String> {
     Ok(options)
 }
 
-/// Status 1 where an accuracy row stands or a lost cell or arc has no row that says so, 2 where a file is garbled.
 fn pending(arguments: &[String]) -> Result<bool, Error> {
     let [list, misses, refined] = arguments else { return tilk::error::setup(format!("tilk pending takes three files\n{USAGE}")) };
     let read = |file: &str| tilk::pending::read(std::path::Path::new(file));

@@ -9,10 +9,10 @@ use crate::ngspice::{self, Deck};
 use crate::plan::{self, Capacitance, Setting, Sweep, Work};
 use crate::table;
 
-/// Largest relative gap between the requested and the measured input transition or load.
+// largest gap between requested and measured input transition or load
 pub const GUARD: f64 = 0.01;
 
-/// delay and transition in seconds, row by row
+// delay and transition in seconds, row by row
 pub type Points = Vec<Vec<(f64, f64)>>;
 
 pub enum Measured {
@@ -21,7 +21,7 @@ pub enum Measured {
 }
 
 
-/// Columns of one wrdata file, written with wr_singlescale and wr_vecnames.
+// one wrdata file, written with wr_singlescale and wr_vecnames
 #[derive(Debug, Clone)]
 pub struct Waveform {
     pub file: String,
@@ -75,7 +75,6 @@ impl Waveform {
         }
     }
 
-    /// Times at which values cross level in the given direction, linearly interpolated.
     pub fn crossings(&self, name: &str, level: f64, rising: bool) -> Result<Vec<f64>> {
         let values = self.column(name)?;
         Ok(crossings(self.time(), values, level, rising))
@@ -92,7 +91,6 @@ impl Waveform {
         }
     }
 
-    /// Integral of a column over [from, to], trapezoidal.
     pub fn integral(&self, name: &str, from: f64, to: f64) -> Result<f64> {
         let values = self.column(name)?;
         Ok(integral(self.time(), values, from, to))
@@ -136,7 +134,7 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
     total
 }
 
-/// Thresholds of one edge, as fractions of the swing.
+// fractions of the swing
 #[derive(Debug, Clone, Copy)]
 pub struct Thresholds {
     pub delay: f64,
@@ -144,7 +142,7 @@ pub struct Thresholds {
     pub upper: f64,
 }
 
-/// Crossing of the delay threshold and the time between the slew thresholds, by the last crossings of the edge.
+// last crossings of the edge, so that an early kick is not taken for it
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Edge {
     pub crossing: f64,
@@ -182,7 +180,6 @@ fn thresholds(header: &Header, rising: bool, output: bool) -> Thresholds {
     Thresholds { delay: delay / 100.0, lower: lower / 100.0, upper: upper / 100.0 }
 }
 
-/// Measures one finished deck as its work item asks.
 pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
     match item {
         Work::Sweep(sweep) => measure_sweep(setting, sweep, done, deck).map(Measured::Sweep),
@@ -194,7 +191,7 @@ fn near(measured: f64, wanted: f64, floor: f64) -> bool {
     (measured - wanted).abs() <= GUARD * wanted.abs() + floor
 }
 
-/// What a sweep deck was asked for, in seconds and farads, point k at slews[k / width] and loads[k % width].
+// seconds and farads; point k at slews[k / width] and loads[k % width]
 #[derive(Debug, Clone)]
 pub struct SweepSpec {
     pub slews: Vec<f64>,
@@ -231,8 +228,8 @@ fn measure_sweep(setting: &Setting, sweep: &Sweep, done: &ngspice::Finished, dec
     measure_points(&done.folder, &done.log, &deck.name, &sweep_spec(setting, sweep))
 }
 
-/// Delay and transition of every point of a sweep deck, in seconds. A point whose own waveform shows another
-/// input transition or load than requested fails the deck: alterparam can leave a sweep repeating its first point.
+// alterparam can leave a sweep repeating its first point, so each point's own waveform must show the input
+// transition and load that were requested
 pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<Points> {
     let lines = ngspice::point_lines(log, deck)?;
     let mut points = Vec::new();
@@ -288,8 +285,7 @@ fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, done: &ngsp
     Ok(Measured::Capacitance { rise, fall })
 }
 
-/// rise_capacitance and fall_capacitance in farads: the charge into the pin while it ramps, less the standing
-/// current of the state that the edge leads to, over the swing. Each window is (start, end) of one input ramp.
+// rise_capacitance and fall_capacitance in farads, each window (start, end) of one input ramp
 pub fn input_charge(wave: &Waveform, output: &str, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
     let end = *wave.time().last().unwrap();
     if !(0.0 <= rise.0 && rise.0 < rise.1 && rise.1 < fall.0 && fall.0 < fall.1 && fall.1 < end) {
@@ -325,7 +321,7 @@ pub fn input_charge(wave: &Waveform, output: &str, vdd: f64, rise: (f64, f64), f
 }
 
 
-/// One sweep deck of a cell's arc over the given index points (library units), and what it is asked for.
+// one sweep deck outside the corner loop, index points in library units
 pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, output_rising: bool, slews: &[f64], loads: &[f64]) -> Result<(Deck, SweepSpec)> {
     let chosen = plan::choose(root, &[cell.to_string()])?;
     let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;
@@ -338,7 +334,7 @@ pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, outp
     Ok((deck, sweep_spec(&setting, &sweep)))
 }
 
-/// rise_capacitance and fall_capacitance of one pin in farads, from the capacitance deck alone.
+// one capacitance deck outside the corner loop
 pub fn input_capacitance(root: &Path, folder: &Path, cell: &str, corner: &str, pin: &str) -> Result<(f64, f64)> {
     let chosen = plan::choose(root, &[cell.to_string()])?;
     let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;

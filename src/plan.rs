@@ -8,10 +8,9 @@ use crate::header::{self, Kit};
 use crate::kit::{self, Subcircuit};
 use crate::lef;
 
-/// Input transition of the capacitance decks: the kit index point nearest this.
+// capacitance decks take the kit input transition nearest this
 pub const CAPACITANCE_SLEW: f64 = 50e-12;
 
-/// Everything read for one corner before any deck runs.
 pub struct Setting {
     pub corner: Corner,
     pub kit: Kit,
@@ -48,7 +47,7 @@ pub fn choose(root: &Path, names: &[String]) -> Result<Vec<Cell>> {
     Ok(chosen)
 }
 
-/// One output edge of one arc under one side state, swept over a rectangle of index points.
+// one output edge of one arc and side state over a rectangle of index points
 #[derive(Debug, Clone)]
 pub struct Sweep {
     pub cell: usize,
@@ -57,7 +56,7 @@ pub struct Sweep {
     pub output_rising: bool,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    /// first tail and expected output transition of each point in seconds, 0 where the deck finds its own
+    // first tail and expected transition of each point in seconds, 0 where the deck finds its own
     pub guesses: Vec<(f64, f64)>,
 }
 
@@ -84,7 +83,7 @@ impl Work {
     }
 }
 
-/// index_1, index_2 and template of the kit's delay table of one arc and output edge.
+// kit grid of one arc and edge
 pub fn grid(setting: &Setting, cell: usize, arc: &Arc, output_rising: bool) -> Result<(Vec<f64>, Vec<f64>, String)> {
     let name = &setting.cells[cell].name;
     let kit_cell = &setting.kit.cells[name];
@@ -102,12 +101,11 @@ pub fn grid(setting: &Setting, cell: usize, arc: &Arc, output_rising: bool) -> R
     Ok((delay.index_1.clone(), delay.index_2.clone(), delay.template.clone()))
 }
 
-/// The index point nearest target, the first one on a tie; index and target in the same unit.
 pub fn nearest(index: &[f64], target: f64) -> Option<f64> {
     index.iter().copied().min_by(|a, b| (a - target).abs().total_cmp(&(b - target).abs()))
 }
 
-/// Base work of a corner: every arc, edge and side state over the kit grid, and one capacitance deck an input.
+// base work of a corner
 pub fn plan(setting: &Setting) -> Result<Vec<Work>> {
     let mut work = Vec::new();
     for (cell, arcs) in setting.arcs.iter().enumerate() {

@@ -4,7 +4,6 @@ use std::path::Path;
 use crate::error::{Error, Result};
 use crate::refine::Judged;
 
-/// One failed deck or measurement, as build/misses.csv keeps it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Miss {
     pub cell: String,
@@ -15,7 +14,6 @@ pub struct Miss {
     pub message: String,
 }
 
-/// Index points that refinement added to one output edge of one arc, and the places it left.
 #[derive(Debug, Clone)]
 pub struct Refined {
     pub cell: String,
@@ -23,9 +21,8 @@ pub struct Refined {
     pub arc: String,
     pub slews: usize,
     pub loads: usize,
-    /// intervals whose predicted error still passes the bound after the last pass
+    // intervals still flagged after the last pass
     pub flagged: usize,
-    /// places of those intervals simulated after the last pass, and the worst of them
     pub places: usize,
     pub worst: Option<Judged>,
 }
@@ -40,7 +37,6 @@ pub struct RunRecord {
     pub seconds: f64,
 }
 
-/// (cell, corner) of every lost cell, once however many of its decks failed.
 pub fn lost_cells(misses: &[Miss]) -> Vec<(String, String)> {
     let mut cells: Vec<(String, String)> = Vec::new();
     for miss in misses {
@@ -52,7 +48,6 @@ pub fn lost_cells(misses: &[Miss]) -> Vec<(String, String)> {
     cells
 }
 
-/// Output edges whose arc is left out of the library.
 pub fn left_out(refined: &[Refined]) -> Vec<&Refined> {
     refined.iter().filter(|record| record.worst.as_ref().is_some_and(Judged::missed)).collect()
 }

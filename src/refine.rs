@@ -6,7 +6,7 @@ use crate::measure::Points;
 use crate::plan::{Sweep, Work};
 use crate::table::Table;
 
-/// Refinement bound: an interval is split where the predicted bilinear error passes this share or this floor.
+// share of the value or floor in library units, whichever is larger
 #[derive(Debug, Clone, Copy)]
 pub struct Bound {
     pub share: f64,
@@ -19,19 +19,18 @@ impl Bound {
     }
 }
 
-/// The bound of a library, in its time unit where the floor applies.
 pub fn bound(time_unit: f64) -> Bound {
     Bound { share: 0.015, floor: 0.6e-12 / time_unit }
 }
 
-/// Specification bound of a table entry against ngspice: this share or this floor in seconds, whichever is larger.
+// specification's bound of a table entry against ngspice, floor in seconds
 pub const SPECIFICATION: Bound = Bound { share: 0.05, floor: 2e-12 };
 
-/// Passes of refinement, and points added inside one kit interval at most.
+// passes, and added points a kit interval
 pub const PASSES: usize = 2;
 pub const MOST_ADDED: usize = 3;
 
-/// Second divided difference at each interior point of a line of values.
+// second divided difference at interior points
 fn curvature(index: &[f64], values: &[f64]) -> Vec<Option<f64>> {
     (0..index.len())
         .map(|k| {
@@ -45,7 +44,7 @@ fn curvature(index: &[f64], values: &[f64]) -> Vec<Option<f64>> {
         .collect()
 }
 
-/// Bilinear minus true value at the midpoint of each interval, by the curvature at its ends (h^2/8 f'').
+// bilinear minus true value at interval midpoints, h^2/8 f''
 pub fn midpoint_errors(index: &[f64], values: &[f64]) -> Vec<f64> {
     let bends = curvature(index, values);
     (0..index.len().saturating_sub(1))
@@ -61,15 +60,14 @@ pub fn midpoint_errors(index: &[f64], values: &[f64]) -> Vec<f64> {
         .collect()
 }
 
-/// Predicted errors of one table: along index_1 at each column's interval midpoints, along index_2 at each row's,
-/// and at each cell centre as the sum of both axes' parts. Bilinear interpolation holds the cross term exactly.
+// bilinear interpolation holds the cross term exactly, so a centre is the sum of both axes' parts
 #[derive(Debug, Clone, PartialEq)]
 pub struct Prediction {
-    /// [interval of index_1][column]
+    // [interval of index_1][column]
     pub along_1: Vec<Vec<f64>>,
-    /// [row][interval of index_2]
+    // [row][interval of index_2]
     pub along_2: Vec<Vec<f64>>,
-    /// [interval of index_1][interval of index_2]: (part of index_1, part of index_2)
+    // [interval of index_1][interval of index_2]: (part of index_1, part of index_2)
     pub centre: Vec<Vec<(f64, f64)>>,
 }
 
@@ -91,8 +89,7 @@ pub fn predict(table: &Table) -> Prediction {
     Prediction { along_1, along_2: row_errors, centre }
 }
 
-/// A place whose predicted error passes the bound: the midpoint of interval i of index_1 at column j, the midpoint
-/// of interval j of index_2 at row i, or the centre of grid cell (i, j).
+// interval i of index_1 at column j, interval j of index_2 at row i, centre of cell (i, j)
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Flag {
     Along1(usize, usize),
@@ -101,7 +98,6 @@ pub enum Flag {
 }
 
 impl Flag {
-    /// (input transition, load) of the place in a table's index.
     pub fn point(&self, table: &Table) -> (f64, f64) {
         let middle = |index: &[f64], at: usize| (index[at] + index[at + 1]) / 2.0;
         match *self {
@@ -112,7 +108,6 @@ impl Flag {
     }
 }
 
-/// Every place of one table whose predicted error passes the bound.
 pub fn flags(table: &Table, bound: Bound) -> Vec<Flag> {
     let mut found = Vec::new();
     let prediction = predict(table);
@@ -142,7 +137,7 @@ pub fn flags(table: &Table, bound: Bound) -> Vec<Flag> {
     found
 }
 
-/// Intervals of index_1 and of index_2 whose predicted error passes the bound, in any of the tables.
+// flagged intervals of index_1 and index_2 in any of the tables
 pub fn flagged(tables: &[&Table], bound: Bound) -> (Vec<usize>, Vec<usize>) {
     let mut first = Vec::new();
     let mut second = Vec::new();
@@ -166,7 +161,7 @@ pub fn flagged(tables: &[&Table], bound: Bound) -> (Vec<usize>, Vec<usize>) {
     (first, second)
 }
 
-/// Midpoints of the flagged intervals, except where their kit interval already holds MOST_ADDED added points.
+// midpoints, unless the kit interval is full
 pub fn new_points(index: &[f64], kit: &[f64], intervals: &[usize]) -> Vec<f64> {
     let mut found = Vec::new();
     for &interval in intervals {
@@ -182,7 +177,7 @@ pub fn new_points(index: &[f64], kit: &[f64], intervals: &[usize]) -> Vec<f64> {
     found
 }
 
-/// One output edge of one arc: its grid as refined so far and the measured points of every side state.
+// one output edge of one arc, its grid so far and the points of every side state
 #[derive(Debug, Clone)]
 pub struct Surface {
     pub cell: usize,
@@ -193,11 +188,10 @@ pub struct Surface {
     pub kit_loads: Vec<f64>,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    /// (slew, load) bits to (delay, transition) in seconds, one map for each side state
+    // (slew, load) bits to (delay, transition) in seconds, a map a side state
     pub points: Vec<BTreeMap<(u64, u64), (f64, f64)>>,
 }
 
-/// The new index points of one pass of one surface, with the tables they were predicted from.
 pub struct Asked {
     pub surface: usize,
     pub slews: Vec<f64>,
@@ -221,7 +215,7 @@ impl Surface {
         }
     }
 
-    /// delay and transition in seconds of the side state with the largest delay, and that state's transition
+    // the slowest side state's delay, with its own transition
     pub fn slowest(&self, slew: f64, load: f64) -> Result<(f64, f64)> {
         let key = (slew.to_bits(), load.to_bits());
         let mut worst: Option<(f64, f64)> = None;
@@ -234,7 +228,7 @@ impl Surface {
         worst.ok_or_else(|| Error::Run("an arc without a side state".into()))
     }
 
-    /// delay and transition tables in library units
+    // library units
     pub fn tables(&self, time: f64) -> Result<(Table, Table)> {
         let mut delay = Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values: Vec::new() };
         let mut transition = delay.clone();
@@ -251,8 +245,8 @@ impl Surface {
         Ok((delay, transition))
     }
 
-    /// First tail and expected output transition of a new point from the measured points around it: the longest
-    /// settling and the shortest transition, so that neither the stop nor the step is too short. ramp is in seconds.
+    // the longest settling and the shortest transition around a new point, so that neither the stop nor the step is
+    // too short
     pub fn guess(&self, state: usize, slew: f64, load: f64, ramp: f64) -> (f64, f64) {
         let around = |index: &[f64], value: f64| -> Vec<f64> {
             let below = index.iter().copied().filter(|point| *point <= value).last();
@@ -283,8 +277,6 @@ impl Surface {
         }
     }
 
-    /// A sweep of one side state over the given points, each with its first tail and step from its neighbours.
-    /// ramp_per_slew is the driver ramp's length per unit of input transition.
     fn sweep(&self, state: usize, slews: &[f64], loads: &[f64], time: f64, ramp_per_slew: f64) -> Work {
         let mut guesses = Vec::new();
         for slew in slews {
@@ -295,8 +287,7 @@ impl Surface {
         Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses })
     }
 
-    /// The sweeps of one refinement pass: a new row at every load, new ones too, and a new column at every old
-    /// input transition; None where nothing is flagged or every flagged kit interval is full.
+    // a new row at every load, new ones too, and a new column at every old input transition
     pub fn ask(&self, index: usize, bound: Bound, time: f64, ramp_per_slew: f64) -> Result<Option<(Asked, Vec<Work>)>> {
         let (delay, transition) = self.tables(time)?;
         let (first, second) = flagged(&[&delay, &transition], bound);
@@ -320,7 +311,7 @@ impl Surface {
         Ok(Some((Asked { surface: index, slews: new_slews, loads: new_loads, delay, transition }, work)))
     }
 
-    /// Keeps a new index point only where the simulation confirms the predicted error.
+    // a new index point stays only where the simulation confirms the predicted error
     pub fn keep(&mut self, asked: &Asked, bound: Bound, time: f64) -> Result<()> {
         let old_slews = self.slews.clone();
         let old_loads = self.loads.clone();
@@ -368,7 +359,7 @@ impl Surface {
         Ok(())
     }
 
-    /// Places of the delay and transition tables still predicted past the bound, as (input transition, load).
+    // places still flagged, as (input transition, load)
     pub fn unresolved(&self, bound: Bound, time: f64) -> Result<Vec<(f64, f64)>> {
         let (delay, transition) = self.tables(time)?;
         let mut places: Vec<(f64, f64)> = Vec::new();
@@ -383,7 +374,6 @@ impl Surface {
         Ok(places)
     }
 
-    /// Sweeps of every side state over the rectangle that holds the places.
     pub fn place_sweeps(&self, places: &[(f64, f64)], time: f64, ramp_per_slew: f64) -> Vec<Work> {
         let mut slews: Vec<f64> = places.iter().map(|place| place.0).collect();
         let mut loads: Vec<f64> = places.iter().map(|place| place.1).collect();
@@ -394,7 +384,7 @@ impl Surface {
         (0..self.points.len()).map(|state| self.sweep(state, &slews, &loads, time, ramp_per_slew)).collect()
     }
 
-    /// The written tables against the simulated places, worst first by its share of the specification's bound.
+    // worst place by its share of the specification's bound
     pub fn judge(&self, places: &[(f64, f64)], time: f64) -> Result<Option<Judged>> {
         let (delay, transition) = self.tables(time)?;
         let edge = if self.output_rising { "rise" } else { "fall" };
@@ -413,8 +403,7 @@ impl Surface {
     }
 }
 
-/// The worst simulated place of a surface: its table, index point (library units), signed error and its share of
-/// the specification's bound, which passes 1 for a miss.
+// index point in library units; a share past 1 is a miss
 #[derive(Debug, Clone, PartialEq)]
 pub struct Judged {
     pub table: String,
@@ -431,7 +420,6 @@ impl Judged {
     }
 }
 
-/// Puts a sweep's measured points into its surface.
 pub fn merge(surfaces: &mut [Surface], sweep: &Sweep, points: &Points) {
     let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
     surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, points);

@@ -1,6 +1,6 @@
 use crate::error::{setup, Result};
 
-/// An NLDM table: index_1 input_net_transition, index_2 total_output_net_capacitance.
+// index_1 input_net_transition, index_2 total_output_net_capacitance
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub index_1: Vec<f64>,
@@ -21,7 +21,7 @@ fn bracket(index: &[f64], at: f64) -> (usize, f64) {
 }
 
 impl Table {
-    /// Bilinear between points and linear beyond the last interval, as OpenSTA does.
+    // linear beyond the last interval, as OpenSTA does
     pub fn at(&self, slew: f64, load: f64) -> f64 {
         let (row, across) = bracket(&self.index_1, slew);
         let (column, along) = bracket(&self.index_2, load);
@@ -46,7 +46,7 @@ impl Table {
     }
 }
 
-/// Linear interpolation of values over an increasing index, held at the end values outside it.
+// held at the end values outside the index
 pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
     if at <= time[0] {
         return values[0];
@@ -64,9 +64,8 @@ pub fn interpolate(time: &[f64], values: &[f64], at: f64) -> f64 {
     *values.last().unwrap()
 }
 
-/// The largest load at which every row of every transition table stays at or under the limit, interpolated along
-/// index_2 and never beyond its last point. Only input transitions up to slew_limit count, with a row interpolated at
-/// slew_limit where the index passes it, since a larger input transition is itself a violation.
+// a larger input transition than slew_limit is itself a violation, so rows past it are left out and one is
+// interpolated at it
 pub fn max_capacitance(transitions: &[&Table], limit: f64, slew_limit: f64) -> Result<f64> {
     let mut least = f64::INFINITY;
     for table in transitions {
@@ -108,7 +107,7 @@ pub fn max_capacitance(transitions: &[&Table], limit: f64, slew_limit: f64) -> R
     }
 }
 
-/// A table for tests whose corners all differ and whose two axes bend differently.
+// corners all differ, and the two axes bend differently
 #[cfg(test)]
 pub fn sample() -> Table {
     Table {

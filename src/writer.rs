@@ -34,7 +34,6 @@ fn table(kind: &str, template: &str, table: &Table) -> Item {
     ])
 }
 
-/// Liberty's form of a function: every operand and operator as the cell file gives it, in parentheses.
 fn function(text: &str) -> String {
     format!("({})", text.replace(' ', ""))
 }
@@ -114,7 +113,6 @@ fn cell(content: &Content, driver_waveform: &str) -> Item {
     group("cell", &[&cell.name], items)
 }
 
-/// A whole library of one cell: the kit's header of the corner, then the cell.
 pub fn library(header: &Header, content: &Content, command: &str) -> String {
     let corner = header.library.rsplit("__").next().unwrap_or(&header.library);
     let mut items = header.items.clone();
