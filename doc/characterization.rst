@@ -199,13 +199,19 @@ status   meaning
 2        Tilk could not run: a missing kit file or tool, a garbled cell file, header or template
 =======  =======================================================================================
 
-``make characterize`` goes on after status 3 and stops on any other failure. The STA tests then read the libraries that
-were written, and signoff fails every lost cell that signoff/pending does not name. A row written before the cell was
+``make characterize`` goes on after status 3 and stops on any other failure. ``make sta`` runs each OpenSTA test on the
+libraries written at tt_025C_1v80 and compares its output with the lines of ``sta/NAME.ok`` for those cells. The lines
+of a lost cell are left out with a message naming it, and the step fails when no library was written at all. signoff
+then fails every lost cell that signoff/pending does not name. A row written before the cell was
 built would also keep a lost cell open, so ``tilk pending signoff/pending build/misses.csv build/refined.csv`` (run by
 CI) names every cell lost in the build that does not stand under its own row tilk:liberty:CELL/CORNER/present whose
 reason begins with ``lost:``, and every arc left out that does not stand under own:arc:CELL/CORNER/RELATED-PIN whose
 reason begins with ``miss:``, and fails. It also fails where a row of signoff's arcs or reference check stands, or an
 own accuracy row (own:paths, own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
+
+While the two KAPWR cells are the only ones built, a lost clkbufkapwr_8 also fails signoff's faults check, because the
+kapwr_floating fault's build then leaves no library at tt_025C_1v80 and signoff's run of the fault ends in an error,
+which is no catch. Such a run ends SIGNOFF FAIL, not SIGNOFF OPEN.
 
 Releases
 --------

@@ -1,28 +1,58 @@
-# OpenSTA flags a load just above each output's max_capacitance and none just below it
 set corner tt_025C_1v80
-set cells {
-  sky130_fd_sc_hd__lpflow_clkinvkapwr_1 y
-  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 x
+set libraries [lsort [glob -nocomplain build/liberty/$corner/*.lib]]
+if {$libraries eq {}} {
+  error "no library under build/liberty/$corner, so max_capacitance checks nothing"
 }
 
 proc limit {path} {
   set stream [open $path]
   set text [read $stream]
   close $stream
-  if {![regexp {max_capacitance : ([0-9.eE+-]+);} $text -> value]} {
-    error "$path has no max_capacitance"
+  set values [regexp -all -inline {\mmax_capacitance : ([0-9.eE+-]+);} $text]
+  if {[llength $values] != 2} {
+    error "$path holds [expr {[llength $values] / 2}] max_capacitance values, the test takes one"
   }
-  return $value
+  return [lindex $values 1]
 }
 
-foreach {cell port} $cells {
-  read_liberty build/liberty/$corner/$cell.lib
+foreach path $libraries {
+  read_liberty $path
 }
-read_verilog tests/cases/max_capacitance.v
+
+# one instance of each written cell, its output on a port of its own
+set checks {}
+set ports {}
+set instances {}
+foreach path $libraries {
+  set cell [file rootname [file tail $path]]
+  set outputs {}
+  foreach pin [get_lib_pins -quiet */$cell/*] {
+    if {[get_property $pin direction] eq "output"} {
+      lappend outputs [get_name $pin]
+    }
+  }
+  if {[llength $outputs] != 1} {
+    error "$path: $cell has [llength $outputs] outputs, the test takes one"
+  }
+  set port out[llength $checks]
+  lappend ports $port
+  lappend instances "  $cell cell[llength $checks] (.[lindex $outputs 0]($port));"
+  lappend checks [list $cell $port [limit $path]]
+}
+
+file mkdir build/sta
+set netlist build/sta/max_capacitance.v
+set stream [open $netlist w]
+puts $stream "module max_capacitance ([join $ports {, }]);"
+puts $stream "  output [join $ports {, }];"
+puts $stream [join $instances \n]
+puts $stream endmodule
+close $stream
+read_verilog $netlist
 link_design max_capacitance
 
-foreach {cell port} $cells {
-  set value [limit build/liberty/$corner/$cell.lib]
+foreach check $checks {
+  lassign $check cell port value
   foreach {side factor} {below 0.99 above 1.01} {
     set_load [expr {$value * $factor}] [get_ports $port]
     sta::redirect_string_begin
