@@ -1,11 +1,14 @@
 use std::collections::BTreeMap;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use tilk::measure::input_capacitance;
 use tilk::deck::Template;
 use tilk::{header, kit};
+
+mod common;
+use common::{folder, root};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 const CORNER: &str = "tt_025C_1v80";
@@ -28,17 +31,6 @@ const NEAREST: f64 = 50e-12;
 const AGREEMENT: f64 = 0.01;
 /// The `charge NAME VALUE` lines of charge.sp.
 const CHARGES: [&str; 8] = ["rise_capacitance", "fall_capacitance", "whole_rise", "whole_fall", "standing_high", "standing_low", "output_high", "output_low"];
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn femto(farads: f64) -> String {
     format!("{:.4} fF", farads * 1e15)
@@ -273,18 +265,23 @@ fn charge_deck(folder: &Path) -> BTreeMap<String, f64> {
     ]);
     fs::write(folder.join("charge.sp"), template.fill(&values).unwrap()).unwrap();
 
-    // ngspice
+    let log = ngspice(folder, "charge");
+    read_charges(&log, &CHARGES).unwrap()
+}
+
+/// Runs NAME.sp in the folder in batch mode and returns its standard output; a failed run fails the test.
+fn ngspice(folder: &Path, name: &str) -> String {
     let output = Command::new("ngspice")
-        .args(["-b", "charge.sp"])
+        .args(["-b", &format!("{name}.sp")])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .output()
         .unwrap_or_else(|error| panic!("ngspice could not start: {error}"));
     let log = String::from_utf8_lossy(&output.stdout).into_owned();
     let complaint = String::from_utf8_lossy(&output.stderr).into_owned();
-    fs::write(folder.join("charge.log"), format!("{log}{complaint}")).unwrap();
+    fs::write(folder.join(format!("{name}.log")), format!("{log}{complaint}")).unwrap();
     assert!(output.status.success(), "ngspice exited with {}: {complaint}", output.status);
-    read_charges(&log, &CHARGES).unwrap()
+    log
 }
 
 /// The deck's `charge NAME VALUE` lines, one for each name; ngspice's echo may quote them.
@@ -336,17 +333,7 @@ fn ac_capacitance(folder: &Path) -> Vec<(f64, [f64; 3])> {
     ]);
     fs::write(folder.join("ac.sp"), template.fill(&values).unwrap()).unwrap();
 
-    // ngspice
-    let output = Command::new("ngspice")
-        .args(["-b", "ac.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap_or_else(|error| panic!("ngspice could not start: {error}"));
-    let log = String::from_utf8_lossy(&output.stdout).into_owned();
-    let complaint = String::from_utf8_lossy(&output.stderr).into_owned();
-    fs::write(folder.join("ac.log"), format!("{log}{complaint}")).unwrap();
-    assert!(output.status.success(), "ngspice exited with {}: {complaint}", output.status);
+    let log = ngspice(folder, "ac");
     read_biases(&log, &biases).unwrap()
 }
 

@@ -3,15 +3,11 @@ use std::os::unix::fs::{symlink, PermissionsExt};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+use common::folder;
+
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 const LIBERTY: &str = "sky130A/libs.ref/sky130_fd_sc_hd/lib";
-
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 /// A corner's kit Liberty with one attribute line given another value.
 struct Edit {

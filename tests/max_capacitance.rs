@@ -1,9 +1,10 @@
-use std::path::{Path, PathBuf};
-
 use tilk::liberty::{self, Group, Item};
 use tilk::measure::{measure_points, sweep_deck};
 use tilk::ngspice::run_deck;
 use tilk::table::{self, Table};
+
+mod common;
+use common::{folder, root};
 
 const CORNER: &str = "tt_025C_1v80";
 const INPUT: &str = "A";
@@ -11,17 +12,6 @@ const INPUT: &str = "A";
 const ABOVE: f64 = 1.02;
 /// Allowed gap between the output transition at max_capacitance and default_max_transition.
 const TOLERANCE: f64 = 0.01;
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 /// Written limits in library units (ns, pF).
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -1,21 +1,11 @@
-use std::path::{Path, PathBuf};
-
 use tilk::deck::{START, TRIES};
 use tilk::measure::{measure_points, sweep_deck};
 use tilk::ngspice::{point_lines, run_deck, Deck};
 
+mod common;
+use common::{folder, root};
+
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("tilk-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 #[test]
 fn sweep_with_scalar_copy_measures_every_point() {
