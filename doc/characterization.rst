@@ -209,9 +209,10 @@ reason begins with ``lost:``, and every arc left out that does not stand under o
 reason begins with ``miss:``, and fails. It also fails where a row of signoff's arcs or reference check stands, or an
 own accuracy row (own:paths, own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
 
-While the two KAPWR cells are the only ones built, a lost clkbufkapwr_8 also fails signoff's faults check, because the
-kapwr_floating fault's build then leaves no library at tt_025C_1v80 and signoff's run of the fault ends in an error,
-which is no catch. Such a run ends SIGNOFF FAIL, not SIGNOFF OPEN.
+A lost cell with a committed sample under liberty/ also fails signoff's rebuilt check, and while the two KAPWR cells
+are the only ones built, a lost clkbufkapwr_8 fails its faults check too, because the kapwr_floating fault's build then
+leaves no library at tt_025C_1v80 and signoff's run of the fault ends in an error, which is no catch. A run that loses
+either KAPWR cell therefore ends SIGNOFF FAIL even with its ``lost:`` row.
 
 Releases
 --------
