@@ -35,10 +35,13 @@ sta:
 	  diff -u build/sta/$$name.expected build/sta/$$name.out || exit 1; \
 	done
 
+# the pending check runs whatever signoff says, so that a lost cell or arc without its row is named
 check: test
 	$(MAKE) characterize CELLS=$(CI_CELLS) CORNERS=$(CI_CORNERS)
 	$(MAKE) sta
-	$(MAKE) signoff
+	$(MAKE) signoff; signed=$$?; \
+	  $(TILK) pending signoff/pending build/misses.csv build/refined.csv || exit 1; \
+	  exit $$signed
 
 signoff:
 	signoff run signoff/tilk.toml

@@ -58,6 +58,11 @@ while k < count
     end
   end
 
+  * an unsettled neighbour leaves no tail, and a zero tail stops tran with an invalid step
+  if tail < {tail}
+    let tail = {tail}
+  end
+
   * expected output transition: given, else the same load a row up, else the previous load, else a third of the tail
   let estimate = 0
   if transitionguesses[k] > 0

@@ -57,7 +57,8 @@ The written header is the kit's: technology, delay_model, the units, the standar
 operating_conditions, nom_process, nom_voltage, nom_temperature, voltage_map, the input, output and slew thresholds,
 slew_derate_from_library, the lu_table_template and power_lut_template groups and the normalized_driver_waveform.
 Each cell names that waveform in driver_waveform_rise and driver_waveform_fall, on the cell group as the kit writes
-them, so that a reader applies to every input pin the waveform that the tables were made with. Attributes that the kit
+them and on every input pin, where OpenSTA reads them, so that a reader drives each input with the waveform that the
+tables were made with. Attributes that the kit
 introduces with ``define`` are not copied. Each table starts from the kit's index_1
 (input_net_transition) and index_2 (total_output_net_capacitance) of that cell, arc and edge, whatever their range: the
 slow corner's grids reach past the kit's own max_capacitance and are characterised like any other.
@@ -68,7 +69,7 @@ be used:
 
 * each input, output and slew threshold must lie strictly between 0 and 100 percent, and each lower slew threshold
   below its upper one;
-* slew_derate_from_library and default_max_transition must be above 0;
+* slew_derate_from_library must lie above 0 and at most 1, and default_max_transition above 0;
 * time_unit, voltage_unit and leakage_power_unit must be one of Liberty's values (1ps to 1ns, 1mV to 1V, 1pW to 1W),
   and capacitive_load_unit a size above 0 in ff or pf.
 
@@ -150,7 +151,8 @@ figures are printed by ``cargo test --release --locked --test capacitance buffer
 
 The standing current is the mean over the last tenth of the settled stretch, because the source's current rings
 around zero by some picoamperes from one time step to the next. It must lie within 0.1 percent of the peak input
-current, and the output within 1 percent of its rail at the end of each window.
+current, and the output within 1 percent of the rail that its edge leads to at the end of each window, so that an
+output that never switched loses the pin.
 
 max_capacitance is capped at the last characterised load, as the kit's own value is, because the library vouches for
 no load past its grid. At tt_025C_1v80 both KAPWR cells are capped there (the worse output transition at a 1.5 ns input
@@ -177,7 +179,9 @@ the cost is fixed by count. Every kit index point stays in the table.
 
 An interval can still be predicted past the bound after the last pass, where its kit interval already holds three
 added points. Every place that is still flagged (an interval's midpoint or a cell's centre) is then simulated once, on
-every side state, and the written table is compared with the slowest state there. A place whose delay or transition
+every side state, and the written table is compared with the slowest state there. The places of one edge run as the
+rectangle of their input transitions and loads, and a point of the rectangle that the table already holds keeps its
+earlier value. A place whose delay or transition
 is off by more than the specification's bound (5 percent or 2 ps, whichever is larger) is a miss of its arc: the arc
 is left out of the library, both edges, and Tilk exits with status 3. build/refined.csv has a row for each arc and
 edge with the added index points, the intervals still flagged, the places simulated, and the worst of them (its table,
@@ -202,12 +206,13 @@ status   meaning
 ``make characterize`` goes on after status 3 and stops on any other failure. ``make sta`` runs each OpenSTA test on the
 libraries written at tt_025C_1v80 and compares its output with the lines of ``sta/NAME.ok`` for those cells. The lines
 of a lost cell are left out with a message naming it, and the step fails when no library was written at all. signoff
-then fails every lost cell that signoff/pending does not name. A row written before the cell was
-built would also keep a lost cell open, so ``tilk pending signoff/pending build/misses.csv build/refined.csv`` (run by
-CI) names every cell lost in the build that does not stand under its own row tilk:liberty:CELL/CORNER/present whose
-reason begins with ``lost:``, and every arc left out that does not stand under own:arc:CELL/CORNER/RELATED-PIN whose
-reason begins with ``miss:``, and fails. It also fails where a row of signoff's arcs or reference check stands, or an
-own accuracy row (own:paths, own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
+then fails every lost cell that signoff/pending does not name. A row written before the cell was built would also keep
+a lost cell open, so ``make check`` ends, whatever signoff says, with ``tilk pending signoff/pending build/misses.csv
+build/refined.csv``. It names and fails every cell lost in the build that does not stand under its own row
+tilk:liberty:CELL/CORNER/present whose reason begins with ``lost:``, and every arc left out that does not stand under
+own:arc:CELL/CORNER/RELATED-PIN whose reason begins with ``miss:``. It also fails where a row of signoff's arcs or
+reference check stands, under any key whose name and check match them with ``*``, or an own accuracy row (own:paths,
+own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
 
 A lost cell with a committed sample under liberty/ also fails signoff's rebuilt check, and while the two KAPWR cells
 are the only ones built, a lost clkbufkapwr_8 fails its faults check too, because the kapwr_floating fault's build then

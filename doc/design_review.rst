@@ -248,8 +248,11 @@ runs (none past the bound, worst 3.07 percent), by the kit check at tt_100C_1v80
        counts failed decks as lost cells.
      - high
      - The STA test reads the libraries that were written, and ``tilk pending`` names an unlisted lost cell. main
-       counts cells (src/records.rs, cells_are_counted_once). A run with clkbufkapwr_8 lost is in the closing note of
-       issue 9.
+       counts cells (src/records.rs, cells_are_counted_once). In a run with KAPWR left unsourced for clkbufkapwr_8
+       alone, Tilk printed "1 cells lost" and exited 3, ``make sta`` passed with the buffer's lines left out, and
+       ``tilk pending`` failed naming the buffer; with a ``lost:`` row it passed, and signoff ended SIGNOFF FAIL with
+       liberty open, because the buffer's committed sample fails rebuilt and the kapwr_floating fault's build is left
+       with no library.
    * - F4
      - Two intervals of clkbufkapwr_8 A to X fall are still predicted past the refinement bound, and nothing
        measures them.
@@ -267,7 +270,7 @@ runs (none past the bound, worst 3.07 percent), by the kit check at tt_100C_1v80
    * - F6
      - The input pins lost driver_waveform_rise and driver_waveform_fall.
      - low
-     - Both are written on the cell group, where the kit writes them.
+     - Both are written on the cell group, where the kit writes them, and on every input pin (V10).
    * - F7
      - Tests of limits, of worst picks in both orders and of interpolation were missing.
      - medium
@@ -283,3 +286,68 @@ runs (none past the bound, worst 3.07 percent), by the kit check at tt_100C_1v80
      - own:release_rule stood open although the plan now answers it.
      - low
      - The rule is written once in doc/characterization.rst, section Releases, and the row is dropped.
+
+Review of the changes of issue 9
+--------------------------------
+
+One reviewer who had not worked on the code read the plan, issue 9, the manual and the diff, and hunted failing cases.
+Findings 1, 2, 3, 4, 6, 8 and 9 were run by the reviewer in a copy of the project; 5, 7 and 10 are by reading (10 from
+OpenSTA's LibertyReader, which sets a driver waveform only inside a pin group).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - V1
+     - rise_capacitance and fall_capacitance swapped in the writer passed every test; only rebuilt against the tt
+       sample would see it, and nothing at a corner without a sample.
+     - high
+     - src/writer.rs tests write unequal edges in both orders and read them back; tests/capacitance.rs holds the
+       written sample's rise_capacitance and fall_capacitance of clkbufkapwr_8 to the charge deck at 1 percent.
+   * - V2
+     - Pending rows keyed ``*:arcs:...`` or ``t*:reference:...`` cover signoff's accuracy failures and pass ``tilk
+       pending``.
+     - medium
+     - The name and check of every key are matched with ``*`` against tilk, arcs and reference
+       (accuracy_rows_behind_a_glob_are_found).
+   * - V3
+     - A lost KAPWR cell ends SIGNOFF FAIL through rebuilt (and faults), whatever row stands, while the manual said
+       OPEN.
+     - medium
+     - The manual says so, and F3 records the run.
+   * - V4
+     - The two own:max_capacitance_transition rows cannot close at tt, because the value is capped at the last load,
+       so they hold back every release; the test reads only the committed tt samples.
+     - medium
+     - Open. The rows stand as listed misses of the issue's form of the check; the capped and the binding forms pass.
+       Whether the issue's form is restated as the rule's two forms is left to the issue that builds ss, where the
+       limit binds inside the grid, and which runs the check on every corner's written libraries.
+   * - V5
+     - ``tilk pending`` ran only in .ci/run, so ``make check`` could end OPEN with an unlisted loss.
+     - low
+     - ``make check`` runs it after signoff, whatever signoff says.
+   * - V6
+     - The capacitance measurement accepted an output that stayed at one rail through both windows.
+     - low
+     - Each edge must end at the rail that it leads to (a_stuck_output_fails).
+   * - V7
+     - The rectangle of places can cross a written index point, and the merge replaced its value.
+     - low
+     - A point keeps its first value (a_place_rectangle_keeps_the_written_points).
+   * - V8
+     - After an unsettled point, the next point took a zero tail and ngspice stopped on an invalid step, so the real
+       cause was not named.
+     - low
+     - decks/arc.sp floors every first tail at 20 ps.
+   * - V9
+     - slew_derate_from_library of 2.0 was accepted.
+     - low
+     - It must lie above 0 and at most 1, tested at 1.0 and 1.0001.
+   * - V10
+     - OpenSTA ignores driver_waveform_rise and driver_waveform_fall on the cell group.
+     - low
+     - Both are written on every input pin as well.

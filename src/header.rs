@@ -261,6 +261,14 @@ fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
             setup(format!("{file}:{line}: {attribute} {value} is not above 0"))
         }
     };
+    let derate = |attribute: &str| -> Result<f64> {
+        let (value, line) = located(attribute)?;
+        if value > 0.0 && value <= 1.0 {
+            Ok(value)
+        } else {
+            setup(format!("{file}:{line}: {attribute} {value} is not above 0 and at most 1"))
+        }
+    };
     let (slew_lower_threshold_pct_rise, slew_upper_threshold_pct_rise) = slew("rise")?;
     let (slew_lower_threshold_pct_fall, slew_upper_threshold_pct_fall) = slew("fall")?;
 
@@ -281,7 +289,7 @@ fn header(library: &Group, cells: &[&Group], file: &str) -> Result<Header> {
         slew_lower_threshold_pct_fall,
         slew_upper_threshold_pct_rise,
         slew_upper_threshold_pct_fall,
-        slew_derate_from_library: positive("slew_derate_from_library")?,
+        slew_derate_from_library: derate("slew_derate_from_library")?,
         default_max_transition: positive("default_max_transition")?,
         voltage_map,
         driver_waveform: driver_waveform(library, cells, file)?,
@@ -619,9 +627,11 @@ mod tests {
 
     #[test]
     fn derate_and_max_transition_are_above_0() {
-        assert_eq!(refused(&[("slew_derate_from_library", "0.0")]), "small.lib:57: slew_derate_from_library 0 is not above 0");
-        assert_eq!(refused(&[("slew_derate_from_library", "-0.001")]), "small.lib:57: slew_derate_from_library -0.001 is not above 0");
+        assert_eq!(refused(&[("slew_derate_from_library", "0.0")]), "small.lib:57: slew_derate_from_library 0 is not above 0 and at most 1");
+        assert_eq!(refused(&[("slew_derate_from_library", "-0.001")]), "small.lib:57: slew_derate_from_library -0.001 is not above 0 and at most 1");
         assert_eq!(read(&[("slew_derate_from_library", "0.001")]).unwrap().slew_derate_from_library, 0.001);
+        assert_eq!(refused(&[("slew_derate_from_library", "1.0001")]), "small.lib:57: slew_derate_from_library 1.0001 is not above 0 and at most 1");
+        assert_eq!(read(&[("slew_derate_from_library", "1.0")]).unwrap().slew_derate_from_library, 1.0);
 
         assert_eq!(refused(&[("default_max_transition", "-1.5")]), "small.lib:12: default_max_transition -1.5 is not above 0");
         assert_eq!(refused(&[("default_max_transition", "0.0")]), "small.lib:12: default_max_transition 0 is not above 0");

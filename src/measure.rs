@@ -280,23 +280,26 @@ fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, done: &ngsp
     let header = &setting.kit.header;
     let ramp = |rising: bool| -> Result<f64> { Ok(capacitance.slew * header.time_unit * driver_shape(header, rising)?.last().unwrap().0) };
     let second = START + CAPACITANCE_WINDOW;
-    let (rise, fall) = input_charge(&wave, &output, setting.corner.vdd, (START, START + ramp(true)?), (second, second + ramp(false)?))
+    let follows = arc.sense == Sense::Positive;
+    let (rise, fall) = input_charge(&wave, &output, follows, setting.corner.vdd, (START, START + ramp(true)?), (second, second + ramp(false)?))
         .map_err(|error| Error::Run(format!("{}: {error}", deck.name)))?;
     Ok(Measured::Capacitance { rise, fall })
 }
 
-// rise_capacitance and fall_capacitance in farads, each window (start, end) of one input ramp
-pub fn input_charge(wave: &Waveform, output: &str, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
+// rise_capacitance and fall_capacitance in farads, each window (start, end) of one input ramp; follows is true where
+// the output rises with the input
+pub fn input_charge(wave: &Waveform, output: &str, follows: bool, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
     let end = *wave.time().last().unwrap();
     if !(0.0 <= rise.0 && rise.0 < rise.1 && rise.1 < fall.0 && fall.0 < fall.1 && fall.1 < end) {
         return run(format!("{}: the edges {rise:?} and {fall:?} do not fit in the run of {end:.4e} s", wave.file));
     }
 
-    // each edge must have settled before the next
-    for at in [fall.0, end] {
+    // each edge must have reached its own rail before the next, so that a stuck output loses the pin
+    for (at, high) in [(fall.0, follows), (end, !follows)] {
         let volts = wave.value_at(output, at)?;
-        if volts.min(vdd - volts) > 0.01 * vdd {
-            return run(format!("{}: {output} is at {volts:.4} V at {at:.4e} s, not settled", wave.file));
+        let rail = if high { vdd } else { 0.0 };
+        if (volts - rail).abs() > 0.01 * vdd {
+            return run(format!("{}: {output} is at {volts:.4} V at {at:.4e} s, not settled at {rail} V", wave.file));
         }
     }
     // standing currents as means over the last tenth of each settled stretch, which ngspice rings across
@@ -441,7 +444,7 @@ mod tests {
     }
 
     fn charges(wave: &Waveform) -> Result<(f64, f64)> {
-        input_charge(wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
+        input_charge(wave, "v(y)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
     }
 
     #[test]
@@ -458,8 +461,11 @@ mod tests {
         assert!(charges(&charge_wave(3e-15, 2e-15, false)).unwrap_err().to_string().contains("not settled"));
         assert!(charges(&charge_wave(-3e-15, 2e-15, true)).unwrap_err().to_string().contains("wrong sign"));
         let wave = charge_wave(3e-15, 2e-15, true);
-        assert!(input_charge(&wave, "v(x)", 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
-        assert!(input_charge(&wave, "v(y)", 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
+        assert!(input_charge(&wave, "v(x)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
+        assert!(input_charge(&wave, "v(y)", false, 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
+
+        // an inverting wave judged as a buffer's ends each edge at the wrong rail
+        assert!(input_charge(&wave, "v(y)", true, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).unwrap_err().to_string().contains("not settled"));
     }
 
     #[test]
@@ -489,6 +495,21 @@ mod tests {
             text += &format!("{time:e} {output} {current:e}\n");
         }
         Waveform::parse(&text, "standing.txt").unwrap()
+    }
+
+    #[test]
+    fn a_stuck_output_fails() {
+        // the output sits at one rail through both windows, as a clamped cell's would
+        for level in [0.0, 1.8] {
+            let mut text = String::from(" time v(y) i(vin)\n");
+            for step in 0..=4000 {
+                let time = step as f64 * 1e-12;
+                let current = if time > 20.5e-12 && time < 119.5e-12 { -3e-15 * 1.8 / 100e-12 } else { 0.0 };
+                text += &format!("{time:e} {level} {current:e}\n");
+            }
+            let wave = Waveform::parse(&text, "stuck.txt").unwrap();
+            assert!(charges(&wave).unwrap_err().to_string().contains("not settled"), "{level}");
+        }
     }
 
     #[test]

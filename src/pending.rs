@@ -30,12 +30,21 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Row>> {
 /// The accuracy gates of the project, which may stand only while their check is not built.
 const OWN_ACCURACY: [&str; 3] = ["own:paths", "own:unseen", "own:kit_median"];
 
-/// Rows that must not stand: signoff's accuracy checks, and an own accuracy gate that is built.
+// signoff's keys take * in NAME and ITEM, and a check name may be written with one too
+fn glob(pattern: &str, text: &str) -> bool {
+    match pattern.split_once('*') {
+        None => pattern == text,
+        Some((head, rest)) => text.starts_with(head) && (0..=text.len() - head.len()).any(|skip| glob(rest, &text[head.len() + skip..])),
+    }
+}
+
+// signoff's accuracy checks, and an own accuracy gate that is built
 pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
     rows.iter()
         .filter(|row| {
-            let check = row.key.split(':').nth(1).unwrap_or("");
-            let signoffs = row.key.starts_with("tilk:") && matches!(check, "arcs" | "reference");
+            let mut fields = row.key.split(':');
+            let (name, check) = (fields.next().unwrap_or(""), fields.next().unwrap_or(""));
+            let signoffs = name != "own" && glob(name, "tilk") && (glob(check, "arcs") || glob(check, "reference"));
             let own = OWN_ACCURACY.contains(&row.key.as_str()) && !row.reason.starts_with("not built:");
             signoffs || own
         })
@@ -150,6 +159,20 @@ mod tests {
         let rows = parse(text, "pending").unwrap();
         let keys: Vec<&str> = accuracy_rows(&rows).iter().map(|row| row.key.as_str()).collect();
         assert_eq!(keys, vec!["tilk:arcs:cell/tt/delay/A-Y/rise", "tilk:reference:ss_100C_1v60/plain", "own:paths"]);
+    }
+
+    #[test]
+    fn accuracy_rows_behind_a_glob_are_found() {
+        let text = "*:arcs:buf/tt_025C_1v80/*  6.1 percent off at 1.5 ns\n\
+                    t*:reference:tt_025C_1v80/plain  median of 31 percent here\n\
+                    tilk:ar*:buf/tt_025C_1v80/delay  6.1 percent off there\n\
+                    tilk:*:buf/tt_025C_1v80/present  a row of every check\n\
+                    other:arcs:buf/tt_025C_1v80/*  another configuration's row\n\
+                    tilk:liberty:buf/tt_025C_1v80/present  lost: no crossing at all\n";
+        let rows = parse(text, "pending").unwrap();
+        let keys: Vec<&str> = accuracy_rows(&rows).iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(keys, vec!["*:arcs:buf/tt_025C_1v80/*", "t*:reference:tt_025C_1v80/plain", "tilk:ar*:buf/tt_025C_1v80/delay", "tilk:*:buf/tt_025C_1v80/present"]);
+        assert!(glob("t*k", "tilk") && glob("*", "tilk") && !glob("t*x", "tilk") && !glob("tilk2", "tilk"));
     }
 
     #[test]

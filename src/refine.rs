@@ -269,10 +269,11 @@ impl Surface {
         }
     }
 
+    // a point keeps its first value: a rectangle of places can cross a written index point
     pub fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points) {
         for (slew, row) in slews.iter().zip(points) {
             for (load, value) in loads.iter().zip(row) {
-                self.points[state].insert((slew.to_bits(), load.to_bits()), *value);
+                self.points[state].entry((slew.to_bits(), load.to_bits())).or_insert(*value);
             }
         }
     }
@@ -615,11 +616,11 @@ mod tests {
     fn the_two_picosecond_floor() {
         // a surface in ps: 10 ps everywhere; 2.01 ps off is past the floor, 1.99 ps is inside it
         let flat = (10e-12, 10e-12);
-        let mut surface = square([[flat; 2]; 2]);
-        surface.merge(0, &[1.5], &[15.0], &vec![vec![(12.01e-12, 10e-12)]]);
-        assert!(surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed());
-        surface.merge(0, &[1.5], &[15.0], &vec![vec![(11.99e-12, 10e-12)]]);
-        assert!(!surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed());
+        for (measured, missed) in [(12.01e-12, true), (11.99e-12, false)] {
+            let mut surface = square([[flat; 2]; 2]);
+            surface.merge(0, &[1.5], &[15.0], &vec![vec![(measured, 10e-12)]]);
+            assert_eq!(surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed(), missed, "{measured:e}");
+        }
     }
 
     #[test]
@@ -636,5 +637,15 @@ mod tests {
         // a place that was never simulated fails
         let surface = square([[(1e-9, 1e-9); 2]; 2]);
         assert!(surface.judge(&[(1.5, 15.0)], 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_place_rectangle_keeps_the_written_points() {
+        // places (1.5, 10) and (1, 15) span a rectangle whose corner (1, 10) is a written point
+        let mut surface = square([[(1e-9, 1e-9), (2e-9, 1e-9)], [(3e-9, 1e-9), (4e-9, 1e-9)]]);
+        let points: Points = vec![vec![(9e-9, 9e-9), (9e-9, 9e-9)], vec![(9e-9, 9e-9), (9e-9, 9e-9)]];
+        surface.merge(0, &[1.0, 1.5], &[10.0, 15.0], &points);
+        assert_eq!(surface.slowest(1.0, 10.0).unwrap(), (1e-9, 1e-9));
+        assert_eq!(surface.slowest(1.5, 15.0).unwrap(), (9e-9, 9e-9));
     }
 }

@@ -127,7 +127,46 @@ fn buffer_edges_match_charge_deck() {
         femto(deck_rise),
         femto(deck_fall)
     );
+
+    // the written library of the committed sample, which signoff's rebuilt check holds to a fresh build
+    let (written_rise, written_fall) = written_capacitance(BUFFER, PIN).unwrap();
+    println!("liberty/{CORNER}: rise_capacitance {}, fall_capacitance {}", femto(written_rise), femto(written_fall));
+    for (edge, written, deck) in [("rise", written_rise, deck_rise), ("fall", written_fall, deck_fall)] {
+        if let Err(error) = agree(written, deck) {
+            panic!("written {edge}_capacitance: {error}");
+        }
+    }
     let _ = fs::remove_dir_all(run);
+}
+
+/// rise_capacitance and fall_capacitance of a pin in farads, as the committed sample at CORNER writes them.
+fn written_capacitance(cell: &str, pin: &str) -> Result<(f64, f64), String> {
+    let path = root().join("liberty").join(CORNER).join(format!("{cell}.lib"));
+    let file = path.display().to_string();
+    let library = tilk::liberty::read(&path).map_err(|error| error.to_string())?;
+    let unit = match library.item("capacitive_load_unit") {
+        Some(tilk::liberty::Item::Complex { values, .. }) if values.len() == 2 && values[1] == "pf" => tilk::liberty::number(&values[0]).map(|size| size * 1e-12),
+        _ => None,
+    };
+    let Some(unit) = unit else { return Err(format!("{file}: capacitive_load_unit is not a size in pf")) };
+    let group = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)).ok_or(format!("{file}: no cell {cell}"))?;
+    let pin_group = group.groups("pin").find(|group| group.names.first().map(String::as_str) == Some(pin)).ok_or(format!("{file}: no pin {pin}"))?;
+    let value = |name: &str| match pin_group.number(name, &file) {
+        Ok(Some(value)) => Ok(value * unit),
+        Ok(None) => Err(format!("{file}: pin {pin} has no {name}")),
+        Err(error) => Err(error.to_string()),
+    };
+    Ok((value("rise_capacitance")?, value("fall_capacitance")?))
+}
+
+#[test]
+fn written_capacitance_of_each_edge() {
+    // the sample's own figures, read back by name; a cell or pin that is not there fails
+    let (rise, fall) = written_capacitance(BUFFER, PIN).unwrap();
+    assert!(rise > fall && rise > 1e-15 && fall < 10e-15, "{rise:e} {fall:e}");
+    assert!(written_capacitance(BUFFER, "X").unwrap_err().contains("no rise_capacitance"));
+    assert!(written_capacitance(BUFFER, "SLEEP").unwrap_err().contains("no pin SLEEP"));
+    assert!(written_capacitance("sky130_fd_sc_hd__lpflow_nokit_1", PIN).is_err());
 }
 
 #[test]

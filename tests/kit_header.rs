@@ -89,7 +89,7 @@ fn tilk(folder: &Path, root: &Path, corners: &str) -> (Option<i32>, String, usiz
 fn an_impossible_header_stops_tilk_before_ngspice() {
     let cases = [
         ("threshold", "input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : 500.0;", "input_threshold_pct_rise 500 is not strictly between 0 and 100"),
-        ("derate", "slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 0.0;", "slew_derate_from_library 0 is not above 0"),
+        ("derate", "slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 0.0;", "slew_derate_from_library 0 is not above 0 and at most 1"),
         ("max-transition", "default_max_transition : 1.5000000000;", "default_max_transition : -1.5;", "default_max_transition -1.5 is not above 0"),
     ];
     for (name, from, to, what) in cases {
@@ -113,7 +113,7 @@ fn a_bad_second_corner_stops_tilk_before_ngspice() {
     let (file, line) = &edited[0];
     fs::remove_dir_all(&folder).unwrap();
     assert_eq!(status, Some(2), "{stderr}");
-    let expected = format!("tilk: {}:{line}: slew_derate_from_library 0 is not above 0", file.display());
+    let expected = format!("tilk: {}:{line}: slew_derate_from_library 0 is not above 0 and at most 1", file.display());
     assert_eq!(stderr.lines().last(), Some(expected.as_str()), "{stderr}");
     assert_eq!(calls, 0, "ngspice ran {calls} times before the header of ss_100C_1v60 was refused");
 }
