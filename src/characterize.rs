@@ -101,6 +101,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 }
             }
         }
+
         // places still flagged after the last pass, simulated and judged against the specification's bound
         let mut places = vec![Vec::new(); surfaces.len()];
         let mut work = Vec::new();
