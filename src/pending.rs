@@ -44,7 +44,7 @@ pub fn accuracy_rows(rows: &[Row]) -> Vec<&Row> {
         .filter(|row| {
             let mut fields = row.key.split(':');
             let (name, check) = (fields.next().unwrap_or(""), fields.next().unwrap_or(""));
-            let signoffs = name != "own" && glob(name, "tilk") && (glob(check, "arcs") || glob(check, "reference"));
+            let signoffs = glob(name, "tilk") && (glob(check, "arcs") || glob(check, "reference"));
             let own = OWN_ACCURACY.contains(&row.key.as_str()) && !row.reason.starts_with("not built:");
             signoffs || own
         })
