@@ -36,6 +36,8 @@ let step = 0
 let last = 0
 let settled = 0
 let tries = 0
+let peak = 0
+let late = 0
 let k = 0
 while k < count
   let value = slews[k]
@@ -77,7 +79,8 @@ while k < count
     end
   end
 
-  * stop where the output has settled, doubling the tail at most {tries} times
+  * stop where the output has settled and the mean supply current over the last tenth of the run has fallen to a
+  * share of its peak, doubling the tail at most {tries} times
   let settled = 0
   let tries = 0
   while settled = 0 and tries <= {tries}
@@ -90,14 +93,21 @@ while k < count
     reset
     tran $&step $&stop 0 $&step
     let last = v({output})[length(v({output})) - 1]
-    if {settled}
+    let total = {total}
+    let peak = vecmax(abs(total))
+    let late = stop * 0.9
+    meas tran lastmean avg total from=$&late to=$&stop
+    if {settled} and abs(lastmean) <= {share} * peak
       let settled = 1
     else
       let tail = tail * 2
       let tries = tries + 1
+      destroy all
     end
   end
 
+  * the next tail follows the output's settling; a source's current rings from step to step, so the time at which
+  * the supplies settled cannot be read from it, and a tail carried on from a doubling grows along the row
   if settled > 0
     meas tran settle when v({output})={near} cross=last
     meas tran lower when v({output})={lower} cross=last
@@ -110,7 +120,7 @@ while k < count
     let transitions[column] = abs(upper - lower)
     wrdata point$&k {probes}
   end
-  echo tilk point $&k settled $&settled stop $&stop
+  echo tilk point $&k settled $&settled stop $&stop tries $&tries
   destroy all
   let k = k + 1
 end

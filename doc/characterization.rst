@@ -16,19 +16,23 @@ For each corner, ``tilk characterize`` runs these steps.
 step       module               reads                                                  writes
 =========  ===================  =====================================================  ====================================
 plan       src/plan.rs          cells/lpflow.toml, the kit's Liberty header and        one sweep for each arc, side state
-                                grids, its LEF                                         and edge, one capacitance deck for
-                                                                                       each input
-decks      src/deck.rs          decks/arc.sp, decks/capacitance.sp                     the filled decks
+                                grids, its LEF                                         and edge, a capacitance deck and
+                                                                                       any input power deck for each
+                                                                                       input, a leakage deck a cell
+decks      src/deck.rs          decks/arc.sp, capacitance.sp, leakage.sp,              the filled decks
+                                input_power.sp
 run        src/ngspice.rs       the decks                                              ngspice output, one run folder a
                                                                                        worker
-measure    src/measure.rs       the waveform file of every point                       delay, transition and charge
+measure    src/measure.rs,      the waveform file of every point, the leakage lines    delay, transition, charge, supply
+           src/power.rs                                                                energy and leakage
 refine     src/refine.rs        the measured tables                                    new index points, simulated as in run
 write      src/content.rs,      the tables                                             build/liberty/CORNER/CELL.lib
            src/writer.rs
 =========  ===================  =====================================================  ====================================
 
 src/characterize.rs holds the loop over corners that runs these steps. Every run also writes, through
-src/records.rs, build/runs.csv (deck, points, ngspice seconds), build/refined.csv (index points added to each arc and
+src/records.rs, build/runs.csv (deck, points, transients run again with a longer stop, ngspice seconds),
+build/refined.csv (index points added to each arc and
 edge, and the places still flagged) and build/misses.csv (one row for each failed deck).
 
 Cells and arcs
@@ -94,20 +98,51 @@ transition and the load (charge through the load's source over the output swing)
 either differs from the request by more than 1 percent (``GUARD``).
 
 The stop time follows each point. A point runs to the end of its input ramp plus a tail, and the run is repeated with
-the tail doubled until the output lies within 1 percent of its final rail. The tail is doubled at most 10 times
-(``TRIES``), so the longest tail is 20.48 ns. The first
-tail of a point is 1.5 times the settling time of the same load in the previous row (or the previous load's, scaled by
-the ratio of loads), and never under 20 ps. A refinement deck is given each point's first tail from the measured
-points around it (their longest settling), since its first point has no row above it.
+the tail doubled until the output lies within 1 percent of its final rail and the mean supply current over the last
+tenth of the run has fallen to 0.5 percent of its peak. Tilk then checks the waveform against 1 percent
+(``SETTLED_SHARE``), so that the deck's mean and its own never disagree at the limit. The second condition serves the
+energy: in
+a two-stage cell the output stage can finish before the inner one, and isobufsrc_16 A to X falling at 53.1 ps and
+5.24 fF still drew 45 uA when its output had settled, 5.5 percent of the point's energy short of a 20 ns run
+(finding I1 of doc/design_review.rst). The
+condition is a level and not a slope, because the slow tail of a floating node changes little from one tenth to the
+next while it still carries current. The tail is doubled at most 10 times (``TRIES``), so the longest tail is
+20.48 ns. The first tail of a point is 1.5 times the output's settling time (98 percent of the swing) at the same
+load in the previous row (or the previous load's, scaled by the ratio of loads), and never under 20 ps. The time at which the
+supplies settled cannot be read back, because the current of a voltage source rings from one time step to the next
+(by 60 uA against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point), and carrying on the tail of a doubled
+run kept the base decks of the six cells busy for more than 235 s on 8 workers against 73 s, so a point whose supplies
+settle late is run again. A refinement deck is given each point's first tail from the measured points around it (the
+longest of their output settling and of their whole runs), since its first point has no row above it.
 
 The transient step is bounded to one fiftieth of the expected output transition: the measured transition of the same
 load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. A
 refinement deck is given the shortest transition of the measured points around each point. The input transition does
 not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. Each settled point
-writes its waveform with ``wrdata`` and echoes ``tilk point K settled S stop T``.
+writes its waveform with ``wrdata`` and echoes ``tilk point K settled S stop T tries N``, N being the runs past the
+first, which build/runs.csv adds up for each deck as ``reruns``.
 
 decks/capacitance.sp drives one input up and, 2 ns later, down again, with the side state of its first arc and the
 output loaded with the smallest index load. Its input transition is the kit index point nearest 50 ps.
+
+decks/leakage.sp holds every input at a DC level and runs ``op`` once for each input state, echoing
+``tilk state K power P``. It sets ``gmin`` to 1e-15 S, because the default of 1e-12 S across every junction passes more
+current at tt than the devices leak (clkinvkapwr_1 with A low gives 3.3 pW at the default and 0.076 pW at 1e-15 S).
+
+decks/input_power.sp toggles one input while the other inputs hold a state in which the output does not follow it
+(SLEEP high for pin A of isobufsrc_2, A low for its SLEEP). It runs each index point of the kit's own internal_power
+grid of that pin twice, once rising and once falling, each from the operating point of its first state, as a floating
+node inside the cell would stand after a long wait. A run lasts the ramp plus 2 ns, doubled at most 10 times until the
+mean supply current over the last tenth of the run has fallen to 0.5 percent of its peak, the rule of the arc decks.
+The mean is taken because the current of a voltage source rings from one time step to the next. The floating node
+matters: in isobufsrc_16 with A low, the node between the two series PMOS devices of the output stage sinks towards
+ground while SLEEP is high, and the falling SLEEP edge recharges it. Run from one transient with 2 ns between the
+edges, the rising and falling energies cancelled to -0.005 fJ, which signoff's 10.21 fJ failed. Part of the recharge
+is a tail that lasts microseconds (the two edges at 1.5 ns add up to 13.88 fJ with 1 us runs, finding I2), and the
+energy of an edge ends where the share is reached, so the rest of such a tail is left to leakage.
+
+A failed ``op`` in decks/leakage.sp leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
+refuses with ngspice's message.
 
 Measurements
 ------------
@@ -130,7 +165,34 @@ max_capacitance                   the largest load at which every rise_transitio
                                   passes it) stays within default_max_transition, by linear interpolation along
                                   index_2, and never past the last index point
 max_transition                    the header's default_max_transition, on every pin
+leakage_power                     vdd times the sum of the currents of every supply that is not a ground (KAPWR,
+                                  VPWR, VPB), at the DC operating point of each input state, with its ``when``;
+                                  cell_leakage_power is the mean of the states
+rise_power, fall_power of an      supply energy of one point's whole run, from the operating point before the edge
+output, for each related_pin      to the settled supplies, less each state's leakage (the state before the edge up to
+                                  the input crossing, the one after it from there), less vdd times the charge that
+                                  the load took where the output rises, which is C V\ :sup:`2` of a settled edge;
+                                  the largest over the arc's side states
+rise_power, fall_power of an      the same energy for one edge of an input power deck, with nothing taken for a load;
+input, with ``when``              written for an input that some state of the others holds the output against
 ================================  ================================================================================
+
+Energies are in the library's capacitive_load_unit times voltage_unit squared (pJ for the kit's pF and V), leakage in
+its leakage_power_unit. The supply energy of an edge holds the load's C V\ :sup:`2` where the output rises and nothing
+for it where it falls, so a rising output's energy less the load is the cell's own, and signoff's comparison, which
+adds rise_power and fall_power of each pin, sees the whole internal energy of one cycle. The kit splits the load's
+energy between the two edges instead, so its fall_power goes negative at large loads, and only the sums of the two
+libraries compare.
+
+Every input toggle of the two KAPWR cells moves the output, so their input pins have no internal_power of their own,
+as in the kit: the energy of an edge of A is the output's rise_power or fall_power. A kit internal_power on an input
+that switches the output in every state, or an input that some state holds without such a group in the kit, stops
+Tilk with status 2, since the index grid comes from that group.
+
+Leakage times the window is small at tt (clkinvkapwr_1 leaks 5.3 pW with A high, 2.7e-5 fJ over a 5 ns run against
+3.5 fJ of switching energy), and it is taken off for every point all the same, so that a hot corner is handled alike.
+The leakage decks run at the low gmin and the transients at ngspice's default, so the leakage taken off is the
+device's, while the transient's standing current also holds the default gmin's share.
 
 rise_capacitance is the charge that flows into the pin while its rising input ramp lasts, from the first to the last
 point of the driver waveform, less the standing current of the high state over the same time, divided by the swing.
@@ -156,8 +218,9 @@ output that never switched loses the pin.
 
 max_capacitance is capped at the last characterised load, as the kit's own value is, because the library vouches for
 no load past its grid. At tt_025C_1v80 both KAPWR cells are capped there (the worse output transition at a 1.5 ns input
-is 1.342 ns for clkinvkapwr_1 at 191.4 fF and 1.255 ns for clkbufkapwr_8 at 950.3 fF), and the transition limit binds
-only at corners whose grids reach further.
+is 1.342 ns for clkinvkapwr_1 at 191.4 fF and 1.255 ns for clkbufkapwr_8 at 950.3 fF). The transition limit binds
+inside the grid of isobufsrc_2, whose SLEEP to X rising transition reaches 1.5 ns at 140.66 fF, short of its last load
+of 142.83 fF.
 
 Refinement
 ----------
@@ -214,10 +277,8 @@ own:arc:CELL/CORNER/RELATED-PIN whose reason begins with ``miss:``. It also fail
 reference check stands, under any key whose name and check match them with ``*``, or an own accuracy row (own:paths,
 own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
 
-A lost cell with a committed sample under liberty/ also fails signoff's rebuilt check, and while the two KAPWR cells
-are the only ones built, a lost clkbufkapwr_8 fails its faults check too, because the kapwr_floating fault's build then
-leaves no library at tt_025C_1v80 and signoff's run of the fault ends in an error, which is no catch. A run that loses
-either KAPWR cell therefore ends SIGNOFF FAIL even with its ``lost:`` row.
+A lost cell with a committed sample under liberty/ (clkinvkapwr_1, clkbufkapwr_8 and isobufsrc_2) also fails
+signoff's rebuilt check, so a run that loses one of these ends SIGNOFF FAIL even with its ``lost:`` row.
 
 Releases
 --------
@@ -243,11 +304,13 @@ capacitance                                   signoff within a factor of 1.35; t
                                               fall_capacitance against a second deck of the same definition
                                               whose charges ngspice integrates (1 percent, against 7.6 percent
                                               between the edges)
-max_capacitance                               tests/max_capacitance.rs: each KAPWR cell simulated at a 1.5 ns
-                                              input and the written value, both edges, in the form of the
-                                              rule that sets it; and the rule with a 1.0 ns limit that binds
-                                              inside the grid, at the limit within 1 percent and past it
-                                              2 percent above
+max_capacitance                               tests/max_capacitance.rs: each cell with a committed sample
+                                              simulated at a 1.5 ns input on every related pin and at the
+                                              written value, both edges, in the form of the rule that sets it
+                                              (isobufsrc_2's binds inside the grid: 1.4997 ns from SLEEP at
+                                              140.66 fF, 1.528 ns 2 percent above); and for the KAPWR cells
+                                              the rule with a 1.0 ns limit that binds inside the grid, at the
+                                              limit within 1 percent and past it 2 percent above
 max_capacitance read by OpenSTA               sta/max_capacitance.tcl, a reading test: OpenSTA flags a load
                                               1 percent above the written value and none 1 percent below
 impossible header numbers                     src/header.rs unit tests, and tests/kit_header.rs runs Tilk on
@@ -255,5 +318,23 @@ impossible header numbers                     src/header.rs unit tests, and test
 the alterparam guard and the tail limit       tests/sweep_guard.rs runs the hazard form and must fail, and a
                                               point at one doubling short of its need must fail
 places still flagged after refinement         src/refine.rs unit tests; build/refined.csv of every run
+arcs and side states from the function        src/function.rs and src/content.rs unit tests (inputiso1n_1, a
+                                              made-up function with two side states fed in both orders);
+                                              tests/cell_file.rs runs Tilk on a copied cell file with a
+                                              garbled function and with an unknown pin (status 2 naming the
+                                              file and line, no ngspice run)
+energy                                        signoff within a factor of 1.35; tests/power.rs: rise_power and
+                                              fall_power against hand-written decks that integrate the supply
+                                              currents over 20 ns after each edge (10 percent), for
+                                              clkinvkapwr_1 at the third index point of each axis and for
+                                              isobufsrc_2 A to X at 650.7 ps and 55.66 fF, where its edges
+                                              differ most
+leakage_power                                 signoff within a factor of 1.35; tests/power.rs: the larger
+                                              state of clkinvkapwr_1 against the mean supply current from 50 to
+                                              250 ns of a transient that starts with A low and raises it at
+                                              1 ns (10 percent)
+measurement of energy and leakage             src/power.rs and src/content.rs unit tests: hand values, the
+                                              state before and after each edge, a supply current just past
+                                              its settling share, an output that moves, garbled leakage lines
 KAPWR left out of the decks                   the kapwr_floating fault of signoff/tilk.toml
 ============================================  ===============================================================

@@ -351,3 +351,57 @@ OpenSTA's LibertyReader, which sets a driver waveform only inside a pin group).
      - OpenSTA ignores driver_waveform_rise and driver_waveform_fall on the cell group.
      - low
      - Both are written on every input pin as well.
+
+Review of the changes of issue 3
+--------------------------------
+
+One reviewer who had not worked on the code read the plan, issue 3, the manual and the diff, and hunted failing cases
+with at most two ngspice runs at a time. Findings 1, 2, 3, 4 and 6 were run by the reviewer on decks written by ``tilk
+decks`` (some edited by hand) with the energies integrated from their waveform files; 5 is by reading. The reviewer
+also checked that the leakage does not depend on the order of the states, that the states before and after each edge
+are the right ones, and that neither the longest-first order nor the split of large sweeps changes a result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - I1
+     - An arc point stopped once its output had settled, while a two-stage cell still drew supply current: isobufsrc_16
+       A to X falling at 53.1 ps and 5.24 fF stopped at 0.280 ns with 45 uA flowing, 108.45 fJ against 114.79 fJ over
+       20 ns (5.5 percent low), and the energy of a row depended on each point's stop.
+     - high
+     - decks/arc.sp also waits until the mean supply current over the last tenth of the run has fallen to 0.5 percent
+       of its peak, and the next point's tail, in the deck and from a refinement's neighbours, covers that settling;
+       measure_grid refuses a point past 1 percent (power::settled); tests/power.rs holds isobufsrc_2 A to X to a
+       20 ns second simulation. A first rule of 0.1 percent doubled the ngspice time (2748 s against 1307 s of CPU) and lost
+       four cells to tails that outlast 20 ns.
+   * - I2
+     - The input power deck stopped when the supply current changed little between two tenths, so a slow tail of
+       hundreds of nA passed: isobufsrc_16 SLEEP falling with A low gave 31.50 fJ against 33.27 fJ over 64 ns.
+     - high
+     - The deck and power::input_energy use the level rule of I1 (a_supply_current_still_flowing_fails). The part of
+       a tail that outlasts the rule, about 1 fJ of this edge from 66 ns to 1 us, is left to leakage, and the manual
+       says so. The transients stay at ngspice's default gmin, which signoff's runs use, because its share over a run
+       of tens of ns is below 0.01 fJ.
+   * - I3
+     - A failed ``op`` in the leakage deck printed the previous state's power.
+     - medium
+     - Each state destroys the old plots and sets a mark of -1 before its ``op``, and Tilk refuses the mark with
+       ngspice's message (missing_or_garbled_leakage_fails).
+   * - I4
+     - The leakage second simulation was the same DC solution by construction, and its comment quoted an older run.
+     - low
+     - tests/power.rs starts the transient in the other input state and switches into the measured one.
+   * - I5
+     - The decks of a split sweep all had the parent's name, so a row of runs.csv or misses.csv named no deck.
+     - low
+     - A split deck's name ends in ``_partN``.
+   * - I6
+     - runs.csv counted no doubling of an input power deck, and a log whose lines did not parse counted zero.
+     - low
+     - The input power deck echoes its doublings, and a deck whose lines do not parse has no run record (its
+       measurement fails too).

@@ -119,9 +119,15 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Cell>> {
         crate::error::Error::Setup(format!("{file}:{line}: {}", error.message()))
     })?;
     for cell in &parsed.cell {
-        cell.check(file)?;
+        cell.check(&format!("{file}:{}", cell_line(text, &cell.name)))?;
     }
     Ok(parsed.cell)
+}
+
+// line of a cell's name, since serde keeps no spans of array entries
+fn cell_line(text: &str, name: &str) -> usize {
+    let wanted = format!("\"{name}\"");
+    text.lines().position(|line| line.trim_start().starts_with("name") && line.contains(&wanted)).map_or(0, |at| at + 1)
 }
 
 pub fn read(path: &Path) -> Result<Vec<Cell>> {
@@ -161,7 +167,15 @@ pin = [
     #[test]
     fn unknown_pin_in_function_fails() {
         let broken = GOOD.replace("function = \"!A\"", "function = \"!B\"");
-        assert!(parse(&broken, "unknown.toml").unwrap_err().to_string().contains("names B"));
+        let error = parse(&broken, "unknown.toml").unwrap_err().to_string();
+        assert!(error.starts_with("unknown.toml:3: inv:") && error.contains("names B"), "{error}");
+    }
+
+    #[test]
+    fn garbled_function_names_the_cell_line() {
+        let broken = format!("{GOOD}{}", GOOD.replace("\"inv\"", "\"buf\"").replace("function = \"!A\"", "function = \"!A&\""));
+        let error = parse(&broken, "garbled.toml").unwrap_err().to_string();
+        assert!(error.starts_with("garbled.toml:11: buf:"), "{error}");
     }
 
     #[test]

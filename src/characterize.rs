@@ -30,7 +30,8 @@ pub struct Outcome {
     pub refined: Vec<Refined>,
 }
 
-type Ran = (Work, Deck, Result<f64>, Result<Measured>);
+// seconds and reruns of a deck that ran
+type Ran = (Work, Deck, Result<(f64, u32)>, Result<Measured>);
 
 pub fn characterize(options: &Options) -> Result<Outcome> {
     let chosen = plan::choose(&options.root, &options.cells)?;
@@ -49,7 +50,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         let time = setting.kit.header.time_unit;
         let bound = refine::bound(time);
         let mut lost: BTreeMap<usize, Vec<Miss>> = BTreeMap::new();
-        let mut capacitance: Vec<BTreeMap<String, (f64, f64)>> = vec![BTreeMap::new(); setting.cells.len()];
+        let mut measures: Vec<content::Measures> = (0..setting.cells.len()).map(|_| content::Measures::default()).collect();
 
         // base grids
         let mut surfaces = Vec::new();
@@ -63,11 +64,15 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         let results = run_work(options, setting, &templates, plan::plan(setting)?, "base", &mut outcome)?;
         for (item, measured) in settle(setting, results, &mut lost)? {
             match (item, measured) {
-                (Work::Sweep(sweep), Measured::Sweep(points)) => refine::merge(&mut surfaces, &sweep, &points),
+                (Work::Sweep(sweep), Measured::Sweep(points, energies)) => refine::merge(&mut surfaces, &sweep, &points, &energies),
                 (Work::Capacitance(found), Measured::Capacitance { rise, fall }) => {
                     let unit = setting.kit.header.capacitance_unit;
-                    capacitance[found.cell].insert(found.pin, (rise / unit, fall / unit));
+                    measures[found.cell].capacitance.insert(found.pin, (rise / unit, fall / unit));
                 }
+                (Work::Leakage(found), Measured::Leakage(powers)) => {
+                    measures[found.cell].leakage = found.states.into_iter().zip(powers).collect();
+                }
+                (Work::InputPower(found), Measured::InputPower(energies)) => measures[found.cell].input_power.push((found, energies)),
                 _ => unreachable!("a deck measures what it was planned for"),
             }
         }
@@ -91,8 +96,8 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             }
             let results = run_work(options, setting, &templates, work, &format!("refine{pass}"), &mut outcome)?;
             for (item, measured) in settle(setting, results, &mut lost)? {
-                let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("refinement runs sweeps") };
-                refine::merge(&mut surfaces, &sweep, &points);
+                let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("refinement runs sweeps") };
+                refine::merge(&mut surfaces, &sweep, &points, &energies);
             }
             for question in &asked {
                 let surface = &mut surfaces[question.surface];
@@ -116,8 +121,8 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         if !work.is_empty() {
             let results = run_work(options, setting, &templates, work, "unresolved", &mut outcome)?;
             for (item, measured) in settle(setting, results, &mut lost)? {
-                let (Work::Sweep(sweep), Measured::Sweep(points)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
-                refine::merge(&mut surfaces, &sweep, &points);
+                let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
+                refine::merge(&mut surfaces, &sweep, &points, &energies);
             }
         }
         let mut left_out: BTreeSet<(usize, usize)> = BTreeSet::new();
@@ -156,7 +161,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             }
             let mine: Vec<&Surface> = surfaces.iter().filter(|surface| surface.cell == index).collect();
             let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
-            match content::assemble(setting, index, &mine, &capacitance[index], &dropped) {
+            match content::assemble(setting, index, &mine, &measures[index], &dropped) {
                 Ok(content) => {
                     let text = writer::library(&setting.kit.header, &content, &command_line(options));
                     fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
@@ -180,7 +185,49 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
     Ok(outcome)
 }
 
+fn points(item: &Work) -> usize {
+    match item {
+        Work::Sweep(sweep) => sweep.slews.len() * sweep.loads.len(),
+        Work::Capacitance(_) => 2,
+        Work::Leakage(leakage) => leakage.states.len(),
+        Work::InputPower(power) => 2 * power.slews.len(),
+    }
+}
+
+// cost of a point of each cell: its measured seconds at this corner where every cell has some, else its device count
+fn rates(cells: &[String], devices: &[usize], corner: &str, runs: &[RunRecord]) -> Vec<f64> {
+    let measured: Vec<Option<f64>> = cells
+        .iter()
+        .map(|name| {
+            let mine: Vec<&RunRecord> = runs.iter().filter(|run| &run.cell == name && run.corner == corner).collect();
+            let points: usize = mine.iter().map(|run| run.points).sum();
+            (points > 0).then(|| mine.iter().map(|run| run.seconds).sum::<f64>() / points as f64)
+        })
+        .collect();
+    if measured.iter().all(Option::is_some) {
+        measured.into_iter().flatten().collect()
+    } else {
+        devices.iter().map(|count| *count as f64).collect()
+    }
+}
+
+// the costliest decks go first, so that no long one starts last
+fn longest_first(work: &mut [Work], rates: &[f64]) {
+    let cost = |item: &Work| rates[item.cell()] * points(item) as f64;
+    work.sort_by(|a, b| cost(b).total_cmp(&cost(a)));
+}
+
 fn run_work(options: &Options, setting: &Setting, templates: &Templates, work: Vec<Work>, stage: &str, outcome: &mut Outcome) -> Result<Vec<Ran>> {
+    let mut work: Vec<Work> = work
+        .into_iter()
+        .flat_map(|item| match item {
+            Work::Sweep(sweep) => sweep.split(plan::MOST_POINTS).into_iter().map(Work::Sweep).collect(),
+            other => vec![other],
+        })
+        .collect();
+    let cells: Vec<String> = setting.cells.iter().map(|cell| cell.name.clone()).collect();
+    let devices: Vec<usize> = setting.subcircuits.iter().map(|subcircuit| subcircuit.devices()).collect();
+    longest_first(&mut work, &rates(&cells, &devices, &setting.corner.name, &outcome.runs));
     let mut jobs = Vec::new();
     for item in work {
         let deck = deck::deck(setting, &item, templates)?;
@@ -189,16 +236,21 @@ fn run_work(options: &Options, setting: &Setting, templates: &Templates, work: V
     let results = ngspice::pool(jobs, options.workers, &options.build.join("run"), &setting.corner.name, |folder, (item, deck)| {
         let finished = ngspice::run_deck(folder, &deck);
         let measured = finished.as_ref().map_err(Clone::clone).and_then(|done| measure::measure(setting, &item, done, &deck));
-        (item, deck, finished.map(|done| done.seconds), measured)
+        let reruns = |done: &ngspice::Finished| -> Result<u32> {
+            match &item {
+                Work::Sweep(_) => Ok(ngspice::point_lines(&done.log, &deck.name)?.iter().map(|line| line.tries).sum()),
+                Work::InputPower(_) => Ok(crate::power::slew_lines(&done.log, &deck.name)?.iter().map(|(_, tries)| tries).sum()),
+                Work::Capacitance(_) | Work::Leakage(_) => Ok(0),
+            }
+        };
+        let ran = finished.and_then(|done| Ok((done.seconds, reruns(&done)?)));
+        (item, deck, ran, measured)
     })?;
-    for (item, deck, seconds, _) in &results {
-        if let Ok(seconds) = seconds {
-            let points = match item {
-                Work::Sweep(sweep) => sweep.slews.len() * sweep.loads.len(),
-                Work::Capacitance(_) => 2,
-            };
+    for (item, deck, ran, _) in &results {
+        if let Ok((seconds, reruns)) = ran {
+            let points = points(item);
             let cell = setting.cells[item.cell()].name.clone();
-            outcome.runs.push(RunRecord { stage: stage.to_string(), cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, seconds: *seconds });
+            outcome.runs.push(RunRecord { stage: stage.to_string(), cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, reruns: *reruns, seconds: *seconds });
         }
     }
     Ok(results)
@@ -228,6 +280,29 @@ fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<M
     Ok(kept)
 }
 
+// the base decks of every corner with their netlists, to be run by hand
+pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
+    let chosen = plan::choose(&options.root, &options.cells)?;
+    let templates = Templates::read(&options.root)?;
+    let netlist = kit::read_netlist()?;
+    let mut written = Vec::new();
+    for corner_name in &options.corners {
+        let setting = plan::setting(&chosen, corner_name, &netlist)?;
+        let folder = options.build.join("decks").join(corner_name);
+        fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+        for item in plan::plan(&setting)? {
+            let deck = deck::deck(&setting, &item, &templates)?;
+            for (name, text) in &deck.files {
+                fs::write(folder.join(name), text).map_err(|error| Error::Setup(format!("{}: {error}", folder.join(name).display())))?;
+            }
+            let path = folder.join(format!("{}.sp", deck.name));
+            fs::write(&path, &deck.text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
+            written.push(path);
+        }
+    }
+    Ok(written)
+}
+
 pub fn command_line(options: &Options) -> String {
     format!("tilk characterize --cells {} --corners {}", options.cells.join(","), options.corners.join(","))
 }
@@ -246,5 +321,38 @@ fn describe(setting: &Setting, item: &Work, text: &str) -> (String, String) {
             (format!("{} to {} {edge}", arc.related_pin, arc.pin), point)
         }
         Work::Capacitance(capacitance) => (format!("{} capacitance", capacitance.pin), point),
+        Work::Leakage(_) => ("leakage_power".into(), point),
+        Work::InputPower(power) => (format!("{} internal_power when {}", power.pin, crate::function::when(&power.held)), point),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::plan::{Capacitance, Leakage};
+
+    fn run(cell: &str, corner: &str, points: usize, seconds: f64) -> RunRecord {
+        RunRecord { stage: "base".into(), cell: cell.into(), corner: corner.into(), deck: "d".into(), points, reruns: 0, seconds }
+    }
+
+    #[test]
+    fn rates_are_measured_only_where_every_cell_has_runs() {
+        let cells = ["a".to_string(), "b".to_string()];
+        let runs = [run("a", "tt", 10, 2.0), run("a", "tt", 10, 4.0), run("b", "tt", 5, 5.0), run("b", "ss", 5, 50.0)];
+        assert_eq!(rates(&cells, &[3, 72], "tt", &runs), vec![0.3, 1.0]);
+        assert_eq!(rates(&cells, &[3, 72], "tt", &runs[..2]), vec![3.0, 72.0]);
+        assert_eq!(rates(&cells, &[3, 72], "ff", &runs), vec![3.0, 72.0]);
+    }
+
+    #[test]
+    fn costliest_deck_first_in_both_orders() {
+        let leakage = |cell: usize| Work::Leakage(Leakage { cell, states: vec![Default::default(); 4] });
+        let capacitance = Work::Capacitance(Capacitance { cell: 0, pin: "A".into(), slew: 0.05, load: 0.0005 });
+        // cell 0 at 1 a point and cell 1 at 10: four states cost 4 and 40, two capacitance points 2
+        for mut work in [vec![leakage(0), leakage(1), capacitance.clone()], vec![capacitance.clone(), leakage(1), leakage(0)]] {
+            longest_first(&mut work, &[1.0, 10.0]);
+            let cells: Vec<(usize, usize)> = work.iter().map(|item| (item.cell(), points(item))).collect();
+            assert_eq!(cells, vec![(1, 4), (0, 4), (0, 2)]);
+        }
     }
 }

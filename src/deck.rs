@@ -16,6 +16,8 @@ pub const START: f64 = 20e-12;
 pub const TRIES: u32 = 10;
 // time given to each edge of a capacitance deck
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
+// first time after the ramp of an input power edge, doubled until the supplies settle
+pub const INPUT_POWER_WINDOW: f64 = 2e-9;
 // driver waveform rows may differ in shape by this much, relative to 1 + the normalised time
 pub const SHAPE_TOLERANCE: f64 = 1e-3;
 
@@ -74,11 +76,14 @@ impl Template {
 pub struct Templates {
     pub sweep: Template,
     pub capacitance: Template,
+    pub leakage: Template,
+    pub input_power: Template,
 }
 
 impl Templates {
     pub fn read(root: &Path) -> Result<Templates> {
-        Ok(Templates { sweep: Template::read(&root.join("decks/arc.sp"))?, capacitance: Template::read(&root.join("decks/capacitance.sp"))? })
+        let read = |name: &str| Template::read(&root.join("decks").join(name));
+        Ok(Templates { sweep: read("arc.sp")?, capacitance: read("capacitance.sp")?, leakage: read("leakage.sp")?, input_power: read("input_power.sp")? })
     }
 }
 
@@ -138,6 +143,11 @@ fn supplies(cell: &Cell, corner: &Corner) -> String {
     lines.join("\n")
 }
 
+// current probes of the sources that feed the cell, the grounds aside since they take no power
+pub fn supply_probes(cell: &Cell) -> Vec<String> {
+    cell.pg_pin.iter().filter(|pg| !pg.is_ground()).map(|pg| format!("i(v{})", node(&pg.name))).collect()
+}
+
 fn sides(state: &BTreeMap<String, bool>, corner: &Corner) -> String {
     state
         .iter()
@@ -174,9 +184,15 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
         Work::Sweep(sweep) => (sweep.cell, {
             let arc = &setting.arcs[sweep.cell][sweep.arc];
             let edge = if sweep.output_rising { "rise" } else { "fall" };
-            format!("{}_{}_{}_{edge}_{}", setting.cells[sweep.cell].name, arc.related_pin, arc.pin, sweep.state)
+            let part = if sweep.part > 0 { format!("_part{}", sweep.part) } else { String::new() };
+            format!("{}_{}_{}_{edge}_{}{part}", setting.cells[sweep.cell].name, arc.related_pin, arc.pin, sweep.state)
         }),
         Work::Capacitance(capacitance) => (capacitance.cell, format!("{}_{}_capacitance", setting.cells[capacitance.cell].name, capacitance.pin)),
+        Work::Leakage(leakage) => (leakage.cell, format!("{}_leakage", setting.cells[leakage.cell].name)),
+        Work::InputPower(power) => {
+            let when = crate::function::when(&power.held).replace('!', "n").replace('&', "_");
+            (power.cell, format!("{}_{}_power_{when}", setting.cells[power.cell].name, power.pin))
+        }
     };
     let cell = &setting.cells[cell_index];
     let netlist_file = format!("{}.spice", cell.name);
@@ -232,7 +248,9 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
                 if sweep.output_rising { format!("last > {}", 0.99 * rail) } else { format!("last < {}", 0.01 * corner.vdd) },
             );
             values.insert("near", format!("{}", if sweep.output_rising { 0.98 * corner.vdd } else { 0.02 * corner.vdd }));
-            values.insert("probes", format!("v({}) v({output}) i(vload) i(vin)", node(&arc.related_pin)));
+            values.insert("probes", format!("v({}) v({output}) i(vload) i(vin) {}", node(&arc.related_pin), supply_probes(cell).join(" ")));
+            values.insert("total", supply_probes(cell).join(" + "));
+            values.insert("share", format!("{:e}", crate::power::SETTLED_SHARE / 2.0));
             templates.sweep.fill(&values)?
         }
         Work::Capacitance(capacitance) => {
@@ -260,6 +278,60 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
             values.insert("stop", number(second + CAPACITANCE_WINDOW));
             values.insert("probes", format!("v({}) v({}) i(vin)", node(&capacitance.pin), node(&arc.pin)));
             templates.capacitance.fill(&values)?
+        }
+        Work::Leakage(leakage) => {
+            let inputs = cell.inputs();
+            values.insert("inputs", inputs.iter().map(|pin| format!("vside_{} {} 0 0", node(pin), node(pin))).collect::<Vec<_>>().join("\n"));
+            let probes = supply_probes(cell);
+            let mut lines = Vec::new();
+            for (index, state) in leakage.states.iter().enumerate() {
+                for (pin, level) in state {
+                    lines.push(format!("alter vside_{} dc={}", node(pin), if *level { corner.vdd } else { 0.0 }));
+                }
+                // a failed op leaves no vectors, so the negative mark stands and the state fails
+                lines.push("destroy all".into());
+                lines.push("let power = -1".into());
+                lines.push("op".into());
+                lines.push(format!("let power = -{} * ({})", corner.vdd, probes.join(" + ")));
+                lines.push(format!("echo tilk state {index} power $&power"));
+            }
+            values.insert("states", lines.join("\n"));
+            templates.leakage.fill(&values)?
+        }
+        Work::InputPower(power) => {
+            let slews: Vec<f64> = power.slews.iter().map(|slew| slew * header.time_unit).collect();
+
+            // one ramp serves both edges, from the parameter first to last
+            let rise = driver_shape(header, true)?;
+            let fall = driver_shape(header, false)?;
+            let same = rise.len() == fall.len()
+                && rise.iter().zip(&fall).all(|(a, b)| (a.0 - b.0).abs() <= SHAPE_TOLERANCE * (1.0 + a.0.abs()) && (a.1 - b.1).abs() <= SHAPE_TOLERANCE);
+            if !same {
+                return setup(format!("normalized_driver_waveform {} rises and falls in different shapes", header.driver_waveform.name));
+            }
+            let mut pwl = vec![format!("0 'first' {} 'first'", number(START))];
+            for (time, share) in rise.iter().skip(1) {
+                pwl.push(format!("'{}+slew*{time:.9}' 'first+(last-first)*{share:.9}'", number(START)));
+            }
+            let ramp = rise.last().unwrap().0;
+            values.insert("vdd", format!("{}", corner.vdd));
+            values.insert("pin", power.pin.clone());
+            values.insert("when", crate::function::when(&power.held));
+            values.insert("slew0", number(slews[0]));
+            values.insert("sides", sides(&power.held, corner));
+            values.insert("input", node(&power.pin));
+            values.insert("pwl", pwl.join(" "));
+            values.insert("output", node(&power.output));
+            values.insert("load", number(power.load * header.capacitance_unit));
+            values.insert("slews", slews.iter().map(|slew| number(*slew)).collect::<Vec<_>>().join(" "));
+            values.insert("start", number(START));
+            values.insert("ramp", format!("{ramp:.9}"));
+            values.insert("window", number(INPUT_POWER_WINDOW));
+            values.insert("tries", TRIES.to_string());
+            values.insert("total", supply_probes(cell).join(" + "));
+            values.insert("share", format!("{:e}", crate::power::SETTLED_SHARE / 2.0));
+            values.insert("probes", format!("v({}) v({}) {}", node(&power.pin), node(&power.output), supply_probes(cell).join(" ")));
+            templates.input_power.fill(&values)?
         }
     };
     Ok(Deck { name, text, files: vec![(netlist_file, setting.subcircuits[cell_index].text.clone())] })
@@ -306,7 +378,7 @@ mod tests {
     #[test]
     fn project_templates_parse() {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        for name in ["arc.sp", "capacitance.sp"] {
+        for name in ["arc.sp", "capacitance.sp", "leakage.sp", "input_power.sp"] {
             let found = Template::read(&folder.join(name)).unwrap().placeholders().unwrap();
             assert!(found.iter().any(|(_, name)| name == "cell"));
         }

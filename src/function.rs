@@ -45,13 +45,7 @@ impl Arc {
             .states
             .iter()
             .filter(|state| !state.is_empty())
-            .map(|state| {
-                state
-                    .iter()
-                    .map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") })
-                    .collect::<Vec<_>>()
-                    .join("&")
-            })
+            .map(when)
             .collect();
         match terms.len() {
             0 => String::new(),
@@ -278,6 +272,35 @@ pub fn arcs(output: &str, function: &Expr, inputs: &[String]) -> Result<Vec<Arc>
     Ok(found)
 }
 
+/// States of the other inputs under which the output holds while the pin toggles, for the pin's own internal power.
+pub fn holding_states(function: &Expr, inputs: &[String], pin: &str) -> Vec<SideState> {
+    let others: Vec<&String> = inputs.iter().filter(|other| *other != pin).collect();
+    let mut found = Vec::new();
+    for code in 0..(1u32 << others.len()) {
+        let state: SideState = others.iter().enumerate().map(|(bit, other)| ((*other).clone(), code >> bit & 1 == 1)).collect();
+        let mut levels = state.clone();
+        levels.insert(pin.to_string(), false);
+        let low = function.value(&levels);
+        levels.insert(pin.to_string(), true);
+        if function.value(&levels) == low {
+            found.push(state);
+        }
+    }
+    found
+}
+
+/// Every assignment of the inputs, for leakage_power.
+pub fn input_states(inputs: &[String]) -> Vec<SideState> {
+    (0..(1u32 << inputs.len()))
+        .map(|code| inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect())
+        .collect()
+}
+
+/// Liberty's when string of one state.
+pub fn when(state: &SideState) -> String {
+    state.iter().map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -326,6 +349,23 @@ mod tests {
         for text in ["", "A&", "(A|B", "A B", "A$B", "&A"] {
             assert!(parse(text).is_err(), "{text:?} parsed");
         }
+    }
+
+    #[test]
+    fn holding_states_of_inputiso1n() {
+        let function = parse("A|!SLEEP_B").unwrap();
+        let inputs = names(&["A", "SLEEP_B"]);
+        let held = |pin: &str| holding_states(&function, &inputs, pin).iter().map(when).collect::<Vec<_>>();
+        assert_eq!(held("A"), ["!SLEEP_B"]);
+        assert_eq!(held("SLEEP_B"), ["A"]);
+        assert!(holding_states(&parse("!A").unwrap(), &names(&["A"]), "A").is_empty());
+    }
+
+    #[test]
+    fn every_input_state_once() {
+        let states: Vec<String> = input_states(&names(&["A", "SLEEP"])).iter().map(when).collect();
+        assert_eq!(states, ["!A&!SLEEP", "A&!SLEEP", "!A&SLEEP", "A&SLEEP"]);
+        assert_eq!(input_states(&[]).len(), 1);
     }
 
     #[test]

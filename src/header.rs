@@ -43,6 +43,16 @@ pub struct KitCell {
     pub name: String,
     pub pins: Vec<KitPin>,
     pub arcs: Vec<KitArc>,
+    pub powers: Vec<KitPower>,
+}
+
+/// One internal_power group: an output's for each related_pin, an input's own with none. Its grid is that of
+/// rise_power, which fall_power must share.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitPower {
+    pub pin: String,
+    pub related_pin: Option<String>,
+    pub grid: Grid,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -122,6 +132,7 @@ const VOLTAGE_UNITS: [&str; 4] = ["1mV", "10mV", "100mV", "1V"];
 const LEAKAGE_POWER_UNITS: [&str; 13] = ["1pW", "10pW", "100pW", "1nW", "10nW", "100nW", "1uW", "10uW", "100uW", "1mW", "10mW", "100mW", "1W"];
 
 const DELAY: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
+const POWER: [&str; 2] = ["input_transition_time", "total_output_net_capacitance"];
 const CONSTRAINT: [&str; 2] = ["related_pin_transition", "constrained_pin_transition"];
 const TABLES: [(&str, [&str; 2]); 6] = [
     ("cell_rise", DELAY),
@@ -397,6 +408,7 @@ fn kit_cell(cell: &Group, library: &Group, file: &str) -> Result<KitCell> {
 
     let mut pins = Vec::new();
     let mut arcs = Vec::new();
+    let mut powers = Vec::new();
     for pin in cell.groups("pin") {
         let Some(direction) = pin.simple("direction") else {
             return setup(format!("{file}:{}: pin {} of {name} has no direction", pin.line, pin.names.join(",")));
@@ -419,7 +431,7 @@ fn kit_cell(cell: &Group, library: &Group, file: &str) -> Result<KitCell> {
             for item in &timing.items {
                 let Item::Group(table) = item else { continue };
                 if let Some((_, variables)) = TABLES.iter().find(|(kind, _)| *kind == table.kind) {
-                    grids.push((table.kind.clone(), grid(table, variables, library, file)?));
+                    grids.push((table.kind.clone(), grid(table, variables, "lu_table_template", library, file)?));
                 }
             }
             for pin_name in &pin.names {
@@ -427,27 +439,42 @@ fn kit_cell(cell: &Group, library: &Group, file: &str) -> Result<KitCell> {
                 arcs.push(KitArc { pin: pin_name.clone(), related_pin, timing_type, timing_sense, when: when.clone(), grids: grids.clone() });
             }
         }
+
+        // internal power
+        for power in pin.groups("internal_power") {
+            let related_pin = power.simple("related_pin").map(String::from);
+            let table = |kind: &str| power.groups(kind).next().map(|table| grid(table, &POWER, "power_lut_template", library, file)).transpose();
+            let (Some(rise), Some(fall)) = (table("rise_power")?, table("fall_power")?) else {
+                return setup(format!("{file}:{}: internal_power of {name} pin {} lacks rise_power or fall_power", power.line, pin.names.join(",")));
+            };
+            if rise.index_1 != fall.index_1 || rise.index_2 != fall.index_2 {
+                return setup(format!("{file}:{}: rise_power and fall_power of {name} pin {} have different grids", power.line, pin.names.join(",")));
+            }
+            for pin_name in &pin.names {
+                powers.push(KitPower { pin: pin_name.clone(), related_pin: related_pin.clone(), grid: rise.clone() });
+            }
+        }
     }
-    Ok(KitCell { name, pins, arcs })
+    Ok(KitCell { name, pins, arcs, powers })
 }
 
 /// The kit's templates carry placeholder indices (1, 2, 3 ...), so each table must give its own.
-fn grid(table: &Group, variables: &[&str; 2], library: &Group, file: &str) -> Result<Grid> {
+fn grid(table: &Group, variables: &[&str; 2], templates: &str, library: &Group, file: &str) -> Result<Grid> {
     let [template] = table.names.as_slice() else {
         return setup(format!("{file}:{}: {} needs one template name", table.line, table.kind));
     };
     if template == "scalar" {
         return Ok(Grid { template: template.clone(), index_1: Vec::new(), index_2: Vec::new() });
     }
-    let Some(found) = library.groups("lu_table_template").find(|group| group.names == [template.as_str()]) else {
-        return setup(format!("{file}:{}: {} uses lu_table_template {template}, which the library lacks", table.line, table.kind));
+    let Some(found) = library.groups(templates).find(|group| group.names == [template.as_str()]) else {
+        return setup(format!("{file}:{}: {} uses {templates} {template}, which the library lacks", table.line, table.kind));
     };
     let used = [found.simple("variable_1"), found.simple("variable_2"), found.simple("variable_3")];
     let expected = [Some(variables[0]), Some(variables[1]), None];
     let fits = used[0] == expected[0] && used.iter().zip(expected).skip(1).all(|(used, expected)| used.is_none() || *used == expected);
     if !fits {
         let used: Vec<&str> = used.into_iter().flatten().collect();
-        return setup(format!("{file}:{}: {} of lu_table_template {template} indexes {}, not {}", table.line, table.kind, used.join(", "), variables.join(", ")));
+        return setup(format!("{file}:{}: {} of {templates} {template} indexes {}, not {}", table.line, table.kind, used.join(", "), variables.join(", ")));
     }
 
     let index_1 = indices(table, "index_1", file)?;
@@ -455,7 +482,7 @@ fn grid(table: &Group, variables: &[&str; 2], library: &Group, file: &str) -> Re
     match (index_1, index_2, used[1].is_some()) {
         (Some(index_1), Some(index_2), true) => Ok(Grid { template: template.clone(), index_1, index_2 }),
         (Some(index_1), None, false) => Ok(Grid { template: template.clone(), index_1, index_2: Vec::new() }),
-        _ => setup(format!("{file}:{}: {} gives other indices than lu_table_template {template} has variables", table.line, table.kind)),
+        _ => setup(format!("{file}:{}: {} gives other indices than {templates} {template} has variables", table.line, table.kind)),
     }
 }
 
@@ -692,5 +719,47 @@ mod tests {
         );
         let (_, cell) = kit(&text).unwrap();
         assert_eq!(cell.arcs[0].grids[1], ("rise_transition".to_string(), Grid { template: "scalar".into(), index_1: Vec::new(), index_2: Vec::new() }));
+    }
+
+    // power templates ahead of the driver waveform, an output's power after its timing group, an input's own power
+    fn with_power(output_fall: &str, input_kind: &str) -> String {
+        let templates = "    power_lut_template (\"power_inputs_1\") {\n        variable_1 : \"input_transition_time\";\n        index_1(\"1, 2\");\n    }\n    power_lut_template (\"power_outputs_1\") {\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1(\"1, 2\");\n        index_2(\"1, 2\");\n    }\n";
+        let output = format!(
+            "            internal_power () {{\n                {output_fall}\n                related_pin : \"A\";\n                rise_power (\"power_outputs_1\") {{\n                    index_1(\"0.01, 1.5\");\n                    index_2(\"0.0005, 0.19\");\n                    values(\"1, 2\", \"3, 4\");\n                }}\n            }}\n"
+        );
+        let input = format!(
+            "            internal_power () {{\n                {input_kind} (\"power_inputs_1\") {{\n                    index_1(\"0.01, 0.2, 1.5\");\n                    values(\"1, 2, 3\");\n                }}\n                rise_power (\"power_inputs_1\") {{\n                    index_1(\"0.01, 0.2, 1.5\");\n                    values(\"1, 2, 3\");\n                }}\n            }}\n"
+        );
+        let text = SMALL.replacen("    lu_table_template (\"driver_waveform_template\")", &format!("{templates}    lu_table_template (\"driver_waveform_template\")"), 1);
+        let text = text.replacen("            direction : \"input\";\n", &format!("            direction : \"input\";\n{input}"), 1);
+        text.replacen("                timing_type : \"combinational\";\n            }\n", &format!("                timing_type : \"combinational\";\n            }}\n{output}"), 1)
+    }
+
+    const OUTPUT_FALL: &str = "fall_power (\"power_outputs_1\") {\n                    index_1(\"0.01, 1.5\");\n                    index_2(\"0.0005, 0.19\");\n                    values(\"1, 2\", \"3, 4\");\n                }";
+
+    #[test]
+    fn reads_internal_power_grids() {
+        let (_, cell) = kit(&with_power(OUTPUT_FALL, "fall_power")).unwrap();
+        let input = KitPower { pin: "A".into(), related_pin: None, grid: Grid { template: "power_inputs_1".into(), index_1: vec![0.01, 0.2, 1.5], index_2: Vec::new() } };
+        let output = KitPower {
+            pin: "Y".into(),
+            related_pin: Some("A".into()),
+            grid: Grid { template: "power_outputs_1".into(), index_1: vec![0.01, 1.5], index_2: vec![0.0005, 0.19] },
+        };
+        assert_eq!(cell.powers, [input, output]);
+        assert!(kit(SMALL).unwrap().1.powers.is_empty());
+    }
+
+    #[test]
+    fn internal_power_it_cannot_read_fails() {
+        let lacking = kit(&with_power("", "fall_power")).unwrap_err().to_string();
+        assert!(lacking.contains("internal_power of small_inv pin Y lacks rise_power or fall_power"), "{lacking}");
+        let other = OUTPUT_FALL.replace("0.0005, 0.19", "0.0005, 0.2");
+        let differs = kit(&with_power(&other, "fall_power")).unwrap_err().to_string();
+        assert!(differs.contains("rise_power and fall_power of small_inv pin Y have different grids"), "{differs}");
+        let unknown = kit(&with_power(&OUTPUT_FALL.replace("power_outputs_1", "power_outputs_9"), "fall_power")).unwrap_err().to_string();
+        assert!(unknown.contains("fall_power uses power_lut_template power_outputs_9, which the library lacks"), "{unknown}");
+        let garbled = kit(&with_power(OUTPUT_FALL, "fall_powr")).unwrap_err().to_string();
+        assert!(garbled.contains("internal_power of small_inv pin A lacks rise_power or fall_power"), "{garbled}");
     }
 }

@@ -34,6 +34,13 @@ pub struct Subcircuit {
     pub text: String,
 }
 
+impl Subcircuit {
+    // device and instance lines, a first guess at what a point of this cell costs
+    pub fn devices(&self) -> usize {
+        self.text.lines().filter(|line| line.trim_start().starts_with(['x', 'X', 'm', 'M'])).count()
+    }
+}
+
 pub fn subcircuit(netlist: &str, file: &str, cell: &str) -> Result<Subcircuit> {
     let mut lines = Vec::new();
     let mut ports = Vec::new();

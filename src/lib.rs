@@ -13,6 +13,7 @@ pub mod measure;
 pub mod ngspice;
 pub mod pending;
 pub mod plan;
+pub mod power;
 pub mod records;
 pub mod refine;
 pub mod table;

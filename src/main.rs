@@ -5,10 +5,16 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk pending PENDING MISSES REFINED";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED";
 
-// cells built so far
-const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"];
+const CELLS: [&str; 6] = [
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_16",
+    "sky130_fd_sc_hd__lpflow_inputiso1n_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+];
 
 fn options(arguments: &[String]) -> Result<Options, String> {
     let mut options = Options {
@@ -58,6 +64,19 @@ fn pending(arguments: &[String]) -> Result<bool, Error> {
     Ok(clean)
 }
 
+// user and system time of this process and of the ngspice runs it waited for, from /proc/self/stat in clock ticks
+// of 1/100 s, which Linux uses on every architecture that Rust builds for here
+fn cpu_seconds() -> Result<(f64, f64), String> {
+    let text = std::fs::read_to_string("/proc/self/stat").map_err(|error| format!("/proc/self/stat: {error}"))?;
+    let after = text.rfind(')').ok_or("/proc/self/stat has no command field")?;
+    let fields: Vec<&str> = text[after + 1..].split_whitespace().collect();
+    let tick = |at: usize| -> Result<f64, String> {
+        fields.get(at).and_then(|field| field.parse::<f64>().ok()).map(|ticks| ticks / 100.0).ok_or(format!("/proc/self/stat field {} is garbled", at + 3))
+    };
+    // fields 14 to 17 of the whole line: utime, stime, cutime, cstime
+    Ok((tick(11)? + tick(12)?, tick(13)? + tick(14)?))
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.first().map(String::as_str) == Some("pending") {
@@ -70,7 +89,8 @@ fn main() -> ExitCode {
             }
         };
     }
-    if arguments.first().map(String::as_str) != Some("characterize") {
+    let command = arguments.first().map(String::as_str);
+    if command != Some("characterize") && command != Some("decks") {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     }
@@ -81,6 +101,18 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
+    if command == Some("decks") {
+        return match characterize::write_decks(&options) {
+            Ok(written) => {
+                println!("tilk: wrote {} decks under {}", written.len(), options.build.join("decks").display());
+                ExitCode::SUCCESS
+            }
+            Err(Error::Setup(text)) | Err(Error::Run(text)) => {
+                eprintln!("tilk: {text}");
+                ExitCode::from(2)
+            }
+        };
+    }
     let outcome = match characterize::characterize(&options) {
         Ok(outcome) => outcome,
         Err(Error::Setup(text)) | Err(Error::Run(text)) => {
@@ -101,6 +133,10 @@ fn main() -> ExitCode {
     }
     for path in &outcome.written {
         println!("tilk: wrote {}", path.display());
+    }
+    match cpu_seconds() {
+        Ok((own, children)) => eprintln!("tilk: CPU time {own:.1} s in tilk, {children:.1} s in ngspice ({:.2} percent)", 100.0 * own / children.max(f64::MIN_POSITIVE)),
+        Err(text) => eprintln!("tilk: CPU time not read: {text}"),
     }
     let lost = records::lost_cells(&outcome.misses);
     let left_out = records::left_out(&outcome.refined);

@@ -6,7 +6,8 @@ use crate::function::Sense;
 use crate::header::Header;
 use crate::kit;
 use crate::ngspice::{self, Deck};
-use crate::plan::{self, Capacitance, Setting, Sweep, Work};
+use crate::plan::{self, Capacitance, InputPower, Setting, Sweep, Work};
+use crate::power::{self, Energy, InputWindows};
 use crate::table;
 
 // largest gap between requested and measured input transition or load
@@ -15,9 +16,16 @@ pub const GUARD: f64 = 0.01;
 // delay and transition in seconds, row by row
 pub type Points = Vec<Vec<(f64, f64)>>;
 
+// an energy a point, row by row
+pub type Energies = Vec<Vec<Energy>>;
+
 pub enum Measured {
-    Sweep(Points),
+    Sweep(Points, Energies),
     Capacitance { rise: f64, fall: f64 },
+    // watts, a state each in the order of the plan
+    Leakage(Vec<f64>),
+    // the rising and falling edge at each input transition
+    InputPower(Vec<(Energy, Energy)>),
 }
 
 
@@ -182,9 +190,32 @@ fn thresholds(header: &Header, rising: bool, output: bool) -> Thresholds {
 
 pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
     match item {
-        Work::Sweep(sweep) => measure_sweep(setting, sweep, done, deck).map(Measured::Sweep),
+        Work::Sweep(sweep) => {
+            let (points, energies) = measure_grid(&done.folder, &done.log, &deck.name, &sweep_spec(setting, sweep))?;
+            Ok(Measured::Sweep(points, energies))
+        }
         Work::Capacitance(capacitance) => measure_capacitance(setting, capacitance, done, deck),
+        Work::Leakage(leakage) => Ok(Measured::Leakage(power::leakage_lines(&done.log, &deck.name, leakage.states.len())?)),
+        Work::InputPower(input) => measure_input_power(setting, input, done, deck),
     }
+}
+
+fn measure_input_power(setting: &Setting, input: &InputPower, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+    let header = &setting.kit.header;
+    let probes = deck::supply_probes(&setting.cells[input.cell]);
+    let windows: Vec<InputWindows> = input
+        .slews
+        .iter()
+        .map(|_| InputWindows {
+            vdd: setting.corner.vdd,
+            input: format!("v({})", node(&input.pin)),
+            output: format!("v({})", node(&input.output)),
+            probes: probes.clone(),
+            thresholds: (thresholds(header, true, false), thresholds(header, false, false)),
+        })
+        .collect();
+    let energies = power::read_input_energies(&done.folder, &done.log, &deck.name, &windows)?;
+    Ok(Measured::InputPower(energies))
 }
 
 fn near(measured: f64, wanted: f64, floor: f64) -> bool {
@@ -204,6 +235,8 @@ pub struct SweepSpec {
     pub input_thresholds: Thresholds,
     pub output_thresholds: Thresholds,
     pub slew_derate: f64,
+    // current probes of the supplies
+    pub probes: Vec<String>,
 }
 
 pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
@@ -221,20 +254,23 @@ pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
         input_thresholds: thresholds(header, input_rising, false),
         output_thresholds: thresholds(header, sweep.output_rising, true),
         slew_derate: header.slew_derate_from_library,
+        probes: deck::supply_probes(&setting.cells[sweep.cell]),
     }
 }
 
-fn measure_sweep(setting: &Setting, sweep: &Sweep, done: &ngspice::Finished, deck: &Deck) -> Result<Points> {
-    measure_points(&done.folder, &done.log, &deck.name, &sweep_spec(setting, sweep))
+pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<Points> {
+    measure_grid(folder, log, deck, spec).map(|(points, _)| points)
 }
 
 // alterparam can leave a sweep repeating its first point, so each point's own waveform must show the input
 // transition and load that were requested
-pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<Points> {
+pub fn measure_grid(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<(Points, Energies)> {
     let lines = ngspice::point_lines(log, deck)?;
     let mut points = Vec::new();
+    let mut energies = Vec::new();
     for (row, wanted_slew) in spec.slews.iter().enumerate() {
         let mut values = Vec::new();
+        let mut row_energies = Vec::new();
         for (column, wanted_load) in spec.loads.iter().enumerate() {
             let index = row * spec.loads.len() + column;
             let Some(line) = lines.iter().find(|line| line.index == index) else {
@@ -263,10 +299,17 @@ pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) ->
             let out = edge(&wave, &spec.output, spec.output_rising, 0.0, spec.vdd, spec.output_thresholds)
                 .map_err(|error| Error::Run(format!("point {index}: {error}")))?;
             values.push((out.crossing - driven.crossing, out.transition / spec.slew_derate));
+
+            // energy over the whole run, from the operating point before the edge to the settled supplies
+            power::settled(&wave, &spec.probes).map_err(|error| Error::Run(format!("point {index}: {error}")))?;
+            let supply = power::supply_energy(&wave, &spec.probes, spec.vdd, 0.0, end)?;
+            let charged = if spec.output_rising { spec.vdd * wave.integral("i(vload)", 0.0, end)? } else { 0.0 };
+            row_energies.push(Energy { supply, charged, start: 0.0, crossing: driven.crossing, end });
         }
         points.push(values);
+        energies.push(row_energies);
     }
-    Ok(points)
+    Ok((points, energies))
 }
 
 fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
@@ -332,7 +375,7 @@ pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, outp
         return setup(format!("{cell} has no arc from {related_pin}"));
     };
     let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
-    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses };
+    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses, part: 0 };
     let deck = deck::deck(&setting, &Work::Sweep(sweep.clone()), &Templates::read(root)?)?;
     Ok((deck, sweep_spec(&setting, &sweep)))
 }
@@ -349,7 +392,7 @@ pub fn input_capacitance(root: &Path, folder: &Path, cell: &str, corner: &str, p
     let done = ngspice::run_deck(folder, &deck)?;
     match measure(&setting, &item, &done, &deck)? {
         Measured::Capacitance { rise, fall } => Ok((rise, fall)),
-        Measured::Sweep(_) => unreachable!("a capacitance deck measures capacitance"),
+        _ => unreachable!("a capacitance deck measures capacitance"),
     }
 }
 

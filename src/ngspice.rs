@@ -134,12 +134,13 @@ pub fn complaint(log: &str) -> String {
     }
 }
 
-/// The per-point lines that a sweep deck echoes: "tilk point K settled S stop T".
+/// The per-point lines that a sweep deck echoes: "tilk point K settled S stop T tries N", N the runs past the first.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PointLine {
     pub index: usize,
     pub settled: bool,
     pub stop: f64,
+    pub tries: u32,
 }
 
 pub fn point_lines(log: &str, deck: &str) -> Result<Vec<PointLine>> {
@@ -148,10 +149,10 @@ pub fn point_lines(log: &str, deck: &str) -> Result<Vec<PointLine>> {
         let Some(rest) = line.trim().strip_prefix("tilk point ") else { continue };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let parsed = match words.as_slice() {
-            [index, "settled", settled, "stop", stop] => {
-                match (index.parse::<usize>(), settled.parse::<u32>(), stop.parse::<f64>()) {
-                    (Ok(index), Ok(settled @ 0..=1), Ok(stop)) if stop.is_finite() => {
-                        Some(PointLine { index, settled: settled == 1, stop })
+            [index, "settled", settled, "stop", stop, "tries", tries] => {
+                match (index.parse::<usize>(), settled.parse::<u32>(), stop.parse::<f64>(), tries.parse::<u32>()) {
+                    (Ok(index), Ok(settled @ 0..=1), Ok(stop), Ok(tries)) if stop.is_finite() => {
+                        Some(PointLine { index, settled: settled == 1, stop, tries })
                     }
                     _ => None,
                 }
@@ -172,17 +173,24 @@ mod tests {
 
     #[test]
     fn reads_point_lines() {
-        let log = "Circuit: x\ntilk point 0 settled 1 stop 8.66667E-11\nnoise\ntilk point 1 settled 0 stop 1.2E-09\n";
+        let log = "Circuit: x\ntilk point 0 settled 1 stop 8.66667E-11 tries 0\nnoise\ntilk point 1 settled 0 stop 1.2E-09 tries 11\n";
         let found = point_lines(log, "d").unwrap();
         assert_eq!(found, vec![
-            PointLine { index: 0, settled: true, stop: 8.66667e-11 },
-            PointLine { index: 1, settled: false, stop: 1.2e-9 },
+            PointLine { index: 0, settled: true, stop: 8.66667e-11, tries: 0 },
+            PointLine { index: 1, settled: false, stop: 1.2e-9, tries: 11 },
         ]);
     }
 
     #[test]
     fn garbled_point_lines_fail() {
-        for line in ["tilk point x settled 1 stop 1e-9", "tilk point 0 settled 2 stop 1e-9", "tilk point 0 settled 1", "tilk point 0 settled 1 stop nan"] {
+        for line in [
+            "tilk point x settled 1 stop 1e-9 tries 0",
+            "tilk point 0 settled 2 stop 1e-9 tries 0",
+            "tilk point 0 settled 1",
+            "tilk point 0 settled 1 stop nan tries 0",
+            "tilk point 0 settled 1 stop 1e-9",
+            "tilk point 0 settled 1 stop 1e-9 tries -1",
+        ] {
             assert!(point_lines(line, "d").is_err(), "{line}");
         }
     }

@@ -34,6 +34,8 @@ pub struct RunRecord {
     pub corner: String,
     pub deck: String,
     pub points: usize,
+    // transients run again with a longer stop
+    pub reruns: u32,
     pub seconds: f64,
 }
 
@@ -86,9 +88,9 @@ pub fn write_refined(path: &Path, refined: &[Refined]) -> Result<()> {
 }
 
 pub fn write_runs(path: &Path, runs: &[RunRecord]) -> Result<()> {
-    let mut text = String::from("stage,cell,corner,deck,points,seconds\n");
+    let mut text = String::from("stage,cell,corner,deck,points,reruns,seconds\n");
     for record in runs {
-        text += &format!("{},{},{},{},{},{:.2}\n", record.stage, record.cell, record.corner, record.deck, record.points, record.seconds);
+        text += &format!("{},{},{},{},{},{},{:.2}\n", record.stage, record.cell, record.corner, record.deck, record.points, record.reruns, record.seconds);
     }
     fs::write(path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))
 }

@@ -2,7 +2,8 @@ use std::collections::BTreeMap;
 
 use crate::deck::START;
 use crate::error::{run, Error, Result};
-use crate::measure::Points;
+use crate::measure::{Energies, Points};
+use crate::power::Energy;
 use crate::plan::{Sweep, Work};
 use crate::table::Table;
 
@@ -190,6 +191,8 @@ pub struct Surface {
     pub loads: Vec<f64>,
     // (slew, load) bits to (delay, transition) in seconds, a map a side state
     pub points: Vec<BTreeMap<(u64, u64), (f64, f64)>>,
+    // energy of each point, a map a side state as above
+    pub energies: Vec<BTreeMap<(u64, u64), Energy>>,
 }
 
 pub struct Asked {
@@ -212,6 +215,7 @@ impl Surface {
             slews,
             loads,
             points: vec![BTreeMap::new(); states],
+            energies: vec![BTreeMap::new(); states],
         }
     }
 
@@ -245,8 +249,8 @@ impl Surface {
         Ok((delay, transition))
     }
 
-    // the longest settling and the shortest transition around a new point, so that neither the stop nor the step is
-    // too short
+    // the longest settling (of the output, or of the supplies where a neighbour's run shows it) and the shortest
+    // transition around a new point, so that neither the stop nor the step is too short
     pub fn guess(&self, state: usize, slew: f64, load: f64, ramp: f64) -> (f64, f64) {
         let around = |index: &[f64], value: f64| -> Vec<f64> {
             let below = index.iter().copied().filter(|point| *point <= value).last();
@@ -256,9 +260,15 @@ impl Surface {
         let (mut tail, mut transition) = (0.0f64, f64::INFINITY);
         for near_slew in around(&self.slews, slew) {
             for near_load in around(&self.loads, load) {
-                if let Some((delay, found)) = self.points[state].get(&(near_slew.to_bits(), near_load.to_bits())) {
+                let key = (near_slew.to_bits(), near_load.to_bits());
+                if let Some((delay, found)) = self.points[state].get(&key) {
                     tail = tail.max(1.5 * (delay + 3.0 * found - ramp / 2.0));
                     transition = transition.min(*found);
+                }
+
+                // the tail on which the neighbour's supplies settled, its ramp being in proportion to its slew
+                if let Some(energy) = self.energies[state].get(&key) {
+                    tail = tail.max(energy.end - START - ramp * near_slew / slew);
                 }
             }
         }
@@ -270,12 +280,38 @@ impl Surface {
     }
 
     // a point keeps its first value: a rectangle of places can cross a written index point
-    pub fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points) {
-        for (slew, row) in slews.iter().zip(points) {
-            for (load, value) in loads.iter().zip(row) {
-                self.points[state].entry((slew.to_bits(), load.to_bits())).or_insert(*value);
+    pub fn merge(&mut self, state: usize, slews: &[f64], loads: &[f64], points: &Points, energies: &Energies) {
+        for (slew, (row, energy_row)) in slews.iter().zip(points.iter().zip(energies)) {
+            for (load, (value, energy)) in loads.iter().zip(row.iter().zip(energy_row)) {
+                let key = (slew.to_bits(), load.to_bits());
+                if !self.points[state].contains_key(&key) {
+                    self.points[state].insert(key, *value);
+                    self.energies[state].insert(key, *energy);
+                }
             }
         }
+    }
+
+    // the largest internal energy over the side states, in joules; internal takes a side state, a point and its energy
+    pub fn energy_table(&self, internal: impl Fn(usize, f64, f64, &Energy) -> Result<f64>) -> Result<Vec<Vec<f64>>> {
+        let mut values = Vec::new();
+        for slew in &self.slews {
+            let mut row = Vec::new();
+            for load in &self.loads {
+                let key = (slew.to_bits(), load.to_bits());
+                let mut largest: Option<f64> = None;
+                for (state, energies) in self.energies.iter().enumerate() {
+                    let Some(energy) = energies.get(&key) else { return run(format!("no measured energy at slew {slew}, load {load}")) };
+                    let found = internal(state, *slew, *load, energy)?;
+                    if largest.is_none_or(|seen| found > seen) {
+                        largest = Some(found);
+                    }
+                }
+                row.push(largest.ok_or_else(|| Error::Run("an arc without a side state".into()))?);
+            }
+            values.push(row);
+        }
+        Ok(values)
     }
 
     fn sweep(&self, state: usize, slews: &[f64], loads: &[f64], time: f64, ramp_per_slew: f64) -> Work {
@@ -285,7 +321,7 @@ impl Surface {
                 guesses.push(self.guess(state, *slew, *load, slew * time * ramp_per_slew));
             }
         }
-        Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses })
+        Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses, part: 0 })
     }
 
     // a new row at every load, new ones too, and a new column at every old input transition
@@ -421,14 +457,19 @@ impl Judged {
     }
 }
 
-pub fn merge(surfaces: &mut [Surface], sweep: &Sweep, points: &Points) {
+pub fn merge(surfaces: &mut [Surface], sweep: &Sweep, points: &Points, energies: &Energies) {
     let surface = surfaces.iter_mut().find(|surface| (surface.cell, surface.arc, surface.output_rising) == (sweep.cell, sweep.arc, sweep.output_rising));
-    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, points);
+    surface.expect("every sweep has its surface").merge(sweep.state, &sweep.slews, &sweep.loads, points, energies);
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // an energy of nothing at every point
+    fn blank(points: &Points) -> Energies {
+        points.iter().map(|row| row.iter().map(|_| Energy { supply: 0.0, charged: 0.0, start: 0.0, crossing: 0.0, end: 0.0 }).collect()).collect()
+    }
 
     fn table() -> Table {
         crate::table::sample()
@@ -523,6 +564,7 @@ mod tests {
             kit_loads: vec![2.0],
             slews: vec![1.0],
             loads: vec![2.0],
+            energies: vec![BTreeMap::new(); states.len()],
             points: states,
         }
     }
@@ -544,7 +586,7 @@ mod tests {
     fn square(values: [[(f64, f64); 2]; 2]) -> Surface {
         let mut surface = Surface::new(0, 0, false, (vec![1.0, 2.0], vec![10.0, 20.0], "del".into()), 1);
         let points: Points = values.iter().map(|row| row.to_vec()).collect();
-        surface.merge(0, &[1.0, 2.0], &[10.0, 20.0], &points);
+        surface.merge(0, &[1.0, 2.0], &[10.0, 20.0], &points, &blank(&points));
         surface
     }
 
@@ -569,6 +611,25 @@ mod tests {
     }
 
     #[test]
+    fn guess_covers_a_neighbour_whose_supplies_settled_late() {
+        // the new point at slew 1.5 has a 0.2 ns ramp, so the neighbour at slew 2 had 0.2667 ns; its run ended 8 ns
+        // after that ramp, past the 5.1 ns from the output, and a run ending 1 ns after its ramp changes nothing
+        let low = (1e-9, 0.2e-9);
+        let high = (2e-9, 0.5e-9);
+        let middle = (1.5e-9, 0.3e-9);
+        for (late, early) in [((1, 1), (0, 0)), ((0, 0), (1, 1))] {
+            let mut surface = square([[low, middle], [middle, high]]);
+            let end = |row: usize, tail: f64| START + 0.2e-9 * [1.0, 2.0][row] / 1.5 + tail;
+            let energy = |end: f64| Energy { supply: 0.0, charged: 0.0, start: 0.0, crossing: 0.0, end };
+            let key = |(row, column): (usize, usize)| ([1.0f64, 2.0][row].to_bits(), [10.0f64, 20.0][column].to_bits());
+            surface.energies[0].insert(key(late), energy(end(late.0, 8e-9)));
+            surface.energies[0].insert(key(early), energy(end(early.0, 1e-9)));
+            let (tail, _) = surface.guess(0, 1.5, 15.0, 0.2e-9);
+            assert!((tail - 8e-9).abs() < 1e-18, "{tail:e}");
+        }
+    }
+
+    #[test]
     fn places_of_each_flag() {
         let table = crate::table::sample();
         assert_eq!(Flag::Along1(1, 2).point(&table), (3.0, 40.0));
@@ -582,7 +643,7 @@ mod tests {
         let table = crate::table::sample();
         let mut surface = Surface::new(0, 0, true, (table.index_1.clone(), table.index_2.clone(), "del".into()), 1);
         let points: Points = table.values.iter().map(|row| row.iter().map(|value| (value * 1e-9, 1e-9)).collect()).collect();
-        surface.merge(0, &table.index_1, &table.index_2, &points);
+        surface.merge(0, &table.index_1, &table.index_2, &points, &blank(&points));
         assert_eq!(surface.unresolved(Bound { share: 0.080, floor: 0.0 }, 1e-9).unwrap(), vec![(3.0, 15.0)]);
         assert!(surface.unresolved(Bound { share: 0.081, floor: 0.0 }, 1e-9).unwrap().is_empty());
         let sweeps = surface.place_sweeps(&[(3.0, 15.0), (1.5, 30.0)], 1e-9, 1.0);
@@ -594,7 +655,7 @@ mod tests {
     fn judged(places: &[((f64, f64), (f64, f64))]) -> Option<Judged> {
         let mut surface = square([[(1e-9, 1e-9), (2e-9, 1e-9)], [(3e-9, 1e-9), (4e-9, 1e-9)]]);
         for ((slew, load), value) in places {
-            surface.merge(0, &[*slew], &[*load], &vec![vec![*value]]);
+            surface.merge(0, &[*slew], &[*load], &vec![vec![*value]], &blank(&vec![vec![*value]]));
         }
         let at: Vec<(f64, f64)> = places.iter().map(|(place, _)| *place).collect();
         surface.judge(&at, 1e-9).unwrap()
@@ -618,7 +679,7 @@ mod tests {
         let flat = (10e-12, 10e-12);
         for (measured, missed) in [(12.01e-12, true), (11.99e-12, false)] {
             let mut surface = square([[flat; 2]; 2]);
-            surface.merge(0, &[1.5], &[15.0], &vec![vec![(measured, 10e-12)]]);
+            surface.merge(0, &[1.5], &[15.0], &vec![vec![(measured, 10e-12)]], &blank(&vec![vec![(measured, 10e-12)]]));
             assert_eq!(surface.judge(&[(1.5, 15.0)], 1e-9).unwrap().unwrap().missed(), missed, "{measured:e}");
         }
     }
@@ -644,8 +705,25 @@ mod tests {
         // places (1.5, 10) and (1, 15) span a rectangle whose corner (1, 10) is a written point
         let mut surface = square([[(1e-9, 1e-9), (2e-9, 1e-9)], [(3e-9, 1e-9), (4e-9, 1e-9)]]);
         let points: Points = vec![vec![(9e-9, 9e-9), (9e-9, 9e-9)], vec![(9e-9, 9e-9), (9e-9, 9e-9)]];
-        surface.merge(0, &[1.0, 1.5], &[10.0, 15.0], &points);
+        surface.merge(0, &[1.0, 1.5], &[10.0, 15.0], &points, &blank(&points));
         assert_eq!(surface.slowest(1.0, 10.0).unwrap(), (1e-9, 1e-9));
         assert_eq!(surface.slowest(1.5, 15.0).unwrap(), (9e-9, 9e-9));
+    }
+
+    #[test]
+    fn energy_table_takes_the_largest_side_state() {
+        let key = (1.0f64.to_bits(), 2.0f64.to_bits());
+        let energy = |supply: f64| Energy { supply, charged: 0.0, start: 0.0, crossing: 0.0, end: 0.0 };
+        let small: BTreeMap<_, _> = [(key, energy(2e-15))].into();
+        let large: BTreeMap<_, _> = [(key, energy(5e-15))].into();
+        for energies in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let mut found = surface(vec![BTreeMap::new(); 2]);
+            found.energies = energies;
+            let values = found.energy_table(|_, _, _, energy| Ok(energy.supply)).unwrap();
+            assert_eq!(values, vec![vec![5e-15]]);
+        }
+        let mut missing = surface(vec![BTreeMap::new(); 2]);
+        missing.energies = vec![large, BTreeMap::new()];
+        assert!(missing.energy_table(|_, _, _, energy| Ok(energy.supply)).is_err());
     }
 }

@@ -34,16 +34,32 @@ fn table(kind: &str, template: &str, table: &Table) -> Item {
     ])
 }
 
+fn table_1(kind: &str, template: &str, index_1: &[f64], values: &[f64]) -> Item {
+    group(kind, &[template], vec![
+        Item::Complex { name: "index_1".into(), values: vec![list(index_1)], quoted: vec![true], line: 0 },
+        Item::Complex { name: "values".into(), values: vec![list(values)], quoted: vec![true], line: 0 },
+    ])
+}
+
 fn function(text: &str) -> String {
     format!("({})", text.replace(' ', ""))
 }
 
 fn cell(content: &Content, driver_waveform: &str) -> Item {
     let cell = &content.cell;
-    let mut items = vec![plain("area", content.area)];
+    let mut items = Vec::new();
+    for (when, value) in &content.leakage_power {
+        let mut leakage = vec![plain("value", *value)];
+        if !when.is_empty() {
+            leakage.push(quoted("when", when.clone()));
+        }
+        items.push(group("leakage_power", &[], leakage));
+    }
+    items.push(plain("area", content.area));
     if cell.always_on {
         items.push(quoted("always_on", "true"));
     }
+    items.push(plain("cell_leakage_power", content.cell_leakage_power));
     if cell.is_isolation_cell {
         items.push(quoted("is_isolation_cell", "true"));
     }
@@ -79,6 +95,21 @@ fn cell(content: &Content, driver_waveform: &str) -> Item {
         }
         if let Some(text) = &pin.function {
             pin_items.push(quoted("function", function(text)));
+        }
+        for power in content.input_power.iter().filter(|power| power.pin == pin.name) {
+            let mut power_items = vec![table_1("fall_power", &power.template, &power.index_1, &power.fall_power)];
+            power_items.push(table_1("rise_power", &power.template, &power.index_1, &power.rise_power));
+            if !power.when.is_empty() {
+                power_items.push(quoted("when", power.when.clone()));
+            }
+            pin_items.push(group("internal_power", &[], power_items));
+        }
+        for timing in content.timing.iter().filter(|timing| timing.arc.pin == pin.name) {
+            pin_items.push(group("internal_power", &[], vec![
+                table("fall_power", &timing.power_template, &timing.fall_power),
+                quoted("related_pin", timing.arc.related_pin.clone()),
+                table("rise_power", &timing.power_template, &timing.rise_power),
+            ]));
         }
         if pin.isolation_cell_data_pin {
             pin_items.push(quoted("isolation_cell_data_pin", "true"));
@@ -147,6 +178,9 @@ mod tests {
             timing: Vec::new(),
             max_capacitance: BTreeMap::from([("X".to_string(), 0.95)]),
             max_transition: 1.5,
+            leakage_power: vec![("!A".into(), 0.25), ("A".into(), 0.5)],
+            cell_leakage_power: 0.375,
+            input_power: Vec::new(),
         };
         let text = library(&header, &content, "tilk characterize");
         let parsed = liberty::parse(&text, "written.lib").unwrap();

@@ -7,17 +7,17 @@ mod common;
 use common::{folder, root};
 
 const CORNER: &str = "tt_025C_1v80";
-const INPUT: &str = "A";
 /// Load past the written max_capacitance that must already break the limit.
 const ABOVE: f64 = 1.02;
 /// Allowed gap between the output transition at max_capacitance and default_max_transition.
 const TOLERANCE: f64 = 0.01;
 
 /// Written limits in library units (ns, pF).
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, PartialEq)]
 struct Limits {
     max_capacitance: f64,
-    max_transition: f64,
+    /// related pins of the output's timing groups, each with its own max_transition
+    inputs: Vec<(String, f64)>,
     default_max_transition: f64,
     /// last index_2 point of the output's transition tables
     last_load: f64,
@@ -46,9 +46,16 @@ fn limits(library: &Group, file: &str, cell: &str, output: &str) -> Result<Limit
     let Some(last_load) = tables.iter().map(|table| *table.index_2.last().unwrap()).reduce(f64::min) else {
         return Err(format!("{file}: {cell} {output} has no transition table"));
     };
+    let mut inputs: Vec<(String, f64)> = Vec::new();
+    for timing in pin(group, output, file)?.groups("timing") {
+        let Some(related) = timing.simple("related_pin") else { return Err(format!("{file}: a timing group of {cell} {output} has no related_pin")) };
+        if !inputs.iter().any(|(name, _)| name == related) {
+            inputs.push((related.to_string(), attribute(pin(group, related, file)?, "max_transition", file)?));
+        }
+    }
     Ok(Limits {
         max_capacitance: attribute(pin(group, output, file)?, "max_capacitance", file)?,
-        max_transition: attribute(pin(group, INPUT, file)?, "max_transition", file)?,
+        inputs,
         default_max_transition: attribute(library, "default_max_transition", file)?,
         last_load,
     })
@@ -136,10 +143,10 @@ fn pending_row(key: &str) -> Option<String> {
 }
 
 /// Output transitions in ns at a load and ABOVE times it, output rising then falling; label names the run folder.
-fn simulate(cell: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f64); 2] {
+fn simulate(cell: &str, input: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f64); 2] {
     let loads = [load, ABOVE * load];
     [true, false].map(|output_rising| {
-        let (deck, spec) = sweep_deck(root(), cell, CORNER, INPUT, output_rising, &[max_transition], &loads).unwrap();
+        let (deck, spec) = sweep_deck(root(), cell, CORNER, input, output_rising, &[max_transition], &loads).unwrap();
         let run = folder(&format!("maxcap-{label}-{}", deck.name));
         let done = run_deck(&run, &deck).unwrap();
         let points = measure_points(&run, &done.log, &deck.name, &spec).unwrap();
@@ -148,19 +155,25 @@ fn simulate(cell: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f
     })
 }
 
-/// Output transitions in ns at a load and ABOVE times it, at the input pin's max_transition, the worse edge of each.
-fn worse_transitions(cell: &str, output: &str, max_transition: f64, load: f64, label: &str) -> (f64, f64) {
-    let [rise, fall] = simulate(cell, max_transition, load, label);
-    let (edge, at) = worse(rise.0, fall.0);
-    let (edge_above, above) = worse(rise.1, fall.1);
-    println!("{cell} {INPUT} to {output}, input {max_transition} ns: at {load:.7} pF rise {:.6} fall {:.6} ns, worse {edge}", rise.0, fall.0);
-    println!("{cell} {INPUT} to {output}, input {max_transition} ns: at {:.7} pF rise {:.6} fall {:.6} ns, worse {edge_above}", ABOVE * load, rise.1, fall.1);
+/// Output transitions in ns at a load and ABOVE times it, each input at its own max_transition, the worst edge and
+/// input of each.
+fn worse_transitions(cell: &str, output: &str, inputs: &[(String, f64)], load: f64, label: &str) -> (f64, f64) {
+    let (mut at, mut above) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+    for (input, max_transition) in inputs {
+        let [rise, fall] = simulate(cell, input, *max_transition, load, label);
+        let (edge, here) = worse(rise.0, fall.0);
+        let (edge_above, here_above) = worse(rise.1, fall.1);
+        println!("{cell} {input} to {output}, input {max_transition} ns: at {load:.7} pF rise {:.6} fall {:.6} ns, worse {edge}", rise.0, fall.0);
+        println!("{cell} {input} to {output}, input {max_transition} ns: at {:.7} pF rise {:.6} fall {:.6} ns, worse {edge_above}", ABOVE * load, rise.1, fall.1);
+        at = at.max(here);
+        above = above.max(here_above);
+    }
     (at, above)
 }
 
 fn check_written(cell: &str, output: &str) {
     let limits = read_limits(cell, output).unwrap();
-    let (at_written, above) = worse_transitions(cell, output, limits.max_transition, limits.max_capacitance, "written");
+    let (at_written, above) = worse_transitions(cell, output, &limits.inputs, limits.max_capacitance, "written");
     match judge_written(&limits, at_written, above) {
         Ok(form) => println!("{cell} {output}: max_capacitance {} pF is set by the {form}", limits.max_capacitance),
         Err(miss) => panic!("{cell} {output}: {miss}"),
@@ -184,9 +197,10 @@ fn check_binding(cell: &str, output: &str, limit: f64) {
     let group = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)).unwrap();
     let limits = read_limits(cell, output).unwrap();
     let tables = transitions(pin(group, output, &file).unwrap(), &file).unwrap();
-    let load = table::max_capacitance(&tables.iter().collect::<Vec<_>>(), limit, limits.max_transition).unwrap();
+    let slew_limit = limits.inputs.iter().map(|(_, max_transition)| *max_transition).fold(f64::INFINITY, f64::min);
+    let load = table::max_capacitance(&tables.iter().collect::<Vec<_>>(), limit, slew_limit).unwrap();
     assert!(load < 0.95 * limits.last_load, "a limit of {limit} ns does not bind inside the grid ({load} pF)");
-    let (at, above) = worse_transitions(cell, output, limits.max_transition, load, "binding");
+    let (at, above) = worse_transitions(cell, output, &limits.inputs, load, "binding");
     if let Err(miss) = judge(at, above, limit) {
         panic!("{cell} {output} with a limit of {limit} ns: {miss}");
     }
@@ -203,6 +217,11 @@ fn clkbufkapwr_8_max_capacitance_by_simulation() {
 }
 
 #[test]
+fn isobufsrc_2_max_capacitance_by_simulation() {
+    check_written("sky130_fd_sc_hd__lpflow_isobufsrc_2", "X");
+}
+
+#[test]
 fn clkinvkapwr_1_binding_limit_by_simulation() {
     check_binding("sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y", 1.0);
 }
@@ -214,15 +233,15 @@ fn clkbufkapwr_8_binding_limit_by_simulation() {
 
 #[test]
 fn written_rule_in_both_forms() {
-    let capped = Limits { max_capacitance: 0.19, max_transition: 1.5, default_max_transition: 1.5, last_load: 0.19 };
+    let capped = Limits { max_capacitance: 0.19, inputs: vec![("A".into(), 1.5)], default_max_transition: 1.5, last_load: 0.19 };
     assert_eq!(judge_written(&capped, 1.34, 1.36), Ok("last characterised load"));
     assert_eq!(judge_written(&capped, 1.5 * 1.0099, 1.6), Ok("last characterised load"));
     assert!(judge_written(&capped, 1.5 * 1.0101, 1.6).is_err());
 
     // halved: the transition form applies and misses; doubled: past the grid
-    let halved = Limits { max_capacitance: 0.095, ..capped };
+    let halved = Limits { max_capacitance: 0.095, ..capped.clone() };
     assert!(judge_written(&halved, 0.7, 0.71).is_err());
-    let doubled = Limits { max_capacitance: 0.38, ..capped };
+    let doubled = Limits { max_capacitance: 0.38, ..capped.clone() };
     assert!(judge_written(&doubled, 2.6, 2.65).unwrap_err().contains("past the last characterised load"));
     let binding = Limits { max_capacitance: 0.12, ..capped };
     assert_eq!(judge_written(&binding, 1.5, 1.53), Ok("output transition"));
@@ -281,7 +300,7 @@ const SMALL: &str = r#"library ("small") {
 fn limits_are_read_from_their_groups() {
     let library = liberty::parse(SMALL, "small.lib").unwrap();
     let found = limits(&library, "small.lib", "inv", "Y").unwrap();
-    assert_eq!(found, Limits { max_capacitance: 0.2, max_transition: 1.25, default_max_transition: 1.5, last_load: 0.2 });
+    assert_eq!(found, Limits { max_capacitance: 0.2, inputs: vec![("A".into(), 1.25)], default_max_transition: 1.5, last_load: 0.2 });
 }
 
 #[test]

@@ -45,15 +45,16 @@ fn missing_or_garbled_point_line_fails() {
         input_thresholds: tilk::measure::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
         output_thresholds: tilk::measure::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
         slew_derate: 1.0,
+        probes: vec!["i(vkapwr)".into()],
     };
     let run = folder("guard-lines");
     let missing = measure_points(&run, "Error: no such vector time\n", "deck", &spec).unwrap_err().to_string();
     assert!(missing.contains("stopped before point 0") && missing.contains("no such vector"), "{missing}");
-    let garbled = measure_points(&run, "tilk point 0 settled yes stop 1e-9\n", "deck", &spec).unwrap_err().to_string();
+    let garbled = measure_points(&run, "tilk point 0 settled yes stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
     assert!(garbled.contains("garbled"), "{garbled}");
-    let unsettled = measure_points(&run, "tilk point 0 settled 0 stop 1e-9\n", "deck", &spec).unwrap_err().to_string();
+    let unsettled = measure_points(&run, "tilk point 0 settled 0 stop 1e-9 tries 11\n", "deck", &spec).unwrap_err().to_string();
     assert!(unsettled.contains("did not settle"), "{unsettled}");
-    let no_file = measure_points(&run, "tilk point 0 settled 1 stop 1e-9\n", "deck", &spec).unwrap_err().to_string();
+    let no_file = measure_points(&run, "tilk point 0 settled 1 stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
     assert!(no_file.contains("point0"), "{no_file}");
     let _ = std::fs::remove_dir_all(run);
 }
