@@ -101,19 +101,18 @@ The stop time follows each point. A point runs to the end of its input ramp plus
 the tail doubled until the output lies within 1 percent of its final rail and the mean supply current over the last
 tenth of the run has fallen to 0.5 percent of its peak. Tilk then checks the waveform against 1 percent
 (``SETTLED_SHARE``), so that the deck's mean and its own never disagree at the limit. The second condition serves the
-energy: in
-a two-stage cell the output stage can finish before the inner one, and isobufsrc_16 A to X falling at 53.1 ps and
-5.24 fF still drew 45 uA when its output had settled, 5.5 percent of the point's energy short of a 20 ns run
-(finding I1 of doc/design_review.rst). The
-condition is a level and not a slope, because the slow tail of a floating node changes little from one tenth to the
-next while it still carries current. The tail is doubled at most 10 times (``TRIES``), so the longest tail is
-20.48 ns. The first tail of a point is 1.5 times the output's settling time (98 percent of the swing) at the same
-load in the previous row (or the previous load's, scaled by the ratio of loads), and never under 20 ps. The time at which the
-supplies settled cannot be read back, because the current of a voltage source rings from one time step to the next
-(by 60 uA against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point), and carrying on the tail of a doubled
-run kept the base decks of the six cells busy for more than 235 s on 8 workers against 73 s, so a point whose supplies
-settle late is run again. A refinement deck is given each point's first tail from the measured points around it (the
-longest of their output settling and of their whole runs), since its first point has no row above it.
+energy: in a two-stage cell the output stage can finish before the inner one, and isobufsrc_16 A to X falling at 53.1
+ps and 5.24 fF still drew 45 uA when its output had settled, 5.5 percent of the point's energy short of a 20 ns run
+(finding I1 of doc/design_review.rst). The condition is a level and not a slope, because the slow tail of a floating
+node changes little from one tenth to the next while it still carries current. The tail is doubled at most 10 times
+(``TRIES``), so the longest tail is 20.48 ns. The first tail of a point is 1.5 times the output's settling time (98
+percent of the swing) at the same load in the previous row (or the previous load's, scaled by the ratio of loads), and
+never under 20 ps. The time at which the supplies settled cannot be read back, because the current of a voltage source
+rings from one time step to the next (by 60 uA against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point),
+and carrying on the tail of a doubled run kept the base decks of the six cells busy for more than 235 s on 8 workers
+against 117 s without it, so a point whose supplies settle late is run again. A refinement deck is given each point's
+first tail from the measured points around it (the longest of their output settling and of their whole runs), since
+its first point has no row above it.
 
 The transient step is bounded to one fiftieth of the expected output transition: the measured transition of the same
 load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. A
@@ -279,6 +278,46 @@ own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
 
 A lost cell with a committed sample under liberty/ (clkinvkapwr_1, clkbufkapwr_8 and isobufsrc_2) also fails
 signoff's rebuilt check, so a run that loses one of these ends SIGNOFF FAIL even with its ``lost:`` row.
+
+Run time
+--------
+
+Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its
+number of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has
+run, its cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows,
+each of which loads the models once more. Each ngspice process runs on one thread.
+
+The six cells at tt_025C_1v80 on this machine's 8 cores (``tilk characterize --workers 8 --corners tt_025C_1v80``):
+
+=============  ==========  ======  ==============  ==============
+cell           points      reruns  deck time (s)   s a point
+=============  ==========  ======  ==============  ==============
+clkinvkapwr_1  645         96      71.7            0.111
+clkbufkapwr_8  288         84      119.7           0.416
+isobufsrc_2    803         256     167.6           0.209
+isobufsrc_16   1053        235     897.5           0.852
+inputiso1n_1   586         120     143.6           0.245
+inputiso0p_1   560         105     132.4           0.236
+=============  ==========  ======  ==============  ==============
+
+Deck time is the sum of build/runs.csv's seconds, which include each deck's model load and reruns, the transients
+run again with a doubled tail. Most reruns fall in the base decks, where the supplies of a point settle after its
+output. The run took 256 s, and its ngspice processes 1530 s of CPU time, against 4.5 s for Tilk itself (0.29
+percent, from the line that Tilk prints at the end).
+
+The same decks on one worker (``--workers 1``, pinned to one core) took 2147 s, 8.38 times as long. The ratio is not
+the scheduling alone: the ngspice processes took 2140 s of CPU time on one worker against 1530 s on eight, because
+this machine's cores run faster when all of them are busy (one isobufsrc_2 base deck took 16.4 s and 18.0 s alone on
+two cores, and 12.9 s to 16.1 s with eight copies at once). The eight workers were busy for 0.75 of the run (1530 s
+in 8 times 256 s). The rest is lost at the ends of the stages, each of which waits for its slowest deck: the base
+decks take 117 s, all of it spent waiting on isobufsrc_16 A to X falling (116.7 s for its 49 points), the first
+refinement pass 68 s and the second 63 s. Splitting the base sweeps would shorten that wait but load the models more
+often and lose the tail of the row above at each split, which CI on two cores, bound by the total time, would pay
+for.
+
+CI characterises the same six cells at tt_025C_1v80. On two cores (``taskset -c 0,1``) the whole of .ci/run took
+18 min 40 s on a clean clone, 920 s of it in the characterisation (334 s base decks, 344 s and 223 s for the two
+refinement passes, 19 s for the places still flagged).
 
 Releases
 --------

@@ -357,9 +357,10 @@ Review of the changes of issue 3
 
 One reviewer who had not worked on the code read the plan, issue 3, the manual and the diff, and hunted failing cases
 with at most two ngspice runs at a time. Findings 1, 2, 3, 4 and 6 were run by the reviewer on decks written by ``tilk
-decks`` (some edited by hand) with the energies integrated from their waveform files; 5 is by reading. The reviewer
-also checked that the leakage does not depend on the order of the states, that the states before and after each edge
-are the right ones, and that neither the longest-first order nor the split of large sweeps changes a result.
+decks`` (some of them edited for the case) with the energies integrated from their waveform files; 5 is by reading.
+The reviewer also checked that the leakage does not depend on the order of the states, that the states before and
+after each edge are the right ones, and that neither the longest-first order nor the split of large sweeps changes a
+result.
 
 .. list-table::
    :header-rows: 1
@@ -375,10 +376,10 @@ are the right ones, and that neither the longest-first order nor the split of la
        20 ns (5.5 percent low), and the energy of a row depended on each point's stop.
      - high
      - decks/arc.sp also waits until the mean supply current over the last tenth of the run has fallen to 0.5 percent
-       of its peak, and the next point's tail, in the deck and from a refinement's neighbours, covers that settling;
+       of its peak, a refinement deck takes each point's first tail from the whole runs of its neighbours, and
        measure_grid refuses a point past 1 percent (power::settled); tests/power.rs holds isobufsrc_2 A to X to a
-       20 ns second simulation. A first rule of 0.1 percent doubled the ngspice time (2748 s against 1307 s of CPU) and lost
-       four cells to tails that outlast 20 ns.
+       20 ns second simulation. A first rule of 0.1 percent doubled the ngspice time (2748 s against 1307 s of CPU)
+       and lost four cells to tails that outlast 20 ns.
    * - I2
      - The input power deck stopped when the supply current changed little between two tenths, so a slow tail of
        hundreds of nA passed: isobufsrc_16 SLEEP falling with A low gave 31.50 fJ against 33.27 fJ over 64 ns.

@@ -277,7 +277,7 @@ pub fn measure_grid(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> R
                 return run(format!("{deck}: ngspice stopped before point {index}: {}", ngspice::complaint(log)));
             };
             if !line.settled {
-                return run(format!("{deck}: point {index}: the output did not settle by {:.4e} s, after {TRIES} doublings", line.stop));
+                return run(format!("{deck}: point {index}: the output or the supplies did not settle by {:.4e} s, after {TRIES} doublings", line.stop));
             }
             let wave = Waveform::read(&folder.join(format!("point{index}")))?;
 
