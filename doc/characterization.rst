@@ -133,12 +133,12 @@ decks/input_power.sp toggles one input while the other inputs hold a state in wh
 grid of that pin twice, once rising and once falling, each from the operating point of its first state, as a floating
 node inside the cell would stand after a long wait. A run lasts the ramp plus 2 ns, doubled at most 10 times until the
 mean supply current over the last tenth of the run has fallen to 0.5 percent of its peak, the rule of the arc decks.
-The mean is taken because the current of a voltage source rings from one time step to the next. The floating node
-matters: in isobufsrc_16 with A low, the node between the two series PMOS devices of the output stage sinks towards
-ground while SLEEP is high, and the falling SLEEP edge recharges it. Run from one transient with 2 ns between the
-edges, the rising and falling energies cancelled to -0.005 fJ, which signoff's 10.21 fJ failed. Part of the recharge
-is a tail that lasts microseconds (the two edges at 1.5 ns add up to 13.88 fJ with 1 us runs, finding I2), and the
-energy of an edge ends where the share is reached, so the rest of such a tail is left to leakage.
+The mean is taken because the current of a voltage source rings from one time step to the next. The starting point
+matters: for SLEEP of isobufsrc_16 with A low, run as one transient with 2 ns between the edges, the rising and
+falling energies cancelled to -0.005 fJ, which signoff's 10.21 fJ failed, while each edge from its own operating point
+gives 10.92 fJ together (signoff's report of the CI run). Part of the falling edge's energy is a tail that lasts
+microseconds (the two edges at 1.5 ns add up to 13.88 fJ with 1 us runs, finding I2), and the energy of an edge ends
+where the share is reached, so the rest of such a tail is left to leakage.
 
 A failed ``op`` in decks/leakage.sp leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
 refuses with ngspice's message.
@@ -306,17 +306,16 @@ output. The run took 256 s, and its ngspice processes 1530 s of CPU time, agains
 percent, from the line that Tilk prints at the end).
 
 The same decks on one worker (``--workers 1``, pinned to one core) took 2147 s, 8.38 times as long. The ratio is not
-the scheduling alone: the ngspice processes took 2140 s of CPU time on one worker against 1530 s on eight, because
-this machine's cores run faster when all of them are busy (one isobufsrc_2 base deck took 16.4 s and 18.0 s alone on
-two cores, and 12.9 s to 16.1 s with eight copies at once). The eight workers were busy for 0.75 of the run (1530 s
-in 8 times 256 s). The rest is lost at the ends of the stages, each of which waits for its slowest deck: the base
-decks take 117 s, all of it spent waiting on isobufsrc_16 A to X falling (116.7 s for its 49 points), the first
-refinement pass 68 s and the second 63 s. Splitting the base sweeps would shorten that wait but load the models more
-often and lose the tail of the row above at each split, which CI on two cores, bound by the total time, would pay
-for.
+the scheduling alone: the ngspice processes took 2140 s of CPU time on one worker against 1530 s on eight, and in a
+probe on this virtual machine one isobufsrc_2 base deck took 16.4 s and 18.0 s alone on two cores but 12.9 s to 16.1 s
+with eight copies at once. The eight workers were busy for 0.75 of the run (1530 s in 8 times 256 s). The rest is lost
+at the ends of the stages, each of which lasts as long as its slowest deck: the base decks took 117 s, the time of
+isobufsrc_16 A to X falling alone (116.7 s for its 49 points), the first refinement pass 68 s and the second 63 s.
+Splitting the base sweeps would shorten that wait but load the models more often and lose the tail of the row above at
+each split, which CI on two cores, bound by the total time, would pay for.
 
 CI characterises the same six cells at tt_025C_1v80. On two cores (``taskset -c 0,1``) the whole of .ci/run took
-18 min 40 s on a clean clone, 920 s of it in the characterisation (334 s base decks, 344 s and 223 s for the two
+18 min 40 s on a clean clone of commit 774e97c, 920 s of it in the characterisation (334 s base decks, 344 s and 223 s for the two
 refinement passes, 19 s for the places still flagged).
 
 Releases
