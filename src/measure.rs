@@ -202,19 +202,14 @@ pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &
 
 fn measure_input_power(setting: &Setting, input: &InputPower, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
     let header = &setting.kit.header;
-    let probes = deck::supply_probes(&setting.cells[input.cell]);
-    let windows: Vec<InputWindows> = input
-        .slews
-        .iter()
-        .map(|_| InputWindows {
-            vdd: setting.corner.vdd,
-            input: format!("v({})", node(&input.pin)),
-            output: format!("v({})", node(&input.output)),
-            probes: probes.clone(),
-            thresholds: (thresholds(header, true, false), thresholds(header, false, false)),
-        })
-        .collect();
-    let energies = power::read_input_energies(&done.folder, &done.log, &deck.name, &windows)?;
+    let windows = InputWindows {
+        vdd: setting.corner.vdd,
+        input: format!("v({})", node(&input.pin)),
+        output: format!("v({})", node(&input.output)),
+        probes: deck::supply_probes(&setting.cells[input.cell]),
+        thresholds: (thresholds(header, true, false), thresholds(header, false, false)),
+    };
+    let energies = power::read_input_energies(&done.folder, &done.log, &deck.name, input.slews.len(), &windows)?;
     Ok(Measured::InputPower(energies))
 }
 

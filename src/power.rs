@@ -42,11 +42,8 @@ pub fn supply_energy(wave: &Waveform, probes: &[String], vdd: f64, from: f64, to
 // within a share of its peak, a level and not a slope, since a slow tail of a floating node changes little
 pub fn settled(wave: &Waveform, probes: &[String]) -> Result<()> {
     let end = *wave.time().last().unwrap();
-    let mut peak = 0.0f64;
-    for at in 0..wave.time().len() {
-        let total = probes.iter().map(|probe| wave.column(probe).map(|column| column[at])).sum::<Result<f64>>()?;
-        peak = peak.max(total.abs());
-    }
+    let columns: Vec<&[f64]> = probes.iter().map(|probe| wave.column(probe)).collect::<Result<_>>()?;
+    let peak = (0..wave.time().len()).map(|at| columns.iter().map(|column| column[at]).sum::<f64>().abs()).fold(0.0f64, f64::max);
     let late = 0.9 * end;
     let mean = probes.iter().map(|probe| wave.integral(probe, late, end)).sum::<Result<f64>>()? / (end - late);
     if mean.abs() > SETTLED_SHARE * peak {
@@ -130,16 +127,17 @@ pub fn slew_lines(log: &str, deck: &str) -> Result<Vec<(usize, u32)>> {
     Ok(found)
 }
 
-pub fn read_input_energies(folder: &Path, log: &str, deck: &str, windows: &[InputWindows]) -> Result<Vec<(Energy, Energy)>> {
+// the rising and falling edge of each of count input transitions, which all share the same windows
+pub fn read_input_energies(folder: &Path, log: &str, deck: &str, count: usize, windows: &InputWindows) -> Result<Vec<(Energy, Energy)>> {
     let lines = slew_lines(log, deck)?;
     let mut found = Vec::new();
-    for (index, window) in windows.iter().enumerate() {
+    for index in 0..count {
         if !lines.iter().any(|(written, _)| *written == index) {
             return run(format!("{deck}: ngspice stopped before input transition {index}: {}", crate::ngspice::complaint(log)));
         }
         let energy = |rising: bool| -> Result<Energy> {
             let wave = Waveform::read(&folder.join(format!("{}{index}", if rising { "rise" } else { "fall" })))?;
-            input_energy(&wave, rising, window).map_err(|error| Error::Run(format!("{deck}: {error}")))
+            input_energy(&wave, rising, windows).map_err(|error| Error::Run(format!("{deck}: {error}")))
         };
         found.push((energy(true)?, energy(false)?));
     }

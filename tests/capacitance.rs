@@ -8,7 +8,7 @@ use tilk::deck::Template;
 use tilk::{header, kit};
 
 mod common;
-use common::{folder, root};
+use common::{folder, root, tied_subcircuit};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 const CORNER: &str = "tt_025C_1v80";
@@ -251,12 +251,7 @@ fn agree(tilk: f64, deck: f64) -> Result<(), String> {
 /// The buffer's pin by charge.sp: the documented drive, windows and load, with every charge integrated by ngspice.
 fn charge_deck(folder: &Path) -> BTreeMap<String, f64> {
     fs::create_dir_all(folder).unwrap();
-    let (file, text) = kit::read_netlist().unwrap();
-    let cell = kit::subcircuit(&text, &file, BUFFER).unwrap();
-    let tied = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"];
-    if let Some(port) = cell.ports.iter().find(|port| !tied.contains(&port.as_str())) {
-        panic!("{BUFFER}: the charge deck leaves the port {port} open");
-    }
+    let cell = tied_subcircuit(BUFFER, &["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"], "the charge deck");
 
     // drive and load from the kit's Liberty
     let kit = header::read_kit(&header::liberty_path(CORNER).unwrap(), &[BUFFER]).unwrap();
@@ -350,12 +345,7 @@ fn read_charges(log: &str, names: &[&str]) -> Result<BTreeMap<String, f64>, Stri
 /// Capacitance of the pin at each bias, one value for each of FREQUENCIES.
 fn ac_capacitance(folder: &Path) -> Vec<(f64, [f64; 3])> {
     fs::create_dir_all(folder).unwrap();
-    let (file, text) = kit::read_netlist().unwrap();
-    let cell = kit::subcircuit(&text, &file, CELL).unwrap();
-    let tied = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"];
-    if let Some(port) = cell.ports.iter().find(|port| !tied.contains(&port.as_str())) {
-        panic!("{CELL}: the ac deck leaves the port {port} open");
-    }
+    let cell = tied_subcircuit(CELL, &["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"], "the ac deck");
     // 10 mV steps: the Miller peak at the switching point is under 0.1 V wide
     let biases: Vec<String> = (0..=180).map(|step| format!("{:.2}", step as f64 * 0.01)).collect();
 

@@ -1,10 +1,10 @@
-use tilk::liberty::{self, Group, Item};
+use tilk::liberty::{self, Group};
 use tilk::measure::{measure_points, sweep_deck};
 use tilk::ngspice::run_deck;
 use tilk::table::{self, Table};
 
 mod common;
-use common::{folder, root};
+use common::{folder, named, numbers, root};
 
 const CORNER: &str = "tt_025C_1v80";
 /// Load past the written max_capacitance that must already break the limit.
@@ -31,10 +31,6 @@ fn attribute(group: &Group, name: &str, file: &str) -> Result<f64, String> {
     }
 }
 
-fn pin<'a>(cell: &'a Group, name: &str, file: &str) -> Result<&'a Group, String> {
-    cell.groups("pin").find(|pin| pin.names.first().map(String::as_str) == Some(name)).ok_or(format!("{file}: no pin {name}"))
-}
-
 fn limits(library: &Group, file: &str, cell: &str, output: &str) -> Result<Limits, String> {
     if library.simple("time_unit") != Some("1ns") {
         return Err(format!("{file}: time_unit is {:?}, not 1ns", library.simple("time_unit")));
@@ -42,31 +38,23 @@ fn limits(library: &Group, file: &str, cell: &str, output: &str) -> Result<Limit
     let Some(group) = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)) else {
         return Err(format!("{file}: no cell {cell}"));
     };
-    let tables = transitions(pin(group, output, file)?, file)?;
+    let tables = transitions(named(group, "pin", output, file)?, file)?;
     let Some(last_load) = tables.iter().map(|table| *table.index_2.last().unwrap()).reduce(f64::min) else {
         return Err(format!("{file}: {cell} {output} has no transition table"));
     };
     let mut inputs: Vec<(String, f64)> = Vec::new();
-    for timing in pin(group, output, file)?.groups("timing") {
+    for timing in named(group, "pin", output, file)?.groups("timing") {
         let Some(related) = timing.simple("related_pin") else { return Err(format!("{file}: a timing group of {cell} {output} has no related_pin")) };
         if !inputs.iter().any(|(name, _)| name == related) {
-            inputs.push((related.to_string(), attribute(pin(group, related, file)?, "max_transition", file)?));
+            inputs.push((related.to_string(), attribute(named(group, "pin", related, file)?, "max_transition", file)?));
         }
     }
     Ok(Limits {
-        max_capacitance: attribute(pin(group, output, file)?, "max_capacitance", file)?,
+        max_capacitance: attribute(named(group, "pin", output, file)?, "max_capacitance", file)?,
         inputs,
         default_max_transition: attribute(library, "default_max_transition", file)?,
         last_load,
     })
-}
-
-fn list(item: Option<&Item>, name: &str, file: &str) -> Result<Vec<Vec<f64>>, String> {
-    let Some(Item::Complex { values, .. }) = item else { return Err(format!("{file}: a transition table has no {name}")) };
-    values
-        .iter()
-        .map(|row| row.split(',').map(|entry| liberty::number(entry).ok_or(format!("{file}: {name} entry {entry} is no number"))).collect())
-        .collect()
 }
 
 /// rise_transition and fall_transition tables of every timing group of an output pin.
@@ -76,10 +64,10 @@ fn transitions(pin: &Group, file: &str) -> Result<Vec<Table>, String> {
         for kind in ["rise_transition", "fall_transition"] {
             for group in timing.groups(kind) {
                 let index = |name: &str| -> Result<Vec<f64>, String> {
-                    let rows = list(group.item(name), name, file)?;
+                    let rows = numbers(group.item(name), name, file)?;
                     rows.into_iter().next().ok_or(format!("{file}: {name} is empty"))
                 };
-                let table = Table { index_1: index("index_1")?, index_2: index("index_2")?, values: list(group.item("values"), "values", file)? };
+                let table = Table { index_1: index("index_1")?, index_2: index("index_2")?, values: numbers(group.item("values"), "values", file)? };
                 table.check(&format!("{file}: {kind}")).map_err(|error| error.to_string())?;
                 found.push(table);
             }
@@ -196,7 +184,7 @@ fn check_binding(cell: &str, output: &str, limit: f64) {
     let library = liberty::read(&path).unwrap();
     let group = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)).unwrap();
     let limits = read_limits(cell, output).unwrap();
-    let tables = transitions(pin(group, output, &file).unwrap(), &file).unwrap();
+    let tables = transitions(named(group, "pin", output, &file).unwrap(), &file).unwrap();
     let slew_limit = limits.inputs.iter().map(|(_, max_transition)| *max_transition).fold(f64::INFINITY, f64::min);
     let load = table::max_capacitance(&tables.iter().collect::<Vec<_>>(), limit, slew_limit).unwrap();
     assert!(load < 0.95 * limits.last_load, "a limit of {limit} ns does not bind inside the grid ({load} pF)");

@@ -7,7 +7,7 @@ use tilk::ngspice::{run_deck, Deck};
 use tilk::{header, kit};
 
 mod common;
-use common::{folder, root};
+use common::{folder, named, numbers, root, tied_subcircuit};
 
 const CORNER: &str = "tt_025C_1v80";
 const INPUT: &str = "A";
@@ -111,18 +111,6 @@ fn units(library: &Group, file: &str) -> Result<Units, String> {
         voltage: scale(simple("voltage_unit")?, "V").map_err(|error| format!("{file}: voltage_unit {error}"))?,
         leakage: scale(simple("leakage_power_unit")?, "W").map_err(|error| format!("{file}: leakage_power_unit {error}"))?,
     })
-}
-
-fn named<'a>(parent: &'a Group, kind: &'a str, name: &str, file: &str) -> Result<&'a Group, String> {
-    parent.groups(kind).find(|group| group.names.first().map(String::as_str) == Some(name)).ok_or(format!("{file}: no {kind} {name}"))
-}
-
-fn numbers(item: Option<&Item>, what: &str, file: &str) -> Result<Vec<Vec<f64>>, String> {
-    let Some(Item::Complex { values, .. }) = item else { return Err(format!("{file}: {what} is missing")) };
-    values
-        .iter()
-        .map(|row| row.split(',').map(|entry| liberty::number(entry).ok_or(format!("{file}: {what} entry {entry:?} is no number"))).collect())
-        .collect()
 }
 
 fn position(index: &[f64], value: f64, what: &str) -> Result<usize, String> {
@@ -311,11 +299,7 @@ impl Written {
 
 /// Runs a deck of tests/cases/power on the kit's cell and returns the named values of its log.
 fn simulate(case: &Case, label: &str, deck: &str, mut values: BTreeMap<&str, String>, prefix: &str, names: &[&str]) -> BTreeMap<String, f64> {
-    let (file, text) = kit::read_netlist().unwrap();
-    let cell = kit::subcircuit(&text, &file, case.cell).unwrap();
-    if let Some(port) = cell.ports.iter().find(|port| !case.tied.contains(&port.as_str())) {
-        panic!("{}: {deck} leaves the port {port} open", case.cell);
-    }
+    let cell = tied_subcircuit(case.cell, case.tied, deck);
     let netlist = format!("{}.spice", case.cell);
     values.insert("cell", case.cell.to_string());
     values.insert("models", kit::models().unwrap().display().to_string());
