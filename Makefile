@@ -1,11 +1,11 @@
 CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2,sky130_fd_sc_hd__lpflow_isobufsrc_16,sky130_fd_sc_hd__lpflow_inputiso1n_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
-CORNERS ?= tt_025C_1v80
+CORNERS ?= tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
 CI_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2,sky130_fd_sc_hd__lpflow_isobufsrc_16,sky130_fd_sc_hd__lpflow_inputiso1n_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
-CI_CORNERS := tt_025C_1v80
+CI_CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
 STA_CORNER := tt_025C_1v80
 TILK := target/release/tilk
 
-.PHONY: all build characterize test sta check signoff fault-kapwr-floating
+.PHONY: all build characterize test sta check signoff histograms fault-kapwr-floating
 
 all: characterize
 
@@ -41,10 +41,15 @@ check: test
 	$(MAKE) sta
 	$(MAKE) signoff; signed=$$?; \
 	  $(TILK) pending signoff/pending build/misses.csv build/refined.csv || exit 1; \
+	  $(TILK) histograms build/signoff/tilk build/histograms || exit 1; \
 	  exit $$signed
 
 signoff:
 	signoff run signoff/tilk.toml
+
+# kit error histograms and the ratio study from the last signoff run
+histograms:
+	$(TILK) histograms build/signoff/tilk build/histograms
 
 # the build of the kapwr_floating fault: clkinvkapwr_1 again at tt, where losing the cell is the expected outcome
 fault-kapwr-floating:

@@ -25,6 +25,7 @@ compose transitionguesses values {transitionguesses} 0
 let count = length(slews) - 1
 let width = {width}
 let tails = vector(width + 1) * 0
+let needs = vector(width + 1) * 0
 let transitions = vector(width + 1) * 0
 let tail = {tail}
 let estimate = 0
@@ -47,12 +48,12 @@ while k < count
   let column = k - floor(k / width) * width
   let ramp = slews[k] * {ramp}
 
-  * first tail: given, else the same load a row up, else the previous load scaled
+  * first tail: given, else the one that settled a row up, else the output's settling at the previous load scaled
   if tailguesses[k] > 0
     let tail = tailguesses[k]
   else
-    if tails[column] > 0
-      let tail = tails[column]
+    if needs[column] > 0
+      let tail = needs[column]
     else
       if column > 0
         let tail = tails[column - 1] * loads[k] / loads[k - 1]
@@ -63,6 +64,11 @@ while k < count
   * an unsettled neighbour leaves no tail, and a zero tail stops tran with an invalid step
   if tail < {tail}
     let tail = {tail}
+  end
+
+  * the supply check looks at the last tenth of the run, which must begin after the input ramp
+  if tail < ({start} + ramp) / 9
+    let tail = ({start} + ramp) / 9
   end
 
   * expected output transition: given, else the same load a row up, else the previous load, else a third of the tail
@@ -86,7 +92,7 @@ while k < count
   while settled = 0 and tries <= {tries}
     let stop = {start} + ramp + tail
     if estimate > 0
-      let step = estimate / 50
+      let step = estimate / 20
     else
       let step = tail / 150
     end
@@ -106,9 +112,11 @@ while k < count
     end
   end
 
-  * the next tail follows the output's settling; a source's current rings from step to step, so the time at which
-  * the supplies settled cannot be read from it, and a tail carried on from a doubling grows along the row
+  * the next row starts from the tail that settled here; along a row the next tail follows the output's settling
+  * scaled by the load, because a source's current rings from step to step, so the time at which the supplies
+  * settled cannot be read from it, and a settled tail scaled by the load grows along the row
   if settled > 0
+    let needs[column] = tail
     meas tran settle when v({output})={near} cross=last
     meas tran lower when v({output})={lower} cross=last
     meas tran upper when v({output})={upper} cross=last

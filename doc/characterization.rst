@@ -5,7 +5,8 @@ Tilk simulates each arc of a cell in ngspice over the kit's own index grid, refi
 interpolation would be too coarse, and writes one Liberty library for each cell and corner. The kit's Liberty of the
 same corner supplies the header and the index points, never a table value. The device models are those of
 ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, section tt, ss or ff, and the cell netlist is the kit's
-own ``.subckt`` from ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, copied unchanged into the run folder.
+own ``.subckt`` from ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``, copied into the run folder with its
+parallel fingers written once each (see Decks).
 
 Flow
 ----
@@ -86,6 +87,14 @@ or a value without a placeholder, stops Tilk. Each deck starts with a title line
 includes the cell netlist and sets ``.temp``. Every ngspice process runs with ``OMP_NUM_THREADS=1`` and
 ``set num_threads=1``, and ``reltol`` is 1e-4.
 
+The kit writes each finger of a wide device as its own instance, and ngspice evaluates every instance at every time
+step. The netlist in the run folder therefore writes instances whose terminals (in the same order), model and sizes all
+agree as one instance with ``m`` set to their count, and leaves every other line as the kit has it. isobufsrc_16 goes
+from 72 instances to 12 and clkbufkapwr_8 from 20 to 8. Fingers with drain and source swapped stay apart, so that no
+symmetry of the device model is assumed. tests/merged_netlist.rs runs isobufsrc_16 with both netlists through a rising
+and a falling edge at tt_025C_1v80 and finds the same delays, transitions, supply charges and number of time points to
+the six digits that ngspice prints. signoff simulates the kit's netlist as it is.
+
 decks/arc.sp sweeps one output edge of one arc under one side state over a rectangle of index points, slowest input
 transition last. The input is a PWL source that follows the library's normalized_driver_waveform, scaled so that its
 time between the slew thresholds is the index value times slew_derate_from_library. The side inputs are held at the
@@ -105,17 +114,26 @@ energy: in a two-stage cell the output stage can finish before the inner one, an
 ps and 5.24 fF still drew 45 uA when its output had settled, 5.5 percent of the point's energy short of a 20 ns run
 (finding I1 of doc/design_review.rst). The condition is a level and not a slope, because the slow tail of a floating
 node changes little from one tenth to the next while it still carries current. The tail is doubled at most 10 times
-(``TRIES``), so the longest tail is 20.48 ns. The first tail of a point is 1.5 times the output's settling time (98
-percent of the swing) at the same load in the previous row (or the previous load's, scaled by the ratio of loads), and
-never under 20 ps. The time at which the supplies settled cannot be read back, because the current of a voltage source
-rings from one time step to the next (by 60 uA against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point),
-and carrying on the tail of a doubled run kept the base decks of the six cells busy for more than 235 s on 8 workers
-against 117 s without it, so a point whose supplies settle late is run again. A refinement deck is given each point's
+(``TRIES``), so the longest tail is 20.48 ns. The first tail of a point is the tail on which the same load settled in
+the previous row. In the first row it is 1.5 times the previous load's output settling time (98 percent of the swing),
+scaled by the ratio of loads, because the settled tail scaled in the same way grows along the row (isobufsrc_2 SLEEP
+to X falling at ff_n40C_1v95 reached a 15.9 ns run at the last load of the first row, where 1 ns settles). The first
+tail is never under 20 ps, nor under a ninth of the time to the end of the input ramp, so that the last tenth of the
+run, where the supply current is judged, begins after the ramp. Run by hand from ``tilk decks``, that deck ran 103
+transients again for its 49 points without these two rules, most of them at slow inputs, 63 with the ninth alone and
+14 with both. The time at which the supplies
+settled cannot be read back, because the current of a voltage source rings from one time step to the next (by 60 uA
+against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point). A refinement deck is given each point's
 first tail from the measured points around it (the longest of their output settling and of their whole runs), since
 its first point has no row above it.
 
-The transient step is bounded to one fiftieth of the expected output transition: the measured transition of the same
-load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. A
+The transient step is bounded to one twentieth of the expected output transition: the measured transition of the same
+load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. At
+ss_100C_1v60, clkinvkapwr_1, isobufsrc_2 and isobufsrc_16 with one fiftieth took 1555 s of ngspice CPU time and with
+one twentieth 1251 s (both ``tilk characterize --workers 4`` at once), and no delay or transition at a kit index point
+moved by more than 0.15 percent, or 0.02 ps for a delay near zero. The output energies of 1 fJ or more moved by at most
+1.62 percent (-1.64 fJ for clkinvkapwr_1 falling at 10 ps and 32.8 fF), and the smaller ones by at most 0.042 fJ. The
+input pins' energies were not compared. A
 refinement deck is given the shortest transition of the measured points around each point. The input transition does
 not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. Each settled point
 writes its waveform with ``wrdata`` and echoes ``tilk point K settled S stop T tries N``, N being the runs past the

@@ -33,7 +33,7 @@ pub fn parse(name: &str) -> Result<Corner> {
     })
 }
 
-pub const DEFAULT: [&str; 1] = ["tt_025C_1v80"];
+pub const DEFAULT: [&str; 3] = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"];
 
 #[cfg(test)]
 mod tests {

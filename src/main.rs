@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED\n       tilk histograms SIGNOFF_FOLDER OUT";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -77,8 +77,26 @@ fn cpu_seconds() -> Result<(f64, f64), String> {
     Ok((tick(11)? + tick(12)?, tick(13)? + tick(14)?))
 }
 
+fn histograms(arguments: &[String]) -> Result<String, Error> {
+    let [signoff, out] = arguments else { return tilk::error::setup(format!("tilk histograms takes two folders\n{USAGE}")) };
+    let comparison = tilk::kit_error::read(std::path::Path::new(signoff))?;
+    tilk::kit_error::write(&comparison, std::path::Path::new(out))
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.first().map(String::as_str) == Some("histograms") {
+        return match histograms(&arguments[1..]) {
+            Ok(shown) => {
+                print!("{shown}");
+                ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("tilk: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
     if arguments.first().map(String::as_str) == Some("pending") {
         return match pending(&arguments[1..]) {
             Ok(true) => ExitCode::SUCCESS,

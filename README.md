@@ -2,7 +2,7 @@
 
 Tilk characterises the low-power cells of sky130_fd_sc_hd (the lpflow family, with KAPWR and isolation supplies) in ngspice 45 on sky130A and writes a Liberty library for each cell and corner. Every table entry comes from Tilk's own ngspice runs of the kit's transistor netlists. The kit's Liberty of the same corner gives only the header (units, thresholds, driver waveform, templates) and the index grids, which Tilk refines where bilinear interpolation would be too coarse.
 
-The views written so far are build/liberty/CORNER/CELL.lib for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, with delay, transition, capacitance, leakage_power and internal_power. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
+The views written so far are build/liberty/CORNER/CELL.lib for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with delay, transition, capacitance, leakage_power and internal_power. After each sign-off run, build/histograms holds the error of every table entry against the kit's, as SVG histograms for each corner, and the ratio of the kit's entries to Tilk's for each cell. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
 
 ## Tools
 
@@ -22,11 +22,11 @@ The main job characterises the default cells and corners:
 
     make
 
-The tests, the CI sample and the whole sign-off run:
+The tests, the CI sample (the same six cells and three corners) and the whole sign-off run, followed by the kit error histograms:
 
     make check
 
-`make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
+`make histograms` redraws the histograms from the last sign-off run (`tilk histograms build/signoff/tilk build/histograms`). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`.
 
@@ -34,7 +34,7 @@ CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and r
 
 | path | content |
 |---|---|
-| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, measurement, power, refinement, Liberty content and writer, run records |
+| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, measurement, power, refinement, Liberty content and writer, run records, signoff's kit comparison reader and histograms |
 | decks/ | SPICE deck templates (arc sweep, input capacitance, leakage, input power) |
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
 | signoff/ | tilk.toml, tilk.limits.toml (locked), pending |
