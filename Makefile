@@ -41,7 +41,7 @@ check: test
 	$(MAKE) sta
 	$(MAKE) signoff; signed=$$?; \
 	  $(TILK) pending signoff/pending build/misses.csv build/refined.csv || exit 1; \
-	  $(TILK) histograms build/signoff/tilk build/histograms || exit 1; \
+	  $(TILK) histograms signoff/tilk.toml build/signoff/tilk build/histograms || exit 1; \
 	  exit $$signed
 
 signoff:
@@ -49,7 +49,7 @@ signoff:
 
 # kit error histograms and the ratio study from the last signoff run
 histograms:
-	$(TILK) histograms build/signoff/tilk build/histograms
+	$(TILK) histograms signoff/tilk.toml build/signoff/tilk build/histograms
 
 # the build of the kapwr_floating fault: clkinvkapwr_1 again at tt, where losing the cell is the expected outcome
 fault-kapwr-floating:

@@ -91,7 +91,9 @@ The kit writes each finger of a wide device as its own instance, and ngspice eva
 step. The netlist in the run folder therefore writes instances whose terminals (in the same order), model and sizes all
 agree as one instance with ``m`` set to their count, and leaves every other line as the kit has it. isobufsrc_16 goes
 from 72 instances to 12 and clkbufkapwr_8 from 20 to 8. Fingers with drain and source swapped stay apart, so that no
-symmetry of the device model is assumed. tests/merged_netlist.rs runs isobufsrc_16 with both netlists through a rising
+symmetry of the device model is assumed, and so does an instance that carries its own ``m`` or ``mult`` in any
+spelling. The models' mismatch sections, which draw one random offset for each instance, are never loaded, so the
+merge does not change a variance. tests/merged_netlist.rs runs isobufsrc_16 with both netlists through a rising
 and a falling edge at tt_025C_1v80 and finds the same delays, transitions, supply charges and number of time points to
 the six digits that ngspice prints. signoff simulates the kit's netlist as it is.
 
@@ -131,7 +133,9 @@ The transient step is bounded to one twentieth of the expected output transition
 load in the previous row, else that of the previous load, else (for a sweep's first point) a third of the tail. At
 ss_100C_1v60, clkinvkapwr_1, isobufsrc_2 and isobufsrc_16 with one fiftieth took 1555 s of ngspice CPU time and with
 one twentieth 1251 s (both ``tilk characterize --workers 4`` at once), and no delay or transition at a kit index point
-moved by more than 0.15 percent, or 0.02 ps for a delay near zero. The output energies of 1 fJ or more moved by at most
+moved by more than 0.15 percent, or 0.02 ps for a delay near zero. In the design review's run of clkinvkapwr_1,
+clkbufkapwr_8 and isobufsrc_2 at ff_n40C_1v95 the largest move was 0.25 percent, clkbufkapwr_8 A to X falling at
+53.1 ps and 1.242 pF (656.88 ps against 655.22 ps at one fiftieth and 655.11 ps at one five-hundredth). The output energies of 1 fJ or more moved by at most
 1.62 percent (-1.64 fJ for clkinvkapwr_1 falling at 10 ps and 32.8 fF), and the smaller ones by at most 0.042 fJ. The
 input pins' energies were not compared. A
 refinement deck is given the shortest transition of the measured points around each point. The input transition does
@@ -237,7 +241,10 @@ max_capacitance is capped at the last characterised load, as the kit's own value
 no load past its grid. At tt_025C_1v80 both KAPWR cells are capped there (the worse output transition at a 1.5 ns input
 is 1.342 ns for clkinvkapwr_1 at 191.4 fF and 1.255 ns for clkbufkapwr_8 at 950.3 fF). The transition limit binds
 inside the grid of isobufsrc_2, whose SLEEP to X rising transition reaches 1.5 ns at 140.66 fF, short of its last load
-of 142.83 fF.
+of 142.83 fF. It also binds inside the grids of clkinvkapwr_1 at the other two corners: at ss_100C_1v60 its worse
+output transition at a 1.5 ns input is 1.4948 ns at the written 129.50 fF and 1.5238 ns 2 percent above, and at
+ff_n40C_1v95 1.4980 ns at 275.09 fF and 1.5263 ns above (``cargo test --release --locked --test max_capacitance --
+at_ss at_ff --nocapture`` on the committed samples).
 
 Refinement
 ----------
@@ -266,6 +273,86 @@ is off by more than the specification's bound (5 percent or 2 ps, whichever is l
 is left out of the library, both edges, and Tilk exits with status 3. build/refined.csv has a row for each arc and
 edge with the added index points, the intervals still flagged, the places simulated, and the worst of them (its table,
 index point and error in percent and ps) with ``left_out`` yes or no.
+
+Comparison with the kit
+-----------------------
+
+signoff's reference check compares every entry of a written delay or transition table with the kit's table of the
+same cell, arc and corner, where the entry's index point lies inside the kit's range, and writes the pairs to
+build/signoff/tilk/models/reference.CORNER.csv. Its error is the distance from the kit's entry over the kit's entry,
+and the corner's median of all of them must stay under 25 percent. ``make check`` then runs ``tilk histograms
+signoff/tilk.toml build/signoff/tilk build/histograms`` (src/reference.rs, src/kit_error.rs, src/histogram.rs), which
+empties build/histograms and writes for each corner of the configuration that has a lib:
+
+=================================  ==============================================================================
+file                               content
+=================================  ==============================================================================
+CORNER_all.svg, CORNER_delay.svg,  histogram of the error in 2 percent bins up to 100 percent, with the median as
+CORNER_transition.svg              a red line and the entries at 100 percent or more as one grey bar past it
+summary.csv                        entries, median, quartiles and the cell with the largest median, for all
+                                   entries and for each class
+ratios.csv                         kit entry over Tilk's entry for each cell and class: median and quartiles of
+                                   the entries where both lie at 5 ps or more, and the count left out
+arcs.csv                           the delay or slew item of signoff's arcs check furthest from ngspice, for each
+                                   cell and corner, against the end of ngspice's span nearest the table (zero
+                                   inside the span, which signoff passes)
+=================================  ==============================================================================
+
+The median of all entries must equal signoff's figure kit_median_error_CORNER_plain_pct in report.json within 0.005
+percentage points, the rounding of the six digits that the csv keeps, or the command fails. A csv with a missing
+column, a row that does not parse, a zero entry, a table that is neither a delay nor a transition, or no entry at all
+fails too, and so does a corner with a lib but no csv or figure, or a report without the arcs check, so the command
+needs a whole signoff run. A corner without a lib, which signoff does not compare, is named as not compared. Delays
+may be negative, where a slow input puts the output's crossing before the input's. Such a delay, or a kit entry
+interpolated near zero, makes a ratio meaningless and an error of thousands of percent, which is why the ratios leave
+out entries under 5 ps and the histograms gather the largest errors in one bar.
+
+The figures below are from ``make check`` in the CI run of commit 805e676 (summary.csv and ratios.csv).
+
+==============  =======  ========  ================  ========================================
+corner          entries  median    quartiles         cell furthest from the kit (its median)
+==============  =======  ========  ================  ========================================
+tt_025C_1v80    6526     16.62 %   8.89 to 28.55 %   isobufsrc_16 (36.46 %)
+ss_100C_1v60    9834     24.21 %   14.93 to 36.69 %  isobufsrc_16 (40.16 %)
+ff_n40C_1v95    7816     14.16 %   6.57 to 28.99 %   isobufsrc_16 (35.08 %)
+==============  =======  ========  ================  ========================================
+
+The slow corner passes the 25 percent bound by 0.8 points. Its delays (median 26.49 percent) lie further from the
+kit than its transitions (21.76 percent).
+
+A uniform shift would show as a ratio of kit entry to Tilk entry with a narrow spread inside each cell. The kit is
+slower than Tilk at the median of every cell and class but one, at every corner, by a factor that differs from cell to
+cell, and the quartiles of one cell lie 0.08 to 0.71 apart:
+
+==============  =============  ======================  ======================  ==========
+corner          cell           delay ratio, median     transition ratio,       left out
+                               (quartiles)             median (quartiles)
+==============  =============  ======================  ======================  ==========
+tt_025C_1v80    clkinvkapwr_1  1.100 (0.916 to 1.219)  1.098 (1.016 to 1.149)  0
+tt_025C_1v80    clkbufkapwr_8  1.185 (1.105 to 1.216)  1.238 (1.200 to 1.318)  0
+tt_025C_1v80    isobufsrc_2    1.053 (1.003 to 1.174)  1.066 (1.023 to 1.118)  3
+tt_025C_1v80    isobufsrc_16   1.494 (1.329 to 1.743)  1.647 (1.329 to 2.022)  34
+tt_025C_1v80    inputiso1n_1   1.161 (1.082 to 1.238)  1.125 (1.000 to 1.226)  0
+tt_025C_1v80    inputiso0p_1   1.221 (1.125 to 1.375)  1.154 (1.045 to 1.274)  0
+ss_100C_1v60    clkinvkapwr_1  1.164 (0.971 to 1.280)  1.124 (1.061 to 1.250)  0
+ss_100C_1v60    clkbufkapwr_8  1.309 (1.176 to 1.387)  1.293 (1.220 to 1.393)  0
+ss_100C_1v60    isobufsrc_2    1.254 (1.160 to 1.440)  1.194 (1.121 to 1.257)  0
+ss_100C_1v60    isobufsrc_16   1.628 (1.412 to 1.857)  1.747 (1.386 to 2.094)  3
+ss_100C_1v60    inputiso1n_1   1.322 (1.192 to 1.490)  1.297 (1.054 to 1.431)  0
+ss_100C_1v60    inputiso0p_1   1.438 (1.284 to 1.767)  1.337 (1.146 to 1.577)  0
+ff_n40C_1v95    clkinvkapwr_1  1.049 (0.857 to 1.115)  1.082 (0.954 to 1.121)  9
+ff_n40C_1v95    clkbufkapwr_8  1.041 (1.016 to 1.095)  1.146 (1.084 to 1.181)  0
+ff_n40C_1v95    isobufsrc_2    0.955 (0.858 to 1.105)  1.034 (0.993 to 1.083)  24
+ff_n40C_1v95    isobufsrc_16   1.438 (1.216 to 1.642)  1.666 (1.337 to 2.041)  36
+ff_n40C_1v95    inputiso1n_1   1.030 (0.871 to 1.082)  1.042 (0.804 to 1.107)  8
+ff_n40C_1v95    inputiso0p_1   1.115 (1.032 to 1.327)  1.084 (0.946 to 1.250)  6
+==============  =============  ======================  ======================  ==========
+
+The difference from the kit is therefore not a uniform shift of a corner, and no single factor for a corner would
+bring the tables together. The median ratio of every cell and class is largest at ss_100C_1v60, and isobufsrc_16's
+is the largest at every corner. The last column counts the entries under 5 ps, 123 of the 24,176 delay and
+transition pairs, most of them delays of isobufsrc_16 and isobufsrc_2 at slow inputs. The conditions under which the
+kit's tables were made are not known here, so the cause of the difference is not established.
 
 Failure handling
 ----------------
@@ -303,38 +390,55 @@ Run time
 Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its
 number of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has
 run, its cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows,
-each of which loads the models once more. Each ngspice process runs on one thread.
+each of which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each through its base decks, two refinement
+passes and the places still flagged, and take their decks from the same set of worker slots, so that the workers that
+one corner leaves idle at the end of a stage run another corner's decks. Every corner has its own run folders
+(build/run/CORNER/workerN).
 
-The six cells at tt_025C_1v80 on this machine's 8 cores (``tilk characterize --workers 8 --corners tt_025C_1v80``):
+The six cells at the three corners on this machine's 8 cores (``tilk characterize --workers 8 --corners
+tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --build /tmp/b6``, from the commit that adds the two corners):
 
-=============  ==========  ======  ==============  ==============
-cell           points      reruns  deck time (s)   s a point
-=============  ==========  ======  ==============  ==============
-clkinvkapwr_1  645         96      71.7            0.111
-clkbufkapwr_8  288         84      119.7           0.416
-isobufsrc_2    803         256     167.6           0.209
-isobufsrc_16   1053        235     897.5           0.852
-inputiso1n_1   586         120     143.6           0.245
-inputiso0p_1   560         105     132.4           0.236
-=============  ==========  ======  ==============  ==============
+=============  ==============  ==========  ======  ==============  ==============
+cell           corner          points      reruns  deck time (s)   s a point
+=============  ==============  ==========  ======  ==============  ==============
+clkinvkapwr_1  tt_025C_1v80    628         3       152.5           0.243
+clkinvkapwr_1  ss_100C_1v60    878         6       299.4           0.341
+clkinvkapwr_1  ff_n40C_1v95    718         2       214.2           0.298
+clkbufkapwr_8  tt_025C_1v80    288         8       174.3           0.605
+clkbufkapwr_8  ss_100C_1v60    490         9       279.9           0.571
+clkbufkapwr_8  ff_n40C_1v95    438         7       242.3           0.553
+isobufsrc_2    tt_025C_1v80    803         34      345.3           0.430
+isobufsrc_2    ss_100C_1v60    1135        36      599.8           0.528
+isobufsrc_2    ff_n40C_1v95    981         25      507.2           0.517
+isobufsrc_16   tt_025C_1v80    1053        18      442.6           0.420
+isobufsrc_16   ss_100C_1v60    1603        27      786.6           0.491
+isobufsrc_16   ff_n40C_1v95    1129        15      633.2           0.561
+inputiso1n_1   tt_025C_1v80    586         16      337.0           0.575
+inputiso1n_1   ss_100C_1v60    701         20      446.2           0.636
+inputiso1n_1   ff_n40C_1v95    669         15      474.8           0.710
+inputiso0p_1   tt_025C_1v80    560         15      303.1           0.541
+inputiso0p_1   ss_100C_1v60    769         18      463.0           0.602
+inputiso0p_1   ff_n40C_1v95    725         14      461.8           0.637
+=============  ==============  ==========  ======  ==============  ==============
 
 Deck time is the sum of build/runs.csv's seconds, which include each deck's model load and reruns, the transients
-run again with a doubled tail. Most reruns fall in the base decks, where the supplies of a point settle after its
-output. The run took 256 s, and its ngspice processes 1530 s of CPU time, against 4.5 s for Tilk itself (0.29
-percent, from the line that Tilk prints at the end).
+run again with a doubled tail. The run took 16 min 4 s, and its ngspice processes 5610 s of CPU time, against 16.7 s
+for Tilk itself (0.30 percent, from the line that Tilk prints at the end). A design review ran ngspice on the same
+machine at the same time, so the deck times are longer than on an idle machine. The refinement passes cost more than
+the base decks at every corner (at ss_100C_1v60 the base decks hold 1132 points and the two passes 1756 and 2502),
+because a new index point adds a whole row or column.
 
-The same decks on one worker (``--workers 1``, pinned to one core) took 2147 s, 8.38 times as long. The ratio is not
-the scheduling alone: the ngspice processes took 2140 s of CPU time on one worker against 1530 s on eight, and in a
-probe on this virtual machine one isobufsrc_2 base deck took 16.4 s and 18.0 s alone on two cores but 12.9 s to 16.1 s
-with eight copies at once. The eight workers were busy for 0.75 of the run (1530 s in 8 times 256 s). The rest is lost
-at the ends of the stages, each of which lasts as long as its slowest deck: the base decks took 117 s, the time of
-isobufsrc_16 A to X falling alone (116.7 s for its 49 points), the first refinement pass 68 s and the second 63 s.
-Splitting the base sweeps would shorten that wait but load the models more often and lose the tail of the row above at
-each split, which CI on two cores, bound by the total time, would pay for.
+The per-point speed of this virtual machine changes from run to run by up to a factor of two, so figures from
+different runs compare only roughly. Three changes were each measured by hand on decks from ``tilk decks`` against the
+earlier form: parallel fingers merged into one instance (isobufsrc_16 A to X falling at ss_100C_1v60, 4 of its rows,
+42 s of CPU time against 365 s, the same 82070 time points), the first tail taken from the row above and kept past
+the input ramp (isobufsrc_2 at tt_025C_1v80, A to X falling 20.8 s against 37.2 s and SLEEP to X falling 23.6 s
+against 47.0 s), and the step of one twentieth (see Decks). For the whole set, ss_100C_1v60 and ff_n40C_1v95 took
+10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with hand runs beside it), and
+all three corners 5610 s after them.
 
-CI characterises the same six cells at tt_025C_1v80. On two cores (``taskset -c 0,1``) the whole of .ci/run took
-18 min 40 s on a clean clone of commit 774e97c, 920 s of it in the characterisation (334 s base decks, 344 s and 223 s for the two
-refinement passes, 19 s for the places still flagged).
+CI characterises the same six cells at the same three corners on two cores (``taskset -c 0,1``). The whole of
+.ci/run on a clean clone of commit 805e676 took CI_TIME, CI_CHAR of it in the characterisation.
 
 Releases
 --------
@@ -361,6 +465,8 @@ capacitance                                   signoff within a factor of 1.35; t
                                               whose charges ngspice integrates (1 percent, against 7.6 percent
                                               between the edges)
 max_capacitance                               tests/max_capacitance.rs: each cell with a committed sample
+                                              (clkinvkapwr_1 at all three corners, clkbufkapwr_8 and
+                                              isobufsrc_2 at tt_025C_1v80)
                                               simulated at a 1.5 ns input on every related pin and at the
                                               written value, both edges, in the form of the rule that sets it
                                               (isobufsrc_2's binds inside the grid: 1.4997 ns from SLEEP at
@@ -393,4 +499,14 @@ measurement of energy and leakage             src/power.rs and src/content.rs un
                                               state before and after each edge, a supply current just past
                                               its settling share, an output that moves, garbled leakage lines
 KAPWR left out of the decks                   the kapwr_floating fault of signoff/tilk.toml
+parallel fingers merged in the decks'         tests/merged_netlist.rs: isobufsrc_16 through both edges with
+netlist                                       the kit's netlist and the merged one, equal to the six digits
+                                              that ngspice prints; src/kit.rs unit test of which instances
+                                              merge
+kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
+                                              differs from signoff's figure by 0.005 points; src/reference.rs,
+                                              src/kit_error.rs and src/histogram.rs unit tests: hand errors
+                                              and quantiles, the furthest cell and the worst arc item in both
+                                              orders, a missing column and unparsed rows, bins of unequal count
+                                              in both orders, a median just past and just inside the agreement
 ============================================  ===============================================================

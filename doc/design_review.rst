@@ -406,3 +406,86 @@ result.
      - low
      - The input power deck echoes its doublings, and a deck whose lines do not parse has no run record (its
        measurement fails too).
+
+Review of the changes of issue 4
+--------------------------------
+
+One reviewer who had not worked on the code read the plan, issue 4, the manual and the diff of the two new corners,
+the kit error histograms, the merged fingers, the new first tail and the step of one twentieth. The reviewer ran
+findings 1, 2, 3, 5, 6 and 8 and the checks that held on decks from ``tilk decks`` and on builds of their own in
+/tmp, with at most two ngspice runs at a time; 4, 7, 9, 10 and 11 are by reading, and 12 is an estimate. The reviewer
+found the merged netlist equal to the kit's to six digits in every case run (clkbufkapwr_8 at ff_n40C_1v95 whole,
+isobufsrc_16 at ss_100C_1v60 at single points, including a delay of -176.2 ps), the new first tail right (base deck
+reruns of isobufsrc_2 at ff_n40C_1v95 down from 21, 67, 47 and 103 to 3, 4, 3 and 14, delays and transitions within
+0.04 percent), the step of one twentieth within 0.25 percent of one fiftieth and one five-hundredth, and the histogram
+median equal to signoff's on a run of its own (9.4444 against 9.444594 percent).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - 1
+     - The step of one twentieth moves a refinement point of clkinvkapwr_1 at tt_025C_1v80 (15 index_1 points of
+       cell_rise against 16) and two small fall_power entries by 1 to 2 percent, so the committed samples no longer
+       equal a fresh build.
+     - high
+     - The commit that changes the step regenerates the three tt samples, and adds samples of clkinvkapwr_1 at the
+       other two corners.
+   * - 2
+     - The ratio study's least and greatest run to -36.6 and 79.0 where a delay lies near zero (isobufsrc_2 SLEEP to
+       X falling, 0.635 ps against the kit's -23.26 ps at ff_n40C_1v95).
+     - medium
+     - Ratios leave out entries under 5 ps (reference::RATIO_FLOOR_PS), report the count left out, and give the
+       median and quartiles only (ratio_spread_by_cell_and_class, with 4.9 ps and 5.0 ps entries).
+   * - 3
+     - One kit entry interpolated to 0.135 ps makes an error of 18576 percent, so the histogram had 9289 bins and an
+       823 KB SVG with its data in the first 0.2 percent of the axis.
+     - medium
+     - Bins end at 100 percent and the entries past it are one bar with its count
+       (errors_past_the_ceiling_are_one_count, with 1e6 percent).
+   * - 4
+     - Tilk's own second simulations of max_capacitance, capacitance and energy read the tt samples only.
+     - medium
+     - tests/max_capacitance.rs also simulates clkinvkapwr_1 at ss_100C_1v60 and ff_n40C_1v95, where the transition
+       rule binds inside the grid and holds. The capacitance and energy second simulations stay at tt, which the
+       issue's closing note lists; signoff compares both at every corner within its factor of 1.35.
+   * - 5
+     - ``tilk histograms`` fails after ``signoff run --only reference``, which leaves no arcs items.
+     - low
+     - Kept: a missing report section fails, and the manual says that the command needs a whole signoff run.
+   * - 6
+     - A multiplier written as ``m = 2`` was not seen, and two such lines became one with ``m = 2 m=2``, half the
+       current.
+     - low
+     - Any word ``m`` or ``mult``, with or without ``=``, keeps its line apart
+       (a_multiplier_written_with_spaces_stays_apart).
+   * - 7
+     - In the mismatch sections one draw would serve all merged fingers, six times the variance of their mean.
+     - low
+     - Tilk loads only the tt, ss and ff sections, whose mismatch switch is 0; the manual says so.
+   * - 8
+     - The manual's evidence for the step covers ss_100C_1v60 only; at ff_n40C_1v95 a delay moved 0.25 percent.
+     - low
+     - The manual quotes the reviewer's ff figure.
+   * - 9
+     - A corner without a csv wrote nothing and passed, and old SVGs stayed in build/histograms.
+     - low
+     - The corners come from signoff/tilk.toml: one with a lib and no csv fails, one without a lib is named as not
+       compared, and the folder is emptied first.
+   * - 10
+     - arcs.csv gave an error against the nearer end of ngspice's span where the table lay inside it.
+     - low
+     - A value inside the span has no error (worst_arc_item_in_both_orders).
+   * - 11
+     - The pending row own:histograms stood, and the manual had no table of each corner's median.
+     - low
+     - Both were already in the change under review, after the copy that the reviewer read.
+   * - 12
+     - CI on two cores might pass 45 minutes with three corners.
+     - medium
+     - Measured: see the closing note of issue 4. The corners now run at once and share the workers, so that no core
+       waits at the end of a corner's stage.

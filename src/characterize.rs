@@ -44,8 +44,26 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
         settings.push(plan::setting(&chosen, corner_name, &netlist)?);
     }
 
+    // corners run at once and share the workers, so that no worker waits at the end of a corner's stage
+    let slots = ngspice::Slots::new(options.workers);
+    let found: Vec<Result<Outcome>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = settings.iter().map(|setting| scope.spawn(|| corner(options, setting, &templates, &slots))).collect();
+        handles.into_iter().map(|handle| handle.join().expect("a corner's thread ends without a panic")).collect()
+    });
     let mut outcome = Outcome::default();
-    for setting in &settings {
+    for one in found {
+        let one = one?;
+        outcome.written.extend(one.written);
+        outcome.misses.extend(one.misses);
+        outcome.runs.extend(one.runs);
+        outcome.refined.extend(one.refined);
+    }
+    Ok(outcome)
+}
+
+fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &ngspice::Slots) -> Result<Outcome> {
+    let mut outcome = Outcome::default();
+    {
         let corner_name = &setting.corner.name;
         let time = setting.kit.header.time_unit;
         let bound = refine::bound(time);
@@ -61,7 +79,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
                 }
             }
         }
-        let results = run_work(options, setting, &templates, plan::plan(setting)?, "base", &mut outcome)?;
+        let results = run_work(options, setting, templates, slots, plan::plan(setting)?, "base", &mut outcome)?;
         for (item, measured) in settle(setting, results, &mut lost)? {
             match (item, measured) {
                 (Work::Sweep(sweep), Measured::Sweep(points, energies)) => refine::merge(&mut surfaces, &sweep, &points, &energies),
@@ -94,7 +112,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             if work.is_empty() {
                 break;
             }
-            let results = run_work(options, setting, &templates, work, &format!("refine{pass}"), &mut outcome)?;
+            let results = run_work(options, setting, templates, slots, work, &format!("refine{pass}"), &mut outcome)?;
             for (item, measured) in settle(setting, results, &mut lost)? {
                 let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("refinement runs sweeps") };
                 refine::merge(&mut surfaces, &sweep, &points, &energies);
@@ -119,7 +137,7 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
             }
         }
         if !work.is_empty() {
-            let results = run_work(options, setting, &templates, work, "unresolved", &mut outcome)?;
+            let results = run_work(options, setting, templates, slots, work, "unresolved", &mut outcome)?;
             for (item, measured) in settle(setting, results, &mut lost)? {
                 let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
                 refine::merge(&mut surfaces, &sweep, &points, &energies);
@@ -217,7 +235,7 @@ fn longest_first(work: &mut [Work], rates: &[f64]) {
     work.sort_by(|a, b| cost(b).total_cmp(&cost(a)));
 }
 
-fn run_work(options: &Options, setting: &Setting, templates: &Templates, work: Vec<Work>, stage: &str, outcome: &mut Outcome) -> Result<Vec<Ran>> {
+fn run_work(options: &Options, setting: &Setting, templates: &Templates, slots: &ngspice::Slots, work: Vec<Work>, stage: &str, outcome: &mut Outcome) -> Result<Vec<Ran>> {
     let mut work: Vec<Work> = work
         .into_iter()
         .flat_map(|item| match item {
@@ -233,7 +251,7 @@ fn run_work(options: &Options, setting: &Setting, templates: &Templates, work: V
         let deck = deck::deck(setting, &item, templates)?;
         jobs.push((item, deck));
     }
-    let results = ngspice::pool(jobs, options.workers, &options.build.join("run"), &setting.corner.name, |folder, (item, deck)| {
+    let results = ngspice::pool(jobs, options.workers, slots, &options.build.join("run").join(&setting.corner.name), &setting.corner.name, |folder, (item, deck)| {
         let finished = ngspice::run_deck(folder, &deck);
         let measured = finished.as_ref().map_err(Clone::clone).and_then(|done| measure::measure(setting, &item, done, &deck));
         let reruns = |done: &ngspice::Finished| -> Result<u32> {

@@ -50,7 +50,10 @@ impl Subcircuit {
             let words: Vec<&str> = line.split_whitespace().collect();
             let instance = words.first().is_some_and(|word| word.starts_with(['x', 'X']))
                 && words.len() >= 6
-                && !words.iter().any(|word| word.to_ascii_lowercase().starts_with("m=") || word.to_ascii_lowercase().starts_with("mult="));
+                && !words.iter().any(|word| {
+                    let word = word.to_ascii_lowercase();
+                    ["m", "mult"].iter().any(|key| word == *key || word.starts_with(&format!("{key}=")))
+                });
             if !instance {
                 if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
                     for (name, rest, count) in kept.drain(..) {
@@ -134,6 +137,13 @@ mod tests {
         assert_eq!(&lines[2..6], ["X0 X N VGND VGND n w=1 l=1 m=3", "X1 N A VPWR VPWR p w=1 l=1", "X3 VGND N X VGND n w=1 l=1", "X4 X N VGND VGND n w=2 l=1"]);
         assert_eq!(lines[6], ".ends");
         assert_eq!(found.devices(), 5);
+    }
+
+    #[test]
+    fn a_multiplier_written_with_spaces_stays_apart() {
+        let text = ".subckt buf A X VGND\nX0 X A VGND VGND n w=1 l=1 m = 2\nX1 X A VGND VGND n w=1 l=1 m = 2\nX2 X A VGND VGND n w=1 l=1 mult =2\n.ends\n";
+        let simulated = subcircuit(text, "n.spice", "buf").unwrap().simulated();
+        assert_eq!(simulated, text.replace("\\n", "\n"));
     }
 
     #[test]

@@ -1,12 +1,13 @@
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use crate::error::{setup, Result};
 use crate::histogram;
 use crate::reference::{self, Class, Entry};
 
-// width of a histogram bin in percent
+// width of a histogram bin in percent, and the error from which entries share one bar
 pub const BIN_PCT: f64 = 2.0;
+pub const CEILING_PCT: f64 = 100.0;
 
 // signoff rounds own_ps and kit_ps to six digits in the csv, which moves an error by about 1e-5 of itself
 pub const MEDIAN_AGREEMENT_PCT: f64 = 0.005;
@@ -24,27 +25,49 @@ pub struct Comparison {
     pub arcs: Vec<reference::ArcItem>,
 }
 
-// every corner that signoff compared: a reference csv and its figure in report.json
-pub fn read(signoff: &Path) -> Result<Comparison> {
+// the corners of a signoff configuration, each with whether it names a lib
+pub fn configured_corners(text: &str, name: &str) -> Result<Vec<(String, bool)>> {
+    let value: toml::Value = toml::from_str(text).or_else(|error| setup(format!("{name}: {error}")))?;
+    let Some(corners) = value.get("corner").and_then(toml::Value::as_array) else { return setup(format!("{name} has no [[corner]]")) };
+    let mut found = Vec::new();
+    for corner in corners {
+        let Some(corner_name) = corner.get("name").and_then(toml::Value::as_str) else { return setup(format!("{name}: a [[corner]] has no name")) };
+        found.push((corner_name.to_string(), corner.get("lib").is_some()));
+    }
+    Ok(found)
+}
+
+#[derive(Debug)]
+pub struct Read {
+    pub comparison: Comparison,
+    // corners of the configuration that have no lib, so that signoff compared nothing there
+    pub not_compared: Vec<String>,
+}
+
+// every corner of the configuration with a lib: signoff's reference csv and its figure in report.json
+pub fn read(config: &Path, signoff: &Path) -> Result<Read> {
+    let config_text = std::fs::read_to_string(config).or_else(|error| setup(format!("{}: {error}", config.display())))?;
+    let configured = configured_corners(&config_text, &config.display().to_string())?;
     let report_path = signoff.join("report.json");
     let report = std::fs::read_to_string(&report_path).or_else(|error| setup(format!("{}: {error}", report_path.display())))?;
     let models = signoff.join("models");
-    let listing = std::fs::read_dir(&models).or_else(|error| setup(format!("{}: {error}", models.display())))?;
-    let mut paths: Vec<PathBuf> = listing.filter_map(|item| item.ok().map(|item| item.path())).collect();
-    paths.sort();
     let mut corners = Vec::new();
-    for path in paths {
-        let file = path.file_name().and_then(|name| name.to_str()).unwrap_or("");
-        let Some(name) = file.strip_prefix("reference.").and_then(|rest| rest.strip_suffix(".csv")) else { continue };
+    let mut not_compared = Vec::new();
+    for (name, has_lib) in configured {
+        let path = models.join(format!("reference.{name}.csv"));
+        if !has_lib {
+            not_compared.push(name);
+            continue;
+        }
         let entries = reference::read(&path)?;
-        let reported_pct = reference::reported_median(&report, &report_path.display().to_string(), name)?;
-        corners.push(Corner { name: name.to_string(), entries, reported_pct });
+        let reported_pct = reference::reported_median(&report, &report_path.display().to_string(), &name)?;
+        corners.push(Corner { name, entries, reported_pct });
     }
     if corners.is_empty() {
-        return setup(format!("{} holds no reference.CORNER.csv", models.display()));
+        return setup(format!("{} names no corner with a lib", config.display()));
     }
     let arcs = reference::arc_items(&report, &report_path.display().to_string())?;
-    Ok(Comparison { corners, arcs })
+    Ok(Read { comparison: Comparison { corners, arcs }, not_compared })
 }
 
 fn percent(values: Vec<f64>) -> Vec<f64> {
@@ -54,9 +77,12 @@ fn percent(values: Vec<f64>) -> Vec<f64> {
 // the histograms, summary.csv, ratios.csv and arcs.csv; the median of all entries must be signoff's own
 pub fn write(comparison: &Comparison, out: &Path) -> Result<String> {
     let corners = &comparison.corners;
+    if out.exists() {
+        std::fs::remove_dir_all(out).or_else(|error| setup(format!("{}: {error}", out.display())))?;
+    }
     std::fs::create_dir_all(out).or_else(|error| setup(format!("{}: {error}", out.display())))?;
     let mut summary = String::from("corner,class,entries,median_pct,lower_quartile_pct,upper_quartile_pct,worst_cell,worst_cell_median_pct\n");
-    let mut ratios = String::from("corner,cell,class,entries,median,lower_quartile,upper_quartile,least,greatest\n");
+    let mut ratios = String::from("corner,cell,class,entries,left_out,median,lower_quartile,upper_quartile\n");
     let mut shown = String::new();
     for corner in corners {
         for class in [None, Some(Class::Delay), Some(Class::Transition)] {
@@ -75,7 +101,7 @@ pub fn write(comparison: &Comparison, out: &Path) -> Result<String> {
                 ));
             }
             let title = format!("{} {label}: {} entries against the kit", corner.name, chosen.len());
-            histogram::write(&out.join(format!("{}_{label}.svg", corner.name)), &title, &errors, spread.median, BIN_PCT)?;
+            histogram::write(&out.join(format!("{}_{label}.svg", corner.name)), &title, &errors, spread.median, BIN_PCT, CEILING_PCT)?;
             let _ = writeln!(
                 summary,
                 "{},{label},{},{:.4},{:.4},{:.4},{worst},{:.4}",
@@ -97,19 +123,13 @@ pub fn write(comparison: &Comparison, out: &Path) -> Result<String> {
                 100.0 * worst_pct
             );
         }
-        for ((cell, class), spread) in reference::ratios(&corner.entries) {
-            let _ = writeln!(
-                ratios,
-                "{},{cell},{},{},{:.4},{:.4},{:.4},{:.4},{:.4}",
-                corner.name,
-                class.name(),
-                spread.count,
-                spread.median,
-                spread.lower_quartile,
-                spread.upper_quartile,
-                spread.least,
-                spread.greatest
-            );
+        for ((cell, class), found) in reference::ratios(&corner.entries) {
+            let figures = match &found.spread {
+                Some(spread) => format!("{:.4},{:.4},{:.4}", spread.median, spread.lower_quartile, spread.upper_quartile),
+                None => ",,".to_string(),
+            };
+            let kept = found.spread.as_ref().map_or(0, |spread| spread.count);
+            let _ = writeln!(ratios, "{},{cell},{},{kept},{},{figures}", corner.name, class.name(), found.left_out);
         }
     }
     let mut arcs = String::from("corner,cell,item,table_ps,ngspice_ps,error_pct\n");
@@ -138,7 +158,10 @@ mod tests {
     fn median_agrees_with_the_report_or_fails() {
         let out = std::env::temp_dir().join(format!("tilk-kit-error-{}", std::process::id()));
         // errors 10, 20 and 30 percent
+        std::fs::create_dir_all(&out).unwrap();
+        std::fs::write(out.join("stale.svg"), "").unwrap();
         let shown = write(&corner(20.0), &out).unwrap();
+        assert!(!out.join("stale.svg").exists());
         assert!(shown.contains("median  20.00 percent"), "{shown}");
         let summary = std::fs::read_to_string(out.join("summary.csv")).unwrap();
         assert!(summary.contains("tt,delay,2,15.0000,"), "{summary}");
@@ -150,14 +173,22 @@ mod tests {
     }
 
     #[test]
-    fn a_folder_without_report_or_csv_fails() {
+    fn a_folder_without_config_report_or_csv_fails() {
         let folder = std::env::temp_dir().join(format!("tilk-kit-error-empty-{}", std::process::id()));
         std::fs::create_dir_all(folder.join("models")).unwrap();
-        assert!(read(&folder).unwrap_err().to_string().contains("report.json"));
+        let config = folder.join("tilk.toml");
+        assert!(read(&config, &folder).unwrap_err().to_string().contains("tilk.toml"));
+        std::fs::write(&config, "[[corner]]\nname = \"tt\"\nlib = [\"a.lib\"]\n\n[[corner]]\nname = \"ss\"\n").unwrap();
+        assert!(read(&config, &folder).unwrap_err().to_string().contains("report.json"));
         std::fs::write(folder.join("report.json"), r#"{"figures": {}}"#).unwrap();
-        assert!(read(&folder).unwrap_err().to_string().contains("no reference.CORNER.csv"));
+        assert!(read(&config, &folder).unwrap_err().to_string().contains("reference.tt.csv"));
         std::fs::write(folder.join("models/reference.tt.csv"), "cell,arc,timing_type,table,index,own_ps,kit_ps\ninv,A-Y,c,cell_rise,0 0,1,2\n").unwrap();
-        assert!(read(&folder).unwrap_err().to_string().contains("no figure kit_median_error_tt_plain_pct"));
+        assert!(read(&config, &folder).unwrap_err().to_string().contains("no figure kit_median_error_tt_plain_pct"));
+        let report = r#"{"figures": {"kit_median_error_tt_plain_pct": 50.0}, "checks": {"arcs": {"items": [{"name": "inv/tt/delay/A-Y/rise", "table_ps": 1, "ngspice_ps": [1, 1]}]}}}"#;
+        std::fs::write(folder.join("report.json"), report).unwrap();
+        let found = read(&config, &folder).unwrap();
+        assert_eq!((found.comparison.corners.len(), found.not_compared), (1, vec!["ss".to_string()]));
+        assert!(configured_corners("[library]\n", "t.toml").is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED\n       tilk histograms SIGNOFF_FOLDER OUT";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -78,9 +78,13 @@ fn cpu_seconds() -> Result<(f64, f64), String> {
 }
 
 fn histograms(arguments: &[String]) -> Result<String, Error> {
-    let [signoff, out] = arguments else { return tilk::error::setup(format!("tilk histograms takes two folders\n{USAGE}")) };
-    let comparison = tilk::kit_error::read(std::path::Path::new(signoff))?;
-    tilk::kit_error::write(&comparison, std::path::Path::new(out))
+    let [config, signoff, out] = arguments else { return tilk::error::setup(format!("tilk histograms takes a configuration and two folders\n{USAGE}")) };
+    let found = tilk::kit_error::read(std::path::Path::new(config), std::path::Path::new(signoff))?;
+    let mut shown = tilk::kit_error::write(&found.comparison, std::path::Path::new(out))?;
+    for corner in &found.not_compared {
+        shown.push_str(&format!("{corner:14} not compared: {config} gives it no lib\n"));
+    }
+    Ok(shown)
 }
 
 fn main() -> ExitCode {

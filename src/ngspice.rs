@@ -3,7 +3,7 @@ use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Condvar, Mutex};
 use std::time::Instant;
 
 use crate::error::{run, setup, Error, Result};
@@ -27,8 +27,38 @@ pub fn workers_default() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
 }
 
-/// Runs task on every job, each worker in its own run folder, and keeps the order of the jobs.
-pub fn pool<T, R, F>(jobs: Vec<T>, workers: usize, root: &Path, label: &str, task: F) -> Result<Vec<R>>
+/// Run slots shared by pools that run at once, so that no more tasks run together than there are slots.
+pub struct Slots {
+    free: Mutex<usize>,
+    changed: Condvar,
+}
+
+struct Slot<'a>(&'a Slots);
+
+impl Slots {
+    pub fn new(count: usize) -> Slots {
+        Slots { free: Mutex::new(count.max(1)), changed: Condvar::new() }
+    }
+
+    fn take(&self) -> Slot<'_> {
+        let mut free = self.free.lock().unwrap();
+        while *free == 0 {
+            free = self.changed.wait(free).unwrap();
+        }
+        *free -= 1;
+        Slot(self)
+    }
+}
+
+impl Drop for Slot<'_> {
+    fn drop(&mut self) {
+        *self.0.free.lock().unwrap() += 1;
+        self.0.changed.notify_one();
+    }
+}
+
+/// Runs task on every job, each worker in its own run folder and each task in a slot, and keeps the order of the jobs.
+pub fn pool<T, R, F>(jobs: Vec<T>, workers: usize, slots: &Slots, root: &Path, label: &str, task: F) -> Result<Vec<R>>
 where
     T: Send,
     R: Send,
@@ -49,11 +79,13 @@ where
 
     std::thread::scope(|scope| {
         for folder in &folders {
-            let (queue, results, done, task) = (&queue, &results, &done, &task);
+            let (queue, results, done, task, slots) = (&queue, &results, &done, &task, slots);
             scope.spawn(move || loop {
                 let Some((index, job)) = queue.lock().unwrap().pop() else { break };
+                let slot = slots.take();
                 empty(folder);
                 let result = task(folder, job);
+                drop(slot);
                 results.lock().unwrap()[index] = Some(result);
                 let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                 if total > workers {
@@ -204,12 +236,34 @@ mod tests {
     #[test]
     fn pool_keeps_order() {
         let root = std::env::temp_dir().join(format!("tilk-pool-{}", std::process::id()));
-        let found = pool((0..20).collect(), 3, &root, "test", |folder, job: usize| {
+        let found = pool((0..20).collect(), 3, &Slots::new(3), &root, "test", |folder, job: usize| {
             assert!(folder.starts_with(&root));
             job * 2
         })
         .unwrap();
         assert_eq!(found, (0..20).map(|job| job * 2).collect::<Vec<_>>());
+        let _ = fs::remove_dir_all(root);
+    }
+
+    #[test]
+    fn pools_at_once_share_their_slots() {
+        let root = std::env::temp_dir().join(format!("tilk-slots-{}", std::process::id()));
+        let slots = Slots::new(2);
+        let (running, most) = (AtomicUsize::new(0), AtomicUsize::new(0));
+        let task = |_: &Path, job: usize| {
+            let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+            most.fetch_max(now, Ordering::SeqCst);
+            std::thread::sleep(std::time::Duration::from_millis(5));
+            running.fetch_sub(1, Ordering::SeqCst);
+            job
+        };
+        std::thread::scope(|scope| {
+            for pool_index in 0..3 {
+                let (slots, root, task) = (&slots, root.join(format!("p{pool_index}")), &task);
+                scope.spawn(move || pool((0..8).collect(), 2, slots, &root, "test", task).unwrap());
+            }
+        });
+        assert_eq!(most.load(Ordering::SeqCst), 2);
         let _ = fs::remove_dir_all(root);
     }
 }

@@ -161,13 +161,28 @@ pub fn furthest(entries: &[Entry]) -> Option<(String, f64)> {
         })
 }
 
-// kit entry over Tilk's entry, for each cell and class
-pub fn ratios(entries: &[Entry]) -> BTreeMap<(String, Class), Spread> {
-    let mut by_cell: BTreeMap<(String, Class), Vec<f64>> = BTreeMap::new();
+// a ratio of two delays means nothing where one of them lies near zero, as at a slow input
+pub const RATIO_FLOOR_PS: f64 = 5.0;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ratios {
+    pub spread: Option<Spread>,
+    // entries under the floor
+    pub left_out: usize,
+}
+
+// kit entry over Tilk's entry, for each cell and class, where both lie at RATIO_FLOOR_PS or more
+pub fn ratios(entries: &[Entry]) -> BTreeMap<(String, Class), Ratios> {
+    let mut by_cell: BTreeMap<(String, Class), (Vec<f64>, usize)> = BTreeMap::new();
     for entry in entries {
-        by_cell.entry((entry.cell.clone(), entry.class)).or_default().push(entry.ratio());
+        let found = by_cell.entry((entry.cell.clone(), entry.class)).or_default();
+        if entry.own_ps.abs() >= RATIO_FLOOR_PS && entry.kit_ps.abs() >= RATIO_FLOOR_PS {
+            found.0.push(entry.ratio());
+        } else {
+            found.1 += 1;
+        }
     }
-    by_cell.into_iter().filter_map(|(key, values)| Some((key, spread(&values)?))).collect()
+    by_cell.into_iter().map(|(key, (values, left_out))| (key, Ratios { spread: spread(&values), left_out })).collect()
 }
 
 // signoff's figure kit_median_error_CORNER_plain_pct from report.json
@@ -211,6 +226,9 @@ pub fn arc_items(report: &str, name: &str) -> Result<Vec<ArcItem>> {
         let Some(table_ps) = item.get("table_ps").and_then(serde_json::Value::as_f64) else { return garbled() };
         let span: Vec<f64> = item.get("ngspice_ps").and_then(serde_json::Value::as_array).map(|list| list.iter().filter_map(serde_json::Value::as_f64).collect()).unwrap_or_default();
         let Some(nearest) = span.iter().copied().filter(|value| *value != 0.0).min_by(|a, b| (a - table_ps).abs().total_cmp(&(b - table_ps).abs())) else { return garbled() };
+        // signoff passes a table value inside ngspice's span as exact
+        let (least, greatest) = span.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(*value), high.max(*value)));
+        let nearest = if (least..=greatest).contains(&table_ps) { table_ps } else { nearest };
         found.push(ArcItem { cell: parts[0].to_string(), corner: parts[1].to_string(), name: parts[2..].join("/"), table_ps, ngspice_ps: nearest });
     }
     if found.is_empty() {
@@ -311,11 +329,21 @@ mod tests {
 
     #[test]
     fn ratio_spread_by_cell_and_class() {
-        let entry = |class: Class, own: f64| Entry { cell: "c".into(), arc: "a".into(), table: "t".into(), class, own_ps: own, kit_ps: 120.0 };
-        let found = ratios(&[entry(Class::Delay, 100.0), entry(Class::Delay, 120.0), entry(Class::Delay, 60.0), entry(Class::Transition, 240.0)]);
+        let entry = |class: Class, own: f64, kit: f64| Entry { cell: "c".into(), arc: "a".into(), table: "t".into(), class, own_ps: own, kit_ps: kit };
+        let found = ratios(&[
+            entry(Class::Delay, 100.0, 120.0),
+            entry(Class::Delay, 120.0, 120.0),
+            entry(Class::Delay, 60.0, 120.0),
+            entry(Class::Delay, -3.0, 120.0),
+            entry(Class::Delay, 50.0, 4.9),
+            entry(Class::Delay, 5.0, 5.0),
+            entry(Class::Transition, 240.0, 120.0),
+        ]);
         let delay = &found[&("c".to_string(), Class::Delay)];
-        assert_eq!((delay.count, delay.median, delay.least, delay.greatest), (3, 1.2, 1.0, 2.0));
-        assert_eq!(found[&("c".to_string(), Class::Transition)].median, 0.5);
+        let spread = delay.spread.as_ref().unwrap();
+        // 1.0, 1.0, 1.2 and 2.0, with the two entries under the floor left out
+        assert_eq!((spread.count, spread.median, spread.least, spread.greatest, delay.left_out), (4, 1.1, 1.0, 2.0, 2));
+        assert_eq!(found[&("c".to_string(), Class::Transition)].spread.as_ref().unwrap().median, 0.5);
     }
 
     #[test]
@@ -335,6 +363,8 @@ mod tests {
             // against the nearer end of the span, 96 ps
             assert!((worst.error() - (95.0 / 96.0 - 1.0)).abs() < 1e-12);
         }
+        let inside = format!(r#"{{"checks": {{"arcs": {{"items": [{}]}}}}}}"#, item("delay/A-Y/rise", 98.0, 96.0, 100.0));
+        assert_eq!(arc_items(&inside, "report.json").unwrap()[0].error(), 0.0);
     }
 
     #[test]

@@ -76,8 +76,8 @@ fn transitions(pin: &Group, file: &str) -> Result<Vec<Table>, String> {
     Ok(found)
 }
 
-fn read_limits(cell: &str, output: &str) -> Result<Limits, String> {
-    let path = root().join("liberty").join(CORNER).join(format!("{cell}.lib"));
+fn read_limits(corner: &str, cell: &str, output: &str) -> Result<Limits, String> {
+    let path = root().join("liberty").join(corner).join(format!("{cell}.lib"));
     let library = liberty::read(&path).map_err(|error| error.to_string())?;
     limits(&library, &path.display().to_string(), cell, output)
 }
@@ -131,11 +131,11 @@ fn pending_row(key: &str) -> Option<String> {
 }
 
 /// Output transitions in ns at a load and ABOVE times it, output rising then falling; label names the run folder.
-fn simulate(cell: &str, input: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f64); 2] {
+fn simulate(corner: &str, cell: &str, input: &str, max_transition: f64, load: f64, label: &str) -> [(f64, f64); 2] {
     let loads = [load, ABOVE * load];
     [true, false].map(|output_rising| {
-        let (deck, spec) = sweep_deck(root(), cell, CORNER, input, output_rising, &[max_transition], &loads).unwrap();
-        let run = folder(&format!("maxcap-{label}-{}", deck.name));
+        let (deck, spec) = sweep_deck(root(), cell, corner, input, output_rising, &[max_transition], &loads).unwrap();
+        let run = folder(&format!("maxcap-{label}-{corner}-{}", deck.name));
         let done = run_deck(&run, &deck).unwrap();
         let points = measure_points(&run, &done.log, &deck.name, &spec).unwrap();
         let _ = std::fs::remove_dir_all(run);
@@ -145,10 +145,10 @@ fn simulate(cell: &str, input: &str, max_transition: f64, load: f64, label: &str
 
 /// Output transitions in ns at a load and ABOVE times it, each input at its own max_transition, the worst edge and
 /// input of each.
-fn worse_transitions(cell: &str, output: &str, inputs: &[(String, f64)], load: f64, label: &str) -> (f64, f64) {
+fn worse_transitions(corner: &str, cell: &str, output: &str, inputs: &[(String, f64)], load: f64, label: &str) -> (f64, f64) {
     let (mut at, mut above) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
     for (input, max_transition) in inputs {
-        let [rise, fall] = simulate(cell, input, *max_transition, load, label);
+        let [rise, fall] = simulate(corner, cell, input, *max_transition, load, label);
         let (edge, here) = worse(rise.0, fall.0);
         let (edge_above, here_above) = worse(rise.1, fall.1);
         println!("{cell} {input} to {output}, input {max_transition} ns: at {load:.7} pF rise {:.6} fall {:.6} ns, worse {edge}", rise.0, fall.0);
@@ -159,16 +159,16 @@ fn worse_transitions(cell: &str, output: &str, inputs: &[(String, f64)], load: f
     (at, above)
 }
 
-fn check_written(cell: &str, output: &str) {
-    let limits = read_limits(cell, output).unwrap();
-    let (at_written, above) = worse_transitions(cell, output, &limits.inputs, limits.max_capacitance, "written");
+fn check_written(corner: &str, cell: &str, output: &str) {
+    let limits = read_limits(corner, cell, output).unwrap();
+    let (at_written, above) = worse_transitions(corner, cell, output, &limits.inputs, limits.max_capacitance, "written");
     match judge_written(&limits, at_written, above) {
-        Ok(form) => println!("{cell} {output}: max_capacitance {} pF is set by the {form}", limits.max_capacitance),
+        Ok(form) => println!("{cell} {output} at {corner}: max_capacitance {} pF is set by the {form}", limits.max_capacitance),
         Err(miss) => panic!("{cell} {output}: {miss}"),
     }
 
     // the form, which holds only where the transition binds inside the grid; a miss must stand in pending
-    let key = format!("own:max_capacitance_transition:{cell}/{CORNER}");
+    let key = format!("own:max_capacitance_transition:{cell}/{corner}");
     match (judge(at_written, above, limits.default_max_transition), pending_row(&key)) {
         (Ok(()), Some(reason)) => panic!("{key} stands in signoff/pending ({reason}), but the transition form holds"),
         (Err(miss), None) => panic!("{cell} {output}: {miss}; no row {key} in signoff/pending"),
@@ -183,12 +183,12 @@ fn check_binding(cell: &str, output: &str, limit: f64) {
     let file = path.display().to_string();
     let library = liberty::read(&path).unwrap();
     let group = library.groups("cell").find(|group| group.names.first().map(String::as_str) == Some(cell)).unwrap();
-    let limits = read_limits(cell, output).unwrap();
+    let limits = read_limits(CORNER, cell, output).unwrap();
     let tables = transitions(named(group, "pin", output, &file).unwrap(), &file).unwrap();
     let slew_limit = limits.inputs.iter().map(|(_, max_transition)| *max_transition).fold(f64::INFINITY, f64::min);
     let load = table::max_capacitance(&tables.iter().collect::<Vec<_>>(), limit, slew_limit).unwrap();
     assert!(load < 0.95 * limits.last_load, "a limit of {limit} ns does not bind inside the grid ({load} pF)");
-    let (at, above) = worse_transitions(cell, output, &limits.inputs, load, "binding");
+    let (at, above) = worse_transitions(CORNER, cell, output, &limits.inputs, load, "binding");
     if let Err(miss) = judge(at, above, limit) {
         panic!("{cell} {output} with a limit of {limit} ns: {miss}");
     }
@@ -196,17 +196,27 @@ fn check_binding(cell: &str, output: &str, limit: f64) {
 
 #[test]
 fn clkinvkapwr_1_max_capacitance_by_simulation() {
-    check_written("sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y");
+    check_written(CORNER, "sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y");
+}
+
+#[test]
+fn clkinvkapwr_1_max_capacitance_at_ss_by_simulation() {
+    check_written("ss_100C_1v60", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y");
+}
+
+#[test]
+fn clkinvkapwr_1_max_capacitance_at_ff_by_simulation() {
+    check_written("ff_n40C_1v95", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1", "Y");
 }
 
 #[test]
 fn clkbufkapwr_8_max_capacitance_by_simulation() {
-    check_written("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "X");
+    check_written(CORNER, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "X");
 }
 
 #[test]
 fn isobufsrc_2_max_capacitance_by_simulation() {
-    check_written("sky130_fd_sc_hd__lpflow_isobufsrc_2", "X");
+    check_written(CORNER, "sky130_fd_sc_hd__lpflow_isobufsrc_2", "X");
 }
 
 #[test]
@@ -310,5 +320,5 @@ fn missing_or_garbled_limits_fail() {
         assert!(error.contains(expected), "{error}");
     }
     assert!(limits(&liberty::parse(SMALL, "small.lib").unwrap(), "small.lib", "buf", "X").unwrap_err().contains("no cell buf"));
-    assert!(read_limits("sky130_fd_sc_hd__lpflow_nokit_1", "Y").is_err());
+    assert!(read_limits(CORNER, "sky130_fd_sc_hd__lpflow_nokit_1", "Y").is_err());
 }

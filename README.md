@@ -26,7 +26,7 @@ The tests, the CI sample (the same six cells and three corners) and the whole si
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run (`tilk histograms build/signoff/tilk build/histograms`). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
+`make histograms` redraws the histograms from the last sign-off run (`tilk histograms signoff/tilk.toml build/signoff/tilk build/histograms`). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`.
 
