@@ -31,7 +31,7 @@ write      src/content.rs,      the tables                                      
            src/writer.rs
 =========  ===================  =====================================================  ====================================
 
-src/characterize.rs holds the loop over corners that runs these steps. Every run also writes, through
+src/characterize.rs runs these steps for every corner, the corners at once (see Run time). Every run also writes, through
 src/records.rs, build/runs.csv (deck, points, transients run again with a longer stop, ngspice seconds),
 build/refined.csv (index points added to each arc and
 edge, and the places still flagged) and build/misses.csv (one row for each failed deck).
@@ -307,7 +307,7 @@ may be negative, where a slow input puts the output's crossing before the input'
 interpolated near zero, makes a ratio meaningless and an error of thousands of percent, which is why the ratios leave
 out entries under 5 ps and the histograms gather the largest errors in one bar.
 
-The figures below are from ``make check`` in the CI run of commit 805e676 (summary.csv and ratios.csv).
+The figures below are from ``make check`` in the CI run of commit 5691387 (summary.csv and ratios.csv).
 
 ==============  =======  ========  ================  ========================================
 corner          entries  median    quartiles         cell furthest from the kit (its median)
@@ -351,8 +351,11 @@ ff_n40C_1v95    inputiso0p_1   1.115 (1.032 to 1.327)  1.084 (0.946 to 1.250)  6
 The difference from the kit is therefore not a uniform shift of a corner, and no single factor for a corner would
 bring the tables together. The median ratio of every cell and class is largest at ss_100C_1v60, and isobufsrc_16's
 is the largest at every corner. The last column counts the entries under 5 ps, 123 of the 24,176 delay and
-transition pairs, most of them delays of isobufsrc_16 and isobufsrc_2 at slow inputs. The conditions under which the
-kit's tables were made are not known here, so the cause of the difference is not established.
+transition pairs, most of them delays of isobufsrc_16 and isobufsrc_2 at slow inputs. A probe on a 4 by 4 subset of the grids, recorded in
+Tilk architecture (section Releases), found that the kit's cell layouts, extracted with their parasitic capacitance, bring
+the medians of clkinvkapwr_1 and clkbufkapwr_8 from 10.6 to 25.7 percent down to 5.6 to 14.1 percent, so the
+parasitics that the plain netlist lacks are a likely part of the difference. The extracted netlists are not run here
+yet (own:extracted_netlists).
 
 Failure handling
 ----------------
@@ -390,10 +393,12 @@ Run time
 Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its
 number of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has
 run, its cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows,
-each of which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each through its base decks, two refinement
-passes and the places still flagged, and take their decks from the same set of worker slots, so that the workers that
-one corner leaves idle at the end of a stage run another corner's decks. Every corner has its own run folders
-(build/run/CORNER/workerN).
+each of which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each
+through its base decks, two refinement passes and the places still flagged, and take their decks from the same set of
+worker slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner has its own run folders
+(build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of clkinvkapwr_1 and
+clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once equal, line for
+line after the header, those of /tmp/b6 below, whose corners ran one after the other.
 
 The six cells at the three corners on this machine's 8 cores (``tilk characterize --workers 8 --corners
 tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --build /tmp/b6``, from the commit that adds the two corners):
@@ -437,8 +442,15 @@ against 47.0 s), and the step of one twentieth (see Decks). For the whole set, s
 10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with hand runs beside it), and
 all three corners 5610 s after them.
 
-CI characterises the same six cells at the same three corners on two cores (``taskset -c 0,1``). The whole of
-.ci/run on a clean clone of commit 805e676 took CI_TIME, CI_CHAR of it in the characterisation.
+CI characterises the same six cells at the same three corners on two cores. The whole of .ci/run on a clean clone
+of commit 5691387, the first with the corners at once, took 37 min 21 s on cores 2 and 3 (``taskset -c 2,3``), with
+3685 s of ngspice CPU time in the characterisation. A clean clone of commit 805e676, whose corners ran one after the
+other, took 49 min 47 s on cores 0 and 1, with 5009 s of ngspice CPU time, and the two runs shared the machine for
+the first 20 minutes of the later one. The characterisation is the same in both (the libraries, runs.csv's points
+and the kit comparison agree), so the difference in CPU time is the machine's, and the gain of running the corners
+at once was not measured apart from it. The plan shrinks the CI sample to a fixed subset once CI passes 45 minutes
+on two cores. The later run stayed under that and the earlier one passed it, so the margin depends on the machine's
+speed on the day.
 
 Releases
 --------

@@ -487,5 +487,6 @@ median equal to signoff's on a run of its own (9.4444 against 9.444594 percent).
    * - 12
      - CI on two cores might pass 45 minutes with three corners.
      - medium
-     - Measured: see the closing note of issue 4. The corners now run at once and share the workers, so that no core
-       waits at the end of a corner's stage.
+     - Measured: .ci/run took 49 min 47 s on two cores with the corners one after the other (commit 805e676) and
+       37 min 21 s with the corners at once on shared worker slots (commit 5691387), most of the difference being the
+       machine's speed (5009 s against 3685 s of ngspice CPU time for the same decks).
