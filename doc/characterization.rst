@@ -31,10 +31,10 @@ write      src/content.rs,      the tables                                      
            src/writer.rs
 =========  ===================  =====================================================  ====================================
 
-src/characterize.rs runs these steps for every corner, the corners at once (see Run time). Every run also writes, through
-src/records.rs, build/runs.csv (deck, points, transients run again with a longer stop, ngspice seconds),
-build/refined.csv (index points added to each arc and
-edge, and the places still flagged) and build/misses.csv (one row for each failed deck).
+src/characterize.rs runs these steps for every corner, the corners at once (see Run time). Every run also writes,
+through src/records.rs, build/runs.csv (deck, points, transients run again with a longer stop, ngspice seconds),
+build/refined.csv (index points added to each arc and edge, and the places still flagged) and build/misses.csv (one
+row for each failed deck).
 
 Cells and arcs
 --------------
@@ -121,11 +121,11 @@ the previous row. In the first row it is 1.5 times the previous load's output se
 scaled by the ratio of loads, because the settled tail scaled in the same way grows along the row (isobufsrc_2 SLEEP
 to X falling at ff_n40C_1v95 reached a 15.9 ns run at the last load of the first row, where 1 ns settles). The first
 tail is never under 20 ps, nor under a ninth of the time to the end of the input ramp, so that the last tenth of the
-run, where the supply current is judged, begins after the ramp. Run by hand from ``tilk decks``, that deck ran 103
-transients again for its 49 points without these two rules, most of them at slow inputs, 63 with the ninth alone and
-14 with both. The time at which the supplies
-settled cannot be read back, because the current of a voltage source rings from one time step to the next (by 60 uA
-against a mean of 5 nA at the end of isobufsrc_16's heaviest ss point). A refinement deck is given each point's
+run, where the supply current is judged, begins after the ramp. Written by ``tilk decks`` and run in ngspice outside
+Tilk, that deck ran 103 transients again for its 49 points without these two rules, most of them at slow inputs, 63
+with the ninth alone and 14 with both. The time at which the supplies settled cannot be read back, because the
+current of a voltage source rings from one time step to the next (by 60 uA against a mean of 5 nA at the end of
+isobufsrc_16's heaviest ss point). A refinement deck is given each point's
 first tail from the measured points around it (the longest of their output settling and of their whole runs), since
 its first point has no row above it.
 
@@ -134,14 +134,14 @@ load in the previous row, else that of the previous load, else (for a sweep's fi
 ss_100C_1v60, clkinvkapwr_1, isobufsrc_2 and isobufsrc_16 with one fiftieth took 1555 s of ngspice CPU time and with
 one twentieth 1251 s (both ``tilk characterize --workers 4`` at once), and no delay or transition at a kit index point
 moved by more than 0.15 percent, or 0.02 ps for a delay near zero. In the design review's run of clkinvkapwr_1,
-clkbufkapwr_8 and isobufsrc_2 at ff_n40C_1v95 the largest move was 0.25 percent, clkbufkapwr_8 A to X falling at
-53.1 ps and 1.242 pF (656.88 ps against 655.22 ps at one fiftieth and 655.11 ps at one five-hundredth). The output energies of 1 fJ or more moved by at most
-1.62 percent (-1.64 fJ for clkinvkapwr_1 falling at 10 ps and 32.8 fF), and the smaller ones by at most 0.042 fJ. The
-input pins' energies were not compared. A
-refinement deck is given the shortest transition of the measured points around each point. The input transition does
-not bound the step, because the PWL corners are breakpoints and the ramp between them is straight. Each settled point
-writes its waveform with ``wrdata`` and echoes ``tilk point K settled S stop T tries N``, N being the runs past the
-first, which build/runs.csv adds up for each deck as ``reruns``.
+clkbufkapwr_8 and isobufsrc_2 at ff_n40C_1v95 the largest move was 0.25 percent, clkbufkapwr_8 A to X falling at 53.1
+ps and 1.242 pF (656.88 ps against 655.22 ps at one fiftieth and 655.11 ps at one five-hundredth). The output energies
+of 1 fJ or more moved by at most 1.62 percent (-1.64 fJ for clkinvkapwr_1 falling at 10 ps and 32.8 fF), and the
+smaller ones by at most 0.042 fJ. The input pins' energies were not compared. A refinement deck is given the shortest
+transition of the measured points around each point. The input transition does not bound the step, because the PWL
+corners are breakpoints and the ramp between them is straight. Each settled point writes its waveform with ``wrdata``
+and echoes ``tilk point K settled S stop T tries N``, N being the runs past the first, which build/runs.csv adds up
+for each deck as ``reruns``.
 
 decks/capacitance.sp drives one input up and, 2 ns later, down again, with the side state of its first arc and the
 output loaded with the smallest index load. Its input transition is the kit index point nearest 50 ps.
@@ -349,13 +349,13 @@ ff_n40C_1v95    inputiso0p_1   1.115 (1.032 to 1.327)  1.084 (0.946 to 1.250)  6
 ==============  =============  ======================  ======================  ==========
 
 The difference from the kit is therefore not a uniform shift of a corner, and no single factor for a corner would
-bring the tables together. The median ratio of every cell and class is largest at ss_100C_1v60, and isobufsrc_16's
-is the largest at every corner. The last column counts the entries under 5 ps, 123 of the 24,176 delay and
-transition pairs, most of them delays of isobufsrc_16 and isobufsrc_2 at slow inputs. A probe on a 4 by 4 subset of the grids, recorded in
-Tilk architecture (section Releases), found that the kit's cell layouts, extracted with their parasitic capacitance, bring
-the medians of clkinvkapwr_1 and clkbufkapwr_8 from 10.6 to 25.7 percent down to 5.6 to 14.1 percent, so the
-parasitics that the plain netlist lacks are a likely part of the difference. The extracted netlists are not run here
-yet (own:extracted_netlists).
+bring the tables together. The median ratio of every cell and class is largest at ss_100C_1v60, and isobufsrc_16's is
+the largest at every corner. The last column counts the entries under 5 ps, 123 of the 24,176 delay and transition
+pairs, most of them delays of isobufsrc_16 and isobufsrc_2 at slow inputs. A probe on a 4 by 4 subset of the grids,
+recorded in Tilk architecture (section Releases), found that the kit's cell layouts, extracted with their parasitic
+capacitance, bring the medians of clkinvkapwr_1 and clkbufkapwr_8 from 10.6 to 25.7 percent down to 5.6 to 14.1
+percent, so the parasitics that the plain netlist lacks are a likely part of the difference. The extracted netlists
+are not run here yet (own:extracted_netlists).
 
 Failure handling
 ----------------
@@ -390,15 +390,15 @@ signoff's rebuilt check, so a run that loses one of these ends SIGNOFF FAIL even
 Run time
 --------
 
-Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its
-number of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has
-run, its cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows,
-each of which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each
-through its base decks, two refinement passes and the places still flagged, and take their decks from the same set of
-worker slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner has its own run folders
-(build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of clkinvkapwr_1 and
-clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once equal, line for
-line after the header, those of /tmp/b6 below, whose corners ran one after the other.
+Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its number
+of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has run, its
+cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows, each of
+which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each through its
+base decks, two refinement passes and the places still flagged, and take their decks from the same set of worker
+slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner
+has its own run folders (build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of
+clkinvkapwr_1 and clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once
+equal, line for line after the header, those of /tmp/b6 below, whose corners ran one after the other.
 
 The six cells at the three corners on this machine's 8 cores (``tilk characterize --workers 8 --corners
 tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --build /tmp/b6``, from the commit that adds the two corners):
@@ -434,13 +434,13 @@ the base decks at every corner (at ss_100C_1v60 the base decks hold 1132 points 
 because a new index point adds a whole row or column.
 
 The per-point speed of this virtual machine changes from run to run by up to a factor of two, so figures from
-different runs compare only roughly. Three changes were each measured by hand on decks from ``tilk decks`` against the
-earlier form: parallel fingers merged into one instance (isobufsrc_16 A to X falling at ss_100C_1v60, 4 of its rows,
-42 s of CPU time against 365 s, the same 82070 time points), the first tail taken from the row above and kept past
-the input ramp (isobufsrc_2 at tt_025C_1v80, A to X falling 20.8 s against 37.2 s and SLEEP to X falling 23.6 s
-against 47.0 s), and the step of one twentieth (see Decks). For the whole set, ss_100C_1v60 and ff_n40C_1v95 took
-10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with hand runs beside it), and
-all three corners 5610 s after them.
+different runs compare only roughly. Three changes were each measured on decks written by ``tilk decks`` and run in
+ngspice outside Tilk, against the earlier form: parallel fingers merged into one instance (isobufsrc_16 A to X falling
+at ss_100C_1v60, 4 of its rows, 42 s of CPU time against 365 s, the same 82070 time points), the first tail taken from
+the row above and kept past the input ramp (isobufsrc_2 at tt_025C_1v80, A to X falling 20.8 s against 37.2 s and
+SLEEP to X falling 23.6 s against 47.0 s), and the step of one twentieth (see Decks). For the whole set, ss_100C_1v60
+and ff_n40C_1v95 took 10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with single
+decks running beside it), and all three corners 5610 s after them.
 
 CI characterises the same six cells at the same three corners on two cores. The whole of .ci/run on a clean clone
 of commit 5691387, the first with the corners at once, took 37 min 21 s on cores 2 and 3 (``taskset -c 2,3``), with
