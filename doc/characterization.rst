@@ -398,10 +398,10 @@ base decks, two refinement passes and the places still flagged, and take their d
 slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner
 has its own run folders (build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of
 clkinvkapwr_1 and clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once
-equal, line for line after the header, those of /tmp/b6 below, whose corners ran one after the other.
+equal, line for line after the header, those of the run below, whose corners ran one after the other.
 
 The six cells at the three corners on this machine's 8 cores (``tilk characterize --workers 8 --corners
-tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --build /tmp/b6``, from the commit that adds the two corners):
+tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95`` with a build folder of its own, from the commit that adds the two corners):
 
 =============  ==============  ==========  ======  ==============  ==============
 cell           corner          points      reruns  deck time (s)   s a point

@@ -63,141 +63,139 @@ pub fn characterize(options: &Options) -> Result<Outcome> {
 
 fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &ngspice::Slots) -> Result<Outcome> {
     let mut outcome = Outcome::default();
-    {
-        let corner_name = &setting.corner.name;
-        let time = setting.kit.header.time_unit;
-        let bound = refine::bound(time);
-        let mut lost: BTreeMap<usize, Vec<Miss>> = BTreeMap::new();
-        let mut measures: Vec<content::Measures> = (0..setting.cells.len()).map(|_| content::Measures::default()).collect();
+    let corner_name = &setting.corner.name;
+    let time = setting.kit.header.time_unit;
+    let bound = refine::bound(time);
+    let mut lost: BTreeMap<usize, Vec<Miss>> = BTreeMap::new();
+    let mut measures: Vec<content::Measures> = (0..setting.cells.len()).map(|_| content::Measures::default()).collect();
 
-        // base grids
-        let mut surfaces = Vec::new();
-        for (cell, arcs) in setting.arcs.iter().enumerate() {
-            for (arc, found) in arcs.iter().enumerate() {
-                for output_rising in [true, false] {
-                    surfaces.push(Surface::new(cell, arc, output_rising, plan::grid(setting, cell, found, output_rising)?, found.states.len()));
-                }
+    // base grids
+    let mut surfaces = Vec::new();
+    for (cell, arcs) in setting.arcs.iter().enumerate() {
+        for (arc, found) in arcs.iter().enumerate() {
+            for output_rising in [true, false] {
+                surfaces.push(Surface::new(cell, arc, output_rising, plan::grid(setting, cell, found, output_rising)?, found.states.len()));
             }
         }
-        let results = run_work(options, setting, templates, slots, plan::plan(setting)?, "base", &mut outcome)?;
-        for (item, measured) in settle(setting, results, &mut lost)? {
-            match (item, measured) {
-                (Work::Sweep(sweep), Measured::Sweep(points, energies)) => refine::merge(&mut surfaces, &sweep, &points, &energies),
-                (Work::Capacitance(found), Measured::Capacitance { rise, fall }) => {
-                    let unit = setting.kit.header.capacitance_unit;
-                    measures[found.cell].capacitance.insert(found.pin, (rise / unit, fall / unit));
-                }
-                (Work::Leakage(found), Measured::Leakage(powers)) => {
-                    measures[found.cell].leakage = found.states.into_iter().zip(powers).collect();
-                }
-                (Work::InputPower(found), Measured::InputPower(energies)) => measures[found.cell].input_power.push((found, energies)),
-                _ => unreachable!("a deck measures what it was planned for"),
+    }
+    let results = run_work(options, setting, templates, slots, plan::plan(setting)?, "base", &mut outcome)?;
+    for (item, measured) in settle(setting, results, &mut lost)? {
+        match (item, measured) {
+            (Work::Sweep(sweep), Measured::Sweep(points, energies)) => refine::merge(&mut surfaces, &sweep, &points, &energies),
+            (Work::Capacitance(found), Measured::Capacitance { rise, fall }) => {
+                let unit = setting.kit.header.capacitance_unit;
+                measures[found.cell].capacitance.insert(found.pin, (rise / unit, fall / unit));
             }
+            (Work::Leakage(found), Measured::Leakage(powers)) => {
+                measures[found.cell].leakage = found.states.into_iter().zip(powers).collect();
+            }
+            (Work::InputPower(found), Measured::InputPower(energies)) => measures[found.cell].input_power.push((found, energies)),
+            _ => unreachable!("a deck measures what it was planned for"),
         }
+    }
 
-        // refinement passes
-        let ramp_per_slew = driver_shape(&setting.kit.header, true)?.last().unwrap().0;
-        for pass in 1..=refine::PASSES {
-            let mut work = Vec::new();
-            let mut asked = Vec::new();
-            for (index, surface) in surfaces.iter().enumerate() {
-                if lost.contains_key(&surface.cell) {
-                    continue;
-                }
-                if let Some((question, sweeps)) = surface.ask(index, bound, time, ramp_per_slew)? {
-                    asked.push(question);
-                    work.extend(sweeps);
-                }
-            }
-            if work.is_empty() {
-                break;
-            }
-            let results = run_work(options, setting, templates, slots, work, &format!("refine{pass}"), &mut outcome)?;
-            for (item, measured) in settle(setting, results, &mut lost)? {
-                let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("refinement runs sweeps") };
-                refine::merge(&mut surfaces, &sweep, &points, &energies);
-            }
-            for question in &asked {
-                let surface = &mut surfaces[question.surface];
-                if !lost.contains_key(&surface.cell) {
-                    surface.keep(question, bound, time)?;
-                }
-            }
-        }
-
-        // places still flagged after the last pass, simulated and judged against the specification's bound
-        let mut places = vec![Vec::new(); surfaces.len()];
+    // refinement passes
+    let ramp_per_slew = driver_shape(&setting.kit.header, true)?.last().unwrap().0;
+    for pass in 1..=refine::PASSES {
         let mut work = Vec::new();
-        for (index, surface) in surfaces.iter().enumerate() {
-            if !lost.contains_key(&surface.cell) {
-                places[index] = surface.unresolved(bound, time)?;
-                if !places[index].is_empty() {
-                    work.extend(surface.place_sweeps(&places[index], time, ramp_per_slew));
-                }
-            }
-        }
-        if !work.is_empty() {
-            let results = run_work(options, setting, templates, slots, work, "unresolved", &mut outcome)?;
-            for (item, measured) in settle(setting, results, &mut lost)? {
-                let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
-                refine::merge(&mut surfaces, &sweep, &points, &energies);
-            }
-        }
-        let mut left_out: BTreeSet<(usize, usize)> = BTreeSet::new();
+        let mut asked = Vec::new();
         for (index, surface) in surfaces.iter().enumerate() {
             if lost.contains_key(&surface.cell) {
                 continue;
             }
-            let arc = &setting.arcs[surface.cell][surface.arc];
-            let (delay, transition) = surface.tables(time)?;
-            let (first, second) = refine::flagged(&[&delay, &transition], bound);
-            let worst = surface.judge(&places[index], time)?;
-            if worst.as_ref().is_some_and(|worst| worst.missed()) {
-                left_out.insert((surface.cell, surface.arc));
+            if let Some((question, sweeps)) = surface.ask(index, bound, time, ramp_per_slew)? {
+                asked.push(question);
+                work.extend(sweeps);
             }
-            outcome.refined.push(Refined {
-                cell: setting.cells[surface.cell].name.clone(),
-                corner: corner_name.clone(),
-                arc: format!("{} to {} {}", arc.related_pin, arc.pin, if surface.output_rising { "rise" } else { "fall" }),
-                slews: surface.slews.len() - surface.kit_slews.len(),
-                loads: surface.loads.len() - surface.kit_loads.len(),
-                flagged: first.len() + second.len(),
-                places: places[index].len(),
-                worst,
-            });
         }
+        if work.is_empty() {
+            break;
+        }
+        let results = run_work(options, setting, templates, slots, work, &format!("refine{pass}"), &mut outcome)?;
+        for (item, measured) in settle(setting, results, &mut lost)? {
+            let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("refinement runs sweeps") };
+            refine::merge(&mut surfaces, &sweep, &points, &energies);
+        }
+        for question in &asked {
+            let surface = &mut surfaces[question.surface];
+            if !lost.contains_key(&surface.cell) {
+                surface.keep(question, bound, time)?;
+            }
+        }
+    }
 
-        // libraries
-        let folder = options.build.join("liberty").join(corner_name);
-        fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
-        for (index, cell) in setting.cells.iter().enumerate() {
-            let path = folder.join(format!("{}.lib", cell.name));
-            if let Some(misses) = lost.remove(&index) {
+    // places still flagged after the last pass, simulated and judged against the specification's bound
+    let mut places = vec![Vec::new(); surfaces.len()];
+    let mut work = Vec::new();
+    for (index, surface) in surfaces.iter().enumerate() {
+        if !lost.contains_key(&surface.cell) {
+            places[index] = surface.unresolved(bound, time)?;
+            if !places[index].is_empty() {
+                work.extend(surface.place_sweeps(&places[index], time, ramp_per_slew));
+            }
+        }
+    }
+    if !work.is_empty() {
+        let results = run_work(options, setting, templates, slots, work, "unresolved", &mut outcome)?;
+        for (item, measured) in settle(setting, results, &mut lost)? {
+            let (Work::Sweep(sweep), Measured::Sweep(points, energies)) = (item, measured) else { unreachable!("unresolved places run sweeps") };
+            refine::merge(&mut surfaces, &sweep, &points, &energies);
+        }
+    }
+    let mut left_out: BTreeSet<(usize, usize)> = BTreeSet::new();
+    for (index, surface) in surfaces.iter().enumerate() {
+        if lost.contains_key(&surface.cell) {
+            continue;
+        }
+        let arc = &setting.arcs[surface.cell][surface.arc];
+        let (delay, transition) = surface.tables(time)?;
+        let (first, second) = refine::flagged(&[&delay, &transition], bound);
+        let worst = surface.judge(&places[index], time)?;
+        if worst.as_ref().is_some_and(|worst| worst.missed()) {
+            left_out.insert((surface.cell, surface.arc));
+        }
+        outcome.refined.push(Refined {
+            cell: setting.cells[surface.cell].name.clone(),
+            corner: corner_name.clone(),
+            arc: format!("{} to {} {}", arc.related_pin, arc.pin, if surface.output_rising { "rise" } else { "fall" }),
+            slews: surface.slews.len() - surface.kit_slews.len(),
+            loads: surface.loads.len() - surface.kit_loads.len(),
+            flagged: first.len() + second.len(),
+            places: places[index].len(),
+            worst,
+        });
+    }
+
+    // libraries
+    let folder = options.build.join("liberty").join(corner_name);
+    fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+    for (index, cell) in setting.cells.iter().enumerate() {
+        let path = folder.join(format!("{}.lib", cell.name));
+        if let Some(misses) = lost.remove(&index) {
+            let _ = fs::remove_file(&path);
+            outcome.misses.extend(misses);
+            continue;
+        }
+        let mine: Vec<&Surface> = surfaces.iter().filter(|surface| surface.cell == index).collect();
+        let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
+        match content::assemble(setting, index, &mine, &measures[index], &dropped) {
+            Ok(content) => {
+                let text = writer::library(&setting.kit.header, &content, &command_line(options));
+                fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
+                outcome.written.push(path);
+            }
+            Err(Error::Run(text)) => {
                 let _ = fs::remove_file(&path);
-                outcome.misses.extend(misses);
-                continue;
+                outcome.misses.push(Miss {
+                    cell: cell.name.clone(),
+                    corner: corner_name.clone(),
+                    arc: String::new(),
+                    point: String::new(),
+                    deck: String::new(),
+                    message: text,
+                });
             }
-            let mine: Vec<&Surface> = surfaces.iter().filter(|surface| surface.cell == index).collect();
-            let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
-            match content::assemble(setting, index, &mine, &measures[index], &dropped) {
-                Ok(content) => {
-                    let text = writer::library(&setting.kit.header, &content, &command_line(options));
-                    fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
-                    outcome.written.push(path);
-                }
-                Err(Error::Run(text)) => {
-                    let _ = fs::remove_file(&path);
-                    outcome.misses.push(Miss {
-                        cell: cell.name.clone(),
-                        corner: corner_name.clone(),
-                        arc: String::new(),
-                        point: String::new(),
-                        deck: String::new(),
-                        message: text,
-                    });
-                }
-                Err(error) => return Err(error),
-            }
+            Err(error) => return Err(error),
         }
     }
     Ok(outcome)

@@ -334,7 +334,7 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
             templates.input_power.fill(&values)?
         }
     };
-    Ok(Deck { name, text, files: vec![(netlist_file, setting.subcircuits[cell_index].simulated())] })
+    Ok(Deck { name, text, files: vec![(netlist_file, setting.subcircuits[cell_index].simulated.clone())] })
 }
 
 

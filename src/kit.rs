@@ -32,47 +32,49 @@ pub struct Subcircuit {
     pub name: String,
     pub ports: Vec<String>,
     pub text: String,
+    // the text that the decks include
+    pub simulated: String,
 }
 
 impl Subcircuit {
     // device and instance lines as simulated, a first guess at what a point of this cell costs
     pub fn devices(&self) -> usize {
-        self.simulated().lines().filter(|line| line.trim_start().starts_with(['x', 'X', 'm', 'M'])).count()
+        self.simulated.lines().filter(|line| line.trim_start().starts_with(['x', 'X', 'm', 'M'])).count()
     }
+}
 
-    // the kit's drive fingers are separate instances on the same nets and ngspice evaluates each of them, so
-    // instances whose terminals (in order), model and parameters all agree are written once with m
-    // (isobufsrc_16 goes from 72 instances to 12)
-    pub fn simulated(&self) -> String {
-        let mut kept: Vec<(String, Vec<String>, usize)> = Vec::new();
-        let mut out = Vec::new();
-        for line in self.text.lines() {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            let instance = words.first().is_some_and(|word| word.starts_with(['x', 'X']))
-                && words.len() >= 6
-                && !words.iter().any(|word| {
-                    let word = word.to_ascii_lowercase();
-                    ["m", "mult"].iter().any(|key| word == *key || word.starts_with(&format!("{key}=")))
-                });
-            if !instance {
-                if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
-                    for (name, rest, count) in kept.drain(..) {
-                        out.push(if count == 1 { format!("{name} {}", rest.join(" ")) } else { format!("{name} {} m={count}", rest.join(" ")) });
-                    }
+// the kit's drive fingers are separate instances on the same nets and ngspice evaluates each of them, so instances
+// whose terminals (in order), model and parameters all agree are written once with m (isobufsrc_16 goes from 72
+// instances to 12)
+fn merged(text: &str) -> String {
+    let mut kept: Vec<(String, Vec<String>, usize)> = Vec::new();
+    let mut out = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let instance = words.first().is_some_and(|word| word.starts_with(['x', 'X']))
+            && words.len() >= 6
+            && !words.iter().any(|word| {
+                let word = word.to_ascii_lowercase();
+                ["m", "mult"].iter().any(|key| word == *key || word.starts_with(&format!("{key}=")))
+            });
+        if !instance {
+            if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
+                for (name, rest, count) in kept.drain(..) {
+                    out.push(if count == 1 { format!("{name} {}", rest.join(" ")) } else { format!("{name} {} m={count}", rest.join(" ")) });
                 }
-                out.push(line.to_string());
-                continue;
             }
-            let rest: Vec<String> = words[1..].iter().map(|word| word.to_string()).collect();
-            match kept.iter_mut().find(|(_, other, _)| *other == rest) {
-                Some((_, _, count)) => *count += 1,
-                None => kept.push((words[0].to_string(), rest, 1)),
-            }
+            out.push(line.to_string());
+            continue;
         }
-        let mut text = out.join("\n");
-        text.push('\n');
-        text
+        let rest: Vec<String> = words[1..].iter().map(|word| word.to_string()).collect();
+        match kept.iter_mut().find(|(_, other, _)| *other == rest) {
+            Some((_, _, count)) => *count += 1,
+            None => kept.push((words[0].to_string(), rest, 1)),
+        }
     }
+    let mut text = out.join("\n");
+    text.push('\n');
+    text
 }
 
 pub fn subcircuit(netlist: &str, file: &str, cell: &str) -> Result<Subcircuit> {
@@ -96,7 +98,8 @@ pub fn subcircuit(netlist: &str, file: &str, cell: &str) -> Result<Subcircuit> {
         if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".ends")) {
             let mut text = lines.join("\n");
             text.push('\n');
-            return Ok(Subcircuit { name: cell.to_string(), ports, text });
+            let simulated = merged(&text);
+            return Ok(Subcircuit { name: cell.to_string(), ports, text, simulated });
         }
     }
     if inside {
@@ -129,7 +132,7 @@ mod tests {
     fn parallel_fingers_are_written_once_with_m() {
         let text = ".subckt buf A X VGND VPWR\nX0 X N VGND VGND n w=1 l=1\nX1 N A VPWR VPWR p w=1 l=1\nX2 X N VGND VGND n w=1 l=1\nX3 VGND N X VGND n w=1 l=1\nX4 X N VGND VGND n w=2 l=1\nX5 X N VGND VGND n w=1 l=1 m=2\nX6 X N VGND VGND n w=1 l=1\n.ends\n";
         let found = subcircuit(text, "n.spice", "buf").unwrap();
-        let simulated = found.simulated();
+        let simulated = &found.simulated;
         let lines: Vec<&str> = simulated.lines().collect();
         assert_eq!(lines[0], ".subckt buf A X VGND VPWR");
         assert_eq!(lines[1], "X5 X N VGND VGND n w=1 l=1 m=2");
@@ -142,8 +145,8 @@ mod tests {
     #[test]
     fn a_multiplier_written_with_spaces_stays_apart() {
         let text = ".subckt buf A X VGND\nX0 X A VGND VGND n w=1 l=1 m = 2\nX1 X A VGND VGND n w=1 l=1 m = 2\nX2 X A VGND VGND n w=1 l=1 mult =2\n.ends\n";
-        let simulated = subcircuit(text, "n.spice", "buf").unwrap().simulated();
-        assert_eq!(simulated, text.replace("\\n", "\n"));
+        let simulated = subcircuit(text, "n.spice", "buf").unwrap().simulated;
+        assert_eq!(simulated, text);
     }
 
     #[test]

@@ -49,7 +49,8 @@ pub fn read(config: &Path, signoff: &Path) -> Result<Read> {
     let config_text = std::fs::read_to_string(config).or_else(|error| setup(format!("{}: {error}", config.display())))?;
     let configured = configured_corners(&config_text, &config.display().to_string())?;
     let report_path = signoff.join("report.json");
-    let report = std::fs::read_to_string(&report_path).or_else(|error| setup(format!("{}: {error}", report_path.display())))?;
+    let text = std::fs::read_to_string(&report_path).or_else(|error| setup(format!("{}: {error}", report_path.display())))?;
+    let report = reference::Report::parse(&text, &report_path.display().to_string())?;
     let models = signoff.join("models");
     let mut corners = Vec::new();
     let mut not_compared = Vec::new();
@@ -60,13 +61,13 @@ pub fn read(config: &Path, signoff: &Path) -> Result<Read> {
             continue;
         }
         let entries = reference::read(&path)?;
-        let reported_pct = reference::reported_median(&report, &report_path.display().to_string(), &name)?;
+        let reported_pct = report.median(&name)?;
         corners.push(Corner { name, entries, reported_pct });
     }
     if corners.is_empty() {
         return setup(format!("{} names no corner with a lib", config.display()));
     }
-    let arcs = reference::arc_items(&report, &report_path.display().to_string())?;
+    let arcs = reference::arc_items(&report)?;
     Ok(Read { comparison: Comparison { corners, arcs }, not_compared })
 }
 
@@ -102,25 +103,12 @@ pub fn write(comparison: &Comparison, out: &Path) -> Result<String> {
             }
             let title = format!("{} {label}: {} entries against the kit", corner.name, chosen.len());
             histogram::write(&out.join(format!("{}_{label}.svg", corner.name)), &title, &errors, spread.median, BIN_PCT, CEILING_PCT)?;
-            let _ = writeln!(
-                summary,
-                "{},{label},{},{:.4},{:.4},{:.4},{worst},{:.4}",
-                corner.name,
-                spread.count,
-                spread.median,
-                spread.lower_quartile,
-                spread.upper_quartile,
-                100.0 * worst_pct
-            );
+            let (name, count, median, low, high, furthest) =
+                (&corner.name, spread.count, spread.median, spread.lower_quartile, spread.upper_quartile, 100.0 * worst_pct);
+            let _ = writeln!(summary, "{name},{label},{count},{median:.4},{low:.4},{high:.4},{worst},{furthest:.4}");
             let _ = writeln!(
                 shown,
-                "{:14} {label:10} {:5} entries, median {:6.2} percent (quartiles {:.2} to {:.2}), furthest {worst} at {:.2}",
-                corner.name,
-                spread.count,
-                spread.median,
-                spread.lower_quartile,
-                spread.upper_quartile,
-                100.0 * worst_pct
+                "{name:14} {label:10} {count:5} entries, median {median:6.2} percent (quartiles {low:.2} to {high:.2}), furthest {worst} at {furthest:.2}"
             );
         }
         for ((cell, class), found) in reference::ratios(&corner.entries) {

@@ -105,15 +105,23 @@ fn fields(line: &str) -> Option<Vec<String>> {
 
 // numpy's median and linear quantile, on a copy
 pub fn quantile(values: &[f64], share: f64) -> Option<f64> {
+    sorted(values).map(|sorted| quantile_of_sorted(&sorted, share))
+}
+
+fn sorted(values: &[f64]) -> Option<Vec<f64>> {
     if values.is_empty() || values.iter().any(|value| value.is_nan()) {
         return None;
     }
     let mut sorted = values.to_vec();
     sorted.sort_by(|a, b| a.total_cmp(b));
+    Some(sorted)
+}
+
+fn quantile_of_sorted(sorted: &[f64], share: f64) -> f64 {
     let place = share * (sorted.len() - 1) as f64;
     let low = place.floor() as usize;
     let high = place.ceil() as usize;
-    Some(sorted[low] + (sorted[high] - sorted[low]) * (place - low as f64))
+    sorted[low] + (sorted[high] - sorted[low]) * (place - low as f64)
 }
 
 pub fn median(values: &[f64]) -> Option<f64> {
@@ -131,13 +139,14 @@ pub struct Spread {
 }
 
 pub fn spread(values: &[f64]) -> Option<Spread> {
+    let sorted = sorted(values)?;
     Some(Spread {
         count: values.len(),
-        median: median(values)?,
-        lower_quartile: quantile(values, 0.25)?,
-        upper_quartile: quantile(values, 0.75)?,
-        least: quantile(values, 0.0)?,
-        greatest: quantile(values, 1.0)?,
+        median: quantile_of_sorted(&sorted, 0.5),
+        lower_quartile: quantile_of_sorted(&sorted, 0.25),
+        upper_quartile: quantile_of_sorted(&sorted, 0.75),
+        least: sorted[0],
+        greatest: sorted[sorted.len() - 1],
     })
 }
 
@@ -185,12 +194,24 @@ pub fn ratios(entries: &[Entry]) -> BTreeMap<(String, Class), Ratios> {
     by_cell.into_iter().map(|(key, (values, left_out))| (key, Ratios { spread: spread(&values), left_out })).collect()
 }
 
-// signoff's figure kit_median_error_CORNER_plain_pct from report.json
-pub fn reported_median(report: &str, name: &str, corner: &str) -> Result<f64> {
-    let value: serde_json::Value = serde_json::from_str(report).or_else(|error| setup(format!("{name}: {error}")))?;
-    let key = format!("kit_median_error_{corner}_plain_pct");
-    let found = value.get("figures").and_then(|figures| figures.get(&key)).and_then(serde_json::Value::as_f64);
-    found.ok_or_else(|| crate::error::Error::Setup(format!("{name} has no figure {key}")))
+// signoff's report.json, read once
+pub struct Report {
+    name: String,
+    value: serde_json::Value,
+}
+
+impl Report {
+    pub fn parse(text: &str, name: &str) -> Result<Report> {
+        let value = serde_json::from_str(text).or_else(|error| setup(format!("{name}: {error}")))?;
+        Ok(Report { name: name.to_string(), value })
+    }
+
+    // the figure kit_median_error_CORNER_plain_pct
+    pub fn median(&self, corner: &str) -> Result<f64> {
+        let key = format!("kit_median_error_{corner}_plain_pct");
+        let found = self.value.get("figures").and_then(|figures| figures.get(&key)).and_then(serde_json::Value::as_f64);
+        found.ok_or_else(|| crate::error::Error::Setup(format!("{} has no figure {key}", self.name)))
+    }
 }
 
 // one delay or slew item of signoff's arcs check
@@ -210,9 +231,9 @@ impl ArcItem {
 }
 
 // the delay and slew items of report.json, each against the end of ngspice's span nearest the table
-pub fn arc_items(report: &str, name: &str) -> Result<Vec<ArcItem>> {
-    let value: serde_json::Value = serde_json::from_str(report).or_else(|error| setup(format!("{name}: {error}")))?;
-    let Some(items) = value.pointer("/checks/arcs/items").and_then(serde_json::Value::as_array) else {
+pub fn arc_items(report: &Report) -> Result<Vec<ArcItem>> {
+    let name = &report.name;
+    let Some(items) = report.value.pointer("/checks/arcs/items").and_then(serde_json::Value::as_array) else {
         return setup(format!("{name} has no items of the arcs check"));
     };
     let mut found = Vec::new();
@@ -356,7 +377,7 @@ mod tests {
         let other = r#"{"name": "inv/tt/energy/Y", "status": "pass"}"#;
         for list in [format!("{near}, {other}, {far}"), format!("{far}, {near}, {other}")] {
             let report = format!(r#"{{"checks": {{"arcs": {{"items": [{list}]}}}}}}"#);
-            let items = arc_items(&report, "report.json").unwrap();
+            let items = arc_items(&Report::parse(&report, "report.json").unwrap()).unwrap();
             assert_eq!(items.len(), 2);
             let worst = &worst_arcs(&items)[&("tt".to_string(), "inv".to_string())];
             assert_eq!(worst.name, "slew/A-Y/fall");
@@ -364,23 +385,24 @@ mod tests {
             assert!((worst.error() - (95.0 / 96.0 - 1.0)).abs() < 1e-12);
         }
         let inside = format!(r#"{{"checks": {{"arcs": {{"items": [{}]}}}}}}"#, item("delay/A-Y/rise", 98.0, 96.0, 100.0));
-        assert_eq!(arc_items(&inside, "report.json").unwrap()[0].error(), 0.0);
+        assert_eq!(arc_items(&Report::parse(&inside, "report.json").unwrap()).unwrap()[0].error(), 0.0);
     }
 
     #[test]
     fn garbled_arc_items_fail() {
         let no_span = r#"{"checks": {"arcs": {"items": [{"name": "inv/tt/delay/A-Y/rise", "table_ps": 10}]}}}"#;
-        assert!(arc_items(no_span, "report.json").is_err());
-        assert!(arc_items(r#"{"checks": {}}"#, "report.json").is_err());
+        assert!(arc_items(&Report::parse(no_span, "report.json").unwrap()).is_err());
+        assert!(arc_items(&Report::parse(r#"{"checks": {}}"#, "report.json").unwrap()).is_err());
         let none = r#"{"checks": {"arcs": {"items": [{"name": "inv/tt/energy/Y"}]}}}"#;
-        assert!(arc_items(none, "report.json").unwrap_err().to_string().contains("no delay or slew"));
+        assert!(arc_items(&Report::parse(none, "report.json").unwrap()).unwrap_err().to_string().contains("no delay or slew"));
     }
 
     #[test]
     fn reported_median_is_read_or_refused() {
         let report = r#"{"figures": {"kit_median_error_tt_025C_1v80_plain_pct": 16.58}}"#;
-        assert_eq!(reported_median(report, "report.json", "tt_025C_1v80").unwrap(), 16.58);
-        assert!(reported_median(report, "report.json", "ss_100C_1v60").is_err());
-        assert!(reported_median("{\"figures\": ", "report.json", "tt_025C_1v80").is_err());
+        let report = Report::parse(report, "report.json").unwrap();
+        assert_eq!(report.median("tt_025C_1v80").unwrap(), 16.58);
+        assert!(report.median("ss_100C_1v60").is_err());
+        assert!(Report::parse("{\"figures\": ", "report.json").is_err());
     }
 }

@@ -54,7 +54,7 @@ fn merged_fingers_give_the_kit_netlist_solution() {
     let cell = tied_subcircuit(CELL, &TIED, "isobufsrc_16.sp");
     assert_eq!((cell.text.lines().filter(|line| line.starts_with('X')).count(), cell.devices()), (72, 12));
     let kit = simulate("kit", cell.text.clone());
-    let merged = simulate("merged", cell.simulated());
+    let merged = simulate("merged", cell.simulated.clone());
     for name in NAMES {
         let (one, other) = (kit[name], merged[name]);
         let gap = (one - other).abs() / one.abs().max(f64::MIN_POSITIVE);
