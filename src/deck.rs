@@ -18,6 +18,9 @@ pub const TRIES: u32 = 10;
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
 // first time after the ramp of an input power edge, doubled until the supplies settle
 pub const INPUT_POWER_WINDOW: f64 = 2e-9;
+// mean supply current over the last tenth of a run, as a share of its peak, at which a run has drawn its energy; the
+// decks stop at half of it, so that their mean and the measured one never disagree at the limit
+pub const SETTLED_SHARE: f64 = 1e-2;
 // driver waveform rows may differ in shape by this much, relative to 1 + the normalised time
 pub const SHAPE_TOLERANCE: f64 = 1e-3;
 
@@ -250,7 +253,7 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
             values.insert("near", format!("{}", if sweep.output_rising { 0.98 * corner.vdd } else { 0.02 * corner.vdd }));
             values.insert("probes", format!("v({}) v({output}) i(vload) i(vin) {}", node(&arc.related_pin), supply_probes(cell).join(" ")));
             values.insert("total", supply_probes(cell).join(" + "));
-            values.insert("share", format!("{:e}", crate::power::SETTLED_SHARE / 2.0));
+            values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
             templates.sweep.fill(&values)?
         }
         Work::Capacitance(capacitance) => {
@@ -329,7 +332,7 @@ pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Dec
             values.insert("window", number(INPUT_POWER_WINDOW));
             values.insert("tries", TRIES.to_string());
             values.insert("total", supply_probes(cell).join(" + "));
-            values.insert("share", format!("{:e}", crate::power::SETTLED_SHARE / 2.0));
+            values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
             values.insert("probes", format!("v({}) v({}) {}", node(&power.pin), node(&power.output), supply_probes(cell).join(" ")));
             templates.input_power.fill(&values)?
         }

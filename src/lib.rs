@@ -20,4 +20,5 @@ pub mod records;
 pub mod reference;
 pub mod refine;
 pub mod table;
+pub mod waveform;
 pub mod writer;

@@ -2,11 +2,9 @@ use std::path::Path;
 
 use crate::error::{run, Error, Result};
 use crate::function::SideState;
-use crate::measure::{edge, Thresholds, Waveform};
+use crate::deck::SETTLED_SHARE;
+use crate::waveform::{edge, Thresholds, Waveform};
 
-// mean supply current over the last tenth of a run, as a share of its peak, at which a run has drawn its energy; the
-// decks stop at half of it, so that their mean and this one never disagree at the limit
-pub const SETTLED_SHARE: f64 = 1e-2;
 // an output held by the side inputs may move this share of vdd
 pub const HELD_SHARE: f64 = 0.1;
 

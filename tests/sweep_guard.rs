@@ -42,8 +42,8 @@ fn missing_or_garbled_point_line_fails() {
         input_rising: false,
         output_rising: true,
         vdd: 1.8,
-        input_thresholds: tilk::measure::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
-        output_thresholds: tilk::measure::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
+        input_thresholds: tilk::waveform::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
+        output_thresholds: tilk::waveform::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
         slew_derate: 1.0,
         probes: vec!["i(vkapwr)".into()],
     };
