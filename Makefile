@@ -1,11 +1,16 @@
-CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2,sky130_fd_sc_hd__lpflow_isobufsrc_16,sky130_fd_sc_hd__lpflow_inputiso1n_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
-CORNERS ?= tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
-CI_CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2,sky130_fd_sc_hd__lpflow_isobufsrc_16,sky130_fd_sc_hd__lpflow_inputiso1n_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
-CI_CORNERS := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
-STA_CORNER := tt_025C_1v80
+EVERY_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2,sky130_fd_sc_hd__lpflow_isobufsrc_16,sky130_fd_sc_hd__lpflow_inputiso1n_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
+EVERY_CORNER := tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95
+INVERTER := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+CELLS ?= $(EVERY_CELL)
+CORNERS ?= $(EVERY_CORNER)
 TILK := target/release/tilk
 
-.PHONY: all build characterize test sta check signoff histograms fault-kapwr-floating
+# the CI sample, fixed here and never chosen by results: every cell at tt, the inverter at ss and ff
+CI_SAMPLE := --at tt_025C_1v80=$(EVERY_CELL) --at ss_100C_1v60=$(INVERTER) --at ff_n40C_1v95=$(INVERTER)
+CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
+MAIN_CONFIGS := signoff/tilk.toml
+
+.PHONY: all build characterize sample test sta judge check signoff histograms fault-kapwr-floating
 
 all: characterize
 
@@ -17,42 +22,61 @@ characterize: build
 	$(TILK) characterize --cells $(CELLS) --corners $(CORNERS); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
+sample: build
+	$(TILK) characterize $(CI_SAMPLE); status=$$?; \
+	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
+
 test: build
 	cargo test --release --locked
 
-# each sta/NAME.tcl prints what sta/NAME.ok holds for the cells written at STA_CORNER
-# a lost cell's lines are left out with a message, since signoff and tilk pending judge the loss
+# each sta/NAME.tcl prints, for the cells written at a corner, what sta/NAME.ok holds for them
+# a cell without a library there has its lines left out with a message, since signoff and tilk pending judge losses
 sta:
 	mkdir -p build/sta
 	sed -n 's/^name = "\(.*\)"$$/\1/p' cells/lpflow.toml > build/sta/cells
-	ls build/liberty/$(STA_CORNER) 2>/dev/null | sed -n 's/\.lib$$//p' > build/sta/written
-	for script in sta/*.tcl; do \
-	  name=$$(basename $$script .tcl); \
-	  sta -no_init -no_splash -exit $$script > build/sta/$$name.out 2>&1 || { cat build/sta/$$name.out; exit 1; }; \
-	  awk 'FILENAME == ARGV[1] { known[$$1]; next } FILENAME == ARGV[2] { written[$$1]; next } \
-	    ($$1 in known) && !($$1 in written) { if (!said[$$1]++) print "sta: " FILENAME ": no library of " $$1 ", so its lines are left out" > "/dev/stderr"; next } \
-	    { print }' build/sta/cells build/sta/written sta/$$name.ok > build/sta/$$name.expected || exit 1; \
-	  diff -u build/sta/$$name.expected build/sta/$$name.out || exit 1; \
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  mkdir -p build/sta/$$corner; \
+	  ls build/liberty/$$corner 2>/dev/null | sed -n 's/\.lib$$//p' > build/sta/$$corner/written; \
+	  for script in sta/*.tcl; do \
+	    name=$$(basename $$script .tcl); \
+	    STA_CORNER=$$corner sta -no_init -no_splash -exit $$script > build/sta/$$corner/$$name.out 2>&1 || { cat build/sta/$$corner/$$name.out; exit 1; }; \
+	    awk -v corner=$$corner 'FILENAME == ARGV[1] { known[$$1]; next } FILENAME == ARGV[2] { written[$$1]; next } \
+	      ($$1 in known) && !($$1 in written) { if (!said[$$1]++) print "sta: " FILENAME ": no library of " $$1 " at " corner ", so its lines are left out" > "/dev/stderr"; next } \
+	      { print }' build/sta/cells build/sta/$$corner/written sta/$$name.ok > build/sta/$$corner/$$name.expected || exit 1; \
+	    diff -u build/sta/$$corner/$$name.expected build/sta/$$corner/$$name.out || exit 1; \
+	  done; \
 	done
 
-# the pending check runs whatever signoff says, so that a lost cell or arc without its row is named
+# signoff whole on each configuration, then the project's own checks, which run whatever signoff says so that a lost
+# cell or arc without its row is named
+judge:
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(TILK) pending signoff/pending build/misses.csv build/refined.csv $(CONFIGS) || status=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || status=1; \
+	done; \
+	$(MAKE) sta CORNERS=$(CORNERS) || status=1; \
+	exit $$status
+
+# the main job's judgement of the whole library, after make
+signoff: build
+	$(MAKE) judge CONFIGS="$(MAIN_CONFIGS)"
+
 check: test
-	$(MAKE) characterize CELLS=$(CI_CELLS) CORNERS=$(CI_CORNERS)
-	$(MAKE) sta
-	$(MAKE) signoff; signed=$$?; \
-	  $(TILK) pending signoff/pending build/misses.csv build/refined.csv || exit 1; \
-	  $(TILK) histograms signoff/tilk.toml build/signoff/tilk build/histograms || exit 1; \
-	  exit $$signed
+	$(MAKE) sample
+	$(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER)
 
-signoff:
-	signoff run signoff/tilk.toml
-
-# kit error histograms and the ratio study from the last signoff run
+# kit error histograms and the ratio study from the last signoff run of each configuration (CONFIGS=, default the main one)
 histograms:
-	$(TILK) histograms signoff/tilk.toml build/signoff/tilk build/histograms
+	for config in $(or $(CONFIGS),$(MAIN_CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || exit 1; \
+	done
 
 # the build of the kapwr_floating fault: clkinvkapwr_1 again at tt, where losing the cell is the expected outcome
 fault-kapwr-floating:
 	cargo build --release --locked --offline
-	$(TILK) characterize --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --corners tt_025C_1v80; status=$$?; \
+	$(TILK) characterize --cells $(INVERTER) --corners tt_025C_1v80; status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi

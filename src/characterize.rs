@@ -17,8 +17,8 @@ use crate::writer;
 pub struct Options {
     pub root: PathBuf,
     pub build: PathBuf,
-    pub cells: Vec<String>,
-    pub corners: Vec<String>,
+    // each corner with its own cells
+    pub at: Vec<(String, Vec<String>)>,
     pub workers: usize,
 }
 
@@ -34,14 +34,13 @@ pub struct Outcome {
 type Ran = (Work, Deck, Result<(f64, u32)>, Result<Measured>);
 
 pub fn characterize(options: &Options) -> Result<Outcome> {
-    let chosen = plan::choose(&options.root, &options.cells)?;
     let templates = Templates::read(&options.root)?;
     let netlist = kit::read_netlist()?;
 
     // every corner's kit header and grids, so that a bad one stops Tilk before any run
     let mut settings = Vec::new();
-    for corner_name in &options.corners {
-        settings.push(plan::setting(&chosen, corner_name, &netlist)?);
+    for (corner_name, cells) in &options.at {
+        settings.push(plan::setting(&plan::choose(&options.root, cells)?, corner_name, &netlist)?);
     }
 
     // corners run at once and share the workers, so that no worker waits at the end of a corner's stage
@@ -180,7 +179,7 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
         let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
         match content::assemble(setting, index, &mine, &measures[index], &dropped) {
             Ok(content) => {
-                let text = writer::library(&setting.kit.header, &content, &command_line(options));
+                let text = writer::library(&setting.kit.header, &content, &command_line(&cell.name, corner_name));
                 fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
                 outcome.written.push(path);
             }
@@ -298,12 +297,11 @@ fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<M
 
 // the base decks of every corner with their netlists, to be run by hand
 pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
-    let chosen = plan::choose(&options.root, &options.cells)?;
     let templates = Templates::read(&options.root)?;
     let netlist = kit::read_netlist()?;
     let mut written = Vec::new();
-    for corner_name in &options.corners {
-        let setting = plan::setting(&chosen, corner_name, &netlist)?;
+    for (corner_name, cells) in &options.at {
+        let setting = plan::setting(&plan::choose(&options.root, cells)?, corner_name, &netlist)?;
         let folder = options.build.join("decks").join(corner_name);
         fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
         for item in plan::plan(&setting)? {
@@ -319,8 +317,9 @@ pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-pub fn command_line(options: &Options) -> String {
-    format!("tilk characterize --cells {} --corners {}", options.cells.join(","), options.corners.join(","))
+// the run that remakes one library alone, which no other cell or corner of a run changes
+pub fn command_line(cell: &str, corner: &str) -> String {
+    format!("tilk characterize --cells {cell} --corners {corner}")
 }
 
 fn describe(setting: &Setting, item: &Work, text: &str) -> (String, String) {

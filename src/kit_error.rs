@@ -25,18 +25,6 @@ pub struct Comparison {
     pub arcs: Vec<reference::ArcItem>,
 }
 
-// the corners of a signoff configuration, each with whether it names a lib
-pub fn configured_corners(text: &str, name: &str) -> Result<Vec<(String, bool)>> {
-    let value: toml::Value = toml::from_str(text).or_else(|error| setup(format!("{name}: {error}")))?;
-    let Some(corners) = value.get("corner").and_then(toml::Value::as_array) else { return setup(format!("{name} has no [[corner]]")) };
-    let mut found = Vec::new();
-    for corner in corners {
-        let Some(corner_name) = corner.get("name").and_then(toml::Value::as_str) else { return setup(format!("{name}: a [[corner]] has no name")) };
-        found.push((corner_name.to_string(), corner.get("lib").is_some()));
-    }
-    Ok(found)
-}
-
 #[derive(Debug)]
 pub struct Read {
     pub comparison: Comparison,
@@ -46,8 +34,7 @@ pub struct Read {
 
 // every corner of the configuration with a lib: signoff's reference csv and its figure in report.json
 pub fn read(config: &Path, signoff: &Path) -> Result<Read> {
-    let config_text = std::fs::read_to_string(config).or_else(|error| setup(format!("{}: {error}", config.display())))?;
-    let configured = configured_corners(&config_text, &config.display().to_string())?;
+    let configured = crate::config::read(config)?.corners;
     let report_path = signoff.join("report.json");
     let text = std::fs::read_to_string(&report_path).or_else(|error| setup(format!("{}: {error}", report_path.display())))?;
     let report = reference::Report::parse(&text, &report_path.display().to_string())?;
@@ -176,7 +163,6 @@ mod tests {
         std::fs::write(folder.join("report.json"), report).unwrap();
         let found = read(&config, &folder).unwrap();
         assert_eq!((found.comparison.corners.len(), found.not_compared), (1, vec!["ss".to_string()]));
-        assert!(configured_corners("[library]\n", "t.toml").is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

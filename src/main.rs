@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--build DIR]\n       tilk pending PENDING MISSES REFINED\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -17,49 +17,81 @@ const CELLS: [&str; 6] = [
 ];
 
 fn options(arguments: &[String]) -> Result<Options, String> {
-    let mut options = Options {
-        root: PathBuf::from("."),
-        build: PathBuf::from("build"),
-        cells: CELLS.iter().map(|cell| cell.to_string()).collect(),
-        corners: tilk::corner::DEFAULT.iter().map(|corner| corner.to_string()).collect(),
-        workers: tilk::ngspice::workers_default(),
-    };
+    let mut options = Options { root: PathBuf::from("."), build: PathBuf::from("build"), at: Vec::new(), workers: tilk::ngspice::workers_default() };
+    let mut cells: Option<Vec<String>> = None;
+    let mut corners: Option<Vec<String>> = None;
     let mut words = arguments.iter();
     while let Some(word) = words.next() {
         let mut value = || words.next().cloned().ok_or(format!("{word} needs a value\n{USAGE}"));
-        let split = |text: String| text.split(',').filter(|part| !part.is_empty()).map(str::to_string).collect::<Vec<_>>();
+        let split = |text: &str| text.split(',').filter(|part| !part.is_empty()).map(str::to_string).collect::<Vec<_>>();
         match word.as_str() {
-            "--cells" => options.cells = split(value()?),
-            "--corners" => options.corners = split(value()?),
+            "--cells" => cells = Some(split(&value()?)),
+            "--corners" => corners = Some(split(&value()?)),
+            "--at" => {
+                let text = value()?;
+                let Some((corner, listed)) = text.split_once('=') else { return Err(format!("--at takes CORNER=CELL,...\n{USAGE}")) };
+                if corner.is_empty() || split(listed).is_empty() {
+                    return Err(format!("--at takes CORNER=CELL,...\n{USAGE}"));
+                }
+                options.at.push((corner.to_string(), split(listed)));
+            }
             "--workers" => options.workers = value()?.parse().map_err(|_| format!("--workers takes a count\n{USAGE}"))?,
             "--build" => options.build = PathBuf::from(value()?),
             other => return Err(format!("unknown argument {other}\n{USAGE}")),
         }
     }
-    if options.cells.is_empty() || options.corners.is_empty() || options.workers == 0 {
+
+    // --cells and --corners give every pair, --at each corner's own cells
+    if !options.at.is_empty() && (cells.is_some() || corners.is_some()) {
+        return Err(format!("give --at or --cells and --corners, not both\n{USAGE}"));
+    }
+    if options.at.is_empty() {
+        let cells = cells.unwrap_or(CELLS.iter().map(|cell| cell.to_string()).collect());
+        let corners = corners.unwrap_or(tilk::corner::DEFAULT.iter().map(|corner| corner.to_string()).collect());
+        options.at = corners.into_iter().map(|corner| (corner, cells.clone())).collect();
+    }
+    if options.at.is_empty() || options.at.iter().any(|(_, cells)| cells.is_empty()) || options.workers == 0 {
         return Err(format!("give at least one cell, one corner and one worker\n{USAGE}"));
+    }
+    for (index, (corner, _)) in options.at.iter().enumerate() {
+        if options.at[..index].iter().any(|(earlier, _)| earlier == corner) {
+            return Err(format!("corner {corner} is given twice\n{USAGE}"));
+        }
     }
     Ok(options)
 }
 
 fn pending(arguments: &[String]) -> Result<bool, Error> {
-    let [list, misses, refined] = arguments else { return tilk::error::setup(format!("tilk pending takes three files\n{USAGE}")) };
+    let [list, misses, refined, configs @ ..] = arguments else { return tilk::error::setup(format!("tilk pending takes three files and a configuration\n{USAGE}")) };
+    if configs.is_empty() {
+        return tilk::error::setup(format!("tilk pending takes at least one configuration\n{USAGE}"));
+    }
     let read = |file: &str| tilk::pending::read(std::path::Path::new(file));
     let rows = tilk::pending::parse(&read(list)?, list)?;
     let lost = tilk::pending::lost(&read(misses)?, misses)?;
-    let left_out = tilk::pending::left_out(&read(refined)?, refined)?;
+    let found = tilk::pending::refined(&read(refined)?, refined)?;
+    let configurations: Vec<tilk::config::Configuration> = configs.iter().map(|config| tilk::config::read(std::path::Path::new(config))).collect::<Result<_, _>>()?;
+    let names: Vec<String> = configurations.iter().map(|configuration| configuration.name.clone()).collect();
+    let arc_rows = tilk::pending::arc_rows(&rows, &found, &lost, list)?;
     let mut clean = true;
-    for row in tilk::pending::accuracy_rows(&rows) {
+    for row in tilk::pending::accuracy_rows(&rows, &names) {
         eprintln!("tilk: {list}:{}: the accuracy row {} stands; an accuracy gate may stand only while it is not built", row.line, row.key);
         clean = false;
     }
-    for (cell, corner) in tilk::pending::unlisted_losses(&rows, &lost) {
-        eprintln!("tilk: {cell} was lost at {corner} ({misses}), and no row tilk:liberty:{cell}/{corner}/present says lost:");
+    for missing in tilk::pending::unlisted_losses(&rows, &lost, &configurations) {
+        eprintln!("tilk: a cell was lost ({misses}), and no row {missing} says lost:");
         clean = false;
     }
-    for key in tilk::pending::unlisted_arcs(&rows, &left_out) {
+    for key in tilk::pending::unlisted_arcs(&rows, &found.left_out) {
         eprintln!("tilk: an arc was left out ({refined}), and no row {key} says miss:");
         clean = false;
+    }
+    for key in &arc_rows.stale {
+        eprintln!("tilk: {list}: nothing is left out under {key} ({refined}): remove the row");
+        clean = false;
+    }
+    for key in &arc_rows.not_built {
+        eprintln!("tilk: {list}: {key} not judged, since this build did not characterise its cell at its corner");
     }
     Ok(clean)
 }
@@ -183,4 +215,35 @@ fn main() -> ExitCode {
         eprintln!("tilk: {} output edges left out with their arcs; see {}", left_out.len(), options.build.join("refined.csv").display());
     }
     ExitCode::from(3)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn words(text: &str) -> Vec<String> {
+        text.split_whitespace().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn cells_and_corners_give_every_pair() {
+        let found = options(&words("--cells inv,buf --corners tt,ss")).unwrap().at;
+        assert_eq!(found, vec![("tt".to_string(), vec!["inv".to_string(), "buf".to_string()]), ("ss".to_string(), vec!["inv".to_string(), "buf".to_string()])]);
+        let default = options(&[]).unwrap().at;
+        assert_eq!((default.len(), default[0].1.len()), (3, 6));
+    }
+
+    #[test]
+    fn each_corner_its_own_cells() {
+        let found = options(&words("--at tt=inv,buf --at ss=inv --workers 2")).unwrap();
+        assert_eq!(found.at, vec![("tt".to_string(), vec!["inv".to_string(), "buf".to_string()]), ("ss".to_string(), vec!["inv".to_string()])]);
+        assert_eq!(found.workers, 2);
+    }
+
+    #[test]
+    fn garbled_options_fail() {
+        for text in ["--at tt", "--at =inv", "--at tt=", "--at tt=inv --cells buf", "--corners ss --at tt=inv", "--at tt=inv --at tt=buf", "--corners ,", "--cells ,", "--workers 0", "--workers x", "--at", "--sample tt"] {
+            assert!(options(&words(text)).is_err(), "{text}");
+        }
+    }
 }

@@ -1,4 +1,7 @@
-set corner tt_025C_1v80
+if {![info exists ::env(STA_CORNER)]} {
+  error "STA_CORNER names no corner"
+}
+set corner $::env(STA_CORNER)
 set libraries [lsort [glob -nocomplain build/liberty/$corner/*.lib]]
 if {$libraries eq {}} {
   error "no library under build/liberty/$corner, so max_capacitance checks nothing"
@@ -40,8 +43,8 @@ foreach path $libraries {
   lappend checks [list $cell $port [limit $path]]
 }
 
-file mkdir build/sta
-set netlist build/sta/max_capacitance.v
+file mkdir build/sta/$corner
+set netlist build/sta/$corner/max_capacitance.v
 set stream [open $netlist w]
 puts $stream "module max_capacitance ([join $ports {, }]);"
 puts $stream "  output [join $ports {, }];"
