@@ -81,6 +81,19 @@ fn pin_power(input: &InputPower, energies: &[(Energy, Energy)], leakage: &[(Side
     })
 }
 
+// bounded by the rise_transition and fall_transition of every arc to the output
+fn output_max_capacitance(cell: &str, output: &str, timing: &[Timing], max_transition: f64) -> Result<f64> {
+    let tables: Vec<&Table> = timing
+        .iter()
+        .filter(|found| found.arc.pin == output)
+        .flat_map(|found| [&found.rise_transition, &found.fall_transition])
+        .collect();
+    if tables.is_empty() {
+        return run(format!("{cell} {output}: every arc to the output is left out"));
+    }
+    table::max_capacitance(&tables, max_transition, max_transition).map_err(|error| Error::Run(format!("{cell} {output}: max_capacitance: {error}")))
+}
+
 pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], measures: &Measures, left_out: &[usize]) -> Result<Content> {
     let header = &setting.kit.header;
     let cell = &setting.cells[index];
@@ -122,16 +135,7 @@ pub fn assemble(setting: &Setting, index: usize, surfaces: &[&Surface], measures
     let max_transition = header.default_max_transition;
     let mut max_capacitance = BTreeMap::new();
     for output in cell.outputs() {
-        let tables: Vec<&Table> = timing
-            .iter()
-            .filter(|found| found.arc.pin == output.name)
-            .flat_map(|found| [&found.rise_transition, &found.fall_transition])
-            .collect();
-        if tables.is_empty() {
-            return run(format!("{} {}: every arc to the output is left out", cell.name, output.name));
-        }
-        let limit = table::max_capacitance(&tables, max_transition, max_transition)
-            .map_err(|error| Error::Run(format!("{} {}: max_capacitance: {error}", cell.name, output.name)))?;
+        let limit = output_max_capacitance(&cell.name, &output.name, &timing, max_transition)?;
         max_capacitance.insert(output.name.clone(), limit);
     }
     Ok(Content {
@@ -204,6 +208,42 @@ mod tests {
         assert!((power.fall_power[0] - (1e-15 - 16e-18 - 16e-18) / 1e-12).abs() < 1e-12, "{:?}", power.fall_power);
         assert_eq!(power.when, "SLEEP");
         assert!(pin_power(&input, &[(ENERGY, ENERGY)], &leakage()[..2], 1e-12).is_err());
+    }
+
+    fn timing(delay: &Table, rise_transition: &Table, fall_transition: &Table) -> Timing {
+        Timing {
+            arc: Arc { pin: "X".into(), related_pin: "A".into(), sense: Sense::Positive, states: vec![state(&[("SLEEP", false)])] },
+            template: "del_1_3_3".into(),
+            cell_rise: delay.clone(),
+            cell_fall: delay.clone(),
+            rise_transition: rise_transition.clone(),
+            fall_transition: fall_transition.clone(),
+            power_template: "power_outputs_1".into(),
+            rise_power: delay.clone(),
+            fall_power: delay.clone(),
+        }
+    }
+
+    #[test]
+    fn max_capacitance_comes_from_the_transition_tables() {
+        let grid = |values: Vec<Vec<f64>>| Table { index_1: vec![0.1, 1.0, 2.0], index_2: vec![0.01, 0.05, 0.2], values };
+        let binding = grid(vec![vec![0.05, 0.3, 1.1], vec![0.4, 0.7, 1.4], vec![0.8, 1.1, 2.0]]);
+        let within = grid(vec![vec![0.04, 0.25, 0.9], vec![0.35, 0.6, 1.2], vec![0.7, 1.0, 1.6]]);
+        let delay = grid(vec![vec![0.5, 1.0, 1.8], vec![0.9, 1.3, 2.2], vec![1.2, 1.6, 2.6]]);
+
+        // max_transition 1.5 lies halfway between the rows at 1.0 and 2.0
+        // binding: that row is 0.6, 0.9, 1.7 and crosses 1.5 at 0.05 + 0.15 * (1.5 - 0.9) / (1.7 - 0.9) = 0.1625
+        // within: that row is 0.525, 0.8, 1.4, so it is capped at the last load of 0.2
+        // the delays would cross 1.5 near 0.058
+        for (rise_transition, fall_transition) in [(&binding, &within), (&within, &binding)] {
+            let found = output_max_capacitance("cell", "X", &[timing(&delay, rise_transition, fall_transition)], 1.5).unwrap();
+            assert!((found - 0.1625).abs() < 1e-12, "max_capacitance {found}, not 0.1625 from the transitions");
+        }
+        let found = output_max_capacitance("cell", "X", &[timing(&delay, &within, &within)], 1.5).unwrap();
+        assert_eq!(found, 0.2, "max_capacitance {found}, not the last load");
+
+        // an output with no arc
+        assert!(output_max_capacitance("cell", "Y", &[timing(&delay, &binding, &within)], 1.5).is_err());
     }
 
     #[test]

@@ -164,14 +164,15 @@ mod tests {
     use std::path::Path;
 
     use super::*;
+    use crate::content::{PinPower, Timing};
+    use crate::function::{Arc, Sense};
     use crate::liberty::{self, Group};
 
-    fn written(rise: f64, fall: f64) -> Group {
+    fn content(name: &str, rise: f64, fall: f64) -> Content {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let header = crate::header::read_kit(&root.join("tests/cases/kit_reader/small.lib"), &["small_inv"]).unwrap().header;
         let cells = crate::cells::read(&root.join("cells/lpflow.toml")).unwrap();
-        let cell = cells.into_iter().find(|cell| cell.name == "sky130_fd_sc_hd__lpflow_clkbufkapwr_8").unwrap();
-        let content = Content {
+        let cell = cells.into_iter().find(|cell| cell.name == name).unwrap();
+        Content {
             cell,
             area: 11.26,
             capacitance: BTreeMap::from([("A".to_string(), (rise, fall))]),
@@ -181,11 +182,28 @@ mod tests {
             leakage_power: vec![("!A".into(), 0.25), ("A".into(), 0.5)],
             cell_leakage_power: 0.375,
             input_power: Vec::new(),
-        };
-        let text = library(&header, &content, "tilk characterize");
+        }
+    }
+
+    fn read_back(content: &Content) -> Group {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let header = crate::header::read_kit(&root.join("tests/cases/kit_reader/small.lib"), &["small_inv"]).unwrap().header;
+        let text = library(&header, content, "tilk characterize");
         let parsed = liberty::parse(&text, "written.lib").unwrap();
         let cell = parsed.groups("cell").next().unwrap().clone();
         cell
+    }
+
+    fn written(rise: f64, fall: f64) -> Group {
+        read_back(&content("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", rise, fall))
+    }
+
+    // every quoted list of one attribute as numbers
+    fn lists(group: &Group, name: &str) -> Vec<Vec<f64>> {
+        let Some(Item::Complex { values, .. }) = group.item(name) else {
+            panic!("{} has no {name}", group.kind);
+        };
+        values.iter().map(|list| list.split(',').map(|entry| liberty::number(entry).unwrap()).collect()).collect()
     }
 
     #[test]
@@ -206,5 +224,61 @@ mod tests {
         let pin = |name: &str| cell.groups("pin").find(|pin| pin.names == [name]).unwrap().clone();
         assert_eq!((pin("A").simple("driver_waveform_rise"), pin("A").simple("driver_waveform_fall")), (Some("ramp"), Some("ramp")));
         assert_eq!(pin("X").simple("driver_waveform_rise"), None);
+    }
+
+    #[test]
+    fn rise_power_and_fall_power_keep_their_own_tables() {
+        let grid = |values: Vec<Vec<f64>>| Table { index_1: vec![0.01, 0.5, 1.5], index_2: vec![0.0005, 0.05], values };
+        let rise_power = grid(vec![vec![0.0021, 0.0034], vec![0.0025, 0.0041], vec![0.0032, 0.0057]]);
+        let fall_power = grid(vec![vec![0.0043, 0.0018], vec![0.0049, 0.0012], vec![0.0061, -0.0007]]);
+        let delay = grid(vec![vec![0.1, 0.2], vec![0.3, 0.4], vec![0.5, 0.6]]);
+
+        // A to X with SLEEP low, and A's own power with SLEEP high
+        let mut content = content("sky130_fd_sc_hd__lpflow_isobufsrc_2", 0.0018, 0.0017);
+        content.timing.push(Timing {
+            arc: Arc { pin: "X".into(), related_pin: "A".into(), sense: Sense::Positive, states: vec![BTreeMap::from([("SLEEP".to_string(), false)])] },
+            template: "del_1_3_2".into(),
+            cell_rise: delay.clone(),
+            cell_fall: delay.clone(),
+            rise_transition: delay.clone(),
+            fall_transition: delay,
+            power_template: "power_outputs_1".into(),
+            rise_power: rise_power.clone(),
+            fall_power: fall_power.clone(),
+        });
+        content.input_power.push(PinPower {
+            pin: "A".into(),
+            when: "SLEEP".into(),
+            template: "power_inputs_1".into(),
+            index_1: vec![0.01, 0.5, 1.5],
+            rise_power: vec![0.0012, 0.0015, 0.0021],
+            fall_power: vec![-0.0004, 0.0003, 0.0009],
+        });
+        let cell = read_back(&content);
+        let pin = |name: &str| cell.groups("pin").find(|pin| pin.names == [name]).unwrap().clone();
+
+        // output, for its related_pin
+        let output = pin("X");
+        let powers: Vec<&Group> = output.groups("internal_power").collect();
+        assert_eq!(powers.len(), 1);
+        assert_eq!(powers[0].simple("related_pin"), Some("A"));
+        let read = |kind: &str| {
+            let table = powers[0].groups(kind).next().unwrap();
+            Table { index_1: lists(table, "index_1").remove(0), index_2: lists(table, "index_2").remove(0), values: lists(table, "values") }
+        };
+        assert_eq!(read("rise_power"), rise_power, "output rise_power");
+        assert_eq!(read("fall_power"), fall_power, "output fall_power");
+
+        // input, with its when
+        let input = pin("A");
+        let powers: Vec<&Group> = input.groups("internal_power").collect();
+        assert_eq!(powers.len(), 1);
+        assert_eq!(powers[0].simple("when"), Some("SLEEP"));
+        let read = |kind: &str| {
+            let table = powers[0].groups(kind).next().unwrap();
+            (lists(table, "index_1").remove(0), lists(table, "values").remove(0))
+        };
+        assert_eq!(read("rise_power"), (vec![0.01, 0.5, 1.5], vec![0.0012, 0.0015, 0.0021]), "input rise_power");
+        assert_eq!(read("fall_power"), (vec![0.01, 0.5, 1.5], vec![-0.0004, 0.0003, 0.0009]), "input fall_power");
     }
 }
