@@ -64,9 +64,14 @@ judge:
 signoff: build
 	$(MAKE) judge CONFIGS="$(MAIN_CONFIGS)"
 
-check: test
-	$(MAKE) sample
-	$(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER)
+# each stage prints its time, against the budgets of the manual's section Run time
+check:
+	started=$$(date +%s); $(MAKE) test || exit 1; \
+	  echo "check: build and tests took $$(( $$(date +%s) - started )) s"
+	started=$$(date +%s); $(MAKE) sample || exit 1; \
+	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
+	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER); status=$$?; \
+	  echo "check: signoff and the own checks took $$(( $$(date +%s) - started )) s"; exit $$status
 
 # kit error histograms and the ratio study from the last signoff run of each configuration (CONFIGS=, default the main one)
 histograms:

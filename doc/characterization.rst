@@ -25,7 +25,8 @@ decks      src/deck.rs          decks/arc.sp, capacitance.sp, leakage.sp,       
 run        src/ngspice.rs       the decks                                              ngspice output, one run folder a
                                                                                        worker
 measure    src/measure.rs,      the waveform file of every point, the leakage lines    delay, transition, charge, supply
-           src/power.rs                                                                energy and leakage
+           src/waveform.rs,                                                            energy and leakage
+           src/power.rs
 refine     src/refine.rs        the measured tables                                    new index points, simulated as in run
 write      src/content.rs,      the tables                                             build/liberty/CORNER/CELL.lib
            src/writer.rs
@@ -34,7 +35,15 @@ write      src/content.rs,      the tables                                      
 src/characterize.rs runs these steps for every corner, the corners at once (see Run time). Every run also writes,
 through src/records.rs, build/runs.csv (deck, points, transients run again with a longer stop, ngspice seconds),
 build/refined.csv (index points added to each arc and edge, and the places still flagged) and build/misses.csv (one
-row for each failed deck).
+row for each failed deck). Each library's first line names the run that remakes it alone (``tilk characterize --cells
+CELL --corners CORNER``), because no other cell or corner of a run changes its content.
+
+Each module imports only modules of the steps before it or below it. The waveform reader (src/waveform.rs) serves
+both the measurement and the energy code, and src/deck.rs holds the settling share that its stop rule and the
+energy measurement share. tests/module_order.rs reads the imports of every module and fails on a circle. The split
+changed no result: ``tilk characterize --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_inputiso0p_1
+--corners tt_025C_1v80 --workers 4`` wrote libraries and build/refined.csv that ``cmp`` finds equal, before (commit
+667e7e6) and after (commit d2ab50b).
 
 Cells and arcs
 --------------
@@ -373,16 +382,26 @@ status   meaning
 2        Tilk could not run: a missing kit file or tool, a garbled cell file, header or template
 =======  =======================================================================================
 
-``make characterize`` goes on after status 3 and stops on any other failure. ``make sta`` runs each OpenSTA test on the
-libraries written at tt_025C_1v80 and compares its output with the lines of ``sta/NAME.ok`` for those cells. The lines
-of a lost cell are left out with a message naming it, and the step fails when no library was written at all. signoff
-then fails every lost cell that signoff/pending does not name. A row written before the cell was built would also keep
-a lost cell open, so ``make check`` ends, whatever signoff says, with ``tilk pending signoff/pending build/misses.csv
-build/refined.csv``. It names and fails every cell lost in the build that does not stand under its own row
-tilk:liberty:CELL/CORNER/present whose reason begins with ``lost:``, and every arc left out that does not stand under
-own:arc:CELL/CORNER/RELATED-PIN whose reason begins with ``miss:``. It also fails where a row of signoff's arcs or
-reference check stands, under any key whose name and check match them with ``*``, or an own accuracy row (own:paths,
-own:unseen, own:kit_median) whose reason does not begin with ``not built:``.
+``make characterize`` and ``make sample`` go on after status 3 and stop on any other failure. signoff then fails every
+lost cell that signoff/pending does not name. A row written before the cell was built would also keep a lost cell
+open, so after signoff, whatever it says, ``tilk pending signoff/pending build/misses.csv build/refined.csv CONFIG...``
+judges the list against the build and the configurations that judge it. It fails
+
+* every cell lost in the build without a row NAME:liberty:CELL/CORNER/present whose reason begins with ``lost:``, for
+  each configuration that judges that cell at that corner, and a lost cell that no configuration judges;
+* every arc left out without a row own:arc:CELL/CORNER/RELATED-PIN whose reason begins with ``miss:``;
+* every own:arc row under which this build left nothing out, where the build characterised that cell at that corner
+  (a lost cell included), and every own:arc row that does not parse;
+* every row of signoff's arcs or reference check, under any key whose name and check match a configuration's name and
+  the check with ``*``, and every own accuracy row (own:paths, own:unseen, own:kit_median) whose reason does not begin
+  with ``not built:``.
+
+An own:arc row of a cell and corner that the build did not characterise (a corner of the main job, in CI) is printed as
+not judged, and the main job's run judges it.
+
+``make sta`` runs each OpenSTA test on the libraries written at each corner of ``CORNERS`` and compares its output
+with the lines of ``sta/NAME.ok`` for those cells. The lines of a cell without a library at that corner are left out
+with a message naming it, and the step fails when no library was written at a corner at all.
 
 A lost cell with a committed sample under liberty/ (clkinvkapwr_1, clkbufkapwr_8 and isobufsrc_2) also fails
 signoff's rebuilt check, so a run that loses one of these ends SIGNOFF FAIL even with its ``lost:`` row.

@@ -490,3 +490,84 @@ median equal to signoff's on a run of its own (9.4444 against 9.444594 percent).
      - Measured: .ci/run took 49 min 47 s on two cores with the corners one after the other (commit 805e676) and
        37 min 21 s with the corners at once on shared worker slots (commit 5691387), most of the difference being the
        machine's speed (5009 s against 3685 s of ngspice CPU time for the same decks).
+
+Review of the victim nets and the CI sample
+-------------------------------------------
+
+The plan gained the configuration of the victim nets and a fixed CI sample after CI of the whole library took
+47 min 32 s on two cores. One reviewer worked the changes through a normalised model of a linear driver with an ideal
+aggressor and through the plan's own figures. The findings are entered as they held for the plan, with the test or
+issue that covers each. Those of parts not built yet stand on signoff/pending under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - P1
+     - With the last crossing for setup and the first for hold, a dip of 2.5 mV below theta V at x = 0.5 with a
+       quarter-speed aggressor moves the setup crossing from 0.69 tau to 2.11 tau, and a 0.04 tau glitch sets the
+       hold crossing, though no receiver switches on either.
+     - high
+     - A return counts as a crossing only past a noise margin of 5 percent of V, and each search records its
+       crossings and largest excursion. The CI sample holds an x = 0.5 configuration.
+     - not built: the victim issue, a test with a dip inside and one past the margin (own:miller_victim,
+       own:setup_last_crossing)
+   * - P2
+     - A cell's smallest hold k applied to a net with another x gives Cg + k Cc below zero, which breaks the folded
+       SPEF and the SDF lookup.
+     - high
+     - Cell-wide extremes of k are report figures only, and every net of the path design is measured as its own
+       configuration.
+     - not built: the path design issue, the folded SPEF check and the SDF triple test (own:folded_spef_check,
+       own:sdf_triple)
+   * - P3
+     - The path check placed each aggressor from the driver's input crossing, while the k table's offset is from the
+       victim's 50 percent crossing, which moves both extremes toward the uncoupled path.
+     - high
+     - Aggressors are placed from the victim's own 50 percent crossing, in the run that holds the earlier ones.
+     - not built: the path design issue, the path check (own:paths)
+   * - P4
+     - With only the inverter at ss and ff in CI, Yosys cannot map iso_mux.v there and the path design cannot be read.
+     - high
+     - CI maps iso_mux.v and the path design at tt and an inverter-only clock_chain.v at ss and ff, and ``make
+       signoff`` runs every check at every corner on the whole library.
+     - the fixed sample of issue 15 (``make sample``, signoff/ci.toml and signoff/ci_corners.toml); the mapping is
+       not built (issue 5, own:yosys_mapping)
+   * - P5
+     - 24 victim configurations at about 67 runs each did not fit their 5 minutes, and the stage budgets added up to
+       exactly the 45-minute mark.
+     - medium
+     - 14 configurations in one deck each, and a 40-minute budget with the install step. Each issue measures its
+       stage on two cores and cuts its own sample if it passes.
+     - the CI time on two cores in each closing note; the victim sample is not built (own:miller_victim)
+   * - P6
+     - Twelve halvings resolve k to (Cg/Cc + 4)/4096, 0.245 at x = 0.001, so that step bench misses its 0.02 bound
+       on every run.
+     - medium
+     - Halve until the bracket is 0.002 wide (19 halvings at x = 0.001), with a step that resolves about 1e-5 tau.
+     - not built: the Miller engine issue, the step bench at x = 0.001 (own:miller_step_opposite)
+   * - P7
+     - ngspice runs of clkinvkapwr_1 and isobufsrc_16 at tt put the setup extreme at x = 0.5 where the victim's
+       return passes theta V by 94 to 99 mV, just past the 90 mV margin, so k_setup there depends on the margin.
+     - medium
+     - The k table records crossings and excursion, and the victim issue reports that k at margins of 3, 5 and 10
+       percent of V.
+     - not built: the victim issue (margin study) and the path design issue (offset sweep), own:miller_victim and
+       own:paths
+   * - P8
+     - The plan gave 13 halvings at x = 0.25, where its own formula gives 12 with no doubling.
+     - low
+     - Corrected in the plan and in the Miller engine issue.
+     - not built: the Miller engine's bracket tests (own:miller_step_opposite, own:miller_step_same)
+   * - P9
+     - On a three-stage path at tt with every aggressor at its net's k-table offset, the SDF maximum lay 10.1 percent
+       above ngspice, because the per-net extremes are not the path's.
+     - high
+     - The path check searches the aggressors' offsets in path order for the path's own extremes, and requires the
+       SDF maximum at or above the largest total and within 10 percent (the minimum likewise).
+     - not built: the path design issue, the path check and its offset sweep (own:paths)

@@ -2,7 +2,7 @@
 
 Tilk characterises the low-power cells of sky130_fd_sc_hd (the lpflow family, with KAPWR and isolation supplies) in ngspice 45 on sky130A and writes a Liberty library for each cell and corner. Every table entry comes from Tilk's own ngspice runs of the kit's transistor netlists. The kit's Liberty of the same corner gives only the header (units, thresholds, driver waveform, templates) and the index grids, which Tilk refines where bilinear interpolation would be too coarse.
 
-The views written so far are build/liberty/CORNER/CELL.lib for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with delay, transition, capacitance, leakage_power and internal_power. After each sign-off run, build/histograms holds the error of every table entry against the kit's, as SVG histograms for each corner, and the ratio of the kit's entries to Tilk's for each cell. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
+The views written so far are build/liberty/CORNER/CELL.lib for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with delay, transition, capacitance, leakage_power and internal_power. After each sign-off run, build/histograms/NAME holds the error of every table entry of configuration NAME against the kit's, as SVG histograms for each corner, and the ratio of the kit's entries to Tilk's for each cell. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
 
 ## Tools
 
@@ -18,26 +18,26 @@ The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/
 
 ## Commands
 
-The main job characterises the default cells and corners:
+The main job characterises the default cells and corners, the whole library (`make`, about 16 minutes on eight cores), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
 
-    make
+    make && make signoff
 
-The tests, the CI sample (the same six cells and three corners) and the whole sign-off run, followed by the kit error histograms:
+The tests, the fixed CI sample (the six cells at tt_025C_1v80 and clkinvkapwr_1 at ss_100C_1v60 and ff_n40C_1v95) and signoff whole on its two configurations, signoff/ci.toml and signoff/ci_corners.toml, followed by the project's own checks:
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run (`tilk histograms signoff/tilk.toml build/signoff/tilk build/histograms`). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
+`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
 
-CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`.
+CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
 
 ## Layout
 
 | path | content |
 |---|---|
-| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, measurement, power, refinement, Liberty content and writer, run records, signoff's kit comparison reader and histograms |
+| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, run records, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
 | decks/ | SPICE deck templates (arc sweep, input capacitance, leakage, input power) |
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
-| signoff/ | tilk.toml, tilk.limits.toml (locked), pending |
+| signoff/ | tilk.toml (the whole library), ci.toml and ci_corners.toml (the CI sample), tilk.limits.toml (locked), pending |
 | sta/ | OpenSTA reading tests, each NAME.tcl with its expected NAME.ok |
 | tests/ | Rust tests, cases/ (inputs written here), faults/ (planted patches) |
 | liberty/ | committed samples, kept equal to a fresh build by signoff's rebuilt check |
