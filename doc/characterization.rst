@@ -240,7 +240,7 @@ output that never switched loses the pin.
 max_capacitance is capped at the last characterised load, as the kit's own value is, because the library vouches for
 no load past its grid. At tt_025C_1v80 both KAPWR cells are capped there (the worse output transition at a 1.5 ns input
 is 1.342 ns for clkinvkapwr_1 at 191.4 fF and 1.255 ns for clkbufkapwr_8 at 950.3 fF). The transition limit binds
-inside the grid of isobufsrc_2, whose SLEEP to X rising transition reaches 1.5 ns at 140.66 fF, short of its last load
+inside the grid of isobufsrc_2, whose SLEEP to X rising transition reaches 1.5 ns at 140.55 fF, short of its last load
 of 142.83 fF. It also binds inside the grids of clkinvkapwr_1 at the other two corners: at ss_100C_1v60 its worse
 output transition at a 1.5 ns input is 1.4948 ns at the written 129.50 fF and 1.5238 ns 2 percent above, and at
 ff_n40C_1v95 1.4980 ns at 275.09 fF and 1.5263 ns above (``cargo test --release --locked --test max_capacitance --
@@ -478,13 +478,16 @@ capacitance                                   signoff within a factor of 1.35; t
                                               between the edges)
 max_capacitance                               tests/max_capacitance.rs: each cell with a committed sample
                                               (clkinvkapwr_1 at all three corners, clkbufkapwr_8 and
-                                              isobufsrc_2 at tt_025C_1v80)
-                                              simulated at a 1.5 ns input on every related pin and at the
-                                              written value, both edges, in the form of the rule that sets it
-                                              (isobufsrc_2's binds inside the grid: 1.4997 ns from SLEEP at
-                                              140.66 fF, 1.528 ns 2 percent above); and for the KAPWR cells
-                                              the rule with a 1.0 ns limit that binds inside the grid, at the
-                                              limit within 1 percent and past it 2 percent above
+                                              isobufsrc_2 at tt_025C_1v80) simulated at a 1.5 ns input on
+                                              every related pin, both edges. Where the written value is the
+                                              last characterised load, the worse output transition there
+                                              must lie at or below default_max_transition. Otherwise it must
+                                              lie within 1 percent of that limit at the written value and
+                                              past it 2 percent above (1.4994 ns for isobufsrc_2 from SLEEP
+                                              at 140.55 fF and 1.5277 ns above). A value past the last load,
+                                              or one that follows neither form, fails. The KAPWR cells are
+                                              also checked in the second form with a 1.0 ns limit that binds
+                                              inside the grid.
 max_capacitance read by OpenSTA               sta/max_capacitance.tcl, a reading test: OpenSTA flags a load
                                               1 percent above the written value and none 1 percent below
 impossible header numbers                     src/header.rs unit tests, and tests/kit_header.rs runs Tilk on

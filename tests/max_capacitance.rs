@@ -91,8 +91,8 @@ fn worse(rise: f64, fall: f64) -> (&'static str, f64) {
     }
 }
 
-/// The worse transition at a load found by the transition rule must lie at the limit, and the one at ABOVE times it
-/// past the limit.
+/// The binding form: the worse transition at the written value lies at the limit, and the one at ABOVE times it past
+/// the limit.
 fn judge(at_written: f64, above: f64, limit: f64) -> Result<(), String> {
     let mut misses = Vec::new();
     if !((at_written - limit).abs() <= TOLERANCE * limit) {
@@ -108,26 +108,29 @@ fn judge(at_written: f64, above: f64, limit: f64) -> Result<(), String> {
     }
 }
 
-/// The written rule in both of its forms: where max_capacitance is the last characterised load, the transition there
-/// stays within the limit and ABOVE times it lies past the grid; else the transition form of judge holds.
-fn judge_written(limits: &Limits, at_written: f64, above: f64) -> Result<&'static str, String> {
+/// The capped form: the written value is the last characterised load, and the worse transition there stays within
+/// the limit.
+fn judge_capped(limits: &Limits, at_written: f64) -> Result<(), String> {
     let limit = limits.default_max_transition;
-    if (limits.max_capacitance - limits.last_load).abs() <= 1e-9 * limits.last_load {
-        if !(at_written <= limit * (1.0 + TOLERANCE)) {
-            return Err(format!("at the last characterised load the output transition is {at_written:.6}, past {limit}"));
-        }
-        return Ok("last characterised load");
+    if !((limits.max_capacitance - limits.last_load).abs() <= 1e-9 * limits.last_load) {
+        return Err(format!("max_capacitance {} is not the last characterised load {}", limits.max_capacitance, limits.last_load));
     }
-    if limits.max_capacitance > limits.last_load {
-        return Err(format!("max_capacitance {} lies past the last characterised load {}", limits.max_capacitance, limits.last_load));
+    if !(at_written <= limit) {
+        return Err(format!("at the last characterised load the output transition is {at_written:.6}, past {limit}"));
     }
-    judge(at_written, above, limit).map(|_| "output transition")
+    Ok(())
 }
 
-/// A pending row of this key and its reason, if signoff/pending holds one.
-fn pending_row(key: &str) -> Option<String> {
-    let text = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
-    text.lines().find_map(|line| line.strip_prefix(key).filter(|rest| rest.starts_with(char::is_whitespace)).map(|rest| rest.trim().to_string()))
+/// The written value must follow one of the rule's two forms, and never lie past the last characterised load.
+fn judge_written(limits: &Limits, at_written: f64, above: f64) -> Result<&'static str, String> {
+    if limits.max_capacitance > limits.last_load * (1.0 + 1e-9) {
+        return Err(format!("max_capacitance {} lies past the last characterised load {}", limits.max_capacitance, limits.last_load));
+    }
+    match (judge_capped(limits, at_written), judge(at_written, above, limits.default_max_transition)) {
+        (Ok(()), _) => Ok("last characterised load"),
+        (_, Ok(())) => Ok("output transition"),
+        (Err(capped), Err(binding)) => Err(format!("neither form holds: capped, {capped}; binding, {binding}")),
+    }
 }
 
 /// Output transitions in ns at a load and ABOVE times it, output rising then falling; label names the run folder.
@@ -165,15 +168,6 @@ fn check_written(corner: &str, cell: &str, output: &str) {
     match judge_written(&limits, at_written, above) {
         Ok(form) => println!("{cell} {output} at {corner}: max_capacitance {} pF is set by the {form}", limits.max_capacitance),
         Err(miss) => panic!("{cell} {output}: {miss}"),
-    }
-
-    // the form, which holds only where the transition binds inside the grid; a miss must stand in pending
-    let key = format!("own:max_capacitance_transition:{cell}/{corner}");
-    match (judge(at_written, above, limits.default_max_transition), pending_row(&key)) {
-        (Ok(()), Some(reason)) => panic!("{key} stands in signoff/pending ({reason}), but the transition form holds"),
-        (Err(miss), None) => panic!("{cell} {output}: {miss}; no row {key} in signoff/pending"),
-        (Err(miss), Some(reason)) => println!("listed miss {key}: {miss} ({reason})"),
-        (Ok(()), None) => {}
     }
 }
 
@@ -231,18 +225,34 @@ fn clkbufkapwr_8_binding_limit_by_simulation() {
 
 #[test]
 fn written_rule_in_both_forms() {
+    // capped: the transition at the last load may reach the limit and no further
     let capped = Limits { max_capacitance: 0.19, inputs: vec![("A".into(), 1.5)], default_max_transition: 1.5, last_load: 0.19 };
     assert_eq!(judge_written(&capped, 1.34, 1.36), Ok("last characterised load"));
-    assert_eq!(judge_written(&capped, 1.5 * 1.0099, 1.6), Ok("last characterised load"));
-    assert!(judge_written(&capped, 1.5 * 1.0101, 1.6).is_err());
+    assert_eq!(judge_written(&capped, 1.5, 1.5), Ok("last characterised load"));
+    assert!(judge_capped(&capped, 1.5).is_ok());
+    assert!(judge_capped(&capped, 1.5001).unwrap_err().contains("past 1.5"));
 
-    // halved: the transition form applies and misses; doubled: past the grid
-    let halved = Limits { max_capacitance: 0.095, ..capped.clone() };
-    assert!(judge_written(&halved, 0.7, 0.71).is_err());
-    let doubled = Limits { max_capacitance: 0.38, ..capped.clone() };
-    assert!(judge_written(&doubled, 2.6, 2.65).unwrap_err().contains("past the last characterised load"));
-    let binding = Limits { max_capacitance: 0.12, ..capped };
+    // a hair above the limit at the last load is left to the binding form, which fails where 2 percent above is not past it
+    assert_eq!(judge_written(&capped, 1.5001, 1.5002), Ok("output transition"));
+    assert!(judge_written(&capped, 1.5001, 1.5).unwrap_err().contains("neither form holds"));
+    assert!(judge_written(&capped, f64::NAN, 1.6).is_err());
+
+    // binding: at the limit within 1 percent, and past it 2 percent above
+    let binding = Limits { max_capacitance: 0.12, ..capped.clone() };
     assert_eq!(judge_written(&binding, 1.5, 1.53), Ok("output transition"));
+    assert_eq!(judge_written(&binding, 1.5 * 1.0099, 1.53), Ok("output transition"));
+    assert_eq!(judge_written(&binding, 1.5 * 0.9901, 1.53), Ok("output transition"));
+    assert!(judge_written(&binding, 1.5 * 1.0101, 1.53).is_err());
+    assert!(judge_written(&binding, 1.5 * 0.9899, 1.53).is_err());
+    assert!(judge_written(&binding, 1.5, 1.5).unwrap_err().contains("not past"));
+
+    // below the last load with the transition far under the limit, and past the last load
+    let halved = Limits { max_capacitance: 0.095, ..capped.clone() };
+    assert!(judge_written(&halved, 0.7, 0.71).unwrap_err().contains("neither form holds"));
+    let doubled = Limits { max_capacitance: 0.38, ..capped.clone() };
+    assert!(judge_written(&doubled, 1.5, 1.53).unwrap_err().contains("past the last characterised load"));
+    let over = Limits { max_capacitance: 0.19 * 1.0001, ..capped };
+    assert!(judge_written(&over, 1.34, 1.36).unwrap_err().contains("past the last characterised load"));
 }
 
 #[test]
