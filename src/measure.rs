@@ -354,4 +354,122 @@ mod tests {
         assert!(charges(&standing_wave(0.0, 0.99e-3 * peak)).is_ok());
         assert!(charges(&standing_wave(0.0, 1.01e-3 * peak)).unwrap_err().to_string().contains("has not settled"));
     }
+
+    /// The small kit header with its eight thresholds all apart.
+    fn distinct_header() -> Header {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit_reader/small.lib");
+        let mut header = crate::header::read_kit(&path, &["small_inv"]).unwrap().header;
+        header.input_threshold_pct_rise = 41.0;
+        header.input_threshold_pct_fall = 43.0;
+        header.output_threshold_pct_rise = 47.0;
+        header.output_threshold_pct_fall = 53.0;
+        header.slew_lower_threshold_pct_rise = 17.0;
+        header.slew_lower_threshold_pct_fall = 19.0;
+        header.slew_upper_threshold_pct_rise = 83.0;
+        header.slew_upper_threshold_pct_fall = 79.0;
+        header
+    }
+
+    fn shares(found: Thresholds) -> (f64, f64, f64) {
+        (found.delay * 100.0, found.lower * 100.0, found.upper * 100.0)
+    }
+
+    fn close(found: (f64, f64, f64), wanted: (f64, f64, f64)) -> bool {
+        (found.0 - wanted.0).abs() < 1e-9 && (found.1 - wanted.1).abs() < 1e-9 && (found.2 - wanted.2).abs() < 1e-9
+    }
+
+    #[test]
+    fn thresholds_of_each_edge() {
+        let header = distinct_header();
+        let cases = [
+            (true, true, (47.0, 17.0, 83.0)),
+            (false, true, (53.0, 19.0, 79.0)),
+            (true, false, (41.0, 17.0, 83.0)),
+            (false, false, (43.0, 19.0, 79.0)),
+        ];
+        for (rising, output, wanted) in cases {
+            let found = shares(thresholds(&header, rising, output));
+            assert!(close(found, wanted), "rising {rising} output {output}: {found:?} against {wanted:?}");
+        }
+    }
+
+    #[test]
+    fn sweep_spec_thresholds_follow_the_sense() {
+        // isobufsrc_2 has a positive arc from A and a negative one from SLEEP, so the four sweeps meet every pair of edges
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut kit = crate::header::read_kit(&root.join("tests/cases/kit_reader/small.lib"), &["small_inv"]).unwrap();
+        kit.header = distinct_header();
+        let cells = plan::choose(root, &["sky130_fd_sc_hd__lpflow_isobufsrc_2".to_string()]).unwrap();
+        let arcs = vec![cells[0].arcs().unwrap()];
+        let corner = crate::corner::parse("tt_025C_1v80").unwrap();
+        let setting = Setting { corner, kit, cells, arcs, subcircuits: Vec::new(), areas: Vec::new(), models: std::path::PathBuf::new() };
+
+        let input = |rising: bool| if rising { (41.0, 17.0, 83.0) } else { (43.0, 19.0, 79.0) };
+        let output = |rising: bool| if rising { (47.0, 17.0, 83.0) } else { (53.0, 19.0, 79.0) };
+        for (related_pin, output_rising, input_rising) in [("A", true, true), ("A", false, false), ("SLEEP", true, false), ("SLEEP", false, true)] {
+            let arc = setting.arcs[0].iter().position(|arc| arc.related_pin == related_pin).unwrap();
+            let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: vec![0.1], loads: vec![0.005], guesses: vec![(0.0, 0.0)], part: 0 };
+            let spec = sweep_spec(&setting, &sweep);
+            let label = format!("{related_pin} output rising {output_rising}");
+            assert_eq!(spec.input_rising, input_rising, "{label}");
+            assert!(close(shares(spec.input_thresholds), input(input_rising)), "{label}: input {:?}", shares(spec.input_thresholds));
+            assert!(close(shares(spec.output_thresholds), output(output_rising)), "{label}: output {:?}", shares(spec.output_thresholds));
+        }
+    }
+
+    #[test]
+    fn output_transition_is_divided_by_the_derate() {
+        // tests/cases/measure/derate/point0, in ps: v(a) rises 0 to 1.8 V from 20 to 120, so it crosses 50 percent at 70
+        // and takes 60 from 20 to 80 percent, which over the derate of 0.5 is the 120 requested. v(y) rises from 200 to
+        // 400 while i(vload) carries 90 uA, 18 fC over 1.8 V, the 10 fF requested. v(y) crosses 20, 50 and 80 percent
+        // at 240, 300 and 360, so cell_rise is 300 - 70 = 230 and rise_transition (360 - 240) / 0.5 = 240.
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/measure/derate");
+        let library = Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 };
+        let spec = SweepSpec {
+            slews: vec![120e-12],
+            loads: vec![10e-15],
+            input: "v(a)".into(),
+            output: "v(y)".into(),
+            input_rising: true,
+            output_rising: true,
+            vdd: 1.8,
+            input_thresholds: library,
+            output_thresholds: library,
+            slew_derate: 0.5,
+            probes: vec!["i(vkapwr)".into()],
+        };
+        let points = measure_points(&folder, "tilk point 0 settled 1 stop 1e-9 tries 0\n", "derate", &spec).unwrap();
+        let (delay, transition) = points[0][0];
+        assert!((delay - 230e-12).abs() < 1e-18, "cell_rise {delay:e} s against 230 ps");
+        assert!((transition - 240e-12).abs() < 1e-18, "rise_transition {transition:e} s against 240 ps");
+    }
+
+    /// Input current of a made-up inverter in 1 ps steps to 4000 ps: 54 uA out of the pin from 21 to 119 ps and 36 uA into
+    /// it from 2021 to 2119 ps, with a stray current on each settled stretch up to 85 percent of it.
+    fn stray_wave(stray: f64) -> Waveform {
+        let mut text = String::from(" time v(y) i(vin)\n");
+        for step in 0..=4000 {
+            let current = match step {
+                21..=119 => -54e-6,
+                2021..=2119 => 36e-6,
+                1000..=1734 | 3000..=3717 => stray,
+                _ => 0.0,
+            };
+            let output = if (121..=2120).contains(&step) { 0.0 } else { 1.8 };
+            text += &format!("{:e} {output} {current:e}\n", step as f64 * 1e-12);
+        }
+        Waveform::parse(&text, "stray.txt").unwrap()
+    }
+
+    #[test]
+    fn standing_current_is_read_over_the_last_tenth() {
+        // The high stretch runs from 120 to 2020 ps and the low one from 2120 to 4000 ps. Its last tenth begins at
+        // 1830 and 3812 ps, after the stray current of 1 uA has stopped at 1735 and 3718 ps, so the standing current
+        // is zero. A last fifth from 1640 and 3624 ps would take in about 94 ps of the stray current, a mean of 0.25 uA,
+        // past the limit of 1e-3 of the 54 uA peak. The charges are 54 uA and 36 uA times 99 ps over 1.8 V.
+        let (rise, fall) = charges(&stray_wave(1e-6)).unwrap();
+        assert!((rise - 2.97e-15).abs() < 1e-24 && (fall - 1.98e-15).abs() < 1e-24, "{rise:e} {fall:e}");
+        let (rise, fall) = charges(&stray_wave(0.0)).unwrap();
+        assert!((rise - 2.97e-15).abs() < 1e-24 && (fall - 1.98e-15).abs() < 1e-24, "{rise:e} {fall:e}");
+    }
 }
