@@ -233,8 +233,8 @@ runs (none past the bound, worst 3.07 percent), by the kit check at tt_100C_1v80
      - high
      - tests/max_capacitance.rs simulates each KAPWR cell at a 1.5 ns input and its written max_capacitance, both
        edges. At tt both values are the last characterised load (1.342 and 1.255 ns there), which the test checks in
-       that form; the transition form of the issue cannot hold there and stands as two own:max_capacitance_transition
-       rows. The rule with a 1.0 ns limit, which binds inside the grid, gives 0.9996 and 0.9995 ns by simulation and
+       that form; the transition form of the issue cannot hold there and stood as two own:max_capacitance_transition
+       rows until issue 15 restated the check as the rule's two forms (V4). The rule with a 1.0 ns limit, which binds inside the grid, gives 0.9996 and 0.9995 ns by simulation and
        passes 1.0 ns 2 percent above. sta/max_capacitance.tcl stays as a reading test.
    * - F2
      - A kit header with a 500 percent threshold, a zero derate or a negative max_transition is accepted, every cell
@@ -323,9 +323,9 @@ OpenSTA's LibertyReader, which sets a driver waveform only inside a pin group).
      - The two own:max_capacitance_transition rows cannot close at tt, because the value is capped at the last load,
        so they hold back every release; the test reads only the committed tt samples.
      - medium
-     - Open. The rows stand as listed misses of the issue's form of the check; the capped and the binding forms pass.
-       Whether the issue's form is restated as the rule's two forms is left to the issue that builds ss, where the
-       limit binds inside the grid, and which runs the check on every corner's written libraries.
+     - Closed by issue 15. tests/max_capacitance.rs checks the rule's two forms (capped: the last load, with the worse
+       transition there within the limit by simulation; binding: within 1 percent at the value and past the limit 2
+       percent above) and fails a written value that follows neither, and the two rows are gone.
    * - V5
      - ``tilk pending`` ran only in .ci/run, so ``make check`` could end OPEN with an unlisted loss.
      - low
