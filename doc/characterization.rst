@@ -484,7 +484,7 @@ Verification
 ============================================  ===============================================================
 what                                          where
 ============================================  ===============================================================
-Liberty read by OpenSTA and Yosys, pins,      ``signoff run signoff/tilk.toml``, checks liberty and logic
+Liberty read by OpenSTA and Yosys, pins,      ``signoff run`` on each configuration, checks liberty and logic
 functions and senses against the transistors
 delay and slew at grid points, between        signoff, check arcs (5 percent or 2 ps)
 points and at bends
@@ -513,6 +513,22 @@ impossible header numbers                     src/header.rs unit tests, and test
                                               a copied kit with one bad number (status 2, no ngspice run)
 the alterparam guard and the tail limit       tests/sweep_guard.rs runs the hazard form and must fail, and a
                                               point at one doubling short of its need must fail
+thresholds, derate and standing current       src/measure.rs unit tests: the thresholds of each edge of input
+                                              and output on a header whose eight thresholds all differ, for a
+                                              positive and a negative arc; a made-up point with a derate of
+                                              0.5 (230 ps and 240 ps by hand); an input current that stops
+                                              between 80 and 90 percent of its settled stretch;
+                                              tests/delay_meas.rs: cell_rise of clkinvkapwr_1 at 0.1 ns and
+                                              5 fF against ngspice's own ``meas`` of the same transient (1
+                                              percent; 74.398 ps against 74.398 ps)
+Liberty writer and content                    src/writer.rs unit tests: every table written and read back,
+                                              with unequal rise_power and fall_power on an output and on an
+                                              input; src/content.rs: max_capacitance from transition tables
+                                              that cross the limit at a hand value (0.1625 pF) beside delay
+                                              tables far from them, in both orders
+pending list                                  src/pending.rs and src/config.rs unit tests: rows under each
+                                              configuration's name, a stale, a live and a garbled own:arc row
+import order of the modules                   tests/module_order.rs: no circle among the imports of src/
 places still flagged after refinement         src/refine.rs unit tests; build/refined.csv of every run
 arcs and side states from the function        src/function.rs and src/content.rs unit tests (inputiso1n_1, a
                                               made-up function with two side states fed in both orders);
