@@ -4,9 +4,12 @@ INVERTER := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 CELLS ?= $(EVERY_CELL)
 CORNERS ?= $(EVERY_CORNER)
 TILK := target/release/tilk
+# the main job's build folder; the CI sample has its own, so that neither judges the other's libraries
+BUILD ?= build
 
 # the CI sample, fixed here and never chosen by results: every cell at tt, the inverter at ss and ff
 CI_SAMPLE := --at tt_025C_1v80=$(EVERY_CELL) --at ss_100C_1v60=$(INVERTER) --at ff_n40C_1v95=$(INVERTER)
+CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
 
@@ -19,11 +22,12 @@ build:
 
 # status 3 (cells lost or arcs left out) goes on to signoff, which fails each lost cell that signoff/pending does not name
 characterize: build
-	$(TILK) characterize --cells $(CELLS) --corners $(CORNERS); status=$$?; \
+	$(TILK) characterize --cells $(CELLS) --corners $(CORNERS) --build $(BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
 sample: build
-	$(TILK) characterize $(CI_SAMPLE); status=$$?; \
+	rm -rf $(CI_BUILD)/liberty
+	$(TILK) characterize $(CI_SAMPLE) --build $(CI_BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
 test: build
@@ -32,18 +36,19 @@ test: build
 # each sta/NAME.tcl prints, for the cells written at a corner, what sta/NAME.ok holds for them
 # a cell without a library there has its lines left out with a message, since signoff and tilk pending judge losses
 sta:
-	mkdir -p build/sta
-	sed -n 's/^name = "\(.*\)"$$/\1/p' cells/lpflow.toml > build/sta/cells
+	mkdir -p $(BUILD)/sta
+	sed -n 's/^name = "\(.*\)"$$/\1/p' cells/lpflow.toml > $(BUILD)/sta/cells
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
-	  mkdir -p build/sta/$$corner; \
-	  ls build/liberty/$$corner 2>/dev/null | sed -n 's/\.lib$$//p' > build/sta/$$corner/written; \
+	  out=$(BUILD)/sta/$$corner; \
+	  mkdir -p $$out; \
+	  ls $(BUILD)/liberty/$$corner 2>/dev/null | sed -n 's/\.lib$$//p' > $$out/written; \
 	  for script in sta/*.tcl; do \
 	    name=$$(basename $$script .tcl); \
-	    STA_CORNER=$$corner sta -no_init -no_splash -exit $$script > build/sta/$$corner/$$name.out 2>&1 || { cat build/sta/$$corner/$$name.out; exit 1; }; \
+	    STA_LIBERTY=$(BUILD)/liberty/$$corner STA_OUT=$$out sta -no_init -no_splash -exit $$script > $$out/$$name.out 2>&1 || { cat $$out/$$name.out; exit 1; }; \
 	    awk -v corner=$$corner 'FILENAME == ARGV[1] { known[$$1]; next } FILENAME == ARGV[2] { written[$$1]; next } \
 	      ($$1 in known) && !($$1 in written) { if (!said[$$1]++) print "sta: " FILENAME ": no library of " $$1 " at " corner ", so its lines are left out" > "/dev/stderr"; next } \
-	      { print }' build/sta/cells build/sta/$$corner/written sta/$$name.ok > build/sta/$$corner/$$name.expected || exit 1; \
-	    diff -u build/sta/$$corner/$$name.expected build/sta/$$corner/$$name.out || exit 1; \
+	      { print }' $(BUILD)/sta/cells $$out/written sta/$$name.ok > $$out/$$name.expected || exit 1; \
+	    diff -u $$out/$$name.expected $$out/$$name.out || exit 1; \
 	  done; \
 	done
 
@@ -52,12 +57,12 @@ sta:
 judge:
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(TILK) pending signoff/pending build/misses.csv build/refined.csv $(CONFIGS) || status=1; \
+	$(TILK) pending signoff/pending $(BUILD)/misses.csv $(BUILD)/refined.csv $(CONFIGS) || status=1; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || status=1; \
 	done; \
-	$(MAKE) sta CORNERS=$(CORNERS) || status=1; \
+	$(MAKE) sta CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
 	exit $$status
 
 # the main job's judgement of the whole library, after make
@@ -70,7 +75,7 @@ check:
 	  echo "check: build and tests took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) sample || exit 1; \
 	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
-	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER); status=$$?; \
+	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD); status=$$?; \
 	  echo "check: signoff and the own checks took $$(( $$(date +%s) - started )) s"; exit $$status
 
 # kit error histograms and the ratio study from the last signoff run of each configuration (CONFIGS=, default the main one)
@@ -83,5 +88,5 @@ histograms:
 # the build of the kapwr_floating fault: clkinvkapwr_1 again at tt, where losing the cell is the expected outcome
 fault-kapwr-floating:
 	cargo build --release --locked --offline
-	$(TILK) characterize --cells $(INVERTER) --corners tt_025C_1v80; status=$$?; \
+	$(TILK) characterize --cells $(INVERTER) --corners tt_025C_1v80 --build $(BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi

@@ -21,7 +21,12 @@ fn options(arguments: &[String]) -> Result<Options, String> {
     let mut cells: Option<Vec<String>> = None;
     let mut corners: Option<Vec<String>> = None;
     let mut words = arguments.iter();
+    let mut seen: Vec<&str> = Vec::new();
     while let Some(word) = words.next() {
+        if word != "--at" && seen.contains(&word.as_str()) {
+            return Err(format!("{word} is given twice\n{USAGE}"));
+        }
+        seen.push(word);
         let mut value = || words.next().cloned().ok_or(format!("{word} needs a value\n{USAGE}"));
         let split = |text: &str| text.split(',').filter(|part| !part.is_empty()).map(str::to_string).collect::<Vec<_>>();
         match word.as_str() {
@@ -53,6 +58,11 @@ fn options(arguments: &[String]) -> Result<Options, String> {
     if options.at.is_empty() || options.at.iter().any(|(_, cells)| cells.is_empty()) || options.workers == 0 {
         return Err(format!("give at least one cell, one corner and one worker\n{USAGE}"));
     }
+    for (corner, cells) in &options.at {
+        if let Some(twice) = cells.iter().enumerate().find_map(|(index, cell)| cells[..index].contains(cell).then_some(cell)) {
+            return Err(format!("{twice} is given twice at {corner}\n{USAGE}"));
+        }
+    }
     for (index, (corner, _)) in options.at.iter().enumerate() {
         if options.at[..index].iter().any(|(earlier, _)| earlier == corner) {
             return Err(format!("corner {corner} is given twice\n{USAGE}"));
@@ -71,9 +81,19 @@ fn pending(arguments: &[String]) -> Result<bool, Error> {
     let lost = tilk::pending::lost(&read(misses)?, misses)?;
     let found = tilk::pending::refined(&read(refined)?, refined)?;
     let configurations: Vec<tilk::config::Configuration> = configs.iter().map(|config| tilk::config::read(std::path::Path::new(config))).collect::<Result<_, _>>()?;
-    let names: Vec<String> = configurations.iter().map(|configuration| configuration.name.clone()).collect();
-    let arc_rows = tilk::pending::arc_rows(&rows, &found, &lost, list)?;
+    let every = tilk::config::beside(std::path::Path::new(list))?;
+    for configuration in &configurations {
+        if !every.contains(configuration) {
+            return tilk::error::setup(format!("{} is not one of the configurations beside {list}", configuration.name));
+        }
+    }
+    let names: Vec<String> = every.iter().map(|configuration| configuration.name.clone()).collect();
+    let arc_rows = tilk::pending::arc_rows(&rows, &found, &lost, &every, list)?;
     let mut clean = true;
+    for row in tilk::pending::unreached(&rows, &names) {
+        eprintln!("tilk: {list}:{}: the row {} reaches no configuration ({})", row.line, row.key, names.join(", "));
+        clean = false;
+    }
     for row in tilk::pending::accuracy_rows(&rows, &names) {
         eprintln!("tilk: {list}:{}: the accuracy row {} stands; an accuracy gate may stand only while it is not built", row.line, row.key);
         clean = false;
@@ -88,6 +108,10 @@ fn pending(arguments: &[String]) -> Result<bool, Error> {
     }
     for key in &arc_rows.stale {
         eprintln!("tilk: {list}: nothing is left out under {key} ({refined}): remove the row");
+        clean = false;
+    }
+    for key in &arc_rows.unjudged {
+        eprintln!("tilk: {list}: no configuration judges the cell and corner of {key}");
         clean = false;
     }
     for key in &arc_rows.not_built {
@@ -242,7 +266,24 @@ mod tests {
 
     #[test]
     fn garbled_options_fail() {
-        for text in ["--at tt", "--at =inv", "--at tt=", "--at tt=inv --cells buf", "--corners ss --at tt=inv", "--at tt=inv --at tt=buf", "--corners ,", "--cells ,", "--workers 0", "--workers x", "--at", "--sample tt"] {
+        for text in [
+            "--at tt",
+            "--at =inv",
+            "--at tt=",
+            "--at tt=inv --cells buf",
+            "--corners ss --at tt=inv",
+            "--at tt=inv --at tt=buf",
+            "--at tt=inv,inv",
+            "--cells inv,buf,inv",
+            "--cells inv --cells buf",
+            "--corners tt,ss,tt",
+            "--corners ,",
+            "--cells ,",
+            "--workers 0",
+            "--workers x",
+            "--at",
+            "--sample tt",
+        ] {
             assert!(options(&words(text)).is_err(), "{text}");
         }
     }

@@ -75,6 +75,16 @@ pub fn lost(text: &str, file: &str) -> Result<Vec<(String, String)>> {
     Ok(found)
 }
 
+/// Rows of signoff whose NAME matches no configuration, which nothing would ever judge.
+pub fn unreached<'a>(rows: &'a [Row], names: &[String]) -> Vec<&'a Row> {
+    rows.iter()
+        .filter(|row| {
+            let name = row.key.split(':').next().unwrap_or("");
+            name != "own" && !names.iter().any(|found| glob(name, found))
+        })
+        .collect()
+}
+
 /// The rows that a cell lost in this build needs, one under each configuration that judges it there, which no row
 /// keeps open with a reason that says so. A loss that no configuration judges needs a configuration first.
 pub fn unlisted_losses(rows: &[Row], lost: &[(String, String)], configurations: &[Configuration]) -> Vec<String> {
@@ -149,16 +159,17 @@ pub fn unlisted_arcs(rows: &[Row], left_out: &[ArcKey]) -> Vec<String> {
         .collect()
 }
 
-/// The own:arc rows judged against this build: those under which no arc was left out (stale), and those of a cell and
-/// corner that this build did not characterise, which it cannot judge. A row that is not own:arc:CELL/CORNER/PIN-PIN
-/// fails.
+/// The own:arc rows judged against this build: those under which no arc was left out (stale), those of a cell and
+/// corner that no configuration judges, and those that another build judges. A row that is not
+/// own:arc:CELL/CORNER/PIN-PIN fails.
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct ArcRows {
     pub stale: Vec<String>,
+    pub unjudged: Vec<String>,
     pub not_built: Vec<String>,
 }
 
-pub fn arc_rows(rows: &[Row], refined: &Refined, lost: &[(String, String)], file: &str) -> Result<ArcRows> {
+pub fn arc_rows(rows: &[Row], refined: &Refined, lost: &[(String, String)], every: &[Configuration], file: &str) -> Result<ArcRows> {
     let mut found = ArcRows::default();
     for row in rows {
         let Some(rest) = row.key.strip_prefix("own:arc:") else { continue };
@@ -173,7 +184,9 @@ pub fn arc_rows(rows: &[Row], refined: &Refined, lost: &[(String, String)], file
             _ => return setup(format!("{file}:{}: {} is not own:arc:CELL/CORNER/RELATED_PIN-PIN", row.line, row.key)),
         };
         let pair = (key.0.clone(), key.1.clone());
-        if !refined.built.contains(&pair) && !lost.contains(&pair) {
+        if !every.iter().any(|configuration| configuration.judges(&key.0, &key.1)) {
+            found.unjudged.push(row.key.clone());
+        } else if !refined.built.contains(&pair) && !lost.contains(&pair) {
             found.not_built.push(row.key.clone());
         } else if !refined.left_out.contains(&key) {
             found.stale.push(row.key.clone());
@@ -306,20 +319,37 @@ mod tests {
     }
 
     #[test]
+    fn rows_that_reach_no_configuration() {
+        let text = "ci_corner:liberty:inv/ss_100C_1v60/present  lost: a name that is misspelt\n\
+                    ci_corners:liberty:inv/ss_100C_1v60/present  lost: no crossing at all\n\
+                    c*:liberty:inv/tt_025C_1v80/present  lost: no crossing at all\n\
+                    own:paths  not built: the path check\n";
+        let rows = parse(text, "pending").unwrap();
+        let names: Vec<String> = ["tilk", "ci", "ci_corners"].iter().map(|name| name.to_string()).collect();
+        let keys: Vec<&str> = unreached(&rows, &names).iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(keys, vec!["ci_corner:liberty:inv/ss_100C_1v60/present"]);
+        assert_eq!(unreached(&rows, &names[..1]).len(), 3);
+    }
+
+    #[test]
     fn stale_arc_rows_fail_and_live_ones_pass() {
         let found = refined(REFINED, "refined.csv").unwrap();
+        let every = [configuration("tilk", &["buf", "inv"], &["tt_025C_1v80", "ss_100C_1v60"])];
         let live = parse("own:arc:buf/tt_025C_1v80/A-X  miss: fall_transition 5.2 percent off at 1.5 ns\n", "pending").unwrap();
-        assert_eq!(arc_rows(&live, &found, &[], "pending").unwrap(), ArcRows::default());
+        assert_eq!(arc_rows(&live, &found, &[], &every, "pending").unwrap(), ArcRows::default());
 
         // built here with nothing left out, or lost here: the row is stale
         let stale = parse("own:arc:buf/tt_025C_1v80/SLEEP-X  miss: an arc that this build kept\nown:arc:inv/tt_025C_1v80/A-Y  miss: a cell lost here\n", "pending").unwrap();
         let lost = vec![("inv".to_string(), "tt_025C_1v80".to_string())];
-        let judged = arc_rows(&stale, &found, &lost, "pending").unwrap();
+        let judged = arc_rows(&stale, &found, &lost, &every, "pending").unwrap();
         assert_eq!(judged.stale, vec!["own:arc:buf/tt_025C_1v80/SLEEP-X".to_string(), "own:arc:inv/tt_025C_1v80/A-Y".to_string()]);
 
-        // a corner that this build did not characterise cannot be judged here
-        let elsewhere = parse("own:arc:buf/ss_100C_1v60/A-X  miss: 6.0 percent off at 1.5 ns\n", "pending").unwrap();
-        assert_eq!(arc_rows(&elsewhere, &found, &[], "pending").unwrap().not_built, vec!["own:arc:buf/ss_100C_1v60/A-X".to_string()]);
+        // a corner that this build did not characterise is another build's to judge, and one that no configuration
+        // judges is nobody's
+        let elsewhere = parse("own:arc:buf/ss_100C_1v60/A-X  miss: 6.0 percent off at 1.5 ns\nown:arc:buf/ff_n40C_1v95/A-X  miss: 6.0 percent off at 1.5 ns\n", "pending").unwrap();
+        let judged = arc_rows(&elsewhere, &found, &[], &every, "pending").unwrap();
+        assert_eq!(judged.not_built, vec!["own:arc:buf/ss_100C_1v60/A-X".to_string()]);
+        assert_eq!(judged.unjudged, vec!["own:arc:buf/ff_n40C_1v95/A-X".to_string()]);
     }
 
     #[test]
@@ -327,7 +357,7 @@ mod tests {
         let found = refined(REFINED, "refined.csv").unwrap();
         for key in ["own:arc:buf/tt_025C_1v80", "own:arc:buf/tt_025C_1v80/AX", "own:arc:buf/tt_025C_1v80/A-", "own:arc:buf/*/A-X", "own:arc:buf/tt_025C_1v80/A-X/rise", "own:arc:/tt_025C_1v80/A-X", "own:arc:buf/tt_025C_1v80/A-X-Y"] {
             let rows = parse(&format!("{key}  miss: a row of the wrong form\n"), "pending").unwrap();
-            assert!(arc_rows(&rows, &found, &[], "pending").unwrap_err().to_string().contains("pending:1"), "{key}");
+            assert!(arc_rows(&rows, &found, &[], &[], "pending").unwrap_err().to_string().contains("pending:1"), "{key}");
         }
     }
 }

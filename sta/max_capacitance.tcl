@@ -1,10 +1,12 @@
-if {![info exists ::env(STA_CORNER)]} {
-  error "STA_CORNER names no corner"
+foreach name {STA_LIBERTY STA_OUT} {
+  if {![info exists ::env($name)]} {
+    error "$name names no folder"
+  }
 }
-set corner $::env(STA_CORNER)
-set libraries [lsort [glob -nocomplain build/liberty/$corner/*.lib]]
+set folder $::env(STA_LIBERTY)
+set libraries [lsort [glob -nocomplain $folder/*.lib]]
 if {$libraries eq {}} {
-  error "no library under build/liberty/$corner, so max_capacitance checks nothing"
+  error "no library under $folder, so max_capacitance checks nothing"
 }
 
 proc limit {path} {
@@ -40,11 +42,10 @@ foreach path $libraries {
   set port out[llength $checks]
   lappend ports $port
   lappend instances "  $cell cell[llength $checks] (.[lindex $outputs 0]($port));"
-  lappend checks [list $cell $port [limit $path]]
+  lappend checks [list $cell $port [limit $path] cell[llength $checks]/[lindex $outputs 0]]
 }
 
-file mkdir build/sta/$corner
-set netlist build/sta/$corner/max_capacitance.v
+set netlist $::env(STA_OUT)/max_capacitance.v
 set stream [open $netlist w]
 puts $stream "module max_capacitance ([join $ports {, }]);"
 puts $stream "  output [join $ports {, }];"
@@ -54,14 +55,24 @@ close $stream
 read_verilog $netlist
 link_design max_capacitance
 
+# the worst pin's own report, since -violators leaves out a violation of less than about 1 fF
 foreach check $checks {
-  lassign $check cell port value
+  lassign $check cell port value pin
   foreach {side factor} {below 0.99 above 1.01} {
     set_load [expr {$value * $factor}] [get_ports $port]
     sta::redirect_string_begin
-    report_check_types -max_capacitance -violators
+    report_check_types -max_capacitance -verbose
     set report [sta::redirect_string_end]
-    set verdict [expr {[string match *VIOLATED* $report] ? "violated" : "met"}]
+    if {![regexp "Pin $pin \[\\^v\]" $report]} {
+      error "the max_capacitance report names no pin $pin:\n$report"
+    }
+    if {[regexp {\(VIOLATED\)} $report]} {
+      set verdict violated
+    } elseif {[regexp {\(MET\)} $report]} {
+      set verdict met
+    } else {
+      error "the max_capacitance report of $pin has no verdict:\n$report"
+    }
     puts "$cell $side max_capacitance: $verdict"
   }
   set_load 0 [get_ports $port]
