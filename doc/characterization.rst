@@ -288,10 +288,11 @@ Comparison with the kit
 
 signoff's reference check compares every entry of a written delay or transition table with the kit's table of the
 same cell, arc and corner, where the entry's index point lies inside the kit's range, and writes the pairs to
-build/signoff/tilk/models/reference.CORNER.csv. Its error is the distance from the kit's entry over the kit's entry,
-and the corner's median of all of them must stay under 25 percent. ``make check`` then runs ``tilk histograms
-signoff/tilk.toml build/signoff/tilk build/histograms`` (src/reference.rs, src/kit_error.rs, src/histogram.rs), which
-empties build/histograms and writes for each corner of the configuration that has a lib:
+build/signoff/NAME/models/reference.CORNER.csv for configuration NAME. Its error is the distance from the kit's entry
+over the kit's entry, and the corner's median of all of them must stay under 25 percent. After each configuration's
+run, ``make signoff`` and ``make check`` run ``tilk histograms signoff/NAME.toml build/signoff/NAME
+build/histograms/NAME`` (src/reference.rs, src/kit_error.rs, src/histogram.rs), which empties build/histograms/NAME and
+writes for each corner of the configuration that has a lib:
 
 =================================  ==============================================================================
 file                               content
@@ -316,7 +317,9 @@ may be negative, where a slow input puts the output's crossing before the input'
 interpolated near zero, makes a ratio meaningless and an error of thousands of percent, which is why the ratios leave
 out entries under 5 ps and the histograms gather the largest errors in one bar.
 
-The figures below are from ``make check`` in the CI run of commit 5691387 (summary.csv and ratios.csv).
+The figures below are those of the whole library, from the main job (see Run time): ``make`` at commit 908498f and
+``make signoff`` at commit e0e5aea on the same libraries, build/histograms/tilk/summary.csv and ratios.csv. The CI run
+of commit 5691387, which characterised the same six cells at the three corners, gave the same figures.
 
 ==============  =======  ========  ================  ========================================
 corner          entries  median    quartiles         cell furthest from the kit (its median)
@@ -417,40 +420,68 @@ base decks, two refinement passes and the places still flagged, and take their d
 slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner
 has its own run folders (build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of
 clkinvkapwr_1 and clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once
-equal, line for line after the header, those of the run below, whose corners ran one after the other.
+equal, line for line after the header, those of a run of commit 805e676, whose corners ran one after the other.
 
-The six cells at the three corners on this machine's 8 cores (``tilk characterize --workers 8 --corners
-tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95`` with a build folder of its own, from the commit that adds the two corners):
+The main job
+~~~~~~~~~~~~
 
-=============  ==============  ==========  ======  ==============  ==============
-cell           corner          points      reruns  deck time (s)   s a point
-=============  ==============  ==========  ======  ==============  ==============
-clkinvkapwr_1  tt_025C_1v80    628         3       152.5           0.243
-clkinvkapwr_1  ss_100C_1v60    878         6       299.4           0.341
-clkinvkapwr_1  ff_n40C_1v95    718         2       214.2           0.298
-clkbufkapwr_8  tt_025C_1v80    288         8       174.3           0.605
-clkbufkapwr_8  ss_100C_1v60    490         9       279.9           0.571
-clkbufkapwr_8  ff_n40C_1v95    438         7       242.3           0.553
-isobufsrc_2    tt_025C_1v80    803         34      345.3           0.430
-isobufsrc_2    ss_100C_1v60    1135        36      599.8           0.528
-isobufsrc_2    ff_n40C_1v95    981         25      507.2           0.517
-isobufsrc_16   tt_025C_1v80    1053        18      442.6           0.420
-isobufsrc_16   ss_100C_1v60    1603        27      786.6           0.491
-isobufsrc_16   ff_n40C_1v95    1129        15      633.2           0.561
-inputiso1n_1   tt_025C_1v80    586         16      337.0           0.575
-inputiso1n_1   ss_100C_1v60    701         20      446.2           0.636
-inputiso1n_1   ff_n40C_1v95    669         15      474.8           0.710
-inputiso0p_1   tt_025C_1v80    560         15      303.1           0.541
-inputiso0p_1   ss_100C_1v60    769         18      463.0           0.602
-inputiso0p_1   ff_n40C_1v95    725         14      461.8           0.637
-=============  ==============  ==========  ======  ==============  ==============
+The whole library is the main job's: ``make`` characterises the six cells at the three corners, and ``make signoff``
+then runs ``signoff run signoff/tilk.toml`` whole, ``tilk pending``, ``tilk histograms`` and the OpenSTA tests at every
+corner. Its last run on this machine's 8 cores was ``make`` at commit 908498f, with the default of one worker a core,
+and ``make signoff`` at commit e0e5aea on the same libraries (the commits between them change tests, the Makefile and
+the first line of each library, and no table). Each row below adds up build/runs.csv of that run.
+
+=============  ==============  ======  ======  =====  ==============  ==========
+cell           corner          points  reruns  decks  deck time (s)   s a point
+=============  ==============  ======  ======  =====  ==============  ==========
+clkinvkapwr_1  tt_025C_1v80    628     3       13     216.8           0.345
+clkinvkapwr_1  ss_100C_1v60    878     6       16     309.8           0.353
+clkinvkapwr_1  ff_n40C_1v95    718     2       15     248.7           0.346
+clkbufkapwr_8  tt_025C_1v80    288     8       11     222.1           0.771
+clkbufkapwr_8  ss_100C_1v60    490     9       12     299.9           0.612
+clkbufkapwr_8  ff_n40C_1v95    438     7       13     284.5           0.649
+isobufsrc_2    tt_025C_1v80    803     34      21     424.6           0.529
+isobufsrc_2    ss_100C_1v60    1135    36      26     635.3           0.560
+isobufsrc_2    ff_n40C_1v95    981     25      24     526.1           0.536
+isobufsrc_16   tt_025C_1v80    1053    18      24     572.0           0.543
+isobufsrc_16   ss_100C_1v60    1603    27      32     925.8           0.578
+isobufsrc_16   ff_n40C_1v95    1129    15      28     679.8           0.602
+inputiso1n_1   tt_025C_1v80    586     16      22     433.5           0.740
+inputiso1n_1   ss_100C_1v60    701     20      22     446.8           0.637
+inputiso1n_1   ff_n40C_1v95    669     15      28     541.3           0.809
+inputiso0p_1   tt_025C_1v80    560     15      20     371.4           0.663
+inputiso0p_1   ss_100C_1v60    769     18      21     471.4           0.613
+inputiso0p_1   ff_n40C_1v95    725     14      24     507.7           0.700
+=============  ==============  ======  ======  =====  ==============  ==========
 
 Deck time is the sum of build/runs.csv's seconds, which include each deck's model load and reruns, the transients
-run again with a doubled tail. The run took 16 min 4 s, and its ngspice processes 5610 s of CPU time, against 16.7 s
-for Tilk itself (0.30 percent, from the line that Tilk prints at the end). A design review ran ngspice on the same
-machine at the same time, so the deck times are longer than on an idle machine. The refinement passes cost more than
-the base decks at every corner (at ss_100C_1v60 the base decks hold 1132 points and the two passes 1756 and 2502),
-because a new index point adds a whole row or column.
+run again with a doubled tail. ``make`` took 18 min 3 s, its 372 decks held 14154 points, and its ngspice processes took
+5659.6 s of CPU time against 16.4 s for Tilk itself (0.29 percent, from the line that Tilk prints at the end). Test
+runs and a design review shared the machine throughout (a load average of 10 to 14 on the 8 cores), so the deck times
+(8117 s in all) are longer than on an idle machine. The refinement passes cost more than the base decks at every
+corner (at ss_100C_1v60 the base decks hold 1132 points and the two passes 1756 and 2502), because a new index point
+adds a whole row or column. The five committed samples under liberty/, written by earlier commits, equal this run's
+libraries line for line after the first.
+
+``make signoff`` took 1 min 13 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic
+18 of 18, reference 3 of 3, arcs 371 of 371 and faults 1 of 1. Its kit medians are those of the section Comparison with
+the kit. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/
+arcs.csv, against the end of ngspice's span nearest the table):
+
+=============  ================================================  ============================================  ===============================================
+cell           tt_025C_1v80                                      ss_100C_1v60                                  ff_n40C_1v95
+=============  ================================================  ============================================  ===============================================
+clkinvkapwr_1  -1.156 % (-0.28 ps), slew A-Y rise, between       -0.886 % (-0.68 ps), slew A-Y rise, between   -0.887 % (-2.60 ps), slew A-Y rise, between
+clkbufkapwr_8  -0.608 % (-0.12 ps), slew A-X rise, between       -1.037 % (-1.40 ps), slew A-X rise, between   +2.547 % (+2.91 ps), slew A-X rise
+isobufsrc_2    -0.657 % (-0.73 ps), delay A-X rise, between      +1.729 % (+1.25 ps), delay SLEEP-X fall       -9.849 % (-0.16 ps), delay SLEEP-X fall
+isobufsrc_16   -0.518 % (-0.51 ps), slew SLEEP-X fall            -0.915 % (-1.86 ps), delay A-X rise, between  +2.033 % (+2.24 ps), slew SLEEP-X rise, between
+inputiso1n_1   -0.734 % (-0.24 ps), slew A-X fall, between       +1.536 % (+0.85 ps), slew A-X fall, between   +2.714 % (+0.59 ps), slew A-X rise, between
+inputiso0p_1   -0.964 % (-3.67 ps), delay SLEEP-X rise, between  -0.879 % (-1.79 ps), delay A-X rise, between  +2.393 % (+4.64 ps), slew SLEEP-X rise, between
+=============  ================================================  ============================================  ===============================================
+
+Every item lies inside signoff's bound of 5 percent or 2 ps, whichever is larger: the largest percentages sit on
+small values (isobufsrc_2 SLEEP to X falling at ff_n40C_1v95 is 0.16 ps off a delay of 1.6 ps) and the largest times on
+large ones (inputiso0p_1 at ff_n40C_1v95, 4.64 ps on 194 ps).
 
 The per-point speed of this virtual machine changes from run to run by up to a factor of two, so figures from
 different runs compare only roughly. Three changes were each measured on decks written by ``tilk decks`` and run in

@@ -571,3 +571,94 @@ issue that covers each. Those of parts not built yet stand on signoff/pending un
      - The path check searches the aggressors' offsets in path order for the path's own extremes, and requires the
        SDF maximum at or above the largest total and within 10 percent (the minimum likewise).
      - not built: the path design issue, the path check and its offset sweep (own:paths)
+
+Review of the changes of issue 15
+---------------------------------
+
+One reviewer who had not worked on the code read issue 15, the diff from commit 667e7e6, the plan, the manual, the
+Makefile and the signoff configurations, and hunted failing cases in copies of the project. The reviewer ran the unit
+and integration tests, 14 one-line mutants of the new code (all caught), ``tilk characterize`` of clkinvkapwr_1 at
+tt_025C_1v80 alone (its library equals the committed sample line for line after the first, though the sample came from
+a run of six cells at three corners), ``signoff run --only rebuilt`` and ``--only liberty`` on hand-made build folders,
+and ``tilk pending`` and ``tilk decks`` on made-up inputs. Findings 1 to 3, 7 and 8 were run, the others are by reading.
+The main job's first ``make signoff`` added finding 10, and the helpers that wrote the new tests reported 11 and 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - 1
+     - The sample and the main job shared build/liberty, and Tilk removes only the libraries of the cells it builds.
+       After ``make``, ci_corners.toml read five cells of the main job at ss_100C_1v60 and failed liberty ("1 cells of
+       the lib are not in library.cells"); after ``make check``, ``make signoff`` could judge libraries of older code.
+     - medium
+     - The sample is built in build/ci, which ``make sample`` empties first, and signoff/ci.toml and ci_corners.toml
+       read it there. The kapwr_floating fault of ci.toml builds into build/ci too (``make fault-kapwr-floating
+       BUILD=build/ci``).
+   * - 2
+     - tests/module_order.rs looked only for ``crate::``, so ``use super::measure::GUARD`` in src/deck.rs closed a
+       circle that the test passed.
+     - medium
+     - The test resolves ``super::`` outside inline modules, names modules in folders of src/ by their path, fails on a
+       glob import, and blanks string and character literals. A unit case holds the reviewer's import, and the same
+       line planted in src/deck.rs fails the test (deck -> measure -> deck).
+   * - 3
+     - Rows that nothing judges passed: a misspelt NAME (``ci_corner:``), an accuracy row under it, and an own:arc row
+       of a corner that no configuration has.
+     - medium
+     - ``tilk pending`` reads every configuration beside signoff/pending (not the limits files) and fails a row whose
+       NAME matches none, an accuracy row under any of their names, and an own:arc row whose cell and corner none
+       judges (rows_that_reach_no_configuration, stale_arc_rows_fail_and_live_ones_pass).
+   * - 4
+     - A commit of this issue tracked target-tests/, 292 build files of 76 MB.
+     - medium
+     - The folder was taken out of every commit of the issue before it landed, and .gitignore covers /target*.
+   * - 5
+     - The manual still described the old CI, with no figures of the main job and no time of the sample.
+     - medium
+     - Section Run time gives the main job's run and the CI sample's measured stages, and section Comparison with
+       the kit names the main job's run.
+   * - 6
+     - The sample's CI time on two cores was not measured.
+     - low
+     - Measured on a clean clone, in the manual's section Run time and the issue's closing note.
+   * - 7
+     - The committed samples named the old six-cell, three-corner command line. signoff's rebuilt check leaves that
+       line out.
+     - low
+     - The samples were copied from the main job's build, and differ from the earlier ones in that line only.
+   * - 8
+     - ``--at tt=X,X`` and ``--cells X,X`` planned a cell twice, and a second ``--cells`` replaced the first.
+     - low
+     - A repeated cell, corner or option is refused (garbled_options_fail).
+   * - 9
+     - src/config.rs did not follow ``include`` or refuse a variable in ``name``, and the Makefile names a
+       configuration's signoff folder by its file's name.
+     - low
+     - Included files add up as signoff reads them, a key set twice fails, and a name with ``$`` is refused. The
+       project's configurations set no name, so the file's name is signoff's name.
+   * - 10
+     - ``make sta`` at ss_100C_1v60, run there for the first time, found isobufsrc_2 met at 1.01 times its written
+       max_capacitance (98.24 fF). OpenSTA's ``report_check_types -violators`` leaves out a violation of less than
+       about 1 fF (99.2 fF against 98.24 fF is not listed, 142.0 fF against 140.55 fF is), while ``-verbose`` reports
+       it as VIOLATED.
+     - medium
+     - sta/max_capacitance.tcl reads the loaded pin's own ``-verbose`` report and fails where the report names
+       another pin or gives no verdict. All six cells pass at the three corners.
+   * - 11
+     - src/content.rs passes default_max_transition as both the transition limit and the input transition at which
+       the tables are read, so a mutant that swaps them survives.
+     - low
+     - Kept. Tilk writes default_max_transition as every pin's max_transition, so the two arguments are one number by
+       construction and the swapped form writes the same library. A pin limit of its own would need a test that
+       tells them apart.
+   * - 12
+     - The .meas comparison of tests/delay_meas.rs runs inside the same transient as Tilk's waveform, so it checks the
+       file reading and interpolation and not the simulation, and the kit's thresholds are all 50 percent.
+     - low
+     - Kept, with the unit tests of the thresholds on a header whose eight thresholds differ, which catch a swapped
+       threshold.
