@@ -492,15 +492,54 @@ SLEEP to X falling 23.6 s against 47.0 s), and the step of one twentieth (see De
 and ff_n40C_1v95 took 10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with single
 decks running beside it), and all three corners 5610 s after them.
 
-CI characterises the same six cells at the same three corners on two cores. The whole of .ci/run on a clean clone
-of commit 5691387, the first with the corners at once, took 37 min 21 s on cores 2 and 3 (``taskset -c 2,3``), with
-3685 s of ngspice CPU time in the characterisation. A clean clone of commit 805e676, whose corners ran one after the
-other, took 49 min 47 s on cores 0 and 1, with 5009 s of ngspice CPU time, and the two runs shared the machine for
-the first 20 minutes of the later one. The characterisation is the same in both (the libraries, runs.csv's points
-and the kit comparison agree), so the difference in CPU time is the machine's, and the gain of running the corners
-at once was not measured apart from it. The plan shrinks the CI sample to a fixed subset once CI passes 45 minutes
-on two cores. The later run stayed under that and the earlier one passed it, so the margin depends on the machine's
-speed on the day.
+The CI sample
+~~~~~~~~~~~~~
+
+The whole library does not fit CI's time on two cores (47 min 32 s for all of .ci/run in the CI run of commit
+667e7e6), so CI characterises a fixed sample, listed in the Makefile and never chosen by results, into build/ci, and
+runs signoff whole on two configurations that include the locked limits. signoff judges every cell of a configuration
+at every corner of it, which is why the sample takes two files.
+
+=======================  ======================  ====================================  ===================================
+configuration            cells                   corners                               run by
+=======================  ======================  ====================================  ===================================
+signoff/tilk.toml        all six                 tt_025C_1v80, ss_100C_1v60,           ``make`` and ``make signoff`` (the
+                                                 ff_n40C_1v95                          main job, build/liberty)
+signoff/ci.toml          all six                 tt_025C_1v80                          ``make check`` (build/ci/liberty)
+signoff/ci_corners.toml  clkinvkapwr_1           ss_100C_1v60, ff_n40C_1v95            ``make check`` (build/ci/liberty)
+=======================  ======================  ====================================  ===================================
+
+The five committed samples lie inside the CI sample, in ci.toml (the three at tt_025C_1v80) and ci_corners.toml (the
+inverter at the other two), and tilk.toml holds all five. The kapwr_floating fault stands in tilk.toml and ci.toml,
+each building into its own folder. In CI, ``make sta`` reads the libraries of all three corners of the sample, so the
+lines of the five cells that the sample leaves out at ss_100C_1v60 and ff_n40C_1v95 are left out with a message.
+
+signoff/pending serves all three configurations. A row of signoff is keyed NAME:CHECK:ITEM, where NAME is the
+configuration's name (its file's name, since none sets ``name``): tilk, ci or ci_corners. signoff reads only the rows
+whose NAME matches its own configuration's with ``*``, and fails any of those under which nothing fails. An item that
+fails in two configurations, such as a lost clkinvkapwr_1 at tt_025C_1v80 (tilk and ci), therefore takes a row under
+each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fails a row whose NAME matches none of the
+configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
+own:ITEM are the project's and reach every build.
+
+CI of commit e0e5aea on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 22 min 23 s
+and ended with status 0, with both configurations ``SIGNOFF PASS``. The stages of ``make check``, against the plan's
+budgets:
+
+=====================================================  ===========  ========
+stage on two cores                                     measured     budget
+=====================================================  ===========  ========
+install, build, unit tests and the ngspice tests       5 min 20 s   5 min
+Liberty sample (six cells at tt, the inverter at ss    15 min 14 s  17 min
+and ff)
+signoff of the two CI configurations with the fault    1 min 49 s   6 min
+build, tilk pending, histograms and OpenSTA checks
+=====================================================  ===========  ========
+
+The sample's 142 decks held 5514 points in 1790.7 s of deck time, and its ngspice processes took 1787.3 s of CPU time
+against 5.4 s for Tilk. Its eight libraries equal those of the main job above byte for byte, first lines included. The
+build and test stage passes its budget by 20 s, most of it the release build of the crate and its tests on two cores
+and the ngspice tests of tests/power.rs (91.6 s); the whole run stays 22 minutes under the 45-minute mark.
 
 Releases
 --------
