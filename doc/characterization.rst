@@ -522,24 +522,26 @@ each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fa
 configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
 own:ITEM are the project's and reach every build.
 
-CI of commit e0e5aea on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 22 min 23 s
-and ended with status 0, with both configurations ``SIGNOFF PASS``. The stages of ``make check``, against the plan's
-budgets:
+CI of commits e0e5aea and 0f1781c on clean clones (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took
+22 min 23 s and 21 min 21 s and ended with status 0, with both configurations ``SIGNOFF PASS``. The stages of
+``make check``, against the plan's budgets:
 
-=====================================================  ===========  ========
-stage on two cores                                     measured     budget
-=====================================================  ===========  ========
-install, build, unit tests and the ngspice tests       5 min 20 s   5 min
-Liberty sample (six cells at tt, the inverter at ss    15 min 14 s  17 min
+=====================================================  ===========  ===========  ========
+stage on two cores                                     e0e5aea      0f1781c      budget
+=====================================================  ===========  ===========  ========
+install, build, unit tests and the ngspice tests       5 min 20 s   5 min 56 s   5 min
+Liberty sample (six cells at tt, the inverter at ss    15 min 14 s  13 min 43 s  17 min
 and ff)
-signoff of the two CI configurations with the fault    1 min 49 s   6 min
+signoff of the two CI configurations with the fault    1 min 49 s   1 min 42 s   6 min
 build, tilk pending, histograms and OpenSTA checks
-=====================================================  ===========  ========
+=====================================================  ===========  ===========  ========
 
-The sample's 142 decks held 5514 points in 1790.7 s of deck time, and its ngspice processes took 1787.3 s of CPU time
-against 5.4 s for Tilk. Its eight libraries equal those of the main job above byte for byte, first lines included. The
-build and test stage passes its budget by 20 s, most of it the release build of the crate and its tests on two cores
-and the ngspice tests of tests/power.rs (91.6 s); the whole run stays 22 minutes under the 45-minute mark.
+In the run of e0e5aea the sample's 142 decks held 5514 points in 1790.7 s of deck time, and its ngspice processes took
+1787.3 s of CPU time against 5.4 s for Tilk (1621.7 s and 5.2 s in the run of 0f1781c). Its eight libraries equal those
+of the main job above byte for byte, first lines included. The build and test stage passes its budget by 20 s and
+56 s, and stands on signoff/pending as own:ci_budget_build_tests. In the later run the two release builds took 1 min
+47 s and the ngspice tests 4 min, the largest tests/max_capacitance.rs (109.3 s), sweep_guard.rs (42.2 s),
+capacitance.rs (30.9 s) and merged_netlist.rs (30.3 s). The whole run stays 23 minutes under the 45-minute mark.
 
 Releases
 --------
