@@ -1,22 +1,5 @@
-* {cell} {related_pin} to {pin} {edge} {corner}
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-.param slew={slew0} load={load0}
-.option reltol=1e-4
-
-{supplies}
-{sides}
-vin {input} 0 pwl({pwl})
-xdut {ports} {cell}
-vload {output} {output}_load 0
-cload {output}_load 0 'load'
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
+* {related_pin} to {pin} {edge}, side state {state}, {points} points
+{levels}
 * a spare last value keeps each list a vector, since ngspice indexes no scalar
 compose slews values {slews} 0
 compose loads values {loads} 0
@@ -39,6 +22,10 @@ let settled = 0
 let tries = 0
 let peak = 0
 let late = 0
+let swing = 0
+let moved = 0
+let input = -1
+let sense = 0
 let k = 0
 while k < count
   let value = slews[k]
@@ -98,6 +85,9 @@ while k < count
     end
     reset
     tran $&step $&stop 0 $&step
+
+    * the inputs that switched, for the guard: number, index in the deck's order and direction
+{moved}
     let last = v({output})[length(v({output})) - 1]
     let total = {total}
     let peak = vecmax(abs(total))
@@ -126,11 +116,9 @@ while k < count
     end
     let tails[column] = tail
     let transitions[column] = abs(upper - lower)
-    wrdata point$&k {probes}
+    wrdata {piece}_point$&k {probes}
   end
-  echo tilk point $&k settled $&settled stop $&stop tries $&tries
+  echo tilk {piece} point $&k moved $&moved input $&input sense $&sense settled $&settled stop $&stop tries $&tries
   destroy all
   let k = k + 1
 end
-.endc
-.end

@@ -1,20 +1,6 @@
-* {cell} {pin} internal_power when {when} {corner}
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-.param slew={slew0} first=0 last={vdd}
-.option reltol=1e-4
-
-{supplies}
-{sides}
-vin {input} 0 pwl({pwl})
-xdut {ports} {cell}
-cload {output} 0 {load}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+* {pin} internal_power when {when}
+{levels}
+alterparam load = {load}
 
 * a spare last value keeps the list a vector, since ngspice indexes no scalar
 compose slews values {slews} 0
@@ -43,8 +29,9 @@ while k < count
   while edge < 2
     let level = edge * {vdd}
     let other = {vdd} - level
-    alterparam first = $&level
-    alterparam last = $&other
+    alterparam {input}_from = $&level
+    alterparam {input}_to = $&other
+    alterparam {input}_back = $&other
 
     * the mean supply current over the last tenth must fall to a share of its peak, doubling the window at most
     * {tries} times
@@ -69,15 +56,13 @@ while k < count
     end
     let edges = edges + tries
     if edge = 0
-      wrdata rise$&k {probes}
+      wrdata {piece}_rise$&k {probes}
     else
-      wrdata fall$&k {probes}
+      wrdata {piece}_fall$&k {probes}
     end
     destroy all
     let edge = edge + 1
   end
-  echo tilk slew $&k written tries $&edges
+  echo tilk {piece} slew $&k written tries $&edges
   let k = k + 1
 end
-.endc
-.end

@@ -1,18 +1,7 @@
-* {cell} leakage_power {corner}
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-* the default gmin of 1e-12 S across every junction passes more current at tt than the devices leak
-.option reltol=1e-4 gmin=1e-15
-
-{supplies}
-{inputs}
-xdut {ports} {cell}
-
-.control
-set num_threads=1
+* leakage_power of {count} states
+* the default gmin of 1e-12 S across every junction passes more current at tt than the devices leak, and reset
+* restores the deck's options, so gmin is set after each reset
 set numdgt=12
 let power = 0
 {states}
-.endc
-.end
+unset numdgt

@@ -3,12 +3,12 @@ use std::fs;
 use std::path::PathBuf;
 
 use crate::content;
-use crate::deck::{self, driver_shape, Templates};
+use crate::deck::{self, driver_shape, piece_mark, Templates};
 use crate::error::{setup, Error, Result};
 use crate::kit;
 use crate::measure::{self, Measured};
-use crate::ngspice::{self, Deck};
-use crate::plan::{self, Setting, Work};
+use crate::ngspice;
+use crate::plan::{self, CellDeck, Setting, Work};
 use crate::records::{Miss, Refined, RunRecord};
 use crate::refine::{self, Surface};
 use crate::writer;
@@ -30,8 +30,8 @@ pub struct Outcome {
     pub refined: Vec<Refined>,
 }
 
-// seconds and reruns of a deck that ran
-type Ran = (Work, Deck, Result<(f64, u32)>, Result<Measured>);
+// each piece of a deck that ran, with the deck's name and what the piece measured
+type Ran = (Work, String, Result<Measured>);
 
 pub fn characterize(options: &Options) -> Result<Outcome> {
     let templates = Templates::read(&options.root)?;
@@ -200,15 +200,6 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
     Ok(outcome)
 }
 
-fn points(item: &Work) -> usize {
-    match item {
-        Work::Sweep(sweep) => sweep.slews.len() * sweep.loads.len(),
-        Work::Capacitance(_) => 2,
-        Work::Leakage(leakage) => leakage.states.len(),
-        Work::InputPower(power) => 2 * power.slews.len(),
-    }
-}
-
 // cost of a point of each cell: its measured seconds at this corner where every cell has some, else its device count
 fn rates(cells: &[String], devices: &[usize], corner: &str, runs: &[RunRecord]) -> Vec<f64> {
     let measured: Vec<Option<f64>> = cells
@@ -227,54 +218,63 @@ fn rates(cells: &[String], devices: &[usize], corner: &str, runs: &[RunRecord]) 
 }
 
 // the costliest decks go first, so that no long one starts last
-fn longest_first(work: &mut [Work], rates: &[f64]) {
-    let cost = |item: &Work| rates[item.cell()] * points(item) as f64;
-    work.sort_by(|a, b| cost(b).total_cmp(&cost(a)));
+fn longest_first(decks: &mut [CellDeck], rates: &[f64]) {
+    let cost = |deck: &CellDeck| rates[deck.cell] * deck.points() as f64;
+    decks.sort_by(|a, b| cost(b).total_cmp(&cost(a)));
 }
 
 fn run_work(options: &Options, setting: &Setting, templates: &Templates, slots: &ngspice::Slots, work: Vec<Work>, stage: &str, outcome: &mut Outcome) -> Result<Vec<Ran>> {
-    let mut work: Vec<Work> = work
-        .into_iter()
-        .flat_map(|item| match item {
-            Work::Sweep(sweep) => sweep.split(plan::MOST_POINTS).into_iter().map(Work::Sweep).collect(),
-            other => vec![other],
-        })
-        .collect();
+    let total: usize = work.iter().map(Work::points).sum();
+    let mut decks = plan::cell_decks(work, stage, plan::most_points(total, options.workers, options.at.len()));
     let cells: Vec<String> = setting.cells.iter().map(|cell| cell.name.clone()).collect();
     let devices: Vec<usize> = setting.subcircuits.iter().map(|subcircuit| subcircuit.devices()).collect();
-    longest_first(&mut work, &rates(&cells, &devices, &setting.corner.name, &outcome.runs));
+    longest_first(&mut decks, &rates(&cells, &devices, &setting.corner.name, &outcome.runs));
     let mut jobs = Vec::new();
-    for item in work {
-        let deck = deck::deck(setting, &item, templates)?;
-        jobs.push((item, deck));
+    for cell_deck in decks {
+        let deck = deck::cell_deck(setting, &cell_deck, templates)?;
+        jobs.push((cell_deck, deck));
     }
-    let results = ngspice::pool(jobs, options.workers, slots, &options.build.join("run").join(&setting.corner.name), &setting.corner.name, |folder, (item, deck)| {
+    let results = ngspice::pool(jobs, options.workers, slots, &options.build.join("run").join(&setting.corner.name), &setting.corner.name, |folder, (cell_deck, deck)| {
         let finished = ngspice::run_deck(folder, &deck);
-        let measured = finished.as_ref().map_err(Clone::clone).and_then(|done| measure::measure(setting, &item, done, &deck));
+        let measured: Vec<Result<Measured>> = cell_deck
+            .pieces
+            .iter()
+            .enumerate()
+            .map(|(index, item)| finished.as_ref().map_err(Clone::clone).and_then(|done| measure::measure(setting, item, done, &deck, &piece_mark(index))))
+            .collect();
         let reruns = |done: &ngspice::Finished| -> Result<u32> {
-            match &item {
-                Work::Sweep(_) => Ok(ngspice::point_lines(&done.log, &deck.name)?.iter().map(|line| line.tries).sum()),
-                Work::InputPower(_) => Ok(crate::power::slew_lines(&done.log, &deck.name)?.iter().map(|(_, tries)| tries).sum()),
-                Work::Capacitance(_) | Work::Leakage(_) => Ok(0),
+            let mut count = 0;
+            for (index, item) in cell_deck.pieces.iter().enumerate() {
+                let log = ngspice::section_log(&done.log, &piece_mark(index));
+                count += match item {
+                    Work::Sweep(_) => ngspice::point_lines(&log, &deck.name)?.iter().map(|line| line.tries).sum(),
+                    Work::InputPower(_) => crate::power::slew_lines(&log, &deck.name)?.iter().map(|(_, tries)| tries).sum(),
+                    Work::Capacitance(_) | Work::Leakage(_) => 0,
+                };
             }
+            Ok(count)
         };
         let ran = finished.and_then(|done| Ok((done.seconds, reruns(&done)?)));
-        (item, deck, ran, measured)
+        (cell_deck, deck, ran, measured)
     })?;
-    for (item, deck, ran, _) in &results {
+    let mut pieces = Vec::new();
+    for (cell_deck, deck, ran, measured) in results {
         if let Ok((seconds, reruns)) = ran {
-            let points = points(item);
-            let cell = setting.cells[item.cell()].name.clone();
-            outcome.runs.push(RunRecord { stage: stage.to_string(), cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, reruns: *reruns, seconds: *seconds });
+            let cell = setting.cells[cell_deck.cell].name.clone();
+            let points = cell_deck.points();
+            outcome.runs.push(RunRecord { stage: stage.to_string(), cell, corner: setting.corner.name.clone(), deck: deck.name.clone(), points, reruns, seconds });
+        }
+        for (item, measured) in cell_deck.pieces.into_iter().zip(measured) {
+            pieces.push((item, deck.name.clone(), measured));
         }
     }
-    Ok(results)
+    Ok(pieces)
 }
 
 // a failed deck loses its cell, and a setup error stops Tilk
 fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<Miss>>) -> Result<Vec<(Work, Measured)>> {
     let mut kept = Vec::new();
-    for (item, deck, _, measured) in results {
+    for (item, deck, measured) in results {
         let index = item.cell();
         match measured {
             Ok(values) => kept.push((item, values)),
@@ -286,7 +286,7 @@ fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<M
                     corner: setting.corner.name.clone(),
                     arc,
                     point,
-                    deck: deck.name.clone(),
+                    deck,
                     message: text,
                 });
             }
@@ -295,7 +295,8 @@ fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<M
     Ok(kept)
 }
 
-// the base decks of every corner with their netlists, to be run by hand
+// the base decks of every corner with their netlists, split as a run on the same workers would split them, to be
+// run by hand
 pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
     let templates = Templates::read(&options.root)?;
     let netlist = kit::read_netlist()?;
@@ -304,8 +305,10 @@ pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
         let setting = plan::setting(&plan::choose(&options.root, cells)?, corner_name, &netlist)?;
         let folder = options.build.join("decks").join(corner_name);
         fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
-        for item in plan::plan(&setting)? {
-            let deck = deck::deck(&setting, &item, &templates)?;
+        let work = plan::plan(&setting)?;
+        let total: usize = work.iter().map(Work::points).sum();
+        for cell_deck in plan::cell_decks(work, "base", plan::most_points(total, options.workers, options.at.len())) {
+            let deck = deck::cell_deck(&setting, &cell_deck, &templates)?;
             for (name, text) in &deck.files {
                 fs::write(folder.join(name), text).map_err(|error| Error::Setup(format!("{}: {error}", folder.join(name).display())))?;
             }
@@ -363,10 +366,12 @@ mod tests {
     fn costliest_deck_first_in_both_orders() {
         let leakage = |cell: usize| Work::Leakage(Leakage { cell, states: vec![Default::default(); 4] });
         let capacitance = Work::Capacitance(Capacitance { cell: 0, pin: "A".into(), slew: 0.05, load: 0.0005 });
+        let deck = |pieces: Vec<Work>| CellDeck { cell: pieces[0].cell(), stage: "base".into(), part: 0, pieces };
         // cell 0 at 1 a point and cell 1 at 10: four states cost 4 and 40, two capacitance points 2
-        for mut work in [vec![leakage(0), leakage(1), capacitance.clone()], vec![capacitance.clone(), leakage(1), leakage(0)]] {
-            longest_first(&mut work, &[1.0, 10.0]);
-            let cells: Vec<(usize, usize)> = work.iter().map(|item| (item.cell(), points(item))).collect();
+        let (first, second, third) = (deck(vec![leakage(0)]), deck(vec![leakage(1)]), deck(vec![capacitance.clone()]));
+        for mut decks in [vec![first.clone(), second.clone(), third.clone()], vec![third.clone(), second.clone(), first.clone()]] {
+            longest_first(&mut decks, &[1.0, 10.0]);
+            let cells: Vec<(usize, usize)> = decks.iter().map(|deck| (deck.cell, deck.points())).collect();
             assert_eq!(cells, vec![(1, 4), (0, 4), (0, 2)]);
         }
     }

@@ -4,10 +4,10 @@ use std::path::Path;
 use crate::cells::Cell;
 use crate::corner::Corner;
 use crate::error::{setup, Error, Result};
-use crate::function::Sense;
+use crate::function::{Sense, SideState};
 use crate::header::Header;
 use crate::ngspice::Deck;
-use crate::plan::{Setting, Work};
+use crate::plan::{Capacitance, CellDeck, InputPower, Leakage, Setting, Sweep, Work};
 use crate::table;
 
 // ramp start, and the least tail of a point
@@ -77,6 +77,7 @@ impl Template {
 
 #[derive(Debug, Clone)]
 pub struct Templates {
+    pub cell: Template,
     pub sweep: Template,
     pub capacitance: Template,
     pub leakage: Template,
@@ -86,7 +87,13 @@ pub struct Templates {
 impl Templates {
     pub fn read(root: &Path) -> Result<Templates> {
         let read = |name: &str| Template::read(&root.join("decks").join(name));
-        Ok(Templates { sweep: read("arc.sp")?, capacitance: read("capacitance.sp")?, leakage: read("leakage.sp")?, input_power: read("input_power.sp")? })
+        Ok(Templates {
+            cell: read("cell.sp")?,
+            sweep: read("arc.sp")?,
+            capacitance: read("capacitance.sp")?,
+            leakage: read("leakage.sp")?,
+            input_power: read("input_power.sp")?,
+        })
     }
 }
 
@@ -151,14 +158,6 @@ pub fn supply_probes(cell: &Cell) -> Vec<String> {
     cell.pg_pin.iter().filter(|pg| !pg.is_ground()).map(|pg| format!("i(v{})", node(&pg.name))).collect()
 }
 
-fn sides(state: &BTreeMap<String, bool>, corner: &Corner) -> String {
-    state
-        .iter()
-        .map(|(pin, level)| format!("vside_{} {} 0 {}", node(pin), node(pin), if *level { corner.vdd } else { 0.0 }))
-        .collect::<Vec<_>>()
-        .join("\n")
-}
-
 fn ports(setting: &Setting, cell: usize) -> Result<String> {
     let subcircuit = &setting.subcircuits[cell];
     let known: Vec<&str> = setting.cells[cell]
@@ -180,166 +179,253 @@ fn ports(setting: &Setting, cell: usize) -> Result<String> {
     Ok(subcircuit.ports.iter().map(|port| node(port)).collect::<Vec<_>>().join(" "))
 }
 
-pub fn deck(setting: &Setting, item: &Work, templates: &Templates) -> Result<Deck> {
+// a piece's files and log lines carry this mark
+pub fn piece_mark(piece: usize) -> String {
+    format!("s{piece}")
+}
+
+// every input ramps from its _from level to _to, and from _to to _back one second later
+fn input_sources(inputs: &[String], shape: &[(f64, f64)]) -> String {
+    let mut lines = Vec::new();
+    for pin in inputs {
+        let name = node(pin);
+        let mut pwl = vec![format!("0 '{name}_from' {} '{name}_from'", number(START))];
+        for (time, share) in shape.iter().skip(1) {
+            pwl.push(format!("'{}+slew*{time:.9}' '{name}_from+({name}_to-{name}_from)*{share:.9}'", number(START)));
+        }
+        pwl.push(format!("'{}+second' '{name}_to'", number(START)));
+        for (time, share) in shape.iter().skip(1) {
+            pwl.push(format!("'{}+second+slew*{time:.9}' '{name}_to+({name}_back-{name}_to)*{share:.9}'", number(START)));
+        }
+        lines.push(format!("vin_{name} {name} 0 pwl({})", pwl.join(" ")));
+    }
+    lines.join("\n")
+}
+
+// alterparam lines that set every input's three levels and the time of the second edge
+fn level_lines(inputs: &[String], levels: &BTreeMap<String, (f64, f64, f64)>, second: f64) -> Result<String> {
+    let mut lines = Vec::new();
+    for pin in inputs {
+        let Some((from, to, back)) = levels.get(pin) else {
+            return setup(format!("no level of input {pin} in a deck section"));
+        };
+        let name = node(pin);
+        lines.push(format!("alterparam {name}_from = {from}\nalterparam {name}_to = {to}\nalterparam {name}_back = {back}"));
+    }
+    if let Some(stray) = levels.keys().find(|pin| !inputs.contains(pin)) {
+        return setup(format!("{stray} is no input of the deck's cell"));
+    }
+    lines.push(format!("alterparam second = {}", number(second)));
+    Ok(lines.join("\n"))
+}
+
+fn held(state: &SideState, vdd: f64) -> BTreeMap<String, (f64, f64, f64)> {
+    state.iter().map(|(pin, high)| (pin.clone(), if *high { (vdd, vdd, vdd) } else { (0.0, 0.0, 0.0) })).collect()
+}
+
+// the inputs that moved over a run: how many, the index of the last in the deck's order, and its direction
+fn moved_lines(inputs: &[String], vdd: f64) -> String {
+    let mut lines = vec!["    let moved = 0".to_string(), "    let input = -1".to_string(), "    let sense = 0".to_string()];
+    for (index, pin) in inputs.iter().enumerate() {
+        let probe = format!("v({})", node(pin));
+        lines.push(format!("    let swing = {probe}[length({probe}) - 1] - {probe}[0]"));
+        lines.push(format!("    if abs(swing) > {}", vdd / 2.0));
+        lines.push("      let moved = moved + 1".into());
+        lines.push(format!("      let input = {index}"));
+        lines.push("      let sense = swing / abs(swing)".into());
+        lines.push("    end".into());
+    }
+    lines.join("\n")
+}
+
+fn sweep_section(setting: &Setting, sweep: &Sweep, mark: &str, templates: &Templates, shape: &[(f64, f64)]) -> Result<String> {
     let header = &setting.kit.header;
     let corner = &setting.corner;
-    let (cell_index, name) = match item {
-        Work::Sweep(sweep) => (sweep.cell, {
-            let arc = &setting.arcs[sweep.cell][sweep.arc];
-            let edge = if sweep.output_rising { "rise" } else { "fall" };
-            let part = if sweep.part > 0 { format!("_part{}", sweep.part) } else { String::new() };
-            format!("{}_{}_{}_{edge}_{}{part}", setting.cells[sweep.cell].name, arc.related_pin, arc.pin, sweep.state)
-        }),
-        Work::Capacitance(capacitance) => (capacitance.cell, format!("{}_{}_capacitance", setting.cells[capacitance.cell].name, capacitance.pin)),
-        Work::Leakage(leakage) => (leakage.cell, format!("{}_leakage", setting.cells[leakage.cell].name)),
-        Work::InputPower(power) => {
-            let when = crate::function::when(&power.held).replace('!', "n").replace('&', "_");
-            (power.cell, format!("{}_{}_power_{when}", setting.cells[power.cell].name, power.pin))
-        }
+    let cell = &setting.cells[sweep.cell];
+    let inputs = cell.inputs();
+    let arc = &setting.arcs[sweep.cell][sweep.arc];
+    let input_rising = sweep.output_rising == (arc.sense == Sense::Positive);
+    let (from, to) = if input_rising { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
+    let mut levels = held(&arc.states[sweep.state], corner.vdd);
+    levels.insert(arc.related_pin.clone(), (from, to, to));
+
+    let ramp = shape.last().unwrap().0;
+    let rail = if sweep.output_rising { corner.vdd } else { 0.0 };
+    let slews: Vec<String> = sweep.slews.iter().flat_map(|slew| sweep.loads.iter().map(move |_| number(slew * header.time_unit))).collect();
+    let loads: Vec<String> = sweep.slews.iter().flat_map(|_| sweep.loads.iter().map(|load| number(load * header.capacitance_unit))).collect();
+    let output = node(&arc.pin);
+    let (lower, upper) = if sweep.output_rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
     };
-    let cell = &setting.cells[cell_index];
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("related_pin", arc.related_pin.clone());
+    values.insert("pin", arc.pin.clone());
+    values.insert("edge", if sweep.output_rising { "cell_rise".into() } else { "cell_fall".into() });
+    values.insert("state", sweep.state.to_string());
+    values.insert("points", slews.len().to_string());
+    values.insert("levels", level_lines(&inputs, &levels, 1.0)?);
+    values.insert("slews", slews.join(" "));
+    values.insert("loads", loads.join(" "));
+    values.insert("tailguesses", sweep.guesses.iter().map(|guess| number(guess.0)).collect::<Vec<_>>().join(" "));
+    values.insert("transitionguesses", sweep.guesses.iter().map(|guess| number(guess.1)).collect::<Vec<_>>().join(" "));
+    values.insert("width", sweep.loads.len().to_string());
+    values.insert("tail", number(START));
+    values.insert("ramp", format!("{ramp:.9}"));
+    values.insert("start", number(START));
+    values.insert("tries", TRIES.to_string());
+    values.insert("moved", moved_lines(&inputs, corner.vdd));
+    values.insert("output", output.clone());
+    values.insert("total", supply_probes(cell).join(" + "));
+    values.insert(
+        "settled",
+        if sweep.output_rising { format!("last > {}", 0.99 * rail) } else { format!("last < {}", 0.01 * corner.vdd) },
+    );
+    values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
+    values.insert("near", format!("{}", if sweep.output_rising { 0.98 * corner.vdd } else { 0.02 * corner.vdd }));
+    values.insert("lower", format!("{}", lower / 100.0 * corner.vdd));
+    values.insert("upper", format!("{}", upper / 100.0 * corner.vdd));
+    values.insert("piece", mark.to_string());
+    values.insert("probes", format!("v({}) v({output}) i(vload) {}", node(&arc.related_pin), supply_probes(cell).join(" ")));
+    templates.sweep.fill(&values)
+}
+
+fn capacitance_section(setting: &Setting, capacitance: &Capacitance, mark: &str, templates: &Templates) -> Result<String> {
+    let header = &setting.kit.header;
+    let corner = &setting.corner;
+    let inputs = setting.cells[capacitance.cell].inputs();
+    let arc = setting.arcs[capacitance.cell].iter().find(|arc| arc.related_pin == capacitance.pin).unwrap();
+    let slew = capacitance.slew * header.time_unit;
+    let mut levels = held(&arc.states[0], corner.vdd);
+    levels.insert(capacitance.pin.clone(), (0.0, corner.vdd, 0.0));
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("pin", capacitance.pin.clone());
+    values.insert("levels", level_lines(&inputs, &levels, CAPACITANCE_WINDOW)?);
+    values.insert("slew", number(slew));
+    values.insert("load", number(capacitance.load * header.capacitance_unit));
+    values.insert("step", number(slew / 50.0));
+    values.insert("stop", number(START + 2.0 * CAPACITANCE_WINDOW));
+    values.insert("piece", mark.to_string());
+    let pin = node(&capacitance.pin);
+    values.insert("probes", format!("v({pin}) v({}) i(vin_{pin})", node(&arc.pin)));
+    templates.capacitance.fill(&values)
+}
+
+fn leakage_section(setting: &Setting, leakage: &Leakage, mark: &str, templates: &Templates) -> Result<String> {
+    let corner = &setting.corner;
+    let cell = &setting.cells[leakage.cell];
+    let inputs = cell.inputs();
+    let probes = supply_probes(cell);
+    let mut lines = Vec::new();
+    for (index, state) in leakage.states.iter().enumerate() {
+        lines.push(level_lines(&inputs, &held(state, corner.vdd), 1.0)?);
+        lines.push("reset".into());
+        lines.push("option gmin=1e-15".into());
+
+        // a failed op leaves no vectors, so the negative mark stands and the state fails
+        lines.push("let power = -1".into());
+        lines.push("op".into());
+        lines.push(format!("let power = -{} * ({})", corner.vdd, probes.join(" + ")));
+        lines.push(format!("echo tilk {mark} state {index} power $&power"));
+        lines.push("destroy all".into());
+    }
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("count", leakage.states.len().to_string());
+    values.insert("states", lines.join("\n"));
+    templates.leakage.fill(&values)
+}
+
+fn input_power_section(setting: &Setting, power: &InputPower, mark: &str, templates: &Templates, shape: &[(f64, f64)]) -> Result<String> {
+    let header = &setting.kit.header;
+    let corner = &setting.corner;
+    let cell = &setting.cells[power.cell];
+    let mut levels = held(&power.held, corner.vdd);
+    levels.insert(power.pin.clone(), (0.0, corner.vdd, corner.vdd));
+    let mut values: BTreeMap<&str, String> = BTreeMap::new();
+    values.insert("pin", power.pin.clone());
+    values.insert("when", crate::function::when(&power.held));
+    values.insert("levels", level_lines(&cell.inputs(), &levels, 1.0)?);
+    values.insert("load", number(power.load * header.capacitance_unit));
+    values.insert("slews", power.slews.iter().map(|slew| number(slew * header.time_unit)).collect::<Vec<_>>().join(" "));
+    values.insert("vdd", format!("{}", corner.vdd));
+    values.insert("input", node(&power.pin));
+    values.insert("tries", TRIES.to_string());
+    values.insert("window", number(INPUT_POWER_WINDOW));
+    values.insert("start", number(START));
+    values.insert("ramp", format!("{:.9}", shape.last().unwrap().0));
+    values.insert("total", supply_probes(cell).join(" + "));
+    values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
+    values.insert("piece", mark.to_string());
+    values.insert("probes", format!("v({}) v({}) {}", node(&power.pin), node(&power.output), supply_probes(cell).join(" ")));
+    templates.input_power.fill(&values)
+}
+
+// one driver shape serves both edges, since a level parameter sets each input's direction
+pub fn edge_shape(header: &Header) -> Result<Vec<(f64, f64)>> {
+    let rise = driver_shape(header, true)?;
+    let fall = driver_shape(header, false)?;
+    let same = rise.len() == fall.len()
+        && rise.iter().zip(&fall).all(|(a, b)| (a.0 - b.0).abs() <= SHAPE_TOLERANCE * (1.0 + a.0.abs()) && (a.1 - b.1).abs() <= SHAPE_TOLERANCE);
+    if !same {
+        return setup(format!("normalized_driver_waveform {} rises and falls in different shapes", header.driver_waveform.name));
+    }
+    Ok(rise)
+}
+
+pub fn cell_deck(setting: &Setting, deck: &CellDeck, templates: &Templates) -> Result<Deck> {
+    let header = &setting.kit.header;
+    let corner = &setting.corner;
+    let cell = &setting.cells[deck.cell];
+    let inputs = cell.inputs();
+    let outputs = cell.outputs();
+    let [output] = outputs.as_slice() else {
+        return setup(format!("{}: a cell deck loads one output, and the cell has {}", cell.name, outputs.len()));
+    };
+    if deck.pieces.iter().any(|piece| piece.cell() != deck.cell) {
+        return setup(format!("{}: a deck holds the work of one cell", cell.name));
+    }
+    let shape = edge_shape(header)?;
+
+    let mut sections = Vec::new();
+    for (index, piece) in deck.pieces.iter().enumerate() {
+        let mark = piece_mark(index);
+        sections.push(match piece {
+            Work::Sweep(sweep) => sweep_section(setting, sweep, &mark, templates, &shape)?,
+            Work::Capacitance(capacitance) => capacitance_section(setting, capacitance, &mark, templates)?,
+            Work::Leakage(leakage) => leakage_section(setting, leakage, &mark, templates)?,
+            Work::InputPower(power) => input_power_section(setting, power, &mark, templates, &shape)?,
+        });
+    }
+
+    // first values only, since every section sets its own before a run
+    let (time, capacitance) = (header.time_unit, header.capacitance_unit);
+    let (slew0, load0) = match deck.pieces.first() {
+        Some(Work::Sweep(sweep)) => (sweep.slews[0] * time, sweep.loads[0] * capacitance),
+        Some(Work::Capacitance(found)) => (found.slew * time, found.load * capacitance),
+        Some(Work::InputPower(power)) => (power.slews[0] * time, power.load * capacitance),
+        Some(Work::Leakage(_)) | None => (START, 1e-15),
+    };
     let netlist_file = format!("{}.spice", cell.name);
     let mut values: BTreeMap<&str, String> = BTreeMap::new();
     values.insert("cell", cell.name.clone());
+    values.insert("stage", deck.stage.clone());
     values.insert("corner", corner.name.clone());
     values.insert("models", setting.models.display().to_string());
     values.insert("process", corner.process.clone());
     values.insert("netlist", netlist_file.clone());
     values.insert("temp", format!("{}", corner.temp));
+    values.insert("slew0", number(slew0));
+    values.insert("load0", number(load0));
+    values.insert("levels", inputs.iter().map(|pin| format!("{0}_from=0 {0}_to=0 {0}_back=0", node(pin))).collect::<Vec<_>>().join(" "));
     values.insert("supplies", supplies(cell, corner));
-    values.insert("ports", ports(setting, cell_index)?);
-
-    let text = match item {
-        Work::Sweep(sweep) => {
-            let arc = &setting.arcs[sweep.cell][sweep.arc];
-            let input_rising = sweep.output_rising == (arc.sense == Sense::Positive);
-            let shape = driver_shape(header, input_rising)?;
-            let (from, to) = if input_rising { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
-            let mut pwl = vec![format!("0 {from} {} {from}", number(START))];
-            for (time, share) in shape.iter().skip(1) {
-                pwl.push(format!("'{}+slew*{time:.9}' {}", number(START), from + share * (to - from)));
-            }
-            let ramp = shape.last().unwrap().0;
-            let rail = if sweep.output_rising { corner.vdd } else { 0.0 };
-            let slews: Vec<String> = sweep.slews.iter().flat_map(|slew| sweep.loads.iter().map(move |_| number(slew * header.time_unit))).collect();
-            let loads: Vec<String> = sweep.slews.iter().flat_map(|_| sweep.loads.iter().map(|load| number(load * header.capacitance_unit))).collect();
-            let output = node(&arc.pin);
-            values.insert("related_pin", arc.related_pin.clone());
-            values.insert("pin", arc.pin.clone());
-            values.insert("edge", if sweep.output_rising { "cell_rise".into() } else { "cell_fall".into() });
-            values.insert("slew0", slews[0].clone());
-            values.insert("load0", loads[0].clone());
-            values.insert("sides", sides(&arc.states[sweep.state], corner));
-            values.insert("input", node(&arc.related_pin));
-            values.insert("pwl", pwl.join(" "));
-            values.insert("ramp", format!("{ramp:.9}"));
-            values.insert("output", output.clone());
-            values.insert("slews", slews.join(" "));
-            values.insert("loads", loads.join(" "));
-            values.insert("width", sweep.loads.len().to_string());
-            values.insert("tail", number(START));
-            values.insert("tailguesses", sweep.guesses.iter().map(|guess| number(guess.0)).collect::<Vec<_>>().join(" "));
-            values.insert("transitionguesses", sweep.guesses.iter().map(|guess| number(guess.1)).collect::<Vec<_>>().join(" "));
-            let (lower, upper) = (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise);
-            let (lower, upper) = if sweep.output_rising { (lower, upper) } else { (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) };
-            values.insert("lower", format!("{}", lower / 100.0 * corner.vdd));
-            values.insert("upper", format!("{}", upper / 100.0 * corner.vdd));
-            values.insert("tries", TRIES.to_string());
-            values.insert("start", number(START));
-            values.insert(
-                "settled",
-                if sweep.output_rising { format!("last > {}", 0.99 * rail) } else { format!("last < {}", 0.01 * corner.vdd) },
-            );
-            values.insert("near", format!("{}", if sweep.output_rising { 0.98 * corner.vdd } else { 0.02 * corner.vdd }));
-            values.insert("probes", format!("v({}) v({output}) i(vload) i(vin) {}", node(&arc.related_pin), supply_probes(cell).join(" ")));
-            values.insert("total", supply_probes(cell).join(" + "));
-            values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
-            templates.sweep.fill(&values)?
-        }
-        Work::Capacitance(capacitance) => {
-            let arcs = &setting.arcs[capacitance.cell];
-            let arc = arcs.iter().find(|arc| arc.related_pin == capacitance.pin).unwrap();
-            let slew = capacitance.slew * header.time_unit;
-            let rise = driver_shape(header, true)?;
-            let fall = driver_shape(header, false)?;
-            let mut edges = vec![format!("0 0 {} 0", number(START))];
-            for (time, share) in rise.iter().skip(1) {
-                edges.push(format!("{} {}", number(START + slew * time), share * corner.vdd));
-            }
-            let second = START + CAPACITANCE_WINDOW;
-            edges.push(format!("{} {}", number(second), corner.vdd));
-            for (time, share) in fall.iter().skip(1) {
-                edges.push(format!("{} {}", number(second + slew * time), corner.vdd * (1.0 - share)));
-            }
-            values.insert("pin", capacitance.pin.clone());
-            values.insert("sides", sides(&arc.states[0], corner));
-            values.insert("input", node(&capacitance.pin));
-            values.insert("edges", edges.join(" "));
-            values.insert("output", node(&arc.pin));
-            values.insert("load", number(capacitance.load * header.capacitance_unit));
-            values.insert("step", number(slew / 50.0));
-            values.insert("stop", number(second + CAPACITANCE_WINDOW));
-            values.insert("probes", format!("v({}) v({}) i(vin)", node(&capacitance.pin), node(&arc.pin)));
-            templates.capacitance.fill(&values)?
-        }
-        Work::Leakage(leakage) => {
-            let inputs = cell.inputs();
-            values.insert("inputs", inputs.iter().map(|pin| format!("vside_{} {} 0 0", node(pin), node(pin))).collect::<Vec<_>>().join("\n"));
-            let probes = supply_probes(cell);
-            let mut lines = Vec::new();
-            for (index, state) in leakage.states.iter().enumerate() {
-                for (pin, level) in state {
-                    lines.push(format!("alter vside_{} dc={}", node(pin), if *level { corner.vdd } else { 0.0 }));
-                }
-                // a failed op leaves no vectors, so the negative mark stands and the state fails
-                lines.push("destroy all".into());
-                lines.push("let power = -1".into());
-                lines.push("op".into());
-                lines.push(format!("let power = -{} * ({})", corner.vdd, probes.join(" + ")));
-                lines.push(format!("echo tilk state {index} power $&power"));
-            }
-            values.insert("states", lines.join("\n"));
-            templates.leakage.fill(&values)?
-        }
-        Work::InputPower(power) => {
-            let slews: Vec<f64> = power.slews.iter().map(|slew| slew * header.time_unit).collect();
-
-            // one ramp serves both edges, from the parameter first to last
-            let rise = driver_shape(header, true)?;
-            let fall = driver_shape(header, false)?;
-            let same = rise.len() == fall.len()
-                && rise.iter().zip(&fall).all(|(a, b)| (a.0 - b.0).abs() <= SHAPE_TOLERANCE * (1.0 + a.0.abs()) && (a.1 - b.1).abs() <= SHAPE_TOLERANCE);
-            if !same {
-                return setup(format!("normalized_driver_waveform {} rises and falls in different shapes", header.driver_waveform.name));
-            }
-            let mut pwl = vec![format!("0 'first' {} 'first'", number(START))];
-            for (time, share) in rise.iter().skip(1) {
-                pwl.push(format!("'{}+slew*{time:.9}' 'first+(last-first)*{share:.9}'", number(START)));
-            }
-            let ramp = rise.last().unwrap().0;
-            values.insert("vdd", format!("{}", corner.vdd));
-            values.insert("pin", power.pin.clone());
-            values.insert("when", crate::function::when(&power.held));
-            values.insert("slew0", number(slews[0]));
-            values.insert("sides", sides(&power.held, corner));
-            values.insert("input", node(&power.pin));
-            values.insert("pwl", pwl.join(" "));
-            values.insert("output", node(&power.output));
-            values.insert("load", number(power.load * header.capacitance_unit));
-            values.insert("slews", slews.iter().map(|slew| number(*slew)).collect::<Vec<_>>().join(" "));
-            values.insert("start", number(START));
-            values.insert("ramp", format!("{ramp:.9}"));
-            values.insert("window", number(INPUT_POWER_WINDOW));
-            values.insert("tries", TRIES.to_string());
-            values.insert("total", supply_probes(cell).join(" + "));
-            values.insert("share", format!("{:e}", SETTLED_SHARE / 2.0));
-            values.insert("probes", format!("v({}) v({}) {}", node(&power.pin), node(&power.output), supply_probes(cell).join(" ")));
-            templates.input_power.fill(&values)?
-        }
-    };
-    Ok(Deck { name, text, files: vec![(netlist_file, setting.subcircuits[cell_index].simulated.clone())] })
+    values.insert("inputs", input_sources(&inputs, &shape));
+    values.insert("ports", ports(setting, deck.cell)?);
+    values.insert("output", node(&output.name));
+    values.insert("analyses", sections.join("\n"));
+    let text = templates.cell.fill(&values)?;
+    Ok(Deck { name: deck.name(setting), text, files: vec![(netlist_file, setting.subcircuits[deck.cell].simulated.clone())] })
 }
-
 
 #[cfg(test)]
 mod tests {
@@ -381,9 +467,11 @@ mod tests {
     #[test]
     fn project_templates_parse() {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let cell = Template::read(&folder.join("cell.sp")).unwrap().placeholders().unwrap();
+        assert!(["cell", "analyses", "inputs"].iter().all(|wanted| cell.iter().any(|(_, name)| name == wanted)), "{cell:?}");
         for name in ["arc.sp", "capacitance.sp", "leakage.sp", "input_power.sp"] {
             let found = Template::read(&folder.join(name)).unwrap().placeholders().unwrap();
-            assert!(found.iter().any(|(_, name)| name == "cell"));
+            assert!(found.iter().any(|(_, name)| name == "levels" || name == "states"), "{name}");
         }
     }
 

@@ -1,12 +1,12 @@
 use std::path::Path;
 
-use crate::deck::{self, driver_shape, node, Templates, CAPACITANCE_WINDOW, START, TRIES};
+use crate::deck::{self, driver_shape, node, piece_mark, Templates, CAPACITANCE_WINDOW, START, TRIES};
 use crate::error::{run, setup, Error, Result};
 use crate::function::Sense;
 use crate::header::Header;
 use crate::kit;
 use crate::ngspice::{self, Deck};
-use crate::plan::{self, Capacitance, InputPower, Setting, Sweep, Work};
+use crate::plan::{self, Capacitance, CellDeck, InputPower, Setting, Sweep, Work};
 use crate::power::{self, Energy, InputWindows};
 use crate::waveform::{edge, Thresholds, Waveform};
 
@@ -44,19 +44,24 @@ fn thresholds(header: &Header, rising: bool, output: bool) -> Thresholds {
     Thresholds { delay: delay / 100.0, lower: lower / 100.0, upper: upper / 100.0 }
 }
 
-pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+// one piece of a deck, by its mark in the deck's files and log lines
+pub fn measure(setting: &Setting, item: &Work, done: &ngspice::Finished, deck: &Deck, mark: &str) -> Result<Measured> {
+    let log = ngspice::section_log(&done.log, mark);
+    let name = format!("{} {mark}", deck.name);
     match item {
         Work::Sweep(sweep) => {
-            let (points, energies) = measure_grid(&done.folder, &done.log, &deck.name, &sweep_spec(setting, sweep))?;
+            let mut spec = sweep_spec(setting, sweep);
+            spec.mark = mark.to_string();
+            let (points, energies) = measure_grid(&done.folder, &done.log, &deck.name, &spec)?;
             Ok(Measured::Sweep(points, energies))
         }
-        Work::Capacitance(capacitance) => measure_capacitance(setting, capacitance, done, deck),
-        Work::Leakage(leakage) => Ok(Measured::Leakage(power::leakage_lines(&done.log, &deck.name, leakage.states.len())?)),
-        Work::InputPower(input) => measure_input_power(setting, input, done, deck),
+        Work::Capacitance(capacitance) => measure_capacitance(setting, capacitance, &done.folder, &log, &name, mark),
+        Work::Leakage(leakage) => Ok(Measured::Leakage(power::leakage_lines(&log, &name, leakage.states.len())?)),
+        Work::InputPower(input) => measure_input_power(setting, input, &done.folder, &log, &name, mark),
     }
 }
 
-fn measure_input_power(setting: &Setting, input: &InputPower, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+fn measure_input_power(setting: &Setting, input: &InputPower, folder: &Path, log: &str, name: &str, mark: &str) -> Result<Measured> {
     let header = &setting.kit.header;
     let windows = InputWindows {
         vdd: setting.corner.vdd,
@@ -65,7 +70,7 @@ fn measure_input_power(setting: &Setting, input: &InputPower, done: &ngspice::Fi
         probes: deck::supply_probes(&setting.cells[input.cell]),
         thresholds: (thresholds(header, true, false), thresholds(header, false, false)),
     };
-    let energies = power::read_input_energies(&done.folder, &done.log, &deck.name, input.slews.len(), &windows)?;
+    let energies = power::read_input_energies(folder, &format!("{mark}_"), log, name, input.slews.len(), &windows)?;
     Ok(Measured::InputPower(energies))
 }
 
@@ -79,6 +84,8 @@ pub struct SweepSpec {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     pub input: String,
+    // the switching input's place among the cell's inputs, which the deck prints for the guard
+    pub input_index: usize,
     pub output: String,
     pub input_rising: bool,
     pub output_rising: bool,
@@ -88,6 +95,8 @@ pub struct SweepSpec {
     pub slew_derate: f64,
     // current probes of the supplies
     pub probes: Vec<String>,
+    // the section's mark in its deck's files and log lines
+    pub mark: String,
 }
 
 pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
@@ -98,6 +107,7 @@ pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
         slews: sweep.slews.iter().map(|slew| slew * header.time_unit).collect(),
         loads: sweep.loads.iter().map(|load| load * header.capacitance_unit).collect(),
         input: format!("v({})", node(&arc.related_pin)),
+        input_index: setting.cells[sweep.cell].inputs().iter().position(|pin| *pin == arc.related_pin).expect("an arc's related pin is an input"),
         output: format!("v({})", node(&arc.pin)),
         input_rising,
         output_rising: sweep.output_rising,
@@ -106,6 +116,7 @@ pub fn sweep_spec(setting: &Setting, sweep: &Sweep) -> SweepSpec {
         output_thresholds: thresholds(header, sweep.output_rising, true),
         slew_derate: header.slew_derate_from_library,
         probes: deck::supply_probes(&setting.cells[sweep.cell]),
+        mark: piece_mark(0),
     }
 }
 
@@ -114,9 +125,10 @@ pub fn measure_points(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) ->
 }
 
 // alterparam can leave a sweep repeating its first point, so each point's own waveform must show the input
-// transition and load that were requested
+// transition and load that were requested, and the deck must print the input and direction requested
 pub fn measure_grid(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> Result<(Points, Energies)> {
-    let lines = ngspice::point_lines(log, deck)?;
+    let deck = &format!("{deck} {}", spec.mark);
+    let lines = ngspice::point_lines(&ngspice::section_log(log, &spec.mark), deck)?;
     let mut points = Vec::new();
     let mut energies = Vec::new();
     for (row, wanted_slew) in spec.slews.iter().enumerate() {
@@ -127,10 +139,17 @@ pub fn measure_grid(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> R
             let Some(line) = lines.iter().find(|line| line.index == index) else {
                 return run(format!("{deck}: ngspice stopped before point {index}: {}", ngspice::complaint(log)));
             };
+            let sense = if spec.input_rising { 1 } else { -1 };
+            if line.moved != 1 || line.input != spec.input_index as i64 || line.sense != sense {
+                return run(format!(
+                    "{deck}: point {index}: the deck printed {} inputs moved, the last input {} with sense {}, where input {} with sense {sense} was requested",
+                    line.moved, line.input, line.sense, spec.input_index
+                ));
+            }
             if !line.settled {
                 return run(format!("{deck}: point {index}: the output or the supplies did not settle by {:.4e} s, after {TRIES} doublings", line.stop));
             }
-            let wave = Waveform::read(&folder.join(format!("point{index}")))?;
+            let wave = Waveform::read(&folder.join(format!("{}_point{index}", spec.mark)))?;
 
             // the alterparam guard
             let driven = edge(&wave, &spec.input, spec.input_rising, 0.0, spec.vdd, spec.input_thresholds)?;
@@ -163,26 +182,27 @@ pub fn measure_grid(folder: &Path, log: &str, deck: &str, spec: &SweepSpec) -> R
     Ok((points, energies))
 }
 
-fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, done: &ngspice::Finished, deck: &Deck) -> Result<Measured> {
+fn measure_capacitance(setting: &Setting, capacitance: &Capacitance, folder: &Path, log: &str, name: &str, mark: &str) -> Result<Measured> {
     let arcs = &setting.arcs[capacitance.cell];
     let arc = arcs.iter().find(|arc| arc.related_pin == capacitance.pin).unwrap();
-    if !done.log.contains("tilk capacitance written") {
-        return run(format!("{}: ngspice wrote no waveform: {}", deck.name, ngspice::complaint(&done.log)));
+    if !log.lines().any(|line| line.trim() == "tilk capacitance written") {
+        return run(format!("{name}: ngspice wrote no waveform: {}", ngspice::complaint(log)));
     }
-    let wave = Waveform::read(&done.folder.join("capacitance"))?;
+    let wave = Waveform::read(&folder.join(format!("{mark}_capacitance")))?;
     let output = format!("v({})", node(&arc.pin));
     let header = &setting.kit.header;
     let ramp = |rising: bool| -> Result<f64> { Ok(capacitance.slew * header.time_unit * driver_shape(header, rising)?.last().unwrap().0) };
     let second = START + CAPACITANCE_WINDOW;
     let follows = arc.sense == Sense::Positive;
-    let (rise, fall) = input_charge(&wave, &output, follows, setting.corner.vdd, (START, START + ramp(true)?), (second, second + ramp(false)?))
-        .map_err(|error| Error::Run(format!("{}: {error}", deck.name)))?;
+    let current = format!("i(vin_{})", node(&capacitance.pin));
+    let (rise, fall) = input_charge(&wave, &output, &current, follows, setting.corner.vdd, (START, START + ramp(true)?), (second, second + ramp(false)?))
+        .map_err(|error| Error::Run(format!("{name}: {error}")))?;
     Ok(Measured::Capacitance { rise, fall })
 }
 
 // rise_capacitance and fall_capacitance in farads, each window (start, end) of one input ramp; follows is true where
 // the output rises with the input
-pub fn input_charge(wave: &Waveform, output: &str, follows: bool, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
+pub fn input_charge(wave: &Waveform, output: &str, current: &str, follows: bool, vdd: f64, rise: (f64, f64), fall: (f64, f64)) -> Result<(f64, f64)> {
     let end = *wave.time().last().unwrap();
     if !(0.0 <= rise.0 && rise.0 < rise.1 && rise.1 < fall.0 && fall.0 < fall.1 && fall.1 < end) {
         return run(format!("{}: the edges {rise:?} and {fall:?} do not fit in the run of {end:.4e} s", wave.file));
@@ -197,9 +217,8 @@ pub fn input_charge(wave: &Waveform, output: &str, follows: bool, vdd: f64, rise
         }
     }
     // standing currents as means over the last tenth of each settled stretch, which ngspice rings across
-    let current = wave.column("i(vin)")?;
-    let peak = current.iter().fold(0.0f64, |most, value| most.max(value.abs()));
-    let mean = |from: f64, to: f64| -> Result<f64> { Ok(wave.integral("i(vin)", from, to)? / (to - from)) };
+    let peak = wave.column(current)?.iter().fold(0.0f64, |most, value| most.max(value.abs()));
+    let mean = |from: f64, to: f64| -> Result<f64> { Ok(wave.integral(current, from, to)? / (to - from)) };
     let standing_high = mean(fall.0 - 0.1 * (fall.0 - rise.1), fall.0)?;
     let standing_low = mean(end - 0.1 * (end - fall.1), end)?;
     for standing in [standing_high, standing_low] {
@@ -209,8 +228,8 @@ pub fn input_charge(wave: &Waveform, output: &str, follows: bool, vdd: f64, rise
     }
 
     // the source's current counts positive into its own terminal, so a rising pin draws a negative one
-    let rising = -(wave.integral("i(vin)", rise.0, rise.1)? - standing_high * (rise.1 - rise.0)) / vdd;
-    let falling = (wave.integral("i(vin)", fall.0, fall.1)? - standing_low * (fall.1 - fall.0)) / vdd;
+    let rising = -(wave.integral(current, rise.0, rise.1)? - standing_high * (rise.1 - rise.0)) / vdd;
+    let falling = (wave.integral(current, fall.0, fall.1)? - standing_low * (fall.1 - fall.0)) / vdd;
     if rising <= 0.0 || falling <= 0.0 {
         return run(format!("{}: the input charge has the wrong sign (rise {rising:.3e} F, fall {falling:.3e} F)", wave.file));
     }
@@ -218,7 +237,7 @@ pub fn input_charge(wave: &Waveform, output: &str, follows: bool, vdd: f64, rise
 }
 
 
-// one sweep deck outside the corner loop, index points in library units
+// a deck of one sweep outside the corner loop, index points in library units
 pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, output_rising: bool, slews: &[f64], loads: &[f64]) -> Result<(Deck, SweepSpec)> {
     let chosen = plan::choose(root, &[cell.to_string()])?;
     let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;
@@ -226,22 +245,24 @@ pub fn sweep_deck(root: &Path, cell: &str, corner: &str, related_pin: &str, outp
         return setup(format!("{cell} has no arc from {related_pin}"));
     };
     let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
-    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses, part: 0 };
-    let deck = deck::deck(&setting, &Work::Sweep(sweep.clone()), &Templates::read(root)?)?;
+    let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses };
+    let cell_deck = CellDeck { cell: 0, stage: "sweep".into(), part: 0, pieces: vec![Work::Sweep(sweep.clone())] };
+    let deck = deck::cell_deck(&setting, &cell_deck, &Templates::read(root)?)?;
     Ok((deck, sweep_spec(&setting, &sweep)))
 }
 
-// one capacitance deck outside the corner loop
+// a deck of one capacitance piece outside the corner loop
 pub fn input_capacitance(root: &Path, folder: &Path, cell: &str, corner: &str, pin: &str) -> Result<(f64, f64)> {
     let chosen = plan::choose(root, &[cell.to_string()])?;
     let setting = plan::setting(&chosen, corner, &kit::read_netlist()?)?;
     let Some(item) = plan::plan(&setting)?.into_iter().find(|item| matches!(item, Work::Capacitance(found) if found.pin == pin)) else {
         return setup(format!("{cell} has no input {pin}"));
     };
-    let deck = deck::deck(&setting, &item, &Templates::read(root)?)?;
+    let cell_deck = CellDeck { cell: 0, stage: "capacitance".into(), part: 0, pieces: vec![item.clone()] };
+    let deck = deck::cell_deck(&setting, &cell_deck, &Templates::read(root)?)?;
     std::fs::create_dir_all(folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
     let done = ngspice::run_deck(folder, &deck)?;
-    match measure(&setting, &item, &done, &deck)? {
+    match measure(&setting, &item, &done, &deck, &piece_mark(0))? {
         Measured::Capacitance { rise, fall } => Ok((rise, fall)),
         _ => unreachable!("a capacitance deck measures capacitance"),
     }
@@ -272,7 +293,7 @@ mod tests {
     }
 
     fn charges(wave: &Waveform) -> Result<(f64, f64)> {
-        input_charge(wave, "v(y)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
+        input_charge(wave, "v(y)", "i(vin)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12))
     }
 
     #[test]
@@ -289,11 +310,11 @@ mod tests {
         assert!(charges(&charge_wave(3e-15, 2e-15, false)).unwrap_err().to_string().contains("not settled"));
         assert!(charges(&charge_wave(-3e-15, 2e-15, true)).unwrap_err().to_string().contains("wrong sign"));
         let wave = charge_wave(3e-15, 2e-15, true);
-        assert!(input_charge(&wave, "v(x)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
-        assert!(input_charge(&wave, "v(y)", false, 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
+        assert!(input_charge(&wave, "v(x)", "i(vin)", false, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).is_err());
+        assert!(input_charge(&wave, "v(y)", "i(vin)", false, 1.8, (20e-12, 120e-12), (2020e-12, 5e-9)).is_err());
 
         // an inverting wave judged as a buffer's ends each edge at the wrong rail
-        assert!(input_charge(&wave, "v(y)", true, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).unwrap_err().to_string().contains("not settled"));
+        assert!(input_charge(&wave, "v(y)", "i(vin)", true, 1.8, (20e-12, 120e-12), (2020e-12, 2120e-12)).unwrap_err().to_string().contains("not settled"));
     }
 
     #[test]
@@ -408,7 +429,7 @@ mod tests {
         let output = |rising: bool| if rising { (47.0, 17.0, 83.0) } else { (53.0, 19.0, 79.0) };
         for (related_pin, output_rising, input_rising) in [("A", true, true), ("A", false, false), ("SLEEP", true, false), ("SLEEP", false, true)] {
             let arc = setting.arcs[0].iter().position(|arc| arc.related_pin == related_pin).unwrap();
-            let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: vec![0.1], loads: vec![0.005], guesses: vec![(0.0, 0.0)], part: 0 };
+            let sweep = Sweep { cell: 0, arc, state: 0, output_rising, slews: vec![0.1], loads: vec![0.005], guesses: vec![(0.0, 0.0)] };
             let spec = sweep_spec(&setting, &sweep);
             let label = format!("{related_pin} output rising {output_rising}");
             assert_eq!(spec.input_rising, input_rising, "{label}");
@@ -429,6 +450,7 @@ mod tests {
             slews: vec![120e-12],
             loads: vec![10e-15],
             input: "v(a)".into(),
+            input_index: 0,
             output: "v(y)".into(),
             input_rising: true,
             output_rising: true,
@@ -437,8 +459,9 @@ mod tests {
             output_thresholds: library,
             slew_derate: 0.5,
             probes: vec!["i(vkapwr)".into()],
+            mark: "s0".into(),
         };
-        let points = measure_points(&folder, "tilk point 0 settled 1 stop 1e-9 tries 0\n", "derate", &spec).unwrap();
+        let points = measure_points(&folder, "tilk s0 point 0 moved 1 input 0 sense 1 settled 1 stop 1e-9 tries 0\n", "derate", &spec).unwrap();
         let (delay, transition) = points[0][0];
         assert!((delay - 230e-12).abs() < 1e-18, "cell_rise {delay:e} s against 230 ps");
         assert!((transition - 240e-12).abs() < 1e-18, "rise_transition {transition:e} s against 240 ps");

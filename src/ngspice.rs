@@ -166,10 +166,15 @@ pub fn complaint(log: &str) -> String {
     }
 }
 
-/// The per-point lines that a sweep deck echoes: "tilk point K settled S stop T tries N", N the runs past the first.
+/// The per-point lines that a sweep section echoes: "tilk point K moved M input I sense S settled S stop T tries N",
+/// M the inputs that moved over the run, I the index of the last in the deck's order (-1 for none) and S its
+/// direction, N the runs past the first.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PointLine {
     pub index: usize,
+    pub moved: u32,
+    pub input: i64,
+    pub sense: i64,
     pub settled: bool,
     pub stop: f64,
     pub tries: u32,
@@ -181,10 +186,11 @@ pub fn point_lines(log: &str, deck: &str) -> Result<Vec<PointLine>> {
         let Some(rest) = line.trim().strip_prefix("tilk point ") else { continue };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let parsed = match words.as_slice() {
-            [index, "settled", settled, "stop", stop, "tries", tries] => {
-                match (index.parse::<usize>(), settled.parse::<u32>(), stop.parse::<f64>(), tries.parse::<u32>()) {
-                    (Ok(index), Ok(settled @ 0..=1), Ok(stop), Ok(tries)) if stop.is_finite() => {
-                        Some(PointLine { index, settled: settled == 1, stop, tries })
+            [index, "moved", moved, "input", input, "sense", sense, "settled", settled, "stop", stop, "tries", tries] => {
+                let integer = |word: &str| word.parse::<i64>().ok();
+                match (index.parse::<usize>(), moved.parse::<u32>(), integer(input), integer(sense), settled.parse::<u32>(), stop.parse::<f64>(), tries.parse::<u32>()) {
+                    (Ok(index), Ok(moved), Some(input), Some(sense @ -1..=1), Ok(settled @ 0..=1), Ok(stop), Ok(tries)) if stop.is_finite() && input >= -1 => {
+                        Some(PointLine { index, moved, input, sense, settled: settled == 1, stop, tries })
                     }
                     _ => None,
                 }
@@ -199,32 +205,64 @@ pub fn point_lines(log: &str, deck: &str) -> Result<Vec<PointLine>> {
     Ok(found)
 }
 
+/// The log as one section of a deck sees it: its own lines with their mark taken off, and ngspice's own lines, which
+/// name no section
+pub fn section_log(log: &str, mark: &str) -> String {
+    let own = format!("tilk {mark} ");
+    let mut kept = String::new();
+    for line in log.lines() {
+        let trimmed = line.trim();
+        if let Some(rest) = trimmed.strip_prefix(&own) {
+            kept.push_str("tilk ");
+            kept.push_str(rest);
+        } else if trimmed.starts_with("tilk ") {
+            continue;
+        } else {
+            kept.push_str(line);
+        }
+        kept.push('\n');
+    }
+    kept
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     #[test]
     fn reads_point_lines() {
-        let log = "Circuit: x\ntilk point 0 settled 1 stop 8.66667E-11 tries 0\nnoise\ntilk point 1 settled 0 stop 1.2E-09 tries 11\n";
+        let log = "Circuit: x\ntilk point 0 moved 1 input 0 sense 1 settled 1 stop 8.66667E-11 tries 0\nnoise\ntilk point 1 moved 0 input -1 sense 0 settled 0 stop 1.2E-09 tries 11\n";
         let found = point_lines(log, "d").unwrap();
         assert_eq!(found, vec![
-            PointLine { index: 0, settled: true, stop: 8.66667e-11, tries: 0 },
-            PointLine { index: 1, settled: false, stop: 1.2e-9, tries: 11 },
+            PointLine { index: 0, moved: 1, input: 0, sense: 1, settled: true, stop: 8.66667e-11, tries: 0 },
+            PointLine { index: 1, moved: 0, input: -1, sense: 0, settled: false, stop: 1.2e-9, tries: 11 },
         ]);
     }
 
     #[test]
     fn garbled_point_lines_fail() {
         for line in [
-            "tilk point x settled 1 stop 1e-9 tries 0",
-            "tilk point 0 settled 2 stop 1e-9 tries 0",
-            "tilk point 0 settled 1",
-            "tilk point 0 settled 1 stop nan tries 0",
-            "tilk point 0 settled 1 stop 1e-9",
-            "tilk point 0 settled 1 stop 1e-9 tries -1",
+            "tilk point x moved 1 input 0 sense 1 settled 1 stop 1e-9 tries 0",
+            "tilk point 0 moved 1 input 0 sense 1 settled 2 stop 1e-9 tries 0",
+            "tilk point 0 moved 1 input 0 sense 1 settled 1",
+            "tilk point 0 moved 1 input 0 sense 1 settled 1 stop nan tries 0",
+            "tilk point 0 moved 1 input 0 sense 1 settled 1 stop 1e-9",
+            "tilk point 0 moved 1 input 0 sense 1 settled 1 stop 1e-9 tries -1",
+            "tilk point 0 moved 1 input 0 sense 2 settled 1 stop 1e-9 tries 0",
+            "tilk point 0 moved 1 input -2 sense 1 settled 1 stop 1e-9 tries 0",
+            "tilk point 0 moved -1 input 0 sense 1 settled 1 stop 1e-9 tries 0",
+            "tilk point 0 moved 1 input a sense 1 settled 1 stop 1e-9 tries 0",
+            "tilk point 0 settled 1 stop 1e-9 tries 0",
         ] {
             assert!(point_lines(line, "d").is_err(), "{line}");
         }
+    }
+
+    #[test]
+    fn a_section_sees_its_own_lines_and_ngspice_lines() {
+        let log = "Circuit: x\ntilk s0 point 0 a\ntilk s1 point 0 b\nError: no such vector\ntilk s10 point 0 c\n";
+        assert_eq!(section_log(log, "s1"), "Circuit: x\ntilk point 0 b\nError: no such vector\n");
+        assert_eq!(section_log(log, "s10"), "Circuit: x\nError: no such vector\ntilk point 0 c\n");
     }
 
     #[test]

@@ -58,30 +58,6 @@ pub struct Sweep {
     pub loads: Vec<f64>,
     // first tail and expected transition of each point in seconds, 0 where the deck finds its own
     pub guesses: Vec<(f64, f64)>,
-    // the deck's place among those of a split sweep, from 1, or 0 for a whole one
-    pub part: usize,
-}
-
-// a deck holds at most this many points, so that one large refinement does not run alone after the others
-pub const MOST_POINTS: usize = 100;
-
-impl Sweep {
-    // whole rows of input transition, as many as fit in most points, and at least one
-    pub fn split(self, most: usize) -> Vec<Sweep> {
-        let rows = (most / self.loads.len().max(1)).max(1);
-        if self.slews.len() <= rows {
-            return vec![self];
-        }
-        let width = self.loads.len();
-        self.slews
-            .chunks(rows)
-            .enumerate()
-            .map(|(chunk, slews)| {
-                let first = chunk * rows * width;
-                Sweep { slews: slews.to_vec(), guesses: self.guesses[first..first + slews.len() * width].to_vec(), part: chunk + 1, ..self.clone() }
-            })
-            .collect()
-    }
 }
 
 #[derive(Debug, Clone)]
@@ -128,6 +104,82 @@ impl Work {
             Work::InputPower(power) => power.cell,
         }
     }
+
+    pub fn points(&self) -> usize {
+        match self {
+            Work::Sweep(sweep) => sweep.slews.len() * sweep.loads.len(),
+            Work::Capacitance(_) => 2,
+            Work::Leakage(leakage) => leakage.states.len(),
+            Work::InputPower(power) => 2 * power.slews.len(),
+        }
+    }
+}
+
+// the work of one cell at one corner for one stage, run in one ngspice process so that the models load once
+#[derive(Debug, Clone)]
+pub struct CellDeck {
+    pub cell: usize,
+    pub stage: String,
+    // place among the decks of a split stage, from 1, or 0 for a whole one
+    pub part: usize,
+    pub pieces: Vec<Work>,
+}
+
+impl CellDeck {
+    pub fn name(&self, setting: &Setting) -> String {
+        let part = if self.part > 0 { format!("_part{}", self.part) } else { String::new() };
+        format!("{}_{}{part}", setting.cells[self.cell].name, self.stage)
+    }
+
+    pub fn points(&self) -> usize {
+        self.pieces.iter().map(Work::points).sum()
+    }
+}
+
+// most points a deck holds: the stage's points over the workers that one corner can count on, since the corners of a
+// run share the workers; a deck past it would leave workers idle at the end of the stage
+pub fn most_points(points: usize, workers: usize, corners: usize) -> usize {
+    let share = (workers as f64 / corners.max(1) as f64).max(1.0);
+    ((points as f64 / share).ceil() as usize).max(1)
+}
+
+// the decks of a stage, one a cell unless its points pass most; a split cell's parts take near equal shares of whole
+// pieces, since a sweep's points take their first tail and time step from the points before them, so that a piece
+// split in two would measure otherwise than whole
+pub fn cell_decks(work: Vec<Work>, stage: &str, most: usize) -> Vec<CellDeck> {
+    let mut cells: Vec<usize> = Vec::new();
+    for item in &work {
+        if !cells.contains(&item.cell()) {
+            cells.push(item.cell());
+        }
+    }
+    let mut decks = Vec::new();
+    for cell in cells {
+        let pieces: Vec<Work> = work.iter().filter(|item| item.cell() == cell).cloned().collect();
+        let total: usize = pieces.iter().map(Work::points).sum();
+        let count = total.div_ceil(most.max(1)).max(1);
+        let share = total.div_ceil(count).max(1);
+        let mut parts: Vec<Vec<Work>> = Vec::new();
+        let mut current: Vec<Work> = Vec::new();
+        let mut held = 0;
+        for piece in pieces {
+            let points = piece.points();
+            if held > 0 && held + points > share {
+                parts.push(std::mem::take(&mut current));
+                held = 0;
+            }
+            held += points;
+            current.push(piece);
+        }
+        if !current.is_empty() {
+            parts.push(current);
+        }
+        let whole = parts.len() == 1;
+        for (index, pieces) in parts.into_iter().enumerate() {
+            decks.push(CellDeck { cell, stage: stage.to_string(), part: if whole { 0 } else { index + 1 }, pieces });
+        }
+    }
+    decks
 }
 
 // kit grid of one arc and edge
@@ -172,7 +224,7 @@ pub fn plan(setting: &Setting) -> Result<Vec<Work>> {
                 let (slews, loads, _) = grid(setting, cell, arc, output_rising)?;
                 for state in 0..arc.states.len() {
                     let guesses = vec![(0.0, 0.0); slews.len() * loads.len()];
-                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone(), guesses, part: 0 };
+                    let sweep = Sweep { cell, arc: index, state, output_rising, slews: slews.clone(), loads: loads.clone(), guesses };
                     work.push(Work::Sweep(sweep));
                 }
             }
@@ -228,20 +280,46 @@ fn input_power(setting: &Setting, cell: usize, pin: &str, load: f64) -> Result<V
 mod tests {
     use super::*;
 
+    fn sweep(cell: usize, rows: usize, columns: usize) -> Work {
+        let slews: Vec<f64> = (0..rows).map(|row| row as f64 + 1.0).collect();
+        let loads: Vec<f64> = (0..columns).map(|column| column as f64 + 1.0).collect();
+        Work::Sweep(Sweep { cell, arc: 0, state: 0, output_rising: true, slews, loads, guesses: vec![(0.0, 0.0); rows * columns] })
+    }
+
+    fn shape(decks: &[CellDeck]) -> Vec<(usize, usize, Vec<usize>)> {
+        decks.iter().map(|deck| (deck.cell, deck.part, deck.pieces.iter().map(Work::points).collect())).collect()
+    }
+
     #[test]
-    fn a_large_sweep_splits_by_whole_rows() {
-        // 5 rows of 3 loads, 7 points a deck: 2 rows a deck, guesses numbered by point
-        let guesses: Vec<(f64, f64)> = (0..15).map(|point| (point as f64, 0.0)).collect();
-        let sweep = Sweep { cell: 0, arc: 1, state: 0, output_rising: true, slews: vec![1.0, 2.0, 3.0, 4.0, 5.0], loads: vec![0.1, 0.2, 0.3], guesses, part: 0 };
-        let parts = sweep.clone().split(7);
-        assert_eq!(parts.iter().map(|part| part.slews.clone()).collect::<Vec<_>>(), vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0]]);
-        assert_eq!(parts[1].guesses.iter().map(|guess| guess.0).collect::<Vec<_>>(), vec![6.0, 7.0, 8.0, 9.0, 10.0, 11.0]);
-        assert_eq!(parts[2].guesses.len(), 3);
-        assert!(parts.iter().all(|part| part.loads == sweep.loads && part.arc == 1));
-        assert_eq!(parts.iter().map(|part| part.part).collect::<Vec<_>>(), vec![1, 2, 3]);
-        // one row wider than a deck stays whole, and a sweep that fits is kept
-        assert_eq!(sweep.clone().split(2).len(), 5);
-        assert_eq!(sweep.split(15).len(), 1);
+    fn most_points_just_past_a_share() {
+        // eight workers for one corner: 16 points give 2 a deck and 17 give 3
+        assert_eq!(most_points(16, 8, 1), 2);
+        assert_eq!(most_points(17, 8, 1), 3);
+        // three corners share eight workers, 8/3 each
+        assert_eq!(most_points(100, 8, 3), 38);
+        // fewer workers than corners leave one a corner, so nothing splits
+        assert_eq!(most_points(100, 2, 3), 100);
+        assert_eq!(most_points(0, 8, 1), 1);
+    }
+
+    #[test]
+    fn a_deck_a_cell_in_the_order_first_seen() {
+        let work = vec![sweep(1, 2, 3), sweep(0, 1, 4), sweep(1, 1, 1), Work::Leakage(Leakage { cell: 0, states: vec![Default::default(); 4] })];
+        let decks = cell_decks(work, "base", 100);
+        assert_eq!(shape(&decks), vec![(1, 0, vec![6, 1]), (0, 0, vec![4, 4])]);
+        assert!(decks.iter().all(|deck| deck.stage == "base"));
+    }
+
+    #[test]
+    fn a_cell_past_most_splits_into_whole_pieces() {
+        // 9 + 9 + 6 + 4 = 28 points past 10: three parts of at most 10 each
+        let work = vec![sweep(0, 3, 3), sweep(0, 3, 3), sweep(0, 2, 3), Work::Leakage(Leakage { cell: 0, states: vec![Default::default(); 4] })];
+        assert_eq!(shape(&cell_decks(work.clone(), "refine1", 10)), vec![(0, 1, vec![9]), (0, 2, vec![9]), (0, 3, vec![6, 4])]);
+        // at 28 it stays whole, and at 27 the share of 14 takes three parts of whole pieces
+        assert_eq!(shape(&cell_decks(work.clone(), "refine1", 28)), vec![(0, 0, vec![9, 9, 6, 4])]);
+        assert_eq!(shape(&cell_decks(work, "refine1", 27)), vec![(0, 1, vec![9]), (0, 2, vec![9]), (0, 3, vec![6, 4])]);
+        // a piece past most runs alone and whole
+        assert_eq!(shape(&cell_decks(vec![sweep(0, 5, 5), sweep(0, 1, 2)], "base", 4)), vec![(0, 1, vec![25]), (0, 2, vec![2])]);
     }
 
     #[test]

@@ -126,7 +126,7 @@ pub fn slew_lines(log: &str, deck: &str) -> Result<Vec<(usize, u32)>> {
 }
 
 // the rising and falling edge of each of count input transitions, which all share the same windows
-pub fn read_input_energies(folder: &Path, log: &str, deck: &str, count: usize, windows: &InputWindows) -> Result<Vec<(Energy, Energy)>> {
+pub fn read_input_energies(folder: &Path, prefix: &str, log: &str, deck: &str, count: usize, windows: &InputWindows) -> Result<Vec<(Energy, Energy)>> {
     let lines = slew_lines(log, deck)?;
     let mut found = Vec::new();
     for index in 0..count {
@@ -134,7 +134,7 @@ pub fn read_input_energies(folder: &Path, log: &str, deck: &str, count: usize, w
             return run(format!("{deck}: ngspice stopped before input transition {index}: {}", crate::ngspice::complaint(log)));
         }
         let energy = |rising: bool| -> Result<Energy> {
-            let wave = Waveform::read(&folder.join(format!("{}{index}", if rising { "rise" } else { "fall" })))?;
+            let wave = Waveform::read(&folder.join(format!("{prefix}{}{index}", if rising { "rise" } else { "fall" })))?;
             input_energy(&wave, rising, windows).map_err(|error| Error::Run(format!("{deck}: {error}")))
         };
         found.push((energy(true)?, energy(false)?));

@@ -321,7 +321,7 @@ impl Surface {
                 guesses.push(self.guess(state, *slew, *load, slew * time * ramp_per_slew));
             }
         }
-        Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses, part: 0 })
+        Work::Sweep(Sweep { cell: self.cell, arc: self.arc, state, output_rising: self.output_rising, slews: slews.to_vec(), loads: loads.to_vec(), guesses })
     }
 
     // a new row at every load, new ones too, and a new column at every old input transition

@@ -18,7 +18,7 @@ fn cell_rise_matches_ngspice_meas() {
         spec.output,
         edge(spec.output_rising)
     );
-    let write = deck.text.find("    wrdata point").expect("the template no longer writes the point here");
+    let write = deck.text.find("    wrdata s0_point").expect("the template no longer writes the point here");
     deck.text.insert_str(write, &meas);
 
     let run = folder("delay-meas");

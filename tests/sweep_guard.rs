@@ -1,6 +1,6 @@
 use tilk::deck::{START, TRIES};
 use tilk::measure::{measure_points, sweep_deck};
-use tilk::ngspice::{point_lines, run_deck, Deck};
+use tilk::ngspice::{point_lines, run_deck, section_log, Deck};
 
 mod common;
 use common::{folder, root};
@@ -38,6 +38,7 @@ fn missing_or_garbled_point_line_fails() {
         slews: vec![10e-12],
         loads: vec![0.5e-15],
         input: "v(a)".into(),
+        input_index: 0,
         output: "v(y)".into(),
         input_rising: false,
         output_rising: true,
@@ -46,16 +47,28 @@ fn missing_or_garbled_point_line_fails() {
         output_thresholds: tilk::waveform::Thresholds { delay: 0.5, lower: 0.2, upper: 0.8 },
         slew_derate: 1.0,
         probes: vec!["i(vkapwr)".into()],
+        mark: "s0".into(),
     };
     let run = folder("guard-lines");
     let missing = measure_points(&run, "Error: no such vector time\n", "deck", &spec).unwrap_err().to_string();
     assert!(missing.contains("stopped before point 0") && missing.contains("no such vector"), "{missing}");
-    let garbled = measure_points(&run, "tilk point 0 settled yes stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
+    let garbled = measure_points(&run, "tilk s0 point 0 moved 1 input 0 sense -1 settled yes stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
     assert!(garbled.contains("garbled"), "{garbled}");
-    let unsettled = measure_points(&run, "tilk point 0 settled 0 stop 1e-9 tries 11\n", "deck", &spec).unwrap_err().to_string();
+    let unsettled = measure_points(&run, "tilk s0 point 0 moved 1 input 0 sense -1 settled 0 stop 1e-9 tries 11\n", "deck", &spec).unwrap_err().to_string();
     assert!(unsettled.contains("did not settle"), "{unsettled}");
-    let no_file = measure_points(&run, "tilk point 0 settled 1 stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
-    assert!(no_file.contains("point0"), "{no_file}");
+    let no_file = measure_points(&run, "tilk s0 point 0 moved 1 input 0 sense -1 settled 1 stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
+    assert!(no_file.contains("s0_point0"), "{no_file}");
+
+    // another section's line is not this one's
+    let other = measure_points(&run, "tilk s1 point 0 moved 1 input 0 sense -1 settled 1 stop 1e-9 tries 0\n", "deck", &spec).unwrap_err().to_string();
+    assert!(other.contains("stopped before point 0"), "{other}");
+
+    // the printed input and direction must be the falling input 0 alone
+    for (moved, input, sense) in [(1, 1, -1), (1, 0, 1), (2, 0, -1), (0, -1, 0)] {
+        let line = format!("tilk s0 point 0 moved {moved} input {input} sense {sense} settled 1 stop 1e-9 tries 0\n");
+        let error = measure_points(&run, &line, "deck", &spec).unwrap_err().to_string();
+        assert!(error.contains("was requested"), "{line}: {error}");
+    }
     let _ = std::fs::remove_dir_all(run);
 }
 
@@ -91,7 +104,7 @@ fn tail_limit_one_short_fails() {
     let ramp = slew * 1e-9 * ramp_per_slew(&deck);
     let run = folder("guard-tail");
     let done = run_deck(&run, &deck).unwrap();
-    let lines = point_lines(&done.log, &deck.name).unwrap();
+    let lines = point_lines(&section_log(&done.log, "s0"), &deck.name).unwrap();
     assert!(lines.len() == 1 && lines[0].settled, "{lines:?}");
     let doublings = ((lines[0].stop - START - ramp) / START).log2();
     let needed = doublings.round();
@@ -109,7 +122,7 @@ fn tail_limit_one_short_fails() {
     let error = measure_points(&short, &done.log, &deck.name, &spec).unwrap_err().to_string();
     println!("limit {}: {error}", needed - 1);
     assert!(error.contains("did not settle"), "{error}");
-    let lines = point_lines(&done.log, &deck.name).unwrap();
+    let lines = point_lines(&section_log(&done.log, "s0"), &deck.name).unwrap();
     let last_tail = START * 2f64.powi(needed as i32 - 1);
     assert!((lines[0].stop - (START + ramp + last_tail)).abs() < 1e-4 * lines[0].stop, "{lines:?}");
     for folder in [run, enough, short] {
