@@ -1,5 +1,6 @@
 pub mod cells;
 pub mod characterize;
+pub mod compare;
 pub mod config;
 pub mod content;
 pub mod corner;

@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -150,6 +150,26 @@ fn main() -> ExitCode {
             Ok(shown) => {
                 print!("{shown}");
                 ExitCode::SUCCESS
+            }
+            Err(error) => {
+                eprintln!("tilk: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
+    if arguments.first().map(String::as_str) == Some("compare") {
+        let [before, after] = &arguments[1..] else {
+            eprintln!("tilk: tilk compare takes two build folders\n{USAGE}");
+            return ExitCode::from(2);
+        };
+        return match tilk::compare::compare(std::path::Path::new(before), std::path::Path::new(after)) {
+            Ok(comparison) => {
+                print!("{}", comparison.report());
+                if comparison.passed() {
+                    ExitCode::SUCCESS
+                } else {
+                    ExitCode::from(1)
+                }
             }
             Err(error) => {
                 eprintln!("tilk: {error}");
