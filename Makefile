@@ -13,7 +13,7 @@ CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
 
-.PHONY: all build characterize sample test sta judge check signoff histograms fault-kapwr-floating
+.PHONY: all build characterize sample test sta judge check signoff histograms fault-kapwr-floating model-load
 
 all: characterize
 
@@ -90,3 +90,15 @@ fault-kapwr-floating:
 	cargo build --release --locked --offline
 	$(TILK) characterize --cells $(INVERTER) --corners tt_025C_1v80 --build $(BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
+
+# ngspice CPU seconds of a deck that loads the models and runs one op, three runs at each corner's section, one at a time
+model-load:
+	mkdir -p $(BUILD)/model_load
+	rm -f $(BUILD)/model_load/seconds
+	for process in tt ss ff; do \
+	  sed -e "s|{models}|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|{process}|$$process|" decks/model_load.sp > $(BUILD)/model_load/$$process.sp || exit 1; \
+	  for run in 1 2 3; do \
+	    /usr/bin/time -a -o $(BUILD)/model_load/seconds -f "$$process %U %S" ngspice -b $(BUILD)/model_load/$$process.sp > $(BUILD)/model_load/$$process.log 2>&1 || exit 1; \
+	  done; \
+	done
+	awk '{ print $$1, $$2 + $$3 " s" }' $(BUILD)/model_load/seconds

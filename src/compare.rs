@@ -57,12 +57,18 @@ pub struct Change {
     pub by_floor: bool,
 }
 
+// moved entries by their relative change: under 1e-6, under 1e-4, within the kind's limit, past it
+pub const BINS: [&str; 4] = ["under 1e-6", "1e-6 to 1e-4", "1e-4 to limit", "past limit"];
+
 #[derive(Debug, Clone, Default)]
 pub struct Tally {
     pub compared: usize,
     pub identical: usize,
     pub by_floor: usize,
+    pub bins: [usize; 4],
     pub largest: Option<Change>,
+    // the change over the largest magnitude of its own table, which a value near zero does not inflate
+    pub largest_of_scale: Option<Change>,
 }
 
 impl Tally {
@@ -70,19 +76,35 @@ impl Tally {
         self.compared - self.identical
     }
 
-    fn add(&mut self, before: f64, after: f64, floor: f64, place: impl FnOnce() -> String) {
+    pub fn past(&self) -> usize {
+        self.bins[3]
+    }
+
+    fn add(&mut self, kind: Kind, before: f64, after: f64, scale: f64, place: impl Fn() -> String) {
         self.compared += 1;
         if before == after {
             self.identical += 1;
             return;
         }
+        let floor = FLOOR * scale;
         let by_floor = before.abs() < floor && after.abs() < floor;
         let relative = (after - before).abs() / if by_floor { floor } else { before.abs() };
         if by_floor {
             self.by_floor += 1;
         }
+        let bin = match relative {
+            _ if relative > kind.limit() => 3,
+            _ if relative < 1e-6 => 0,
+            _ if relative < 1e-4 => 1,
+            _ => 2,
+        };
+        self.bins[bin] += 1;
         if self.largest.as_ref().is_none_or(|largest| relative > largest.relative) {
             self.largest = Some(Change { relative, before, after, place: place(), by_floor });
+        }
+        let of_scale = (after - before).abs() / scale;
+        if self.largest_of_scale.as_ref().is_none_or(|largest| of_scale > largest.relative) {
+            self.largest_of_scale = Some(Change { relative: of_scale, before, after, place: place(), by_floor: false });
         }
     }
 }
@@ -115,8 +137,8 @@ impl Comparison {
     pub fn report(&self) -> String {
         let mut text = format!("{} libraries, {} cells\n", self.libraries, self.cells);
         text.push_str(&format!(
-            "{:<21} {:>9} {:>9} {:>7} {:>8}  {:<12} {:<10} {}\n",
-            "kind", "compared", "identical", "moved", "by floor", "largest", "limit", "verdict"
+            "{:<21} {:>9} {:>9} {:>7} {:>8} {:>6}  {:<12} {:<10} {}\n",
+            "kind", "compared", "identical", "moved", "by floor", "past", "largest", "limit", "verdict"
         ));
         for kind in KINDS {
             let tally = self.tally(kind);
@@ -128,12 +150,13 @@ impl Comparison {
                 Verdict::NoneCompared => "none compared",
             };
             text.push_str(&format!(
-                "{:<21} {:>9} {:>9} {:>7} {:>8}  {:<12} {:<10} {}\n",
+                "{:<21} {:>9} {:>9} {:>7} {:>8} {:>6}  {:<12} {:<10} {}\n",
                 kind.name(),
                 tally.compared,
                 tally.identical,
                 tally.moved(),
                 tally.by_floor,
+                tally.past(),
                 largest,
                 limit,
                 verdict
@@ -143,10 +166,25 @@ impl Comparison {
             text.push_str(&format!("by floor: moved entries under {FLOOR} of their table's largest magnitude, judged against that floor\n"));
         }
         for kind in KINDS {
-            if let Some(change) = &self.tally(kind).largest {
+            let tally = self.tally(kind);
+            if tally.moved() > 0 {
+                let bins: Vec<String> = BINS.iter().zip(tally.bins).map(|(name, count)| format!("{count} {name}")).collect();
+                text.push_str(&format!("{}: moved {}\n", kind.name(), bins.join(", ")));
+            }
+            if let Some(change) = &tally.largest {
                 let floor = if change.by_floor { " (judged by the floor)" } else { "" };
                 text.push_str(&format!(
                     "{}: largest change {}{floor} at {}: {} before, {} after\n",
+                    kind.name(),
+                    percent(change.relative),
+                    change.place,
+                    change.before,
+                    change.after
+                ));
+            }
+            if let Some(change) = &tally.largest_of_scale {
+                text.push_str(&format!(
+                    "{}: largest change against its table's largest magnitude {} at {}: {} before, {} after\n",
                     kind.name(),
                     percent(change.relative),
                     change.place,
@@ -440,7 +478,7 @@ impl Walk<'_> {
         match readings {
             [Reading::Number(before), Reading::Number(after)] => {
                 let library = &self.library;
-                self.comparison.tallies[kind as usize].add(before, after, 0.0, || format!("{library}, {place}"));
+                self.comparison.tallies[kind as usize].add(kind, before, after, before.abs().max(after.abs()), || format!("{library}, {place}"));
             }
             [Reading::Text, Reading::Text] if values[0].0 == values[1].0 => {}
             [Reading::Text, Reading::Text] => self.problems.push(format!(
@@ -498,12 +536,11 @@ impl Walk<'_> {
         };
 
         let largest = before.iter().chain(&after).flatten().fold(0.0_f64, |largest, value| largest.max(value.abs()));
-        let floor = FLOOR * largest;
         let library = &self.library;
         let tally = &mut self.comparison.tallies[kind as usize];
         for (row, (before_row, after_row)) in before.iter().zip(&after).enumerate() {
             for (column, (before_value, after_value)) in before_row.iter().zip(after_row).enumerate() {
-                tally.add(*before_value, *after_value, floor, || format!("{library}, {place} {}", name(row, column)));
+                tally.add(kind, *before_value, *after_value, largest, || format!("{library}, {place} {}", name(row, column)));
             }
         }
     }
@@ -548,7 +585,7 @@ mod tests {
         assert!(comparison.passed());
         assert_eq!((comparison.libraries, comparison.cells), (1, 1));
         assert!(
-            comparison.report().contains("delay and transition         16        16       0        0  none         0.1 %      pass"),
+            comparison.report().contains("delay and transition         16        16       0        0      0  none         0.1 %      pass"),
             "{}",
             comparison.report()
         );
@@ -590,7 +627,32 @@ mod tests {
                 assert!(change.place.starts_with("tt/small.lib, cell (small_inv)"), "{}", change.place);
                 assert_eq!((change.before, change.after), (from.parse().unwrap(), to.parse().unwrap()));
                 assert_eq!(comparison.tally(kind).moved(), 1);
+                assert_eq!(comparison.tally(kind).past(), 1);
             }
+        }
+    }
+
+    #[test]
+    fn moved_entries_by_bin_and_against_their_table() {
+        // relative changes of 1e-5, 9.3e-8, 5e-4 and 2e-3; against their tables' largest magnitudes (0.41, 0.5, 0.36 and
+        // 0.29) the rise_transition move of 3.05e-5 is the largest, 8.47e-5
+        let edits = [
+            ("0.0210000000", "0.0210002100"),
+            ("0.0430000000", "0.0430000040"),
+            ("0.0610000000", "0.0610305000"),
+            ("0.0090000000", "0.0090180000"),
+        ];
+        let after = edited(SMALL, &edits);
+        for (before, after) in [(SMALL, after.as_str()), (after.as_str(), SMALL)] {
+            let comparison = compared(before, after).unwrap();
+            let tally = comparison.tally(Kind::Delay);
+            assert_eq!(tally.bins, [1, 1, 1, 1]);
+            assert_eq!(tally.past(), 1);
+            let scaled = tally.largest_of_scale.clone().unwrap();
+            assert!(scaled.place.contains("rise_transition (del_1_2_2), values [1,0]"), "{}", scaled.place);
+            assert!((scaled.relative - 3.05e-5 / 0.36).abs() < 1e-9, "{}", scaled.relative);
+            assert!(tally.largest.as_ref().unwrap().place.contains("fall_transition"));
+            assert!(comparison.report().contains("delay and transition: moved 1 under 1e-6, 1 1e-6 to 1e-4, 1 1e-4 to limit, 1 past limit"), "{}", comparison.report());
         }
     }
 
