@@ -14,7 +14,8 @@ let other = 0
 let window = 0
 let settled = 0
 let tries = 0
-let peak = 0
+let most = 0
+let half = 0
 let late = 0
 let edges = 0
 let k = 0
@@ -33,20 +34,26 @@ while k < count
     alterparam {input}_to = $&other
     alterparam {input}_back = $&other
 
-    * the mean supply current over the last tenth must fall to a share of its peak, doubling the window at most
-    * {tries} times
+    * a floating node inside the cell can take milliseconds to return after the edge, so the run lasts until the
+    * supplies' charge over the third quarter and over the fourth differ by a share of the edge's own charge (the
+    * first half less the second, which takes the standing current off), doubling the window at most {tries} times;
+    * reset restores the deck's options, so the tighter ones follow each reset
     let window = {window}
     let settled = 0
     let tries = 0
     while settled = 0 and tries <= {tries}
       let stop = {start} + slews[k] * {ramp} + window
+      let most = window / 1000
       reset
-      tran $&step $&stop 0 $&step
+      option {options}
+      tran $&step $&stop 0 $&most
       let total = {total}
-      let peak = vecmax(abs(total))
-      let late = stop * 0.9
-      meas tran lastmean avg total from=$&late to=$&stop
-      if abs(lastmean) <= {share} * peak
+      let half = stop / 2
+      let late = stop * 0.75
+      meas tran early integ total from=0 to=$&half
+      meas tran third integ total from=$&half to=$&late
+      meas tran fourth integ total from=$&late to=$&stop
+      if abs(third - fourth) <= {share} * abs(early - third - fourth)
         let settled = 1
       else
         let window = window * 2

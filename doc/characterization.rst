@@ -17,11 +17,13 @@ For each corner, ``tilk characterize`` runs these steps.
 step       module               reads                                                  writes
 =========  ===================  =====================================================  ====================================
 plan       src/plan.rs          cells/lpflow.toml, the kit's Liberty header and        one sweep for each arc, side state
-                                grids, its LEF                                         and edge, a capacitance deck and
-                                                                                       any input power deck for each
-                                                                                       input, a leakage deck a cell
-decks      src/deck.rs          decks/arc.sp, capacitance.sp, leakage.sp,              the filled decks
-                                input_power.sp
+                                grids, its LEF                                         and edge, a capacitance piece and
+                                                                                       any input power piece for each
+                                                                                       input, a leakage piece a cell,
+                                                                                       gathered into one deck a cell and
+                                                                                       stage
+decks      src/deck.rs          decks/cell.sp, and the sections arc.sp,                the filled decks
+                                capacitance.sp, leakage.sp and input_power.sp
 run        src/ngspice.rs       the decks                                              ngspice output, one run folder a
                                                                                        worker
 measure    src/measure.rs,      the waveform file of every point, the leakage lines    delay, transition, charge, supply
@@ -92,9 +94,43 @@ Decks
 
 Templates are plain SPICE with placeholders in braces (``{cell}``, ``{slews}``, ``{loads}``). SPICE expressions in a
 template are written in single quotes (``'load'``), so every brace is a placeholder, and a placeholder without a value,
-or a value without a placeholder, stops Tilk. Each deck starts with a title line, loads the models once with ``.lib``,
-includes the cell netlist and sets ``.temp``. Every ngspice process runs with ``OMP_NUM_THREADS=1`` and
+or a value without a placeholder, stops Tilk. Every ngspice process runs with ``OMP_NUM_THREADS=1`` and
 ``set num_threads=1``, and ``reltol`` is 1e-4.
+
+Loading sky130.lib.spice takes most of a small deck's time (a deck that loads the models and runs one ``op`` took 5.9
+to 8.7 s on this machine), so each deck holds all the work of one cell at one corner for one stage: the base grids,
+each refinement pass, or the places still flagged. decks/cell.sp is the deck. Its title line names the cell, stage
+and corner. It loads the models once with ``.lib``, includes the cell netlist, sets ``.temp`` and places the cell with
+every input driven by a PWL source, the supplies at their levels and the one output loaded by a capacitor behind a
+zero-volt source. Each input ramps from the parameter ``NAME_from`` to ``NAME_to`` at 20 ps and from ``NAME_to`` to
+``NAME_back`` at 20 ps plus the parameter ``second``. The ramps follow the library's normalized_driver_waveform, scaled
+so that the time between the slew thresholds is the parameter ``slew`` times slew_derate_from_library. The library's
+one driver shape serves both edges, so Tilk stops where its rising and falling forms differ. The load is the parameter
+``load``.
+
+The ``.control`` block holds one section for each piece of work, each marked ``sN`` by its place in the deck.
+
+==========================  ==================================================================  ==================================
+section                     sets and runs                                                       writes and echoes
+==========================  ==================================================================  ==================================
+decks/arc.sp                one output edge of one arc under one side state over a rectangle   ``sN_pointK``;
+                            of index points: the related pin's levels from one rail to the     ``tilk sN point K moved M input I
+                            other, the side inputs held, then ``slew`` and ``load`` for each    sense S settled S stop T tries N``
+                            point
+decks/capacitance.sp        one input up and, 2 ns later, down again, with the side state of    ``sN_capacitance``;
+                            its first arc, the kit index transition nearest 50 ps and the       ``tilk sN capacitance written``
+                            smallest index load
+decks/leakage.sp            every input state held, one ``op`` each, with ``gmin`` at 1e-15 S  ``tilk sN state K power P``
+decks/input_power.sp        one input toggled while the others hold the output, each kit       ``sN_riseK``, ``sN_fallK``;
+                            index transition of that pin's internal_power, rising and falling  ``tilk sN slew K written tries N``
+==========================  ==================================================================  ==================================
+
+Every section first sets all three levels of every input and ``second`` with ``alterparam``, so no section depends on
+the one before it, and every run follows a ``reset``, which re-reads the circuit with the new parameters. ``reset`` also
+restores the deck's options, so the leakage section sets ``gmin`` after each ``reset``. Tilk measures each piece from
+its own files and from the log lines of its own mark. The capacitance, leakage and input power sections of a cell go
+into its base deck, which the arcs share. ``tilk decks`` writes the base decks of a run, split as the run would split
+them, with their netlists into build/decks/CORNER, and each runs by hand with ``ngspice -b``.
 
 The kit writes each finger of a wide device as its own instance, and ngspice evaluates every instance at every time
 step. The netlist in the run folder therefore writes instances whose terminals (in the same order), model and sizes all
@@ -106,16 +142,16 @@ merge does not change a variance. tests/merged_netlist.rs runs isobufsrc_16 with
 and a falling edge at tt_025C_1v80 and finds the same delays, transitions, supply charges and number of time points to
 the six digits that ngspice prints. signoff simulates the kit's netlist as it is.
 
-decks/arc.sp sweeps one output edge of one arc under one side state over a rectangle of index points, slowest input
-transition last. The input is a PWL source that follows the library's normalized_driver_waveform, scaled so that its
-time between the slew thresholds is the index value times slew_derate_from_library. The side inputs are held at the
-side state. The load is a capacitor behind a zero-volt source, whose current gives the load's charge.
-
-Inside ``.control`` each point copies its values to scalars and sets them with ``alterparam``, then ``reset`` re-reads
-the circuit and ``tran`` runs. ngspice accepts ``alterparam slew = $&slews[$&k]`` and changes nothing by it, so every
-point would repeat the first circuit. Each point's waveform therefore carries its own evidence: Tilk measures the input
-transition and the load (charge through the load's source over the output swing) from it and fails the deck where
-either differs from the request by more than 1 percent (``GUARD``).
+An arc section sweeps its rectangle slowest input transition last. Each point copies its values to scalars and sets
+them with ``alterparam``, then ``reset`` re-reads the circuit and ``tran`` runs. ngspice accepts
+``alterparam slew = $&slews[$&k]`` and changes nothing by it, so every point would repeat the first circuit. Each
+point's waveform therefore carries its own evidence: Tilk measures the input transition and the load (charge through
+the load's source over the output swing) from it and fails the deck where either differs from the request by more than
+1 percent (``GUARD``). After each run the section compares every input's last value with its first, and the point's
+line prints how many moved by more than half the supply, the last of them by its place among the cell's inputs and its
+direction (1 rising, -1 falling). Tilk fails the point unless exactly the requested input moved, in the requested
+direction. The check comes before the settling check, because an output driven the wrong way never settles at the
+rail it was sent to.
 
 The stop time follows each point. A point runs to the end of its input ramp plus a tail, and the run is repeated with
 the tail doubled until the output lies within 1 percent of its final rail and the mean supply current over the last
@@ -148,18 +184,14 @@ ps and 1.242 pF (656.88 ps against 655.22 ps at one fiftieth and 655.11 ps at on
 of 1 fJ or more moved by at most 1.62 percent (-1.64 fJ for clkinvkapwr_1 falling at 10 ps and 32.8 fF), and the
 smaller ones by at most 0.042 fJ. The input pins' energies were not compared. A refinement deck is given the shortest
 transition of the measured points around each point. The input transition does not bound the step, because the PWL
-corners are breakpoints and the ramp between them is straight. Each settled point writes its waveform with ``wrdata``
-and echoes ``tilk point K settled S stop T tries N``, N being the runs past the first, which build/runs.csv adds up
-for each deck as ``reruns``.
+corners are breakpoints and the ramp between them is straight. Each settled point writes its waveform with ``wrdata``,
+and every point echoes its line, N being the runs past the first, which build/runs.csv adds up for each deck as
+``reruns``.
 
-decks/capacitance.sp drives one input up and, 2 ns later, down again, with the side state of its first arc and the
-output loaded with the smallest index load. Its input transition is the kit index point nearest 50 ps.
+The leakage section sets ``gmin`` to 1e-15 S, because the default of 1e-12 S across every junction passes more current
+at tt than the devices leak (clkinvkapwr_1 with A low gives 3.3 pW at the default and 0.076 pW at 1e-15 S).
 
-decks/leakage.sp holds every input at a DC level and runs ``op`` once for each input state, echoing
-``tilk state K power P``. It sets ``gmin`` to 1e-15 S, because the default of 1e-12 S across every junction passes more
-current at tt than the devices leak (clkinvkapwr_1 with A low gives 3.3 pW at the default and 0.076 pW at 1e-15 S).
-
-decks/input_power.sp toggles one input while the other inputs hold a state in which the output does not follow it
+The input power section toggles one input while the other inputs hold a state in which the output does not follow it
 (SLEEP high for pin A of isobufsrc_2, A low for its SLEEP). It runs each index point of the kit's own internal_power
 grid of that pin twice, once rising and once falling, each from the operating point of its first state, as a floating
 node inside the cell would stand after a long wait. A run lasts the ramp plus 2 ns, doubled at most 10 times until the
@@ -171,7 +203,7 @@ gives 10.92 fJ together (signoff's report of the CI run). Part of the falling ed
 microseconds (the two edges at 1.5 ns add up to 13.88 fJ with 1 us runs, finding I2), and the energy of an edge ends
 where the share is reached, so the rest of such a tail is left to leakage.
 
-A failed ``op`` in decks/leakage.sp leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
+A failed ``op`` in the leakage section leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
 refuses with ngspice's message.
 
 Measurements
@@ -414,10 +446,18 @@ Run time
 
 Workers take decks from one queue, the costliest first, so that no long deck starts last. A deck's cost is its number
 of points times its cell's measured seconds a point at that corner, or, before any deck of the corner has run, its
-cell's count of devices. A sweep of more than 100 points (``MOST_POINTS``) is split into decks of whole rows, each of
-which loads the models once more. Each ngspice process runs on one thread. The corners run at once, each through its
-base decks, two refinement passes and the places still flagged, and take their decks from the same set of worker
-slots, so that the workers that one corner leaves idle at the end of a stage run another corner's decks. Every corner
+cell's count of devices. Each ngspice process runs on one thread. The corners run at once, each through its base
+decks, two refinement passes and the places still flagged, and take their decks from the same set of worker slots, so
+that the workers that one corner leaves idle at the end of a stage run another corner's decks.
+
+A cell's deck for a stage is split only where it would hold more than its corner's share of the stage: the stage's
+points at that corner over the workers that one corner can count on, the workers over the corners of the run and at
+least one (``plan::most_points``). A capacitance, leakage or input power point counts as one, and so does each state
+or edge. A cell past the share is cut into as many parts as the share goes into its points, each taking whole pieces
+in order up to its even part. A sweep is never cut, because its points take their first tail and time step from the
+points before them, so a sweep cut in two would measure otherwise than whole. With 8 workers and 3 corners the share is
+the stage's points over 8/3, and with 2 workers and 3 corners it is the whole stage, so CI never splits a deck.
+Splitting counts points and never seconds, so it does not change from run to run. Every corner
 has its own run folders (build/run/CORNER/workerN). Running the corners at once changes no result: the libraries of
 clkinvkapwr_1 and clkbufkapwr_8 at the three corners from ``tilk characterize --workers 6`` with the corners at once
 equal, line for line after the header, those of a run of commit 805e676, whose corners ran one after the other.

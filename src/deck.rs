@@ -16,8 +16,11 @@ pub const START: f64 = 20e-12;
 pub const TRIES: u32 = 10;
 // time given to each edge of a capacitance deck
 pub const CAPACITANCE_WINDOW: f64 = 2e-9;
-// first time after the ramp of an input power edge, doubled until the supplies settle
-pub const INPUT_POWER_WINDOW: f64 = 2e-9;
+// first time after the ramp of an input power edge, doubled until the supplies settle; a floating node of
+// inputiso0p_1 took about 2 ms to return after its input fell
+pub const INPUT_POWER_WINDOW: f64 = 5e-3;
+// options of the input power runs, whose millisecond tails carry a share of a femtojoule
+pub const INPUT_POWER_OPTIONS: &str = "method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 gmin=1e-15";
 // mean supply current over the last tenth of a run, as a share of its peak, at which a run has drawn its energy; the
 // decks stop at half of it, so that their mean and the measured one never disagree at the limit
 pub const SETTLED_SHARE: f64 = 1e-2;
@@ -352,6 +355,7 @@ fn input_power_section(setting: &Setting, power: &InputPower, mark: &str, templa
     values.insert("input", node(&power.pin));
     values.insert("tries", TRIES.to_string());
     values.insert("window", number(INPUT_POWER_WINDOW));
+    values.insert("options", INPUT_POWER_OPTIONS.to_string());
     values.insert("start", number(START));
     values.insert("ramp", format!("{:.9}", shape.last().unwrap().0));
     values.insert("total", supply_probes(cell).join(" + "));

@@ -50,6 +50,23 @@ pub fn settled(wave: &Waveform, probes: &[String]) -> Result<()> {
     Ok(())
 }
 
+// an input edge's run has drawn its energy when the supplies' energy over the third quarter and over the fourth differ
+// by at most a share of the edge's own, the first half less the second, in which a standing current cancels
+pub fn tail_settled(wave: &Waveform, probes: &[String], vdd: f64) -> Result<()> {
+    let end = *wave.time().last().unwrap();
+    let early = supply_energy(wave, probes, vdd, 0.0, end / 2.0)?;
+    let third = supply_energy(wave, probes, vdd, end / 2.0, 0.75 * end)?;
+    let fourth = supply_energy(wave, probes, vdd, 0.75 * end, end)?;
+    let edge = early - third - fourth;
+    if !((third - fourth).abs() <= SETTLED_SHARE * edge.abs()) {
+        return run(format!(
+            "{}: the supplies drew {:.4e} J over the third quarter of the run and {:.4e} J over the fourth, apart by more than {SETTLED_SHARE} of the edge's {:.4e} J",
+            wave.file, third, fourth, edge
+        ));
+    }
+    Ok(())
+}
+
 /// The lines of a leakage deck: "tilk state K power P", one for each state in order, in watts.
 pub fn leakage_lines(log: &str, deck: &str, count: usize) -> Result<Vec<f64>> {
     let mut found = vec![None; count];
@@ -102,7 +119,7 @@ pub fn input_energy(wave: &Waveform, rising: bool, windows: &InputWindows) -> Re
     let thresholds = if rising { windows.thresholds.0 } else { windows.thresholds.1 };
     let crossing = edge(wave, &windows.input, rising, 0.0, windows.vdd, thresholds)?.crossing;
 
-    settled(wave, &windows.probes).map_err(|error| Error::Run(format!("{error} after the {edge_name} edge")))?;
+    tail_settled(wave, &windows.probes, windows.vdd).map_err(|error| Error::Run(format!("{error} after the {edge_name} edge")))?;
     let supply = supply_energy(wave, &windows.probes, windows.vdd, 0.0, end)?;
     Ok(Energy { supply, charged: 0.0, start: 0.0, crossing, end })
 }
@@ -218,10 +235,27 @@ mod tests {
 
     #[test]
     fn a_supply_current_still_flowing_fails() {
-        // a peak of 3 uA allows a mean of 30 nA over the last tenth (1.8 to 2 ns); a constant tail is its own mean
-        assert!(input_energy(&tailing_wave(29e-9), true, &windows()).is_ok());
-        let error = input_energy(&tailing_wave(31e-9), true, &windows()).unwrap_err().to_string();
-        assert!(error.contains("past 0.01 of its peak") && error.contains("rising"), "{error}");
+        // 3 uA to 0.5 ns and half the 10 ps step down is 2.727 fJ in the first half; a tail of t from 1.5 ns draws
+        // 1.8 V t 0.5 ns in the fourth quarter and 1.8 V t 5 ps in the third, so the quarters part by 1.8 V t 0.495 ns
+        // against an edge of 2.727 fJ less 1.8 V t 0.505 ns, a hundredth of it at t = 30.3 nA
+        assert!(input_energy(&tailing_wave(30.2e-9), true, &windows()).is_ok());
+        let error = input_energy(&tailing_wave(30.4e-9), true, &windows()).unwrap_err().to_string();
+        assert!(error.contains("third quarter") && error.contains("rising"), "{error}");
+        assert!(tail_settled(&tailing_wave(0.0), &["i(vkapwr)".to_string()], 1.8).is_err());
+    }
+
+    #[test]
+    fn a_standing_current_is_no_tail() {
+        // 20 nA through the whole run draws the same over both quarters, and only a tail that changes fails
+        let mut text = String::from(" time v(sleep) v(x) i(vvpwr) i(vvpb)\n");
+        for step in 0..=200 {
+            let time = step as f64 * 10e-12;
+            let input = 1.8 * ((time - 0.1e-9) / 0.2e-9).clamp(0.0, 1.0);
+            let current = if time < 0.5e-9 { -3e-6 } else { 0.0 } - 20e-9;
+            text += &format!("{time:e} {input:e} 0 {current:e} 0\n");
+        }
+        let wave = Waveform::parse(&text, "standing.txt").unwrap();
+        assert!(input_energy(&wave, true, &windows()).is_ok());
     }
 
     #[test]

@@ -26,7 +26,7 @@ The tests, the fixed CI sample (the six cells at tt_025C_1v80 and clkinvkapwr_1 
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks and netlists under DIR/decks/CORNER without running them, for a run by hand. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
+`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits of the manual's section Run time, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
 
@@ -34,8 +34,8 @@ CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and r
 
 | path | content |
 |---|---|
-| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, run records, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
-| decks/ | SPICE deck templates (arc sweep, input capacitance, leakage, input power) |
+| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, run records, library comparison, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
+| decks/ | SPICE deck templates: cell.sp, one deck for each cell, corner and stage, and its sections (arc sweep, input capacitance, leakage, input power) |
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
 | signoff/ | tilk.toml (the whole library), ci.toml and ci_corners.toml (the CI sample), tilk.limits.toml (locked), pending |
 | sta/ | OpenSTA reading tests, each NAME.tcl with its expected NAME.ok |
