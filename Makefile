@@ -63,6 +63,7 @@ judge:
 	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || status=1; \
 	done; \
 	$(MAKE) sta CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
+	$(TILK) pin-energy --library $(BUILD)/liberty/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso0p_1.lib --cell sky130_fd_sc_hd__lpflow_inputiso0p_1 --corner tt_025C_1v80 --pin A || status=1; \
 	exit $$status
 
 # the main job's judgement of the whole library, after make

@@ -255,6 +255,81 @@ output transition at a 1.5 ns input is 1.4948 ns at the written 129.50 fF and 1.
 ff_n40C_1v95 1.4980 ns at 275.09 fF and 1.5263 ns above (``cargo test --release --locked --test max_capacitance --
 at_ss at_ff --nocapture`` on the committed samples).
 
+Energy of an input pin that does not move the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN`` simulates an input's own internal_power a
+second time with decks/pin_energy.sp and compares it with the library. It reads the pin's single internal_power group
+without related_pin, drives the other inputs at the one state that its ``when`` names, and takes the table entry whose
+input transition lies nearest 10 ps (the first, 0.01 ns, in these libraries) with 0.5 fF on the output, the point that
+signoff compares. The pin follows the library's normalized driver waveform scaled to that transition. One ngspice run
+finds the operating point with the pin low and rises it, and a second, after ``alter`` of the source, finds the
+operating point with the pin high and falls it. The energy of an edge is the energy of every power pg_pin (VPWR and VPB
+here) over its run, less the standing power at the operating point of the state before the input's 50 percent
+crossing up to it, and of the state after from there.
+
+Each edge is followed by 5 ms. The options are ``method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18
+gmin=1e-15``, with a largest step of a thousandth of the window, and the operating points are found under the same
+options, so the standing power taken off is the transient's own. Gear is used because trapezoidal integration leaves the
+well currents ringing by a few nanoamperes through the tail. The gmin is that of decks/leakage.sp. The window is long
+because the data input of an isolation cell in its isolating state leaves a floating node. In inputiso0p_1 with SLEEP
+high, a falling A couples a_297_47 (between the series NMOS devices X3 and X7) to -0.40 V, and the node returns to its
+operating point of 0.026 V through subthreshold current over about 2 ms, fed partly from VPWR through X3. In
+inputiso1n_1 with SLEEP_B low, a rising A couples a_301_297 (between the series PMOS devices X5 and X4) to 2.32 V, and
+it returns to 1.797 V over about 1 ms. The last half of each window must hold less than 1 percent of rise plus fall, or the
+check fails. The command exits with 1 where rise_power, fall_power or their sum lies more than 10 percent (of the
+simulated figure) from the simulation, and with 2 where it cannot run.
+
+At tt_025C_1v80 (energies in fJ):
+
+==============================================  =============================  =============================
+figure                                          inputiso0p_1 A, when SLEEP     inputiso1n_1 A, when !SLEEP_B
+==============================================  =============================  =============================
+``tilk pin-energy``, rise, fall and sum         -1.3866, 1.6328, 0.2462        -1.2891, 1.3860, 0.0970
+main job's library (``make``), rise, fall, sum  -1.3867, 1.4321, 0.0454        -1.3150, 1.3868, 0.0718
+``signoff run signoff/tilk.toml``, sum          0.0195                         0.0578
+==============================================  =============================  =============================
+
+Changing one thing at a time in the same deck gives these sums (``cargo test --release --test pin_energy --
+--ignored --nocapture one_thing_at_a_time``):
+
+================================================  ============  ============
+variant                                           inputiso0p_1  inputiso1n_1
+================================================  ============  ============
+the check (5 ms)                                  0.2462        0.0970
+window 2 ns                                       0.0452        0.0719
+window 20 ns                                      0.0922        0.0847
+window 2 us                                       0.1717        0.0975
+window 200 us                                     0.2328        0.0990
+window 20 ms                                      0.2454        0.0983
+reltol 1e-7                                       0.2467        0.0975
+abstol 1e-16 and chgtol 1e-19                     0.2471        0.0971
+trapezoidal integration                           0.2479        0.0979
+ngspice's default gmin                            0.2206        0.0944
+Tilk's options (reltol 1e-4), 2 ns                0.0457        0.0709
+Tilk's options, 5 ms                              0.3101        0.2615
+signoff's options, 2 ns                           0.0416        0.0644
+signoff's options, 2 ns, last sample taken off    0.0197        0.0577
+================================================  ============  ============
+
+The check accepts a run only where the last half of each window holds less than 1 percent of the sum. Of the rows
+above, trapezoidal integration, Tilk's options over 5 ms, every window of 2 us or less, the 200 us window of inputiso0p_1
+and the 20 ms window of inputiso1n_1 (1.1 percent) fail that test. In the last, the standing power is taken off over
+four times as long, and a small difference from the transient's own late current adds up.
+
+Tilk's entries are the energy of a 2 ns window (the row of Tilk's options at 2 ns comes within 1.3 percent of them),
+so they miss the tail: 82 percent of the settled energy of inputiso0p_1 and 26 percent of that of inputiso1n_1. The
+input power deck stops at its first window because its test compares the mean supply current over the last tenth with
+0.5 percent of the run's peak, and about 6 nA is still flowing against a peak of about 50 uA. signoff's figure comes
+from a run of the same length and takes the current of its last sample as the standing current of each source. After A
+falls in inputiso0p_1 that is the 5.7 nA of the tail rather than the few picoamperes of the state, so 0.022 fJ of the
+edge's own energy is taken off as leakage (0.007 fJ in inputiso1n_1). The settled energy is that of an isolated toggle.
+A pin that toggles again before the node returns draws less, as the shorter windows show.
+
+The input power deck gives the settled figure with this deck's options, a 5 ms window and a largest step of a
+thousandth of the window. Its standing power then comes from decks/leakage.sp, whose gmin is already 1e-15.
+Until it does, the check fails on inputiso0p_1, which ``make check`` judges on the CI sample.
+
 Refinement
 ----------
 

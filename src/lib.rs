@@ -15,6 +15,7 @@ pub mod liberty;
 pub mod measure;
 pub mod ngspice;
 pub mod pending;
+pub mod pin_energy;
 pub mod plan;
 pub mod power;
 pub mod records;

@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -143,8 +143,56 @@ fn histograms(arguments: &[String]) -> Result<String, Error> {
     Ok(shown)
 }
 
+// --library, --cell, --corner and --pin, each once
+fn pin_energy_options(arguments: &[String]) -> Result<[String; 4], String> {
+    const NAMES: [&str; 4] = ["--library", "--cell", "--corner", "--pin"];
+    let mut found: [Option<String>; 4] = Default::default();
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        let Some(at) = NAMES.iter().position(|name| name == word) else { return Err(format!("unknown argument {word}\n{USAGE}")) };
+        if found[at].is_some() {
+            return Err(format!("{word} is given twice\n{USAGE}"));
+        }
+        found[at] = Some(words.next().filter(|value| !value.is_empty()).cloned().ok_or(format!("{word} needs a value\n{USAGE}"))?);
+    }
+    match found {
+        [Some(library), Some(cell), Some(corner), Some(pin)] => Ok([library, cell, corner, pin]),
+        _ => Err(format!("tilk pin-energy takes --library, --cell, --corner and --pin\n{USAGE}")),
+    }
+}
+
+// status 1 where a figure lies past the bound, 2 where the check could not run
+fn pin_energy(arguments: &[String]) -> ExitCode {
+    let [library, cell, corner, pin] = match pin_energy_options(arguments) {
+        Ok(found) => found,
+        Err(text) => {
+            eprintln!("tilk: {text}");
+            return ExitCode::from(2);
+        }
+    };
+    match tilk::pin_energy::check(std::path::Path::new("."), std::path::Path::new(&library), &cell, &corner, &pin) {
+        Ok((within, text)) => {
+            print!("{text}");
+            if within {
+                println!("tilk: pin-energy {cell} {pin}: the library lies within {} percent of the second simulation", 100.0 * tilk::pin_energy::BOUND);
+                ExitCode::SUCCESS
+            } else {
+                eprintln!("tilk: pin-energy {cell} {pin}: {library} lies more than {} percent from the second simulation", 100.0 * tilk::pin_energy::BOUND);
+                ExitCode::from(1)
+            }
+        }
+        Err(error) => {
+            eprintln!("tilk: pin-energy {cell} {pin}: {error}");
+            ExitCode::from(2)
+        }
+    }
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.first().map(String::as_str) == Some("pin-energy") {
+        return pin_energy(&arguments[1..]);
+    }
     if arguments.first().map(String::as_str) == Some("histograms") {
         return match histograms(&arguments[1..]) {
             Ok(shown) => {
@@ -262,6 +310,15 @@ mod tests {
         let found = options(&words("--at tt=inv,buf --at ss=inv --workers 2")).unwrap();
         assert_eq!(found.at, vec![("tt".to_string(), vec!["inv".to_string(), "buf".to_string()]), ("ss".to_string(), vec!["inv".to_string()])]);
         assert_eq!(found.workers, 2);
+    }
+
+    #[test]
+    fn pin_energy_takes_four_options_once() {
+        let found = pin_energy_options(&words("--pin A --library x.lib --corner tt_025C_1v80 --cell inv")).unwrap();
+        assert_eq!(found, ["x.lib", "inv", "tt_025C_1v80", "A"].map(String::from));
+        for text in ["--library x.lib --cell inv --corner tt", "--library x.lib --library y.lib --cell inv --corner tt --pin A", "--library x.lib --cell inv --corner tt --pin", "--library x.lib --cell inv --corner tt --pin A --load 1"] {
+            assert!(pin_energy_options(&words(text)).is_err(), "{text}");
+        }
     }
 
     #[test]
