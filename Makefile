@@ -92,14 +92,14 @@ fault-kapwr-floating:
 	$(TILK) characterize --cells $(INVERTER) --corners tt_025C_1v80 --build $(BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
-# ngspice CPU seconds of a deck that loads the models and runs one op, three runs at each corner's section, one at a time
-model-load:
-	mkdir -p $(BUILD)/model_load
-	rm -f $(BUILD)/model_load/seconds
-	for process in tt ss ff; do \
-	  sed -e "s|{models}|$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" -e "s|{process}|$$process|" decks/model_load.sp > $(BUILD)/model_load/$$process.sp || exit 1; \
+# ngspice CPU seconds of a deck that loads the models as the cell decks do and runs one op, three runs at each corner,
+# one at a time
+model-load: build
+	rm -rf $(BUILD)/model_load
+	$(TILK) decks --cells $(INVERTER) --corners $(EVERY_CORNER) --build $(BUILD)/model_load
+	for corner in $$(echo $(EVERY_CORNER) | tr , ' '); do \
 	  for run in 1 2 3; do \
-	    /usr/bin/time -a -o $(BUILD)/model_load/seconds -f "$$process %U %S" ngspice -b $(BUILD)/model_load/$$process.sp > $(BUILD)/model_load/$$process.log 2>&1 || exit 1; \
+	    /usr/bin/time -a -o $(BUILD)/model_load/seconds -f "$$corner %U %S" ngspice -b $(BUILD)/model_load/decks/$$corner/model_load.sp > $(BUILD)/model_load/$$corner.log 2>&1 || exit 1; \
 	  done; \
 	done
 	awk '{ print $$1, $$2 + $$3 " s" }' $(BUILD)/model_load/seconds

@@ -1,5 +1,5 @@
 * {cell} {stage} {corner}
-.lib "{models}" {process}
+{models}
 .include "{netlist}"
 .temp {temp}
 .param slew={slew0} load={load0} second=1 {levels}

@@ -296,7 +296,7 @@ fn settle(setting: &Setting, results: Vec<Ran>, lost: &mut BTreeMap<usize, Vec<M
 }
 
 // the base decks of every corner with their netlists, split as a run on the same workers would split them, to be
-// run by hand
+// run by hand, and a deck that only loads the models
 pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
     let templates = Templates::read(&options.root)?;
     let netlist = kit::read_netlist()?;
@@ -305,6 +305,13 @@ pub fn write_decks(options: &Options) -> Result<Vec<PathBuf>> {
         let setting = plan::setting(&plan::choose(&options.root, cells)?, corner_name, &netlist)?;
         let folder = options.build.join("decks").join(corner_name);
         fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+        let mut values = BTreeMap::new();
+        values.insert("corner", corner_name.clone());
+        values.insert("models", kit::model_block(&setting.models, &setting.corner.process)?);
+        let path = folder.join("model_load.sp");
+        let text = deck::Template::read(&options.root.join("decks/model_load.sp"))?.fill(&values)?;
+        fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
+
         let work = plan::plan(&setting)?;
         let total: usize = work.iter().map(Work::points).sum();
         for cell_deck in plan::cell_decks(work, "base", plan::most_points(total, options.workers, options.at.len())) {

@@ -6,6 +6,7 @@ use crate::corner::Corner;
 use crate::error::{setup, Error, Result};
 use crate::function::{Sense, SideState};
 use crate::header::Header;
+use crate::kit;
 use crate::ngspice::Deck;
 use crate::plan::{Capacitance, CellDeck, InputPower, Leakage, Setting, Sweep, Work};
 use crate::table;
@@ -415,8 +416,7 @@ pub fn cell_deck(setting: &Setting, deck: &CellDeck, templates: &Templates) -> R
     values.insert("cell", cell.name.clone());
     values.insert("stage", deck.stage.clone());
     values.insert("corner", corner.name.clone());
-    values.insert("models", setting.models.display().to_string());
-    values.insert("process", corner.process.clone());
+    values.insert("models", kit::model_block(&setting.models, &corner.process)?);
     values.insert("netlist", netlist_file.clone());
     values.insert("temp", format!("{}", corner.temp));
     values.insert("slew0", number(slew0));

@@ -22,6 +22,50 @@ pub fn models() -> Result<PathBuf> {
     existing(pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice"))
 }
 
+// the model files of a section of sky130.lib.spice that the cells need: its parameters, the global models and the
+// MOSFETs; a device of any other kind then stops ngspice with an unknown model
+const MOSFET_FILES: [&str; 2] = ["continuous/models_global.spice", "continuous/models_fet.spice"];
+
+/// The lines of one process section of the models file that the decks load in its place, because its bipolars,
+/// diodes, resistors, capacitors and legacy discrete models take several seconds to load and no cell uses them.
+pub fn model_block(models: &std::path::Path, process: &str) -> Result<String> {
+    let text = std::fs::read_to_string(models).map_err(|error| Error::Setup(format!("{}: {error}", models.display())))?;
+    let folder = models.parent().unwrap_or(std::path::Path::new("."));
+    let mut lines = vec![format!("* the MOSFETs of section {process} of {}", models.display())];
+    let mut inside = false;
+    let mut found = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [".lib", name] if *name == process => inside = true,
+            [".endl", name] if *name == process && inside => {
+                inside = false;
+                break;
+            }
+            _ if !inside => {}
+            [".param", ..] => lines.push(line.trim().to_string()),
+            [".include", file] => {
+                let file = file.trim_matches('"');
+                if file.starts_with("continuous/parameters_") || MOSFET_FILES.contains(&file) {
+                    lines.push(format!(".include \"{}\"", folder.join(file).display()));
+                    found.push(file.to_string());
+                }
+            }
+            _ => {}
+        }
+    }
+    if inside {
+        return setup(format!("{}: section {process} has no .endl", models.display()));
+    }
+    if let Some(missing) = MOSFET_FILES.iter().find(|file| !found.iter().any(|seen| seen == *file)) {
+        return setup(format!("{}: section {process} does not include {missing}", models.display()));
+    }
+    if !found.iter().any(|file| file.starts_with("continuous/parameters_fet_")) {
+        return setup(format!("{}: section {process} has no MOSFET parameters", models.display()));
+    }
+    Ok(lines.join("\n"))
+}
+
 pub fn netlist() -> Result<PathBuf> {
     existing(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
 }
@@ -120,6 +164,43 @@ mod tests {
     use super::*;
 
     const NETLIST: &str = ".subckt other A Y\nX0 Y A VGND VNB n w=1 l=1\n.ends\n\n.subckt inv A KAPWR VGND Y\nX0 Y A KAPWR VPB p w=1 l=1\n.ends\n";
+
+    fn model_file(text: &str) -> (std::path::PathBuf, String) {
+        let folder = std::env::temp_dir().join(format!("tilk-models-{}-{}", std::process::id(), text.len()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("sky130.lib.spice");
+        std::fs::write(&path, text).unwrap();
+        (path, folder.display().to_string())
+    }
+
+    const SECTIONS: &str = ".lib tt\n.param corner_factor=1\n.include continuous/parameters_fet_tt.spice\n.include continuous/parameters_res_nom.spice\n* models\n.include continuous/models_global.spice\n.include continuous/models_fet.spice\n.include continuous/models_bjt.spice\n.include corners/tt.spice\n.endl tt\n.lib ss\n.param corner_factor=2\n.include continuous/parameters_fet_ss.spice\n.include continuous/models_global.spice\n.include continuous/models_fet.spice\n.endl ss\n";
+
+    #[test]
+    fn model_block_keeps_the_mosfets_of_its_own_section() {
+        let (path, folder) = model_file(SECTIONS);
+        let block = model_block(&path, "tt").unwrap();
+        let lines: Vec<&str> = block.lines().skip(1).collect();
+        assert_eq!(lines, [
+            ".param corner_factor=1".to_string(),
+            format!(".include \"{folder}/continuous/parameters_fet_tt.spice\""),
+            format!(".include \"{folder}/continuous/parameters_res_nom.spice\""),
+            format!(".include \"{folder}/continuous/models_global.spice\""),
+            format!(".include \"{folder}/continuous/models_fet.spice\""),
+        ]);
+        assert!(model_block(&path, "ss").unwrap().contains("parameters_fet_ss.spice") && model_block(&path, "ss").unwrap().contains("corner_factor=2"));
+    }
+
+    #[test]
+    fn a_model_section_missing_or_short_fails() {
+        let (path, _) = model_file(SECTIONS);
+        assert!(model_block(&path, "nokit").is_err());
+        for (cut, name) in [(".include continuous/models_fet.spice\n", "models_fet"), (".include continuous/parameters_fet_tt.spice\n", "parameters"), (".endl tt\n", ".endl")] {
+            let (path, _) = model_file(&SECTIONS.replacen(cut, "", 1));
+            let error = model_block(&path, "tt").unwrap_err().to_string();
+            assert!(error.contains(name) || error.contains("MOSFET parameters"), "{cut}: {error}");
+        }
+        assert!(model_block(std::path::Path::new("/nokit/sky130.lib.spice"), "tt").is_err());
+    }
 
     #[test]
     fn finds_one_subcircuit() {
