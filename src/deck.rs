@@ -20,8 +20,9 @@ pub const CAPACITANCE_WINDOW: f64 = 2e-9;
 // first time after the ramp of an input power edge, doubled until the supplies settle; a floating node of
 // inputiso0p_1 took about 2 ms to return after its input fell
 pub const INPUT_POWER_WINDOW: f64 = 5e-3;
-// options of the input power runs, whose millisecond tails carry a share of a femtojoule
-pub const INPUT_POWER_OPTIONS: &str = "method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18 gmin=1e-15";
+// options of the input power runs, whose millisecond tails carry a share of a femtojoule; an abstol of 1e-15 A stopped
+// isobufsrc_16 with a time step too small at the load's zero-volt source
+pub const INPUT_POWER_OPTIONS: &str = "method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9 chgtol=1e-18 gmin=1e-15";
 // mean supply current over the last tenth of a run, as a share of its peak, at which a run has drawn its energy; the
 // decks stop at half of it, so that their mean and the measured one never disagree at the limit
 pub const SETTLED_SHARE: f64 = 1e-2;
