@@ -97,10 +97,18 @@ template are written in single quotes (``'load'``), so every brace is a placehol
 or a value without a placeholder, stops Tilk. Every ngspice process runs with ``OMP_NUM_THREADS=1`` and
 ``set num_threads=1``, and ``reltol`` is 1e-4.
 
-Loading sky130.lib.spice takes most of a small deck's time (a deck that loads the models and runs one ``op`` took 5.9
-to 8.7 s on this machine), so each deck holds all the work of one cell at one corner for one stage: the base grids,
-each refinement pass, or the places still flagged. decks/cell.sp is the deck. Its title line names the cell, stage
-and corner. It loads the models once with ``.lib``, includes the cell netlist, sets ``.temp`` and places the cell with
+Loading a section of sky130.lib.spice takes most of a small deck's time (a deck that loads section tt and runs one
+``op`` took 5.9 to 8.7 s on this machine), so each deck holds all the work of one cell at one corner for one stage:
+the base grids, each refinement pass, or the places still flagged. The section's bipolar, diode, resistor, capacitor
+and legacy discrete models take nearly all of that time, and the cells instantiate none of them, so a deck loads only
+the section's parameter lines and files, models_global.spice and models_fet.spice (``kit::model_block``), the same
+files that the section includes. Loaded so, the models take 0.1 to 0.25 s (``make model-load``). A device of another
+kind in a netlist would stop ngspice with an unknown model. tests/cell_deck.rs runs four points of isobufsrc_2 in one
+such deck beside the single-arc decks of the earlier form, which load the whole section, and finds the same delays,
+transitions and supply energies to the seven digits that it prints.
+
+decks/cell.sp is the deck. Its title line names the cell, stage and corner. It loads the models, includes the cell
+netlist, sets ``.temp`` and places the cell with
 every input driven by a PWL source, the supplies at their levels and the one output loaded by a capacitor behind a
 zero-volt source. Each input ramps from the parameter ``NAME_from`` to ``NAME_to`` at 20 ps and from ``NAME_to`` to
 ``NAME_back`` at 20 ps plus the parameter ``second``. The ramps follow the library's normalized_driver_waveform, scaled
@@ -194,14 +202,21 @@ at tt than the devices leak (clkinvkapwr_1 with A low gives 3.3 pW at the defaul
 The input power section toggles one input while the other inputs hold a state in which the output does not follow it
 (SLEEP high for pin A of isobufsrc_2, A low for its SLEEP). It runs each index point of the kit's own internal_power
 grid of that pin twice, once rising and once falling, each from the operating point of its first state, as a floating
-node inside the cell would stand after a long wait. A run lasts the ramp plus 2 ns, doubled at most 10 times until the
-mean supply current over the last tenth of the run has fallen to 0.5 percent of its peak, the rule of the arc decks.
-The mean is taken because the current of a voltage source rings from one time step to the next. The starting point
-matters: for SLEEP of isobufsrc_16 with A low, run as one transient with 2 ns between the edges, the rising and
-falling energies cancelled to -0.005 fJ, which signoff's 10.21 fJ failed, while each edge from its own operating point
-gives 10.92 fJ together (signoff's report of the CI run). Part of the falling edge's energy is a tail that lasts
-microseconds (the two edges at 1.5 ns add up to 13.88 fJ with 1 us runs, finding I2), and the energy of an edge ends
-where the share is reached, so the rest of such a tail is left to leakage.
+node inside the cell would stand after a long wait. The starting point matters: for SLEEP of isobufsrc_16 with A low,
+run as one transient with 2 ns between the edges, the rising and falling energies cancelled to -0.005 fJ, which
+signoff's 10.21 fJ failed, while each edge from its own operating point gives 10.92 fJ together (signoff's report of
+the CI run).
+
+An input edge can leave a node inside the cell floating away from its operating point, and the node returns through
+subthreshold current over milliseconds (see Energy of an input pin that does not move the output). A run therefore
+lasts the ramp plus 5 ms (``INPUT_POWER_WINDOW``), with a largest step of a thousandth of the window, and is doubled at
+most 10 times until the supplies' charge over the third quarter of the run and over the fourth differ by at most 0.5
+percent of the edge's own charge, the first half less the second, in which the standing current cancels. Tilk then
+checks the same rule at 1 percent (``power::tail_settled``). The runs take the options ``method=gear reltol=1e-6
+abstol=1e-15 vntol=1e-9 chgtol=1e-18 gmin=1e-15`` (``INPUT_POWER_OPTIONS``), set after each ``reset``, because the tail
+carries a few tenths of a femtojoule at nanoamperes, which the deck's own reltol of 1e-4 does not resolve, and because
+trapezoidal integration leaves the well currents ringing through it. The gmin is that of the leakage section, whose
+figures are taken off as the standing power.
 
 A failed ``op`` in the leakage section leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
 refuses with ngspice's message.
@@ -318,7 +333,8 @@ At tt_025C_1v80 (energies in fJ):
 figure                                          inputiso0p_1 A, when SLEEP     inputiso1n_1 A, when !SLEEP_B
 ==============================================  =============================  =============================
 ``tilk pin-energy``, rise, fall and sum         -1.3866, 1.6328, 0.2462        -1.2891, 1.3860, 0.0970
-main job's library (``make``), rise, fall, sum  -1.3867, 1.4321, 0.0454        -1.3150, 1.3868, 0.0718
+library of a 2 ns window (``make`` at 908498f)  -1.3867, 1.4321, 0.0454        -1.3150, 1.3868, 0.0718
+library now (``make`` at f5d51e5)               -1.3866, 1.6300, 0.2434        -1.2887, 1.3860, 0.0974
 ``signoff run signoff/tilk.toml``, sum          0.0195                         0.0578
 ==============================================  =============================  =============================
 
@@ -358,9 +374,17 @@ falls in inputiso0p_1 that is the 5.7 nA of the tail rather than the few picoamp
 edge's own energy is taken off as leakage (0.007 fJ in inputiso1n_1). The settled energy is that of an isolated toggle.
 A pin that toggles again before the node returns draws less, as the shorter windows show.
 
-The input power deck gives the settled figure with this deck's options, a 5 ms window and a largest step of a
-thousandth of the window. Its standing power then comes from decks/leakage.sp, whose gmin is already 1e-15.
-Until it does, the check fails on inputiso0p_1, which ``make check`` judges on the CI sample.
+Tilk's input power section now runs each edge for 5 ms with these options (abstol 1e-14 A in place of 1e-15 A, see
+Decks) and keeps the leakage section's figures as the standing power. ``tilk pin-energy`` on the libraries of ``make``
+at commit f5d51e5 finds the sums within 1.1 and 0.4 percent (table above), isobufsrc_2 A at 11.917 fJ against
+11.921 fJ, isobufsrc_16 SLEEP at 14.942 fJ against 14.995 fJ, and inputiso0p_1 A at ss_100C_1v60 and ff_n40C_1v95
+within 0.5 and 0.03 percent. ``make check`` and ``make signoff`` run it on inputiso0p_1 A at tt_025C_1v80. Against the
+2 ns window, the sums at 10 ps moved by between -1.81 fJ (isobufsrc_16 SLEEP at ss_100C_1v60) and +4.02 fJ (the same
+pin at tt_025C_1v80, whose signoff figure of 10.21 fJ from a 2 ns run the library now passes only within signoff's
+slack), and by +0.20 to +0.22 fJ for inputiso0p_1 A at tt_025C_1v80 and ss_100C_1v60. Where
+rise and fall nearly cancel the check cannot judge: for inputiso1n_1 A at ff_n40C_1v95 (a sum of 0.003 fJ) and
+isobufsrc_2 SLEEP there (0.017 fJ) the last half of a window holds more than 1 percent of the sum, and the command
+exits with 2.
 
 Refinement
 ----------
@@ -541,47 +565,46 @@ The main job
 ~~~~~~~~~~~~
 
 The whole library is the main job's: ``make`` characterises the six cells at the three corners, and ``make signoff``
-then runs ``signoff run signoff/tilk.toml`` whole, ``tilk pending``, ``tilk histograms`` and the OpenSTA tests at every
-corner. Its last run on this machine's 8 cores was ``make`` at commit 908498f, with the default of one worker a core,
-and ``make signoff`` at commit e0e5aea on the same libraries (the commits between them change tests, the Makefile and
-the first line of each library, and no table). Each row below adds up build/runs.csv of that run.
+then runs ``signoff run signoff/tilk.toml`` whole, ``tilk pending``, ``tilk histograms``, the OpenSTA tests at every
+corner and ``tilk pin-energy`` on inputiso0p_1 A at tt_025C_1v80. Its last run on this machine's 8 cores was ``make``
+at commit f5d51e5, with the default of one worker a core, and ``make signoff`` at commit 64407db on the same libraries
+(the commit between them regenerates the committed samples from them). Each row below adds up build/runs.csv of that
+run.
 
 =============  ==============  ======  ======  =====  ==============  ==========
 cell           corner          points  reruns  decks  deck time (s)   s a point
 =============  ==============  ======  ======  =====  ==============  ==========
-clkinvkapwr_1  tt_025C_1v80    628     3       13     216.8           0.345
-clkinvkapwr_1  ss_100C_1v60    878     6       16     309.8           0.353
-clkinvkapwr_1  ff_n40C_1v95    718     2       15     248.7           0.346
-clkbufkapwr_8  tt_025C_1v80    288     8       11     222.1           0.771
-clkbufkapwr_8  ss_100C_1v60    490     9       12     299.9           0.612
-clkbufkapwr_8  ff_n40C_1v95    438     7       13     284.5           0.649
-isobufsrc_2    tt_025C_1v80    803     34      21     424.6           0.529
-isobufsrc_2    ss_100C_1v60    1135    36      26     635.3           0.560
-isobufsrc_2    ff_n40C_1v95    981     25      24     526.1           0.536
-isobufsrc_16   tt_025C_1v80    1053    18      24     572.0           0.543
-isobufsrc_16   ss_100C_1v60    1603    27      32     925.8           0.578
-isobufsrc_16   ff_n40C_1v95    1129    15      28     679.8           0.602
-inputiso1n_1   tt_025C_1v80    586     16      22     433.5           0.740
-inputiso1n_1   ss_100C_1v60    701     20      22     446.8           0.637
-inputiso1n_1   ff_n40C_1v95    669     15      28     541.3           0.809
-inputiso0p_1   tt_025C_1v80    560     15      20     371.4           0.663
-inputiso0p_1   ss_100C_1v60    769     18      21     471.4           0.613
-inputiso0p_1   ff_n40C_1v95    725     14      24     507.7           0.700
+clkinvkapwr_1  tt_025C_1v80    628     3       3      27.6            0.044
+clkinvkapwr_1  ss_100C_1v60    878     6       3      38.8            0.044
+clkinvkapwr_1  ff_n40C_1v95    718     2       4      27.7            0.039
+clkbufkapwr_8  tt_025C_1v80    288     8       4      31.6            0.110
+clkbufkapwr_8  ss_100C_1v60    490     9       3      66.7            0.136
+clkbufkapwr_8  ff_n40C_1v95    438     7       4      51.1            0.117
+isobufsrc_2    tt_025C_1v80    803     34      3      90.7            0.113
+isobufsrc_2    ss_100C_1v60    1135    43      4      158.6           0.140
+isobufsrc_2    ff_n40C_1v95    981     25      4      117.0           0.119
+isobufsrc_16   tt_025C_1v80    1053    15      4      150.4           0.143
+isobufsrc_16   ss_100C_1v60    1603    25      4      243.2           0.152
+isobufsrc_16   ff_n40C_1v95    1129    12      5      178.7           0.158
+inputiso1n_1   tt_025C_1v80    586     16      4      68.9            0.118
+inputiso1n_1   ss_100C_1v60    701     27      4      96.4            0.137
+inputiso1n_1   ff_n40C_1v95    669     15      4      82.3            0.123
+inputiso0p_1   tt_025C_1v80    560     15      4      67.2            0.120
+inputiso0p_1   ss_100C_1v60    769     18      3      115.6           0.150
+inputiso0p_1   ff_n40C_1v95    725     14      4      97.7            0.135
 =============  ==============  ======  ======  =====  ==============  ==========
 
 Deck time is the sum of build/runs.csv's seconds, which include each deck's model load and reruns, the transients
-run again with a doubled tail. ``make`` took 18 min 3 s, its 372 decks held 14154 points, and its ngspice processes took
-5659.6 s of CPU time against 16.4 s for Tilk itself (0.29 percent, from the line that Tilk prints at the end). Test
-runs and a design review shared the machine throughout (a load average of 10 to 14 on the 8 cores), so the deck times
-(8117 s in all) are longer than on an idle machine. The refinement passes cost more than the base decks at every
-corner (at ss_100C_1v60 the base decks hold 1132 points and the two passes 1756 and 2502), because a new index point
-adds a whole row or column. The five committed samples under liberty/, written by earlier commits, equal this run's
-libraries line for line after the first.
+run again with a doubled tail or window. ``make`` took 4 min 40 s, its 68 decks held 14154 points, and its ngspice
+processes took 1694.3 s of CPU time against 14.6 s for Tilk itself (0.86 percent, from the line that Tilk prints at
+the end). The refinement passes cost more than the base decks at every corner, because a new index point adds a whole
+row or column. The five committed samples under liberty/ were copied from this run's libraries.
 
-``make signoff`` took 1 min 13 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic
-18 of 18, reference 3 of 3, arcs 371 of 371 and faults 1 of 1. Its kit medians are those of the section Comparison with
-the kit. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/
-arcs.csv, against the end of ngspice's span nearest the table):
+``make signoff`` took 58 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic 18 of
+18, reference 3 of 3, arcs 371 of 371 and faults 1 of 1. Its kit medians are those of the section Comparison with the
+kit. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
+against the end of ngspice's span nearest the table), is the same as in the run of commit 908498f before the cell
+decks:
 
 =============  ================================================  ============================================  ===============================================
 cell           tt_025C_1v80                                      ss_100C_1v60                                  ff_n40C_1v95
@@ -606,6 +629,53 @@ the row above and kept past the input ramp (isobufsrc_2 at tt_025C_1v80, A to X 
 SLEEP to X falling 23.6 s against 47.0 s), and the step of one twentieth (see Decks). For the whole set, ss_100C_1v60
 and ff_n40C_1v95 took 10062 s of ngspice CPU time before these changes (``tilk characterize --workers 8``, with single
 decks running beside it), and all three corners 5610 s after them.
+
+Cell decks before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three runs of the six cells at the three corners (``tilk characterize --workers 8``) were made one after the other on
+this machine between 21:10 and 21:47 of one evening: commit 1320077 with one deck for each sweep, capacitance, leakage
+and input power piece; commit 0ea1372 with one deck a cell, corner and stage; and ``make`` at commit f5d51e5, which
+adds the MOSFET model block and the input power window of milliseconds. The load of one deck is the median of three
+runs of a deck that loads the models and runs one ``op``, for each corner: 6.57, 7.38 and 8.38 s for the whole section
+(tt, ss, ff, ``make model-load`` in its form of commit 3294bce) and 0.23, 0.24 and 0.22 s for the model block (``make
+model-load`` at commit c45ba65).
+
+=======================================================  ==============  ==============  ==============
+figure                                                   1320077         0ea1372         f5d51e5
+=======================================================  ==============  ==============  ==============
+decks (base, refine1, refine2, unresolved)               372 (132, 120,  68 (18, 18,     68 (18, 18,
+                                                         102, 18)        18, 14)         18, 14)
+points                                                   14154           14154           14154
+ngspice CPU time                                         6154.2 s        2655.7 s        1694.3 s
+model load share (decks times the load of one deck       45.3 percent    19.2 percent    0.9 percent
+over ngspice CPU time)                                   (2787.5 s)      (509.0 s)       (15.6 s)
+wall time                                                15 min 12 s     7 min 1 s       4 min 40 s
+=======================================================  ==============  ==============  ==============
+
+The cell decks alone cut ngspice's CPU time by 57 percent and the model load to 19 percent of it, which misses the aim
+of 10 percent: one deck a cell and stage still loads the whole section 68 times. The model block takes the load to 0.9
+percent and the CPU time to 28 percent of the first run's, although the input power runs now last milliseconds. The
+time of each point fell as well (0.04 to 0.16 s against 0.35 to 0.81 s), because ``reset`` before every point re-reads
+the circuit with its models.
+
+``tilk compare BEFORE AFTER`` pairs the libraries of two build folders and judges each kind of figure: delays and
+transitions against 0.1 percent of their value, energies, leakage and capacitance against 1 percent, and every other
+number as identical. An entry whose two values both lie under a thousandth of the largest magnitude in its table is
+judged against that thousandth. Between the libraries of 1320077 and 0ea1372 it finds 10 of the 24176 delay and transition entries
+moved, by at most 1.1e-8 of their value, 225 of the 12424 energies by at most 7.8e-5, 37 of the 78 leakage figures by at
+most 0.105 percent (25.8 fW of clkinvkapwr_1 with A low at ff_n40C_1v95, where the leakage section sets ``gmin`` after
+each ``reset``) and 21 of the 90 capacitances by at most 8.5e-7. No stop time changed, since each sweep runs whole as
+before. Between 0ea1372 and f5d51e5 every delay, transition, leakage and capacitance entry is identical, so the model
+block changes no result, and only the input pins' own rise_power and fall_power moved (335 entries), as the longer
+window meant them to (see Energy of an input pin that does not move the output).
+
+A first form of the split cut sweeps into decks of whole rows. Run on isobufsrc_2 alone at tt_025C_1v80 with 6
+workers, which split its base deck into nine, it moved 397 of 1434 delay and transition entries, by up to 0.26 percent
+(-2.62 ps against -2.61 ps at 1.5 ns and 0.5 fF), and energies near zero by up to 91 percent, because the rows after a
+cut lose the tails and transitions of the row above them and so take other time steps. Split by whole pieces, the same
+run (with the input sources placed after the cell in a copy of decks/cell.sp) moves delays and transitions by at most
+1.1e-8 and energies by at most 2.4e-6 against the committed sample.
 
 The CI sample
 ~~~~~~~~~~~~~
@@ -740,6 +810,27 @@ parallel fingers merged in the decks'         tests/merged_netlist.rs: isobufsrc
 netlist                                       the kit's netlist and the merged one, equal to the six digits
                                               that ngspice prints; src/kit.rs unit test of which instances
                                               merge
+cell decks                                    tests/cell_deck.rs: two arcs of isobufsrc_2 with both edges in
+                                              one deck against the four single-arc decks of the earlier form
+                                              (tests/cases/decks/old, the whole model section) at one point
+                                              each, to seven digits; a deck whose first section switches SLEEP
+                                              in place of A and whose second lowers A in place of raising it
+                                              fails both; a deck split in two measures as the whole (1e-9);
+                                              src/plan.rs unit tests of the split rule just past a share;
+                                              src/ngspice.rs unit tests of the point lines and of each
+                                              section's own log
+model block                                   src/kit.rs unit tests: the parameters and MOSFET files of the
+                                              right section, a missing section, file or ``.endl`` fails; the
+                                              cell deck test above compares it with the whole section
+an input pin's own energy                     ``tilk pin-energy`` in ``make check`` and ``make signoff``:
+                                              inputiso0p_1 A at tt_025C_1v80 against a second simulation of 5
+                                              ms windows (10 percent); tests/pin_energy.rs: the library and a
+                                              copy with the value doubled, which fails; src/pin_energy.rs unit
+                                              tests; src/power.rs: a tail just inside and past the quarters'
+                                              share, a standing current that passes
+two runs' libraries                           ``tilk compare``; src/compare.rs unit tests and tests/compare.rs:
+                                              each limit just inside and past in both directions, the largest
+                                              change in both orders, the floor, missing or garbled libraries
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

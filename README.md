@@ -18,7 +18,7 @@ The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/
 
 ## Commands
 
-The main job characterises the default cells and corners, the whole library (`make`, 18 minutes on eight cores in its last run), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
+The main job characterises the default cells and corners, the whole library (`make`, 5 minutes on eight cores in its last run), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
 
     make && make signoff
 
@@ -26,7 +26,7 @@ The tests, the fixed CI sample (the six cells at tt_025C_1v80 and clkinvkapwr_1 
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits of the manual's section Run time, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run.
+`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
 
