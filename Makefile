@@ -99,7 +99,7 @@ model-load: build
 	$(TILK) decks --cells $(INVERTER) --corners $(EVERY_CORNER) --build $(BUILD)/model_load
 	for corner in $$(echo $(EVERY_CORNER) | tr , ' '); do \
 	  for run in 1 2 3; do \
-	    /usr/bin/time -a -o $(BUILD)/model_load/seconds -f "$$corner %U %S" ngspice -b $(BUILD)/model_load/decks/$$corner/model_load.sp > $(BUILD)/model_load/$$corner.log 2>&1 || exit 1; \
+	    (cd $(BUILD)/model_load/decks/$$corner && /usr/bin/time -a -o ../../seconds -f "$$corner %U %S" ngspice -b model_load.sp > ../../$$corner.log 2>&1) || exit 1; \
 	  done; \
 	done
 	awk '{ print $$1, $$2 + $$3 " s" }' $(BUILD)/model_load/seconds
