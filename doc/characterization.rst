@@ -680,9 +680,10 @@ run (with the input sources placed after the cell in a copy of decks/cell.sp) mo
 The CI sample
 ~~~~~~~~~~~~~
 
-The whole library does not fit CI's time on two cores (47 min 32 s for all of .ci/run in the CI run of commit
-667e7e6), so CI characterises a fixed sample, listed in the Makefile and never chosen by results, into build/ci, and
-runs signoff whole on two configurations that include the locked limits. signoff judges every cell of a configuration
+CI characterises a fixed sample, listed in the Makefile and never chosen by results, into build/ci, and runs signoff
+whole on two configurations that include the locked limits, while the whole library is the main job's. The division
+came when the whole library did not fit CI's time on two cores (47 min 32 s for all of .ci/run in the CI run of commit
+667e7e6, before the cell decks). signoff judges every cell of a configuration
 at every corner of it, which is why the sample takes two files.
 
 =======================  ======================  ====================================  ===================================
@@ -707,26 +708,26 @@ each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fa
 configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
 own:ITEM are the project's and reach every build.
 
-CI of commits e0e5aea and 0f1781c on clean clones (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took
-22 min 23 s and 21 min 21 s and ended with status 0, with both configurations ``SIGNOFF PASS``. The stages of
-``make check``, against the plan's budgets:
+CI of commit 64407db on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 9 min 19 s and
+ended with status 0, with both configurations ``SIGNOFF PASS``. CI of commit 1320077, the last before the cell decks,
+took 23 min 29 s. The stages of ``make check``, against the plan's budgets:
 
 =====================================================  ===========  ===========  ========
-stage on two cores                                     e0e5aea      0f1781c      budget
+stage on two cores                                     1320077      64407db      budget
 =====================================================  ===========  ===========  ========
-install, build, unit tests and the ngspice tests       5 min 20 s   5 min 56 s   5 min
-Liberty sample (six cells at tt, the inverter at ss    15 min 14 s  13 min 43 s  17 min
+install, build, unit tests and the ngspice tests       5 min 51 s   3 min 29 s   5 min
+Liberty sample (six cells at tt, the inverter at ss    15 min 48 s  4 min 11 s   17 min
 and ff)
-signoff of the two CI configurations with the fault    1 min 49 s   1 min 42 s   6 min
-build, tilk pending, histograms and OpenSTA checks
+signoff of the two CI configurations with the fault    1 min 50 s   1 min 39 s   6 min
+build, tilk pending, histograms, OpenSTA checks and
+``tilk pin-energy``
 =====================================================  ===========  ===========  ========
 
-In the run of e0e5aea the sample's 142 decks held 5514 points in 1790.7 s of deck time, and its ngspice processes took
-1787.3 s of CPU time against 5.4 s for Tilk (1621.7 s and 5.2 s in the run of 0f1781c). Its eight libraries equal those
-of the main job above byte for byte, first lines included. The build and test stage passes its budget by 20 s and
-56 s, and stands on signoff/pending as own:ci_budget_build_tests. In the later run the two release builds took 1 min
-47 s and the ngspice tests 4 min, the largest tests/max_capacitance.rs (109.3 s), sweep_guard.rs (42.2 s),
-capacitance.rs (30.9 s) and merged_netlist.rs (30.3 s). The whole run stays 23 minutes under the 45-minute mark.
+In the run of 64407db the sample's 29 decks held 5514 points, and its ngspice processes took 494.8 s of CPU time against
+4.6 s for Tilk (1874.4 s of ngspice CPU time in the run of 1320077). Its eight libraries equal those of the main job
+above byte for byte, first lines included. The ngspice tests got faster with the model block, which every deck that
+Tilk writes loads, tests/max_capacitance.rs from 109.3 s to 8.8 s and sweep_guard.rs from 42.2 s to 2.3 s, so the build
+and test stage now keeps its budget. The whole run stays 35 minutes under the 45-minute mark.
 
 Releases
 --------
