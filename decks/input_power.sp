@@ -17,7 +17,7 @@ let tries = 0
 let most = 0
 let half = 0
 let late = 0
-let edges = 0
+let reached = 0
 let k = 0
 while k < count
   let value = slews[k]
@@ -25,7 +25,6 @@ while k < count
   let step = slews[k] / 50
 
   * each edge starts from the operating point of its own first state, as a floating node would after a long wait
-  let edges = 0
   let edge = 0
   while edge < 2
     let level = edge * {vdd}
@@ -43,33 +42,47 @@ while k < count
     let tries = 0
     while settled = 0 and tries <= {tries}
       let stop = {start} + slews[k] * {ramp} + window
+      * ngspice abandons a run whose largest step passes about 100 us at the 10 ps edge, so the step stops growing
+      * with the window at 50 us
       let most = window / 1000
+      if most > 5e-5
+        let most = 5e-5
+      end
+      let reached = 0
       reset
       option {options}
       tran $&step $&stop 0 $&most
-      let total = {total}
-      let half = stop / 2
-      let late = stop * 0.75
-      meas tran early integ total from=0 to=$&half
-      meas tran third integ total from=$&half to=$&late
-      meas tran fourth integ total from=$&late to=$&stop
-      if abs(third - fourth) <= {share} * abs(early - third - fourth)
-        let settled = 1
+
+      * a run that ngspice abandoned ends the edge unsettled, since its quarters would hold nothing
+      let reached = time[length(time) - 1]
+      if reached < stop * 0.999999
+        let tries = {tries} + 1
       else
-        let window = window * 2
-        let tries = tries + 1
-        destroy all
+        let total = {total}
+        let half = stop / 2
+        let late = stop * 0.75
+        meas tran early integ total from=0 to=$&half
+        meas tran third integ total from=$&half to=$&late
+        meas tran fourth integ total from=$&late to=$&stop
+        if abs(third - fourth) <= {share} * abs(early - third - fourth)
+          let settled = 1
+        else
+          let window = window * 2
+          let tries = tries + 1
+          destroy all
+        end
       end
     end
-    let edges = edges + tries
-    if edge = 0
-      wrdata {piece}_rise$&k {probes}
-    else
-      wrdata {piece}_fall$&k {probes}
+    if settled > 0
+      if edge = 0
+        wrdata {piece}_rise$&k {probes}
+      else
+        wrdata {piece}_fall$&k {probes}
+      end
     end
+    echo tilk {piece} slew $&k edge $&edge settled $&settled stop $&stop reached $&reached tries $&tries
     destroy all
     let edge = edge + 1
   end
-  echo tilk {piece} slew $&k written tries $&edges
   let k = k + 1
 end

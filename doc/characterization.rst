@@ -130,7 +130,8 @@ decks/capacitance.sp        one input up and, 2 ns later, down again, with the s
                             smallest index load
 decks/leakage.sp            every input state held, one ``op`` each, with ``gmin`` at 1e-15 S  ``tilk sN state K power P``
 decks/input_power.sp        one input toggled while the others hold the output, each kit       ``sN_riseK``, ``sN_fallK``;
-                            index transition of that pin's internal_power, rising and falling  ``tilk sN slew K written tries N``
+                            index transition of that pin's internal_power, rising and falling  ``tilk sN slew K edge E settled S
+                                                                                               stop T reached R tries N``
 ==========================  ==================================================================  ==================================
 
 Every section first sets all three levels of every input and ``second`` with ``alterparam``, so no section depends on
@@ -209,14 +210,21 @@ the CI run).
 
 An input edge can leave a node inside the cell floating away from its operating point, and the node returns through
 subthreshold current over milliseconds (see Energy of an input pin that does not move the output). A run therefore
-lasts the ramp plus 5 ms (``INPUT_POWER_WINDOW``), with a largest step of a thousandth of the window, and is doubled at
-most 10 times until the supplies' charge over the third quarter of the run and over the fourth differ by at most 0.5
-percent of the edge's own charge, the first half less the second, in which the standing current cancels. Tilk then
-checks the same rule at 1 percent (``power::tail_settled``). The runs take the options ``method=gear reltol=1e-6
-abstol=1e-15 vntol=1e-9 chgtol=1e-18 gmin=1e-15`` (``INPUT_POWER_OPTIONS``), set after each ``reset``, because the tail
+lasts the ramp plus 5 ms (``INPUT_POWER_WINDOW``), with a largest step of a thousandth of the window but at most 50 us,
+since ngspice abandoned every run whose largest step passed 100 us at the 10 ps edge. The window is doubled at most 10
+times until the supplies' charge over the third quarter of the run and over the fourth differ by at most 0.5 percent
+of the edge's own charge, the first half less the second, in which the standing current cancels. Tilk then checks the
+same rule at 1 percent (``power::tail_settled``). An edge's energy is the supplies' energy over the first half of its
+run less that over the second, which stands for the state after the edge, less the leakage of the state before up to
+the input's crossing. The standing power of the state after is thus the run's own. Taken from the leakage section over
+the whole run, it made the sum of inputiso0p_1 A at ff_n40C_1v95 0.0464, 0.0329 and 0.0474 fJ with windows of 5, 20
+and 80 ms, and the difference of the halves gives 0.0456, 0.0451 and 0.0444 fJ (finding 1 of the review of issue 16).
+Each edge echoes whether it settled, its stop time and the time at which ngspice's run ended, and Tilk fails an edge
+whose run ended short of its stop or never settled, naming which. The runs take the options ``method=gear reltol=1e-6
+abstol=1e-14 vntol=1e-9 chgtol=1e-18 gmin=1e-15`` (``INPUT_POWER_OPTIONS``), set after each ``reset``, because the tail
 carries a few tenths of a femtojoule at nanoamperes, which the deck's own reltol of 1e-4 does not resolve, and because
-trapezoidal integration leaves the well currents ringing through it. The gmin is that of the leakage section, whose
-figures are taken off as the standing power.
+trapezoidal integration leaves the well currents ringing through it. An abstol of 1e-15 A, which the second simulation
+of decks/pin_energy.sp keeps, stopped isobufsrc_16 with a time step too small at the load's zero-volt source.
 
 A failed ``op`` in the leakage section leaves no vectors behind it, so the state's power keeps its mark of -1, which Tilk
 refuses with ngspice's message.
@@ -552,8 +560,9 @@ that the workers that one corner leaves idle at the end of a stage run another c
 A cell's deck for a stage is split only where it would hold more than its corner's share of the stage: the stage's
 points at that corner over the workers that one corner can count on, the workers over the corners of the run and at
 least one (``plan::most_points``). A capacitance, leakage or input power point counts as one, and so does each state
-or edge. A cell past the share is cut into as many parts as the share goes into its points, each taking whole pieces
-in order up to its even part. A sweep is never cut, because its points take their first tail and time step from the
+or edge. A cell past the share gets an even part, its points over the number of times that the share goes into them,
+and takes its pieces whole and in order into parts that hold at most that even part (or one piece that is larger), so
+it can take a part or two more than that number. A sweep is never cut, because its points take their first tail and time step from the
 points before them, so a sweep cut in two would measure otherwise than whole. With 8 workers and 3 corners the share is
 the stage's points over 8/3, and with 2 workers and 3 corners it is the whole stage, so CI never splits a deck.
 Splitting counts points and never seconds, so it does not change from run to run. Every corner

@@ -248,7 +248,7 @@ fn run_work(options: &Options, setting: &Setting, templates: &Templates, slots: 
                 let log = ngspice::section_log(&done.log, &piece_mark(index));
                 count += match item {
                     Work::Sweep(_) => ngspice::point_lines(&log, &deck.name)?.iter().map(|line| line.tries).sum(),
-                    Work::InputPower(_) => crate::power::slew_lines(&log, &deck.name)?.iter().map(|(_, tries)| tries).sum(),
+                    Work::InputPower(_) => crate::power::edge_lines(&log, &deck.name)?.iter().map(|line| line.tries).sum(),
                     Work::Capacitance(_) | Work::Leakage(_) => 0,
                 };
             }

@@ -310,6 +310,8 @@ fn attribute_kind(name: &str, group: &str) -> Kind {
         "value" if group == "leakage_power" => Kind::Leakage,
         "cell_leakage_power" => Kind::Leakage,
         "capacitance" | "rise_capacitance" | "fall_capacitance" | "rise_capacitance_range" | "fall_capacitance_range" => Kind::Capacitance,
+        // read off the transition tables, so it moves with them
+        "max_capacitance" => Kind::Delay,
         _ => Kind::Other,
     }
 }
@@ -581,11 +583,11 @@ mod tests {
     fn same_text_is_identical() {
         let comparison = compared(SMALL, SMALL).unwrap();
         let counts: Vec<(usize, usize)> = KINDS.iter().map(|kind| (comparison.tally(*kind).compared, comparison.tally(*kind).identical)).collect();
-        assert_eq!(counts, [(16, 16), (8, 8), (2, 2), (3, 3), (2, 2)]);
+        assert_eq!(counts, [(17, 17), (8, 8), (2, 2), (3, 3), (1, 1)]);
         assert!(comparison.passed());
         assert_eq!((comparison.libraries, comparison.cells), (1, 1));
         assert!(
-            comparison.report().contains("delay and transition         16        16       0        0      0  none         0.1 %      pass"),
+            comparison.report().contains("delay and transition         17        17       0        0      0  none         0.1 %      pass"),
             "{}",
             comparison.report()
         );
@@ -610,6 +612,7 @@ mod tests {
             ),
             (Kind::Leakage, "0.0050000000", ["0.0050490000", "0.0049510000"], ["0.0050510000", "0.0049490000"], "leakage_power (when A), value"),
             (Kind::Capacitance, "0.0020000000", ["0.0020190000", "0.0019810000"], ["0.0020210000", "0.0019790000"], "pin (A), capacitance"),
+            (Kind::Delay, "0.1000000000", ["0.1000990000", "0.0999010000"], ["0.1001010000", "0.0998990000"], "pin (Y), max_capacitance"),
             (Kind::Other, "3.7536000000", ["3.75360", "3.7536e0"], ["3.7536000001", "3.7535999999"], "cell (small_inv), area"),
         ];
         for (kind, from, inside, past, place) in cases {

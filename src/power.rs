@@ -120,22 +120,48 @@ pub fn input_energy(wave: &Waveform, rising: bool, windows: &InputWindows) -> Re
     let crossing = edge(wave, &windows.input, rising, 0.0, windows.vdd, thresholds)?.crossing;
 
     tail_settled(wave, &windows.probes, windows.vdd).map_err(|error| Error::Run(format!("{error} after the {edge_name} edge")))?;
-    let supply = supply_energy(wave, &windows.probes, windows.vdd, 0.0, end)?;
-    Ok(Energy { supply, charged: 0.0, start: 0.0, crossing, end })
+
+    // the second half stands for the state after the edge, so that its standing power is the run's own and not the
+    // leakage section's, which differs by parts in 1e5 and would add up over milliseconds; the state before is taken
+    // off up to the crossing alone
+    let first = supply_energy(wave, &windows.probes, windows.vdd, 0.0, end / 2.0)?;
+    let second = supply_energy(wave, &windows.probes, windows.vdd, end / 2.0, end)?;
+    if crossing >= end / 2.0 {
+        return run(format!("{}: the {edge_name} edge crosses at {crossing:.4e} s, past half the run", wave.file));
+    }
+    Ok(Energy { supply: first - second, charged: 0.0, start: 0.0, crossing, end: crossing })
 }
 
-/// The lines of an input power deck: "tilk slew K written tries N", N the doublings of both edges' runs.
-pub fn slew_lines(log: &str, deck: &str) -> Result<Vec<(usize, u32)>> {
+/// The line of one edge of an input power section: "tilk slew K edge E settled S stop T reached R tries N", E 0 for
+/// the rising edge and 1 for the falling, R the time at which ngspice's run ended, N the runs past the first.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeLine {
+    pub index: usize,
+    pub rising: bool,
+    pub settled: bool,
+    pub stop: f64,
+    pub reached: f64,
+    pub tries: u32,
+}
+
+pub fn edge_lines(log: &str, deck: &str) -> Result<Vec<EdgeLine>> {
     let mut found = Vec::new();
     for (number, line) in log.lines().enumerate() {
         let Some(rest) = line.trim().strip_prefix("tilk slew ") else { continue };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let parsed = match words.as_slice() {
-            [index, "written", "tries", tries] => index.parse::<usize>().ok().zip(tries.parse::<u32>().ok()),
+            [index, "edge", edge, "settled", settled, "stop", stop, "reached", reached, "tries", tries] => {
+                match (index.parse::<usize>(), edge.parse::<u32>(), settled.parse::<u32>(), stop.parse::<f64>(), reached.parse::<f64>(), tries.parse::<u32>()) {
+                    (Ok(index), Ok(edge @ 0..=1), Ok(settled @ 0..=1), Ok(stop), Ok(reached), Ok(tries)) if stop.is_finite() && reached.is_finite() => {
+                        Some(EdgeLine { index, rising: edge == 0, settled: settled == 1, stop, reached, tries })
+                    }
+                    _ => None,
+                }
+            }
             _ => None,
         };
         match parsed {
-            Some(pair) => found.push(pair),
+            Some(edge) => found.push(edge),
             None => return run(format!("{deck}: log line {} is garbled: {}", number + 1, line.trim())),
         }
     }
@@ -144,13 +170,20 @@ pub fn slew_lines(log: &str, deck: &str) -> Result<Vec<(usize, u32)>> {
 
 // the rising and falling edge of each of count input transitions, which all share the same windows
 pub fn read_input_energies(folder: &Path, prefix: &str, log: &str, deck: &str, count: usize, windows: &InputWindows) -> Result<Vec<(Energy, Energy)>> {
-    let lines = slew_lines(log, deck)?;
+    let lines = edge_lines(log, deck)?;
     let mut found = Vec::new();
     for index in 0..count {
-        if !lines.iter().any(|(written, _)| *written == index) {
-            return run(format!("{deck}: ngspice stopped before input transition {index}: {}", crate::ngspice::complaint(log)));
-        }
         let energy = |rising: bool| -> Result<Energy> {
+            let name = if rising { "rising" } else { "falling" };
+            let Some(line) = lines.iter().find(|line| line.index == index && line.rising == rising) else {
+                return run(format!("{deck}: ngspice stopped before the {name} edge of input transition {index}: {}", crate::ngspice::complaint(log)));
+            };
+            if line.reached < line.stop * (1.0 - 1e-6) {
+                return run(format!("{deck}: input transition {index}, {name} edge: ngspice abandoned the run at {:.4e} s of {:.4e} s: {}", line.reached, line.stop, crate::ngspice::complaint(log)));
+            }
+            if !line.settled {
+                return run(format!("{deck}: input transition {index}, {name} edge: the supplies did not settle by {:.4e} s, after {} doublings", line.stop, line.tries));
+            }
             let wave = Waveform::read(&folder.join(format!("{prefix}{}{index}", if rising { "rise" } else { "fall" })))?;
             input_energy(&wave, rising, windows).map_err(|error| Error::Run(format!("{deck}: {error}")))
         };
@@ -211,10 +244,11 @@ mod tests {
 
     #[test]
     fn input_edges_by_hand() {
-        // 3 uA for 1 ns and half the 10 ps step down, each edge crossing at 0.2 ns
+        // 3 uA for the first half of 1 ns less half the 10 ps step down, which falls in the second, each edge crossing
+        // at 0.2 ns, where the window of standing power ends
         for rising in [true, false] {
             let energy = input_energy(&pulse_wave(rising, 0.0), rising, &windows()).unwrap();
-            assert!((energy.supply - 1.8 * 3e-6 * 1.005e-9).abs() < 1e-21 && (energy.crossing - 0.2e-9).abs() < 1e-15 && (energy.end - 2e-9).abs() < 1e-15, "{energy:?}");
+            assert!((energy.supply - 1.8 * 3e-6 * 0.995e-9).abs() < 1e-21 && (energy.crossing - 0.2e-9).abs() < 1e-15 && energy.end == energy.crossing, "{energy:?}");
             assert_eq!(energy.charged, 0.0);
         }
         // an edge of the other sense has no crossing
@@ -255,7 +289,24 @@ mod tests {
             text += &format!("{time:e} {input:e} 0 {current:e} 0\n");
         }
         let wave = Waveform::parse(&text, "standing.txt").unwrap();
-        assert!(input_energy(&wave, true, &windows()).is_ok());
+        let energy = input_energy(&wave, true, &windows()).unwrap();
+
+        // the standing 20 nA cancels between the halves, leaving 3 uA to 0.5 ns and half the step down
+        assert!((energy.supply - 1.8 * 3e-6 * 0.505e-9).abs() < 1e-21, "{energy:?}");
+    }
+
+    #[test]
+    fn an_edge_past_half_the_run_fails() {
+        // the input crosses at 1.2 ns of 2 ns, so the second half would hold the edge
+        let mut text = String::from(" time v(sleep) v(x) i(vvpwr) i(vvpb)\n");
+        for step in 0..=200 {
+            let time = step as f64 * 10e-12;
+            let input = 1.8 * ((time - 1.1e-9) / 0.2e-9).clamp(0.0, 1.0);
+            let current = if time < 0.5e-9 { -3e-6 } else { 0.0 };
+            text += &format!("{time:e} {input:e} 0 {current:e} 0\n");
+        }
+        let error = input_energy(&Waveform::parse(&text, "late.txt").unwrap(), true, &windows()).unwrap_err().to_string();
+        assert!(error.contains("past half the run"), "{error}");
     }
 
     #[test]
@@ -267,11 +318,39 @@ mod tests {
     }
 
     #[test]
-    fn slew_lines_and_their_tries() {
-        assert_eq!(slew_lines("x\ntilk slew 0 written tries 0\ntilk slew 1 written tries 3\n", "d").unwrap(), vec![(0, 0), (1, 3)]);
-        for line in ["tilk slew 0 written", "tilk slew x written tries 0", "tilk slew 0 written tries -1", "tilk slew 0 done tries 0"] {
-            assert!(slew_lines(line, "d").is_err(), "{line}");
+    fn edge_lines_and_their_tries() {
+        let log = "x\ntilk slew 0 edge 0 settled 1 stop 5.00002E-03 reached 5.00002E-03 tries 0\ntilk slew 0 edge 1 settled 0 stop 1.6E-01 reached 4E-15 tries 11\n";
+        let found = edge_lines(log, "d").unwrap();
+        assert_eq!(found, vec![
+            EdgeLine { index: 0, rising: true, settled: true, stop: 5.00002e-3, reached: 5.00002e-3, tries: 0 },
+            EdgeLine { index: 0, rising: false, settled: false, stop: 0.16, reached: 4e-15, tries: 11 },
+        ]);
+        for line in [
+            "tilk slew 0 written tries 0",
+            "tilk slew x edge 0 settled 1 stop 1e-3 reached 1e-3 tries 0",
+            "tilk slew 0 edge 2 settled 1 stop 1e-3 reached 1e-3 tries 0",
+            "tilk slew 0 edge 0 settled 2 stop 1e-3 reached 1e-3 tries 0",
+            "tilk slew 0 edge 0 settled 1 stop nan reached 1e-3 tries 0",
+            "tilk slew 0 edge 0 settled 1 stop 1e-3 reached 1e-3 tries -1",
+            "tilk slew 0 edge 0 settled 1 stop 1e-3 tries 0",
+        ] {
+            assert!(edge_lines(line, "d").is_err(), "{line}");
         }
+    }
+
+    #[test]
+    fn an_abandoned_unsettled_or_missing_edge_fails() {
+        let folder = std::env::temp_dir().join("tilk-no-such-run");
+        let read = |log: &str| read_input_energies(&folder, "s0_", log, "d", 1, &windows()).unwrap_err().to_string();
+        // a run that ngspice left at 4 fs of 5 ms, one that did not settle, and a falling edge that never ran
+        let abandoned = read("tilk slew 0 edge 0 settled 0 stop 5e-3 reached 4e-15 tries 11\ndoAnalyses: TRAN:  Timestep too small\n");
+        assert!(abandoned.contains("abandoned the run at 4.0000e-15 s") && abandoned.contains("Timestep too small"), "{abandoned}");
+        let unsettled = read("tilk slew 0 edge 0 settled 0 stop 5.12e0 reached 5.12e0 tries 11\n");
+        assert!(unsettled.contains("rising edge: the supplies did not settle"), "{unsettled}");
+        let missing = read("tilk slew 0 edge 0 settled 1 stop 5e-3 reached 5e-3 tries 0\n");
+        assert!(missing.contains("s0_rise0"), "{missing}");
+        let short = read("");
+        assert!(short.contains("before the rising edge of input transition 0"), "{short}");
     }
 
     #[test]

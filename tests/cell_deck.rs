@@ -34,14 +34,16 @@ fn build(setting: &Setting, pieces: Vec<Work>, stage: &str) -> Deck {
     cell_deck(setting, &CellDeck { cell: 0, stage: stage.into(), part: 0, pieces }, &Templates::read(root()).unwrap()).unwrap()
 }
 
+// two decks at a time, the cores of CI
 fn run_all(decks: Vec<(String, Deck)>) -> Vec<Finished> {
-    std::thread::scope(|scope| {
-        let handles: Vec<_> = decks
-            .into_iter()
-            .map(|(name, deck)| scope.spawn(move || run_deck(&folder(&name), &deck).unwrap()))
-            .collect();
-        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-    })
+    let mut finished = Vec::new();
+    for pair in decks.chunks(2) {
+        std::thread::scope(|scope| {
+            let handles: Vec<_> = pair.iter().map(|(name, deck)| scope.spawn(move || run_deck(&folder(name), deck).unwrap())).collect();
+            finished.extend(handles.into_iter().map(|handle| handle.join().unwrap()));
+        });
+    }
+    finished
 }
 
 fn points_of(setting: &Setting, item: &Work, done: &Finished, deck: &Deck, index: usize) -> tilk::error::Result<Points> {
@@ -51,8 +53,9 @@ fn points_of(setting: &Setting, item: &Work, done: &Finished, deck: &Deck, index
     }
 }
 
+// a millionth of the value, which the seven digits that the test prints show
 fn close(found: f64, wanted: f64) -> bool {
-    (found - wanted).abs() <= 1e-3 * wanted.abs()
+    (found - wanted).abs() <= 1e-6 * wanted.abs()
 }
 
 // the old form's log lines lack the moved input, which that form never printed, so the request stands in for it
@@ -98,7 +101,7 @@ fn two_arcs_and_both_edges_in_one_deck_measure_as_the_single_arc_decks() {
         let (energy, old_energy) = (new_energies[0][0].supply, old_energies[0][0].supply);
         println!("{} {}: delay {delay:.6e} against {old_delay:.6e}, transition {transition:.6e} against {old_transition:.6e}, supply energy {energy:.6e} against {old_energy:.6e}", OLD[index].0, OLD[index].1);
         assert!(close(delay, old_delay) && close(transition, old_transition), "piece {index}");
-        assert!((energy - old_energy).abs() <= 1e-2 * old_energy.abs(), "piece {index}");
+        assert!(close(energy, old_energy), "piece {index}");
     }
     for finished in done {
         let _ = fs::remove_dir_all(finished.folder);

@@ -117,7 +117,7 @@ fn exit_status_and_printout() {
 
     let (status, stdout, _) = tilk(&[&base, &inside]);
     assert_eq!(status, Some(0), "{stdout}");
-    assert!(stdout.contains("delay and transition         16        13       3        1      0  0.0995 %     0.1 %      pass"), "{stdout}");
+    assert!(stdout.contains("delay and transition         17        14       3        1      0  0.0995 %     0.1 %      pass"), "{stdout}");
 
     let (status, stdout, _) = tilk(&[&edited, &real]);
     assert_eq!(status, Some(1), "{stdout}");
