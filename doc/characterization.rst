@@ -342,7 +342,7 @@ figure                                          inputiso0p_1 A, when SLEEP     i
 ==============================================  =============================  =============================
 ``tilk pin-energy``, rise, fall and sum         -1.3866, 1.6328, 0.2462        -1.2891, 1.3860, 0.0970
 library of a 2 ns window (``make`` at 908498f)  -1.3867, 1.4321, 0.0454        -1.3150, 1.3868, 0.0718
-library now (``make`` at f5d51e5)               -1.3866, 1.6300, 0.2434        -1.2887, 1.3860, 0.0974
+library now (``make`` at c659349)               -1.3867, 1.6297, 0.2431        -1.2883, 1.3868, 0.0985
 ``signoff run signoff/tilk.toml``, sum          0.0195                         0.0578
 ==============================================  =============================  =============================
 
@@ -382,17 +382,17 @@ falls in inputiso0p_1 that is the 5.7 nA of the tail rather than the few picoamp
 edge's own energy is taken off as leakage (0.007 fJ in inputiso1n_1). The settled energy is that of an isolated toggle.
 A pin that toggles again before the node returns draws less, as the shorter windows show.
 
-Tilk's input power section now runs each edge for 5 ms with these options (abstol 1e-14 A in place of 1e-15 A, see
-Decks) and keeps the leakage section's figures as the standing power. ``tilk pin-energy`` on the libraries of ``make``
-at commit f5d51e5 finds the sums within 1.1 and 0.4 percent (table above), isobufsrc_2 A at 11.917 fJ against
-11.921 fJ, isobufsrc_16 SLEEP at 14.942 fJ against 14.995 fJ, and inputiso0p_1 A at ss_100C_1v60 and ff_n40C_1v95
-within 0.5 and 0.03 percent. ``make check`` and ``make signoff`` run it on inputiso0p_1 A at tt_025C_1v80. Against the
-2 ns window, the sums at 10 ps moved by between -1.81 fJ (isobufsrc_16 SLEEP at ss_100C_1v60) and +4.02 fJ (the same
-pin at tt_025C_1v80, whose signoff figure of 10.21 fJ from a 2 ns run the library now passes only within signoff's
-slack), and by +0.20 to +0.22 fJ for inputiso0p_1 A at tt_025C_1v80 and ss_100C_1v60. Where
-rise and fall nearly cancel the check cannot judge: for inputiso1n_1 A at ff_n40C_1v95 (a sum of 0.003 fJ) and
-isobufsrc_2 SLEEP there (0.017 fJ) the last half of a window holds more than 1 percent of the sum, and the command
-exits with 2.
+Tilk's input power section now runs each edge for at least 5 ms with these options (abstol 1e-14 A in place of 1e-15
+A, see Decks) and takes the standing power of the state after from the second half of the run. ``tilk pin-energy`` on
+the libraries of ``make`` at commit c659349 finds the sums within 1.3 and 1.6 percent (table above), isobufsrc_2 A at
+11.916 fJ against 11.921 fJ, isobufsrc_16 SLEEP at 14.943 fJ against 14.995 fJ, and inputiso0p_1 A at ss_100C_1v60
+and ff_n40C_1v95 within 1.1 and 1.7 percent. ``make check`` and ``make signoff`` run it on inputiso0p_1 A at
+tt_025C_1v80. Against the 2 ns window, the sums at 10 ps moved by between -1.81 fJ (isobufsrc_16 SLEEP at
+ss_100C_1v60) and +4.02 fJ (the same pin at tt_025C_1v80, whose signoff figure of 10.21 fJ from a 2 ns run the library
+now passes only within signoff's slack), and by +0.20 to +0.22 fJ for inputiso0p_1 A at tt_025C_1v80 and ss_100C_1v60
+(``make`` at f5d51e5 against commit 0ea1372). Where rise and fall nearly cancel the check cannot judge: for
+inputiso1n_1 A at ff_n40C_1v95 (a sum of 0.003 fJ) and isobufsrc_2 SLEEP there (0.017 fJ) the last half of a window
+holds more than 1 percent of the sum, and the command exits with 2.
 
 Refinement
 ----------
@@ -576,40 +576,39 @@ The main job
 The whole library is the main job's: ``make`` characterises the six cells at the three corners, and ``make signoff``
 then runs ``signoff run signoff/tilk.toml`` whole, ``tilk pending``, ``tilk histograms``, the OpenSTA tests at every
 corner and ``tilk pin-energy`` on inputiso0p_1 A at tt_025C_1v80. Its last run on this machine's 8 cores was ``make``
-at commit f5d51e5, with the default of one worker a core, and ``make signoff`` at commit 64407db on the same libraries
-(the commit between them regenerates the committed samples from them). Each row below adds up build/runs.csv of that
-run.
+at commit c659349, with the default of one worker a core, and ``make signoff`` at commit aaa0543 on the same libraries
+(the commit between them regenerates the committed sample of isobufsrc_2 from them). Each row below adds up build/runs.csv of that run.
 
 =============  ==============  ======  ======  =====  ==============  ==========
 cell           corner          points  reruns  decks  deck time (s)   s a point
 =============  ==============  ======  ======  =====  ==============  ==========
-clkinvkapwr_1  tt_025C_1v80    628     3       3      27.6            0.044
-clkinvkapwr_1  ss_100C_1v60    878     6       3      38.8            0.044
-clkinvkapwr_1  ff_n40C_1v95    718     2       4      27.7            0.039
-clkbufkapwr_8  tt_025C_1v80    288     8       4      31.6            0.110
-clkbufkapwr_8  ss_100C_1v60    490     9       3      66.7            0.136
-clkbufkapwr_8  ff_n40C_1v95    438     7       4      51.1            0.117
-isobufsrc_2    tt_025C_1v80    803     34      3      90.7            0.113
-isobufsrc_2    ss_100C_1v60    1135    43      4      158.6           0.140
-isobufsrc_2    ff_n40C_1v95    981     25      4      117.0           0.119
-isobufsrc_16   tt_025C_1v80    1053    15      4      150.4           0.143
-isobufsrc_16   ss_100C_1v60    1603    25      4      243.2           0.152
-isobufsrc_16   ff_n40C_1v95    1129    12      5      178.7           0.158
-inputiso1n_1   tt_025C_1v80    586     16      4      68.9            0.118
-inputiso1n_1   ss_100C_1v60    701     27      4      96.4            0.137
-inputiso1n_1   ff_n40C_1v95    669     15      4      82.3            0.123
-inputiso0p_1   tt_025C_1v80    560     15      4      67.2            0.120
-inputiso0p_1   ss_100C_1v60    769     18      3      115.6           0.150
-inputiso0p_1   ff_n40C_1v95    725     14      4      97.7            0.135
+clkinvkapwr_1  tt_025C_1v80    628     3       3      25.5            0.041
+clkinvkapwr_1  ss_100C_1v60    878     6       3      38.3            0.044
+clkinvkapwr_1  ff_n40C_1v95    718     2       4      28.7            0.040
+clkbufkapwr_8  tt_025C_1v80    288     8       4      30.3            0.105
+clkbufkapwr_8  ss_100C_1v60    490     9       3      65.8            0.134
+clkbufkapwr_8  ff_n40C_1v95    438     7       4      47.1            0.108
+isobufsrc_2    tt_025C_1v80    803     34      3      90.8            0.113
+isobufsrc_2    ss_100C_1v60    1135    43      4      143.4           0.126
+isobufsrc_2    ff_n40C_1v95    981     25      4      109.1           0.111
+isobufsrc_16   tt_025C_1v80    1053    15      4      142.0           0.135
+isobufsrc_16   ss_100C_1v60    1603    25      4      219.3           0.137
+isobufsrc_16   ff_n40C_1v95    1129    12      5      156.2           0.138
+inputiso1n_1   tt_025C_1v80    586     16      4      62.6            0.107
+inputiso1n_1   ss_100C_1v60    701     27      4      91.9            0.131
+inputiso1n_1   ff_n40C_1v95    669     15      4      76.7            0.115
+inputiso0p_1   tt_025C_1v80    560     15      4      61.5            0.110
+inputiso0p_1   ss_100C_1v60    769     18      3      99.2            0.129
+inputiso0p_1   ff_n40C_1v95    725     14      4      86.5            0.119
 =============  ==============  ======  ======  =====  ==============  ==========
 
 Deck time is the sum of build/runs.csv's seconds, which include each deck's model load and reruns, the transients
-run again with a doubled tail or window. ``make`` took 4 min 40 s, its 68 decks held 14154 points, and its ngspice
-processes took 1694.3 s of CPU time against 14.6 s for Tilk itself (0.86 percent, from the line that Tilk prints at
+run again with a doubled tail or window. ``make`` took 4 min 19 s, its 68 decks held 14154 points, and its ngspice
+processes took 1564.1 s of CPU time against 12.7 s for Tilk itself (0.81 percent, from the line that Tilk prints at
 the end). The refinement passes cost more than the base decks at every corner, because a new index point adds a whole
 row or column. The five committed samples under liberty/ were copied from this run's libraries.
 
-``make signoff`` took 58 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic 18 of
+``make signoff`` took 1 min 12 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic 18 of
 18, reference 3 of 3, arcs 371 of 371 and faults 1 of 1. Its kit medians are those of the section Comparison with the
 kit. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
 against the end of ngspice's span nearest the table), is the same as in the run of commit 908498f before the cell
@@ -677,7 +676,9 @@ most 0.105 percent (25.8 fW of clkinvkapwr_1 with A low at ff_n40C_1v95, where t
 each ``reset``) and 21 of the 90 capacitances by at most 8.5e-7. No stop time changed, since each sweep runs whole as
 before. Between 0ea1372 and f5d51e5 every delay, transition, leakage and capacitance entry is identical, so the model
 block changes no result, and only the input pins' own rise_power and fall_power moved (335 entries), as the longer
-window meant them to (see Energy of an input pin that does not move the output).
+window meant them to (see Energy of an input pin that does not move the output). The main job of commit c659349, after
+the design review, takes the input edges' standing power from their own runs, and against 0ea1372 it again moves only
+the input pins' own tables.
 
 A first form of the split cut sweeps into decks of whole rows. Run on isobufsrc_2 alone at tt_025C_1v80 with 6
 workers, which split its base deck into nine, it moved 397 of 1434 delay and transition entries, by up to 0.26 percent

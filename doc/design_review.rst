@@ -662,3 +662,102 @@ The main job's first ``make signoff`` added finding 10, and the helpers that wro
      - low
      - Kept, with the unit tests of the thresholds on a header whose eight thresholds differ, which catch a swapped
        threshold.
+
+Review of the changes of issue 16
+---------------------------------
+
+This review was made without earlier work on the code. Issue 16, the diff from commit 1320077 to 84084d3, the plan,
+its review and the manual were read. Unit tests, ``tilk decks`` and ``tilk compare`` were run in a copy of the project
+at 84084d3, and decks written by ``tilk decks`` were run by hand with ``ngspice -b``, one at a time, most of them cut
+down to one section and some edited for the case. Findings 1 to 4, 6 and 8 were run, and 5 and 7 are by reading. These
+checks held: an ``option`` set after a ``reset`` does not survive the next one (the capacitance section of SLEEP of
+inputiso0p_1 wrote the same file, byte for byte, after the input power section of A as alone, and gmin went back to
+its default), the leakage section's ``op`` agrees with one under the input power options within 2e-16 W in every state
+of inputiso0p_1, inputiso1n_1 and isobufsrc_2 at the three corners, the model block loads in 0.15 to 0.18 s against
+8.4 s for section tt with the same operating point, a base deck runs by hand from another folder without an error, and
+between the builds of 0ea1372 and f5d51e5 the 335 moved entries all lie in the input pins' own tables.
+``power::tail_settled`` has no floor, but the quarters of a settled run cancel so closely that the entries nearest
+zero (inputiso1n_1 SLEEP_B rising, -0.0075 fJ at tt_025C_1v80 and -0.0039 fJ at ss_100C_1v60) passed with their
+quarters apart by less than 6e-5 of the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - 1
+     - An input pin's energy changes with the length of its run, while the quarter rule accepts every length. For
+       inputiso0p_1 A at 10 ps and ff_n40C_1v95 the sum of rise and fall is 0.0464 fJ at 5 ms (the library's figure),
+       0.0329 fJ at 20 ms and 0.0474 fJ at 80 ms, and the quarters differ by less than 1e-5 of the edge in each run.
+       At tt_025C_1v80 the sums are 0.2434, 0.2471 and 0.2532 fJ. The standing power of the transient's second half
+       moves by up to 4.5e-16 W (2e-5 of it) from one run length to another, and the leakage section's figure is taken
+       off over the whole run, so the error grows with every doubling. The first half less the second half, which the
+       rule already computes, gives 0.0456, 0.0451 and 0.0444 fJ at ff_n40C_1v95. ``tilk pin-energy`` uses the same 5
+       ms window and takes the operating point's power off in the same way, so it cannot show this.
+     - medium
+     - The energy of an edge is now the supplies' energy over the first half of its run less that over the second, which
+       stands for the state after the edge, less the leakage of the state before up to the input's crossing
+       (``power::input_energy``, unit tests by hand with a standing current that cancels and an edge past half the
+       run). The leakage section's figure is taken off over the 20 ps to the crossing alone. The manual's section Decks
+       gives the three windows.
+   * - 2
+     - The window cannot be doubled past 80 ms, and a run that ngspice abandons counts as settled. With the largest
+       step at a thousandth of the window, every run of inputiso0p_1 A at 10 ps from 160 ms (the fifth doubling) to
+       5.12 s stopped with "Timestep too small" as the input edge began at 20 ps, at tt_025C_1v80 and at ff_n40C_1v95.
+       Both quarters of such a run integrate to zero, so the deck ends the doubling and echoes ``tries 0``. The same
+       happened with abstol 1e-15 on isobufsrc_16 (five abandoned runs at the three corners, each slew echoed as
+       written). Tilk has no check that an input power run reached its stop time, which ``tilk pin-energy`` has, so a
+       run cut short after its edge would be measured as a shorter window.
+     - medium
+     - The largest step stops growing at 50 us, and each edge echoes whether it settled, its stop time and the time at
+       which ngspice's run ended. The deck ends an abandoned run unsettled, and Tilk fails an edge whose run ended short
+       of its stop, naming the edge and ngspice's complaint (src/power.rs unit tests of the line and of each failure).
+   * - 3
+     - An input power edge that is still unsettled after its last try leaves no waveform, because the deck destroys
+       the run before ``wrdata``, and the log line still says written. Run with the share set to zero and one try, the
+       section printed "no such vector a" and "tilk s5 slew 0 written tries 2", so Tilk would report a missing file in
+       place of an unsettled edge.
+     - low
+     - The waveform is written only for a settled edge, and the edge's line carries the settled flag, so an unsettled
+       edge fails as unsettled (the same unit tests).
+   * - 4
+     - ``tilk compare`` judges max_capacitance as another number, which must be identical, although it follows from
+       the transition tables. With the written 0.1405495739 of isobufsrc_2 at tt_025C_1v80 moved by 1e-8 of itself,
+       the comparison ended "past limit" with status 1, while a transition table moved by 0.1 percent passes.
+     - low
+     - max_capacitance is judged with the delay and transition tables, against 0.1 percent, with a case just inside and
+       past the limit in src/compare.rs.
+   * - 5
+     - The manual's section Decks gives ``abstol=1e-15`` for ``INPUT_POWER_OPTIONS``, which has been 1e-14 since
+       commit f5d51e5. The second simulation (decks/pin_energy.sp) still runs at 1e-15, so the two decks now differ in
+       that option as well.
+     - low
+     - The manual gives abstol 1e-14 A and says that decks/pin_energy.sp keeps 1e-15 A.
+   * - 6
+     - ``set numdgt=12`` in decks/leakage.sp and decks/pin_energy.sp does not reach ``echo $&power``, which prints six
+       significant digits (a one-line deck echoed 1.23457E-12 where ``print`` gave 1.234567890120e-12). Each standing
+       power is therefore rounded by up to 5e-6 of itself before it is taken off over milliseconds, about 0.0003 fJ
+       over the 10 ms window of inputiso1n_1 SLEEP_B falling at ss_100C_1v60.
+     - low
+     - ``set numdgt`` is gone from decks/leakage.sp, where it did nothing. The leakage figures keep the six digits that
+       ``echo`` prints, and with the first resolution they are taken off only up to the input's crossing, under a
+       nanosecond, so the rounding moves an input energy by under 1e-25 J. decks/pin_energy.sp still takes its standing power off
+       over 5 ms, so its figure carries the rounding of about 0.0003 fJ that the review found, which stands as a
+       weakness of the second simulation.
+   * - 7
+     - tests/cell_deck.rs accepts delays and transitions within 0.1 percent and energies within 1 percent of the
+       single-arc decks, while the manual states agreement to seven digits, so a change of the model block that moves
+       results by less than that passes. Its decks also run in one thread each, so the test starts five ngspice
+       processes at once whatever ``--test-threads`` says.
+     - low
+     - tests/cell_deck.rs asserts delays, transitions and supply energies to a millionth, and runs two decks at a time.
+   * - 8
+     - The manual says that a cell past its share is cut into as many parts as the share goes into its points. Cut by
+       whole pieces in order, it can take more (``plan::cell_decks`` gave three parts, not two, for three pieces of 6
+       points with a most of 9).
+     - low
+     - The manual's section Run time says that a cell past its share takes its pieces whole into parts of at most an even
+       part, which can take a part or two more.
