@@ -179,7 +179,7 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
         let dropped: Vec<usize> = left_out.iter().filter(|(found, _)| *found == index).map(|(_, arc)| *arc).collect();
         match content::assemble(setting, index, &mine, &measures[index], &dropped) {
             Ok(content) => {
-                let text = writer::library(&setting.kit.header, &content, &command_line(&cell.name, corner_name));
+                let text = writer::library(&setting.kit.header, &content, &command_line(&cell.name, corner_name))?;
                 fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
                 outcome.written.push(path);
             }

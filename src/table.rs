@@ -1,4 +1,5 @@
 use crate::error::{setup, Result};
+use crate::liberty::{self, Group, Item};
 
 // index_1 input_net_transition, index_2 total_output_net_capacitance
 #[derive(Debug, Clone, PartialEq)]
@@ -44,6 +45,39 @@ impl Table {
         }
         Ok(())
     }
+}
+
+// one list of numbers from a complex attribute of a table group
+fn numbers(group: &Group, name: &str, file: &str) -> Result<Vec<Vec<f64>>> {
+    let Some(Item::Complex { values, line, .. }) = group.item(name) else {
+        return setup(format!("{file}:{}: {} has no {name}", group.line, group.kind));
+    };
+    let mut lists = Vec::new();
+    for list in values {
+        let mut row = Vec::new();
+        for entry in list.split(',') {
+            match liberty::number(entry) {
+                Some(value) => row.push(value),
+                None => return setup(format!("{file}:{line}: {} {name} holds \"{}\", which is not a number", group.kind, entry.trim())),
+            }
+        }
+        lists.push(row);
+    }
+    Ok(lists)
+}
+
+// a two-dimensional table group of a written library, index_1 input_net_transition and index_2
+// total_output_net_capacitance
+pub fn read(group: &Group, file: &str) -> Result<Table> {
+    let single = |name: &str| -> Result<Vec<f64>> {
+        match numbers(group, name, file)?.as_slice() {
+            [one] => Ok(one.clone()),
+            _ => setup(format!("{file}:{}: {} {name} needs one list", group.line, group.kind)),
+        }
+    };
+    let table = Table { index_1: single("index_1")?, index_2: single("index_2")?, values: numbers(group, "values", file)? };
+    table.check(&format!("{file}:{}: {}", group.line, group.kind))?;
+    Ok(table)
 }
 
 // held at the end values outside the index
@@ -219,5 +253,24 @@ mod tests {
         assert_eq!(interpolate(&index, &values, 4.0), 18.0);
         // held at the ends outside the index
         assert_eq!((interpolate(&index, &values, 0.0), interpolate(&index, &values, 8.0)), (10.0, 9.0));
+    }
+    fn group(text: &str) -> Group {
+        liberty::parse(&format!("library (l) {{\n{text}\n}}\n"), "t.lib").unwrap().groups("cell_rise").next().unwrap().clone()
+    }
+
+    #[test]
+    fn read_takes_a_written_table() {
+        let found = read(&group("cell_rise (\"del_1_7_7\") {\n index_1(\"1, 2, 4\");\n index_2(\"10, 20, 40\");\n values(\"1, 2, 5\", \"3, 7, 11\", \"6, 13, 23\");\n}"), "t.lib").unwrap();
+        assert_eq!(found, table());
+    }
+
+    #[test]
+    fn read_fails_a_missing_row_a_missing_index_and_a_garbled_entry() {
+        let missing_row = "cell_rise (\"d\") {\n index_1(\"1, 2, 4\");\n index_2(\"10, 20, 40\");\n values(\"1, 2, 5\", \"3, 7, 11\");\n}";
+        assert!(read(&group(missing_row), "t.lib").unwrap_err().to_string().contains("do not match the index"));
+        let no_index = "cell_rise (\"d\") {\n index_1(\"1, 2, 4\");\n values(\"1, 2, 5\", \"3, 7, 11\", \"6, 13, 23\");\n}";
+        assert!(read(&group(no_index), "t.lib").unwrap_err().to_string().contains("no index_2"));
+        let garbled = "cell_rise (\"d\") {\n index_1(\"1, 2, 4\");\n index_2(\"10, 20, 40\");\n values(\"1, 2, 5\", \"3, x, 11\", \"6, 13, 23\");\n}";
+        assert!(read(&group(garbled), "t.lib").unwrap_err().to_string().contains("\"x\""));
     }
 }

@@ -1,4 +1,5 @@
 use crate::content::Content;
+use crate::error::{setup, Result};
 use crate::header::Header;
 use crate::liberty::{Group, Item};
 use crate::table::Table;
@@ -150,12 +151,116 @@ fn cell(content: &Content, driver_waveform: &str) -> Item {
     group("cell", &[&cell.name], items)
 }
 
-pub fn library(header: &Header, content: &Content, command: &str) -> String {
+const TEMPLATES: [&str; 2] = ["lu_table_template", "power_lut_template"];
+
+fn index_count(group: &Group, name: &str) -> Option<usize> {
+    match group.item(name) {
+        Some(Item::Complex { values, .. }) => Some(values.iter().map(|list| list.split(',').count()).sum()),
+        _ => None,
+    }
+}
+
+// del_1_7_7 keeps its stem and takes the new sizes, any other name takes them after it
+fn shaped_name(template: &str, sizes: &[usize]) -> String {
+    let parts: Vec<&str> = template.rsplitn(3, '_').collect();
+    let sized = |part: &str| !part.is_empty() && part.bytes().all(|byte| byte.is_ascii_digit());
+    let stem = if sizes.len() == 2 && parts.len() == 3 && sized(parts[0]) && sized(parts[1]) { parts[2] } else { template };
+    let sizes: Vec<String> = sizes.iter().map(usize::to_string).collect();
+    format!("{stem}_{}", sizes.join("_"))
+}
+
+// ABC's Liberty reader stops on a table whose index has another count of points than its template's, so a refined
+// table takes a template of its own shape, added after the kit's
+fn shape_templates(items: &mut Vec<Item>, cell: &mut Group) -> Result<()> {
+    let mut added: Vec<(String, Group)> = Vec::new();
+    let mut failure = None;
+    visit_tables(cell, &mut |table: &mut Group| {
+        if failure.is_some() || table.names.len() != 1 || table.names[0] == "scalar" {
+            return;
+        }
+        let sizes: Vec<usize> = ["index_1", "index_2"].iter().filter_map(|name| index_count(table, name)).collect();
+        let found = items.iter().find_map(|item| match item {
+            Item::Group(group) if TEMPLATES.contains(&group.kind.as_str()) && group.names == table.names => Some(group.clone()),
+            _ => None,
+        });
+        let Some(template) = found else {
+            failure = Some(format!("{} uses the template {}, which the header lacks", table.kind, table.names[0]));
+            return;
+        };
+        let template_sizes: Vec<usize> = ["index_1", "index_2"].iter().filter_map(|name| index_count(&template, name)).collect();
+        if template_sizes == sizes {
+            return;
+        }
+        let name = shaped_name(&table.names[0], &sizes);
+        let kit = items.iter().filter_map(|item| match item {
+            Item::Group(group) if TEMPLATES.contains(&group.kind.as_str()) => Some(group),
+            _ => None,
+        });
+        let existing = kit.chain(added.iter().map(|(_, group)| group)).find(|group| group.names == [name.clone()]).cloned();
+        if let Some(existing) = existing {
+            let existing_sizes: Vec<usize> = ["index_1", "index_2"].iter().filter_map(|index| index_count(&existing, index)).collect();
+            if existing_sizes != sizes || existing.kind != template.kind {
+                failure = Some(format!("the template {name} exists with another shape than {} needs", table.kind));
+                return;
+            }
+        } else {
+            let mut shaped = template.clone();
+            shaped.names = vec![name.clone()];
+            for (index, size) in ["index_1", "index_2"].iter().zip(&sizes) {
+                let placeholders: Vec<String> = (1..=*size).map(|place| place.to_string()).collect();
+                for item in shaped.items.iter_mut() {
+                    if let Item::Complex { name: found, values, quoted, .. } = item {
+                        if found == index {
+                            *values = vec![placeholders.join(", ")];
+                            *quoted = vec![true];
+                        }
+                    }
+                }
+            }
+            added.push((template.names[0].clone(), shaped));
+        }
+        table.names = vec![name];
+    });
+    if let Some(text) = failure {
+        return setup(text);
+    }
+    let mut followers: Vec<(String, String)> = Vec::new();
+    for (after, shaped) in added {
+        let place = items
+            .iter()
+            .rposition(|item| match item {
+                Item::Group(group) if TEMPLATES.contains(&group.kind.as_str()) => {
+                    group.names == [after.clone()] || followers.iter().any(|(origin, name)| *origin == after && group.names == [name.clone()])
+                }
+                _ => false,
+            })
+            .map_or(items.len(), |place| place + 1);
+        followers.push((after, shaped.names[0].clone()));
+        items.insert(place, Item::Group(shaped));
+    }
+    Ok(())
+}
+
+fn visit_tables(group: &mut Group, action: &mut dyn FnMut(&mut Group)) {
+    for item in group.items.iter_mut() {
+        if let Item::Group(inner) = item {
+            if inner.item("values").is_some() {
+                action(inner);
+            } else {
+                visit_tables(inner, action);
+            }
+        }
+    }
+}
+
+pub fn library(header: &Header, content: &Content, command: &str) -> Result<String> {
     let corner = header.library.rsplit("__").next().unwrap_or(&header.library);
     let mut items = header.items.clone();
-    items.push(cell(content, &header.driver_waveform.name));
+    let Item::Group(mut written) = cell(content, &header.driver_waveform.name) else { unreachable!("a cell is a group") };
+    shape_templates(&mut items, &mut written)?;
+    items.push(Item::Group(written));
     let library = Group { kind: "library".into(), names: vec![format!("{}__{corner}", content.cell.name)], items, line: 0 };
-    format!("/* Generated by {command}; written by Tilk, not by hand. */\n{}", library.to_liberty())
+    Ok(format!("/* Generated by {command}; written by Tilk, not by hand. */\n{}", library.to_liberty()))
 }
 
 #[cfg(test)]
@@ -185,13 +290,28 @@ mod tests {
         }
     }
 
-    fn read_back(content: &Content) -> Group {
+    // the small kit library with the power templates of the real one, at 2 points a side
+    fn header(name: &str) -> Header {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let header = crate::header::read_kit(&root.join("tests/cases/kit_reader/small.lib"), &["small_inv"]).unwrap().header;
-        let text = library(&header, content, "tilk characterize");
-        let parsed = liberty::parse(&text, "written.lib").unwrap();
-        let cell = parsed.groups("cell").next().unwrap().clone();
-        cell
+        let text = std::fs::read_to_string(root.join("tests/cases/kit_reader/small.lib")).unwrap();
+        let templates = "    power_lut_template (\"power_inputs_1\") {\n        variable_1 : \"input_transition_time\";\n        index_1(\"1, 2\");\n    }\n    power_lut_template (\"power_outputs_1\") {\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1(\"1, 2\");\n        index_2(\"1, 2\");\n    }\n";
+        let text = text.replacen("    lu_table_template (\"driver_waveform_template\")", &format!("{templates}    lu_table_template (\"driver_waveform_template\")"), 1);
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let path = std::env::temp_dir().join(format!("tilk-writer-{}-{count}-{name}.lib", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        let header = crate::header::read_kit(&path, &["small_inv"]).unwrap().header;
+        std::fs::remove_file(&path).unwrap();
+        header
+    }
+
+    fn read_library(content: &Content, name: &str) -> Group {
+        let text = library(&header(name), content, "tilk characterize").unwrap();
+        liberty::parse(&text, "written.lib").unwrap()
+    }
+
+    fn read_back(content: &Content) -> Group {
+        read_library(content, &content.cell.name).groups("cell").next().unwrap().clone()
     }
 
     fn written(rise: f64, fall: f64) -> Group {
@@ -280,5 +400,82 @@ mod tests {
         };
         assert_eq!(read("rise_power"), (vec![0.01, 0.5, 1.5], vec![0.0012, 0.0015, 0.0021]), "input rise_power");
         assert_eq!(read("fall_power"), (vec![0.01, 0.5, 1.5], vec![-0.0004, 0.0003, 0.0009]), "input fall_power");
+    }
+    fn timing(template: &str, table: &Table) -> Timing {
+        Timing {
+            arc: Arc { pin: "X".into(), related_pin: "A".into(), sense: Sense::Positive, states: vec![BTreeMap::from([("SLEEP".to_string(), false)])] },
+            template: template.into(),
+            cell_rise: table.clone(),
+            cell_fall: table.clone(),
+            rise_transition: table.clone(),
+            fall_transition: table.clone(),
+            power_template: "power_outputs_1".into(),
+            rise_power: table.clone(),
+            fall_power: table.clone(),
+        }
+    }
+
+    fn template<'a>(library: &'a Group, kind: &'a str, name: &str) -> Option<&'a Group> {
+        library.groups(kind).find(|group| group.names == [name])
+    }
+
+    #[test]
+    fn shaped_names_keep_the_kit_stem() {
+        assert_eq!(shaped_name("del_1_7_7", &[10, 13]), "del_1_10_13");
+        assert_eq!(shaped_name("power_outputs_1", &[10, 13]), "power_outputs_1_10_13");
+        assert_eq!(shaped_name("power_inputs_1", &[9]), "power_inputs_1_9");
+        assert_eq!(shaped_name("del_7", &[3, 4]), "del_7_3_4");
+    }
+
+    #[test]
+    fn a_table_of_another_shape_takes_its_own_template() {
+        // del_1_3_2 fits a 3 by 2 table; a 2 by 3 one and the 2 by 2 power template's 3 by 2 tables do not
+        let fits = Table { index_1: vec![0.01, 0.5, 1.5], index_2: vec![0.0005, 0.05], values: vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]] };
+        let turned = Table { index_1: vec![0.01, 1.5], index_2: vec![0.0005, 0.01, 0.05], values: vec![vec![1.0, 2.0, 3.0], vec![4.0, 5.0, 6.0]] };
+        let mut content = content("sky130_fd_sc_hd__lpflow_isobufsrc_2", 0.0018, 0.0017);
+        content.timing.push(timing("del_1_3_2", &fits));
+        let mut second = timing("del_1_3_2", &turned);
+        second.arc.related_pin = "SLEEP".into();
+        second.arc.sense = Sense::Negative;
+        content.timing.push(second);
+        content.input_power.push(PinPower {
+            pin: "A".into(),
+            when: "SLEEP".into(),
+            template: "power_inputs_1".into(),
+            index_1: vec![0.01, 0.5, 1.5],
+            rise_power: vec![1.0, 2.0, 3.0],
+            fall_power: vec![1.0, 2.0, 3.0],
+        });
+        let library = read_library(&content, "shaped");
+
+        // the new templates follow the kit's, with placeholders of the table's size
+        let shaped = template(&library, "lu_table_template", "del_1_2_3").unwrap();
+        assert_eq!((lists(shaped, "index_1"), lists(shaped, "index_2")), (vec![vec![1.0, 2.0]], vec![vec![1.0, 2.0, 3.0]]));
+        assert_eq!(shaped.simple("variable_1"), Some("input_net_transition"));
+        let names: Vec<String> = library.items.iter().filter_map(|item| match item {
+            Item::Group(group) if TEMPLATES.contains(&group.kind.as_str()) => Some(group.names[0].clone()),
+            _ => None,
+        }).collect();
+        let place = |name: &str| names.iter().position(|found| found == name).unwrap();
+        assert_eq!(place("del_1_2_3"), place("del_1_3_2") + 1);
+        assert_eq!(place("power_outputs_1_2_3"), place("power_outputs_1_3_2") + 1);
+        assert_eq!(lists(template(&library, "power_lut_template", "power_inputs_1_3").unwrap(), "index_1"), vec![vec![1.0, 2.0, 3.0]]);
+
+        // every table names a template of its own size, and the fitting one keeps the kit's
+        let cell = library.groups("cell").next().unwrap();
+        let output = cell.groups("pin").find(|pin| pin.names == ["X"]).unwrap();
+        let used: Vec<(String, String)> = output.groups("timing").map(|timing| {
+            (timing.simple("related_pin").unwrap().to_string(), timing.groups("cell_rise").next().unwrap().names[0].clone())
+        }).collect();
+        assert_eq!(used, vec![("A".to_string(), "del_1_3_2".to_string()), ("SLEEP".to_string(), "del_1_2_3".to_string())]);
+    }
+
+    #[test]
+    fn a_table_whose_template_is_missing_fails() {
+        let table = Table { index_1: vec![0.01, 0.5, 1.5], index_2: vec![0.0005, 0.05], values: vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]] };
+        let mut content = content("sky130_fd_sc_hd__lpflow_isobufsrc_2", 0.0018, 0.0017);
+        content.timing.push(timing("del_9_9", &table));
+        let error = library(&header("missing"), &content, "tilk characterize").unwrap_err();
+        assert!(error.to_string().contains("del_9_9, which the header lacks"), "{error}");
     }
 }
