@@ -2,6 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::PathBuf;
 
+use crate::cells::Cell;
 use crate::content;
 use crate::deck::{self, driver_shape, piece_mark, Templates};
 use crate::error::{setup, Error, Result};
@@ -11,6 +12,7 @@ use crate::ngspice;
 use crate::plan::{self, CellDeck, Setting, Work};
 use crate::records::{Miss, Refined, RunRecord};
 use crate::refine::{self, Surface};
+use crate::views;
 use crate::writer;
 
 #[derive(Debug, Clone)]
@@ -165,13 +167,14 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
         });
     }
 
-    // libraries
+    // libraries, then the views read back from them
     let folder = options.build.join("liberty").join(corner_name);
     fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
     for (index, cell) in setting.cells.iter().enumerate() {
         let path = folder.join(format!("{}.lib", cell.name));
         if let Some(misses) = lost.remove(&index) {
             let _ = fs::remove_file(&path);
+            views::remove(&options.build, corner_name, &cell.name);
             outcome.misses.extend(misses);
             continue;
         }
@@ -185,6 +188,7 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
             }
             Err(Error::Run(text)) => {
                 let _ = fs::remove_file(&path);
+                views::remove(&options.build, corner_name, &cell.name);
                 outcome.misses.push(Miss {
                     cell: cell.name.clone(),
                     corner: corner_name.clone(),
@@ -197,7 +201,22 @@ fn corner(options: &Options, setting: &Setting, templates: &Templates, slots: &n
             Err(error) => return Err(error),
         }
     }
+    let written: Vec<Cell> = setting.cells.iter().filter(|cell| outcome.written.contains(&views::library_path(&options.build, corner_name, &cell.name))).cloned().collect();
+    outcome.written.extend(views::write(&options.build, corner_name, &written, &setting.kit, &views::read_kit_verilog()?)?);
     Ok(outcome)
+}
+
+// the Verilog models and plots of libraries already written, each corner's cells as given
+pub fn write_views(options: &Options) -> Result<Vec<PathBuf>> {
+    let kit_verilog = views::read_kit_verilog()?;
+    let mut written = Vec::new();
+    for (corner_name, cells) in &options.at {
+        let chosen = plan::choose(&options.root, cells)?;
+        let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+        let kit = crate::header::read_kit(&crate::header::liberty_path(corner_name)?, &names)?;
+        written.extend(views::write(&options.build, corner_name, &chosen, &kit, &kit_verilog)?);
+    }
+    Ok(written)
 }
 
 // cost of a point of each cell: its measured seconds at this corner where every cell has some, else its device count

@@ -159,6 +159,28 @@ pub fn read_netlist() -> Result<(String, String)> {
     Ok((path.display().to_string(), text))
 }
 
+pub fn verilog_models() -> Result<PathBuf> {
+    existing(pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v"))
+}
+
+/// The port order of a cell's module in the kit's Verilog with power pins, which a netlist connected by position
+/// relies on.
+pub fn module_ports(text: &str, file: &str, cell: &str) -> Result<Vec<String>> {
+    let opening = format!("module {cell} (");
+    let Some(start) = text.find(&opening) else {
+        return setup(format!("{file}: no module {cell}"));
+    };
+    let after = &text[start + opening.len()..];
+    let Some(end) = after.find(')') else {
+        return setup(format!("{file}: the port list of {cell} does not close"));
+    };
+    let ports: Vec<String> = after[..end].split(',').map(|port| port.trim().to_string()).collect();
+    if ports.iter().any(|port| port.is_empty() || !port.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')) {
+        return setup(format!("{file}: the port list of {cell} holds an empty or unusual name"));
+    }
+    Ok(ports)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -234,5 +256,15 @@ mod tests {
     fn missing_or_open_subcircuit_fails() {
         assert!(subcircuit(NETLIST, "n.spice", "nokit_inv").unwrap_err().to_string().contains("no .subckt"));
         assert!(subcircuit(".subckt inv A Y\nX0 Y A\n", "n.spice", "inv").unwrap_err().to_string().contains("no .ends"));
+    }
+
+    #[test]
+    fn module_ports_in_the_kit_order() {
+        let text = "module other (\n    Y,\n    A\n);\nmodule sky130_fd_sc_hd__lpflow_isobufsrc_2 (\n    X    ,\n    SLEEP,\n    A    ,\n    VPWR ,\n    VGND ,\n    VPB  ,\n    VNB\n);\n";
+        let ports = module_ports(text, "k.v", "sky130_fd_sc_hd__lpflow_isobufsrc_2").unwrap();
+        assert_eq!(ports, ["X", "SLEEP", "A", "VPWR", "VGND", "VPB", "VNB"]);
+        assert!(module_ports(text, "k.v", "sky130_fd_sc_hd__lpflow_isobufsrc_16").unwrap_err().to_string().contains("no module"));
+        assert!(module_ports("module c (\n A,\n , B\n);", "k.v", "c").is_err());
+        assert!(module_ports("module c (\n A,\n B", "k.v", "c").is_err());
     }
 }

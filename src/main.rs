@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -188,6 +188,43 @@ fn pin_energy(arguments: &[String]) -> ExitCode {
     }
 }
 
+// status 1 where a model differs from its library or from Icarus, 2 where the check could not run
+fn specify(options: &Options) -> ExitCode {
+    let mut passed = true;
+    for (corner, cells) in &options.at {
+        let checked = (|| -> Result<bool, Error> {
+            let chosen = tilk::plan::choose(&options.root, cells)?;
+            let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+            let kit = tilk::header::read_kit(&tilk::header::liberty_path(corner)?, &names)?;
+            let mut all = true;
+            for cell in &chosen {
+                let library = tilk::views::library_path(&options.build, corner, &cell.name);
+                let model = tilk::views::verilog_path(&options.build, corner, &cell.name);
+                let folder = options.build.join("specify").join(corner).join(&cell.name);
+                let kit_cell = kit.cells.get(&cell.name).ok_or_else(|| Error::Setup(format!("{}: no cell {}", kit.path.display(), cell.name)))?;
+                let report = tilk::specify::check(cell, kit_cell, &library, &model, &folder)?;
+                print!("{}", report.text(&format!("{corner} {}", cell.name)));
+                all &= report.passed();
+            }
+            Ok(all)
+        })();
+        match checked {
+            Ok(all) => passed &= all,
+            Err(error) => {
+                eprintln!("tilk: specify at {corner}: {error}");
+                return ExitCode::from(2);
+            }
+        }
+    }
+    if passed {
+        println!("tilk: specify: every path equals its library entry and Icarus's delay, and every output is x with a supply off");
+        ExitCode::SUCCESS
+    } else {
+        eprintln!("tilk: specify: a model differs from its library or from Icarus");
+        ExitCode::from(1)
+    }
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.first().map(String::as_str) == Some("pin-energy") {
@@ -236,7 +273,7 @@ fn main() -> ExitCode {
         };
     }
     let command = arguments.first().map(String::as_str);
-    if command != Some("characterize") && command != Some("decks") {
+    if !matches!(command, Some("characterize" | "decks" | "views" | "specify")) {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     }
@@ -247,6 +284,23 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
+    if command == Some("specify") {
+        return specify(&options);
+    }
+    if command == Some("views") {
+        return match characterize::write_views(&options) {
+            Ok(written) => {
+                for path in &written {
+                    println!("tilk: wrote {}", path.display());
+                }
+                ExitCode::SUCCESS
+            }
+            Err(Error::Setup(text)) | Err(Error::Run(text)) => {
+                eprintln!("tilk: {text}");
+                ExitCode::from(2)
+            }
+        };
+    }
     if command == Some("decks") {
         return match characterize::write_decks(&options) {
             Ok(written) => {
