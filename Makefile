@@ -7,8 +7,10 @@ TILK := target/release/tilk
 # the main job's build folder; the CI sample has its own, so that neither judges the other's libraries
 BUILD ?= build
 
-# the CI sample, fixed here and never chosen by results: every cell at tt, the inverter at ss and ff
-CI_SAMPLE := --at tt_025C_1v80=$(EVERY_CELL) --at ss_100C_1v60=$(INVERTER) --at ff_n40C_1v95=$(INVERTER)
+# the CI sample, fixed here and never chosen by results: every cell at tt, and at ss and ff the inverter, the buffer
+# and isobufsrc_2, the fewest cell classes (three) that ABC maps with
+CORNER_SAMPLE := $(INVERTER),sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2
+CI_SAMPLE := --at tt_025C_1v80=$(EVERY_CELL) --at ss_100C_1v60=$(CORNER_SAMPLE) --at ff_n40C_1v95=$(CORNER_SAMPLE)
 CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
@@ -26,7 +28,7 @@ characterize: build
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
 sample: build
-	rm -rf $(CI_BUILD)/liberty
+	rm -rf $(CI_BUILD)/liberty $(CI_BUILD)/verilog $(CI_BUILD)/plots
 	$(TILK) characterize $(CI_SAMPLE) --build $(CI_BUILD); status=$$?; \
 	  if [ $$status -ne 0 ] && [ $$status -ne 3 ]; then exit $$status; fi
 
@@ -52,6 +54,9 @@ sta:
 	  done; \
 	done
 
+# the cells and corners that the own checks of judge read, as characterize takes them
+SELECTION ?= --cells $(CELLS) --corners $(CORNERS)
+
 # signoff whole on each configuration, then the project's own checks, which run whatever signoff says so that a lost
 # cell or arc without its row is named
 judge:
@@ -63,6 +68,8 @@ judge:
 	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || status=1; \
 	done; \
 	$(MAKE) sta CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
+	$(TILK) specify $(SELECTION) --build $(BUILD) > $(BUILD)/specify.txt || { cat $(BUILD)/specify.txt; status=1; }; \
+	tail -n 1 $(BUILD)/specify.txt; \
 	$(TILK) pin-energy --library $(BUILD)/liberty/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso0p_1.lib --cell sky130_fd_sc_hd__lpflow_inputiso0p_1 --corner tt_025C_1v80 --pin A || status=1; \
 	exit $$status
 
@@ -76,7 +83,7 @@ check:
 	  echo "check: build and tests took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) sample || exit 1; \
 	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
-	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD); status=$$?; \
+	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD) SELECTION="$(CI_SAMPLE)"; status=$$?; \
 	  echo "check: signoff and the own checks took $$(( $$(date +%s) - started )) s"; exit $$status
 
 # kit error histograms and the ratio study from the last signoff run of each configuration (CONFIGS=, default the main one)

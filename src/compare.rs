@@ -324,8 +324,12 @@ fn label(group: &Group) -> String {
         "leakage_power" => &["when"],
         _ => &[],
     };
-    let mut parts = group.names.clone();
+    // a table is known by its kind alone, since its template's name follows its shape, which the indices compare
+    let mut parts = if group.item("values").is_some() { Vec::new() } else { group.names.clone() };
     parts.extend(keys.iter().filter_map(|key| group.simple(key).map(|value| format!("{key} {value}"))));
+    if parts.is_empty() && group.item("values").is_some() {
+        return group.kind.clone();
+    }
     format!("{} ({})", group.kind, parts.join(", "))
 }
 
@@ -601,14 +605,14 @@ mod tests {
                 "0.2000000000",
                 ["0.2001990000", "0.1998010000"],
                 ["0.2002010000", "0.1997990000"],
-                "cell_rise (del_1_2_2), values [0,1] (index_1 0.01, index_2 0.1)",
+                "cell_rise, values [0,1] (index_1 0.01, index_2 0.1)",
             ),
             (
                 Kind::Energy,
                 "0.0045000000",
                 ["0.0045440000", "0.0044560000"],
                 ["0.0045460000", "0.0044540000"],
-                "rise_power (power_outputs_1), values [0,0] (index_1 0.01, index_2 0.001)",
+                "rise_power, values [0,0] (index_1 0.01, index_2 0.001)",
             ),
             (Kind::Leakage, "0.0050000000", ["0.0050490000", "0.0049510000"], ["0.0050510000", "0.0049490000"], "leakage_power (when A), value"),
             (Kind::Capacitance, "0.0020000000", ["0.0020190000", "0.0019810000"], ["0.0020210000", "0.0019790000"], "pin (A), capacitance"),
@@ -652,7 +656,7 @@ mod tests {
             assert_eq!(tally.bins, [1, 1, 1, 1]);
             assert_eq!(tally.past(), 1);
             let scaled = tally.largest_of_scale.clone().unwrap();
-            assert!(scaled.place.contains("rise_transition (del_1_2_2), values [1,0]"), "{}", scaled.place);
+            assert!(scaled.place.contains("rise_transition, values [1,0]"), "{}", scaled.place);
             assert!((scaled.relative - 3.05e-5 / 0.36).abs() < 1e-9, "{}", scaled.relative);
             assert!(tally.largest.as_ref().unwrap().place.contains("fall_transition"));
             assert!(comparison.report().contains("delay and transition: moved 1 under 1e-6, 1 1e-6 to 1e-4, 1 1e-4 to limit, 1 past limit"), "{}", comparison.report());
@@ -668,7 +672,7 @@ mod tests {
             for (before, after) in [(SMALL, after.as_str()), (after.as_str(), SMALL)] {
                 let comparison = compared(before, after).unwrap();
                 let change = comparison.tally(Kind::Delay).largest.clone().unwrap();
-                assert!(change.place.contains("rise_transition (del_1_2_2), values [0,1]"), "{}", change.place);
+                assert!(change.place.contains("rise_transition, values [0,1]"), "{}", change.place);
                 assert!((change.relative - 0.0008).abs() < 1e-6, "{}", change.relative);
                 assert_eq!(comparison.tally(Kind::Delay).moved(), 2);
                 assert!(comparison.passed());
@@ -703,16 +707,16 @@ mod tests {
         let cases = [
             (vec![("cell (\"small_inv\")", "cell (\"small_buf\")")], "cell (small_inv) is not in after/small.lib"),
             (
-                vec![("fall_transition (\"del_1_2_2\") {", "fall_transition (\"del_1_2_3\") {")],
-                "before/small.lib:57: cell (small_inv), pin (Y), timing (related_pin A, timing_type combinational): fall_transition (del_1_2_2) is not in after/small.lib",
+                vec![("fall_transition (\"del_1_2_2\") {", "rise_transition (\"del_1_2_2\") {")],
+                "before/small.lib:57: cell (small_inv), pin (Y), timing (related_pin A, timing_type combinational): fall_transition is not in after/small.lib",
             ),
             (vec![("timing_type : \"combinational\";", "timing_type : \"combinational\";\n                when : \"A\";")], "timing (related_pin A, timing_type combinational) is not in"),
             (vec![("related_pin : \"A\";\n                rise_power", "related_pin : \"B\";\n                rise_power")], "internal_power (related_pin A) is not in"),
             (vec![("when : \"A\";", "when : \"!A\";")], "leakage_power (when A) is not in"),
             (vec![("max_capacitance : 0.1000000000;\n", "")], "max_capacitance is not in after/small.lib"),
-            (vec![("cell_rise (\"del_1_2_2\") {\n                    index_1(\"0.01, 0.5\");", "cell_rise (\"del_1_2_2\") {\n                    index_1(\"0.01, 0.6\");")], "cell_rise (del_1_2_2): index_1 differs from after/small.lib:40"),
-            (vec![("0.0520000000, 0.4100000000", "0.0520000000")], "cell_rise (del_1_2_2), values: 2 rows of 2 differ from rows of 2, 1 in after/small.lib:42"),
-            (vec![("0.0520000000", "0.O520000000")], "after/small.lib:42: cell (small_inv), pin (Y), timing (related_pin A, timing_type combinational), cell_rise (del_1_2_2), values row 1 entry \"0.O520000000\" is not a number"),
+            (vec![("cell_rise (\"del_1_2_2\") {\n                    index_1(\"0.01, 0.5\");", "cell_rise (\"del_1_2_2\") {\n                    index_1(\"0.01, 0.6\");")], "cell_rise: index_1 differs from after/small.lib:40"),
+            (vec![("0.0520000000, 0.4100000000", "0.0520000000")], "cell_rise, values: 2 rows of 2 differ from rows of 2, 1 in after/small.lib:42"),
+            (vec![("0.0520000000", "0.O520000000")], "after/small.lib:42: cell (small_inv), pin (Y), timing (related_pin A, timing_type combinational), cell_rise, values row 1 entry \"0.O520000000\" is not a number"),
             (vec![("area : 3.7536000000", "area : 3.75S6000000")], "after/small.lib:9: cell (small_inv), area \"3.75S6000000\" is not a number"),
             (vec![("area : 3.7536000000", "area : \"3.7536000000\"")], "after/small.lib:9: cell (small_inv), area \"3.7536000000\" is not a number"),
             (vec![("function : \"(!A)\"", "function : \"(A)\"")], "before/small.lib:19: cell (small_inv), pin (Y), function: \"(!A)\" differs from \"(A)\" in after/small.lib:19"),
@@ -724,6 +728,12 @@ mod tests {
             let found = failure(&edited(SMALL, &edits));
             assert!(found.contains(expected), "{found}\nexpected {expected}");
         }
+    }
+
+    #[test]
+    fn a_template_renamed_alone_is_no_change() {
+        let comparison = compared(SMALL, &edited(SMALL, &[("fall_transition (\"del_1_2_2\") {", "fall_transition (\"del_1_2_2_shaped\") {")])).unwrap();
+        assert!(comparison.passed(), "{}", comparison.report());
     }
 
     #[test]

@@ -197,14 +197,23 @@ fn specify(options: &Options) -> ExitCode {
             let names: Vec<&str> = cells.iter().map(String::as_str).collect();
             let kit = tilk::header::read_kit(&tilk::header::liberty_path(corner)?, &names)?;
             let mut all = true;
+            let mut checked = 0;
             for cell in &chosen {
                 let library = tilk::views::library_path(&options.build, corner, &cell.name);
                 let model = tilk::views::verilog_path(&options.build, corner, &cell.name);
+                if !library.is_file() {
+                    eprintln!("tilk: specify: no library of {} at {corner}, so it is left out", cell.name);
+                    continue;
+                }
+                checked += 1;
                 let folder = options.build.join("specify").join(corner).join(&cell.name);
                 let kit_cell = kit.cells.get(&cell.name).ok_or_else(|| Error::Setup(format!("{}: no cell {}", kit.path.display(), cell.name)))?;
                 let report = tilk::specify::check(cell, kit_cell, &library, &model, &folder)?;
                 print!("{}", report.text(&format!("{corner} {}", cell.name)));
                 all &= report.passed();
+            }
+            if checked == 0 {
+                return tilk::error::setup(format!("no library of the given cells at {corner} under {}", options.build.display()));
             }
             Ok(all)
         })();
