@@ -18,6 +18,7 @@ pub mod ngspice;
 pub mod pending;
 pub mod pin_energy;
 pub mod plan;
+pub mod plot;
 pub mod power;
 pub mod records;
 pub mod reference;

@@ -1,0 +1,420 @@
+use std::path::{Path, PathBuf};
+
+use plotters::prelude::*;
+use plotters::style::text_anchor::{HPos, Pos, VPos};
+
+use crate::error::{setup, Error, Result};
+use crate::liberty::{self, Group, Item};
+use crate::table::{self, Table};
+
+// the panels in reading order: rise on the left, fall on the right, delays above transitions
+pub const PANELS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+const SIZE: (i32, i32) = (1400, 1000);
+// the title over the panels
+const HEADING: i32 = 40;
+// the legend right of each chart
+const LEGEND: i32 = 160;
+// curves alone are drawn this wide, so that axes and ticks, which plotters also writes as polylines, are not
+// counted as curves; the legend marks each curve with a rectangle
+const CURVE_WIDTH: u32 = 2;
+
+// a panel's box on the canvas: left, top, right, bottom
+fn panel_box(panel: usize) -> (i32, i32, i32, i32) {
+    let (width, height) = (SIZE.0 / 2, (SIZE.1 - HEADING) / 2);
+    let (left, top) = ((panel % 2) as i32 * width, HEADING + (panel / 2) as i32 * height);
+    (left, top, left + width, top + height)
+}
+
+fn y_desc(panel: usize, time: &str) -> String {
+    format!("{} ({time})", if panel < 2 { "delay" } else { "transition" })
+}
+
+fn x_desc(capacitance: &str) -> String {
+    format!("total_output_net_capacitance ({capacitance})")
+}
+
+struct Units {
+    time: String,
+    capacitance: String,
+}
+
+// time_unit "1ns" and capacitive_load_unit(1, "pf") as axis labels, "ns" and "pF"
+fn units(library: &Group, file: &str) -> Result<Units> {
+    let at = library.line;
+    let time = match library.item("time_unit") {
+        Some(Item::Simple { value, line, .. }) => {
+            let split = value.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(value.len());
+            let (size, unit) = value.split_at(split);
+            match (liberty::number(size).filter(|size| *size > 0.0), ["fs", "ps", "ns", "us", "ms", "s"].contains(&unit)) {
+                (Some(1.0), true) => unit.to_string(),
+                (Some(_), true) => value.clone(),
+                _ => return setup(format!("{file}:{line}: time_unit \"{value}\" is not a size above 0 in s, ms, us, ns, ps or fs")),
+            }
+        }
+        Some(other) => return setup(format!("{file}:{}: time_unit is not a simple attribute", other.line())),
+        None => return setup(format!("{file}:{at}: the library has no time_unit")),
+    };
+    let capacitance = match library.item("capacitive_load_unit") {
+        Some(Item::Complex { values, line, .. }) => {
+            let unit = match values.as_slice() {
+                [size, base] => liberty::number(size).filter(|size| *size > 0.0).zip(match base.as_str() {
+                    "ff" => Some("fF"),
+                    "pf" => Some("pF"),
+                    _ => None,
+                }),
+                _ => None,
+            };
+            match unit {
+                Some((1.0, unit)) => unit.to_string(),
+                Some((size, unit)) => format!("{size}{unit}"),
+                None => return setup(format!("{file}:{line}: capacitive_load_unit({}) is not a size above 0 in ff or pf", values.join(", "))),
+            }
+        }
+        Some(other) => return setup(format!("{file}:{}: capacitive_load_unit is not a complex attribute", other.line())),
+        None => return setup(format!("{file}:{at}: the library has no capacitive_load_unit")),
+    };
+    Ok(Units { time, capacitance })
+}
+
+// one timing group of an output pin, its tables in the order of PANELS
+struct Arc {
+    related_pin: String,
+    pin: String,
+    line: usize,
+    about: String,
+    tables: Vec<Table>,
+}
+
+struct Plots {
+    library: String,
+    cell: String,
+    units: Units,
+    arcs: Vec<Arc>,
+}
+
+impl Plots {
+    fn file(&self, arc: &Arc) -> String {
+        format!("{}_{}_{}.svg", self.cell, arc.related_pin, arc.pin)
+    }
+}
+
+fn read(path: &Path) -> Result<Plots> {
+    let file = path.display().to_string();
+    let library = liberty::read(path)?;
+    let units = units(&library, &file)?;
+    let cells: Vec<&Group> = library.groups("cell").collect();
+    let [cell] = cells.as_slice() else {
+        return setup(format!("{file}: the library holds {} cells, not one", cells.len()));
+    };
+    let cell_name = cell.names.first().cloned().unwrap_or_default();
+    let mut arcs: Vec<Arc> = Vec::new();
+    for pin in cell.groups("pin").filter(|pin| pin.simple("direction") == Some("output")) {
+        for timing in pin.groups("timing") {
+            let line = timing.line;
+            let related_pin = match timing.simple("related_pin") {
+                Some(name) if !name.trim().is_empty() && !name.trim().contains(char::is_whitespace) => name.trim().to_string(),
+                Some(name) => return setup(format!("{file}:{line}: related_pin \"{name}\" is not one pin")),
+                None => return setup(format!("{file}:{line}: a timing group of pin {} has no related_pin", pin.names.join(", "))),
+            };
+            let mut tables = Vec::new();
+            for panel in PANELS {
+                let found: Vec<&Group> = timing.groups(panel).collect();
+                let [group] = found.as_slice() else {
+                    return setup(format!("{file}:{line}: the timing group of {related_pin} to {} has {} {panel} tables, not one", pin.names.join(", "), found.len()));
+                };
+                tables.push(table::read(group, &file)?);
+            }
+            let about: Vec<String> = ["timing_type", "timing_sense", "when"]
+                .iter()
+                .filter_map(|name| timing.simple(name).map(|value| format!("{name} {value}")))
+                .collect();
+            for name in &pin.names {
+                if let Some(twin) = arcs.iter().find(|arc| arc.related_pin == related_pin && &arc.pin == name) {
+                    return setup(format!(
+                        "{file}:{} and {file}:{line}: two timing groups of pin {name} have related_pin {related_pin}, and one plot {}_{related_pin}_{name}.svg cannot hold both",
+                        twin.line, cell_name
+                    ));
+                }
+                arcs.push(Arc { related_pin: related_pin.clone(), pin: name.clone(), line, about: about.join(", "), tables: tables.clone() });
+            }
+        }
+    }
+    Ok(Plots { library: library.names.first().cloned().unwrap_or_default(), cell: cell_name, units, arcs })
+}
+
+// from dark blue through magenta to orange, each dark enough to read on white
+fn colour(place: usize, count: usize) -> RGBColor {
+    const ANCHORS: [(f64, f64, f64); 5] = [(13.0, 8.0, 135.0), (106.0, 0.0, 168.0), (177.0, 42.0, 144.0), (225.0, 100.0, 98.0), (240.0, 160.0, 30.0)];
+    let at = if count < 2 { 0.0 } else { place as f64 / (count - 1) as f64 * (ANCHORS.len() - 1) as f64 };
+    let low = (at.floor() as usize).min(ANCHORS.len() - 2);
+    let share = at - low as f64;
+    let mix = |a: f64, b: f64| (a + share * (b - a)).round() as u8;
+    let (a, b) = (ANCHORS[low], ANCHORS[low + 1]);
+    RGBColor(mix(a.0, b.0), mix(a.1, b.1), mix(a.2, b.2))
+}
+
+// the least and greatest entry of the tables, widened so that curves do not run along the frame
+fn span(tables: &[&Table]) -> (f64, f64) {
+    let entries = tables.iter().flat_map(|table| table.values.iter().flatten().copied());
+    let (least, greatest) = entries.fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(value), high.max(value)));
+    let (low, high) = (least.min(0.0), greatest.max(0.0));
+    let margin = if high > low { 0.05 * (high - low) } else { 1.0 };
+    (if low < 0.0 { low - margin } else { low }, high + margin)
+}
+
+fn draw(path: &Path, plots: &Plots, arc: &Arc) -> Result<()> {
+    let failed = |error: &dyn std::fmt::Display| Error::Setup(format!("{}: {error}", path.display()));
+    let root = SVGBackend::new(path, (SIZE.0 as u32, SIZE.1 as u32)).into_drawing_area();
+    root.fill(&WHITE).map_err(|error| failed(&error))?;
+    let heading = format!("{}: {} to {}, {}", plots.library, arc.related_pin, arc.pin, arc.about);
+    let centred = ("sans-serif", 20).into_font().color(&BLACK).pos(Pos::new(HPos::Center, VPos::Center));
+    root.draw(&Text::new(heading, (SIZE.0 / 2, HEADING / 2), centred)).map_err(|error| failed(&error))?;
+
+    // rise and fall share the axis of their kind, and every panel the load axis
+    let x_right = arc.tables.iter().flat_map(|table| table.index_2.iter().copied()).fold(0.0, f64::max) * 1.03;
+    let delays = span(&[&arc.tables[0], &arc.tables[1]]);
+    let transitions = span(&[&arc.tables[2], &arc.tables[3]]);
+
+    for (panel, name) in PANELS.iter().enumerate() {
+        let table = &arc.tables[panel];
+        let (left, top, right, bottom) = panel_box(panel);
+        let area = root.clone().shrink((left, top), (right - left, bottom - top));
+        let (chart_area, legend) = area.split_horizontally(right - left - LEGEND);
+        let (low, high) = if panel < 2 { delays } else { transitions };
+        let mut chart = ChartBuilder::on(&chart_area)
+            .caption(*name, ("sans-serif", 20))
+            .margin(10)
+            .x_label_area_size(45)
+            .y_label_area_size(65)
+            .build_cartesian_2d(0.0..x_right, low..high)
+            .map_err(|error| failed(&error))?;
+        chart
+            .configure_mesh()
+            .x_desc(x_desc(&plots.units.capacitance))
+            .y_desc(y_desc(panel, &plots.units.time))
+            .axis_desc_style(("sans-serif", 15))
+            .label_style(("sans-serif", 13))
+            .light_line_style(WHITE)
+            .bold_line_style(BLACK.mix(0.1))
+            .draw()
+            .map_err(|error| failed(&error))?;
+
+        let heading = ("sans-serif", 14).into_font().color(&BLACK);
+        let rows = table.index_1.len() as i32;
+        let step = ((bottom - top - 100) / rows.max(1)).clamp(8, 18);
+        legend.draw(&Text::new("input_net_transition", (4, 40), heading.clone())).map_err(|error| failed(&error))?;
+        legend.draw(&Text::new(format!("({})", plots.units.time), (4, 58), heading)).map_err(|error| failed(&error))?;
+        for (row, slew) in table.index_1.iter().enumerate() {
+            let colour = colour(row, table.index_1.len());
+            let points: Vec<(f64, f64)> = table.index_2.iter().copied().zip(table.values[row].iter().copied()).collect();
+            chart.draw_series(std::iter::once(PathElement::new(points.clone(), colour.stroke_width(CURVE_WIDTH)))).map_err(|error| failed(&error))?;
+            chart.draw_series(points.iter().map(|point| Circle::new(*point, 2, colour.filled()))).map_err(|error| failed(&error))?;
+
+            let y = 80 + row as i32 * step;
+            legend.draw(&Rectangle::new([(4, y - 2), (24, y + 2)], colour.filled())).map_err(|error| failed(&error))?;
+            let label = ("sans-serif", (step - 3).min(13)).into_font().color(&BLACK).pos(Pos::new(HPos::Left, VPos::Center));
+            legend.draw(&Text::new(format!("{slew}"), (30, y), label)).map_err(|error| failed(&error))?;
+        }
+    }
+    root.present().map_err(|error| failed(&error))?;
+    Ok(())
+}
+
+/// One SVG for each timing group of each output pin of the library's one cell, folder/CELL_RELATEDPIN_PIN.svg,
+/// with cell_rise, cell_fall, rise_transition and fall_transition against the load, a curve for each input
+/// transition. The library is read whole before any plot is written.
+pub fn write(library: &Path, folder: &Path) -> Result<Vec<PathBuf>> {
+    let plots = read(library)?;
+    std::fs::create_dir_all(folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+    let mut written = Vec::new();
+    for arc in &plots.arcs {
+        let path = folder.join(plots.file(arc));
+        draw(&path, &plots, arc)?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+// a drawn line and its points
+#[derive(Debug)]
+struct Polyline {
+    width: String,
+    points: Vec<(i32, i32)>,
+}
+
+#[derive(Debug)]
+struct Label {
+    at: (i32, i32),
+    text: String,
+}
+
+// the value of name="..." in one tag's text
+fn attribute<'a>(tag: &'a str, name: &str) -> Option<&'a str> {
+    let start = tag.find(&format!(" {name}=\""))? + name.len() + 3;
+    let length = tag[start..].find('"')?;
+    Some(&tag[start..start + length])
+}
+
+fn unescape(text: &str) -> String {
+    text.replace("&lt;", "<").replace("&gt;", ">").replace("&quot;", "\"").replace("&apos;", "'").replace("&amp;", "&")
+}
+
+// the polylines and texts of an SVG as plotters writes them, one element a line
+fn elements(svg: &str, file: &str) -> Result<(Vec<Polyline>, Vec<Label>)> {
+    let garbled = |what: &str| Error::Setup(format!("{file}: a garbled {what}"));
+    let mut lines = Vec::new();
+    let mut labels = Vec::new();
+    for (start, _) in svg.match_indices("<polyline ") {
+        let tag = &svg[start..start + svg[start..].find("/>").ok_or_else(|| garbled("polyline"))?];
+        let width = attribute(tag, "stroke-width").ok_or_else(|| garbled("polyline"))?.to_string();
+        let mut points = Vec::new();
+        for pair in attribute(tag, "points").ok_or_else(|| garbled("polyline"))?.split_whitespace() {
+            let (x, y) = pair.split_once(',').ok_or_else(|| garbled("polyline"))?;
+            points.push((x.parse().map_err(|_| garbled("polyline"))?, y.parse().map_err(|_| garbled("polyline"))?));
+        }
+        lines.push(Polyline { width, points });
+    }
+    for (start, _) in svg.match_indices("<text ") {
+        let open = start + svg[start..].find('>').ok_or_else(|| garbled("text"))?;
+        let close = open + svg[open..].find("</text>").ok_or_else(|| garbled("text"))?;
+        let tag = &svg[start..open];
+        let coordinate = |name: &str| attribute(tag, name).and_then(|value| value.parse::<i32>().ok()).ok_or_else(|| garbled("text"));
+        labels.push(Label { at: (coordinate("x")?, coordinate("y")?), text: unescape(svg[open + 1..close].trim()) });
+    }
+    Ok((lines, labels))
+}
+
+fn inside(point: (i32, i32), panel: usize) -> bool {
+    let (left, top, right, bottom) = panel_box(panel);
+    point.0 >= left && point.0 < right && point.1 >= top && point.1 < bottom
+}
+
+// the curves of one panel, in the order drawn
+fn curves(lines: &[Polyline], panel: usize) -> Vec<&Polyline> {
+    let width = CURVE_WIDTH.to_string();
+    lines.iter().filter(|line| line.width == width && !line.points.is_empty() && line.points.iter().all(|point| inside(*point, panel))).collect()
+}
+
+fn check_one(path: &Path, plots: &Plots, arc: &Arc) -> Result<()> {
+    let file = path.display().to_string();
+    let svg = std::fs::read_to_string(path).map_err(|error| Error::Setup(format!("{file}: no plot of {} to {}: {error}", arc.related_pin, arc.pin)))?;
+    let (lines, labels) = elements(&svg, &file)?;
+    let mut drawn = 0;
+    for (panel, name) in PANELS.iter().enumerate() {
+        let table = &arc.tables[panel];
+        let found = curves(&lines, panel);
+        if found.len() != table.index_1.len() {
+            return setup(format!("{file}: the {name} panel draws {} curves, not one for each of the {} input transitions", found.len(), table.index_1.len()));
+        }
+        if let Some(short) = found.iter().find(|curve| curve.points.len() != table.index_2.len()) {
+            return setup(format!("{file}: a curve of the {name} panel has {} points, not one for each of the {} loads", short.points.len(), table.index_2.len()));
+        }
+        drawn += found.len();
+        for text in [name.to_string(), x_desc(&plots.units.capacitance), y_desc(panel, &plots.units.time)] {
+            if !labels.iter().any(|label| label.text == text && inside(label.at, panel)) {
+                return setup(format!("{file}: the {name} panel has no label \"{text}\""));
+            }
+        }
+    }
+    let width = CURVE_WIDTH.to_string();
+    let all = lines.iter().filter(|line| line.width == width).count();
+    if all != drawn {
+        return setup(format!("{file}: {} curves lie outside the panels", all - drawn));
+    }
+    Ok(())
+}
+
+/// The plot check after a build: for each timing group of the library the SVG that write gives exists, draws a
+/// curve for each input transition in each of its four panels, and carries the panel titles and the axis units.
+/// Gives the number of plots checked.
+pub fn check(library: &Path, folder: &Path) -> Result<usize> {
+    let plots = read(library)?;
+    for arc in &plots.arcs {
+        check_one(&folder.join(plots.file(arc)), &plots, arc)?;
+    }
+    Ok(plots.arcs.len())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/plot").join(name)
+    }
+
+    fn folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("tilk-plot-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    #[test]
+    fn units_read_as_axis_labels() {
+        let library = |time: &str, load: &str| liberty::parse(&format!("library (\"x\") {{\n    time_unit : \"{time}\";\n    capacitive_load_unit({load});\n}}\n"), "u.lib").unwrap();
+        let found = units(&library("1ns", "1.0000000000, \"pf\""), "u.lib").unwrap();
+        assert_eq!((found.time.as_str(), found.capacitance.as_str()), ("ns", "pF"));
+        let found = units(&library("10ps", "1, \"ff\""), "u.lib").unwrap();
+        assert_eq!((found.time.as_str(), found.capacitance.as_str()), ("10ps", "fF"));
+        for (time, load, message) in [
+            ("1 parsec", "1, \"pf\"", "u.lib:2: time_unit \"1 parsec\""),
+            ("ns", "1, \"pf\"", "u.lib:2: time_unit \"ns\""),
+            ("1ns", "1, \"nf\"", "u.lib:3: capacitive_load_unit(1, nf)"),
+            ("1ns", "0, \"pf\"", "u.lib:3: capacitive_load_unit(0, pf)"),
+        ] {
+            let error = units(&library(time, load), "u.lib").err().unwrap().to_string();
+            assert!(error.starts_with(message), "{error}");
+        }
+    }
+
+    // axes and ticks are polylines too, one pixel wide, and must not count as curves
+    #[test]
+    fn only_curves_are_counted() {
+        let out = folder("count");
+        let written = write(&case("small.lib"), &out).unwrap();
+        let svg = std::fs::read_to_string(&written[0]).unwrap();
+        let (lines, _) = elements(&svg, "small.svg").unwrap();
+        let plots = read(&case("small.lib")).unwrap();
+        let counted: Vec<usize> = (0..4).map(|panel| curves(&lines, panel).len()).collect();
+        let rows: Vec<usize> = plots.arcs[0].tables.iter().map(|table| table.index_1.len()).collect();
+        assert_eq!(counted, rows);
+        assert!(lines.len() > counted.iter().sum::<usize>() + 8, "{} polylines", lines.len());
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    // rise and fall share an axis, and the small library's delays are 1 to 2 ns rising and 10 to 20 ns falling,
+    // its transitions 0.5 to 0.9 and 5 to 9: the curves under each title must span the pixels of that table's
+    // own entries, on the scale that the extremes of both panels set
+    #[test]
+    fn each_panel_draws_its_own_table() {
+        let out = folder("own");
+        let plots = read(&case("small.lib")).unwrap();
+        for (arc, path) in plots.arcs.iter().zip(write(&case("small.lib"), &out).unwrap()) {
+            let (lines, labels) = elements(&std::fs::read_to_string(&path).unwrap(), "small.svg").unwrap();
+            for pair in [[0, 1], [2, 3]] {
+                // the title of each panel sits in its own box
+                for panel in pair {
+                    assert!(labels.iter().any(|label| label.text == PANELS[panel] && inside(label.at, panel)), "{}", PANELS[panel]);
+                }
+                let pixels = |panel: usize| {
+                    let ys: Vec<i32> = curves(&lines, panel).iter().flat_map(|curve| curve.points.iter().map(|point| point.1)).collect();
+                    (*ys.iter().min().unwrap() as f64, *ys.iter().max().unwrap() as f64)
+                };
+                let values = |panel: usize| span_of(&arc.tables[panel]);
+                let (low, high) = (values(pair[0]).0.min(values(pair[1]).0), values(pair[0]).1.max(values(pair[1]).1));
+                let (top, bottom) = (pixels(pair[0]).0.min(pixels(pair[1]).0), pixels(pair[0]).1.max(pixels(pair[1]).1));
+                let pixel = |value: f64| bottom - (value - low) / (high - low) * (bottom - top);
+                for panel in pair {
+                    let ((least, greatest), (upper, lower)) = (values(panel), pixels(panel));
+                    assert!((pixel(greatest) - upper).abs() <= 1.5 && (pixel(least) - lower).abs() <= 1.5, "{} {}: {upper}..{lower}", path.display(), PANELS[panel]);
+                }
+            }
+        }
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    fn span_of(table: &Table) -> (f64, f64) {
+        table.values.iter().flatten().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(*value), high.max(*value)))
+    }
+}
