@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -234,6 +234,35 @@ fn specify(options: &Options) -> ExitCode {
     }
 }
 
+// every written library of the selection has its plots, each curve in place
+fn plots(options: &Options) -> ExitCode {
+    let mut checked = 0;
+    for (corner, cells) in &options.at {
+        let mut written = 0;
+        for cell in cells {
+            let library = tilk::views::library_path(&options.build, corner, cell);
+            if !library.is_file() {
+                eprintln!("tilk: plots: no library of {cell} at {corner}, so it is left out");
+                continue;
+            }
+            written += 1;
+            match tilk::plot::check(&library, &tilk::views::plot_folder(&options.build, corner)) {
+                Ok(count) => checked += count,
+                Err(error) => {
+                    eprintln!("tilk: plots: {error}");
+                    return ExitCode::from(1);
+                }
+            }
+        }
+        if written == 0 {
+            eprintln!("tilk: plots: no library of the given cells at {corner} under {}", options.build.display());
+            return ExitCode::from(2);
+        }
+    }
+    println!("tilk: plots: {checked} plots, each with a curve for every input transition of its four tables");
+    ExitCode::SUCCESS
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.first().map(String::as_str) == Some("pin-energy") {
@@ -282,7 +311,7 @@ fn main() -> ExitCode {
         };
     }
     let command = arguments.first().map(String::as_str);
-    if !matches!(command, Some("characterize" | "decks" | "views" | "specify")) {
+    if !matches!(command, Some("characterize" | "decks" | "views" | "specify" | "plots")) {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     }
@@ -295,6 +324,9 @@ fn main() -> ExitCode {
     };
     if command == Some("specify") {
         return specify(&options);
+    }
+    if command == Some("plots") {
+        return plots(&options);
     }
     if command == Some("views") {
         return match characterize::write_views(&options) {

@@ -64,6 +64,7 @@ pub fn write(build: &Path, corner: &str, cells: &[Cell], kit: &Kit, kit_verilog:
         let text = verilog_text(cell, kit, kit_verilog, &library, corner)?;
         fs::write(&path, text).map_err(|error| Error::Setup(format!("{}: {error}", path.display())))?;
         written.push(path);
+        written.extend(crate::plot::write(&library, &plots)?);
     }
     Ok(written)
 }

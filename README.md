@@ -2,7 +2,7 @@
 
 Tilk characterises the low-power cells of sky130_fd_sc_hd (the lpflow family, with KAPWR and isolation supplies) in ngspice 45 on sky130A and writes a Liberty library for each cell and corner. Every table entry comes from Tilk's own ngspice runs of the kit's transistor netlists. The kit's Liberty of the same corner gives only the header (units, thresholds, driver waveform, templates) and the index grids, which Tilk refines where bilinear interpolation would be too coarse.
 
-The views written so far are build/liberty/CORNER/CELL.lib for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, with delay, transition, capacitance, leakage_power and internal_power. After each sign-off run, build/histograms/NAME holds the error of every table entry of configuration NAME against the kit's, as SVG histograms for each corner, and the ratio of the kit's entries to Tilk's for each cell. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
+The views written so far, for the six cells (clkinvkapwr_1, clkbufkapwr_8, isobufsrc_2, isobufsrc_16, inputiso1n_1 and inputiso0p_1) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, are build/liberty/CORNER/CELL.lib with delay, transition, capacitance, leakage_power and internal_power, build/verilog/CORNER/CELL.v (the cell as gate primitives, the supplies as ports under USE_POWER_PINS, and a specify block with conditional path delays) and build/plots/CORNER/CELL_ARC.svg (delay and transition against load for each arc). After each sign-off run, build/histograms/NAME holds the error of every table entry of configuration NAME against the kit's, as SVG histograms for each corner, and the ratio of the kit's entries to Tilk's for each cell. Every cell, arc, corner and figure that is not built or not met yet stands in signoff/pending, which CI prints at the end of every run. doc/characterization.rst is the reference manual.
 
 ## Tools
 
@@ -11,7 +11,8 @@ The views written so far are build/liberty/CORNER/CELL.lib for the six cells (cl
 | ngspice 45 | every simulation, one thread a run |
 | Rust (cargo) | builds the `tilk` command |
 | OpenSTA (`sta`) | reads the libraries and flags a load past max_capacitance (sta/) |
-| Yosys, Icarus Verilog | read the libraries and models (through `signoff`) |
+| Icarus Verilog (`iverilog`, `vvp`) | runs each Verilog model's specify block (`tilk specify`) |
+| Yosys | maps tests/cases/iso_mux.v onto each corner's libraries and proves it equal to the RTL (yosys/) |
 | `signoff` | the project's sign-off: re-simulates the written libraries and compares them with the kit |
 
 The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/tilk.toml` judges the build, and its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
@@ -22,11 +23,11 @@ The main job characterises the default cells and corners, the whole library (`ma
 
     make && make signoff
 
-The tests, the fixed CI sample (the six cells at tt_025C_1v80 and clkinvkapwr_1 at ss_100C_1v60 and ff_n40C_1v95) and signoff whole on its two configurations, signoff/ci.toml and signoff/ci_corners.toml, followed by the project's own checks:
+The tests, the fixed CI sample (the six cells at tt_025C_1v80, and clkinvkapwr_1, clkbufkapwr_8 and isobufsrc_2 at ss_100C_1v60 and ff_n40C_1v95) and signoff whole on its two configurations, signoff/ci.toml and signoff/ci_corners.toml, followed by the project's own checks:
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner.
+`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk views` with the same options writes the Verilog models and plots again from the libraries under DIR/liberty, and `tilk specify` checks each model against its library and in Icarus (status 1 where a path differs). `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
 
@@ -34,11 +35,12 @@ CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and r
 
 | path | content |
 |---|---|
-| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, run records, library comparison, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
+| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, Verilog models and their Icarus check, plots, the merged library for Yosys, run records, library comparison, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
 | decks/ | SPICE deck templates: cell.sp, one deck for each cell, corner and stage, and its sections (arc sweep, input capacitance, leakage, input power) |
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
 | signoff/ | tilk.toml (the whole library), ci.toml and ci_corners.toml (the CI sample), tilk.limits.toml (locked), pending |
 | sta/ | OpenSTA reading tests, each NAME.tcl with its expected NAME.ok |
 | tests/ | Rust tests, cases/ (inputs written here), faults/ (planted patches) |
-| liberty/ | committed samples, kept equal to a fresh build by signoff's rebuilt check |
+| yosys/ | the Yosys mapping script |
+| liberty/, verilog/ | committed samples, kept equal to a fresh build by signoff's rebuilt check |
 | doc/ | the reference manual and the design review |
