@@ -32,6 +32,9 @@ measure    src/measure.rs,      the waveform file of every point, the leakage li
 refine     src/refine.rs        the measured tables                                    new index points, simulated as in run
 write      src/content.rs,      the tables                                             build/liberty/CORNER/CELL.lib
            src/writer.rs
+views      src/views.rs,        each written library, the kit's grids and its          build/verilog/CORNER/CELL.v,
+           src/verilog.rs,      Verilog port order                                     build/plots/CORNER/CELL_ARC.svg
+           src/plot.rs
 =========  ===================  =====================================================  ====================================
 
 src/characterize.rs runs these steps for every corner, the corners at once (see Run time). Every run also writes,
@@ -72,6 +75,10 @@ Header and grids
 The written header is the kit's: technology, delay_model, the units, the standard default attributes, the
 operating_conditions, nom_process, nom_voltage, nom_temperature, voltage_map, the input, output and slew thresholds,
 slew_derate_from_library, the lu_table_template and power_lut_template groups and the normalized_driver_waveform.
+A refined table has more index points than the kit's template, and ABC's Liberty reader stops on a table whose index
+differs in size from its template's, so the writer adds a template of each such shape after the kit's, named after it
+with the new sizes (del_1_10_13 after del_1_7_7, power_outputs_1_10_13 after power_outputs_1), with placeholder
+indices as the kit's have.
 Each cell names that waveform in driver_waveform_rise and driver_waveform_fall, on the cell group as the kit writes
 them and on every input pin, where OpenSTA reads them, so that a reader drives each input with the waveform that the
 tables were made with. Attributes that the kit
@@ -508,6 +515,59 @@ capacitance, bring the medians of clkinvkapwr_1 and clkbufkapwr_8 from 10.6 to 2
 percent, so the parasitics that the plain netlist lacks are a likely part of the difference. The extracted netlists
 are not run here yet (own:extracted_netlists).
 
+Verilog models
+--------------
+
+After each library, Tilk writes build/verilog/CORNER/CELL.v from it, and ``tilk views`` writes the models and plots
+again from libraries already written. A model is the cell's function from cells/lpflow.toml as gate primitives, in a
+module whose ports follow the order of the kit's Verilog with power pins
+(``libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v``), so that a netlist connected by position works
+with either. Without ``USE_POWER_PINS`` the supplies are ``supply1`` and ``supply0`` nets and a ``buf`` drives the
+output. With ``USE_POWER_PINS`` they are input ports. Each output is then driven by a ``bufif1`` from the logic,
+enabled while its power_down_function is false, beside two ``bufif0`` that drive 0 and 1 while it is true, so the
+output reads x while a supply that it needs is off. The kit's models do this with a user-defined primitive, which
+Yosys cannot read.
+
+The specify block holds one path for each timing group of the library: its ``when`` as the condition, ``+=>`` for
+positive_unate and ``-=>`` for negative_unate, and the cell_rise and cell_fall entries at the third index_1
+(input_net_transition) and the third index_2 (total_output_net_capacitance) of the kit's grid of that arc and edge.
+Refinement keeps every kit point in the written tables, so each delay is an entry of the table and never an
+interpolation. The timescale is 1 ns / 1 ps, and the delays are rounded to the picosecond. The comment at the end of
+each path names its two points, for example (isobufsrc_2 at tt_025C_1v80, from its library):
+
+.. code-block:: verilog
+
+    specify
+        if (!SLEEP) (A +=> X) = (0.101, 0.143); // cell_rise at (0.0531329, 0.00329298), cell_fall at (0.0531329, 0.00329298)
+        if (A) (SLEEP -=> X) = (0.085, 0.033); // cell_rise at (0.0531329, 0.00329298), cell_fall at (0.0531329, 0.00329298)
+    endspecify
+
+``tilk specify`` checks each model against its library and in Icarus Verilog. Each path must hold the library's
+condition and sense, its points must be the kit's third ones, and its values must lie within half a picosecond of the
+entries there. A testbench then drives each path under the first side state that meets its ``when``, switches the
+related pin after 20 ns of quiet in each direction, and records when the output changes, compiled with ``iverilog
+-gspecify``. Icarus's delay must equal the specify value to the picosecond, and the output must start and end at the
+levels that the sense gives. A second testbench, compiled with ``-DUSE_POWER_PINS``, turns off each supply that an
+output's power_down_function names (a power pin to 0, a ground to 1), once from each output level, and the output must
+read x. A path that differs ends the command with status 1, and a model that cannot be read or simulated with status 2.
+
+signoff reads one model a cell in each configuration (those of tt_025C_1v80 in tilk.toml and ci.toml, those of
+ss_100C_1v60 in ci_corners.toml). It checks the model's logic against the transistors and each specify delay against
+the range of the cell's tables over every corner of the configuration. The models of the other corners are judged by
+``tilk specify`` alone, which ``make check`` runs on the CI sample and ``make signoff`` on the whole library.
+
+Plots
+-----
+
+For each timing group, build/plots/CORNER/CELL_RELATED_PIN.svg (for example
+sky130_fd_sc_hd__lpflow_isobufsrc_2_SLEEP_X.svg) draws cell_rise, cell_fall, rise_transition and fall_transition
+against total_output_net_capacitance, one curve for each index_1 entry of its own table, with a dot at each index
+point. The axes are in the library's units (time_unit and capacitive_load_unit), and the rise and fall panels of a
+kind share their vertical axis, so the two edges compare by eye. The plots are drawn with the plotters crate from the
+written library, so a table that does not read (a missing row, a garbled entry) writes no plot and stops the run.
+``tilk plots`` checks that every written library's timing groups have their plot, with one curve for each index_1
+entry in each panel, one point for each index_2 entry, and each panel's title and units.
+
 Failure handling
 ----------------
 
@@ -842,6 +902,27 @@ an input pin's own energy                     ``tilk pin-energy`` in ``make chec
 two runs' libraries                           ``tilk compare``; src/compare.rs unit tests and tests/compare.rs:
                                               each limit just inside and past in both directions, the largest
                                               change in both orders, the floor, missing or garbled libraries
+Verilog models                                ``tilk specify`` in ``make check`` and ``make signoff``: every
+                                              path against its library entry at the kit's third grid point
+                                              (half a picosecond) and against Icarus's delay with
+                                              ``-gspecify`` (one picosecond), and every output x with each
+                                              supply of its power_down_function off; signoff's logic and
+                                              liberty checks on one corner's models. tests/specify.rs, on
+                                              isobufsrc_2 at tt_025C_1v80: A to X cell_rise against the entry
+                                              read off line 273 of its library (0.1011662006 ns, written
+                                              0.101); one changed value, rise and fall swapped, a value 0.534
+                                              ps off (0.434 ps passes), another grid point, a missing path, a
+                                              wrong condition or sense and an output blind to its supplies each
+                                              fail; a garbled path and a missing file cannot be checked
+templates of each table's shape               src/writer.rs unit tests: a 2 by 3 table and 3 by 2 power tables
+                                              take new templates after the kit's, a fitting table keeps its
+                                              own, a missing template fails
+plots                                         ``tilk plots`` in ``make check`` and ``make signoff``;
+                                              tests/plot.rs and src/plot.rs unit tests: a missing row, a missing
+                                              library or time_unit and two groups of one arc fail, a plot with a
+                                              curve taken out or missing fails, and the curves under each
+                                              title span their own table's values (rise and fall of unequal
+                                              range)
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

@@ -50,7 +50,7 @@ fn one_edited_entry_of_a_real_library() {
     assert_eq!(
         change.place,
         format!(
-            "{CORNER}/{file}, cell (sky130_fd_sc_hd__lpflow_clkinvkapwr_1), pin (Y), timing (related_pin A, timing_type combinational), cell_fall (del_1_7_7), values [0,8] (index_1 0.01, index_2 0.00363017)"
+            "{CORNER}/{file}, cell (sky130_fd_sc_hd__lpflow_clkinvkapwr_1), pin (Y), timing (related_pin A, timing_type combinational), cell_fall, values [0,8] (index_1 0.01, index_2 0.00363017)"
         )
     );
     assert_eq!((change.before, change.after), (0.0332160848, 0.0333821652));
@@ -83,9 +83,9 @@ fn missing_library_table_different_index_and_garbled_number_fail() {
 
     let base = build(&parent, "base", &[(CORNER, "small.lib", "small.lib")]);
     let cases = [
-        ("small_no_table.lib", "base", 57, "fall_transition (del_1_2_2) is not in"),
-        ("small_index.lib", "base", 47, "cell_fall (del_1_2_2): index_2 differs from"),
-        ("small_garbled.lib", "small_garbled.lib", 54, "rise_transition (del_1_2_2), values row 1 entry \"0.06l0000000\" is not a number"),
+        ("small_no_table.lib", "base", 57, "fall_transition is not in"),
+        ("small_index.lib", "base", 47, "cell_fall: index_2 differs from"),
+        ("small_garbled.lib", "small_garbled.lib", 54, "rise_transition, values row 1 entry \"0.06l0000000\" is not a number"),
     ];
     for (case, named, line, expected) in cases {
         let edited = build(&parent, case.trim_end_matches(".lib"), &[(CORNER, "small.lib", case)]);
