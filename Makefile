@@ -103,3 +103,23 @@ model-load: build
 	  done; \
 	done
 	awk '{ print $$1, $$2 + $$3 " s" }' $(BUILD)/model_load/seconds
+
+# Yosys maps tests/cases/iso_mux.v onto one library merged from the cells written at each corner and proves the netlist
+# equal to the RTL. yosys/map_log.awk fails the run on any warning in the log but ABC's two about its supergate mapper.
+MAP_DESIGN := tests/cases/iso_mux.v
+MAP_TOP := iso_mux
+.PHONY: map
+map:
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  out=$(BUILD)/yosys/$$corner; \
+	  rm -rf $$out; \
+	  mkdir -p $$out; \
+	  $(TILK) merge $(BUILD)/liberty/$$corner $$out/lpflow.lib || exit 1; \
+	  started=$$(date +%s%N); \
+	  TMPDIR=/tmp MAP_LIBERTY=$(BUILD)/liberty/$$corner MAP_MERGED=$$out/lpflow.lib MAP_VERILOG=$(BUILD)/verilog/$$corner \
+	    MAP_DESIGN=$(MAP_DESIGN) MAP_TOP=$(MAP_TOP) MAP_OUT=$$out yosys -c yosys/map.tcl > $$out/map.log 2>&1 \
+	    || { tail -n 20 $$out/map.log; echo "map: yosys failed at $$corner, see $$out/map.log"; exit 1; }; \
+	  awk -f yosys/map_log.awk $$out/map.log || { echo "map: $$out/map.log fails its check"; exit 1; }; \
+	  echo "map: $$corner: $$(sed -n 's/^ *\([0-9]*\) *cells$$/\1/p' $$out/$(MAP_TOP).stat) cells, equal to the RTL, in $$(( ($$(date +%s%N) - started) / 1000000 )) ms"; \
+	  sed -n 's/^ *\([0-9]*\) *\(sky130_fd_sc_hd__lpflow_[a-z0-9_]*\)$$/  \2 \1/p' $$out/$(MAP_TOP).stat; \
+	done

@@ -14,6 +14,7 @@ pub mod kit_error;
 pub mod lef;
 pub mod liberty;
 pub mod measure;
+pub mod merge;
 pub mod ngspice;
 pub mod pending;
 pub mod pin_energy;

@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -255,6 +255,22 @@ fn main() -> ExitCode {
                 } else {
                     ExitCode::from(1)
                 }
+            }
+            Err(error) => {
+                eprintln!("tilk: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
+    if arguments.first().map(String::as_str) == Some("merge") {
+        let [folder, out] = &arguments[1..] else {
+            eprintln!("tilk: tilk merge takes a folder of libraries and the merged library's path\n{USAGE}");
+            return ExitCode::from(2);
+        };
+        return match tilk::merge::write(std::path::Path::new(folder), std::path::Path::new(out)) {
+            Ok(merged) => {
+                println!("tilk: wrote {out} ({} cells in {} classes)", merged.cells.len(), merged.classes);
+                ExitCode::SUCCESS
             }
             Err(error) => {
                 eprintln!("tilk: {error}");

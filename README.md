@@ -11,7 +11,7 @@ The views written so far are build/liberty/CORNER/CELL.lib for the six cells (cl
 | ngspice 45 | every simulation, one thread a run |
 | Rust (cargo) | builds the `tilk` command |
 | OpenSTA (`sta`) | reads the libraries and flags a load past max_capacitance (sta/) |
-| Yosys, Icarus Verilog | read the libraries and models (through `signoff`) |
+| Yosys, Icarus Verilog | read the libraries and models (through `signoff`), and Yosys maps a small design on the libraries (`make map`) |
 | `signoff` | the project's sign-off: re-simulates the written libraries and compares them with the kit |
 
 The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/tilk.toml` judges the build, and its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason.
@@ -26,7 +26,7 @@ The tests, the fixed CI sample (the six cells at tt_025C_1v80 and clkinvkapwr_1 
 
     make check
 
-`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner.
+`make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner. `make map` maps tests/cases/iso_mux.v with Yosys at each corner of `CORNERS=` in `BUILD=` and proves the netlist equal to the RTL with the cells' Verilog models. ABC reads one library of at least three cell classes, so `tilk merge FOLDER OUT` first writes the libraries of the corner's folder as one (BUILD/yosys/CORNER/lpflow.lib). Any warning in the log fails the run, except ABC's two about its supergate mapper, which the &nf mapper does not use.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
 
@@ -39,6 +39,7 @@ CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and r
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
 | signoff/ | tilk.toml (the whole library), ci.toml and ci_corners.toml (the CI sample), tilk.limits.toml (locked), pending |
 | sta/ | OpenSTA reading tests, each NAME.tcl with its expected NAME.ok |
+| yosys/ | map.tcl, the mapping and equivalence run, and map_log.awk, the check of its log |
 | tests/ | Rust tests, cases/ (inputs written here), faults/ (planted patches) |
 | liberty/ | committed samples, kept equal to a fresh build by signoff's rebuilt check |
 | doc/ | the reference manual and the design review |
