@@ -71,6 +71,7 @@ judge:
 	$(TILK) specify $(SELECTION) --build $(BUILD) > $(BUILD)/specify.txt || { cat $(BUILD)/specify.txt; status=1; }; \
 	tail -n 1 $(BUILD)/specify.txt; \
 	$(TILK) plots $(SELECTION) --build $(BUILD) || status=1; \
+	$(MAKE) map CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
 	$(TILK) pin-energy --library $(BUILD)/liberty/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso0p_1.lib --cell sky130_fd_sc_hd__lpflow_inputiso0p_1 --corner tt_025C_1v80 --pin A || status=1; \
 	exit $$status
 
