@@ -568,6 +568,40 @@ written library, so a table that does not read (a missing row, a garbled entry) 
 ``tilk plots`` checks that every written library's timing groups have their plot, with one curve for each index_1
 entry in each panel, one point for each index_2 entry, and each panel's title and units.
 
+Mapping with Yosys
+------------------
+
+``make map`` maps tests/cases/iso_mux.v, a combinational design of 12 input bits (a 4-bit multiplexer forced to 0 while
+``sleep`` is high, a ready flag and a clock gated by ``enable``), onto the libraries of each corner of ``CORNERS=`` in
+``BUILD=``. The lpflow cells hold no flip-flop, so the design has none. yosys/map.tcl reads every library of the corner
+with ``read_liberty -lib``, synthesises the design without ABC, maps it with ``abc -liberty``, and requires at least
+one cell and nothing but lpflow cells. It then proves the mapped netlist equal to the RTL: the netlist is flattened
+onto the cells' Verilog models from build/verilog/CORNER, whose logic comes from cells/lpflow.toml and not from the
+libraries' functions, and ``miter -equiv`` with ``sat -verify -prove-asserts`` must find no difference. A library
+whose function is valid but wrong therefore fails the proof. read_verilog stops on the models' ``+=>`` paths unless
+given ``-specify``, which warns on every delay, so the proof reads copies of the models without their specify blocks.
+
+ABC refuses a library of fewer than three cell classes, and Yosys 0.69 reads the files of several ``abc -liberty``
+options one at a time, so the six one-cell libraries of a corner never load into ABC. ``tilk merge`` therefore writes
+them as one library (BUILD/yosys/CORNER/lpflow.lib, named lpflow__CORNER), after checking that their headers and
+same-named templates are equal, that every function parses and names only the cell's inputs (ABC would skip such a
+cell without a word), and that they hold at least three classes. The six cells hold four: the inverter, the buffer,
+A and not B (isobufsrc_2, isobufsrc_16 and inputiso0p_1) and A or not B (inputiso1n_1). ABC's default script for
+``-liberty`` runs scorr and dretime, which warn on a combinational network, so map.tcl gives a script without them.
+
+yosys/map_log.awk fails the log on any Yosys warning or error and on any ABC line that holds one, on a library line
+that reports a skipped cell, and where the proof's SUCCESS line is missing. Two lines of ABC pass by their exact text,
+because ABC prints them for every library without AND2, NAND2, OR2 and NOR2 cells and they concern its supergate
+mapper, which the &nf mapper of the script does not use:
+``Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.`` and ``Some parts of the
+supergate-based technology mapper may not work correctly.``
+
+On the main job's libraries every corner mapped iso_mux.v to 23 cells (5 clkinvkapwr_1, 5 inputiso0p_1 and 13
+inputiso1n_1) and proved it equal, in about 0.3 s a corner. With the CI sample's three cells at ss_100C_1v60 and
+ff_n40C_1v95 it maps to 5 clkinvkapwr_1 and 18 isobufsrc_2. ABC never picks clkbufkapwr_8 or isobufsrc_16 for this
+design, so their models take no part in the proof, and their functions are only parsed and counted by ``tilk merge``.
+Every library that Yosys reads here is also read by signoff's liberty check, with Yosys alone.
+
 Failure handling
 ----------------
 
@@ -762,13 +796,22 @@ configuration            cells                   corners                        
 signoff/tilk.toml        all six                 tt_025C_1v80, ss_100C_1v60,           ``make`` and ``make signoff`` (the
                                                  ff_n40C_1v95                          main job, build/liberty)
 signoff/ci.toml          all six                 tt_025C_1v80                          ``make check`` (build/ci/liberty)
-signoff/ci_corners.toml  clkinvkapwr_1           ss_100C_1v60, ff_n40C_1v95            ``make check`` (build/ci/liberty)
+signoff/ci_corners.toml  clkinvkapwr_1,           ss_100C_1v60, ff_n40C_1v95            ``make check`` (build/ci/liberty)
+                         clkbufkapwr_8,
+                         isobufsrc_2
 =======================  ======================  ====================================  ===================================
 
-The five committed samples lie inside the CI sample, in ci.toml (the three at tt_025C_1v80) and ci_corners.toml (the
-inverter at the other two), and tilk.toml holds all five. The kapwr_floating fault stands in tilk.toml and ci.toml,
-each building into its own folder. In CI, ``make sta`` reads the libraries of all three corners of the sample, so the
-lines of the five cells that the sample leaves out at ss_100C_1v60 and ff_n40C_1v95 are left out with a message.
+At ss_100C_1v60 and ff_n40C_1v95 the sample held the inverter alone until the mapping check came. ABC refuses a
+library of fewer than three cell classes (see Mapping with Yosys), so the sample there now holds the inverter, the
+buffer and isobufsrc_2, the three cheapest cells of three classes with a gate that the others complete, and CI maps
+iso_mux.v at every corner. In the main job of commit 5588204 these two cells took 209 s of ngspice CPU time at
+ss_100C_1v60 and 156 s at ff_n40C_1v95 (build/runs.csv).
+
+The six committed samples lie inside the CI sample: the Liberty of the three cells and the Verilog model of
+isobufsrc_2 at tt_025C_1v80 in ci.toml, the inverter's Liberty at the other two corners in ci_corners.toml, and
+tilk.toml holds all six. The kapwr_floating fault stands in tilk.toml and ci.toml, each building into its own folder.
+In CI, ``make sta`` reads the libraries of all three corners of the sample, so the lines of the three cells that the
+sample leaves out at ss_100C_1v60 and ff_n40C_1v95 are left out with a message.
 
 signoff/pending serves all three configurations. A row of signoff is keyed NAME:CHECK:ITEM, where NAME is the
 configuration's name (its file's name, since none sets ``name``): tilk, ci or ci_corners. signoff reads only the rows
