@@ -803,9 +803,10 @@ signoff/ci_corners.toml  clkinvkapwr_1,           ss_100C_1v60, ff_n40C_1v95    
 
 At ss_100C_1v60 and ff_n40C_1v95 the sample held the inverter alone until the mapping check came. ABC refuses a
 library of fewer than three cell classes (see Mapping with Yosys), so the sample there now holds the inverter, the
-buffer and isobufsrc_2, the three cheapest cells of three classes with a gate that the others complete, and CI maps
-iso_mux.v at every corner. In the main job of commit 5588204 these two cells took 209 s of ngspice CPU time at
-ss_100C_1v60 and 156 s at ff_n40C_1v95 (build/runs.csv).
+buffer and isobufsrc_2, three classes of which the inverter and isobufsrc_2 implement any logic, and CI maps
+iso_mux.v at every corner. In the main job of commit 5588204 the two added cells took 209 s of ngspice CPU time at
+ss_100C_1v60 and 156 s at ff_n40C_1v95 (build/runs.csv). inputiso1n_1 would have cost about 80 s less in all, and
+isobufsrc_2 was taken because its Liberty and Verilog samples at tt_025C_1v80 are committed.
 
 The six committed samples lie inside the CI sample: the Liberty of the three cells and the Verilog model of
 isobufsrc_2 at tt_025C_1v80 in ci.toml, the inverter's Liberty at the other two corners in ci_corners.toml, and
