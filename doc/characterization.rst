@@ -704,7 +704,17 @@ row or column. The five committed samples under liberty/ were copied from this r
 
 ``make signoff`` took 1 min 12 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 5 of 5, liberty 66 of 66, logic 18 of
 18, reference 3 of 3, arcs 371 of 371 and faults 1 of 1. Its kit medians are those of the section Comparison with the
-kit. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
+kit.
+
+The main job was run again for the Verilog models, the plots and the mapping. ``make`` at commit 5588204, whose writer
+adds the templates of each table shape, ran the same 68 decks and 14154 points with the same reruns, beside builds of
+other work on the same cores (1954.6 s of deck time, 1621.8 s of ngspice CPU time, 5 min 45 s), and its five
+libraries with committed samples equal those of c659349 in every entry (``tilk compare``). ``tilk views`` then wrote
+the 18 models and 30 plots from its libraries. ``make signoff`` at commit 85bb78b on them took 1 min 7 s and ended
+``SIGNOFF PASS tilk: 7 passed``: rebuilt 6 of 6 (the Verilog sample with the five Liberty samples), liberty 72 of 72
+(with the six cells' specify items), logic 36 of 36 (the libraries' functions and the models), reference 3 of 3, arcs
+371 of 371 and faults 1 of 1, with the same kit medians. ``tilk specify`` passed on 60 path edges and 72 cases of a supply off,
+``tilk plots`` on 30 plots, and ``make map`` at each corner. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
 against the end of ngspice's span nearest the table), is the same as in the run of commit 908498f before the cell
 decks:
 
