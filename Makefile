@@ -67,11 +67,13 @@ judge:
 	  name=$$(basename $$config .toml); \
 	  $(TILK) histograms $$config build/signoff/$$name build/histograms/$$name || status=1; \
 	done; \
+	started=$$(date +%s); \
 	$(MAKE) sta CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
 	$(TILK) specify $(SELECTION) --build $(BUILD) > $(BUILD)/specify.txt || { cat $(BUILD)/specify.txt; status=1; }; \
 	tail -n 1 $(BUILD)/specify.txt; \
 	$(TILK) plots $(SELECTION) --build $(BUILD) || status=1; \
 	$(MAKE) map CORNERS=$(CORNERS) BUILD=$(BUILD) || status=1; \
+	echo "judge: the OpenSTA, Icarus, plot and Yosys checks took $$(( $$(date +%s) - started )) s"; \
 	$(TILK) pin-energy --library $(BUILD)/liberty/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso0p_1.lib --cell sky130_fd_sc_hd__lpflow_inputiso0p_1 --corner tt_025C_1v80 --pin A || status=1; \
 	exit $$status
 
