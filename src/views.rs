@@ -59,6 +59,8 @@ pub fn write(build: &Path, corner: &str, cells: &[Cell], kit: &Kit, kit_verilog:
     create(&verilog_folder)?;
     create(&plots)?;
     for cell in cells {
+        // an arc left out since an earlier run keeps no plot
+        remove(build, corner, &cell.name);
         let library = library_path(build, corner, &cell.name);
         let path = verilog_path(build, corner, &cell.name);
         let text = verilog_text(cell, kit, kit_verilog, &library, corner)?;
@@ -75,9 +77,36 @@ pub fn remove(build: &Path, corner: &str, cell: &str) {
     if let Ok(entries) = fs::read_dir(plot_folder(build, corner)) {
         for entry in entries.flatten() {
             let name = entry.file_name().to_string_lossy().to_string();
-            if name.starts_with(&format!("{cell}_")) && name.ends_with(".svg") {
+            // pins are upper case, so a longer cell name that starts with this one keeps its plots
+            let arc = name.strip_prefix(&format!("{cell}_")).and_then(|rest| rest.strip_suffix(".svg"));
+            if arc.is_some_and(|arc| arc.starts_with(|letter: char| letter.is_ascii_uppercase())) {
                 let _ = fs::remove_file(entry.path());
             }
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_removed_cell_takes_only_its_own_views() {
+        let build = std::env::temp_dir().join(format!("tilk-views-{}", std::process::id()));
+        let plots = plot_folder(&build, "tt");
+        fs::create_dir_all(&plots).unwrap();
+        fs::create_dir_all(build.join("verilog/tt")).unwrap();
+        let names = ["inv_1_A_Y.svg", "inv_1_SLEEP_B_Y.svg", "inv_16_A_Y.svg", "inv_1_lp_A_Y.svg", "inv_1_A_Y.png"];
+        for name in names {
+            fs::write(plots.join(name), "").unwrap();
+        }
+        fs::write(verilog_path(&build, "tt", "inv_1"), "").unwrap();
+        fs::write(verilog_path(&build, "tt", "inv_16"), "").unwrap();
+        remove(&build, "tt", "inv_1");
+        let mut left: Vec<String> = fs::read_dir(&plots).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().to_string()).collect();
+        left.sort();
+        assert_eq!(left, ["inv_16_A_Y.svg", "inv_1_A_Y.png", "inv_1_lp_A_Y.svg"]);
+        assert!(!verilog_path(&build, "tt", "inv_1").exists() && verilog_path(&build, "tt", "inv_16").exists());
+        fs::remove_dir_all(&build).unwrap();
     }
 }
