@@ -8,8 +8,8 @@ TILK := target/release/tilk
 BUILD ?= build
 
 # the CI sample, fixed here and never chosen by results: every cell at tt, and at ss and ff the inverter, the buffer
-# and isobufsrc_2, the fewest cell classes (three) that ABC maps with
-CORNER_SAMPLE := $(INVERTER),sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_isobufsrc_2
+# and inputiso1n_1, since ABC maps with no fewer than three cell classes and stops without an inverter and a buffer
+CORNER_SAMPLE := $(INVERTER),sky130_fd_sc_hd__lpflow_clkbufkapwr_8,sky130_fd_sc_hd__lpflow_inputiso1n_1
 CI_SAMPLE := --at tt_025C_1v80=$(EVERY_CELL) --at ss_100C_1v60=$(CORNER_SAMPLE) --at ff_n40C_1v95=$(CORNER_SAMPLE)
 CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml

@@ -55,7 +55,8 @@ Cells and arcs
 
 cells/lpflow.toml states each cell's pins, directions, functions, related supplies, pg_pin groups with their
 pg_type, and the attributes always_on, is_isolation_cell, isolation_cell_enable_pin, isolation_cell_data_pin and
-power_down_function. Area is read from the kit's LEF.
+power_down_function, and for the Verilog model alone the inputs under which an output is held without its power
+(``held_without_power``, see Verilog models). Area is read from the kit's LEF.
 
 Arcs are derived from the function. For every input, each assignment of the other inputs under which the output
 follows that input is a side state, and the sense is the sign of the dependence. The side states of one arc and sense
@@ -525,8 +526,21 @@ module whose ports follow the order of the kit's Verilog with power pins
 with either. Without ``USE_POWER_PINS`` the supplies are ``supply1`` and ``supply0`` nets and a ``buf`` drives the
 output. With ``USE_POWER_PINS`` they are input ports. Each output is then driven by a ``bufif1`` from the logic,
 enabled while its power_down_function is false, beside two ``bufif0`` that drive 0 and 1 while it is true, so the
-output reads x while a supply that it needs is off. The kit's models do this with a user-defined primitive, which
+output reads x while a supply that it needs is off. The kit's models do this with user-defined primitives, which
 Yosys cannot read.
+
+The isolation output of isobufsrc_2 and isobufsrc_16 is pulled to VGND by SLEEP alone, so it stays at 0 with VPWR
+off. The kit's Liberty states the power_down_function "(!VPWR+VGND)" for it all the same, while the kit's Verilog model
+holds it at 0 (its primitive ``udp_pwrgood$l_pp$PG$S``). The written Liberty keeps the kit's power_down_function,
+since Liberty has no attribute for an output held by its inputs, and the model follows the transistors: the cell file
+gives such an output ``held_without_power`` (here ``SLEEP``), and the model lifts the power_down_function while that
+holds and the related ground is on. A cell file whose condition names other than inputs, never holds, or lets the
+output take both levels fails to read.
+tests/held.rs holds the key to the kit's netlist at tt_025C_1v80 with VPWR and VPB at 0 and 100 kOhm to the other
+rail: X of isobufsrc_2 and isobufsrc_16 stays at 12.6 mV and 1.6 mV with SLEEP high, while X of inputiso0p_1 (SLEEP
+high) rises to 0.672 V, X of inputiso1n_1 (SLEEP_B low) stays at 0 V against its level of 1, and X of isobufsrc_2
+with SLEEP low stays at 0 V against its level of 1. A held output lies within 10 percent of the supply of its level,
+and the test fails where the cell file and the netlist disagree.
 
 The specify block holds one path for each timing group of the library: its ``when`` as the condition, ``+=>`` for
 positive_unate and ``-=>`` for negative_unate, and the cell_rise and cell_fall entries at the third index_1
@@ -548,8 +562,9 @@ entries there. A testbench then drives each path under the first side state that
 related pin after 20 ns of quiet in each direction, and records when the output changes, compiled with ``iverilog
 -gspecify``. Icarus's delay must equal the specify value to the picosecond, and the output must start and end at the
 levels that the sense gives. A second testbench, compiled with ``-DUSE_POWER_PINS``, turns off each supply that an
-output's power_down_function names (a power pin to 0, a ground to 1), once from each output level, and the output must
-read x. A path that differs ends the command with status 1, and a model that cannot be read or simulated with status 2.
+output's power_down_function names (a power pin to 0, a ground to 1), once from each output level with nothing holding
+it, where the output must read x, and once under its ``held_without_power``, where it must keep its level with the
+power off and read x with the ground off. A path that differs ends the command with status 1, and a model that cannot be read or simulated with status 2.
 
 signoff reads one model a cell in each configuration (those of tt_025C_1v80 in tilk.toml and ci.toml, those of
 ss_100C_1v60 in ci_corners.toml). It checks the model's logic against the transistors and each specify delay against
@@ -577,16 +592,19 @@ Mapping with Yosys
 with ``read_liberty -lib``, synthesises the design without ABC, maps it with ``abc -liberty``, and requires at least
 one cell and nothing but lpflow cells. It then proves the mapped netlist equal to the RTL: the netlist is flattened
 onto the cells' Verilog models from build/verilog/CORNER, whose logic comes from cells/lpflow.toml and not from the
-libraries' functions, and ``miter -equiv`` with ``sat -verify -prove-asserts`` must find no difference. A library
-whose function is valid but wrong therefore fails the proof. read_verilog stops on the models' ``+=>`` paths unless
-given ``-specify``, which warns on every delay, so the proof reads copies of the models without their specify blocks.
+libraries' functions, and ``miter -equiv`` with ``sat -verify -prove-asserts`` must find no difference.
+read_verilog stops on the models' ``+=>`` paths unless given ``-specify``, which warns on every delay, so the proof
+reads copies of the models without their specify blocks.
 
 ABC refuses a library of fewer than three cell classes, and Yosys 0.69 reads the files of several ``abc -liberty``
 options one at a time, so the six one-cell libraries of a corner never load into ABC. ``tilk merge`` therefore writes
-them as one library (BUILD/yosys/CORNER/lpflow.lib, named lpflow__CORNER), after checking that their headers and
-same-named templates are equal, that every function parses and names only the cell's inputs (ABC would skip such a
-cell without a word), and that they hold at least three classes. The six cells hold four: the inverter, the buffer,
-A and not B (isobufsrc_2, isobufsrc_16 and inputiso0p_1) and A or not B (inputiso1n_1). ABC's default script for
+them as one library (BUILD/yosys/CORNER/lpflow.lib, named lpflow__CORNER). It checks that their headers and
+same-named templates are equal, that every function parses, names only the cell's inputs (ABC would skip such a cell
+without a word) and equals the function of cells/lpflow.toml over every input state, and that the cells hold at least
+three classes, among them an inverter and a buffer, without which ABC stops with "ABC failed with status B" and no
+cell named. The six cells hold four classes: the inverter, the buffer, A and not B (isobufsrc_2, isobufsrc_16 and
+inputiso0p_1) and A or not B (inputiso1n_1). ABC places only some cells in a design, so a wrong function of any
+cell is caught by this comparison, and one of a cell in the netlist by the proof as well. ABC's default script for
 ``-liberty`` runs scorr and dretime, which warn on a combinational network, so map.tcl gives a script without them.
 
 yosys/map_log.awk fails the log on any Yosys warning or error and on any ABC line that holds one, on a library line
@@ -596,11 +614,13 @@ mapper, which the &nf mapper of the script does not use:
 ``Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.`` and ``Some parts of the
 supergate-based technology mapper may not work correctly.``
 
-On the main job's libraries every corner mapped iso_mux.v to 23 cells (5 clkinvkapwr_1, 5 inputiso0p_1 and 13
-inputiso1n_1) and proved it equal, in about 0.3 s a corner. With the CI sample's three cells at ss_100C_1v60 and
-ff_n40C_1v95 it maps to 5 clkinvkapwr_1 and 18 isobufsrc_2. ABC never picks clkbufkapwr_8 or isobufsrc_16 for this
-design, so their models take no part in the proof, and their functions are only parsed and counted by ``tilk merge``.
-Every library that Yosys reads here is also read by signoff's liberty check, with Yosys alone.
+In the ``make signoff`` run of the section The main job, every corner mapped iso_mux.v to 23 cells (5
+clkinvkapwr_1, 5 inputiso0p_1 and 13 inputiso1n_1) and proved it equal, in 0.3 to 0.4 s a corner. With the CI
+sample's three cells at ss_100C_1v60 and ff_n40C_1v95 (copied from the same libraries) it maps to 10 clkinvkapwr_1 and
+18 inputiso1n_1. ABC places no clkbufkapwr_8, isobufsrc_2 or isobufsrc_16 in this design, so their models take no
+part in the proof, and their functions are judged by ``tilk merge`` against the cell file. Every library that Yosys
+reads here is also read by signoff's liberty check, with Yosys alone. A lost inverter or buffer leaves too few cells
+for ABC, so ``make map`` then fails at that corner with ``tilk merge``'s message.
 
 Failure handling
 ----------------
@@ -808,19 +828,19 @@ signoff/tilk.toml        all six                 tt_025C_1v80, ss_100C_1v60,    
 signoff/ci.toml          all six                 tt_025C_1v80                          ``make check`` (build/ci/liberty)
 signoff/ci_corners.toml  clkinvkapwr_1,           ss_100C_1v60, ff_n40C_1v95            ``make check`` (build/ci/liberty)
                          clkbufkapwr_8,
-                         isobufsrc_2
+                         inputiso1n_1
 =======================  ======================  ====================================  ===================================
 
-At ss_100C_1v60 and ff_n40C_1v95 the sample held the inverter alone until the mapping check came. ABC refuses a
-library of fewer than three cell classes (see Mapping with Yosys), so the sample there now holds the inverter, the
-buffer and isobufsrc_2, three classes of which the inverter and isobufsrc_2 implement any logic, and CI maps
-iso_mux.v at every corner. In the main job of commit 5588204 the two added cells took 209 s of ngspice CPU time at
-ss_100C_1v60 and 156 s at ff_n40C_1v95 (build/runs.csv). inputiso1n_1 would have cost about 80 s less in all, and
-isobufsrc_2 was taken because its Liberty and Verilog samples at tt_025C_1v80 are committed.
+At ss_100C_1v60 and ff_n40C_1v95 the sample held the inverter alone until the mapping check came. ABC needs at
+least three cell classes, among them an inverter and a buffer (see Mapping with Yosys), so the sample there now holds
+the inverter, the buffer and inputiso1n_1, whose A or not B with the inverter implements any logic, and CI maps
+iso_mux.v at every corner. inputiso1n_1 is the cheapest cell of a third class: in the main job of commit c659349 its
+decks took 91.9 s at ss_100C_1v60 and 76.7 s at ff_n40C_1v95, against 143.4 s and 109.1 s for isobufsrc_2, and the
+buffer's 65.8 s and 47.1 s (deck time from build/runs.csv, the table of the section The main job).
 
-The six committed samples lie inside the CI sample: the Liberty of the three cells and the Verilog model of
-isobufsrc_2 at tt_025C_1v80 in ci.toml, the inverter's Liberty at the other two corners in ci_corners.toml, and
-tilk.toml holds all six. The kapwr_floating fault stands in tilk.toml and ci.toml, each building into its own folder.
+The six committed samples lie inside the CI sample: the Liberty of three cells and the Verilog model of isobufsrc_2 at
+tt_025C_1v80 in ci.toml, the inverter's Liberty at the other two corners in ci_corners.toml, and tilk.toml holds all
+six. The kapwr_floating fault stands in tilk.toml and ci.toml, each building into its own folder.
 In CI, ``make sta`` reads the libraries of all three corners of the sample, so the lines of the three cells that the
 sample leaves out at ss_100C_1v60 and ff_n40C_1v95 are left out with a message.
 

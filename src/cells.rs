@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use serde::Deserialize;
@@ -20,6 +21,8 @@ pub struct Pin {
     pub direction: String,
     pub function: Option<String>,
     pub power_down_function: Option<String>,
+    // inputs under which the output keeps its function's value from its related ground alone while the power is off
+    pub held_without_power: Option<String>,
     pub related_power_pin: String,
     pub related_ground_pin: String,
     #[serde(default)]
@@ -74,6 +77,36 @@ impl Cell {
         }
     }
 
+    /// The condition under which an output's power_down_function is lifted, since its ground holds it.
+    pub fn held(&self, output: &Pin) -> Result<Option<Expr>> {
+        output.held_without_power.as_deref().map(function::parse).transpose()
+    }
+
+    // a held output needs a fixed level under its condition, which names inputs alone
+    fn check_held(&self, pin: &Pin, text: &str) -> std::result::Result<(), String> {
+        if pin.direction != "output" {
+            return Err(format!("input {} has held_without_power", pin.name));
+        }
+        let held = function::parse(text).map_err(|error| format!("held_without_power of {}: {error}", pin.name))?;
+        let inputs = self.inputs();
+        if let Some(stranger) = held.pins().into_iter().find(|name| !inputs.contains(name)) {
+            return Err(format!("held_without_power of {} names {stranger}, which is no input", pin.name));
+        }
+        let output = self.function(pin).map_err(|error| error.to_string())?;
+        let mut levels = Vec::new();
+        for code in 0..(1u32 << inputs.len()) {
+            let state: BTreeMap<String, bool> = inputs.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
+            if held.value(&state) {
+                levels.push(output.value(&state));
+            }
+        }
+        match levels.first() {
+            None => Err(format!("held_without_power of {} never holds", pin.name)),
+            Some(first) if levels.iter().any(|level| level != first) => Err(format!("{} takes both levels under held_without_power", pin.name)),
+            Some(_) => Ok(()),
+        }
+    }
+
     pub fn arcs(&self) -> Result<Vec<Arc>> {
         let mut found = Vec::new();
         for output in self.outputs() {
@@ -104,6 +137,9 @@ impl Cell {
             }
             if pin.direction == "output" && pin.function.is_none() {
                 return fail(format!("output {} has no function", pin.name));
+            }
+            if let Some(text) = &pin.held_without_power {
+                self.check_held(pin, text).or_else(|what| fail(what))?;
             }
         }
         if self.outputs().is_empty() {
@@ -192,5 +228,34 @@ pin = [
         let iso = cells.iter().find(|cell| cell.name.ends_with("inputiso1n_1")).unwrap();
         let arcs = iso.arcs().unwrap();
         assert_eq!(arcs.iter().map(|arc| arc.when()).collect::<Vec<_>>(), vec!["SLEEP_B", "!A"]);
+    }
+    const ISOLATION: &str = r#"
+[[cell]]
+name = "iso"
+pg_pin = [{ name = "VPWR", pg_type = "primary_power" }, { name = "VGND", pg_type = "primary_ground" }]
+pin = [
+  { name = "A", direction = "input", related_power_pin = "VPWR", related_ground_pin = "VGND" },
+  { name = "SLEEP", direction = "input", related_power_pin = "VPWR", related_ground_pin = "VGND" },
+  { name = "X", direction = "output", function = "A&!SLEEP", held_without_power = "SLEEP", related_power_pin = "VPWR", related_ground_pin = "VGND" },
+]
+"#;
+
+    #[test]
+    fn a_held_output_needs_one_level_under_inputs_that_can_hold() {
+        let cells = parse(ISOLATION, "iso.toml").unwrap();
+        let output = cells[0].outputs()[0];
+        assert_eq!(cells[0].held(output).unwrap(), Some(function::parse("SLEEP").unwrap()));
+        for (held, expected) in [
+            ("!SLEEP", "takes both levels"),
+            ("SLEEP&!SLEEP", "never holds"),
+            ("VPWR", "names VPWR, which is no input"),
+            ("SLEEP&", "held_without_power of X"),
+        ] {
+            let text = ISOLATION.replace("held_without_power = \"SLEEP\"", &format!("held_without_power = \"{held}\""));
+            let error = parse(&text, "iso.toml").unwrap_err().to_string();
+            assert!(error.contains(expected), "{held}: {error}");
+        }
+        // a narrower condition holds one level too
+        assert!(parse(&ISOLATION.replace("held_without_power = \"SLEEP\"", "held_without_power = \"SLEEP&A\""), "iso.toml").is_ok());
     }
 }

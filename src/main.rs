@@ -305,7 +305,14 @@ fn main() -> ExitCode {
             eprintln!("tilk: tilk merge takes a folder of libraries and the merged library's path\n{USAGE}");
             return ExitCode::from(2);
         };
-        return match tilk::merge::write(std::path::Path::new(folder), std::path::Path::new(out)) {
+        let stated = match tilk::cells::read(std::path::Path::new("cells/lpflow.toml")) {
+            Ok(cells) => cells,
+            Err(error) => {
+                eprintln!("tilk: {error}");
+                return ExitCode::from(2);
+            }
+        };
+        return match tilk::merge::write(std::path::Path::new(folder), std::path::Path::new(out), &stated) {
             Ok(merged) => {
                 println!("tilk: wrote {out} ({} cells in {} classes)", merged.cells.len(), merged.classes);
                 ExitCode::SUCCESS

@@ -1,14 +1,18 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
+use crate::cells::Cell;
 use crate::error::{setup, Error, Result};
 use crate::function;
 use crate::liberty::{self, Group, Item};
 
 const TEMPLATES: [&str; 2] = ["lu_table_template", "power_lut_template"];
 
-// ABC's Liberty reader refuses a library of fewer cell classes (distinct functions) than this
+// ABC's Liberty reader refuses a library of fewer cell classes (distinct functions) than this, and its mapping stops
+// without an inverter and a buffer among them
 pub const LEAST_CLASSES: usize = 3;
+const INVERTER: (usize, [bool; 2]) = (1, [true, false]);
+const BUFFER: (usize, [bool; 2]) = (1, [false, true]);
 
 #[derive(Debug)]
 pub struct Merged {
@@ -79,7 +83,7 @@ fn direction(pin: &Group) -> &str {
 }
 
 // the cell's class for ABC: its input count and the truth table of its one output over the inputs in order
-fn class(cell: &Group, file: &str) -> Result<(usize, Vec<bool>)> {
+fn class(cell: &Group, stated: &[Cell], file: &str) -> Result<(usize, Vec<bool>)> {
     let name = cell.names.join(",");
     let pins: Vec<(&String, &Group)> = cell.groups("pin").flat_map(|pin| pin.names.iter().map(move |name| (name, pin))).collect();
     let inputs: Vec<String> = pins.iter().filter(|(_, pin)| direction(pin) == "input").map(|(name, _)| (*name).clone()).collect();
@@ -99,12 +103,30 @@ fn class(cell: &Group, file: &str) -> Result<(usize, Vec<bool>)> {
     if inputs.len() > 16 {
         return setup(format!("{file}: cell {name} has {} inputs, and its class is found by enumeration up to 16", inputs.len()));
     }
-    let table = function::input_states(&inputs).iter().map(|state| expr.value(state)).collect();
+    let table: Vec<bool> = function::input_states(&inputs).iter().map(|state| expr.value(state)).collect();
+
+    // a valid function other than the cell file's would map silently wherever ABC does not place the cell
+    let Some(stated) = stated.iter().find(|cell| cell.name == name) else {
+        return setup(format!("{file}: cell {name} is not in the cell file"));
+    };
+    let stated_inputs = stated.inputs();
+    let mut sorted = inputs.clone();
+    sorted.sort();
+    let mut stated_sorted = stated_inputs.clone();
+    stated_sorted.sort();
+    let stated_output = stated.outputs().into_iter().find(|pin| pin.name == **output);
+    let (true, Some(stated_output)) = (sorted == stated_sorted, stated_output) else {
+        return setup(format!("{file}: cell {name} has other pins than the cell file's"));
+    };
+    let stated_function = stated.function(stated_output)?;
+    if function::input_states(&inputs).iter().any(|state| expr.value(state) != stated_function.value(state)) {
+        return setup(format!("{file}: cell {name}: the function \"{text}\" of {output} differs from the cell file's \"{}\"", stated_function.liberty()));
+    }
     Ok((inputs.len(), table))
 }
 
 /// One library of every cell in the folder's libraries, for ABC.
-pub fn merge(folder: &Path, out: &Path) -> Result<Merged> {
+pub fn merge(folder: &Path, out: &Path, stated: &[Cell]) -> Result<Merged> {
     let paths = libraries(folder)?;
     let stem = out.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
     let mut first: Option<(String, Group, String)> = None;
@@ -145,7 +167,7 @@ pub fn merge(folder: &Path, out: &Path) -> Result<Merged> {
             if let Some((_, other)) = cells.get(&name) {
                 return setup(format!("{file}: cell {name} is also in {other}"));
             }
-            classes.insert(class(cell, &file)?);
+            classes.insert(class(cell, stated, &file)?);
             cells.insert(name, (cell.clone(), file.clone()));
             found += 1;
         }
@@ -162,6 +184,11 @@ pub fn merge(folder: &Path, out: &Path) -> Result<Merged> {
             folder.display(),
             classes.len()
         ));
+    }
+    for (class, name) in [(INVERTER, "an inverter"), (BUFFER, "a buffer")] {
+        if !classes.contains(&(class.0, class.1.to_vec())) {
+            return setup(format!("{}: no cell is {name}, and ABC stops without one", folder.display()));
+        }
     }
 
     // the first header with every template where its own stood, then the cells by name
@@ -191,8 +218,8 @@ pub fn merge(folder: &Path, out: &Path) -> Result<Merged> {
     Ok(Merged { text, cells: names, classes: classes.len() })
 }
 
-pub fn write(folder: &Path, out: &Path) -> Result<Merged> {
-    let merged = merge(folder, out)?;
+pub fn write(folder: &Path, out: &Path, stated: &[Cell]) -> Result<Merged> {
+    let merged = merge(folder, out, stated)?;
     if let Some(parent) = out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).map_err(|error| Error::Setup(format!("{}: {error}", parent.display())))?;
     }
@@ -241,9 +268,31 @@ mod tests {
         ]
     }
 
+    // the cell file of the libraries' cells, with the functions that it states
+    fn stated(functions: &[(&str, &[&str], &str)]) -> Vec<Cell> {
+        let mut text = String::new();
+        for (name, inputs, function) in functions {
+            text.push_str(&format!("[[cell]]\nname = \"{name}\"\npg_pin = [{{ name = \"VPWR\", pg_type = \"primary_power\" }}, {{ name = \"VGND\", pg_type = \"primary_ground\" }}]\npin = [\n"));
+            for input in *inputs {
+                text.push_str(&format!("  {{ name = \"{input}\", direction = \"input\", related_power_pin = \"VPWR\", related_ground_pin = \"VGND\" }},\n"));
+            }
+            text.push_str(&format!("  {{ name = \"X\", direction = \"output\", function = \"{function}\", related_power_pin = \"VPWR\", related_ground_pin = \"VGND\" }},\n]\n"));
+        }
+        crate::cells::parse(&text, "cells.toml").unwrap()
+    }
+
+    // the cell file of three()'s usual functions
+    fn usual() -> Vec<Cell> {
+        stated(&[("inv", &["A"], "!A"), ("buf", &["A"], "A"), ("iso", &["A", "SLEEP"], "A&!SLEEP")])
+    }
+
     fn failure(name: &str, files: &[(&str, String)]) -> String {
+        failure_against(name, files, &usual())
+    }
+
+    fn failure_against(name: &str, files: &[(&str, String)], cells: &[Cell]) -> String {
         let folder = folder(name, files);
-        let found = merge(&folder, &folder.join("lpflow.lib"));
+        let found = merge(&folder, &folder.join("lpflow.lib"), cells);
         std::fs::remove_dir_all(&folder).unwrap();
         match found {
             Ok(merged) => panic!("merged\n{}", merged.text),
@@ -255,7 +304,7 @@ mod tests {
     fn equal_headers_merge() {
         let folder = folder("equal", &three(HEADER, "(A)", "(A&!SLEEP)"));
         let out = folder.join("lpflow.lib");
-        let merged = write(&folder, &out).unwrap();
+        let merged = write(&folder, &out, &usual()).unwrap();
         assert_eq!(merged.cells, ["buf", "inv", "iso"]);
         assert_eq!(merged.classes, 3);
 
@@ -331,14 +380,17 @@ mod tests {
 
     #[test]
     fn two_classes_fail_and_three_pass() {
-        let found = failure("two", &three(HEADER, "(!A)", "(A&!SLEEP)"));
+        let two = stated(&[("inv", &["A"], "!A"), ("buf", &["A"], "!A"), ("iso", &["A", "SLEEP"], "A&!SLEEP")]);
+        let found = failure_against("two", &three(HEADER, "(!A)", "(A&!SLEEP)"), &two);
         assert!(found.ends_with("the cells fall in 2 cell classes (distinct functions), and ABC refuses a library of fewer than 3"), "{found}");
 
         // the same function over other pin names is the same class
         let mut files = three(HEADER, "(A)", "(A&!SLEEP)");
         files.push(("iso_b.lib", library("iso_b", HEADER, &[], &cell("iso_b", &["D", "E"], "(D&!E)"))));
         let folder = folder("four", &files);
-        assert_eq!(merge(&folder, &folder.join("lpflow.lib")).unwrap().classes, 3);
+        let mut cells = usual();
+        cells.extend(stated(&[("iso_b", &["D", "E"], "(D&!E)")]));
+        assert_eq!(merge(&folder, &folder.join("lpflow.lib"), &cells).unwrap().classes, 3);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -352,7 +404,7 @@ mod tests {
     #[test]
     fn missing_or_empty_folder_fails() {
         let missing = std::env::temp_dir().join(format!("tilk-merge-none-{}", std::process::id()));
-        let found = merge(&missing, Path::new("lpflow.lib")).unwrap_err().to_string();
+        let found = merge(&missing, Path::new("lpflow.lib"), &[]).unwrap_err().to_string();
         assert!(found.starts_with(&missing.display().to_string()), "{found}");
 
         let found = failure("empty", &[("notes.txt", "no library".to_string())]);
@@ -360,5 +412,50 @@ mod tests {
 
         let found = failure("garbled-file", &[("inv.lib", "library (\"inv__tt_025C_1v80\") {\n".to_string())]);
         assert!(found.contains("inv.lib:1: library group opened here is not closed"), "{found}");
+    }
+    #[test]
+    fn a_function_other_than_the_cell_files_fails() {
+        // valid, and of three classes, but not what the cell file states; and one that leaves out an input
+        for (function, expected) in [("(A&SLEEP)", "the function \"(A&SLEEP)\" of X differs from the cell file's \"(A&!SLEEP)\""), ("(!A)", "differs from the cell file's")] {
+            let files = three(HEADER, "(A)", function);
+            let folder = folder("stated", &files);
+            let cells = stated(&[("inv", &["A"], "!A"), ("buf", &["A"], "A"), ("iso", &["A", "SLEEP"], "A&!SLEEP")]);
+            let found = merge(&folder, &folder.join("lpflow.lib"), &cells).unwrap_err().to_string();
+            std::fs::remove_dir_all(&folder).unwrap();
+            assert!(found.contains(expected), "{function}: {found}");
+        }
+
+        // a cell that the cell file lacks, and one whose pins differ
+        let files = three(HEADER, "(A)", "(A&!SLEEP)");
+        let folder = folder("unstated", &files);
+        let found = merge(&folder, &folder.join("lpflow.lib"), &stated(&[("inv", &["A"], "!A"), ("buf", &["A"], "A")])).unwrap_err().to_string();
+        assert!(found.contains("cell iso is not in the cell file"), "{found}");
+        let cells = stated(&[("inv", &["A"], "!A"), ("buf", &["A"], "A"), ("iso", &["A", "SLEEP_B"], "A&SLEEP_B")]);
+        let found = merge(&folder, &folder.join("lpflow.lib"), &cells).unwrap_err().to_string();
+        assert!(found.contains("cell iso has other pins than the cell file's"), "{found}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn three_classes_without_an_inverter_or_a_buffer_fail() {
+        let or_not = ("orn.lib", library("orn", HEADER, &[], &cell("orn", &["A", "SLEEP_B"], "(A|!SLEEP_B)")));
+        let orn = ("orn", &["A", "SLEEP_B"][..], "A|!SLEEP_B");
+        let mut files = three(HEADER, "(A)", "(A&!SLEEP)");
+        files.remove(0);
+        files.push(or_not.clone());
+        let folder_buf = folder("no-inverter", &files);
+        let cells = stated(&[("buf", &["A"], "A"), ("iso", &["A", "SLEEP"], "A&!SLEEP"), orn]);
+        let found = merge(&folder_buf, &folder_buf.join("lpflow.lib"), &cells).unwrap_err().to_string();
+        assert!(found.ends_with("no cell is an inverter, and ABC stops without one"), "{found}");
+        std::fs::remove_dir_all(&folder_buf).unwrap();
+
+        let mut files = three(HEADER, "(A)", "(A&!SLEEP)");
+        files.remove(1);
+        files.push(or_not);
+        let folder_inv = folder("no-buffer", &files);
+        let cells = stated(&[("inv", &["A"], "!A"), ("iso", &["A", "SLEEP"], "A&!SLEEP"), orn]);
+        let found = merge(&folder_inv, &folder_inv.join("lpflow.lib"), &cells).unwrap_err().to_string();
+        assert!(found.ends_with("no cell is a buffer, and ABC stops without one"), "{found}");
+        std::fs::remove_dir_all(&folder_inv).unwrap();
     }
 }

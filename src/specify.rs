@@ -130,8 +130,42 @@ pub struct PowerRow {
     pub pin: String,
     pub supply: String,
     pub level: bool,
+    // under the inputs that its ground holds it with
+    pub held: bool,
     pub seen: String,
     pub faults: Vec<String>,
+}
+
+// one state of the power bench
+struct PowerCase {
+    label: &'static str,
+    state: BTreeMap<String, bool>,
+    level: bool,
+    held: bool,
+}
+
+// the output at each level with nothing to hold it, and under the inputs that its ground holds it with
+fn power_cases(cell: &Cell, output: &crate::cells::Pin) -> Result<Vec<PowerCase>> {
+    let inputs = cell.inputs();
+    let function = cell.function(output)?;
+    let held = cell.held(output)?;
+    let states: Vec<BTreeMap<String, bool>> =
+        (0..(1u32 << inputs.len())).map(|code| inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect()).collect();
+    let holds = |state: &BTreeMap<String, bool>| held.as_ref().is_some_and(|held| held.value(state));
+    let mut cases = Vec::new();
+    for (label, want) in [("1", true), ("0", false)] {
+        let Some(state) = states.iter().find(|state| function.value(state) == want && !holds(state)) else {
+            return setup(format!("{}: {} is never {} outside held_without_power", cell.name, output.name, want as u8));
+        };
+        cases.push(PowerCase { label, state: state.clone(), level: want, held: false });
+    }
+    if held.is_some() {
+        let Some(state) = states.iter().find(|state| holds(state)) else {
+            return setup(format!("{}: the held_without_power of {} never holds", cell.name, output.name));
+        };
+        cases.push(PowerCase { label: "held", state: state.clone(), level: function.value(state), held: true });
+    }
+    Ok(cases)
 }
 
 #[derive(Debug, Default)]
@@ -169,10 +203,11 @@ impl Report {
         for row in &self.power {
             let _ = writeln!(
                 text,
-                "{title}: {} with {} off from {}: {}{}",
+                "{title}: {} with {} off from {}{}: {}{}",
                 row.pin,
                 row.supply,
                 row.level as u8,
+                if row.held { " held by its inputs" } else { "" },
                 row.seen,
                 if row.faults.is_empty() { String::new() } else { format!(": {}", row.faults.join("; ")) }
             );
@@ -256,24 +291,17 @@ fn bench(cell: &Cell, paths: &[(Written, String)], power_pins: bool) -> Result<S
             let Some(down) = &output.power_down_function else {
                 return setup(format!("{}: output {} has no power_down_function", cell.name, output.name));
             };
-            let function = cell.function(output)?;
-            for want in [true, false] {
-                let Some(state) = (0..(1u32 << inputs.len()))
-                    .map(|code| inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect::<BTreeMap<String, bool>>())
-                    .find(|state| function.value(state) == want)
-                else {
-                    return setup(format!("{}: {} is never {}", cell.name, output.name, want as u8));
-                };
-                for (pin, value) in &state {
+            for case in power_cases(cell, output)? {
+                for (pin, value) in &case.state {
                     text.push(format!("        {pin} = {};", level(*value)));
                 }
                 for supply in function::parse(down)?.pins() {
                     let Some(pg) = cell.pg_pin.iter().find(|pg| pg.name == supply) else {
                         return setup(format!("{}: the power_down_function of {} names {supply}, which is no pg_pin", cell.name, output.name));
                     };
-                    let (name, want, off, on) = (&output.name, want as u8, level(!on(pg)), level(on(pg)));
-                    text.push(format!("        #{WATCH_NS}; $display(\"tilk power {name} {supply} {want} on %b\", {name});"));
-                    text.push(format!("        {supply} = {off}; #{WATCH_NS}; $display(\"tilk power {name} {supply} {want} off %b\", {name});"));
+                    let (name, label, off, on) = (&output.name, case.label, level(!on(pg)), level(on(pg)));
+                    text.push(format!("        #{WATCH_NS}; $display(\"tilk power {name} {supply} {label} on %b\", {name});"));
+                    text.push(format!("        {supply} = {off}; #{WATCH_NS}; $display(\"tilk power {name} {supply} {label} off %b\", {name});"));
                     text.push(format!("        {supply} = {on};"));
                 }
             }
@@ -411,10 +439,10 @@ pub fn check(cell: &Cell, kit: &KitCell, library: &Path, model: &Path, folder: &
     for output in cell.outputs() {
         let Some(down) = &output.power_down_function else { continue };
         for supply in function::parse(down)?.pins() {
-            for want in [true, false] {
-                let level = (want as u8).to_string();
+            for case in power_cases(cell, output)? {
+                let level = (case.level as u8).to_string();
                 let values = |state: &str| -> Vec<&str> {
-                    lines.iter().filter(|words| words.len() == 5 && words[0] == output.name && words[1] == supply && words[2] == level && words[3] == state).map(|words| words[4]).collect()
+                    lines.iter().filter(|words| words.len() == 5 && words[0] == output.name && words[1] == supply && words[2] == case.label && words[3] == state).map(|words| words[4]).collect()
                 };
                 let (on, off) = (values("on"), values("off"));
                 let mut faults = Vec::new();
@@ -424,10 +452,12 @@ pub fn check(cell: &Cell, kit: &KitCell, library: &Path, model: &Path, folder: &
                 if *on != level {
                     faults.push(format!("{} is {on} with every supply on, not {level}", output.name));
                 }
-                if *off != "x" {
-                    faults.push(format!("{} is {off} with {supply} off, not x", output.name));
+                // a held output keeps its level without its power, never without its ground
+                let expected = if case.held && supply != output.related_ground_pin { level.as_str() } else { "x" };
+                if *off != expected {
+                    faults.push(format!("{} is {off} with {supply} off, not {expected}", output.name));
                 }
-                report.power.push(PowerRow { pin: output.name.clone(), supply: supply.clone(), level: want, seen: off.to_string(), faults });
+                report.power.push(PowerRow { pin: output.name.clone(), supply: supply.clone(), level: case.level, held: case.held, seen: off.to_string(), faults });
             }
         }
     }

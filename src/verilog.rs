@@ -247,7 +247,14 @@ pub fn model(cell: &Cell, ports: &[String], paths: &[Path], library: &str, comma
     let mut powered = Gates { lines: Vec::new(), wires: Vec::new(), counts: gates.counts.clone() };
     let mut drivers = Vec::new();
     for (name, logic, down) in &outputs {
-        let good = powered.net(&Expr::Not(Box::new(down.clone())));
+        // an output that its ground holds keeps its level with the power off, as the kit's isobufsrc model does
+        let pin = cell.pin(name).expect("an output of the cell");
+        let mut powered_expr = Expr::Not(Box::new(down.clone()));
+        if let Some(held) = cell.held(pin)? {
+            let ground = Expr::Not(Box::new(Expr::Pin(pin.related_ground_pin.clone())));
+            powered_expr = Expr::Or(Box::new(powered_expr), Box::new(Expr::And(Box::new(held), Box::new(ground))));
+        }
+        let good = powered.net(&powered_expr);
         drivers.push((name, logic.clone(), good));
     }
     text.push(String::new());

@@ -139,18 +139,32 @@ fn garbled_function_fails_the_merge() {
 }
 
 #[test]
-fn wrong_function_fails_the_equivalence() {
+fn wrong_function_fails_the_merge_and_the_proof() {
     let build = build("mapping-wrong");
     edit_function(&build, "(A&SLEEP)");
     let mapped = map(&build);
     let shown = text(&mapped);
     assert!(!mapped.status.success(), "{shown}");
-    assert!(shown.contains(&format!("map: yosys failed at {CORNER}")), "{shown}");
+    assert!(shown.contains(&format!("cell {ISOLATION}: the function \"(A&SLEEP)\" of X differs from the cell file's \"(A&!SLEEP)\"")), "{shown}");
 
-    // mapped onto the wrong function, then caught by the proof
-    let out = build.join("yosys").join(CORNER);
-    let log = fs::read_to_string(out.join("map.log")).unwrap();
-    assert!(out.join("iso_mux.mapped.v").exists());
+    // past the merge, a netlist mapped onto the wrong function is caught by the proof
+    let clean = build_clean("mapping-proof");
+    let out = clean.join("yosys").join(CORNER);
+    let merged = out.join("lpflow.lib");
+    let wrong = out.join("wrong.lib");
+    fs::write(&wrong, fs::read_to_string(&merged).unwrap().replace("function : \"(A&!SLEEP)\";", "function : \"(A&SLEEP)\";")).unwrap();
+    let run = yosys(&clean, &wrong, None);
+    let log = text(&run);
+    assert!(!run.status.success(), "{log}");
     assert!(log.contains("SAT proof finished - model found: FAIL!") && log.contains("ERROR: Called with -verify and proof did fail!"), "{log}");
     fs::remove_dir_all(&build).unwrap();
+    fs::remove_dir_all(&clean).unwrap();
+}
+
+// a build folder whose clean map has run, for its merged library
+fn build_clean(name: &str) -> PathBuf {
+    let build = build(name);
+    let mapped = map(&build);
+    assert!(mapped.status.success(), "{}", text(&mapped));
+    build
 }

@@ -58,7 +58,7 @@ const A_TO_X: &str = "if (!SLEEP) (A +=> X) = (0.101, 0.143);";
 fn a_fresh_model_passes_and_holds_the_entry_read_off_the_library() {
     let report = checked("fresh", |text| text.to_string()).unwrap();
     assert!(report.passed(), "{}", report.text("fresh"));
-    assert_eq!((report.rows.len(), report.power.len()), (4, 4));
+    assert_eq!((report.rows.len(), report.power.len()), (4, 6));
 
     // cell_rise of A to X, line 273 of the library, its third row and fifth column (0.0531329 ns, 0.00329298 pF)
     let rise = row(&report, "A to X", "rise");
@@ -121,12 +121,32 @@ fn a_missing_path_a_wrong_condition_and_a_wrong_sense_fail() {
 #[test]
 fn an_output_that_ignores_its_supplies_fails() {
     let report = checked("unpowered", |text| {
-        text.replace("    bufif0 low0 (X, 1'b0, not2_out);\n    bufif0 high0 (X, 1'b1, not2_out);\n", "").replace("bufif1 powered0 (X, and0_out, not2_out);", "buf powered0 (X, and0_out);")
+        text.replace("    bufif0 low0 (X, 1'b0, or1_out);\n    bufif0 high0 (X, 1'b1, or1_out);\n", "").replace("bufif1 powered0 (X, and0_out, or1_out);", "buf powered0 (X, and0_out);")
     })
     .unwrap();
     assert!(!report.passed());
-    assert_eq!(report.power.iter().filter(|row| !row.faults.is_empty()).count(), 4);
+    // every case of a supply off but the held one with VPWR off, where 0 is right
+    assert_eq!(report.power.iter().filter(|row| !row.faults.is_empty()).count(), 5);
     assert!(report.rows.iter().all(|row| row.faults.is_empty()));
+}
+
+#[test]
+fn an_isolated_output_that_its_ground_does_not_hold_fails() {
+    // the enable of the drivers without the term of SLEEP and VGND
+    let report = checked("unheld", |text| text.replace("(X, and0_out, or1_out)", "(X, and0_out, not2_out)").replace("(X, 1'b0, or1_out)", "(X, 1'b0, not2_out)").replace("(X, 1'b1, or1_out)", "(X, 1'b1, not2_out)")).unwrap();
+    let failed: Vec<(String, bool)> = report.power.iter().filter(|row| !row.faults.is_empty()).map(|row| (row.supply.clone(), row.held)).collect();
+    assert_eq!(failed, [("VPWR".to_string(), true)]);
+}
+
+#[test]
+fn delays_in_another_timescale_fail_in_icarus_alone() {
+    // the written values still match the library, and Icarus takes them in picoseconds
+    let report = checked("timescale", |text| text.replace("`timescale 1ns / 1ps", "`timescale 1ps / 1ps")).unwrap();
+    assert!(!report.passed());
+    for row in &report.rows {
+        assert_eq!(row.faults.len(), 1, "{:?}", row.faults);
+        assert!(row.faults[0].starts_with("Icarus gives 0.000"), "{:?}", row.faults);
+    }
 }
 
 #[test]

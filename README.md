@@ -23,7 +23,7 @@ The main job characterises the default cells and corners, the whole library (`ma
 
     make && make signoff
 
-The tests, the fixed CI sample (the six cells at tt_025C_1v80, and clkinvkapwr_1, clkbufkapwr_8 and isobufsrc_2 at ss_100C_1v60 and ff_n40C_1v95) and signoff whole on its two configurations, signoff/ci.toml and signoff/ci_corners.toml, followed by the project's own checks:
+The tests, the fixed CI sample (the six cells at tt_025C_1v80, and clkinvkapwr_1, clkbufkapwr_8 and inputiso1n_1 at ss_100C_1v60 and ff_n40C_1v95) and signoff whole on its two configurations, signoff/ci.toml and signoff/ci_corners.toml, followed by the project's own checks:
 
     make check
 
