@@ -35,13 +35,16 @@ module sky130_fd_sc_hd__lpflow_isobufsrc_2 (
     and and0 (and0_out, A, not0_out);
 `ifdef USE_POWER_PINS
     // an output is x while its power_down_function holds, from two opposed drivers
-    wire not1_out, or0_out, not2_out;
+    wire not1_out, or0_out, not2_out, not3_out, and1_out, or1_out;
     not not1 (not1_out, VPWR);
     or or0 (or0_out, not1_out, VGND);
     not not2 (not2_out, or0_out);
-    bufif1 powered0 (X, and0_out, not2_out);
-    bufif0 low0 (X, 1'b0, not2_out);
-    bufif0 high0 (X, 1'b1, not2_out);
+    not not3 (not3_out, VGND);
+    and and1 (and1_out, SLEEP, not3_out);
+    or or1 (or1_out, not2_out, and1_out);
+    bufif1 powered0 (X, and0_out, or1_out);
+    bufif0 low0 (X, 1'b0, or1_out);
+    bufif0 high0 (X, 1'b1, or1_out);
 `else
     buf buf0 (X, and0_out);
 `endif
