@@ -536,8 +536,10 @@ issue that covers each. Those of parts not built yet stand on signoff/pending un
      - high
      - CI maps iso_mux.v and the path design at tt and an inverter-only clock_chain.v at ss and ff, and ``make
        signoff`` runs every check at every corner on the whole library.
-     - the fixed sample of issue 15 (``make sample``, signoff/ci.toml and signoff/ci_corners.toml); the mapping is
-       not built (issue 5, own:yosys_mapping)
+     - the fixed sample of issue 15 (``make sample``, signoff/ci.toml and signoff/ci_corners.toml). Issue 5 built
+       the mapping otherwise: ABC cannot map with the inverter alone (fewer than three cell classes, no buffer), so
+       the sample at ss and ff holds the inverter, the buffer and inputiso1n_1 and CI maps iso_mux.v at every corner
+       (review of issue 5, finding 6); the path design is not built
    * - P5
      - 24 victim configurations at about 67 runs each did not fit their 5 minutes, and the stage budgets added up to
        exactly the 45-minute mark.
