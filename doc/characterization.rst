@@ -566,7 +566,12 @@ point. The axes are in the library's units (time_unit and capacitive_load_unit),
 kind share their vertical axis, so the two edges compare by eye. The plots are drawn with the plotters crate from the
 written library, so a table that does not read (a missing row, a garbled entry) writes no plot and stops the run.
 ``tilk plots`` checks that every written library's timing groups have their plot, with one curve for each index_1
-entry in each panel, one point for each index_2 entry, and each panel's title and units.
+entry in each panel, one point for each index_2 entry, and each panel's title and units. It then reads each panel
+back without the writer's code. The scale of each axis is fitted through at least two of its tick labels, which must
+all lie within 1.5 pixels of the fit, and every point of every curve, taken in the order drawn, must lie inside the
+plotting area and within 1.5 pixels of its own table entry in load and in value. plotters rounds the points and the
+labels to whole pixels, so a correct point can lie a pixel off. A table value beyond the axis, whose point plotters
+clips to the edge, fails.
 
 Mapping with Yosys
 ------------------
@@ -976,7 +981,12 @@ plots                                         ``tilk plots`` in ``make check`` a
                                               library or time_unit and two groups of one arc fail, a plot with a
                                               curve taken out or missing fails, and the curves under each
                                               title span their own table's values (rise and fall of unequal
-                                              range)
+                                              range, rise the larger in one kind and fall in the other);
+                                              plots with cell_rise and rise_transition exchanged fail against
+                                              the true library, a value beyond the axis fails as clipped, a
+                                              point moved 2 or 3 pixels fails (1 pixel passes), and a panel
+                                              with fewer than two tick labels on an axis or a garbled label
+                                              cannot be checked
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

@@ -259,7 +259,7 @@ fn plots(options: &Options) -> ExitCode {
             return ExitCode::from(2);
         }
     }
-    println!("tilk: plots: {checked} plots, each with a curve for every input transition of its four tables");
+    println!("tilk: plots: {checked} plots, every curve on its own table within {} pixels", tilk::plot::TOLERANCE);
     ExitCode::SUCCESS
 }
 

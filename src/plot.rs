@@ -18,6 +18,9 @@ const LEGEND: i32 = 160;
 // curves alone are drawn this wide, so that axes and ticks, which plotters also writes as polylines, are not
 // counted as curves; the legend marks each curve with a rectangle
 const CURVE_WIDTH: u32 = 2;
+// plotters puts every point and every tick label on a whole pixel, so a point drawn right can lie a pixel from its
+// value on the scale fitted through the labels. Half a pixel more covers the error of the fit.
+pub const TOLERANCE: f64 = 1.5;
 
 // a panel's box on the canvas: left, top, right, bottom
 fn panel_box(panel: usize) -> (i32, i32, i32, i32) {
@@ -296,6 +299,145 @@ fn curves(lines: &[Polyline], panel: usize) -> Vec<&Polyline> {
     lines.iter().filter(|line| line.width == width && !line.points.is_empty() && line.points.iter().all(|point| inside(*point, panel))).collect()
 }
 
+// pixel = offset + slope * value along one axis
+#[derive(Debug, Clone, Copy)]
+struct Scale {
+    offset: f64,
+    slope: f64,
+}
+
+impl Scale {
+    fn pixel(&self, value: f64) -> f64 {
+        self.offset + self.slope * value
+    }
+
+    fn value(&self, pixel: f64) -> f64 {
+        (pixel - self.offset) / self.slope
+    }
+
+    // the tolerance in the axis's own unit
+    fn slack(&self) -> f64 {
+        TOLERANCE / self.slope.abs()
+    }
+}
+
+// least squares through the tick labels, each (value, pixel)
+fn fit(ticks: &[(f64, f64)]) -> Option<Scale> {
+    let count = ticks.len() as f64;
+    let value = ticks.iter().map(|tick| tick.0).sum::<f64>() / count;
+    let pixel = ticks.iter().map(|tick| tick.1).sum::<f64>() / count;
+    let spread: f64 = ticks.iter().map(|tick| (tick.0 - value).powi(2)).sum();
+    if ticks.len() < 2 || spread == 0.0 {
+        return None;
+    }
+    let slope = ticks.iter().map(|tick| (tick.0 - value) * (tick.1 - pixel)).sum::<f64>() / spread;
+    Some(Scale { offset: pixel - slope * value, slope })
+}
+
+#[derive(Debug)]
+struct Area {
+    left: i32,
+    top: i32,
+    right: i32,
+    bottom: i32,
+}
+
+impl Area {
+    fn holds(&self, x: f64, y: f64, slack: f64) -> bool {
+        x >= self.left as f64 - slack && x <= self.right as f64 + slack && y >= self.top as f64 - slack && y <= self.bottom as f64 + slack
+    }
+}
+
+// the plotting area of a panel, spanned by its axes, the longest straight lines that are not curves
+fn plotting_area(lines: &[Polyline], panel: usize) -> Option<Area> {
+    let width = CURVE_WIDTH.to_string();
+    let straight: Vec<((i32, i32), (i32, i32))> = lines
+        .iter()
+        .filter(|line| line.width != width && line.points.len() == 2 && line.points.iter().all(|point| inside(*point, panel)))
+        .map(|line| (line.points[0], line.points[1]))
+        .collect();
+    let vertical = straight.iter().filter(|(a, b)| a.0 == b.0).max_by_key(|(a, b)| (a.1 - b.1).abs())?;
+    let horizontal = straight.iter().filter(|(a, b)| a.1 == b.1).max_by_key(|(a, b)| (a.0 - b.0).abs())?;
+    Some(Area {
+        left: horizontal.0.0.min(horizontal.1.0),
+        top: vertical.0.1.min(vertical.1.1),
+        right: horizontal.0.0.max(horizontal.1.0),
+        bottom: vertical.0.1.max(vertical.1.1),
+    })
+}
+
+// each tick label's (value, pixel)
+type Ticks = Vec<(f64, f64)>;
+
+// the numbers left of the plotting area mark the vertical axis, those below it the load axis
+fn ticks(labels: &[Label], panel: usize, area: &Area) -> (Ticks, Ticks) {
+    let mut loads = Vec::new();
+    let mut values = Vec::new();
+    for label in labels.iter().filter(|label| inside(label.at, panel)) {
+        let Some(number) = label.text.parse::<f64>().ok().filter(|number| number.is_finite()) else {
+            continue;
+        };
+        let (x, y) = label.at;
+        if x < area.left && (area.top..=area.bottom).contains(&y) {
+            values.push((number, y as f64));
+        } else if y > area.bottom && (area.left..=area.right).contains(&x) {
+            loads.push((number, x as f64));
+        }
+    }
+    (loads, values)
+}
+
+// four significant digits
+fn short(value: f64) -> String {
+    let digits = if value == 0.0 { 1 } else { (3 - value.abs().log10().floor() as i32).max(0) as usize };
+    format!("{value:.digits$}")
+}
+
+// the axes are read off the tick labels alone, and each curve read back through them must retrace its own row
+fn check_values(file: &str, panel: usize, table: &Table, found: &[&Polyline], lines: &[Polyline], labels: &[Label]) -> Result<()> {
+    let name = PANELS[panel];
+    let Some(area) = plotting_area(lines, panel) else {
+        return setup(format!("{file}: the {name} panel has no axes around a plotting area"));
+    };
+    let (loads, values) = ticks(labels, panel, &area);
+    let mut scales = Vec::new();
+    for (axis, ticks, rising) in [("load", &loads, true), ("vertical", &values, false)] {
+        if ticks.len() < 2 {
+            let count = ticks.len();
+            return setup(format!("{file}: the {name} panel's {axis} axis has {count} tick label{}, and its scale needs two", if count == 1 { "" } else { "s" }));
+        }
+        let Some(scale) = fit(ticks).filter(|scale| if rising { scale.slope > 0.0 } else { scale.slope < 0.0 }) else {
+            return setup(format!("{file}: the tick labels of the {name} panel's {axis} axis do not run the right way"));
+        };
+        if ticks.iter().any(|tick| (scale.pixel(tick.0) - tick.1).abs() > TOLERANCE) {
+            return setup(format!("{file}: the tick labels of the {name} panel's {axis} axis do not lie on one scale"));
+        }
+        scales.push(scale);
+    }
+    let (across, up) = (scales[0], scales[1]);
+
+    for ((curve, row), slew) in found.iter().zip(&table.values).zip(&table.index_1) {
+        for ((point, load), value) in curve.points.iter().zip(&table.index_2).zip(row) {
+            let at = format!("the {name} curve of input transition {slew} at load {load}");
+            let (x, y) = (point.0 as f64, point.1 as f64);
+            if !area.holds(x, y, 0.0) {
+                return setup(format!("{file}: {at} is drawn outside the plotting area"));
+            }
+            if !area.holds(across.pixel(*load), up.pixel(*value), TOLERANCE) {
+                return setup(format!("{file}: {at} is {value}, beyond the axis, and its point is clipped to the edge of the plotting area"));
+            }
+            let (drawn_load, drawn_value) = (across.value(x), up.value(y));
+            if (drawn_load - load).abs() > across.slack() {
+                return setup(format!("{file}: {at} is drawn at load {}", short(drawn_load)));
+            }
+            if (drawn_value - value).abs() > up.slack() {
+                return setup(format!("{file}: {at} reads {} on the axis, not its table's {value} within {}", short(drawn_value), short(up.slack())));
+            }
+        }
+    }
+    Ok(())
+}
+
 fn check_one(path: &Path, plots: &Plots, arc: &Arc) -> Result<()> {
     let file = path.display().to_string();
     let svg = std::fs::read_to_string(path).map_err(|error| Error::Setup(format!("{file}: no plot of {} to {}: {error}", arc.related_pin, arc.pin)))?;
@@ -316,6 +458,7 @@ fn check_one(path: &Path, plots: &Plots, arc: &Arc) -> Result<()> {
                 return setup(format!("{file}: the {name} panel has no label \"{text}\""));
             }
         }
+        check_values(&file, panel, table, &found, &lines, &labels)?;
     }
     let width = CURVE_WIDTH.to_string();
     let all = lines.iter().filter(|line| line.width == width).count();
@@ -327,7 +470,8 @@ fn check_one(path: &Path, plots: &Plots, arc: &Arc) -> Result<()> {
 
 /// The plot check after a build: for each timing group of the library the SVG that write gives exists, draws a
 /// curve for each input transition in each of its four panels, and carries the panel titles and the axis units.
-/// Gives the number of plots checked.
+/// Each panel's scales are read off its tick labels, and every point of every curve must lie on its own table
+/// entry within TOLERANCE pixels and inside the plotting area. Gives the number of plots checked.
 pub fn check(library: &Path, folder: &Path) -> Result<usize> {
     let plots = read(library)?;
     for arc in &plots.arcs {
@@ -384,30 +528,33 @@ mod tests {
     }
 
     // rise and fall share an axis, and the small library's delays are 1 to 2 ns rising and 10 to 20 ns falling,
-    // its transitions 0.5 to 0.9 and 5 to 9: the curves under each title must span the pixels of that table's
-    // own entries, on the scale that the extremes of both panels set
+    // its transitions 0.5 to 0.9 and 5 to 9, while the crossed library's rise lies above fall in one kind of each
+    // arc: the curves under each title must span the pixels of that table's own entries, on the scale that the
+    // extremes of both panels set
     #[test]
     fn each_panel_draws_its_own_table() {
         let out = folder("own");
-        let plots = read(&case("small.lib")).unwrap();
-        for (arc, path) in plots.arcs.iter().zip(write(&case("small.lib"), &out).unwrap()) {
-            let (lines, labels) = elements(&std::fs::read_to_string(&path).unwrap(), "small.svg").unwrap();
-            for pair in [[0, 1], [2, 3]] {
-                // the title of each panel sits in its own box
-                for panel in pair {
-                    assert!(labels.iter().any(|label| label.text == PANELS[panel] && inside(label.at, panel)), "{}", PANELS[panel]);
-                }
-                let pixels = |panel: usize| {
-                    let ys: Vec<i32> = curves(&lines, panel).iter().flat_map(|curve| curve.points.iter().map(|point| point.1)).collect();
-                    (*ys.iter().min().unwrap() as f64, *ys.iter().max().unwrap() as f64)
-                };
-                let values = |panel: usize| span_of(&arc.tables[panel]);
-                let (low, high) = (values(pair[0]).0.min(values(pair[1]).0), values(pair[0]).1.max(values(pair[1]).1));
-                let (top, bottom) = (pixels(pair[0]).0.min(pixels(pair[1]).0), pixels(pair[0]).1.max(pixels(pair[1]).1));
-                let pixel = |value: f64| bottom - (value - low) / (high - low) * (bottom - top);
-                for panel in pair {
-                    let ((least, greatest), (upper, lower)) = (values(panel), pixels(panel));
-                    assert!((pixel(greatest) - upper).abs() <= 1.5 && (pixel(least) - lower).abs() <= 1.5, "{} {}: {upper}..{lower}", path.display(), PANELS[panel]);
+        for library in ["small.lib", "crossed.lib"] {
+            let plots = read(&case(library)).unwrap();
+            for (arc, path) in plots.arcs.iter().zip(write(&case(library), &out).unwrap()) {
+                let (lines, labels) = elements(&std::fs::read_to_string(&path).unwrap(), "small.svg").unwrap();
+                for pair in [[0, 1], [2, 3]] {
+                    // the title of each panel sits in its own box
+                    for panel in pair {
+                        assert!(labels.iter().any(|label| label.text == PANELS[panel] && inside(label.at, panel)), "{}", PANELS[panel]);
+                    }
+                    let pixels = |panel: usize| {
+                        let ys: Vec<i32> = curves(&lines, panel).iter().flat_map(|curve| curve.points.iter().map(|point| point.1)).collect();
+                        (*ys.iter().min().unwrap() as f64, *ys.iter().max().unwrap() as f64)
+                    };
+                    let values = |panel: usize| span_of(&arc.tables[panel]);
+                    let (low, high) = (values(pair[0]).0.min(values(pair[1]).0), values(pair[0]).1.max(values(pair[1]).1));
+                    let (top, bottom) = (pixels(pair[0]).0.min(pixels(pair[1]).0), pixels(pair[0]).1.max(pixels(pair[1]).1));
+                    let pixel = |value: f64| bottom - (value - low) / (high - low) * (bottom - top);
+                    for panel in pair {
+                        let ((least, greatest), (upper, lower)) = (values(panel), pixels(panel));
+                        assert!((pixel(greatest) - upper).abs() <= 1.5 && (pixel(least) - lower).abs() <= 1.5, "{} {}: {upper}..{lower}", path.display(), PANELS[panel]);
+                    }
                 }
             }
         }

@@ -102,3 +102,124 @@ fn check_fails_on_a_missing_plot_or_a_missing_curve() {
     assert!(error.starts_with(&format!("{}: no plot of A to X: ", written[0].display())), "{error}");
     fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn plots_of_exchanged_cell_rise_and_rise_transition_fail_against_the_true_library() {
+    let out = folder("plot-exchanged");
+    let exchanged = out.join("exchanged.lib");
+    let small = fs::read_to_string(case("small.lib")).unwrap();
+    fs::write(&exchanged, small.replace("cell_rise (", "@ (").replace("rise_transition (", "cell_rise (").replace("@ (", "rise_transition (")).unwrap();
+    let written = plot::write(&exchanged, &out).unwrap();
+    assert_eq!(plot::check(&exchanged, &out).unwrap(), 2);
+
+    let error = failure(plot::check(&case("small.lib"), &out));
+    let at = format!("{}: the cell_rise curve of input transition 0.01 at load 0.001 reads ", written[0].display());
+    assert!(error.starts_with(&at) && error.contains(", not its table's 1 within "), "{error}");
+    fs::remove_dir_all(&out).unwrap();
+}
+
+// A to X has the larger rise_transition and SLEEP to X the larger cell_rise, so each kind's shared axis is set by
+// rise in one arc and by fall in the other
+#[test]
+fn rise_above_fall_in_one_kind_and_below_in_the_other_passes() {
+    let out = folder("plot-crossed");
+    plot::write(&case("crossed.lib"), &out).unwrap();
+    assert_eq!(plot::check(&case("crossed.lib"), &out).unwrap(), 2);
+
+    // small.lib's rise_transition axis of A to X ends at 9.45 ns, below the 10 to 18 ns of crossed.lib
+    let written = plot::write(&case("small.lib"), &out).unwrap();
+    assert_eq!(
+        failure(plot::check(&case("crossed.lib"), &out)),
+        format!("{}: the rise_transition curve of input transition 0.01 at load 0.001 is 10, beyond the axis, and its point is clipped to the edge of the plotting area", written[0].display())
+    );
+    fs::remove_dir_all(&out).unwrap();
+}
+
+// the plot with one point of its first curve, cell_rise at the first input transition, moved by (x, y) pixels
+fn moved(svg: &str, point: usize, by: (i32, i32)) -> String {
+    let start = svg.find("stroke-width=\"2\" points=\"").unwrap() + 25;
+    let end = start + svg[start..].find('"').unwrap();
+    let points: Vec<String> = svg[start..end]
+        .split_whitespace()
+        .enumerate()
+        .map(|(place, pair)| {
+            let (x, y) = pair.split_once(',').unwrap();
+            let (x, y): (i32, i32) = (x.parse().unwrap(), y.parse().unwrap());
+            if place == point { format!("{},{}", x + by.0, y + by.1) } else { pair.to_string() }
+        })
+        .collect();
+    format!("{}{} {}", &svg[..start], points.join(" "), &svg[end..])
+}
+
+#[test]
+fn a_point_moved_past_the_tolerance_fails() {
+    let out = folder("plot-moved");
+    let written = plot::write(&case("small.lib"), &out).unwrap();
+    let svg = fs::read_to_string(&written[0]).unwrap();
+
+    // the middle point (0.01 pF, 1.1 ns) is drawn 0.36 pixel above its value on the scale of the tick labels and
+    // right on its load, so two pixels down put it 1.64 pixels off, just past the tolerance
+    for by in [(0, 1), (0, -1), (1, 0), (-1, 0)] {
+        fs::write(&written[0], moved(&svg, 1, by)).unwrap();
+        assert_eq!(plot::check(&case("small.lib"), &out).unwrap(), 2, "{by:?}");
+    }
+    let at = format!("{}: the cell_rise curve of input transition 0.01 at load 0.01", written[0].display());
+    for (point, by, message) in [
+        (1, (0, 2), " reads 1.011 on the axis, not its table's 1.1 within 0.08118"),
+        (1, (0, -3), " reads 1.282 on the axis, not its table's 1.1 within 0.08118"),
+        (1, (3, 0), " is drawn at load 0.01068"),
+        (1, (-3, 0), " is drawn at load 0.009318"),
+    ] {
+        fs::write(&written[0], moved(&svg, point, by)).unwrap();
+        assert_eq!(failure(plot::check(&case("small.lib"), &out)), format!("{at}{message}"), "{by:?}");
+    }
+    fs::write(&written[0], moved(&svg, 2, (20, 0))).unwrap();
+    let error = failure(plot::check(&case("small.lib"), &out));
+    assert!(error.ends_with("at load 0.1 is drawn outside the plotting area"), "{error}");
+    fs::remove_dir_all(&out).unwrap();
+}
+
+// the plot keeping only the listed tick labels of the cell_rise panel's vertical axis, the numbers in the top
+// left panel that end left of its axis
+fn with_ticks(svg: &str, keep: &[usize]) -> String {
+    let number = |line: &str, name: &str| line.split(&format!(" {name}=\"")).nth(1).and_then(|rest| rest.split('"').next()).and_then(|value| value.parse::<i32>().ok());
+    let mut kept = Vec::new();
+    let (mut seen, mut skip) = (0, 0);
+    for line in svg.lines() {
+        if line.starts_with("<text ") && line.contains("text-anchor=\"end\"") && number(line, "x") < Some(700) && number(line, "y") < Some(500) {
+            if !keep.contains(&seen) {
+                skip = 3;
+            }
+            seen += 1;
+        }
+        if skip > 0 {
+            skip -= 1;
+        } else {
+            kept.push(line);
+        }
+    }
+    kept.join("\n")
+}
+
+#[test]
+fn a_panel_without_two_tick_labels_on_an_axis_cannot_be_checked() {
+    let out = folder("plot-ticks");
+    let written = plot::write(&case("small.lib"), &out).unwrap();
+    let svg = fs::read_to_string(&written[0]).unwrap();
+
+    // the first and last of the eleven labels, 0 and 20 ns, are enough
+    fs::write(&written[0], with_ticks(&svg, &[0, 10])).unwrap();
+    assert_eq!(plot::check(&case("small.lib"), &out).unwrap(), 2);
+    for (keep, count) in [(&[10][..], "1 tick label,"), (&[], "0 tick labels,")] {
+        fs::write(&written[0], with_ticks(&svg, keep)).unwrap();
+        assert_eq!(
+            failure(plot::check(&case("small.lib"), &out)),
+            format!("{}: the cell_rise panel's vertical axis has {count} and its scale needs two", written[0].display())
+        );
+    }
+
+    // a garbled label, the first 4.0 written as 5.0
+    fs::write(&written[0], svg.replacen(">\n4.0\n</text>", ">\n5.0\n</text>", 1)).unwrap();
+    assert_eq!(failure(plot::check(&case("small.lib"), &out)), format!("{}: the tick labels of the cell_rise panel's vertical axis do not lie on one scale", written[0].display()));
+    fs::remove_dir_all(&out).unwrap();
+}
