@@ -138,14 +138,20 @@ impl Cell {
             if pin.direction == "output" && pin.function.is_none() {
                 return fail(format!("output {} has no function", pin.name));
             }
-            if let Some(text) = &pin.held_without_power {
-                self.check_held(pin, text).or_else(|what| fail(what))?;
-            }
+
         }
         if self.outputs().is_empty() {
             return fail("it has no output".into());
         }
-        self.arcs().map(|_| ()).map_err(|error| crate::error::Error::Setup(format!("{file}: {error}")))
+        self.arcs().map_err(|error| crate::error::Error::Setup(format!("{file}: {error}")))?;
+
+        // after the functions, which the held outputs' levels come from
+        for pin in &self.pin {
+            if let Some(text) = &pin.held_without_power {
+                self.check_held(pin, text).or_else(|what| fail(what))?;
+            }
+        }
+        Ok(())
     }
 }
 

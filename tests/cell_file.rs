@@ -6,7 +6,7 @@ mod common;
 use common::{folder, root};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_2";
-const FUNCTION: &str = "function = \"A&!SLEEP\", power_down_function = \"!VPWR+VGND\", related_power_pin = \"VPWR\", related_ground_pin = \"VGND\" },\n]\n\n[[cell]]\nname = \"sky130_fd_sc_hd__lpflow_isobufsrc_16\"";
+const FUNCTION: &str = "function = \"A&!SLEEP\", power_down_function = \"!VPWR+VGND\", held_without_power = \"SLEEP\", related_power_pin = \"VPWR\", related_ground_pin = \"VGND\" },\n]\n\n[[cell]]\nname = \"sky130_fd_sc_hd__lpflow_isobufsrc_16\"";
 
 /// Status, stderr and ngspice calls of tilk run in a project copy whose cell file gives isobufsrc_2 another function.
 fn tilk(name: &str, function: &str) -> (Option<i32>, String, usize) {
