@@ -581,8 +581,8 @@ point. The axes are in the library's units (time_unit and capacitive_load_unit),
 kind share their vertical axis, so the two edges compare by eye. The plots are drawn with the plotters crate from the
 written library, so a table that does not read (a missing row, a garbled entry) writes no plot and stops the run.
 ``tilk plots`` checks that every written library's timing groups have their plot, with one curve for each index_1
-entry in each panel, one point for each index_2 entry, and each panel's title and units. It then reads each panel
-back without the writer's code. The scale of each axis is fitted through at least two of its tick labels, which must
+entry in each panel, one point for each index_2 entry, and each panel's title and units. It then reads the values
+back from the drawing rather than from the writer's scales. The scale of each axis is fitted through at least two of its tick labels, which must
 all lie within 1.5 pixels of the fit, and every point of every curve, taken in the order drawn, must lie inside the
 plotting area and within 1.5 pixels of its own table entry in load and in value. plotters rounds the points and the
 labels to whole pixels, so a correct point can lie a pixel off. A table value beyond the axis, whose point plotters

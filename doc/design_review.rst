@@ -763,3 +763,133 @@ quarters apart by less than 6e-5 of the edge.
      - low
      - The manual's section Run time says that a cell past its share takes its pieces whole into parts of at most an even
        part, which can take a part or two more.
+
+Review of the changes of issue 5
+--------------------------------
+
+This review was made without earlier work on the code. Issue 5, the diff from commit a29a850 to b23a5b0 and the three
+commits that followed it on main while the review ran (to 080a686: old plots removed before the views are written, the
+judge's timing line and the manual's main-job run), the plan, its review and the manual were read. In a clone at
+080a686 these were run: the release build, ``tilk views``, ``tilk specify`` and ``tilk plots`` on copies of the main
+job's 18 libraries, ``make map`` at the three corners, ``cargo test --release --test specify --test plot --test
+mapping``, ``tilk merge`` and ``make map`` on edited copies and on other sets of cells, Icarus 13.0 and Yosys 0.69 by
+hand (including the kit's own Verilog models), OpenSTA on the merged library, one ngspice operating point of the kit's
+isobufsrc_2 netlist and two edits of the source in the clone (src/plot.rs and src/specify.rs, each restored). ``signoff run`` and ``make check`` were not run, so
+no CI time on two cores was measured here. Findings 1 to 5 and 7 were run, and 6 was found by reading, with one Yosys run for its ABC message. These checks held.
+Icarus honours the specify conditions (with ``if (SLEEP)`` in place of ``if (!SLEEP)`` the A to X delays became 0.000
+ns). The build with USE_POWER_PINS keeps the path delays (0.101, 0.143 and 0.033 ns) and gives StX with VPWR at 0, x or
+z. ``tilk specify`` matched all 60 path edges and 72 supply cases. The written ports follow the kit's blackbox_pp order
+for all six cells. ABC refuses fewer than three classes ("Library with only 2 cell classes cannot be used."), its
+default script does warn "The network is combinational", and it stops on a refined table under the kit's template (the
+libraries of a29a850 fail an assertion in Scl_LibertyScanTable), so the templates of each shape are needed. OpenSTA
+reads the merged library without a message, and every corner mapped iso_mux.v to 23 cells equal to the RTL, as the
+manual says (5 clkinvkapwr_1 and 18 isobufsrc_2 with the CI sample's three cells at ss and ff). Icarus ignores a path's
+polarity (``-=>`` on A to X gave the same delays), so the sense is held by the text check alone, which
+tests/specify.rs covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - #
+     - failing case
+     - severity
+     - resolution
+   * - 1
+     - The models of isobufsrc_2 and isobufsrc_16 read x with VPWR off in the isolation state (SLEEP = 1), where the
+       kit's model and netlist give 0. A testbench with VPWR = 0 and SLEEP = 1, A at 1 and then 0, gave X = 0 on the
+       kit's model (``iverilog -DUSE_POWER_PINS -DFUNCTIONAL`` with primitives.v and sky130_fd_sc_hd.v, whose
+       isobufsrc uses the UDP ``pwrgood$l_pp$PG$S`` with the row ``? ? 0 1 : 0``) and X = x on
+       build/verilog/tt_025C_1v80/sky130_fd_sc_hd__lpflow_isobufsrc_2.v. In ngspice the kit's netlist held X at 12.6
+       mV against 100 kOhm to 1.8 V with VPWR at 0 and SLEEP at 1.8 V (X6 and X8 pull X to VGND), and at 0.65 V with
+       SLEEP at 0. The power bench (build/specify/CORNER/CELL/power.v) holds SLEEP at 0 in both of its states, so no
+       test reaches this case, and the manual says that the kit's models "do this with a user-defined primitive". The
+       model follows the power_down_function "(!VPWR+VGND)", which the kit's Liberty also states, so a power-aware
+       simulation with these models shows x where the kit's models show the clamped 0.
+     - high
+     - The cell file gives the isolation output of isobufsrc_2 and isobufsrc_16 ``held_without_power = "SLEEP"``, and
+       the model lifts the power_down_function while SLEEP is high and VGND is on, as the kit's model does; the Liberty
+       keeps the kit's power_down_function. The power testbench adds a state under the condition, where X must keep 0
+       with VPWR off and read x with VGND off. tests/held.rs holds the key to the kit's netlist with VPWR off (12.6 mV
+       and 1.6 mV held, 0.672 V for inputiso0p_1, which has no key), and tests/specify.rs fails a model without the
+       hold. A condition that names other than inputs, never holds or gives both levels fails the cell file.
+   * - 2
+     - A wrong function on a cell that ABC does not place passes ``make map``. With the six libraries of tt_025C_1v80
+       copied and one function edited (isobufsrc_16 to "(A&SLEEP)" or "(!A)", isobufsrc_2 to "(A)"), ``tilk merge``
+       wrote the library and ``make map`` printed "23 cells, equal to the RTL" each time, because the netlist uses only
+       clkinvkapwr_1, inputiso0p_1 and inputiso1n_1 at every corner. ``tilk merge`` also takes a function that leaves
+       an input out ("(!A)" on a two-input cell). The manual's "A library whose function is valid but wrong therefore
+       fails the proof" holds only for the three cells in the netlist, and its list of cells outside the proof names
+       clkbufkapwr_8 and isobufsrc_16 but not isobufsrc_2. The issue asks that a broken function never pass the
+       mapping silently. signoff's logic group, not the mapping, is what catches such a function.
+     - medium
+     - ``tilk merge`` holds each library's function to the function of cells/lpflow.toml over every input state and
+       to its pins, so a wrong function of any cell fails the mapping step whether ABC places the cell or not (unit
+       tests: "(A&SLEEP)", "(!A)", a cell the cell file lacks, other pins). tests/mapping.rs shows the merge failing
+       on "(A&SLEEP)" and the proof failing on a merged library edited past the merge. The manual says which cells
+       the proof covers.
+   * - 3
+     - ABC needs an inverter and a buffer in the merged library, and ``tilk merge`` checks only the count of classes.
+       For {clkinvkapwr_1, isobufsrc_2, inputiso1n_1}, {clkbufkapwr_8, isobufsrc_2, inputiso1n_1} and {clkinvkapwr_1,
+       inputiso0p_1, inputiso1n_1}, copied from build/liberty at each corner, merge wrote "(3 cells in 3 classes)" and
+       Yosys stopped with "ERROR: ABC failed with status B", naming no cell. The five cells left at ss_100C_1v60 without
+       clkbufkapwr_8, or without clkinvkapwr_1, stopped the same way ("5 cells in 3 classes"), as did the six with
+       clkbufkapwr_8's function edited to "(!A)". A lost buffer or inverter, which may stand on the pending list with
+       status 3, therefore fails ``make map`` in judge with that message, and in CI the loss of any of the
+       three sample cells at ss_100C_1v60 or ff_n40C_1v95 fails it (two classes, or no buffer). The Makefile comment
+       and the manual give three classes as the whole reason for the sample at ss and ff, and say that the inverter and
+       isobufsrc_2 "implement any logic", while ABC never places clkbufkapwr_8 and the sample needs it to avoid this
+       crash. No test has a library without a buffer or without an inverter.
+     - medium
+     - ``tilk merge`` fails a library without an inverter or a buffer, naming the lack and ABC (unit test with three
+       classes and either missing). The Makefile comment and the manual give both rules as the reason for the sample
+       at ss and ff, and say that a lost inverter or buffer fails ``make map`` at its corner with that message.
+   * - 4
+     - The plot check passes wrong plots, since it counts curves, points and labels and never compares values. Plots
+       drawn from a copy of isobufsrc_2 at tt_025C_1v80 with cell_rise and rise_transition exchanged (the two
+       tables of an edge share a shape, del_1_10_11 for A to X and del_1_10_13 for SLEEP to X) passed ``tilk plots`` against the true library ("2 plots, each with a curve for
+       every input transition of its four tables", status 0). A writer that scales both panels of a kind to the fall
+       table alone (``span(&[&arc.tables[1]])`` and ``span(&[&arc.tables[3]])`` in src/plot.rs) passed ``cargo test
+       --release --lib plot`` and ``--test plot``, because small.lib's fall tables are the larger in both kinds, so the
+       shared axis is tested in one order only. On the tt_025C_1v80 libraries the same writer clipped all 10 cell_rise
+       curves of isobufsrc_2_SLEEP_X.svg flat at the top of the chart (y = 76 px), and ``tilk plots`` passed them.
+     - medium
+     - ``tilk plots`` reads each axis's scale off its tick labels, by a fit through at least two, and holds every curve
+       point to its own table entry within 1.5 pixels and inside the plotting area (``plot::check``). Plots of a
+       library with cell_rise and rise_transition exchanged fail against the true one, tests/cases/plot/crossed.lib
+       sets each shared axis by rise in one arc and by fall in the other, a point moved 2 pixels fails and 1 pixel
+       passes, and a panel with fewer than two labels on an axis cannot be checked. With the writer scaled to the fall
+       tables alone (an edit not committed), 16 of the 18 real libraries fail as clipped.
+   * - 5
+     - The cost of the larger CI sample is not measured, and the figures given for it cannot be read from the file
+       they cite. The manual gives 209 s and 156 s "of ngspice CPU time (build/runs.csv)" for clkbufkapwr_8 and
+       isobufsrc_2 at ss_100C_1v60 and ff_n40C_1v95, but build/runs.csv of that run (68 decks, 14154 points, 1954.6 s)
+       holds deck seconds only, and its rows of those cells sum to 242.2 s and 228.2 s. That is about 4 minutes on two
+       workers beside the sample stage's 4 min 11 s of commit 64407db. The stage table still reads "Liberty sample (six
+       cells at tt, the inverter at ss and ff)", "The whole run stays 35 minutes under the 45-minute mark" predates the
+       change, and no CI run on two cores after it is recorded. The reason given for isobufsrc_2, that its samples at
+       tt_025C_1v80 are committed, does not bear on ss and ff, where only the inverter's samples are rebuilt.
+     - low
+     - The sample at ss and ff takes inputiso1n_1, the cheapest cell of a third class (91.9 s and 76.7 s of deck time
+       in the main job of c659349, against 143.4 s and 109.1 s for isobufsrc_2), and the manual cites deck time, not
+       CPU time. The CI stage table gives the clean-clone run after the change, with each stage's time on two cores.
+   * - 6
+     - The plan and the design review still prescribe what this issue replaced. architecture.md (section CI and run
+       time) and doc/design_review.rst row P4 map an inverter-only tests/cases/clock_chain.v at ss_100C_1v60 and
+       ff_n40C_1v95, which ABC cannot map, because one cell is one class (Yosys passing the six one-cell libraries
+       gave "Library with only 1 cell classes cannot be used." for each). P4's last column still says that the mapping
+       is not built (own:yosys_mapping), although that row has left signoff/pending. The change of a reviewed fix
+       is not recorded in the review.
+     - low
+     - Row P4 of this file now says how the mapping was built. The plan is not the project's to edit, so its
+       clock_chain.v stands on signoff/pending as own:plan_clock_chain.
+   * - 7
+     - No test makes Icarus's delay differ from the specify value, so the half of ``tilk specify`` that runs Icarus
+       is never shown to fail. With the comparison at src/specify.rs line 395 switched off (``if false && ...``),
+       ``cargo test --release --test specify`` and ``--lib specify`` passed (8 and 3 tests). Every failing case of
+       tests/specify.rs is caught by the text against the library first, because Icarus takes the edited value. A
+       model whose timescale reads ``1ps / 1ps`` is a case only Icarus sees: the unchanged ``tilk specify`` failed it
+       ("icarus 0.000 ns, specify 0.101 ns") and the build with the comparison switched off passed it.
+     - low
+     - tests/specify.rs: a model whose timescale reads 1ps / 1ps keeps values equal to the library's and fails on
+       Icarus's delay alone, on every path edge.
