@@ -620,7 +620,7 @@ mapper, which the &nf mapper of the script does not use:
 supergate-based technology mapper may not work correctly.``
 
 In the ``make signoff`` run of the section The main job, every corner mapped iso_mux.v to 23 cells (5
-clkinvkapwr_1, 5 inputiso0p_1 and 13 inputiso1n_1) and proved it equal, in 0.3 to 0.4 s a corner. With the CI
+clkinvkapwr_1, 5 inputiso0p_1 and 13 inputiso1n_1) and proved it equal, in 0.2 to 0.3 s a corner. With the CI
 sample's three cells at ss_100C_1v60 and ff_n40C_1v95 (copied from the same libraries) it maps to 10 clkinvkapwr_1 and
 18 inputiso1n_1. ABC places no clkbufkapwr_8, isobufsrc_2 or isobufsrc_16 in this design, so their models take no
 part in the proof, and their functions are judged by ``tilk merge`` against the cell file. Every library that Yosys
@@ -735,11 +735,12 @@ The main job was run again for the Verilog models, the plots and the mapping. ``
 adds the templates of each table shape, ran the same 68 decks and 14154 points with the same reruns, beside builds of
 other work on the same cores (1954.6 s of deck time, 1621.8 s of ngspice CPU time, 5 min 45 s), and its five
 libraries with committed samples equal those of c659349 in every entry (``tilk compare``). ``tilk views`` then wrote
-the 18 models and 30 plots from its libraries. ``make signoff`` at commit 85bb78b on them took 1 min 7 s and ended
-``SIGNOFF PASS tilk: 7 passed``: rebuilt 6 of 6 (the Verilog sample with the five Liberty samples), liberty 72 of 72
-(with the six cells' specify items), logic 36 of 36 (the libraries' functions and the models), reference 3 of 3, arcs
-371 of 371 and faults 1 of 1, with the same kit medians. ``tilk specify`` passed on 60 path edges and 72 cases of a supply off,
-``tilk plots`` on 30 plots, and ``make map`` at each corner. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
+the 18 models and 30 plots from its libraries, and again at commit d4a2784 after the design review. ``make signoff``
+at d4a2784 on them took 1 min 11 s and ended ``SIGNOFF PASS tilk: 7 passed``: rebuilt 6 of 6 (the Verilog sample with
+the five Liberty samples), liberty 72 of 72 (with the six cells' specify items), logic 36 of 36 (the libraries'
+functions and the models), reference 3 of 3, arcs 371 of 371 and faults 1 of 1, with the same kit medians. ``tilk
+specify`` passed on 60 path edges and 84 cases of a supply off, ``tilk plots`` on 30 plots, and ``make map`` at each
+corner. The OpenSTA, Icarus, plot and Yosys checks took 3 s together. The item of signoff's arcs check furthest from ngspice, for each cell and corner (build/histograms/tilk/arcs.csv,
 against the end of ngspice's span nearest the table), is the same as in the run of commit 908498f before the cell
 decks:
 
