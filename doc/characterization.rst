@@ -999,6 +999,21 @@ Verilog models                                ``tilk specify`` in ``make check``
                                               ps off (0.434 ps passes), another grid point, a missing path, a
                                               wrong condition or sense and an output blind to its supplies each
                                               fail; a garbled path and a missing file cannot be checked
+outputs held without their power              tests/held.rs: the kit's netlist of the four isolation cells at
+                                              tt_025C_1v80 with VPWR off against 100 kOhm to the other rail,
+                                              held within 10 percent exactly where the cell file's
+                                              held_without_power says; src/cells.rs unit tests: a condition
+                                              that names a supply, never holds or gives both levels fails
+mapping with Yosys                            ``make map`` in ``make check`` (tt_025C_1v80 with six cells,
+                                              ss_100C_1v60 and ff_n40C_1v95 with three) and ``make signoff``
+                                              (every corner): lpflow cells only, the netlist proved equal to
+                                              the RTL, no warning but ABC's two; tests/mapping.rs: the clean
+                                              samples map, a garbled and a wrong function fail the merge, a
+                                              wrong function past the merge fails the proof, and edited logs
+                                              (a warning, an error, a skipped cell, no proof, empty) fail;
+                                              src/merge.rs unit tests: unequal headers in both orders, a
+                                              conflicting template, a function other than the cell file's,
+                                              two classes, no inverter, no buffer, a missing or empty folder
 templates of each table's shape               src/writer.rs unit tests: a 2 by 3 table and 3 by 2 power tables
                                               take new templates after the kit's, a fitting table keeps its
                                               own, a missing template fails

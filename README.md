@@ -19,7 +19,7 @@ The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/
 
 ## Commands
 
-The main job characterises the default cells and corners, the whole library (`make`, 4 minutes on eight cores in its last run), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
+The main job characterises the default cells and corners, the whole library (`make`, 5 min 45 s on eight cores in its last run, beside other builds), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
 
     make && make signoff
 
