@@ -1,4 +1,3 @@
-use std::collections::BTreeMap;
 use std::path::Path;
 
 use serde::Deserialize;
@@ -93,13 +92,7 @@ impl Cell {
             return Err(format!("held_without_power of {} names {stranger}, which is no input", pin.name));
         }
         let output = self.function(pin).map_err(|error| error.to_string())?;
-        let mut levels = Vec::new();
-        for code in 0..(1u32 << inputs.len()) {
-            let state: BTreeMap<String, bool> = inputs.iter().enumerate().map(|(bit, name)| (name.clone(), code >> bit & 1 == 1)).collect();
-            if held.value(&state) {
-                levels.push(output.value(&state));
-            }
-        }
+        let levels: Vec<bool> = function::input_states(&inputs).iter().filter(|state| held.value(state)).map(|state| output.value(state)).collect();
         match levels.first() {
             None => Err(format!("held_without_power of {} never holds", pin.name)),
             Some(first) if levels.iter().any(|level| level != first) => Err(format!("{} takes both levels under held_without_power", pin.name)),

@@ -149,8 +149,7 @@ fn power_cases(cell: &Cell, output: &crate::cells::Pin) -> Result<Vec<PowerCase>
     let inputs = cell.inputs();
     let function = cell.function(output)?;
     let held = cell.held(output)?;
-    let states: Vec<BTreeMap<String, bool>> =
-        (0..(1u32 << inputs.len())).map(|code| inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect()).collect();
+    let states = function::input_states(&inputs);
     let holds = |state: &BTreeMap<String, bool>| held.as_ref().is_some_and(|held| held.value(state));
     let mut cases = Vec::new();
     for (label, want) in [("1", true), ("0", false)] {
@@ -225,11 +224,8 @@ fn same_point(a: (f64, f64), b: (f64, f64)) -> bool {
 fn side_state(cell: &Cell, related: &str, when: &str) -> Result<BTreeMap<String, bool>> {
     let others: Vec<String> = cell.inputs().into_iter().filter(|pin| pin != related).collect();
     let condition = if when.is_empty() { None } else { Some(function::parse(when)?) };
-    for code in 0..(1u32 << others.len()) {
-        let state: BTreeMap<String, bool> = others.iter().enumerate().map(|(bit, pin)| (pin.clone(), code >> bit & 1 == 1)).collect();
-        if condition.as_ref().is_none_or(|condition| condition.value(&state)) {
-            return Ok(state);
-        }
+    if let Some(state) = function::input_states(&others).into_iter().find(|state| condition.as_ref().is_none_or(|condition| condition.value(state))) {
+        return Ok(state);
     }
     setup(format!("{}: no state of the other inputs meets when \"{when}\"", cell.name))
 }
