@@ -15,7 +15,7 @@ CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
 
-.PHONY: all build characterize sample test sta judge check signoff histograms fault-kapwr-floating model-load
+.PHONY: all build characterize sample test miller sta judge check signoff histograms fault-kapwr-floating model-load
 
 all: characterize
 
@@ -34,6 +34,10 @@ sample: build
 
 test: build
 	cargo test --release --locked
+
+# the Miller coupling benches against their closed forms; a bench that misses passes only while signoff/pending lists it
+miller: build
+	$(TILK) miller benches --build $(BUILD) --pending signoff/pending
 
 # each sta/NAME.tcl prints, for the cells written at a corner, what sta/NAME.ok holds for them
 # a cell without a library there has its lines left out with a message, since signoff and tilk pending judge losses
@@ -79,12 +83,17 @@ judge:
 
 # the main job's judgement of the whole library, after make
 signoff: build
-	$(MAKE) judge CONFIGS="$(MAIN_CONFIGS)"
+	status=0; \
+	$(MAKE) miller || status=1; \
+	$(MAKE) judge CONFIGS="$(MAIN_CONFIGS)" || status=1; \
+	exit $$status
 
 # each stage prints its time, against the budgets of the manual's section Run time
 check:
 	started=$$(date +%s); $(MAKE) test || exit 1; \
 	  echo "check: build and tests took $$(( $$(date +%s) - started )) s"
+	started=$$(date +%s); $(MAKE) miller BUILD=$(CI_BUILD) || exit 1; \
+	  echo "check: the Miller benches took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) sample || exit 1; \
 	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD) SELECTION="$(CI_SAMPLE)"; status=$$?; \

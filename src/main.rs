@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN\n       tilk miller step --x X --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller ramps --victim-ramp T --aggressor-ramp T --offset T --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller benches [--only BENCH,...] [--pending FILE] [--workers N] [--corner CORNER] [--build DIR]";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -143,6 +143,151 @@ fn histograms(arguments: &[String]) -> Result<String, Error> {
     Ok(shown)
 }
 
+// a subcommand's options, each once and each with a value
+fn miller_options(arguments: &[String], known: &[&str]) -> Result<std::collections::BTreeMap<String, String>, Error> {
+    let mut found = std::collections::BTreeMap::new();
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        if !known.contains(&word.as_str()) {
+            return tilk::error::setup(format!("unknown argument {word}\n{USAGE}"));
+        }
+        let Some(value) = words.next().filter(|value| !value.is_empty()) else { return tilk::error::setup(format!("{word} needs a value\n{USAGE}")) };
+        if found.insert(word.clone(), value.clone()).is_some() {
+            return tilk::error::setup(format!("{word} is given twice\n{USAGE}"));
+        }
+    }
+    Ok(found)
+}
+
+// status 1 where a bench misses its closed form and signoff/pending does not list it, or lists a bench that passed
+fn miller(arguments: &[String]) -> Result<bool, Error> {
+    use tilk::miller::{self, Aggressor, Bench};
+    let root = std::path::Path::new(".");
+    let (command, rest) = arguments.split_first().map(|(command, rest)| (command.as_str(), rest)).unwrap_or(("", &[]));
+    let number = |text: &str, what: &str| text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| Error::Setup(format!("{what} takes a number, not {text}")));
+    match command {
+        "step" => {
+            let options = miller_options(rest, &["--x", "--aggressor", "--victim", "--corner", "--build"])?;
+            let (Some(x), Some(aggressor)) = (options.get("--x"), options.get("--aggressor")) else { return tilk::error::setup(format!("tilk miller step takes --x and --aggressor\n{USAGE}")) };
+            let point = miller::StepPoint {
+                x: number(x, "--x")?,
+                aggressor: Aggressor::parse(aggressor)?,
+                rising: miller::parse_edge(options.get("--victim").map(String::as_str).unwrap_or("rise"))?,
+            };
+            let corner = options.get("--corner").map(String::as_str).unwrap_or(miller::DEFAULT_CORNER);
+            let build = std::path::PathBuf::from(options.get("--build").map(String::as_str).unwrap_or("build"));
+            let folder = build.join("miller/step");
+            std::fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+            let levels = miller::Levels::read(corner)?;
+            let (expected, pinned) = miller::step_closed_form(point.x, point.aggressor);
+            let closed = if pinned { format!("-Cg/Cc = {expected:.4}") } else { format!("{expected:.4}") };
+            match miller::run_step(&folder, &miller::Templates::read(root)?, &levels, &point)? {
+                tilk::coupling::Found::Value(factor) => println!(
+                    "tilk: miller step: x {}, {} victim, {} aggressor: k_delay {:.4}{} (closed form {closed}), bracket {:.4} to {:.4} after {} doublings, {} runs",
+                    point.x,
+                    miller::edge_name(point.rising),
+                    point.aggressor.name(),
+                    factor.k,
+                    if factor.pinned { ", pinned" } else { "" },
+                    factor.bracket.0,
+                    factor.bracket.1,
+                    factor.doublings,
+                    factor.runs.len()
+                ),
+                tilk::coupling::Found::Miss(reason) => println!("tilk: miller step: x {}: a miss: {reason} (closed form {closed})", point.x),
+            }
+            Ok(true)
+        }
+        "ramps" => {
+            let options = miller_options(rest, &["--victim-ramp", "--aggressor-ramp", "--offset", "--aggressor", "--victim", "--corner", "--build"])?;
+            let (Some(victim_ramp), Some(aggressor_ramp), Some(offset), Some(aggressor)) =
+                (options.get("--victim-ramp"), options.get("--aggressor-ramp"), options.get("--offset"), options.get("--aggressor"))
+            else {
+                return tilk::error::setup(format!("tilk miller ramps takes --victim-ramp, --aggressor-ramp, --offset and --aggressor\n{USAGE}"));
+            };
+            let sweep = miller::RampSweep {
+                victim_ramp: miller::seconds(victim_ramp)?,
+                aggressor_ramp: miller::seconds(aggressor_ramp)?,
+                aggressor: Aggressor::parse(aggressor)?,
+                rising: miller::parse_edge(options.get("--victim").map(String::as_str).unwrap_or("rise"))?,
+                offsets: vec![miller::seconds(offset)?],
+            };
+            let corner = options.get("--corner").map(String::as_str).unwrap_or(miller::DEFAULT_CORNER);
+            let build = std::path::PathBuf::from(options.get("--build").map(String::as_str).unwrap_or("build"));
+            let folder = build.join("miller/ramps");
+            std::fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+            let levels = miller::Levels::read(corner)?;
+            let theta = levels.theta(sweep.rising);
+            let expected = miller::ramp_closed_form(&sweep, sweep.offsets[0], theta);
+            let reach = (sweep.victim_ramp / sweep.aggressor_ramp).min(1.0 / theta);
+            let found = miller::run_ramps(&folder, &miller::Templates::read(root)?, &levels, &sweep)?;
+            match &found[0] {
+                tilk::coupling::Found::Value(factor) => println!(
+                    "tilk: miller ramps: {} victim, {} aggressor, offset {:.4e} s: k_charge {:.6} (closed form {expected:.6}; any offset gives {:.4} to {:.4})",
+                    miller::edge_name(sweep.rising),
+                    sweep.aggressor.name(),
+                    sweep.offsets[0],
+                    factor.k,
+                    1.0 - reach,
+                    1.0 + reach
+                ),
+                tilk::coupling::Found::Miss(reason) => println!("tilk: miller ramps: a miss: {reason} (closed form {expected:.6})"),
+            }
+            Ok(true)
+        }
+        "benches" => {
+            let options = miller_options(rest, &["--only", "--pending", "--workers", "--corner", "--build"])?;
+            let benches: Vec<Bench> = match options.get("--only") {
+                Some(names) => names.split(',').filter(|name| !name.is_empty()).map(Bench::parse).collect::<Result<_, _>>()?,
+                None => miller::BENCHES.to_vec(),
+            };
+            if benches.is_empty() {
+                return tilk::error::setup(format!("--only names no bench\n{USAGE}"));
+            }
+            let workers = match options.get("--workers") {
+                Some(count) => count.parse::<usize>().ok().filter(|count| *count > 0).ok_or_else(|| Error::Setup(format!("--workers takes a count, not {count}")))?,
+                None => tilk::ngspice::workers_default(),
+            };
+            let corner = options.get("--corner").map(String::as_str).unwrap_or(miller::DEFAULT_CORNER);
+            let build = std::path::PathBuf::from(options.get("--build").map(String::as_str).unwrap_or("build"));
+            let rows = match options.get("--pending") {
+                Some(file) => tilk::pending::parse(&tilk::pending::read(std::path::Path::new(file))?, file)?,
+                None => Vec::new(),
+            };
+            let points = miller::run_benches(root, &build, corner, &benches, workers)?;
+            miller::write_csv(&miller::csv_path(&build), &points)?;
+            let verdicts: Vec<miller::Verdict> = benches.iter().map(|bench| miller::judge(*bench, &points)).collect();
+            for verdict in &verdicts {
+                for line in &verdict.lines {
+                    println!("tilk: miller {}: {line}", verdict.bench.name());
+                }
+                for failure in &verdict.failures {
+                    println!("tilk: miller {}: {failure}", verdict.bench.name());
+                }
+                let worst = verdict.worst.map(|worst| format!("{worst:.2e}")).unwrap_or("none".into());
+                if verdict.failures.is_empty() {
+                    println!("tilk: miller {}: meets its closed form, largest deviation {worst}", verdict.bench.name());
+                } else {
+                    println!("tilk: miller {}: misses its closed form, largest deviation {worst}", verdict.bench.name());
+                }
+            }
+            let listing = miller::listing(&verdicts, &rows);
+            for (bench, reason) in &listing.listed {
+                println!("tilk: miller {}: a listed miss ({}: {reason})", bench.name(), bench.row());
+            }
+            for bench in &listing.stale {
+                eprintln!("tilk: miller {}: meets its closed form, so the row {} must go", bench.name(), bench.row());
+            }
+            for bench in &listing.unlisted {
+                eprintln!("tilk: miller {}: misses, and no row {} lists it", bench.name(), bench.row());
+            }
+            println!("tilk: miller: wrote {}", miller::csv_path(&build).display());
+            Ok(listing.stale.is_empty() && listing.unlisted.is_empty())
+        }
+        _ => tilk::error::setup(format!("tilk miller takes step, ramps or benches\n{USAGE}")),
+    }
+}
+
 // --library, --cell, --corner and --pin, each once
 fn pin_energy_options(arguments: &[String]) -> Result<[String; 4], String> {
     const NAMES: [&str; 4] = ["--library", "--cell", "--corner", "--pin"];
@@ -267,6 +412,16 @@ fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.first().map(String::as_str) == Some("pin-energy") {
         return pin_energy(&arguments[1..]);
+    }
+    if arguments.first().map(String::as_str) == Some("miller") {
+        return match miller(&arguments[1..]) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::from(1),
+            Err(error) => {
+                eprintln!("tilk: miller: {error}");
+                ExitCode::from(2)
+            }
+        };
     }
     if arguments.first().map(String::as_str) == Some("histograms") {
         return match histograms(&arguments[1..]) {

@@ -1,0 +1,504 @@
+use std::collections::BTreeMap;
+
+use crate::deck::Template;
+use crate::error::{run, setup, Result};
+use crate::waveform::{self, Waveform};
+
+// width in k at which the bisection stops
+pub const BRACKET: f64 = 0.002;
+// first high end of the bracket, and the doublings it may take
+pub const HIGH: f64 = 4.0;
+pub const DOUBLINGS: usize = 3;
+// a run of the deck must ask for the k that the bisection asks for, to this share of max(1, |k|)
+const SAME_K: f64 = 1e-9;
+
+/// A measured factor, or the reason why the measurement gave none.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Found<T> {
+    Value(T),
+    Miss(String),
+}
+
+/// The bracket of a delay-based search: from zero total load up to the high end, with the halvings that each count of
+/// doublings needs to bring it to BRACKET wide.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Plan {
+    pub low: f64,
+    pub high: f64,
+    pub halvings: [u32; DOUBLINGS + 1],
+}
+
+/// Halvings that bring a bracket of this width to BRACKET or narrower.
+pub fn halvings(width: f64) -> Result<u32> {
+    if !(width.is_finite() && width > 0.0) {
+        return setup(format!("a bracket of width {width} cannot be halved"));
+    }
+    let mut left = width;
+    let mut count = 0;
+    // the bracket's ends are sums of halves, so a width that is BRACKET times a power of two may carry a last bit
+    while left > BRACKET * (1.0 + 1e-12) {
+        left /= 2.0;
+        count += 1;
+    }
+    Ok(count)
+}
+
+pub fn plan(ground: f64, coupling: f64) -> Result<Plan> {
+    if !(ground.is_finite() && ground >= 0.0 && coupling.is_finite() && coupling > 0.0) {
+        return setup(format!("no bisection for Cg = {ground:e} and Cc = {coupling:e}: Cc must be positive and Cg not negative"));
+    }
+    let low = -ground / coupling;
+    let mut counts = [0; DOUBLINGS + 1];
+    for (doublings, count) in counts.iter_mut().enumerate() {
+        *count = halvings(HIGH * 2f64.powi(doublings as i32) - low)?;
+    }
+    Ok(Plan { low, high: HIGH, halvings: counts })
+}
+
+/// One grounded run: the load Cg + k Cc and the delay that it gave.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Run {
+    pub k: f64,
+    pub delay: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DelayFactor {
+    pub k: f64,
+    pub pinned: bool,
+    pub doublings: usize,
+    pub bracket: (f64, f64),
+    pub runs: Vec<Run>,
+}
+
+/// The delay-based factor: the k at which the grounded delay equals the coupled one. The zero-load end is run first,
+/// and a coupled delay at or below its delay pins k there; the high end is doubled until it brackets the coupled delay,
+/// and the bracket is then halved as the plan says. Within the last bracket k is taken where the delay, linear between
+/// the bracket's two runs, meets the coupled delay.
+pub fn bisect(plan: &Plan, coupled: f64, mut delay_at: impl FnMut(f64) -> Result<f64>) -> Result<Found<DelayFactor>> {
+    if !coupled.is_finite() {
+        return run(format!("the coupled delay {coupled} is no number"));
+    }
+    let mut runs = Vec::new();
+    let mut measure = |k: f64, runs: &mut Vec<Run>| -> Result<f64> {
+        let delay = delay_at(k)?;
+        if !delay.is_finite() {
+            return run(format!("the grounded run at k = {k} gave the delay {delay}"));
+        }
+        runs.push(Run { k, delay });
+        Ok(delay)
+    };
+
+    // zero total load
+    let mut low = (plan.low, measure(plan.low, &mut runs)?);
+    if coupled <= low.1 {
+        return Ok(Found::Value(DelayFactor { k: plan.low, pinned: true, doublings: 0, bracket: (plan.low, plan.low), runs }));
+    }
+
+    // high end
+    let mut doublings = 0;
+    let mut high = (plan.high, measure(plan.high, &mut runs)?);
+    while high.1 < coupled {
+        if doublings == DOUBLINGS {
+            return Ok(Found::Miss(format!(
+                "not bracketed after {DOUBLINGS} doublings: the grounded delay at k = {} is {:.6e} s, below the coupled {coupled:.6e} s",
+                high.0, high.1
+            )));
+        }
+        doublings += 1;
+        let k = high.0 * 2.0;
+        high = (k, measure(k, &mut runs)?);
+    }
+
+    // halvings
+    for _ in 0..plan.halvings[doublings] {
+        let k = (low.0 + high.0) / 2.0;
+        let delay = measure(k, &mut runs)?;
+        if delay < coupled {
+            low = (k, delay);
+        } else {
+            high = (k, delay);
+        }
+    }
+
+    let k = if high.1 > low.1 { low.0 + (high.0 - low.0) * (coupled - low.1) / (high.1 - low.1) } else { (low.0 + high.0) / 2.0 };
+    Ok(Found::Value(DelayFactor { k: k.clamp(low.0, high.0), pinned: false, doublings, bracket: (low.0, high.0), runs }))
+}
+
+/// What a bisection deck printed: the coupled delay and each grounded run in order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Trace {
+    pub coupled: f64,
+    pub runs: Vec<Run>,
+}
+
+// "tilk coupled" then "coupled = X"; "tilk bisection run N" then "kfactor = K" and "delay = D"; "tilk bisection end"
+pub fn trace(log: &str, deck: &str) -> Result<Trace> {
+    let complaint = crate::ngspice::complaint(log);
+    if complaint != "no error line in the log" {
+        return run(format!("{deck}: {complaint}"));
+    }
+    let lines: Vec<(usize, &str)> = log.lines().enumerate().map(|(number, line)| (number + 1, line.trim())).collect();
+    let value = |at: usize, name: &str| -> Result<f64> {
+        let Some((number, line)) = lines.get(at) else { return run(format!("{deck}: the log ends before {name}")) };
+        let parsed = line.strip_prefix(name).and_then(|rest| rest.trim_start().strip_prefix('=')).map(|rest| rest.trim().parse::<f64>());
+        match parsed {
+            Some(Ok(value)) if value.is_finite() => Ok(value),
+            _ => run(format!("{deck}: log line {number} is not {name} = a number: {line}")),
+        }
+    };
+
+    let mut coupled = None;
+    let mut runs = Vec::new();
+    let mut ended = false;
+    let mut at = 0;
+    while at < lines.len() {
+        let (number, line) = lines[at];
+        if let Some(rest) = line.strip_prefix("tilk ") {
+            if ended {
+                return run(format!("{deck}: log line {number} follows the end of the bisection: {line}"));
+            }
+            match rest.split_whitespace().collect::<Vec<_>>().as_slice() {
+                ["coupled"] if coupled.is_none() => {
+                    coupled = Some(value(at + 1, "coupled")?);
+                    at += 1;
+                }
+                ["bisection", "run", index] if coupled.is_some() && index.parse::<usize>() == Ok(runs.len()) => {
+                    runs.push(Run { k: value(at + 1, "kfactor")?, delay: value(at + 2, "delay")? });
+                    at += 2;
+                }
+                ["bisection", "end"] if coupled.is_some() => ended = true,
+                _ => return run(format!("{deck}: log line {number} is out of order or garbled: {line}")),
+            }
+        }
+        at += 1;
+    }
+    match (coupled, ended) {
+        (Some(coupled), true) => Ok(Trace { coupled, runs }),
+        (None, _) => run(format!("{deck}: the log holds no coupled delay")),
+        (Some(_), false) => run(format!("{deck}: the bisection did not end after {} runs", runs.len())),
+    }
+}
+
+/// The bisection again, fed with the runs that the deck made: the deck must have run exactly the k that it asks for, in
+/// order, and no more.
+pub fn replay(plan: &Plan, trace: &Trace, deck: &str) -> Result<Found<DelayFactor>> {
+    let mut next = trace.runs.iter();
+    let found = bisect(plan, trace.coupled, |k| match next.next() {
+        Some(ran) if (ran.k - k).abs() <= SAME_K * k.abs().max(1.0) => Ok(ran.delay),
+        Some(ran) => run(format!("{deck}: the deck ran k = {} where the bisection asks for k = {k}", ran.k)),
+        None => run(format!("{deck}: the deck stopped after {} runs, where the bisection asks for k = {k}", trace.runs.len())),
+    })?;
+    let left = next.count();
+    if left > 0 {
+        return run(format!("{deck}: the deck ran {left} more runs than the bisection asks for"));
+    }
+    Ok(found)
+}
+
+/// decks/bisection.sp filled for a plan: the deck's own grounded run (which sets delay from kfactor) goes in once.
+pub fn bisection_section(template: &Template, plan: &Plan, grounded: &str) -> Result<String> {
+    let mut values = BTreeMap::new();
+    values.insert("low", format!("{:e}", plan.low));
+    values.insert("high", format!("{:e}", plan.high));
+    values.insert("doublings", DOUBLINGS.to_string());
+    values.insert("halvings", plan.halvings.iter().map(u32::to_string).collect::<Vec<_>>().join(" "));
+    values.insert("grounded", grounded.trim_end().to_string());
+    template.fill(&values)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ChargeFactor {
+    pub k: f64,
+    pub delta_victim: f64,
+    pub delta_aggressor: f64,
+}
+
+/// The charge-based factor delta(v - a) / delta v over the window from t0 to t_theta, with a falling victim and its
+/// aggressor mirrored (V - v, V - a) first.
+pub fn charge_factor(wave: &Waveform, victim: &str, aggressor: &str, rising: bool, vdd: f64, t0: f64, t_theta: f64) -> Result<Found<ChargeFactor>> {
+    if !(t0.is_finite() && t_theta.is_finite()) {
+        return run(format!("{}: the window from {t0} to {t_theta} is no window", wave.file));
+    }
+    if t_theta <= t0 {
+        return Ok(Found::Miss(format!("the window ends at {t_theta:.6e} s, at or before its start {t0:.6e} s")));
+    }
+    let (start, end) = (wave.time()[0], *wave.time().last().unwrap());
+    if t0 < start || t_theta > end {
+        return run(format!("{}: the window from {t0:e} to {t_theta:e} s lies outside the waveform ({start:e} to {end:e} s)", wave.file));
+    }
+    let seen = |name: &str, time: f64| -> Result<f64> {
+        let value = wave.value_at(name, time)?;
+        Ok(if rising { value } else { vdd - value })
+    };
+    let delta_victim = seen(victim, t_theta)? - seen(victim, t0)?;
+    let delta_aggressor = seen(aggressor, t_theta)? - seen(aggressor, t0)?;
+    if delta_victim <= 0.0 {
+        return Ok(Found::Miss(format!("the victim moves {delta_victim:.6e} V over the window, not towards its crossing")));
+    }
+    Ok(Found::Value(ChargeFactor { k: (delta_victim - delta_aggressor) / delta_victim, delta_victim, delta_aggressor }))
+}
+
+/// Indices of the least and of the greatest value, the first of equal ones; none for an empty list or one that holds
+/// no number.
+pub fn extremes(values: &[f64]) -> Option<(usize, usize)> {
+    if values.is_empty() || values.iter().any(|value| !value.is_finite()) {
+        return None;
+    }
+    let mut least = 0;
+    let mut greatest = 0;
+    for (index, value) in values.iter().enumerate() {
+        if *value < values[least] {
+            least = index;
+        }
+        if *value > values[greatest] {
+            greatest = index;
+        }
+    }
+    Some((least, greatest))
+}
+
+/// The length of the part of an interval that lies inside another.
+pub fn overlap(first: (f64, f64), second: (f64, f64)) -> f64 {
+    (first.1.min(second.1) - first.0.max(second.0)).max(0.0)
+}
+
+pub fn crossing_once(wave: &Waveform, name: &str, level: f64, rising: bool) -> Result<f64> {
+    let found = waveform::crossings(wave.time(), wave.column(name)?, level, rising);
+    match found.as_slice() {
+        [time] => Ok(*time),
+        [] => run(format!("{}: {name} never crosses {level:.4} V", wave.file)),
+        _ => run(format!("{}: {name} crosses {level:.4} V {} times", wave.file, found.len())),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // a delay that grows by 1 ps for each unit of k, 10 ps at k = 0
+    fn linear(k: f64) -> f64 {
+        10e-12 + 1e-12 * k
+    }
+
+    #[test]
+    fn halvings_stop_at_the_bracket() {
+        assert_eq!(halvings(BRACKET * 2048.0).unwrap(), 11);
+        assert_eq!(halvings(BRACKET * 2048.0 * (1.0 + 1e-9)).unwrap(), 12);
+        assert_eq!(halvings(BRACKET).unwrap(), 0);
+        assert_eq!(halvings(BRACKET * 1.01).unwrap(), 1);
+        for width in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            assert!(halvings(width).is_err(), "{width}");
+        }
+    }
+
+    #[test]
+    fn plans_of_the_bench_points() {
+        // x = 0.25: Cg/Cc = 3, 12 halvings with no doubling; x = 0.001: 19
+        assert_eq!(plan(3.0, 1.0).unwrap(), Plan { low: -3.0, high: 4.0, halvings: [12, 13, 14, 15] });
+        assert_eq!(plan(999.0, 1.0).unwrap().halvings[0], 19);
+        assert!(plan(1.0, 0.0).is_err());
+        assert!(plan(-1.0, 1.0).is_err());
+        assert!(plan(f64::NAN, 1.0).is_err());
+    }
+
+    fn run_count(found: &Found<DelayFactor>) -> usize {
+        match found {
+            Found::Value(factor) => factor.runs.len(),
+            Found::Miss(_) => 0,
+        }
+    }
+
+    #[test]
+    fn an_answer_just_inside_the_last_doubling_is_found() {
+        let plan = plan(3.0, 1.0).unwrap();
+        let found = bisect(&plan, linear(31.99), |k| Ok(linear(k))).unwrap();
+        let Found::Value(factor) = &found else { panic!("{found:?}") };
+        assert_eq!(factor.doublings, 3);
+        assert!((factor.k - 31.99).abs() < 1e-9, "{factor:?}");
+        assert!(!factor.pinned);
+        assert!(factor.bracket.1 - factor.bracket.0 <= BRACKET * (1.0 + 1e-12));
+        assert!(factor.bracket.0 <= 31.99 && 31.99 <= factor.bracket.1);
+        // the zero-load end, 4, 8, 16 and 32, then the halvings of a bracket from -3 to 32
+        assert_eq!(run_count(&found), 5 + plan.halvings[3] as usize);
+    }
+
+    #[test]
+    fn an_answer_just_outside_the_last_doubling_is_a_miss() {
+        let plan = plan(3.0, 1.0).unwrap();
+        let found = bisect(&plan, linear(32.01), |k| Ok(linear(k))).unwrap();
+        let Found::Miss(reason) = found else { panic!("{found:?}") };
+        assert!(reason.contains("not bracketed after 3 doublings") && reason.contains("k = 32"), "{reason}");
+    }
+
+    #[test]
+    fn the_last_halving_brings_the_bracket_to_its_width() {
+        let plan = plan(3.0, 1.0).unwrap();
+        let found = bisect(&plan, linear(2.2877), |k| Ok(linear(k))).unwrap();
+        let Found::Value(factor) = found else { panic!() };
+        let width = factor.bracket.1 - factor.bracket.0;
+        assert!(width <= BRACKET && width * 2.0 > BRACKET, "{width}");
+        assert_eq!(factor.runs.len(), 2 + 12);
+        assert_eq!(factor.doublings, 0);
+    }
+
+    #[test]
+    fn a_coupled_delay_at_or_below_zero_load_is_pinned() {
+        let plan = plan(1.0, 3.0).unwrap();
+        for coupled in [linear(plan.low), linear(plan.low) - 1e-15] {
+            let found = bisect(&plan, coupled, |k| Ok(linear(k))).unwrap();
+            let Found::Value(factor) = found else { panic!() };
+            assert!(factor.pinned);
+            assert_eq!(factor.k, -1.0 / 3.0);
+            assert_eq!(factor.runs.len(), 1);
+        }
+        let found = bisect(&plan, linear(plan.low) + 1e-15, |k| Ok(linear(k))).unwrap();
+        let Found::Value(factor) = found else { panic!() };
+        assert!(!factor.pinned && factor.k > plan.low && factor.k < plan.low + BRACKET);
+    }
+
+    #[test]
+    fn a_run_without_a_number_fails() {
+        let plan = plan(3.0, 1.0).unwrap();
+        assert!(bisect(&plan, linear(1.0), |_| Ok(f64::NAN)).is_err());
+        assert!(bisect(&plan, f64::NAN, |k| Ok(linear(k))).is_err());
+        assert!(bisect(&plan, linear(1.0), |_| run("no delay")).is_err());
+    }
+
+    fn log_of(coupled: f64, runs: &[Run]) -> String {
+        let mut text = format!("Circuit: bench\ntilk coupled\ncoupled = {coupled:e}\n");
+        for (index, one) in runs.iter().enumerate() {
+            text += &format!("tilk bisection run {index}\nkfactor = {:e}\ndelay = {:e}\n", one.k, one.delay);
+        }
+        text + "tilk bisection end\n"
+    }
+
+    #[test]
+    fn a_replay_follows_the_deck() {
+        let plan = plan(3.0, 1.0).unwrap();
+        let Found::Value(factor) = bisect(&plan, linear(5.5), |k| Ok(linear(k))).unwrap() else { panic!() };
+        assert_eq!(factor.doublings, 1);
+        let log = log_of(linear(5.5), &factor.runs);
+        let trace = trace(&log, "deck").unwrap();
+        assert_eq!(replay(&plan, &trace, "deck").unwrap(), Found::Value(factor.clone()));
+
+        // a run at another k, one run short, one run more
+        let mut wrong = factor.runs.clone();
+        wrong[3].k += 0.01;
+        assert!(replay(&plan, &trace_of(&log_of(linear(5.5), &wrong)), "deck").unwrap_err().to_string().contains("where the bisection asks"));
+        let short = &factor.runs[..factor.runs.len() - 1];
+        assert!(replay(&plan, &trace_of(&log_of(linear(5.5), short)), "deck").unwrap_err().to_string().contains("stopped after"));
+        let mut long = factor.runs.clone();
+        long.push(Run { k: 1.0, delay: linear(1.0) });
+        assert!(replay(&plan, &trace_of(&log_of(linear(5.5), &long)), "deck").unwrap_err().to_string().contains("more runs"));
+    }
+
+    fn trace_of(log: &str) -> Trace {
+        trace(log, "deck").unwrap()
+    }
+
+    #[test]
+    fn garbled_traces_fail() {
+        let good = log_of(1e-11, &[Run { k: -3.0, delay: 2e-12 }]);
+        assert!(trace(&good, "deck").is_ok());
+        for (from, to) in [
+            ("coupled = 1e-11", "coupled = x"),
+            ("tilk coupled\n", ""),
+            ("tilk bisection end\n", ""),
+            ("tilk bisection run 0", "tilk bisection run 1"),
+            ("kfactor = -3e0", "kfactor = nan"),
+            ("delay = 2e-12", "delay ="),
+            ("delay = 2e-12", "delay = 2e-12\nError: measure found failed!"),
+            ("tilk bisection end", "tilk bisection end\ntilk bisection run 1"),
+            ("tilk coupled", "tilk coupled twice"),
+        ] {
+            let garbled = good.replace(from, to);
+            assert_ne!(garbled, good, "{from}");
+            assert!(trace(&garbled, "deck").is_err(), "{from} -> {to}");
+        }
+        assert!(trace("", "deck").is_err());
+    }
+
+    // victim 0 -> 1.8 V over 0 to 100 ps, aggressor 1.8 -> 0 V over 20 to 60 ps
+    fn ramps(victim_rising: bool, aggressor_rising: bool) -> Waveform {
+        let mut text = String::from(" time v(victim) v(aggressor)\n");
+        for step in 0..=100 {
+            let time = step as f64 * 1e-12;
+            let victim = 1.8 * (time / 100e-12).clamp(0.0, 1.0);
+            let aggressor = 1.8 * ((time - 20e-12) / 40e-12).clamp(0.0, 1.0);
+            let victim = if victim_rising { victim } else { 1.8 - victim };
+            let aggressor = if aggressor_rising { aggressor } else { 1.8 - aggressor };
+            text += &format!("{time:e} {victim:e} {aggressor:e}\n");
+        }
+        Waveform::parse(&text, "ramps.txt").unwrap()
+    }
+
+    fn charge(wave: &Waveform, rising: bool, t0: f64, t_theta: f64) -> Found<ChargeFactor> {
+        charge_factor(wave, "v(victim)", "v(aggressor)", rising, 1.8, t0, t_theta).unwrap()
+    }
+
+    #[test]
+    fn charge_factor_by_hand() {
+        // up to 50 ps the aggressor has fallen over 30 of its 40 ps: delta a = -1.35 V against delta v = 0.9 V, so
+        // k = 1 + 1.35 / 0.9 = 2.5
+        let Found::Value(opposite) = charge(&ramps(true, false), true, 0.0, 50e-12) else { panic!() };
+        assert!((opposite.k - 2.5).abs() < 1e-12, "{opposite:?}");
+        assert!((opposite.delta_aggressor + 1.35).abs() < 1e-12 && (opposite.delta_victim - 0.9).abs() < 1e-12);
+        // the same direction: 1 - 1.35 / 0.9
+        let Found::Value(same) = charge(&ramps(true, true), true, 0.0, 50e-12) else { panic!() };
+        assert!((same.k + 0.5).abs() < 1e-12, "{same:?}");
+        // a falling victim and a rising aggressor are the opposite case mirrored
+        let Found::Value(mirrored) = charge(&ramps(false, true), false, 0.0, 50e-12) else { panic!() };
+        assert!((mirrored.k - 2.5).abs() < 1e-12, "{mirrored:?}");
+        let Found::Value(mirrored_same) = charge(&ramps(false, false), false, 0.0, 50e-12) else { panic!() };
+        assert!((mirrored_same.k + 0.5).abs() < 1e-12, "{mirrored_same:?}");
+    }
+
+    #[test]
+    fn a_window_that_ends_at_or_before_its_start_is_a_miss() {
+        let wave = ramps(true, false);
+        for t_theta in [20e-12, 19e-12] {
+            let found = charge(&wave, true, 20e-12, t_theta);
+            assert!(matches!(&found, Found::Miss(reason) if reason.contains("at or before")), "{found:?}");
+        }
+        // a victim that moves away from its crossing
+        let found = charge(&ramps(false, false), true, 0.0, 50e-12);
+        assert!(matches!(&found, Found::Miss(reason) if reason.contains("not towards")), "{found:?}");
+    }
+
+    #[test]
+    fn a_window_off_the_waveform_or_a_missing_column_fails() {
+        let wave = ramps(true, false);
+        assert!(charge_factor(&wave, "v(victim)", "v(aggressor)", true, 1.8, 0.0, 200e-12).is_err());
+        assert!(charge_factor(&wave, "v(victim)", "v(aggressor)", true, 1.8, -1e-12, 50e-12).is_err());
+        assert!(charge_factor(&wave, "v(victim)", "v(other)", true, 1.8, 0.0, 50e-12).is_err());
+        assert!(charge_factor(&wave, "v(victim)", "v(aggressor)", true, 1.8, f64::NAN, 50e-12).is_err());
+    }
+
+    #[test]
+    fn extremes_in_both_orders() {
+        assert_eq!(extremes(&[1.0, 3.0, 2.0]), Some((0, 1)));
+        assert_eq!(extremes(&[2.0, 3.0, 1.0]), Some((2, 1)));
+        assert_eq!(extremes(&[3.0, 1.0]), Some((1, 0)));
+        assert_eq!(extremes(&[1.0, 3.0]), Some((0, 1)));
+        assert_eq!(extremes(&[]), None);
+        assert_eq!(extremes(&[1.0, f64::NAN]), None);
+    }
+
+    #[test]
+    fn overlaps() {
+        assert_eq!(overlap((0.0, 50.0), (20.0, 60.0)), 30.0);
+        assert_eq!(overlap((20.0, 60.0), (0.0, 50.0)), 30.0);
+        assert_eq!(overlap((0.0, 10.0), (20.0, 60.0)), 0.0);
+        assert_eq!(overlap((0.0, 100.0), (20.0, 60.0)), 40.0);
+    }
+
+    #[test]
+    fn one_crossing_or_none() {
+        let wave = ramps(true, false);
+        assert!((crossing_once(&wave, "v(victim)", 0.9, true).unwrap() - 50e-12).abs() < 1e-18);
+        assert!(crossing_once(&wave, "v(victim)", 0.9, false).is_err());
+        let glitch = Waveform::parse(" time v(y)\n0 0\n1e-12 1\n2e-12 0\n3e-12 1\n", "glitch.txt").unwrap();
+        assert!(crossing_once(&glitch, "v(y)", 0.5, true).unwrap_err().to_string().contains("2 times"));
+    }
+}
