@@ -627,6 +627,112 @@ part in the proof, and their functions are judged by ``tilk merge`` against the 
 reads here is also read by signoff's liberty check, with Yosys alone. A lost inverter or buffer leaves too few cells
 for ABC, so ``make map`` then fails at that corner with ``tilk merge``'s message.
 
+Coupling
+--------
+
+A victim net joined to an aggressor by a coupling capacitance Cc and to ground by Cg is seen by a delay calculator as
+the grounded load Cg + k Cc. Tilk measures the Miller coupling factor k from ngspice waveforms in the two forms of the
+reference document Miller coupling factor, section Definition. theta is the library's output threshold
+(output_threshold_pct_rise or _fall over 100) and V is the corner's supply. A falling victim and its aggressor are
+mirrored (V - v, V - a) first, so that one path of src/coupling.rs serves both edges, and theta of a falling edge
+becomes 1 - output_threshold_pct_fall / 100 there.
+
+==============  ===================================================================================================
+factor          definition in Tilk
+==============  ===================================================================================================
+k_charge        delta(v - a) / delta v over the window from t0 to t_theta, both waveforms read by linear interpolation
+                at the two times. A window whose t_theta lies at or before t0, or over which the victim does not move
+                towards its crossing, is a miss and never a factor. For an ideal ramp victim t0 is the start of its
+                ramp, and the form reduces to 1 - delta a / (theta V).
+k_delay         the k at which the same driver, with the aggressor removed and the load Cg + k Cc to ground, has the
+                coupled delay, found by bisection in the deck's ``.control`` block
+==============  ===================================================================================================
+
+Bisection
+~~~~~~~~~
+
+decks/bisection.sp is the bisection, a section of ``.control`` code that a deck includes after its coupled run has set
+``coupled``. The deck gives it one block of its own (for the step bench decks/miller_step_grounded.sp), which sets the
+load from ``kfactor``, runs the transient and sets ``delay``. The bracket starts at [-Cg/Cc, 4], a total load of zero at
+its low end. The zero-load run comes first, and a coupled delay at or below its delay gives k = -Cg/Cc, marked pinned.
+The high end is then run and doubled, at most three times (8, 16, 32), until its delay reaches the coupled one. A high
+end that still falls short after the third doubling is a miss, never a value. The bracket is then halved as often as
+``coupling::halvings`` says for its width: the least count that brings it to 0.002 wide in k, so 12 halvings at x =
+0.25 with no doubling and 19 at x = 0.001. Tilk passes the four counts (no doubling to three) into the deck, so the
+rule lives in one place. Within the last bracket k is taken where the delay, linear between the bracket's two runs,
+meets the coupled delay.
+
+The deck prints the coupled delay and each run's ``kfactor`` and ``delay`` with ``numdgt=15``. Tilk then runs the
+same bisection on those numbers (``coupling::replay``): each run must be at the k that the bisection asks for (to 1e-9
+of max(1, abs(k))), in order and with none missing or left over, and the outcome (a value, pinned, or a miss) is
+Tilk's. A log with an ngspice error line, a missing or garbled line or a bisection that did not end fails.
+
+Ideal benches
+~~~~~~~~~~~~~
+
+Four benches with closed-form answers prove the engine (src/miller.rs). Every bench runs both victim edges, and every
+threshold is read from the kit's Liberty of tt_025C_1v80 (50 percent, V = 1.8 V). The step benches' closed forms hold
+for thresholds at half the supply only, and Tilk stops on any other.
+
+==================  ================================================================  ====================================
+bench               circuit                                                           bound
+==================  ================================================================  ====================================
+step_opposite       an ideal step of rise time tau/10^4 through R = 1 kOhm into Cg,    k_delay within 0.02 of
+                    and Cc to an aggressor stepping the other way at the same time;   1 + ln(1 + x)/(x ln 2)
+                    Cg + Cc = 1 pF, so tau = 1 ns; x = Cc/(Cg + Cc) = 0.001, 0.1,
+                    0.25, 0.5 and 0.75
+step_same           as above, the aggressor stepping the same way                     within 0.02 of 1 + ln(1 - x)/(x ln 2)
+                                                                                      below x = 0.5 and of -Cg/Cc from 0.5
+ramps_equal         ideal ramps of 100 ps for victim and aggressor through Cc, the    every k_charge within 1e-6 of
+                    aggressor's 50 percent crossing from -200 ps to 200 ps of the     1 - delta a/(theta V) from the two
+                    victim's in 81 steps, opposite and same direction                 ramps, inside 0 to 2, and both 0 and
+                                                                                      2 reached on each victim edge
+ramps_unequal       a 100 ps victim ramp and a 40 ps aggressor ramp of the other      k_charge within 1e-6 of 3
+                    direction that starts 5 ps after it (offset -25 ps)
+==================  ================================================================  ====================================
+
+A bound of 1e-6 covers the nine digits of the waveform files. The aggressor of the ramp benches is a voltage source,
+so Cc (1 fF) does not change either waveform, and the closed form for each offset takes the share of the aggressor's
+ramp that falls inside the window [t0, t0 + theta tr].
+
+At x = 0.001 the coupled and grounded delays differ by about 0.1 percent of tau, and 0.02 in k is 1.4e-5 tau of delay.
+The step deck resolves it so. Its largest time step h is tau/1000 (1 ps). The truncation error of the trapezoidal rule
+on an RC decay then adds up to about 6e-8 tau by the crossing, an estimate from (h/tau)^3/12 a step. ``meas``
+interpolates the crossing linearly between time points, which costs at most h^2/(8 tau), about 1.3e-7 tau. ngspice
+keeps a ``meas`` result to seven digits, 1e-16 s or 1e-7 tau here. The coupled delay at x = 0.001 came out 4.8e-7 tau
+below the closed form tau ln(2(1 + x)). The deck sets the grounded capacitor with ``alter cg = total`` from the vector: a value written through
+``$&total`` keeps six digits, and in the first run of the bench that rounding alone moved k at x = 0.001 by 0.003. Both
+delays are measured from the input's 50 percent crossing, so the step's own rise time of 1e-4 tau enters the coupled
+and the grounded runs alike.
+
+``tilk miller benches`` (``make miller``, a stage of ``make check`` and part of ``make signoff``) runs the four
+benches in 26 decks, writes every point to build/miller/benches.csv and prints each measured k beside its closed form.
+Its status is 1 when a bench misses and signoff/pending has no row own:miller_BENCH for it, or has such a row for a
+bench that passes. Any single point runs by hand: ``tilk miller step --x X --aggressor opposite|same [--victim
+rise|fall]`` prints k_delay with its bracket and runs, and ``tilk miller ramps --victim-ramp 100p --aggressor-ramp 40p
+--offset -25p --aggressor opposite`` prints k_charge with its closed form and the range that the reference gives for
+any offset (1 - min(tv/ta, 1/theta) to 1 + min(tv/ta, 1/theta)).
+
+The run of ``tilk miller benches`` at commit 1734d7d on this machine (0.8 s) gave these values, equal on both victim
+edges:
+
+=====  ==================  =========  ==================  ==========  ======
+x      step_opposite       closed     step_same           closed      runs
+=====  ==================  =========  ==================  ==========  ======
+0.001  2.44202             2.44197    -0.44333            -0.44342    21
+0.1    2.37503             2.37504    -0.52003            -0.52003    15
+0.25   2.28771             2.28771    -0.66015            -0.66015    14
+0.5    2.16993             2.16993    -0.99986            -1          14
+0.75   2.07647             2.07647    -0.33330            -0.33333    14
+=====  ==================  =========  ==================  ==========  ======
+
+The largest deviations were 5.1e-5 (step_opposite), 1.4e-4 (step_same), 1.1e-15 (ramps_equal, whose k ran from 0 to
+2 on each edge) and 0 (ramps_unequal, 3.000000 on both edges). The same-direction step is not marked pinned at x =
+0.5 and 0.75: with a step of finite rise time the victim crosses theta V late in the aggressor's step, after the
+input's own 50 percent crossing (by about 1.7e-5 tau at x = 0.75), so the coupled delay lies just above the zero-load
+delay of 0, and the bisection finds k 3e-5 to 1.4e-4 above -Cg/Cc. The pinned outcome is exercised by
+tests/coupling.rs instead.
+
 Failure handling
 ----------------
 
@@ -846,7 +952,7 @@ buffer's 65.8 s and 47.1 s (deck time from build/runs.csv, the table of the sect
 
 The six committed samples lie inside the CI sample: the Liberty of three cells and the Verilog model of isobufsrc_2 at
 tt_025C_1v80 in ci.toml, the inverter's Liberty at the other two corners in ci_corners.toml, and tilk.toml holds all
-six. The kapwr_floating fault stands in tilk.toml and ci.toml, each building into its own folder.
+six. The kapwr_floating and charge_sign faults stand in tilk.toml and ci.toml, each building into its own folder.
 In CI, ``make sta`` reads the libraries of all three corners of the sample, so the lines of the three cells that the
 sample leaves out at ss_100C_1v60 and ff_n40C_1v95 are left out with a message.
 
@@ -1028,6 +1134,25 @@ plots                                         ``tilk plots`` in ``make check`` a
                                               point moved 2 or 3 pixels fails (1 pixel passes), and a panel
                                               with fewer than two tick labels on an axis or a garbled label
                                               cannot be checked
+Miller coupling factor benches                ``tilk miller benches`` in ``make check`` and ``make signoff``:
+                                              the four ideal benches against their closed forms (section
+                                              Coupling); the charge_sign fault of signoff/ci.toml and
+                                              signoff/tilk.toml flips the sign of delta a and must turn the
+                                              unequal ramps from 3 to -1
+charge-based factor                           src/coupling.rs unit tests: a 100 ps victim ramp against a 40 ps
+                                              aggressor ramp from 20 to 60 ps, to 50 ps, by hand 1 + 1.35/0.9 =
+                                              2.5 (opposite) and -0.5 (same), each mirrored for a falling
+                                              victim; a window that ends at or before its start and a victim
+                                              moving away are misses; a window off the waveform, a missing
+                                              column and a garbled or missing waveform file fail
+bisection                                     src/coupling.rs unit tests: an answer just inside (31.99) and just
+                                              outside (32.01) the bracket after the third doubling, a width
+                                              one halving short of 0.002 and one at it, the run count at x =
+                                              0.25 and 0.001, a coupled delay at, below and just above the
+                                              zero-load delay, a replay with a run at another k, one short and
+                                              one more, garbled logs; tests/coupling.rs runs decks/bisection.sp
+                                              in ngspice on an RC with given delays that need 0 to 3
+                                              doublings, one past the last doubling and one below zero load
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

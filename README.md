@@ -27,6 +27,8 @@ The tests, the fixed CI sample (the six cells at tt_025C_1v80, and clkinvkapwr_1
 
     make check
 
+The Miller coupling factor benches (`make miller`, part of `make check` and `make signoff`) measure k on four ideal circuits whose answers are known in closed form and print each k beside its closed form (the manual's section Coupling). `tilk miller step --x 0.25 --aggressor opposite` and `tilk miller ramps --victim-ramp 100p --aggressor-ramp 40p --offset -25p --aggressor opposite` run one point by hand.
+
 `make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk views` with the same options writes the Verilog models and plots again from the libraries under DIR/liberty, and `tilk specify` checks each model against its library and in Icarus (status 1 where a path differs). `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner. `make map` maps tests/cases/iso_mux.v with Yosys at each corner of `CORNERS=` in `BUILD=` and proves the netlist equal to the RTL with the cells' Verilog models. ABC reads one library of at least three cell classes, so `tilk merge FOLDER OUT` first writes the libraries of the corner's folder as one (BUILD/yosys/CORNER/lpflow.lib). Any warning in the log fails the run, except ABC's two about its supergate mapper, which the &nf mapper does not use.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
@@ -35,8 +37,8 @@ CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and r
 
 | path | content |
 |---|---|
-| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, Verilog models and their Icarus check, plots, the merged library for Yosys, run records, library comparison, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
-| decks/ | SPICE deck templates: cell.sp, one deck for each cell, corner and stage, and its sections (arc sweep, input capacitance, leakage, input power) |
+| src/ | the crate: cell file, kit reader, plan, decks, ngspice pool, waveform reader, measurement, power, refinement, Liberty content and writer, Verilog models and their Icarus check, plots, the merged library for Yosys, the Miller coupling factor and its benches, run records, library comparison, signoff configuration and pending list readers, signoff's kit comparison reader and histograms |
+| decks/ | SPICE deck templates: cell.sp, one deck for each cell, corner and stage, and its sections (arc sweep, input capacitance, leakage, input power); the Miller benches' decks and the bisection section |
 | cells/lpflow.toml | pins, functions, supplies and attributes of the six cells |
 | signoff/ | tilk.toml (the whole library), ci.toml and ci_corners.toml (the CI sample), tilk.limits.toml (locked), pending |
 | sta/ | OpenSTA reading tests, each NAME.tcl with its expected NAME.ok |
