@@ -1,5 +1,8 @@
 * bisection of the grounded load Cg + k Cc against the coupled delay: the zero-load end first, then the high end,
-* doubled at most {doublings} times until its delay reaches the coupled one, then the halvings that the bracket needs
+* doubled at most {doublings} times until its delay reaches the coupled one, then the halvings that the bracket needs;
+* every line that it echoes carries its label, so that a deck may hold several
+echo tilk coupled {label}
+print coupled
 compose halvings values {halvings}
 let low = {low}
 let high = {high}
@@ -10,7 +13,7 @@ let phase = 0
 let runs = 0
 while phase < 3
 {grounded}
-  echo tilk bisection run $&runs
+  echo tilk bisection {label} run $&runs
   print kfactor delay
   let runs = runs + 1
 
@@ -53,4 +56,4 @@ while phase < 3
     end
   end
 end
-echo tilk bisection end
+echo tilk bisection {label} end

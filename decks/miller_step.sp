@@ -8,6 +8,8 @@ cc victim aggressor {cc}
 .control
 set num_threads=1
 set numdgt=15
+set wr_singlescale
+set wr_vecnames
 let ground = {cg}
 let coupling = {cc}
 let coupled = 0
@@ -19,8 +21,7 @@ let stop = 0
 tran {step} {stop} 0 {step}
 meas tran found trig v(in) val={input_level} {input_edge}=1 targ v(victim) val={output_level} {output_edge}=1
 let coupled = found
-echo tilk coupled
-print coupled
+wrdata coupled v(in) v(victim)
 destroy all
 
 * grounded runs, the aggressor removed

@@ -11,6 +11,9 @@ pub const HIGH: f64 = 4.0;
 pub const DOUBLINGS: usize = 3;
 // a run of the deck must ask for the k that the bisection asks for, to this share of max(1, |k|)
 const SAME_K: f64 = 1e-9;
+// ngspice keeps a meas result to seven digits and writes waveform times to nine
+const SAME_DELAY: f64 = 1e-6;
+const SAME_DELAY_FLOOR: f64 = 1e-18;
 
 /// A measured factor, or the reason why the measurement gave none.
 #[derive(Debug, Clone, PartialEq)]
@@ -132,8 +135,9 @@ pub struct Trace {
     pub runs: Vec<Run>,
 }
 
-// "tilk coupled" then "coupled = X"; "tilk bisection run N" then "kfactor = K" and "delay = D"; "tilk bisection end"
-pub fn trace(log: &str, deck: &str) -> Result<Trace> {
+// "tilk coupled LABEL" then "coupled = X"; "tilk bisection LABEL run N" then "kfactor = K" and "delay = D"; and
+// "tilk bisection LABEL end". Lines of other labels and other "tilk" lines belong to other sections of the deck.
+pub fn trace(log: &str, deck: &str, label: &str) -> Result<Trace> {
     let complaint = crate::ngspice::complaint(log);
     if complaint != "no error line in the log" {
         return run(format!("{deck}: {complaint}"));
@@ -154,20 +158,26 @@ pub fn trace(log: &str, deck: &str) -> Result<Trace> {
     let mut at = 0;
     while at < lines.len() {
         let (number, line) = lines[at];
-        if let Some(rest) = line.strip_prefix("tilk ") {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let own = match words.as_slice() {
+            ["tilk", "coupled" | "bisection", found, ..] => *found == label,
+            ["tilk", "coupled" | "bisection"] => true,
+            _ => false,
+        };
+        if own {
             if ended {
-                return run(format!("{deck}: log line {number} follows the end of the bisection: {line}"));
+                return run(format!("{deck}: log line {number} follows the end of bisection {label}: {line}"));
             }
-            match rest.split_whitespace().collect::<Vec<_>>().as_slice() {
-                ["coupled"] if coupled.is_none() => {
+            match &words[2..] {
+                [_] if words[1] == "coupled" && coupled.is_none() => {
                     coupled = Some(value(at + 1, "coupled")?);
                     at += 1;
                 }
-                ["bisection", "run", index] if coupled.is_some() && index.parse::<usize>() == Ok(runs.len()) => {
+                [_, "run", index] if words[1] == "bisection" && coupled.is_some() && index.parse::<usize>() == Ok(runs.len()) => {
                     runs.push(Run { k: value(at + 1, "kfactor")?, delay: value(at + 2, "delay")? });
                     at += 2;
                 }
-                ["bisection", "end"] if coupled.is_some() => ended = true,
+                [_, "end"] if words[1] == "bisection" && coupled.is_some() => ended = true,
                 _ => return run(format!("{deck}: log line {number} is out of order or garbled: {line}")),
             }
         }
@@ -175,8 +185,8 @@ pub fn trace(log: &str, deck: &str) -> Result<Trace> {
     }
     match (coupled, ended) {
         (Some(coupled), true) => Ok(Trace { coupled, runs }),
-        (None, _) => run(format!("{deck}: the log holds no coupled delay")),
-        (Some(_), false) => run(format!("{deck}: the bisection did not end after {} runs", runs.len())),
+        (None, _) => run(format!("{deck}: the log holds no coupled delay of bisection {label}")),
+        (Some(_), false) => run(format!("{deck}: bisection {label} did not end after {} runs", runs.len())),
     }
 }
 
@@ -196,9 +206,22 @@ pub fn replay(plan: &Plan, trace: &Trace, deck: &str) -> Result<Found<DelayFacto
     Ok(found)
 }
 
+/// The deck's own coupled delay against Tilk's measure of the same run's waveform.
+pub fn same_delay(deck_delay: f64, own: f64, deck: &str) -> Result<()> {
+    if (deck_delay - own).abs() <= SAME_DELAY * own.abs() + SAME_DELAY_FLOOR {
+        Ok(())
+    } else {
+        run(format!("{deck}: the deck's coupled delay {deck_delay:.9e} s differs from {own:.9e} s measured on its waveform"))
+    }
+}
+
 /// decks/bisection.sp filled for a plan: the deck's own grounded run (which sets delay from kfactor) goes in once.
-pub fn bisection_section(template: &Template, plan: &Plan, grounded: &str) -> Result<String> {
+pub fn bisection_section(template: &Template, label: &str, plan: &Plan, grounded: &str) -> Result<String> {
+    if label.is_empty() || !label.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return setup(format!("{label:?} is no label of a bisection"));
+    }
     let mut values = BTreeMap::new();
+    values.insert("label", label.to_string());
     values.insert("low", format!("{:e}", plan.low));
     values.insert("high", format!("{:e}", plan.high));
     values.insert("doublings", DOUBLINGS.to_string());
@@ -365,12 +388,16 @@ mod tests {
         assert!(bisect(&plan, linear(1.0), |_| run("no delay")).is_err());
     }
 
-    fn log_of(coupled: f64, runs: &[Run]) -> String {
-        let mut text = format!("Circuit: bench\ntilk coupled\ncoupled = {coupled:e}\n");
+    fn labelled(label: &str, coupled: f64, runs: &[Run]) -> String {
+        let mut text = format!("tilk coupled {label}\ncoupled = {coupled:e}\n");
         for (index, one) in runs.iter().enumerate() {
-            text += &format!("tilk bisection run {index}\nkfactor = {:e}\ndelay = {:e}\n", one.k, one.delay);
+            text += &format!("tilk bisection {label} run {index}\nkfactor = {:e}\ndelay = {:e}\n", one.k, one.delay);
         }
-        text + "tilk bisection end\n"
+        text + &format!("tilk bisection {label} end\n")
+    }
+
+    fn log_of(coupled: f64, runs: &[Run]) -> String {
+        format!("Circuit: bench\n{}", labelled("setup", coupled, runs))
     }
 
     #[test]
@@ -379,7 +406,7 @@ mod tests {
         let Found::Value(factor) = bisect(&plan, linear(5.5), |k| Ok(linear(k))).unwrap() else { panic!() };
         assert_eq!(factor.doublings, 1);
         let log = log_of(linear(5.5), &factor.runs);
-        let trace = trace(&log, "deck").unwrap();
+        let trace = trace(&log, "deck", "setup").unwrap();
         assert_eq!(replay(&plan, &trace, "deck").unwrap(), Found::Value(factor.clone()));
 
         // a run at another k, one run short, one run more
@@ -394,29 +421,43 @@ mod tests {
     }
 
     fn trace_of(log: &str) -> Trace {
-        trace(log, "deck").unwrap()
+        trace(log, "deck", "setup").unwrap()
     }
 
     #[test]
     fn garbled_traces_fail() {
         let good = log_of(1e-11, &[Run { k: -3.0, delay: 2e-12 }]);
-        assert!(trace(&good, "deck").is_ok());
+        assert!(trace(&good, "deck", "setup").is_ok());
         for (from, to) in [
             ("coupled = 1e-11", "coupled = x"),
-            ("tilk coupled\n", ""),
-            ("tilk bisection end\n", ""),
-            ("tilk bisection run 0", "tilk bisection run 1"),
+            ("tilk coupled setup\n", ""),
+            ("tilk bisection setup end\n", ""),
+            ("tilk bisection setup run 0", "tilk bisection setup run 1"),
             ("kfactor = -3e0", "kfactor = nan"),
             ("delay = 2e-12", "delay ="),
             ("delay = 2e-12", "delay = 2e-12\nError: measure found failed!"),
-            ("tilk bisection end", "tilk bisection end\ntilk bisection run 1"),
-            ("tilk coupled", "tilk coupled twice"),
+            ("tilk bisection setup end", "tilk bisection setup end\ntilk bisection setup run 1"),
+            ("tilk coupled setup", "tilk coupled setup twice"),
+            ("tilk coupled setup", "tilk coupled"),
         ] {
             let garbled = good.replace(from, to);
             assert_ne!(garbled, good, "{from}");
-            assert!(trace(&garbled, "deck").is_err(), "{from} -> {to}");
+            assert!(trace(&garbled, "deck", "setup").is_err(), "{from} -> {to}");
         }
-        assert!(trace("", "deck").is_err());
+        assert!(trace("", "deck", "setup").is_err());
+        assert!(trace(&good, "deck", "hold").is_err());
+    }
+
+    #[test]
+    fn two_bisections_in_one_log() {
+        let setup = [Run { k: -3.0, delay: 2e-12 }, Run { k: 4.0, delay: 9e-12 }];
+        let hold = [Run { k: -1.0, delay: 3e-12 }];
+        let log = format!("Circuit: bench\ntilk search setup 0\n{}tilk search hold 0\n{}", labelled("setup", 5e-12, &setup), labelled("hold", 1e-12, &hold));
+        assert_eq!(trace(&log, "deck", "setup").unwrap(), Trace { coupled: 5e-12, runs: setup.to_vec() });
+        assert_eq!(trace(&log, "deck", "hold").unwrap(), Trace { coupled: 1e-12, runs: hold.to_vec() });
+        // a line of its own label after its end, or a garbled one, still fails
+        assert!(trace(&format!("{log}tilk bisection hold run 1\n"), "deck", "hold").is_err());
+        assert!(trace(&log.replace("tilk bisection hold run 0", "tilk bisection hold rnu 0"), "deck", "hold").is_err());
     }
 
     // victim 0 -> 1.8 V over 0 to 100 ps, aggressor 1.8 -> 0 V over 20 to 60 ps
@@ -473,6 +514,14 @@ mod tests {
         assert!(charge_factor(&wave, "v(victim)", "v(aggressor)", true, 1.8, -1e-12, 50e-12).is_err());
         assert!(charge_factor(&wave, "v(victim)", "v(other)", true, 1.8, 0.0, 50e-12).is_err());
         assert!(charge_factor(&wave, "v(victim)", "v(aggressor)", true, 1.8, f64::NAN, 50e-12).is_err());
+    }
+
+    #[test]
+    fn the_decks_delay_must_be_the_waveforms() {
+        assert!(same_delay(1.0e-10, 1.0e-10 * (1.0 + 0.9e-6), "deck").is_ok());
+        assert!(same_delay(1.0e-10 * (1.0 + 1.1e-6), 1.0e-10, "deck").is_err());
+        assert!(same_delay(1.0e-10 * (1.0 - 1.1e-6), 1.0e-10, "deck").is_err());
+        assert!(same_delay(f64::NAN, 1.0e-10, "deck").is_err());
     }
 
     #[test]

@@ -223,11 +223,12 @@ fn miller(arguments: &[String]) -> Result<bool, Error> {
             let found = miller::run_ramps(&folder, &miller::Templates::read(root)?, &levels, &sweep)?;
             match &found[0] {
                 tilk::coupling::Found::Value(factor) => println!(
-                    "tilk: miller ramps: {} victim, {} aggressor, offset {:.4e} s: k_charge {:.6} (closed form {expected:.6}; any offset gives {:.4} to {:.4})",
+                    "tilk: miller ramps: {} victim, {} aggressor, offset {:.4e} s: k_charge {:.6} (closed form {expected:.6}, off by {:.1e}; any offset gives {:.4} to {:.4})",
                     miller::edge_name(sweep.rising),
                     sweep.aggressor.name(),
                     sweep.offsets[0],
                     factor.k,
+                    (factor.k - expected).abs(),
                     1.0 - reach,
                     1.0 + reach
                 ),

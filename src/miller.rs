@@ -23,7 +23,9 @@ const STEP_START: f64 = 10e-12;
 const SETTLE: f64 = 3.0;
 const TAIL: f64 = 0.1 * TAU;
 pub const STEP_XS: [f64; 5] = [0.001, 0.1, 0.25, 0.5, 0.75];
-pub const STEP_BOUND: f64 = 0.02;
+// the plan's bound of 0.02, tightened to half the bisection's last bracket, the resolution that the bisection claims,
+// because on an RC load, whose delay is linear in k, 0.02 would pass a bisection that never halved
+pub const STEP_BOUND: f64 = coupling::BRACKET / 2.0;
 
 // the ramp benches: equal ramps of 100 ps over offsets from -2 to 2 ramps, and a 40 ps aggressor that starts 5 ps after
 // a 100 ps victim; the waveform files hold nine digits
@@ -226,7 +228,7 @@ pub fn step_deck(templates: &Templates, levels: &Levels, point: &StepPoint) -> R
     grounded.insert("settle", number(SETTLE));
     grounded.insert("tail", number(TAIL));
     let grounded = templates.grounded.fill(&grounded)?;
-    let bisection = coupling::bisection_section(&templates.bisection, &plan, &grounded)?;
+    let bisection = coupling::bisection_section(&templates.bisection, "step", &plan, &grounded)?;
 
     let mut values = shared;
     values.insert("x", format!("{}", point.x));
@@ -247,10 +249,19 @@ pub fn step_deck(templates: &Templates, levels: &Levels, point: &StepPoint) -> R
     Ok((Deck { name, text, files: Vec::new() }, plan))
 }
 
+/// The coupled run's delay from its waveform file: the input's crossing to the victim's, each the only one.
+pub fn step_coupled_delay(wave: &Waveform, levels: &Levels, rising: bool) -> Result<f64> {
+    let input = coupling::crossing_once(wave, "v(in)", levels.input(rising) * levels.vdd, rising)?;
+    let victim = coupling::crossing_once(wave, "v(victim)", levels.output(rising) * levels.vdd, rising)?;
+    Ok(victim - input)
+}
+
 pub fn run_step(folder: &Path, templates: &Templates, levels: &Levels, point: &StepPoint) -> Result<Found<DelayFactor>> {
     let (deck, plan) = step_deck(templates, levels, point)?;
     let finished = ngspice::run_deck(folder, &deck)?;
-    let trace = coupling::trace(&finished.log, &deck.name)?;
+    let trace = coupling::trace(&finished.log, &deck.name, "step")?;
+    let own = step_coupled_delay(&Waveform::read(&folder.join("coupled"))?, levels, point.rising)?;
+    coupling::same_delay(trace.coupled, own, &deck.name)?;
     coupling::replay(&plan, &trace, &deck.name)
 }
 
@@ -309,6 +320,7 @@ pub fn ramp_deck(templates: &Templates, levels: &Levels, sweep: &RampSweep) -> R
     values.insert("aggressor_ramp", number(sweep.aggressor_ramp));
     values.insert("count", sweep.offsets.len().to_string());
     values.insert("start", number(starts[0]));
+    values.insert("end", number(starts[0] + sweep.aggressor_ramp));
     values.insert("victim_from", number(from));
     values.insert("victim_to", number(to));
     values.insert("victim_start", number(victim_start));
@@ -787,9 +799,9 @@ mod tests {
 
     #[test]
     fn a_step_just_past_its_bound_fails() {
-        let inside = judge(Bench::StepOpposite, &[step_point(Bench::StepOpposite, Found::Value(2.2877 + 0.0199), 2.2877)]);
+        let inside = judge(Bench::StepOpposite, &[step_point(Bench::StepOpposite, Found::Value(2.2877 + 0.00099), 2.2877)]);
         assert!(inside.failures.is_empty(), "{inside:?}");
-        for k in [2.2877 + 0.0201, 2.2877 - 0.0201] {
+        for k in [2.2877 + 0.00101, 2.2877 - 0.00101] {
             let past = judge(Bench::StepOpposite, &[step_point(Bench::StepOpposite, Found::Value(k), 2.2877)]);
             assert_eq!(past.failures.len(), 1, "{past:?}");
         }
@@ -854,6 +866,27 @@ mod tests {
         let without = Waveform::parse(" time v(victim)\n0 0\n1e-10 1.8\n", "ramp0").unwrap();
         assert!(ramp_factor(&without, &levels, &sweep).is_err());
         assert!(Waveform::read(Path::new("no/such/ramp0")).is_err());
+    }
+
+    #[test]
+    fn a_falling_threshold_other_than_half() {
+        // a victim falling from 1.8 V over 10 to 110 ps crosses 40 percent of V at 70 ps, so the mirrored window is
+        // 0.6 of its ramp; the 40 ps aggressor rises over 15 to 55 ps, inside it: k = 1 + 1.8 / (0.6 * 1.8)
+        let levels = Levels { vdd: 1.8, input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.4 };
+        assert!((levels.theta(false) - 0.6).abs() < 1e-12 && levels.theta(true) == 0.5);
+        let sweep = RampSweep { rising: false, ..unequal_sweep(false) };
+        let mut text = String::from(" time v(victim) v(aggressor)\n");
+        for step in 0..=150 {
+            let time = step as f64 * 1e-12;
+            let victim = 1.8 - 1.8 * ((time - 10e-12) / 100e-12).clamp(0.0, 1.0);
+            let aggressor = 1.8 * ((time - 15e-12) / 40e-12).clamp(0.0, 1.0);
+            text += &format!("{time:e} {victim:e} {aggressor:e}\n");
+        }
+        let wave = Waveform::parse(&text, "ramp0").unwrap();
+        let Found::Value(found) = ramp_factor(&wave, &levels, &sweep).unwrap() else { panic!() };
+        let hand = 1.0 + 1.0 / 0.6;
+        assert!((found.k - hand).abs() < 1e-9, "{found:?}");
+        assert!((ramp_closed_form(&sweep, sweep.offsets[0], levels.theta(false)) - hand).abs() < 1e-12);
     }
 
     #[test]

@@ -11,9 +11,9 @@ use common::{folder, root};
 const GROUND: f64 = 0.75e-12;
 const COUPLING: f64 = 0.25e-12;
 
-// the grounded delay of the test deck's RC at k
+// the grounded delay of the test deck's RC at k, whose load is not linear in k
 fn rc_delay(k: f64) -> f64 {
-    1e3 * (GROUND + k * COUPLING) * LN_2
+    1e3 * (GROUND + k * (1.0 + k / 64.0) * COUPLING) * LN_2
 }
 
 // the real bisection section of the decks, run by ngspice against a given coupled delay and replayed
@@ -22,11 +22,11 @@ fn bisect_in_ngspice(label: &str, coupled: f64) -> Found<DelayFactor> {
     let plan = coupling::plan(GROUND, COUPLING).unwrap();
     let bisection = Template::read(&root().join("decks/bisection.sp")).unwrap();
     let grounded = read("rc_grounded.sp").fill(&BTreeMap::new()).unwrap();
-    let section = coupling::bisection_section(&bisection, &plan, &grounded).unwrap();
+    let section = coupling::bisection_section(&bisection, "rc", &plan, &grounded).unwrap();
     let values = BTreeMap::from([("coupled", format!("{coupled:e}")), ("bisection", section)]);
     let deck = Deck { name: label.into(), text: read("rc.sp").fill(&values).unwrap(), files: Vec::new() };
     let done = run_deck(&folder(label), &deck).unwrap();
-    let trace = coupling::trace(&done.log, label).unwrap();
+    let trace = coupling::trace(&done.log, label, "rc").unwrap();
     coupling::replay(&plan, &trace, label).unwrap()
 }
 

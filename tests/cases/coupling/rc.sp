@@ -1,4 +1,4 @@
-* bisection against a given delay: 1 kOhm into Cg = 0.75 pF and k Cc with Cc = 0.25 pF
+* bisection against a given delay: 1 kOhm into a load that grows as 0.75 pF + k (1 + k/64) 0.25 pF
 vin in 0 pwl(0 0 10p 0 10.1p 1.8)
 rdriver in victim 1k
 cg victim 0 0.75p
@@ -12,8 +12,6 @@ let total = 0
 let stop = 0
 let delay = 0
 let coupled = {coupled}
-echo tilk coupled
-print coupled
 {bisection}
 .endc
 .end

@@ -1,4 +1,5 @@
-  let total = ground + kfactor * coupling
+  * a load that is not linear in k, so that the last bracket's interpolation alone cannot find the answer
+  let total = ground + kfactor * (1 + kfactor / 64) * coupling
   if total < 0
     let total = 0
   end
