@@ -652,7 +652,8 @@ Bisection
 ~~~~~~~~~
 
 decks/bisection.sp is the bisection, a section of ``.control`` code that a deck includes after its coupled run has set
-``coupled``. The deck gives it one block of its own (for the step bench decks/miller_step_grounded.sp), which sets the
+``coupled``. Each section carries a label in every line that it echoes, so that one deck can hold several (the step
+bench's is ``step``). The deck gives it one block of its own (for the step bench decks/miller_step_grounded.sp), which sets the
 load from ``kfactor``, runs the transient and sets ``delay``. The bracket starts at [-Cg/Cc, 4], a total load of zero at
 its low end. The zero-load run comes first, and a coupled delay at or below its delay gives k = -Cg/Cc, marked pinned.
 The high end is then run and doubled, at most three times (8, 16, 32), until its delay reaches the coupled one. A high
@@ -665,7 +666,9 @@ meets the coupled delay.
 The deck prints the coupled delay and each run's ``kfactor`` and ``delay`` with ``numdgt=15``. Tilk then runs the
 same bisection on those numbers (``coupling::replay``): each run must be at the k that the bisection asks for (to 1e-9
 of max(1, abs(k))), in order and with none missing or left over, and the outcome (a value, pinned, or a miss) is
-Tilk's. A log with an ngspice error line, a missing or garbled line or a bisection that did not end fails.
+Tilk's. A log with an ngspice error line, a missing or garbled line of the section's label or a bisection that did
+not end fails. The coupled delay that the deck bisects against is also measured by Tilk on the coupled run's waveform
+file, and the two must agree to 1e-6 of the delay (plus 1e-18 s), the seven digits of a ``meas`` result.
 
 Ideal benches
 ~~~~~~~~~~~~~
@@ -677,11 +680,11 @@ for thresholds at half the supply only, and Tilk stops on any other.
 ==================  ================================================================  ====================================
 bench               circuit                                                           bound
 ==================  ================================================================  ====================================
-step_opposite       an ideal step of rise time tau/10^4 through R = 1 kOhm into Cg,    k_delay within 0.02 of
+step_opposite       an ideal step of rise time tau/10^4 through R = 1 kOhm into Cg,    k_delay within 0.001 of
                     and Cc to an aggressor stepping the other way at the same time;   1 + ln(1 + x)/(x ln 2)
                     Cg + Cc = 1 pF, so tau = 1 ns; x = Cc/(Cg + Cc) = 0.001, 0.1,
                     0.25, 0.5 and 0.75
-step_same           as above, the aggressor stepping the same way                     within 0.02 of 1 + ln(1 - x)/(x ln 2)
+step_same           as above, the aggressor stepping the same way                     within 0.001 of 1 + ln(1 - x)/(x ln 2)
                                                                                       below x = 0.5 and of -Cg/Cc from 0.5
 ramps_equal         ideal ramps of 100 ps for victim and aggressor through Cc, the    every k_charge within 1e-6 of
                     aggressor's 50 percent crossing from -200 ps to 200 ps of the     1 - delta a/(theta V) from the two
@@ -691,16 +694,27 @@ ramps_unequal       a 100 ps victim ramp and a 40 ps aggressor ramp of the other
                     direction that starts 5 ps after it (offset -25 ps)
 ==================  ================================================================  ====================================
 
-A bound of 1e-6 covers the nine digits of the waveform files. The aggressor of the ramp benches is a voltage source,
+The plan's bound of the step benches is 0.02. Tilk holds them to 0.001, half the last bracket, which is the resolution
+that the bisection claims: the delay of an RC load is linear in k, so the interpolation in the last bracket finds k
+from any bracket, and a bisection that never halved would still meet 0.02 here. tests/coupling.rs therefore runs the
+bisection on a load that is not linear in k. A bound of 1e-6 on the ramp benches covers the nine digits of the waveform
+files. The aggressor's ramp is set with ``alter @vaggressor[pwl]`` from a vector, because a start written through
+``$&`` keeps six digits: with ``alterparam``, as in the first form of the deck, the offsets -12.3456789 ps and
+7.77777777 ps by hand came out about 1e-6 from their closed forms, and now 5.6e-10 and 3.9e-10. The aggressor of the ramp benches is a voltage source,
 so Cc (1 fF) does not change either waveform, and the closed form for each offset takes the share of the aggressor's
 ramp that falls inside the window [t0, t0 + theta tr].
 
 At x = 0.001 the coupled and grounded delays differ by about 0.1 percent of tau, and 0.02 in k is 1.4e-5 tau of delay.
-The step deck resolves it so. Its largest time step h is tau/1000 (1 ps). The truncation error of the trapezoidal rule
+The step deck resolves each delay on its own to that, so that k does not rest on errors that cancel between the
+coupled and the grounded runs. Its largest time step h is tau/1000 (1 ps). The truncation error of the trapezoidal rule
 on an RC decay then adds up to about 6e-8 tau by the crossing, an estimate from (h/tau)^3/12 a step. ``meas``
 interpolates the crossing linearly between time points, which costs at most h^2/(8 tau), about 1.3e-7 tau. ngspice
 keeps a ``meas`` result to seven digits, 1e-16 s or 1e-7 tau here. The coupled delay at x = 0.001 came out 4.8e-7 tau
-below the closed form tau ln(2(1 + x)). The deck sets the grounded capacitor with ``alter cg = total`` from the vector: a value written through
+below the closed form tau ln(2(1 + x)), and the grounded delay at the high end of the last bracket 5.3e-7 tau below
+R (Cg + k Cc) ln 2. The same deck with the largest step raised to 10, 30 and 100 ps put the coupled delay 2.6e-6,
+-3.2e-5 and 6.7e-4 tau off and the grounded one alike, and k came out 5.1e-5, -1.7e-4 and 3.5e-4 from the closed form
+(run by hand on the deck of commit 1734d7d with the step edited): on an RC load the two runs' errors nearly cancel, and
+the bench's k alone would not show a coarse step. The deck sets the grounded capacitor with ``alter cg = total`` from the vector: a value written through
 ``$&total`` keeps six digits, and in the first run of the bench that rounding alone moved k at x = 0.001 by 0.003. Both
 delays are measured from the input's 50 percent crossing, so the step's own rise time of 1e-4 tau enters the coupled
 and the grounded runs alike.
@@ -713,8 +727,8 @@ rise|fall]`` prints k_delay with its bracket and runs, and ``tilk miller ramps -
 --offset -25p --aggressor opposite`` prints k_charge with its closed form and the range that the reference gives for
 any offset (1 - min(tv/ta, 1/theta) to 1 + min(tv/ta, 1/theta)).
 
-The run of ``tilk miller benches`` at commit 1734d7d on this machine (0.8 s) gave these values, equal on both victim
-edges:
+The run of ``tilk miller benches`` at commit 3213b12 on this machine (0.7 s on eight workers) gave these values, equal
+on both victim edges and to every digit of build/miller/benches.csv to the run at commit 1734d7d:
 
 =====  ==================  =========  ==================  ==========  ======
 x      step_opposite       closed     step_same           closed      runs
@@ -1144,15 +1158,21 @@ charge-based factor                           src/coupling.rs unit tests: a 100 
                                               2.5 (opposite) and -0.5 (same), each mirrored for a falling
                                               victim; a window that ends at or before its start and a victim
                                               moving away are misses; a window off the waveform, a missing
-                                              column and a garbled or missing waveform file fail
+                                              column and a garbled or missing waveform file fail;
+                                              src/miller.rs: a falling victim with a 40 percent threshold (a
+                                              mirrored window of 0.6 of its ramp, by hand 1 + 1/0.6)
 bisection                                     src/coupling.rs unit tests: an answer just inside (31.99) and just
                                               outside (32.01) the bracket after the third doubling, a width
                                               one halving short of 0.002 and one at it, the run count at x =
                                               0.25 and 0.001, a coupled delay at, below and just above the
                                               zero-load delay, a replay with a run at another k, one short and
-                                              one more, garbled logs; tests/coupling.rs runs decks/bisection.sp
-                                              in ngspice on an RC with given delays that need 0 to 3
-                                              doublings, one past the last doubling and one below zero load
+                                              one more, garbled logs, two labelled bisections in one log, a
+                                              deck's coupled delay 1.1e-6 off its waveform's in both
+                                              directions; tests/coupling.rs runs decks/bisection.sp in ngspice
+                                              on an RC whose load is not linear in k, with given delays that
+                                              need 0 to 3 doublings, one past the last doubling and one below
+                                              zero load; src/miller.rs: a step point 0.00101 off its closed
+                                              form in both directions fails and 0.00099 passes
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

@@ -893,3 +893,104 @@ tests/specify.rs covers.
      - low
      - tests/specify.rs: a model whose timescale reads 1ps / 1ps keeps values equal to the library's and fails on
        Icarus's delay alone, on every path edge.
+
+Review of the changes of issue 17
+---------------------------------
+
+This review was made without earlier work on the code. Issue 17, commits 1734d7d and a414131, the plan's section
+Miller coupling factor with its subsection Victim nets, findings P1, P6, P7 and P8 of the plan's review and the
+reference's section Definition were read. In a worktree of a414131 with its own target folder these were run: the
+release build, ``tilk miller benches`` (26 decks in 2.3 s on two workers), ``tilk miller step --x 0.001 --aggressor
+opposite``, ``tilk miller ramps`` at offsets of -25, -12.3456789 and 7.77777777 ps, ``cargo test --release --lib --
+coupling:: miller::`` and ``--test coupling``, two ngspice decks by hand (``$&`` expansion against ``alter`` from a
+vector, and a ``meas`` that fails), one scratch test of ``coupling::trace`` on two logs, and five edits of the scratch
+copy, each restored after the benches and tests had run on it (charge_sign.patch, theta of a falling edge, no
+halvings, ``alter cg = $&total`` and a largest time step of 30 ps). ``make check``, ``.ci/run`` and ``signoff`` were
+not run. These checks held. The benches gave the manual's table and deviations on both edges (5.05e-5, 1.40e-4,
+1.1e-15 and 0). With charge_sign.patch the unequal ramps read -1 on both edges, the bench printed "ramps_unequal:
+misses its closed form" with status 1, and charge_factor_by_hand failed. Mirroring leaves k_charge unchanged, since it
+is the ratio of two mirrored differences, so a falling victim is measured as the reference defines it. ``meas`` keeps
+seven digits (found = 6.941462e-10 at x = 0.001, 4.8e-7 tau below tau ln(2(1 + x)), as the manual says), ``$&`` keeps
+six even with numdgt=15 (1.23457E-12), and ``alter`` from a vector keeps all of them. A failed ``meas`` leaves
+``delay`` at the previous run's value, but ngspice prints an Error line, which fails the trace, so it never becomes a
+value. No path gave a value where the rules ask for a miss or a pin. The deck and ``coupling::bisect`` make the same
+comparisons on the same seven-digit delays, and the replay rejects any other order of runs. ``charge_factor`` takes
+t0 and t_theta from its caller, which fits the victim issue's 1 percent point of the uncoupled run and its crossing
+past the margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 36 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - status
+   * - M1
+     - The step benches and tests/coupling.rs cannot see the resolution that P6 asks of them. The grounded delay of an
+       RC is linear in k, and the final k is interpolated between the last bracket's two runs, so the interpolation
+       alone finds k. With every halving count set to 0 (two runs, the zero-load end and k = 4) all four benches
+       passed with a largest deviation of 5.8e-5, x = 0.001 included, and tests/coupling.rs passed too. Only the unit
+       tests with fixed counts failed. With ``alter cg = $&total``, the six-digit hazard that the manual names, k at x
+       = 0.001 moved by 3.1e-3 and every test and bench passed. With the largest time step at 30 ps (tau/33) in place
+       of 1 ps the benches passed with 5.4e-4, so the manual's account that the 1 ps step and its error estimates
+       resolve 1e-5 tau is not what the runs show. A cell-driven victim, whose delay is not linear in its load, does
+       depend on the bracket, and no end-to-end check would notice issue 10's 12 halvings coming back.
+     - medium
+     - Each step point is also judged on its last bracket, at most 0.002 wide and holding the closed form within the
+       simulation's tolerance, and on a bound of Tilk's own near the measured deviation (1e-3 catches the ``$&``
+       rounding). tests/coupling.rs asserts the bracket and gives one bisection a grounded delay that is not linear
+       in k (a level-1 MOSFET inverter as driver), so that interpolation alone misses it. The manual says what sets
+       the step bench's precision, with the figure of a run at a coarser step.
+     - resolved: the step benches are held to 0.001 (half the last bracket), which the six-digit capacitance fails
+       at x = 0.001 (3.09e-3, run by hand); tests/coupling.rs bisects a load that is not linear in k, where no
+       halving fails the doubling test; the manual now gives the step study (1 to 100 ps) and says that the two
+       runs' errors nearly cancel
+   * - M2
+     - decks/miller_ramps.sp sets each aggressor start with ``alterparam start = $&value``, which keeps six
+       significant digits. The bench's offsets lie on a 5 ps grid, so its starts survive, but a hand run off the grid
+       does not. ``tilk miller ramps --victim-ramp 100p --aggressor-ramp 40p --aggressor opposite`` gave 2.617285
+       against the closed form 2.617284 at ``--offset -12.3456789p`` and 1.611110 against 1.611111 at
+       ``7.77777777p`` (the start of 47.777777 ps ran as 47.7778 ps), about 1.1e-6 apart and past the 1e-6 bound that
+       the manual puts down to the nine digits of the waveform files. The victim issue will move its aggressor by
+       offsets from a golden-section search, and through the same expansion the offset written to the k table would
+       not be the one simulated.
+     - low
+     - Tilk writes each start into the deck as a literal, one ``alterparam`` line for each run, or computes the
+       closed form from the start as ngspice takes it. A test holds a point off the grid to the 1e-6 bound, and the
+       manual names the expansion among the limits of that bound.
+     - resolved: decks/miller_ramps.sp sets the aggressor with ``alter @vaggressor[pwl]`` from a vector; the two
+       offsets off the grid now come out 5.6e-10 and 3.9e-10 from their closed forms
+   * - M3
+     - The engine does not yet hold what the victim issue puts in one deck (the uncoupled run, two searches and two
+       bisections). ``coupling::trace`` accepts exactly one coupled delay and one bisection, and no other line that
+       begins "tilk " anywhere in the log. On the log of the x = 0.001 step bench, a copy with two bisections failed
+       with "log line 494 follows the end of the bisection: tilk coupled", and one search line put ahead of it failed
+       as "out of order or garbled". decks/bisection.sp keeps its state in deck-wide vectors (low, high, delay, runs,
+       phase), which a search in the same deck would share. The bisection also reads ``coupled`` inside ngspice, while
+       ``meas`` gives the first or last crossing without the 5 percent noise margin of P1 and P7, and the replay takes
+       ``coupled`` from the log unchecked. The setup crossing with its margin would thus have to be written in the
+       control language with no Rust twin to hold it to, or the configuration needs a second deck and model load.
+     - medium
+     - Each bisection section takes a name, used in its echo lines and its vector names, and ``trace`` reads the
+       section of that name among other lines. The search writes the waveform of its extreme with ``wrdata``, Tilk
+       measures the crossings with the margin from that file (waveform::crossings with a margin, tested on the dip
+       cases of P1), and the replay fails when the deck's coupled delay differs from Tilk's by more than a stated
+       tolerance. If the margin is left to Tilk alone, the bisection runs in a second deck with the coupled delay
+       written in, as tests/cases/coupling/rc.sp does, and the victim stage's budget counts the second model load.
+     - resolved in part: each bisection section takes a label and ``trace`` reads its own lines among others
+       (unit test of two bisections in one log); the step bench's coupled delay is measured again on its waveform
+       file and must agree to 1e-6. The crossing past the noise margin and its check against the deck's own are the
+       victim issue's (issue 18)
+   * - M4
+     - No test or bench has an output threshold other than 50 percent, so theta of a falling edge in the mirrored
+       frame is never checked. With ``Levels::theta`` returning output_threshold_pct_fall / 100 for a falling edge in
+       place of 1 minus it, the unit tests, tests/coupling.rs and all four benches passed. sky130_fd_sc_hd gives 50
+       percent at all three corners, so no figure changes now, but a library with other thresholds would give the
+       ramp benches a wrong closed form on falling edges (at 40 percent a window of 0.4 tr in place of 0.6 tr).
+     - low
+     - A unit test of ``Levels::theta`` and ``ramp_closed_form`` with output_threshold_pct_fall = 40 against a hand
+       value for a falling ramp (window 0.6 tr), and ``ramp_factor`` on such a ramp file.
+     - resolved: a unit test of a falling victim with a 40 percent threshold, by hand 1 + 1/0.6, fails with theta
+       of a falling edge taken as the fall threshold itself
