@@ -126,21 +126,21 @@ one driver shape serves both edges, so Tilk stops where its rising and falling f
 
 The ``.control`` block holds one section for each piece of work, each marked ``sN`` by its place in the deck.
 
-==========================  ==================================================================  ==================================
+==========================  =================================================================  ===================================
 section                     sets and runs                                                       writes and echoes
-==========================  ==================================================================  ==================================
+==========================  =================================================================  ===================================
 decks/arc.sp                one output edge of one arc under one side state over a rectangle   ``sN_pointK``;
                             of index points: the related pin's levels from one rail to the     ``tilk sN point K moved M input I
-                            other, the side inputs held, then ``slew`` and ``load`` for each    sense S settled S stop T tries N``
+                            other, the side inputs held, then ``slew`` and ``load`` for each   sense S settled S stop T tries N``
                             point
-decks/capacitance.sp        one input up and, 2 ns later, down again, with the side state of    ``sN_capacitance``;
-                            its first arc, the kit index transition nearest 50 ps and the       ``tilk sN capacitance written``
+decks/capacitance.sp        one input up and, 2 ns later, down again, with the side state of   ``sN_capacitance``;
+                            its first arc, the kit index transition nearest 50 ps and the      ``tilk sN capacitance written``
                             smallest index load
 decks/leakage.sp            every input state held, one ``op`` each, with ``gmin`` at 1e-15 S  ``tilk sN state K power P``
 decks/input_power.sp        one input toggled while the others hold the output, each kit       ``sN_riseK``, ``sN_fallK``;
                             index transition of that pin's internal_power, rising and falling  ``tilk sN slew K edge E settled S
                                                                                                stop T reached R tries N``
-==========================  ==================================================================  ==================================
+==========================  =================================================================  ===================================
 
 Every section first sets all three levels of every input and ``second`` with ``alterparam``, so no section depends on
 the one before it, and every run follows a ``reset``, which re-reads the circuit with the new parameters. ``reset`` also
@@ -653,15 +653,15 @@ Bisection
 
 decks/bisection.sp is the bisection, a section of ``.control`` code that a deck includes after its coupled run has set
 ``coupled``. Each section carries a label in every line that it echoes, so that one deck can hold several (the step
-bench's is ``step``). The deck gives it one block of its own (for the step bench decks/miller_step_grounded.sp), which sets the
-load from ``kfactor``, runs the transient and sets ``delay``. The bracket starts at [-Cg/Cc, 4], a total load of zero at
-its low end. The zero-load run comes first, and a coupled delay at or below its delay gives k = -Cg/Cc, marked pinned.
-The high end is then run and doubled, at most three times (8, 16, 32), until its delay reaches the coupled one. A high
-end that still falls short after the third doubling is a miss, never a value. The bracket is then halved as often as
-``coupling::halvings`` says for its width: the least count that brings it to 0.002 wide in k, so 12 halvings at x =
-0.25 with no doubling and 19 at x = 0.001. Tilk passes the four counts (no doubling to three) into the deck, so the
-rule lives in one place. Within the last bracket k is taken where the delay, linear between the bracket's two runs,
-meets the coupled delay.
+bench's is ``step``). The deck gives it one block of its own (for the step bench decks/miller_step_grounded.sp), which
+sets the load from ``kfactor``, runs the transient and sets ``delay``. The bracket starts at [-Cg/Cc, 4], a total load
+of zero at its low end. The zero-load run comes first, and a coupled delay at or below its delay gives k = -Cg/Cc,
+marked pinned. The high end is then run and doubled, at most three times (8, 16, 32), until its delay reaches the
+coupled one. A high end that still falls short after the third doubling is a miss, never a value. The bracket is then
+halved as often as ``coupling::halvings`` says for its width: the least count that brings it to 0.002 wide in k, so 12
+halvings at x = 0.25 with no doubling and 19 at x = 0.001. Tilk passes the four counts (no doubling to three) into the
+deck, so the rule lives in one place. Within the last bracket k is taken where the delay, linear between the bracket's
+two runs, meets the coupled delay.
 
 The deck prints the coupled delay and each run's ``kfactor`` and ``delay`` with ``numdgt=15``. Tilk then runs the
 same bisection on those numbers (``coupling::replay``): each run must be at the k that the bisection asks for (to 1e-9
@@ -680,7 +680,7 @@ for thresholds at half the supply only, and Tilk stops on any other.
 ==================  ================================================================  ====================================
 bench               circuit                                                           bound
 ==================  ================================================================  ====================================
-step_opposite       an ideal step of rise time tau/10^4 through R = 1 kOhm into Cg,    k_delay within 0.001 of
+step_opposite       an ideal step of rise time tau/10^4 through R = 1 kOhm into Cg,   k_delay within 0.001 of
                     and Cc to an aggressor stepping the other way at the same time;   1 + ln(1 + x)/(x ln 2)
                     Cg + Cc = 1 pF, so tau = 1 ns; x = Cc/(Cg + Cc) = 0.001, 0.1,
                     0.25, 0.5 and 0.75
@@ -700,24 +700,24 @@ from any bracket, and a bisection that never halved would still meet 0.02 here. 
 bisection on a load that is not linear in k. A bound of 1e-6 on the ramp benches covers the nine digits of the waveform
 files. The aggressor's ramp is set with ``alter @vaggressor[pwl]`` from a vector, because a start written through
 ``$&`` keeps six digits: with ``alterparam``, as in the first form of the deck, the offsets -12.3456789 ps and
-7.77777777 ps by hand came out about 1e-6 from their closed forms, and now 5.6e-10 and 3.9e-10. The aggressor of the ramp benches is a voltage source,
-so Cc (1 fF) does not change either waveform, and the closed form for each offset takes the share of the aggressor's
-ramp that falls inside the window [t0, t0 + theta tr].
+7.77777777 ps by hand came out about 1e-6 from their closed forms, and now 5.6e-10 and 3.9e-10. The aggressor of the
+ramp benches is a voltage source, so Cc (1 fF) does not change either waveform, and the closed form for each offset
+takes the share of the aggressor's ramp that falls inside the window [t0, t0 + theta tr].
 
 At x = 0.001 the coupled and grounded delays differ by about 0.1 percent of tau, and 0.02 in k is 1.4e-5 tau of delay.
-The step deck resolves each delay on its own to that, so that k does not rest on errors that cancel between the
-coupled and the grounded runs. Its largest time step h is tau/1000 (1 ps). The truncation error of the trapezoidal rule
-on an RC decay then adds up to about 6e-8 tau by the crossing, an estimate from (h/tau)^3/12 a step. ``meas``
-interpolates the crossing linearly between time points, which costs at most h^2/(8 tau), about 1.3e-7 tau. ngspice
-keeps a ``meas`` result to seven digits, 1e-16 s or 1e-7 tau here. The coupled delay at x = 0.001 came out 4.8e-7 tau
-below the closed form tau ln(2(1 + x)), and the grounded delay at the high end of the last bracket 5.3e-7 tau below
-R (Cg + k Cc) ln 2. The same deck with the largest step raised to 10, 30 and 100 ps put the coupled delay 2.6e-6,
--3.2e-5 and 6.7e-4 tau off and the grounded one alike, and k came out 5.1e-5, -1.7e-4 and 3.5e-4 from the closed form
-(run by hand on the deck of commit 1734d7d with the step edited): on an RC load the two runs' errors nearly cancel, and
-the bench's k alone would not show a coarse step. The deck sets the grounded capacitor with ``alter cg = total`` from the vector: a value written through
-``$&total`` keeps six digits, and in the first run of the bench that rounding alone moved k at x = 0.001 by 0.003. Both
-delays are measured from the input's 50 percent crossing, so the step's own rise time of 1e-4 tau enters the coupled
-and the grounded runs alike.
+The step deck resolves each delay on its own to that, so that k does not rest on errors that cancel between the coupled
+and the grounded runs. Its largest time step h is tau/1000 (1 ps). The truncation error of the trapezoidal rule on an
+RC decay then adds up to about 6e-8 tau by the crossing, an estimate from (h/tau)^3/12 a step. ``meas`` interpolates
+the crossing linearly between time points, which costs at most h^2/(8 tau), about 1.3e-7 tau. ngspice keeps a ``meas``
+result to seven digits, 1e-16 s or 1e-7 tau here. The coupled delay at x = 0.001 came out 4.8e-7 tau below the closed
+form tau ln(2(1 + x)), and the grounded delay at the high end of the last bracket 5.3e-7 tau below R (Cg + k Cc) ln 2.
+The same deck with the largest step raised to 10, 30 and 100 ps put the coupled delay 2.6e-6, -3.2e-5 and 6.7e-4 tau
+off and the grounded one alike, and k came out 5.1e-5, -1.7e-4 and 3.5e-4 from the closed form (run by hand on the deck
+of commit 1734d7d with the step edited): on an RC load the two runs' errors nearly cancel, and the bench's k alone
+would not show a coarse step. The deck sets the grounded capacitor with ``alter cg = total`` from the vector: a value
+written through ``$&total`` keeps six digits, and in the first run of the bench that rounding alone moved k at x =
+0.001 by 0.003. Both delays are measured from the input's 50 percent crossing, so the step's own rise time of 1e-4 tau
+enters the coupled and the grounded runs alike.
 
 ``tilk miller benches`` (``make miller``, a stage of ``make check`` and part of ``make signoff``) runs the four
 benches in 26 decks, writes every point to build/miller/benches.csv and prints each measured k beside its closed form.
@@ -991,8 +991,8 @@ Liberty sample (six cells at tt, and at ss and ff the  15 min 48 s  4 min 11 s  
 inverter, from ba96e52 with the buffer and
 inputiso1n_1)
 signoff of the two CI configurations with the fault    1 min 50 s   1 min 39 s   1 min 38 s   5 min
-build, tilk pending, histograms and ``tilk
-pin-energy``
+build, tilk pending, histograms and
+``tilk pin-energy``
 OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      (in the      2 s          1 min
 (``make map``) checks                                  row above)   row above)
 =====================================================  ===========  ===========  ===========  ========
