@@ -978,31 +978,39 @@ each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fa
 configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
 own:ITEM are the project's and reach every build.
 
-CI of commit ba96e52 on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 13 min 19 s
-and ended with status 0, with both configurations ``SIGNOFF PASS``. CI of commit 64407db, before the views and the
-larger sample at ss and ff, took 9 min 19 s, and CI of commit 1320077, the last before the cell decks, 23 min 29 s.
-The stages of ``make check``, against the plan's budgets:
+CI of commit 314c2a5 on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 6 min 13 s
+and ended with status 0, with both configurations ``SIGNOFF PASS`` and both faults caught. CI of commit ba96e52, before
+the Miller benches, took 13 min 19 s, CI of commit 64407db, before the views and the larger sample at ss and ff, 9 min
+19 s, and CI of commit 1320077, the last before the cell decks, 23 min 29 s. The stages of ``make check``, against the
+plan's budgets:
 
-=====================================================  ===========  ===========  ===========  ========
-stage on two cores                                     1320077      64407db      ba96e52      budget
-=====================================================  ===========  ===========  ===========  ========
-install, build, unit tests and the ngspice tests       5 min 51 s   3 min 29 s   4 min 39 s   5 min
-Liberty sample (six cells at tt, and at ss and ff the  15 min 48 s  4 min 11 s   7 min 2 s    17 min
+=====================================================  ===========  ===========  ===========  ===========  ========
+stage on two cores                                     1320077      64407db      ba96e52      314c2a5      budget
+=====================================================  ===========  ===========  ===========  ===========  ========
+install, build, unit tests and the ngspice tests       5 min 51 s   3 min 29 s   4 min 39 s   1 min 49 s   5 min
+Miller benches (``make miller``)                       (none)       (none)       (none)       2 s          2 min
+Liberty sample (six cells at tt, and at ss and ff the  15 min 48 s  4 min 11 s   7 min 2 s    3 min 13 s   10 min
 inverter, from ba96e52 with the buffer and
 inputiso1n_1)
-signoff of the two CI configurations with the fault    1 min 50 s   1 min 39 s   1 min 38 s   5 min
-build, tilk pending, histograms and
+signoff of the two CI configurations with the fault    1 min 50 s   1 min 39 s   1 min 38 s   1 min 9 s    5 min
+builds, tilk pending, histograms and
 ``tilk pin-energy``
-OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      (in the      2 s          1 min
+OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      (in the      2 s          1 s          1 min
 (``make map``) checks                                  row above)   row above)
-=====================================================  ===========  ===========  ===========  ========
+=====================================================  ===========  ===========  ===========  ===========  ========
 
 In the run of ba96e52 the sample's ngspice processes took 815.8 s of CPU time against 8.7 s for Tilk (494.8 s in the
 run of 64407db with the inverter alone at ss and ff, 1874.4 s in the run of 1320077). The build and test stage grew by
-70 s, most of it the two release builds of the new modules (1 min 22 s and 1 min 11 s), and keeps its budget by 21 s,
-the narrowest margin of the run. The ngspice tests got faster with the model block of issue 16, which every deck that
-Tilk writes loads (tests/max_capacitance.rs from 109.3 s to 8.8 s and sweep_guard.rs from 42.2 s to 2.3 s). The whole
-run stays 31 minutes under the 45-minute mark.
+70 s, most of it the two release builds of the new modules (1 min 22 s and 1 min 11 s), and kept its budget by 21 s,
+the narrowest margin of that run. The ngspice tests got faster with the model block of issue 16, which every deck that
+Tilk writes loads (tests/max_capacitance.rs from 109.3 s to 8.8 s and sweep_guard.rs from 42.2 s to 2.3 s).
+
+In the run of 314c2a5 the same sample's ngspice processes took 378.7 s of CPU time against 3.5 s for Tilk, and the two
+release builds took 31.7 s and 27.2 s. No deck of the sample changed between ba96e52 and 314c2a5, and the load that
+other work put on the machine during the earlier runs was not recorded, so the fall of the sample's CPU time by half is
+not explained here. The signoff stage holds the builds of both faults (51 s of its 69 s). The Miller benches' 26 decks
+take about 1 s of ngspice on two workers, far under their 2 minutes. The whole run stays 38 minutes under the
+45-minute mark.
 
 Releases
 --------
