@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use plotters::element::DashedPathElement;
 use plotters::prelude::*;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
 
@@ -480,6 +481,157 @@ pub fn check(library: &Path, folder: &Path) -> Result<usize> {
     Ok(plots.arcs.len())
 }
 
+/// One search of one victim configuration: its coupled delay against the aggressor offset.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CouplingCurve {
+    /// the victim configuration, e.g. "rise_x0.25_s2_a0.25"
+    pub configuration: String,
+    /// "setup" or "hold"
+    pub search: String,
+    /// the victim's output edge
+    pub rising: bool,
+    /// seconds
+    pub uncoupled_delay: f64,
+    /// (offset, coupled delay) in seconds, in the order run: the coarse offsets, then the golden-section ones
+    pub runs: Vec<(f64, f64)>,
+}
+
+// the coupling panels in reading order: rise on the left, fall on the right, setup above hold
+const SEARCHES: [(bool, &str); 4] = [(true, "setup"), (false, "setup"), (true, "hold"), (false, "hold")];
+const OFFSET_DESC: &str = "offset (ps)";
+const COUPLED_DESC: &str = "coupled delay (ps)";
+// seconds to the axes' ps
+const PICOSECONDS: f64 = 1e12;
+
+fn search_title(panel: usize) -> String {
+    let (rising, search) = SEARCHES[panel];
+    format!("{} {search}", if rising { "rise" } else { "fall" })
+}
+
+// the least and greatest value, widened so that curves do not run along the frame
+fn widen(values: impl Iterator<Item = f64>) -> (f64, f64) {
+    let (least, greatest) = values.fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(value), high.max(value)));
+    if least > greatest {
+        return (0.0, 1.0);
+    }
+    let margin = if greatest > least { 0.05 * (greatest - least) } else { 1.0 };
+    (least - margin, greatest + margin)
+}
+
+fn check_searches(cell: &str, corner: &str, curves: &[CouplingCurve], path: &Path) -> Result<()> {
+    let about = format!("{}: the coupling plot of {cell} at {corner}", path.display());
+    if curves.is_empty() {
+        return setup(format!("{about} has no searches to draw"));
+    }
+    for (index, curve) in curves.iter().enumerate() {
+        let (configuration, search) = (&curve.configuration, &curve.search);
+        if search != "setup" && search != "hold" {
+            return setup(format!("{about}: search \"{search}\" of {configuration} is neither setup nor hold"));
+        }
+        if !curve.uncoupled_delay.is_finite() {
+            return setup(format!("{about}: the uncoupled delay of {configuration} is {:e} s", curve.uncoupled_delay));
+        }
+        if let Some((offset, delay)) = curve.runs.iter().find(|(offset, delay)| !offset.is_finite() || !delay.is_finite()) {
+            return setup(format!("{about}: the {search} search of {configuration} has a run at offset {offset:e} s with coupled delay {delay:e} s"));
+        }
+        for other in &curves[..index] {
+            if &other.configuration == configuration && &other.search == search {
+                return setup(format!("{about}: {configuration} has two {search} searches"));
+            }
+            if &other.configuration == configuration && other.rising != curve.rising {
+                return setup(format!("{about}: the setup and hold searches of {configuration} give its output opposite edges"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// build/plots/CORNER/CELL_coupling.svg: the coupled delay against the aggressor offset for every search of the
+/// cell, one curve for each configuration with a marker at each run, and its uncoupled delay as a dashed line of
+/// the same colour. A search that ended before its first run is named in the legend and not drawn. Every value
+/// must be finite and the list must not be empty, and nothing is written otherwise.
+pub fn write_coupling(cell: &str, corner: &str, curves: &[CouplingCurve], path: &Path) -> Result<()> {
+    check_searches(cell, corner, curves, path)?;
+    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+    }
+
+    let failed = |error: &dyn std::fmt::Display| Error::Setup(format!("{}: {error}", path.display()));
+    let root = SVGBackend::new(path, (SIZE.0 as u32, SIZE.1 as u32)).into_drawing_area();
+    root.fill(&WHITE).map_err(|error| failed(&error))?;
+    let heading = format!("{cell} at {corner}: coupled delay against aggressor offset");
+    let centred = ("sans-serif", 20).into_font().color(&BLACK).pos(Pos::new(HPos::Center, VPos::Center));
+    root.draw(&Text::new(heading, (SIZE.0 / 2, HEADING / 2), centred)).map_err(|error| failed(&error))?;
+
+    for (panel, (rising, search)) in SEARCHES.iter().enumerate() {
+        // setup and hold of one edge share the delay axis and each configuration's colour
+        let edge: Vec<&CouplingCurve> = curves.iter().filter(|curve| curve.rising == *rising).collect();
+        let mut configurations: Vec<&str> = Vec::new();
+        for curve in &edge {
+            if !configurations.contains(&curve.configuration.as_str()) {
+                configurations.push(&curve.configuration);
+            }
+        }
+        let drawn = |curve: &&&CouplingCurve| !curve.runs.is_empty();
+        let found: Vec<&CouplingCurve> = edge.iter().copied().filter(|curve| curve.search == *search).collect();
+        let (x_low, x_high) = widen(found.iter().filter(drawn).flat_map(|curve| curve.runs.iter().map(|run| run.0 * PICOSECONDS)));
+        let (y_low, y_high) = widen(
+            edge.iter()
+                .filter(drawn)
+                .flat_map(|curve| curve.runs.iter().map(|run| run.1).chain(std::iter::once(curve.uncoupled_delay)))
+                .map(|delay| delay * PICOSECONDS),
+        );
+
+        let (left, top, right, bottom) = panel_box(panel);
+        let area = root.clone().shrink((left, top), (right - left, bottom - top));
+        let (chart_area, legend) = area.split_horizontally(right - left - LEGEND);
+        let mut chart = ChartBuilder::on(&chart_area)
+            .caption(search_title(panel), ("sans-serif", 20))
+            .margin(10)
+            .x_label_area_size(45)
+            .y_label_area_size(65)
+            .build_cartesian_2d(x_low..x_high, y_low..y_high)
+            .map_err(|error| failed(&error))?;
+        chart
+            .configure_mesh()
+            .x_desc(OFFSET_DESC)
+            .y_desc(COUPLED_DESC)
+            .axis_desc_style(("sans-serif", 15))
+            .label_style(("sans-serif", 13))
+            .light_line_style(WHITE)
+            .bold_line_style(BLACK.mix(0.1))
+            .draw()
+            .map_err(|error| failed(&error))?;
+
+        let step = ((bottom - top - 100) / (found.len() as i32).max(1)).clamp(8, 18);
+        legend.draw(&Text::new("configuration", (4, 40), ("sans-serif", 14).into_font().color(&BLACK))).map_err(|error| failed(&error))?;
+        for (row, curve) in found.iter().enumerate() {
+            let place = configurations.iter().position(|name| *name == curve.configuration).unwrap_or(0);
+            let colour = colour(place, configurations.len());
+            let y = 60 + row as i32 * step;
+            let label = ("sans-serif", (step - 3).min(12)).into_font().color(&BLACK).pos(Pos::new(HPos::Left, VPos::Center));
+            if curve.runs.is_empty() {
+                legend.draw(&Text::new(format!("{} (no runs)", curve.configuration), (4, y), label)).map_err(|error| failed(&error))?;
+                continue;
+            }
+
+            // the runs come in the order run, the golden-section ones after the coarse ones
+            let mut points: Vec<(f64, f64)> = curve.runs.iter().map(|(offset, delay)| (offset * PICOSECONDS, delay * PICOSECONDS)).collect();
+            points.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+            let uncoupled = curve.uncoupled_delay * PICOSECONDS;
+            let dashed = DashedPathElement::new(vec![(x_low, uncoupled), (x_high, uncoupled)], 6, 4, colour.mix(0.6).stroke_width(1));
+            chart.draw_series(std::iter::once(dashed)).map_err(|error| failed(&error))?;
+            chart.draw_series(std::iter::once(PathElement::new(points.clone(), colour.stroke_width(CURVE_WIDTH)))).map_err(|error| failed(&error))?;
+            chart.draw_series(points.iter().map(|point| Circle::new(*point, 2, colour.filled()))).map_err(|error| failed(&error))?;
+
+            legend.draw(&Rectangle::new([(4, y - 2), (18, y + 2)], colour.filled())).map_err(|error| failed(&error))?;
+            legend.draw(&Text::new(curve.configuration.clone(), (22, y), label)).map_err(|error| failed(&error))?;
+        }
+    }
+    root.present().map_err(|error| failed(&error))?;
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -559,6 +711,85 @@ mod tests {
             }
         }
         std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    fn search(configuration: &str, search: &str, runs: &[(f64, f64)]) -> CouplingCurve {
+        let rising = configuration.starts_with("rise");
+        CouplingCurve { configuration: configuration.into(), search: search.into(), rising, uncoupled_delay: 40e-12, runs: runs.to_vec() }
+    }
+
+    // eleven coarse offsets from -50 to 50 ps, then three golden-section ones between them
+    fn runs(shift: f64) -> Vec<(f64, f64)> {
+        let offsets = (0..11).map(|step| (step as f64 * 10.0 - 50.0) * 1e-12).chain([12.4e-12, 7.6e-12, 9.3e-12]);
+        offsets.map(|offset: f64| (offset, (45.0 + shift - (offset * 1e12 - 10.0).abs() / 5.0) * 1e-12)).collect()
+    }
+
+    // the fall hold panel has no search and rise_b's hold search missed before its first run, so neither draws a curve
+    #[test]
+    fn coupling_draws_one_curve_for_each_search_with_runs() {
+        let out = folder("coupling");
+        let path = out.join("ss_100C_1v60/cell_coupling.svg");
+        let searches = [
+            search("rise_x0.25_s2_a0.25", "setup", &runs(0.0)),
+            search("rise_x0.25_s2_a0.25", "hold", &runs(1.0)[..5]),
+            search("rise_b", "setup", &runs(2.0)[..11]),
+            search("rise_b", "hold", &[]),
+            search("fall_a", "setup", &runs(3.0)),
+        ];
+        write_coupling("cell", "ss_100C_1v60", &searches, &path).unwrap();
+        let (lines, labels) = elements(&std::fs::read_to_string(&path).unwrap(), "cell_coupling.svg").unwrap();
+        let points: Vec<Vec<usize>> = (0..4).map(|panel| curves(&lines, panel).iter().map(|curve| curve.points.len()).collect()).collect();
+        assert_eq!(points, [vec![14, 11], vec![14], vec![5], vec![]]);
+        let width = CURVE_WIDTH.to_string();
+        assert_eq!(lines.iter().filter(|line| line.width == width).count(), 4);
+        for panel in 0..4 {
+            for text in [search_title(panel).as_str(), OFFSET_DESC, COUPLED_DESC] {
+                assert!(labels.iter().any(|label| label.text == text && inside(label.at, panel)), "{text} in panel {panel}");
+            }
+        }
+        assert!(labels.iter().any(|label| label.text == "rise_b (no runs)" && inside(label.at, 2)));
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    #[test]
+    fn coupling_runs_are_drawn_in_offset_order() {
+        let out = folder("order");
+        let mut drawn = Vec::new();
+        for reversed in [false, true] {
+            let mut runs = runs(0.0);
+            if reversed {
+                runs.reverse();
+            }
+            let path = out.join(format!("{reversed}.svg"));
+            write_coupling("cell", "tt", &[search("fall_a", "hold", &runs)], &path).unwrap();
+            let (lines, _) = elements(&std::fs::read_to_string(&path).unwrap(), "order.svg").unwrap();
+            let found = curves(&lines, 3);
+            assert_eq!(found.len(), 1);
+            drawn.push(found[0].points.clone());
+        }
+        assert_eq!(drawn[0], drawn[1]);
+        assert!(drawn[0].windows(2).all(|pair| pair[0].0 <= pair[1].0), "{:?}", drawn[0]);
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    #[test]
+    fn coupling_refuses_a_nan_and_an_empty_list() {
+        let out = folder("refused");
+        let path = out.join("cell_coupling.svg");
+        let mut bad_run = search("rise_a", "setup", &runs(0.0));
+        bad_run.runs[12].1 = f64::NAN;
+        let mut bad_uncoupled = search("rise_a", "setup", &runs(0.0));
+        bad_uncoupled.uncoupled_delay = f64::INFINITY;
+        for (searches, message) in [
+            (vec![], "has no searches"),
+            (vec![bad_run], "the setup search of rise_a has a run at offset 7.6e-12 s with coupled delay NaN s"),
+            (vec![bad_uncoupled], "the uncoupled delay of rise_a is inf s"),
+            (vec![search("rise_a", "setup", &runs(0.0)), search("rise_a", "setup", &[])], "rise_a has two setup searches"),
+        ] {
+            let Err(Error::Setup(error)) = write_coupling("cell", "tt", &searches, &path) else { panic!("{message}") };
+            assert!(error.contains(message), "{error}");
+        }
+        assert!(!out.exists());
     }
 
     fn span_of(table: &Table) -> (f64, f64) {
