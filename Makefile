@@ -15,9 +15,9 @@ CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
 
-.PHONY: all build characterize sample test miller sta judge check signoff histograms fault-kapwr-floating model-load
+.PHONY: all build characterize victims victim-sample sample test miller sta judge check signoff histograms fault-kapwr-floating model-load
 
-all: characterize
+all: characterize victims
 
 build:
 	cargo build --release --locked
@@ -34,6 +34,18 @@ sample: build
 
 test: build
 	cargo test --release --locked
+
+# the k tables of victim nets driven by the cells' data arcs; a search that misses passes only while signoff/pending
+# lists it
+victims: build
+	$(TILK) victims --cells $(CELLS) --corners $(CORNERS) --build $(BUILD) --pending signoff/pending
+
+# the CI sample of victims, fixed here and never chosen by results: every cell at x = 0.25 and the inverter at 0.5 too,
+# each with the second input transition and the quarter-speed aggressor, both edges
+VICTIM_SAMPLE := --cells $(EVERY_CELL) --corners tt_025C_1v80 --pick 0.25:2:0.25 --pick $(INVERTER)=0.5:2:0.25
+victim-sample: build
+	rm -rf $(CI_BUILD)/miller/tt_025C_1v80 $(CI_BUILD)/plots/tt_025C_1v80/*_coupling.svg
+	$(TILK) victims $(VICTIM_SAMPLE) --build $(CI_BUILD) --pending signoff/pending
 
 # the Miller coupling benches against their closed forms; a bench that misses passes only while signoff/pending lists it
 miller: build
@@ -96,6 +108,8 @@ check:
 	  echo "check: the Miller benches took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) sample || exit 1; \
 	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
+	started=$$(date +%s); $(MAKE) victim-sample || exit 1; \
+	  echo "check: the victim sample took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD) SELECTION="$(CI_SAMPLE)"; status=$$?; \
 	  echo "check: signoff and the own checks took $$(( $$(date +%s) - started )) s"; exit $$status
 

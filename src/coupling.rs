@@ -262,6 +262,160 @@ pub fn charge_factor(wave: &Waveform, victim: &str, aggressor: &str, rising: boo
     Ok(Found::Value(ChargeFactor { k: (delta_victim - delta_aggressor) / delta_victim, delta_victim, delta_aggressor }))
 }
 
+// a return past theta V counts as a crossing only when it goes this far below it, as a share of V
+pub const NOISE_MARGIN: f64 = 0.05;
+// offsets of the coarse sweep and evaluations of the golden-section search
+pub const COARSE: usize = 11;
+pub const GOLDEN: usize = 8;
+pub const GOLDEN_RATIO: f64 = 0.618_033_988_749_894_9;
+
+/// The threshold crossings of a victim seen rising (a falling one mirrored first): the first upward crossing of the
+/// level, and each later one that follows a return below level - margin; the largest excursion back below the level
+/// after the first crossing, zero for none.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Crossings {
+    pub first: f64,
+    pub last: f64,
+    pub count: usize,
+    pub excursion: f64,
+}
+
+pub fn margin_crossings(time: &[f64], seen: &[f64], level: f64, margin: f64) -> Found<Crossings> {
+    let upward = waveform::crossings(time, seen, level, true);
+    let Some(first) = upward.first().copied() else {
+        return Found::Miss(format!("the victim never crosses {level:.4} V"));
+    };
+    let mut last = first;
+    let mut count = 1;
+    loop {
+        let dips = waveform::crossings(time, seen, level - margin, false);
+        let Some(dip) = dips.into_iter().find(|dip| *dip > last) else { break };
+        let Some(next) = upward.iter().copied().find(|up| *up > dip) else {
+            return Found::Miss(format!("the victim returns below {:.4} V at {dip:.6e} s and stays there", level - margin));
+        };
+        last = next;
+        count += 1;
+    }
+    let lowest = time.iter().zip(seen).filter(|(at, _)| **at > first).map(|(_, value)| *value).fold(f64::INFINITY, f64::min);
+    let excursion = if lowest.is_finite() { (level - lowest).max(0.0) } else { 0.0 };
+    Found::Value(Crossings { first, last, count, excursion })
+}
+
+/// Which extreme a search keeps: the setup search the largest delay, the hold search the smallest.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Goal {
+    Largest,
+    Smallest,
+}
+
+impl Goal {
+    fn better(self, candidate: f64, kept: f64) -> bool {
+        match self {
+            Goal::Largest => candidate > kept,
+            Goal::Smallest => candidate < kept,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SearchRun {
+    pub offset: f64,
+    pub delay: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Extreme {
+    pub offset: f64,
+    pub delay: f64,
+    // the run that gave it
+    pub index: usize,
+    pub runs: Vec<SearchRun>,
+}
+
+pub fn coarse_offsets(range: f64) -> Vec<f64> {
+    (0..COARSE).map(|index| -range + 2.0 * range * index as f64 / (COARSE - 1) as f64).collect()
+}
+
+/// The search over aggressor offsets: COARSE offsets evenly over [-range, range], then GOLDEN golden-section
+/// evaluations between the two neighbours of the coarse extreme. An extreme at an end of the coarse range is a miss.
+/// The kept extreme is the best of every run, the first of equal ones.
+pub fn search(range: f64, goal: Goal, mut delay_at: impl FnMut(f64) -> Result<f64>) -> Result<Found<Extreme>> {
+    if !(range.is_finite() && range > 0.0) {
+        return run(format!("an offset range of {range} s cannot be searched"));
+    }
+    let mut runs: Vec<SearchRun> = Vec::new();
+    let mut measure = |offset: f64, runs: &mut Vec<SearchRun>| -> Result<f64> {
+        let delay = delay_at(offset)?;
+        if !delay.is_finite() {
+            return run(format!("the coupled run at offset {offset:e} s gave the delay {delay}"));
+        }
+        runs.push(SearchRun { offset, delay });
+        Ok(delay)
+    };
+
+    // coarse sweep
+    let offsets = coarse_offsets(range);
+    for offset in &offsets {
+        measure(*offset, &mut runs)?;
+    }
+    let mut best = 0;
+    for (index, one) in runs.iter().enumerate() {
+        if goal.better(one.delay, runs[best].delay) {
+            best = index;
+        }
+    }
+    if best == 0 || best == COARSE - 1 {
+        let what = if goal == Goal::Largest { "largest" } else { "smallest" };
+        return Ok(Found::Miss(format!("the {what} delay of the coarse sweep lies at the end of the offset range ({:.6e} s)", offsets[best])));
+    }
+
+    // golden section between the neighbours
+    let (mut low, mut high) = (offsets[best - 1], offsets[best + 1]);
+    let mut left = high - GOLDEN_RATIO * (high - low);
+    let mut right = low + GOLDEN_RATIO * (high - low);
+    let mut at_left = measure(left, &mut runs)?;
+    let mut at_right = measure(right, &mut runs)?;
+    for _ in 2..GOLDEN {
+        if !goal.better(at_right, at_left) {
+            high = right;
+            right = left;
+            at_right = at_left;
+            left = high - GOLDEN_RATIO * (high - low);
+            at_left = measure(left, &mut runs)?;
+        } else {
+            low = left;
+            left = right;
+            at_left = at_right;
+            right = low + GOLDEN_RATIO * (high - low);
+            at_right = measure(right, &mut runs)?;
+        }
+    }
+
+    let mut index = 0;
+    for (at, one) in runs.iter().enumerate() {
+        if goal.better(one.delay, runs[index].delay) {
+            index = at;
+        }
+    }
+    Ok(Found::Value(Extreme { offset: runs[index].offset, delay: runs[index].delay, index, runs }))
+}
+
+/// The search again, fed with a deck's runs in order: each must be at the offset that the search asks for, to 1e-9 of
+/// the range, and none may be missing or left over.
+pub fn replay_search(range: f64, goal: Goal, runs: &[SearchRun], deck: &str) -> Result<Found<Extreme>> {
+    let mut next = runs.iter();
+    let found = search(range, goal, |offset| match next.next() {
+        Some(ran) if (ran.offset - offset).abs() <= 1e-9 * range => Ok(ran.delay),
+        Some(ran) => run(format!("{deck}: the deck ran offset {:e} s where the search asks for {offset:e} s", ran.offset)),
+        None => run(format!("{deck}: the deck stopped after {} runs, where the search asks for offset {offset:e} s", runs.len())),
+    })?;
+    let left = next.count();
+    if left > 0 {
+        return run(format!("{deck}: the deck ran {left} more runs than the search asks for"));
+    }
+    Ok(found)
+}
+
 /// Indices of the least and of the greatest value, the first of equal ones; none for an empty list or one that holds
 /// no number.
 pub fn extremes(values: &[f64]) -> Option<(usize, usize)> {
@@ -522,6 +676,113 @@ mod tests {
         assert!(same_delay(1.0e-10 * (1.0 + 1.1e-6), 1.0e-10, "deck").is_err());
         assert!(same_delay(1.0e-10 * (1.0 - 1.1e-6), 1.0e-10, "deck").is_err());
         assert!(same_delay(f64::NAN, 1.0e-10, "deck").is_err());
+    }
+
+    // a victim that rises through 0.9 V at 1 ns and returns at 2 ns and 4 ns to the given depths below 0.9 V
+    fn dipping(depths: [f64; 2]) -> (Vec<f64>, Vec<f64>) {
+        let mut points = vec![(0.0, 0.0), (0.5e-9, 0.0), (1.5e-9, 1.8)];
+        for (at, depth) in [(2e-9, depths[0]), (4e-9, depths[1])] {
+            points.extend([(at, 1.8), (at + 0.5e-9, 0.9 - depth), (at + 1e-9, 1.8)]);
+        }
+        points.push((7e-9, 1.8));
+        points.into_iter().unzip()
+    }
+
+    fn crossings_of(depths: [f64; 2]) -> Crossings {
+        let (time, seen) = dipping(depths);
+        match margin_crossings(&time, &seen, 0.9, NOISE_MARGIN * 1.8) {
+            Found::Value(found) => found,
+            Found::Miss(reason) => panic!("{reason}"),
+        }
+    }
+
+    #[test]
+    fn a_return_counts_only_past_the_margin() {
+        let (inside, past) = (0.089, 0.091);
+        // 1 ns: the first crossing at 1 ns; a return past the margin adds the crossing on its way back up
+        let none = crossings_of([inside, inside]);
+        assert_eq!(none.count, 1);
+        assert!((none.first - 1e-9).abs() < 1e-18 && none.last == none.first, "{none:?}");
+        assert!((none.excursion - inside).abs() < 1e-12, "{none:?}");
+        for (depths, last) in [([inside, past], 4.5e-9 + 0.5e-9 * 0.091 / 0.991), ([past, inside], 2.5e-9 + 0.5e-9 * 0.091 / 0.991)] {
+            let found = crossings_of(depths);
+            assert_eq!(found.count, 2, "{depths:?}: {found:?}");
+            assert!((found.first - 1e-9).abs() < 1e-18);
+            assert!((found.last - last).abs() < 1e-15, "{depths:?}: {found:?}");
+            assert!((found.excursion - past).abs() < 1e-12, "{depths:?}: {found:?}");
+        }
+        let both = crossings_of([past, past]);
+        assert_eq!(both.count, 3);
+    }
+
+    #[test]
+    fn a_victim_that_never_crosses_or_stays_back_is_a_miss() {
+        let time = [0.0, 1e-9, 2e-9];
+        assert!(matches!(margin_crossings(&time, &[0.0, 0.8, 0.85], 0.9, 0.09), Found::Miss(_)));
+        assert!(matches!(margin_crossings(&time, &[0.0, 1.8, 0.5], 0.9, 0.09), Found::Miss(reason) if reason.contains("stays")));
+    }
+
+    // a delay that peaks (or dips) at the given offset, with unequal slopes on its two sides
+    fn peaked(at: f64, sign: f64) -> impl Fn(f64) -> Result<f64> {
+        move |offset: f64| Ok(100e-12 + sign * (20e-12 - if offset < at { 0.3 * (at - offset) } else { 0.7 * (offset - at) }))
+    }
+
+    #[test]
+    fn the_search_keeps_the_largest_and_the_smallest() {
+        let range = 100e-12;
+        for at in [-23e-12, 31e-12] {
+            let Found::Value(largest) = search(range, Goal::Largest, peaked(at, 1.0)).unwrap() else { panic!() };
+            assert_eq!(largest.runs.len(), COARSE + GOLDEN);
+            assert!((largest.offset - at).abs() < 2e-12, "{at}: {largest:?}");
+            assert!(largest.runs.iter().all(|one| one.delay <= largest.delay));
+            let Found::Value(smallest) = search(range, Goal::Smallest, peaked(at, -1.0)).unwrap() else { panic!() };
+            assert!((smallest.offset - at).abs() < 2e-12, "{at}: {smallest:?}");
+            assert!(smallest.runs.iter().all(|one| one.delay >= smallest.delay));
+        }
+    }
+
+    #[test]
+    fn unequal_delays_in_both_orders() {
+        // two coarse neighbours of unequal delay, the larger first and then last; the search keeps the larger
+        for (first, second) in [(5e-12, 3e-12), (3e-12, 5e-12)] {
+            let delays = move |offset: f64| -> Result<f64> {
+                let index = ((offset + 100e-12) / 20e-12).round() as i64;
+                Ok(match index {
+                    4 if (offset + 20e-12).abs() < 1e-18 => 100e-12 + first,
+                    5 if offset.abs() < 1e-18 => 100e-12 + second,
+                    _ => 100e-12,
+                })
+            };
+            let Found::Value(largest) = search(100e-12, Goal::Largest, delays).unwrap() else { panic!() };
+            assert_eq!(largest.delay, 100e-12 + first.max(second));
+            let Found::Value(smallest) = search(100e-12, Goal::Smallest, move |offset| delays(offset).map(|delay| 200e-12 - delay)).unwrap() else { panic!() };
+            assert_eq!(smallest.delay, 100e-12 - first.max(second));
+        }
+    }
+
+    #[test]
+    fn an_extreme_at_the_end_of_the_range_is_a_miss() {
+        for (goal, sign, at) in [(Goal::Largest, 1.0, -150e-12), (Goal::Largest, 1.0, 150e-12), (Goal::Smallest, -1.0, 100e-12)] {
+            let found = search(100e-12, goal, peaked(at, sign)).unwrap();
+            assert!(matches!(&found, Found::Miss(reason) if reason.contains("end of the offset range")), "{at}: {found:?}");
+        }
+        // one coarse step inside the end is searched
+        assert!(matches!(search(100e-12, Goal::Largest, peaked(80e-12, 1.0)).unwrap(), Found::Value(_)));
+        assert!(search(0.0, Goal::Largest, peaked(0.0, 1.0)).is_err());
+        assert!(search(100e-12, Goal::Largest, |_| Ok(f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn a_search_replay_follows_the_deck() {
+        let Found::Value(found) = search(100e-12, Goal::Largest, peaked(31e-12, 1.0)).unwrap() else { panic!() };
+        assert_eq!(replay_search(100e-12, Goal::Largest, &found.runs, "deck").unwrap(), Found::Value(found.clone()));
+        let mut moved = found.runs.clone();
+        moved[12].offset += 1e-15;
+        assert!(replay_search(100e-12, Goal::Largest, &moved, "deck").unwrap_err().to_string().contains("asks for"));
+        assert!(replay_search(100e-12, Goal::Largest, &found.runs[..18], "deck").is_err());
+        let mut more = found.runs.clone();
+        more.push(found.runs[0]);
+        assert!(replay_search(100e-12, Goal::Largest, &more, "deck").is_err());
     }
 
     #[test]

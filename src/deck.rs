@@ -149,7 +149,7 @@ pub fn driver_shape(header: &Header, rising: bool) -> Result<Vec<(f64, f64)>> {
     shape.ok_or_else(|| Error::Setup(format!("normalized_driver_waveform {} has no values", waveform.name)))
 }
 
-fn supplies(cell: &Cell, corner: &Corner) -> String {
+pub fn supplies(cell: &Cell, corner: &Corner) -> String {
     let mut lines = Vec::new();
     for pg in &cell.pg_pin {
         let volts = if pg.is_ground() { 0.0 } else { corner.vdd };
@@ -163,7 +163,7 @@ pub fn supply_probes(cell: &Cell) -> Vec<String> {
     cell.pg_pin.iter().filter(|pg| !pg.is_ground()).map(|pg| format!("i(v{})", node(&pg.name))).collect()
 }
 
-fn ports(setting: &Setting, cell: usize) -> Result<String> {
+pub fn ports(setting: &Setting, cell: usize) -> Result<String> {
     let subcircuit = &setting.subcircuits[cell];
     let known: Vec<&str> = setting.cells[cell]
         .pg_pin

@@ -29,6 +29,7 @@ pub mod specify;
 pub mod refine;
 pub mod table;
 pub mod verilog;
+pub mod victim;
 pub mod views;
 pub mod waveform;
 pub mod writer;

@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN\n       tilk miller step --x X --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller ramps --victim-ramp T --aggressor-ramp T --offset T --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller benches [--only BENCH,...] [--pending FILE] [--workers N] [--corner CORNER] [--build DIR]";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN\n       tilk miller step --x X --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller ramps --victim-ramp T --aggressor-ramp T --offset T --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller benches [--only BENCH,...] [--pending FILE] [--workers N] [--corner CORNER] [--build DIR]\n       tilk victims [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--pick [CELL,...=]X:SLEW:SHARE]... [--margin SHARE] [--pending FILE] [--workers N] [--build DIR]";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -289,6 +289,58 @@ fn miller(arguments: &[String]) -> Result<bool, Error> {
     }
 }
 
+// status 1 where a search misses without its row on signoff/pending, or a row stands for a search that was met
+fn victims(arguments: &[String]) -> Result<bool, Error> {
+    let mut picks = Vec::new();
+    let mut pending_file = None;
+    let mut margin = None;
+    let mut rest = Vec::new();
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        match word.as_str() {
+            "--pick" => picks.push(tilk::victim::Pick::parse(words.next().ok_or_else(|| Error::Setup(format!("--pick needs a value\n{USAGE}")))?)?),
+            "--pending" if pending_file.is_none() => pending_file = Some(words.next().cloned().ok_or_else(|| Error::Setup(format!("--pending needs a value\n{USAGE}")))?),
+            "--margin" if margin.is_none() => {
+                let text = words.next().ok_or_else(|| Error::Setup(format!("--margin needs a value\n{USAGE}")))?;
+                margin = Some(text.parse::<f64>().map_err(|_| Error::Setup(format!("--margin takes a share of V, not {text}")))?);
+            }
+            _ => rest.push(word.clone()),
+        }
+    }
+    let options = options(&rest).map_err(Error::Setup)?;
+    let started = std::time::Instant::now();
+    let ran = tilk::victim::run_all(&options.root, &options.build, &options.at, &picks, margin.unwrap_or(tilk::coupling::NOISE_MARGIN), options.workers)?;
+    let (lines, misses) = (&ran.lines, &ran.misses);
+    for line in lines {
+        println!("tilk: victims {line}");
+    }
+    println!("tilk: victims: wrote the k tables under {} in {:.0} s", options.build.join("miller").display(), started.elapsed().as_secs_f64());
+    let rows = match &pending_file {
+        Some(file) => tilk::pending::parse(&tilk::pending::read(std::path::Path::new(file))?, file)?,
+        None => Vec::new(),
+    };
+    let mut clean = true;
+    for miss in misses {
+        match rows.iter().find(|row| row.key == miss.key()) {
+            Some(row) => println!("tilk: victims: a listed miss {} ({}): {}", miss.key(), row.reason, miss.reason),
+            None => {
+                eprintln!("tilk: victims: {} misses, and no row lists it: {}", miss.key(), miss.reason);
+                clean = false;
+            }
+        }
+    }
+    for row in rows.iter().filter(|row| row.key.starts_with("own:victim:")) {
+        let judged = ran.configurations.iter().any(|prefix| row.key.starts_with(prefix.as_str()));
+        if !judged {
+            println!("tilk: victims: {} not judged, since this run did not measure its configuration", row.key);
+        } else if !misses.iter().any(|miss| miss.key() == row.key) {
+            eprintln!("tilk: victims: nothing misses under {}, so its row must go", row.key);
+            clean = false;
+        }
+    }
+    Ok(clean)
+}
+
 // --library, --cell, --corner and --pin, each once
 fn pin_energy_options(arguments: &[String]) -> Result<[String; 4], String> {
     const NAMES: [&str; 4] = ["--library", "--cell", "--corner", "--pin"];
@@ -420,6 +472,16 @@ fn main() -> ExitCode {
             Ok(false) => ExitCode::from(1),
             Err(error) => {
                 eprintln!("tilk: miller: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
+    if arguments.first().map(String::as_str) == Some("victims") {
+        return match victims(&arguments[1..]) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::from(1),
+            Err(error) => {
+                eprintln!("tilk: victims: {error}");
                 ExitCode::from(2)
             }
         };
