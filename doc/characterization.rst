@@ -747,6 +747,175 @@ input's own 50 percent crossing (by about 1.7e-5 tau at x = 0.75), so the couple
 delay of 0, and the bisection finds k 3e-5 to 1.4e-4 above -Cg/Cc. The pinned outcome is exercised by
 tests/coupling.rs instead.
 
+Victim nets
+~~~~~~~~~~~
+
+Each cell drives a victim net through its data arc (A to Y or A to X) under that arc's side state, so that the isolation
+cells are measured as they pass data (SLEEP low for isobufsrc_2, isobufsrc_16 and inputiso0p_1, SLEEP_B high for
+inputiso1n_1). src/victim.rs builds the configurations of a cell and corner from the kit grid of the arc and edge:
+
+==============================  ==========================================================================================
+quantity                        values
+==============================  ==========================================================================================
+total net capacitance Cg + Cc   the fifth load index of the kit grid
+x = Cc/(Cg + Cc)                0.1, 0.25 and 0.5
+driver input transition         the second and the fifth slew index of the kit grid, driven with the kit's
+                                normalized_driver_waveform as in the cell decks
+aggressor                       an ideal full-swing ramp whose transition between the slew thresholds (20 and 80 percent)
+                                equals the victim's uncoupled output transition, or a quarter of it (share 1 or 0.25)
+victim edge                     rising and falling
+==============================  ==========================================================================================
+
+A configuration is named EDGE_xX_sSLEW_aSHARE (rise_x0.25_s2_a0.25 is a rising victim at x = 0.25 with the second input
+transition and the quarter-speed aggressor), and runs in one deck, decks/victim.sp, so the models load once. The deck
+first makes the uncoupled run, with the aggressor quiet, so that Cc acts as a grounded capacitor. From it come the input's
+crossing, the victim's 50 percent crossing, t0 (the victim 1 percent of V from its rail), its transition and the time at
+which it has settled within 1 percent of V of the other rail. The stop is doubled, at most six times, until the victim has
+settled, and so is the stop of every later run. The offset of a run is the aggressor's 50 percent crossing minus the
+victim's in the uncoupled run. Tv and Ta are the full-swing times of the victim's uncoupled transition and of the
+aggressor ramp (each transition over 0.6). When the earliest aggressor of the range would start less than 10 ps after time
+zero, the deck moves the input later by the difference and makes the uncoupled run again.
+
+Two searches follow, each from decks/victim_search.sp. The setup search takes the aggressor in the opposite direction and
+the largest delay to the victim's last crossing of theta V. The hold search takes it in the same direction and the
+smallest delay to the first crossing. A return of the victim counts as a crossing only when it goes back more than a noise
+margin of 5 percent of V below theta V, and each search records its number of crossings and the largest excursion back
+below theta V after the first crossing. A search runs 11 offsets evenly from -(Tv + Ta) to Tv + Ta and then 8
+golden-section runs between the two neighbours of the coarse extreme, and keeps the best of all 19 runs. An extreme at an
+end of the coarse range is a miss and never a value. The coupled delay of each search's extreme then goes to the
+bisection of the section Bisection, on the same driver with the aggressor removed and the load Cg + k Cc
+(decks/victim_grounded.sp). A configuration thus takes one or two uncoupled runs, 38 coupled runs and two bisections of
+12 to 19 runs.
+
+The deck finds the crossings with ``meas`` and vector arithmetic in ``.control``, and writes every run's waveform. Tilk
+measures each one again (``coupling::margin_crossings``): the input's crossing, the first and last crossings and their
+count, and the excursion. These must equal the deck's to 1e-6 of the time and of V. Tilk then replays both searches and
+both bisections on the deck's numbers (``coupling::replay_search`` and ``coupling::replay``). k_charge is taken from the
+extreme run's waveform over t0 of the uncoupled run to the crossing used (the last for setup, the first for hold). The
+coupled transition is the time between the slew thresholds at the crossing used: for the last crossing the last upper one
+and the last lower one before it, for the first the first lower one and the first upper one after it.
+
+====================================  ===============================================================================
+file                                  content
+====================================  ===============================================================================
+build/miller/CORNER/CELL.csv          a row a search: configuration, edge, x, input transition, aggressor transition
+                                      and direction, the search, offset found, coupled delay and transition, uncoupled
+                                      delay, k_delay with its pinned mark, k_charge, crossings, largest excursion (V),
+                                      runs, miss
+build/miller/CORNER/CELL_runs.csv     the offset and coupled delay of every run of every search
+build/miller/misses.csv               every miss with its cell, corner, configuration, search and reason
+build/plots/CORNER/CELL_coupling.svg  the coupled delay against the offset for every search of the cell, in four panels
+                                      (rise and fall, setup and hold), each configuration's uncoupled delay dashed
+====================================  ===============================================================================
+
+``tilk victims`` (``make victims``, part of ``make``) also prints each search's factors and, for each cell and corner,
+its largest setup k_delay and smallest hold k_delay. These are report figures and are never applied to a net, since k
+depends on x, the slews and the load. A miss without its row own:victim:CELL/CORNER/CONFIGURATION/SEARCH on
+signoff/pending sets status 1, and so does a row of a configuration that ran and met.
+
+The run of ``make victims`` at commit cec38b9 on this machine's eight workers measured all six cells at the three
+corners, 432 configurations and 864 searches, in 4 min 58 s (2296 s of CPU time). No search missed, 70 searches saw a
+noise event (a second crossing), and four hold factors were pinned at -Cg/Cc. The largest setup and smallest hold
+k_delay of each cell and corner:
+
+==============  ===================  ========  =====================  ========  =====================
+corner          cell                 setup k   at                     hold k    at
+==============  ===================  ========  =====================  ========  =====================
+tt_025C_1v80    clkinvkapwr_1        3.359     rise_x0.5_s2_a0.25     -1.046    rise_x0.1_s5_a0.25
+tt_025C_1v80    clkbufkapwr_8        3.327     rise_x0.5_s2_a0.25     -1.042    rise_x0.1_s5_a0.25
+tt_025C_1v80    isobufsrc_2          3.256     fall_x0.5_s2_a0.25     -1.086    fall_x0.1_s2_a0.25
+tt_025C_1v80    isobufsrc_16         3.353     fall_x0.25_s2_a0.25    -1.223    fall_x0.1_s5_a0.25
+tt_025C_1v80    inputiso1n_1         3.359     rise_x0.5_s2_a0.25     -1.060    fall_x0.1_s2_a0.25
+tt_025C_1v80    inputiso0p_1         3.360     rise_x0.5_s2_a0.25     -1.038    fall_x0.1_s2_a0.25
+ss_100C_1v60    clkinvkapwr_1        3.325     rise_x0.5_s2_a0.25     -1.042    rise_x0.1_s5_a0.25
+ss_100C_1v60    clkbufkapwr_8        3.312     rise_x0.5_s5_a0.25     -1.042    rise_x0.1_s5_a0.25
+ss_100C_1v60    isobufsrc_2          3.229     fall_x0.5_s2_a0.25     -1.062    fall_x0.1_s5_a0.25
+ss_100C_1v60    isobufsrc_16         3.281     fall_x0.5_s5_a0.25     -1.152    fall_x0.1_s5_a0.25
+ss_100C_1v60    inputiso1n_1         3.323     rise_x0.5_s2_a0.25     -1.045    fall_x0.1_s2_a0.25
+ss_100C_1v60    inputiso0p_1         3.323     rise_x0.5_s2_a0.25     -1.031    fall_x0.1_s2_a0.25
+ff_n40C_1v95    clkinvkapwr_1        3.400     rise_x0.5_s2_a0.25     -1.070    rise_x0.1_s5_a0.25
+ff_n40C_1v95    clkbufkapwr_8        3.375     rise_x0.5_s5_a0.25     -1.083    fall_x0.1_s5_a0.25
+ff_n40C_1v95    isobufsrc_2          3.286     fall_x0.5_s5_a0.25     -1.117    fall_x0.1_s5_a0.25
+ff_n40C_1v95    isobufsrc_16         3.457     fall_x0.25_s5_a0.25    -1.300    fall_x0.1_s5_a0.25
+ff_n40C_1v95    inputiso1n_1         3.393     rise_x0.5_s2_a0.25     -1.071    fall_x0.1_s5_a0.25
+ff_n40C_1v95    inputiso0p_1         3.393     rise_x0.5_s2_a0.25     -1.052    fall_x0.1_s5_a0.25
+==============  ===================  ========  =====================  ========  =====================
+
+The pinned factors are the hold searches of isobufsrc_16 at x = 0.5 with a falling victim and the quarter-speed
+aggressor, at tt_025C_1v80 and ff_n40C_1v95 and both input transitions. There the coupled delay (91 to 226 ps) lies below
+the cell's own delay at zero external load, so no grounded load reproduces it. Over all cells and corners the factors fall
+into these ranges (the same run):
+
+======  ==============  ======  ================  ================
+search  aggressor       x       k_delay           k_charge
+======  ==============  ======  ================  ================
+setup   full speed      0.1     2.07 to 2.91      1.90 to 2.77
+setup   full speed      0.25    2.23 to 2.92      2.00 to 2.88
+setup   full speed      0.5     2.64 to 2.97      2.25 to 3.04
+setup   quarter speed   0.1     3.02 to 3.41      3.03 to 3.04
+setup   quarter speed   0.25    3.06 to 3.46      3.03 to 3.04
+setup   quarter speed   0.5     3.11 to 3.46      3.03 to 3.04
+hold    full speed      0.1     -0.90 to 0.08     -0.65 to 0.22
+hold    full speed      0.25    -0.88 to 0.17     -0.59 to 0.30
+hold    full speed      0.5     -0.74 to 0.29     -0.50 to 0.40
+hold    quarter speed   0.1     -1.30 to -0.96    -1.04 to -1.03
+hold    quarter speed   0.25    -1.23 to -0.92    -1.04 to -0.81
+hold    quarter speed   0.5     -1.00 to -0.51    -1.04 to -0.25
+======  ==============  ======  ================  ================
+
+Flows that fold coupling by hand take k = 2 for setup and k = 0 for hold. No setup search of this run came out at or
+below 2 (the least is 2.07), and with the quarter-speed aggressor every one lies above 3, so k = 2 leaves about one Cc
+of load out of a setup check. With the quarter-speed aggressor every hold factor lies below -0.5 and most near -1, so
+k = 0 keeps about one Cc too much in a hold check. Neither is a bound here. The charge-based factor of a quarter-speed
+aggressor sits near 3.04 and -1.04, the reference's limits of 1 plus or minus 1/theta for an aggressor that finishes
+inside the window, while the delay-based factor spreads over the cells, since the driver responds to the coupled
+waveform.
+
+The CI sample (section The CI sample) measures 14 configurations at tt_025C_1v80. ``make victim-sample`` at commit cec38b9
+gave these factors (14 s on eight workers):
+
+===============  ===================  =======  ========  =======  ========  =================
+cell             configuration        setup    setup     hold     hold      setup crossings,
+                                      k_delay  k_charge  k_delay  k_charge  excursion
+===============  ===================  =======  ========  =======  ========  =================
+clkinvkapwr_1    rise_x0.25_s2_a0.25  3.205    3.041     -0.980   -0.828    1
+clkinvkapwr_1    fall_x0.25_s2_a0.25  3.118    3.041     -0.985   -0.913    1
+clkinvkapwr_1    rise_x0.5_s2_a0.25   3.359    3.041     -0.771   -0.250    2, 97 mV
+clkinvkapwr_1    fall_x0.5_s2_a0.25   3.187    3.041     -0.778   -0.329    2, 99 mV
+clkbufkapwr_8    rise_x0.25_s2_a0.25  3.207    3.041     -0.971   -1.041    1
+clkbufkapwr_8    fall_x0.25_s2_a0.25  3.148    3.041     -0.979   -1.041    1
+isobufsrc_2      rise_x0.25_s2_a0.25  3.110    3.041     -0.957   -0.904    1
+isobufsrc_2      fall_x0.25_s2_a0.25  3.217    3.041     -1.022   -1.040    1
+isobufsrc_16     rise_x0.25_s2_a0.25  3.064    3.041     -0.919   -1.032    1
+isobufsrc_16     fall_x0.25_s2_a0.25  3.353    3.041     -1.147   -1.038    1
+inputiso1n_1     rise_x0.25_s2_a0.25  3.207    3.041     -0.972   -0.824    1
+inputiso1n_1     fall_x0.25_s2_a0.25  3.173    3.041     -1.014   -1.036    1
+inputiso0p_1     rise_x0.25_s2_a0.25  3.207    3.041     -0.971   -0.858    1
+inputiso0p_1     fall_x0.25_s2_a0.25  3.135    3.041     -0.998   -1.041    1
+===============  ===================  =======  ========  =======  ========  =================
+
+The setup extreme of clkinvkapwr_1 at x = 0.5 with the quarter-speed aggressor lies where the victim's return just
+passes the margin (97 and 99 mV against 90 mV), so that factor depends on the margin. ``tilk victims --margin`` at
+commit cec38b9 on its x = 0.5 configurations at tt_025C_1v80 gave these setup factors:
+
+=====================  =================  =================  =================
+configuration          margin 3 percent   margin 5 percent   margin 10 percent
+=====================  =================  =================  =================
+rise_x0.5_s2_a0.25     3.423 (54 mV)      3.359 (97 mV)      3.250 (192 mV)
+fall_x0.5_s2_a0.25     3.214 (58 mV)      3.187 (99 mV)      3.143 (186 mV)
+rise_x0.5_s5_a0.25     3.378 (62 mV)      3.327 (100 mV)     3.233 (189 mV)
+fall_x0.5_s5_a0.25     3.195 (60 mV)      3.169 (106 mV)     3.129 (188 mV)
+rise_x0.5_s2_a1        2.898              2.898              2.898
+fall_x0.5_s2_a1        2.970              2.970              2.970
+rise_x0.5_s5_a1        2.938              2.938              2.938
+fall_x0.5_s5_a1        2.961              2.961              2.961
+=====================  =================  =================  =================
+
+The excursion at the extreme (in parentheses) follows the margin: the search finds the offset at which the return only
+just counts, so each margin moves the extreme to its own edge. A wider margin moves it to an earlier offset and lowers
+k, by 0.07 to 0.17 from 3 to 10 percent. With the full-speed aggressor no return reaches any of the margins, and the
+factor does not change.
+
 Failure handling
 ----------------
 
@@ -1181,6 +1350,23 @@ bisection                                     src/coupling.rs unit tests: an ans
                                               need 0 to 3 doublings, one past the last doubling and one below
                                               zero load; src/miller.rs: a step point 0.00101 off its closed
                                               form in both directions fails and 0.00099 passes
+victim nets                                   ``make victims`` (``make``) and ``make victim-sample`` (``make check``):
+                                              every coupled run's input crossing, first and last crossing, count
+                                              and excursion measured again on its waveform (1e-6), both searches
+                                              and both bisections replayed; src/coupling.rs unit tests: returns
+                                              89 mV and 91 mV below theta V against a 90 mV margin in both
+                                              orders (one and two crossings), a victim that never crosses or
+                                              stays back, the largest and the smallest of unequal delays fed in
+                                              both orders, extremes at either end of the range for both goals, a
+                                              search replay with a moved, a missing and an extra run;
+                                              src/victim.rs: garbled logs, picks, the coupled transition at the
+                                              first and the last crossing, the largest setup and smallest hold
+                                              in both orders; tests/victim.rs: clkinvkapwr_1 rise_x0.25_s2_a0.25
+                                              at tt_025C_1v80, where a separate grounded deck at k_delay - 0.05
+                                              and + 0.05 brackets the coupled delay of both searches and at
+                                              k_delay lies within a twentieth of that bracket, and k_charge
+                                              against delta a integrated by hand from the ideal ramp over the
+                                              measured window (1e-3)
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors
