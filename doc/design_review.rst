@@ -994,3 +994,144 @@ past the margin.
        value for a falling ramp (window 0.6 tr), and ``ramp_factor`` on such a ramp file.
      - resolved: a unit test of a falling victim with a 40 percent threshold, by hand 1 + 1/0.6, fails with theta
        of a falling edge taken as the fall threshold itself
+
+Review of the changes of issue 18
+---------------------------------
+
+This review was made without earlier work on the code. Issue 18, commits 6e26ab5 and cec38b9, the plan's subsection
+Victim nets, findings P1, P2, P5 and P7 of the plan's review, the reference's section Definition and the review of
+issue 17 were read. With the release build of cec38b9 these were run on cores 6 and 7 with two workers: ``tilk
+victims`` on clkinvkapwr_1 at tt_025C_1v80 for all 24 configurations (21 s), for ``--pick 0.5:2:0.25`` at margins of
+0.03, 0.05 and 0.10, for ``0.5:5:0.25`` alone, and the CI sample of the Makefile with ``--pending signoff/pending``
+(14 configurations, 36 s, status 0). The waveform files of the x = 0.5 setup extreme were read with a short script. In
+a worktree of cec38b9 with its own target folder, ``cargo test --release --lib -- victim:: coupling::`` and ``--test
+victim`` were run against eleven edits, each restored afterwards: the hold aggressor in the setup direction, both
+aggressors of a falling victim in the rising victim's directions, the deck's crossing kinds swapped, the deck's margin
+halved, one waveform name changed (with a pending file of two rows), START_SHARE = 0.1, Cg and Cc swapped, LOAD_INDEX
+= 3, the input shift switched off, and in plot.rs the scale 1e9 and each curve drawn less its uncoupled delay. ``make
+check``, ``.ci/run`` and ``signoff`` were not run. These checks held. The aggressor's 50 percent crossing lies at t50
+plus the offset to the printed digits (522.197 ps for the falling x = 0.5 setup extreme), and its time between the
+slew thresholds is the quarter of the victim's 182.5 ps that the table gives (45.62 ps). The range is Tv + Ta from the
+20 to 80 percent times, t0 is taken at 1 percent of V, and a falling victim is mirrored with its thresholds. The deck's
+search and ``coupling::search`` take the same coarse offsets, golden-section steps and first of equal delays, and any
+other offset or run count fails the replay. The ``$&`` rounding of ``td`` in the crossing loop is harmless, since
+each crossing is held to Tilk's own within 1e-6, and the deck's delays are differences of seven-digit ``meas`` values
+that the replay reads as printed. The coupled runs at the far end of the range give the uncoupled delay within 0.05
+ps, so the two time steps agree. The halved margin in the deck was caught at run time (status 1 on x = 0.5), and the
+swapped Cg and Cc were caught by a miss at x = 0.75. The setup extreme at x = 0.5 sits on the margin as P7 says
+(excursions of 54 and 58 mV at 3 percent, 97 and 99 mV at 5, 186 and 192 mV at 10), with k_delay 3.423, 3.359 and
+3.250 rising and 3.214, 3.187 and 3.143 falling. Note that every setup k_charge with the quarter-speed aggressor reads
+3.041, which is 1 + 1/(0.5 - 0.01), the ceiling that the 1 percent window gives when the whole aggressor swing lies
+inside it, so that factor tells nothing about the cell there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 36 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - status
+   * - V1
+     - Tilk never reads the aggressor from its waveform, so its direction, offset and ramp are the deck's word. With the
+       hold aggressor in the setup direction on both edges, and again with a falling victim's two aggressors swapped,
+       the unit tests and tests/victim.rs passed, and ``tilk victims`` wrote k_delay = k_charge = 1.000 with status 0.
+       The search takes the first of the equal delays on the flat tail (run 6 of 11), which is not an end of the range,
+       and the hand k_charge agrees because that aggressor lies outside the window, where its sign does not count.
+       With the input shift switched off, so that early aggressors start before time zero, ngspice gave no error and
+       the slow-aggressor hold k moved from -0.152 to -0.305 (rise_x0.25_s2_a1) and from -0.213 to -0.384 (fall), again
+       unseen. tests/victim.rs runs a rising victim alone.
+     - high
+     - For every run Tilk measures v(aggressor) on the waveform file: its rails at the start and the end against the
+       search's direction, its 50 percent crossing against t50 plus the offset, and its time between the slew
+       thresholds against the share of the uncoupled transition, each to SAME_TIME. It also checks the earliest start
+       against the guard and each run's input crossing against the uncoupled one. tests/victim.rs also runs a falling
+       configuration, asserts that the setup delay lies above and the hold delay below the uncoupled one, and asserts
+       that the hand k_charge window holds part of the aggressor ramp.
+     - open
+   * - V2
+     - The delay that each run prints, which the search ranks and the bisection matches, is never held to Tilk's
+       crossing of the search's kind. Only first, last, the count and the excursion are compared. With the deck's setup
+       measured to the first crossing and the hold to the last, every test passed, and x = 0.5 ran with status 0. The
+       setup k_delay fell from 3.359 to 3.108 (rise) and from 3.187 to 3.060 (fall), and the line said "0 searches with
+       a noise event", because the search had moved to an offset with one crossing. The table's coupled delay is
+       Tilk's, and k_delay comes from the deck's, so the two can describe different crossings.
+     - high
+     - search_result compares each printed delay with Tilk's last crossing (setup) or first crossing (hold) minus the
+       input crossing, to SAME_TIME, and a unit test feeds measure a two-crossing run whose printed delay uses the
+       other crossing.
+     - open
+   * - V3
+     - A run error whose text does not begin with the deck's name loses its configuration. This covers a missing or
+       garbled waveform, a missing column and a waveform without its crossings. The key then becomes
+       own:victim:CELL/CORNER/deck/SEARCH and the reason names a worker folder. With one waveform name changed, both
+       x = 0.5 configurations missed under .../deck/setup and .../deck/hold. Two rows under those keys made the run
+       pass with status 0, and the same rows were also printed as "not judged", so they can never go stale. A
+       disagreement between the deck and Tilk (a replay or a crossing) is a fault of the code, yet it becomes a miss
+       that a row can list. A cell whose every configuration fails gets no k table, no plot and no summary line, and an
+       earlier table in the same build folder stays. Nothing tests the pending logic of ``tilk victims``.
+     - medium
+     - The pool returns each job's configuration with its result, so that every miss carries its own key. A missing or
+       garbled waveform and any disagreement between deck and Tilk fail the run, and a row cannot list them. The
+       cell's earlier table and plot are removed before its configurations run. A test covers a listed miss, an
+       unlisted miss, a stale row and a row of a configuration that did not run.
+     - open
+   * - V4
+     - Tests that the issue lists are missing or do not bite. No test gives measure a missing or garbled waveform
+       (only read_log is tested). START_SHARE = 0.1 (t0 at 10 percent, setup k_charge 3.5 in place of 3.041) and
+       LOAD_INDEX = 3 passed every test, since the hand k_charge takes t0 and the window from the engine and nothing
+       compares a configuration with the kit grid. In cargo test the deck's crossing loop never meets a second
+       crossing, because the tested configuration has one crossing in both searches, so the deck with the halved
+       margin passed cargo test and was caught only by a run at x = 0.5.
+     - medium
+     - Tests of measure on a run folder with one waveform removed, one truncated and one without v(aggressor), each
+       failing with the file's name. tests/victim.rs finds t0 itself on the uncoupled waveform, and checks cg, cc and
+       the input transition in the deck against the kit's fifth load and second slew read by hand. It also runs the
+       x = 0.5 setup, which has two crossings (97 mV), so that the deck's loop and margin_crossings meet on a real dip.
+     - open
+   * - V5
+     - The margin guards returns only. A hold search takes the first crossing however little the victim rises past
+       theta V, so a poke of a few millivolts above it, followed by a return past the margin, sets the hold delay.
+       This is the glitch of P1 in the other direction. Every hold search of clkinvkapwr_1 at tt (24 configurations)
+       and of the CI sample had one crossing, so no figure moves now.
+     - low
+     - The hold crossing counts only when the victim goes on to theta V plus the margin before any return, or the
+       manual states that the rule guards returns only and gives the number of hold searches with more than one
+       crossing in the main job's run.
+     - open
+   * - V6
+     - The coupled transition of a two-crossing setup spans the noise event. For fall_x0.5_s2_a0.25 it runs from the
+       lower crossing at 343.3 ps to the upper crossing at 673.9 ps, 330.6 ps against 182.5 ps uncoupled, while the
+       victim's last rise starts from the dip at 0.80 V (mirrored) at 560.2 ps. The path design will look up the next
+       stage with this value (R3), where it reads as a slow input.
+     - low
+     - The manual defines the coupled transition of a run with several crossings. The table also gives the transition
+       at the crossing used (the swing between the slew thresholds over the slope at t_theta), and the path check
+       decides which of the two the SDF takes.
+     - open
+   * - V7
+     - The left end of the range is not quiet with the fifth input transition. For rise_x0.5_s5_a0.25 the hold run at
+       -(Tv + Ta) gives 167 ps against 254 ps uncoupled (fall 159 against 253), because the input's 282 ps ramp begins
+       before the victim's transition and the charge that the aggressor injects while the driver is weak decays
+       slowly. Here the extreme lies inside the range (run 2 of 11), but a slower corner can put it at run 0, a miss.
+     - low
+     - The manual gives the delay at both ends of the range for the fifth slew. If the main job's run shows hold misses
+       at the left end, the left end follows the start of the input ramp, as a change to the plan after a review.
+     - open
+   * - V8
+     - The coupling plot's values are never read back. With the scale set to 1e9 (offsets and delays drawn in
+       nanoseconds under axes in ps), and again with each curve drawn less its uncoupled delay, the plot tests passed.
+       They count the points of each panel and look for the labels.
+     - low
+     - A test reads the coupling plot's scales off its tick labels, as ``tilk plots`` does, and holds every point and
+       each dashed uncoupled line to its value within 1.5 pixels.
+     - open
+   * - V9
+     - ``--margin`` changes neither the output paths nor the pending keys. The margin study that the issue asks for, run
+       into the default build, overwrites build/miller/CORNER/CELL.csv and misses.csv, and its misses are judged against
+       rows written for 5 percent.
+     - low
+     - A margin other than the default writes under its own folder (miller/margin_0.03) and skips the pending check,
+       or needs a build folder of its own.
+     - open
