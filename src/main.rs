@@ -308,37 +308,39 @@ fn victims(arguments: &[String]) -> Result<bool, Error> {
         }
     }
     let options = options(&rest).map_err(Error::Setup)?;
+    let margin = margin.unwrap_or(tilk::coupling::NOISE_MARGIN);
+    if margin != tilk::coupling::NOISE_MARGIN && pending_file.is_some() {
+        return tilk::error::setup(format!("--pending judges the k tables at the margin of {}, not a study at {margin}", tilk::coupling::NOISE_MARGIN));
+    }
     let started = std::time::Instant::now();
-    let ran = tilk::victim::run_all(&options.root, &options.build, &options.at, &picks, margin.unwrap_or(tilk::coupling::NOISE_MARGIN), options.workers)?;
-    let (lines, misses) = (&ran.lines, &ran.misses);
-    for line in lines {
+    let ran = tilk::victim::run_all(&options.root, &options.build, &options.at, &picks, margin, options.workers)?;
+    for line in &ran.lines {
         println!("tilk: victims {line}");
     }
-    println!("tilk: victims: wrote the k tables under {} in {:.0} s", options.build.join("miller").display(), started.elapsed().as_secs_f64());
+    let outputs = tilk::victim::Outputs::of(&options.build, margin);
+    println!("tilk: victims: wrote the k tables under {} in {:.0} s", outputs.miller.display(), started.elapsed().as_secs_f64());
     let rows = match &pending_file {
         Some(file) => tilk::pending::parse(&tilk::pending::read(std::path::Path::new(file))?, file)?,
         None => Vec::new(),
     };
-    let mut clean = true;
-    for miss in misses {
-        match rows.iter().find(|row| row.key == miss.key()) {
-            Some(row) => println!("tilk: victims: a listed miss {} ({}): {}", miss.key(), row.reason, miss.reason),
-            None => {
-                eprintln!("tilk: victims: {} misses, and no row lists it: {}", miss.key(), miss.reason);
-                clean = false;
-            }
-        }
+    let listing = tilk::victim::listing(&ran.misses, &ran.configurations, &rows);
+    for (key, reason) in &listing.listed {
+        println!("tilk: victims: a listed miss {key} ({reason})");
     }
-    for row in rows.iter().filter(|row| row.key.starts_with("own:victim:")) {
-        let judged = ran.configurations.iter().any(|prefix| row.key.starts_with(prefix.as_str()));
-        if !judged {
-            println!("tilk: victims: {} not judged, since this run did not measure its configuration", row.key);
-        } else if !misses.iter().any(|miss| miss.key() == row.key) {
-            eprintln!("tilk: victims: nothing misses under {}, so its row must go", row.key);
-            clean = false;
-        }
+    for key in &listing.not_judged {
+        println!("tilk: victims: {key} not judged, since this run did not measure its configuration");
     }
-    Ok(clean)
+    for key in &listing.unlisted {
+        let reason = ran.misses.iter().find(|miss| &miss.key() == key).map(|miss| miss.reason.as_str()).unwrap_or("");
+        eprintln!("tilk: victims: {key} misses, and no row lists it: {reason}");
+    }
+    for key in &listing.stale {
+        eprintln!("tilk: victims: nothing misses under {key}, so its row must go");
+    }
+    for failure in &ran.failures {
+        eprintln!("tilk: victims: {failure}");
+    }
+    Ok(listing.unlisted.is_empty() && listing.stale.is_empty() && ran.failures.is_empty())
 }
 
 // --library, --cell, --corner and --pin, each once

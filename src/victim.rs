@@ -491,10 +491,11 @@ pub fn measure(folder: &Path, victim: &VictimDeck, configuration: &Configuration
         same_time(printed, measured, what, deck)?;
     }
     let uncoupled_delay = first_crossing(time, &seen, frame.level, true, "the victim", file)? - tin;
-    let t0 = own[2].2;
     let swing = frame.vdd / (frame.upper - frame.lower);
     let ramp = configuration.share * uncoupled.transition() * swing;
-    let range = uncoupled.transition() * swing + ramp;
+    // the range and the aggressor's place from the deck's own numbers, which its runs were set from, once they have been
+    // held to the waveform above
+    let reference = Reference { t0: own[2].2, t50: uncoupled.t50, range: uncoupled.transition() * swing + ramp, aggressor_transition: configuration.share * uncoupled.transition() };
 
     let mut outcome = Outcome {
         configuration: configuration.clone(),
@@ -508,10 +509,35 @@ pub fn measure(folder: &Path, victim: &VictimDeck, configuration: &Configuration
     for (label, goal, last) in [("setup", Goal::Largest, true), ("hold", Goal::Smallest, false)] {
         let printed_runs = found.searches.get(label).cloned().unwrap_or_default();
         outcome.runs.push((label.to_string(), printed_runs.iter().map(|one| SearchRun { offset: one.offset, delay: one.delay }).collect()));
-        let result = search_result(folder, victim, label, goal, last, range, t0, &printed_runs, &found, log)?;
+        let result = search_result(folder, victim, label, goal, last, &reference, &printed_runs, &found, log)?;
         outcome.searches.push((label.to_string(), result));
     }
     Ok(outcome)
+}
+
+/// The uncoupled run as Tilk measured it, which every coupled run is held to.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Reference {
+    pub t0: f64,
+    pub t50: f64,
+    pub range: f64,
+    pub aggressor_transition: f64,
+}
+
+/// The aggressor of a run: at its rail at time zero, one 50 percent crossing in its direction at the given time, and
+/// its transition between the slew thresholds as given.
+pub fn check_aggressor(wave: &Waveform, frame: &Frame, rising: bool, half_at: f64, transition: f64, what: &str, deck: &str) -> Result<()> {
+    let values = wave.column("v(aggressor)")?;
+    let from = if rising { 0.0 } else { frame.vdd };
+    if (values[0] - from).abs() > 1e-6 * frame.vdd {
+        return run(format!("{deck}: the {what} starts at {:.6} V, not at its rail {from} V, so its ramp began before time zero", values[0]));
+    }
+    let half = coupling::crossing_once(wave, "v(aggressor)", frame.vdd / 2.0, rising)?;
+    same_time(half, half_at, &format!("{what}'s 50 percent crossing"), deck)?;
+    let (lower, upper) = if rising { (frame.lower, frame.upper) } else { (frame.vdd - frame.lower, frame.vdd - frame.upper) };
+    let start = coupling::crossing_once(wave, "v(aggressor)", lower, rising)?;
+    let end = coupling::crossing_once(wave, "v(aggressor)", upper, rising)?;
+    same_time(start + transition, end, &format!("{what}'s end of transition"), deck)
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -521,12 +547,12 @@ fn search_result(
     label: &str,
     goal: Goal,
     last: bool,
-    range: f64,
-    t0: f64,
+    reference: &Reference,
     printed_runs: &[PrintedRun],
     found: &VictimLog,
     log: &str,
 ) -> Result<Found<SearchResult>> {
+    let (range, t0) = (reference.range, reference.t0);
     let deck = &victim.deck.name;
     let frame = &victim.frame;
     let output = format!("v({})", victim.output);
@@ -539,17 +565,22 @@ fn search_result(
         return run(format!("{deck}: the {label} search did not end"));
     }
 
-    // every run measured again on its waveform
+    // every run measured again on its waveform, the aggressor too
+    let aggressor_rising = frame.rising != (goal == Goal::Largest);
     for (index, one) in printed_runs.iter().enumerate() {
         let wave = Waveform::read(&folder.join(format!("{label}_run{index}")))?;
         let seen = frame.seen(wave.column(&output)?);
+        let what = |thing: &str| format!("{label} run {index} {thing}");
         let tin = first_crossing(wave.time(), wave.column(&format!("v({})", victim.related))?, victim.input_level, victim.input_rising, "the input", &wave.file)?;
-        same_time(one.tin, tin, &format!("{label} run {index} input crossing"), deck)?;
+        same_time(one.tin, tin, &what("input crossing"), deck)?;
+        check_aggressor(&wave, frame, aggressor_rising, reference.t50 + one.offset, reference.aggressor_transition, &what("aggressor"), deck)?;
         let Found::Value(crossings) = coupling::margin_crossings(wave.time(), &seen, frame.level, frame.margin) else {
             return run(format!("{deck}: {label} run {index} has no crossing on its waveform"));
         };
-        same_time(one.first, crossings.first, &format!("{label} run {index} first crossing"), deck)?;
-        same_time(one.last, crossings.last, &format!("{label} run {index} last crossing"), deck)?;
+        same_time(one.first, crossings.first, &what("first crossing"), deck)?;
+        same_time(one.last, crossings.last, &what("last crossing"), deck)?;
+        let used = if last { crossings.last } else { crossings.first };
+        same_time(one.tin + one.delay, used, &what(if last { "delay to the last crossing" } else { "delay to the first crossing" }), deck)?;
         if one.count != crossings.count || (one.excursion - crossings.excursion).abs() > 1e-6 * frame.vdd {
             return run(format!(
                 "{deck}: {label} run {index}: the deck counts {} crossings and an excursion of {:.6} V, its waveform {} and {:.6} V",
@@ -601,16 +632,17 @@ fn search_result(
 
 // outputs
 
-pub fn table_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("miller").join(corner).join(format!("{cell}.csv"))
+// the folders are Outputs' miller and plots
+pub fn table_path(miller: &Path, corner: &str, cell: &str) -> PathBuf {
+    miller.join(corner).join(format!("{cell}.csv"))
 }
 
-pub fn runs_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("miller").join(corner).join(format!("{cell}_runs.csv"))
+pub fn runs_path(miller: &Path, corner: &str, cell: &str) -> PathBuf {
+    miller.join(corner).join(format!("{cell}_runs.csv"))
 }
 
-pub fn plot_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("plots").join(corner).join(format!("{cell}_coupling.svg"))
+pub fn plot_path(plots: &Path, corner: &str, cell: &str) -> PathBuf {
+    plots.join(corner).join(format!("{cell}_coupling.svg"))
 }
 
 // every search of the configurations whose uncoupled run was measured
@@ -630,8 +662,8 @@ pub fn curves(outcomes: &[Outcome]) -> Vec<crate::plot::CouplingCurve> {
     found
 }
 
-pub fn misses_path(build: &Path) -> PathBuf {
-    build.join("miller/misses.csv")
+pub fn misses_path(miller: &Path) -> PathBuf {
+    miller.join("misses.csv")
 }
 
 pub const TABLE_HEADER: &str = "configuration,edge,x,input_transition,aggressor_transition,aggressor,search,offset,coupled_delay,coupled_transition,uncoupled_delay,k_delay,pinned,k_charge,crossings,excursion,runs,miss";
@@ -749,11 +781,13 @@ pub struct Job {
 }
 
 /// Runs every configuration of the chosen cells at each corner, writes the k tables, the runs and the misses.
-/// What a run of the victims gives: a report line for each cell and corner, the misses, and the key prefix of each
-/// configuration that ran, for the pending list.
+/// What a run of the victims gives: report lines, the misses, the failures, and the key prefix of each configuration
+/// that ran, for the pending list.
 pub struct Ran {
     pub lines: Vec<String>,
     pub misses: Vec<Miss>,
+    // decks whose log or waveforms disagree with Tilk's measure, which fail the run
+    pub failures: Vec<String>,
     pub configurations: Vec<String>,
 }
 
@@ -761,6 +795,7 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
     if !(margin > 0.0 && margin < 0.5) {
         return setup(format!("a noise margin of {margin} of V is no margin"));
     }
+    let outputs = Outputs::of(build, margin);
     let templates = Templates::read(root)?;
     let netlist = crate::kit::read_netlist()?;
     let mut settings = Vec::new();
@@ -780,37 +815,29 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
     // the costliest cells first, so that none starts last
     jobs.sort_by_key(|job| std::cmp::Reverse(settings[job.corner].subcircuits[job.cell].devices()));
 
+    // a deck that ngspice could not run is a miss of its configuration; a deck whose log or waveforms disagree with
+    // Tilk's measure of them fails the run, since no measured figure stands behind it
     let slots = Slots::new(workers);
-    let folder = build.join("miller/run");
+    let folder = outputs.miller.join("run");
     let finished = ngspice::pool(jobs, workers, &slots, &folder, "victims", |folder, job| -> (usize, usize, Result<Outcome>) {
         let setting = &settings[job.corner];
-        let result = victim_deck(setting, job.cell, &job.configuration, margin, &templates).and_then(|victim| {
-            let done = ngspice::run_deck(folder, &victim.deck)?;
-            measure(folder, &victim, &job.configuration, &done.log)
+        let result = victim_deck(setting, job.cell, &job.configuration, margin, &templates).and_then(|victim| match ngspice::run_deck(folder, &victim.deck) {
+            Ok(done) => measure(folder, &victim, &job.configuration, &done.log),
+            Err(Error::Run(text)) => Ok(missed(&job.configuration, &format!("the deck failed: {text}"))),
+            Err(error) => Err(error),
         });
         (job.corner, job.cell, result)
     })?;
 
     let mut grouped: BTreeMap<(usize, usize), Vec<Outcome>> = BTreeMap::new();
     let mut misses = Vec::new();
+    let mut failures = Vec::new();
     for (corner, cell, result) in finished {
         let setting = &settings[corner];
         match result {
             Ok(outcome) => grouped.entry((corner, cell)).or_default().push(outcome),
             Err(Error::Setup(text)) => return setup(text),
-            Err(Error::Run(text)) => {
-                // the deck's name ends in its configuration's
-                let configuration = text.split(':').next().and_then(|deck| deck.rsplit_once(&format!("{}_", setting.corner.name))).map(|(_, name)| name.to_string());
-                for search in ["setup", "hold"] {
-                    misses.push(Miss {
-                        cell: setting.cells[cell].name.clone(),
-                        corner: setting.corner.name.clone(),
-                        configuration: configuration.clone().unwrap_or("deck".into()),
-                        search: search.into(),
-                        reason: text.clone(),
-                    });
-                }
-            }
+            Err(Error::Run(text)) => failures.push(format!("{} at {}: {text}", setting.cells[cell].name, setting.corner.name)),
         }
     }
     let mut lines = Vec::new();
@@ -818,13 +845,13 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
         let setting = &settings[corner];
         let (cell_name, corner_name) = (&setting.cells[cell].name, &setting.corner.name);
         outcomes.sort_by_key(|outcome| outcome.configuration.name());
-        write(&table_path(build, corner_name, cell_name), &table(&outcomes))?;
-        write(&runs_path(build, corner_name, cell_name), &runs_table(&outcomes))?;
+        write(&table_path(&outputs.miller, corner_name, cell_name), &table(&outcomes))?;
+        write(&runs_path(&outputs.miller, corner_name, cell_name), &runs_table(&outcomes))?;
         let curves = curves(&outcomes);
         if curves.is_empty() {
             lines.push(format!("{corner_name} {cell_name}: no coupling plot, since no configuration has an uncoupled run"));
         } else {
-            crate::plot::write_coupling(cell_name, corner_name, &curves, &plot_path(build, corner_name, cell_name))?;
+            crate::plot::write_coupling(cell_name, corner_name, &curves, &plot_path(&outputs.plots, corner_name, cell_name))?;
         }
         let mut events = 0;
         for outcome in &outcomes {
@@ -867,8 +894,67 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
         ));
     }
     misses.sort_by(|a, b| (&a.corner, &a.cell, &a.configuration, &a.search).cmp(&(&b.corner, &b.cell, &b.configuration, &b.search)));
-    write(&misses_path(build), &misses_table(&misses))?;
-    Ok(Ran { lines, misses, configurations: ran })
+    write(&misses_path(&outputs.miller), &misses_table(&misses))?;
+    Ok(Ran { lines, misses, failures, configurations: ran })
+}
+
+// both searches of a configuration whose deck gave no measurement
+fn missed(configuration: &Configuration, reason: &str) -> Outcome {
+    Outcome {
+        configuration: configuration.clone(),
+        uncoupled: None,
+        uncoupled_delay: f64::NAN,
+        uncoupled_transition: f64::NAN,
+        aggressor_transition: f64::NAN,
+        runs: Vec::new(),
+        searches: vec![("setup".to_string(), Found::Miss(reason.to_string())), ("hold".to_string(), Found::Miss(reason.to_string()))],
+    }
+}
+
+/// Where a run's tables and plots go: build/miller and build/plots at the noise margin of the plan, and folders of
+/// their own at any other, so that a margin study never takes the place of the k tables.
+pub struct Outputs {
+    pub miller: PathBuf,
+    pub plots: PathBuf,
+}
+
+impl Outputs {
+    pub fn of(build: &Path, margin: f64) -> Outputs {
+        if margin == coupling::NOISE_MARGIN {
+            Outputs { miller: build.join("miller"), plots: build.join("plots") }
+        } else {
+            let tag = format!("margin_{margin}");
+            Outputs { miller: build.join("miller").join(&tag), plots: build.join("plots").join(&tag) }
+        }
+    }
+}
+
+/// What signoff/pending says of a run's misses: a miss with its row stands as listed, one without fails, and a row of a
+/// configuration that ran and met must go; rows of configurations that did not run are not judged.
+#[derive(Debug, Default, PartialEq)]
+pub struct Listing {
+    pub listed: Vec<(String, String)>,
+    pub unlisted: Vec<String>,
+    pub stale: Vec<String>,
+    pub not_judged: Vec<String>,
+}
+
+pub fn listing(misses: &[Miss], ran: &[String], rows: &[crate::pending::Row]) -> Listing {
+    let mut found = Listing::default();
+    for miss in misses {
+        match rows.iter().find(|row| row.key == miss.key()) {
+            Some(row) => found.listed.push((miss.key(), row.reason.clone())),
+            None => found.unlisted.push(miss.key()),
+        }
+    }
+    for row in rows.iter().filter(|row| row.key.starts_with("own:victim:")) {
+        if !ran.iter().any(|prefix| row.key.starts_with(prefix.as_str())) {
+            found.not_judged.push(row.key.clone());
+        } else if !misses.iter().any(|miss| miss.key() == row.key) {
+            found.stale.push(row.key.clone());
+        }
+    }
+    found
 }
 
 #[cfg(test)]
@@ -969,6 +1055,33 @@ mod tests {
             assert_eq!(smallest, Some((-1.0, "rise_x0.1_s2_a0.25".to_string())));
         }
         assert_eq!(extremes(&[]), (None, None));
+    }
+
+    #[test]
+    fn pending_rows_of_the_victims() {
+        let miss = |configuration: &str| Miss { cell: "inv".into(), corner: "tt".into(), configuration: configuration.into(), search: "hold".into(), reason: "at the end".into() };
+        let row = |key: &str| crate::pending::Row { line: 1, key: key.into(), reason: "miss: measured at the end".into() };
+        let misses = [miss("rise_x0.1_s2_a1"), miss("rise_x0.5_s2_a1")];
+        let ran = ["own:victim:inv/tt/rise_x0.1_s2_a1/".to_string(), "own:victim:inv/tt/rise_x0.5_s2_a1/".to_string(), "own:victim:inv/tt/fall_x0.1_s2_a1/".to_string()];
+        let rows = [
+            row("own:victim:inv/tt/rise_x0.1_s2_a1/hold"),
+            row("own:victim:inv/tt/fall_x0.1_s2_a1/hold"),
+            row("own:victim:inv/ss/rise_x0.1_s2_a1/hold"),
+            row("own:paths"),
+        ];
+        let found = listing(&misses, &ran, &rows);
+        assert_eq!(found.listed, vec![("own:victim:inv/tt/rise_x0.1_s2_a1/hold".to_string(), "miss: measured at the end".to_string())]);
+        assert_eq!(found.unlisted, vec!["own:victim:inv/tt/rise_x0.5_s2_a1/hold".to_string()]);
+        assert_eq!(found.stale, vec!["own:victim:inv/tt/fall_x0.1_s2_a1/hold".to_string()]);
+        assert_eq!(found.not_judged, vec!["own:victim:inv/ss/rise_x0.1_s2_a1/hold".to_string()]);
+    }
+
+    #[test]
+    fn a_margin_study_writes_apart() {
+        let plan = Outputs::of(Path::new("build"), coupling::NOISE_MARGIN);
+        assert_eq!((plan.miller, plan.plots), (PathBuf::from("build/miller"), PathBuf::from("build/plots")));
+        let study = Outputs::of(Path::new("build"), 0.03);
+        assert_eq!((study.miller, study.plots), (PathBuf::from("build/miller/margin_0.03"), PathBuf::from("build/plots/margin_0.03")));
     }
 
     #[test]
