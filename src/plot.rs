@@ -244,6 +244,7 @@ pub fn write(library: &Path, folder: &Path) -> Result<Vec<PathBuf>> {
 #[derive(Debug)]
 struct Polyline {
     width: String,
+    stroke: String,
     points: Vec<(i32, i32)>,
 }
 
@@ -272,12 +273,13 @@ fn elements(svg: &str, file: &str) -> Result<(Vec<Polyline>, Vec<Label>)> {
     for (start, _) in svg.match_indices("<polyline ") {
         let tag = &svg[start..start + svg[start..].find("/>").ok_or_else(|| garbled("polyline"))?];
         let width = attribute(tag, "stroke-width").ok_or_else(|| garbled("polyline"))?.to_string();
+        let stroke = attribute(tag, "stroke").unwrap_or_default().to_string();
         let mut points = Vec::new();
         for pair in attribute(tag, "points").ok_or_else(|| garbled("polyline"))?.split_whitespace() {
             let (x, y) = pair.split_once(',').ok_or_else(|| garbled("polyline"))?;
             points.push((x.parse().map_err(|_| garbled("polyline"))?, y.parse().map_err(|_| garbled("polyline"))?));
         }
-        lines.push(Polyline { width, points });
+        lines.push(Polyline { width, stroke, points });
     }
     for (start, _) in svg.match_indices("<text ") {
         let open = start + svg[start..].find('>').ok_or_else(|| garbled("text"))?;
@@ -370,7 +372,7 @@ fn plotting_area(lines: &[Polyline], panel: usize) -> Option<Area> {
 // each tick label's (value, pixel)
 type Ticks = Vec<(f64, f64)>;
 
-// the numbers left of the plotting area mark the vertical axis, those below it the load axis
+// the numbers left of the plotting area mark the vertical axis, those below it the horizontal one
 fn ticks(labels: &[Label], panel: usize, area: &Area) -> (Ticks, Ticks) {
     let mut loads = Vec::new();
     let mut values = Vec::new();
@@ -394,15 +396,14 @@ fn short(value: f64) -> String {
     format!("{value:.digits$}")
 }
 
-// the axes are read off the tick labels alone, and each curve read back through them must retrace its own row
-fn check_values(file: &str, panel: usize, table: &Table, found: &[&Polyline], lines: &[Polyline], labels: &[Label]) -> Result<()> {
-    let name = PANELS[panel];
+// a panel's plotting area and the scales of its horizontal and vertical axes, read off the tick labels alone
+fn scales(file: &str, panel: usize, name: &str, axes: [&str; 2], lines: &[Polyline], labels: &[Label]) -> Result<(Area, Scale, Scale)> {
     let Some(area) = plotting_area(lines, panel) else {
         return setup(format!("{file}: the {name} panel has no axes around a plotting area"));
     };
-    let (loads, values) = ticks(labels, panel, &area);
+    let (across, up) = ticks(labels, panel, &area);
     let mut scales = Vec::new();
-    for (axis, ticks, rising) in [("load", &loads, true), ("vertical", &values, false)] {
+    for (axis, ticks, rising) in [(axes[0], &across, true), (axes[1], &up, false)] {
         if ticks.len() < 2 {
             let count = ticks.len();
             return setup(format!("{file}: the {name} panel's {axis} axis has {count} tick label{}, and its scale needs two", if count == 1 { "" } else { "s" }));
@@ -415,7 +416,13 @@ fn check_values(file: &str, panel: usize, table: &Table, found: &[&Polyline], li
         }
         scales.push(scale);
     }
-    let (across, up) = (scales[0], scales[1]);
+    Ok((area, scales[0], scales[1]))
+}
+
+// each curve read back through the scales must retrace its own row
+fn check_values(file: &str, panel: usize, table: &Table, found: &[&Polyline], lines: &[Polyline], labels: &[Label]) -> Result<()> {
+    let name = PANELS[panel];
+    let (area, across, up) = scales(file, panel, name, ["load", "vertical"], lines, labels)?;
 
     for ((curve, row), slew) in found.iter().zip(&table.values).zip(&table.index_1) {
         for ((point, load), value) in curve.points.iter().zip(&table.index_2).zip(row) {
@@ -632,6 +639,84 @@ pub fn write_coupling(cell: &str, corner: &str, curves: &[CouplingCurve], path: 
     Ok(())
 }
 
+/// The read-back of a plot that write_coupling gave from these curves: each panel draws one curve for each of its
+/// searches with runs and carries its title and the axis titles. Each panel's scales are read off its tick labels,
+/// and every point of every curve, in offset order, must lie on its run in ps within TOLERANCE pixels and inside
+/// the plotting area, and each dashed uncoupled delay on its value. Gives the number of curves checked.
+pub fn check_coupling(path: &Path, curves: &[CouplingCurve]) -> Result<usize> {
+    let file = path.display().to_string();
+    let svg = std::fs::read_to_string(path).map_err(|error| Error::Setup(format!("{file}: no coupling plot: {error}")))?;
+    let (lines, labels) = elements(&svg, &file)?;
+    let mut drawn = 0;
+    for (panel, (rising, search)) in SEARCHES.iter().enumerate() {
+        let title = search_title(panel);
+        for text in [title.as_str(), OFFSET_DESC, COUPLED_DESC] {
+            if !labels.iter().any(|label| label.text == text && inside(label.at, panel)) {
+                return setup(format!("{file}: the {title} panel has no label \"{text}\""));
+            }
+        }
+        let (area, across, up) = scales(&file, panel, &title, ["offset", "delay"], &lines, &labels)?;
+
+        // write_coupling draws the searches of a panel in the order of the list
+        let expected: Vec<&CouplingCurve> = curves.iter().filter(|curve| curve.rising == *rising && curve.search == *search && !curve.runs.is_empty()).collect();
+        let found = self::curves(&lines, panel);
+        if found.len() != expected.len() {
+            return setup(format!("{file}: the {title} panel draws {} curves, not one for each of its {} searches with runs", found.len(), expected.len()));
+        }
+        drawn += found.len();
+
+        for (line, curve) in found.iter().zip(&expected) {
+            let configuration = &curve.configuration;
+            if line.points.len() != curve.runs.len() {
+                return setup(format!("{file}: the {title} curve of {configuration} has {} points, not one for each of its {} runs", line.points.len(), curve.runs.len()));
+            }
+            let mut runs: Vec<(f64, f64)> = curve.runs.iter().map(|(offset, delay)| (offset * PICOSECONDS, delay * PICOSECONDS)).collect();
+            runs.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
+            for (point, (offset, delay)) in line.points.iter().zip(&runs) {
+                let at = format!("the {title} curve of {configuration} at offset {} ps", short(*offset));
+                let (x, y) = (point.0 as f64, point.1 as f64);
+                if !area.holds(x, y, 0.0) {
+                    return setup(format!("{file}: {at} is drawn outside the plotting area"));
+                }
+                if !area.holds(across.pixel(*offset), up.pixel(*delay), TOLERANCE) {
+                    return setup(format!("{file}: {at} is {} ps, beyond the axis, and its point is clipped to the edge of the plotting area", short(*delay)));
+                }
+                let (drawn_offset, drawn_delay) = (across.value(x), up.value(y));
+                if (drawn_offset - offset).abs() > across.slack() {
+                    return setup(format!("{file}: {at} is drawn at offset {} ps", short(drawn_offset)));
+                }
+                if (drawn_delay - delay).abs() > up.slack() {
+                    return setup(format!("{file}: {at} reads {} ps on the axis, not its run's {} within {}", short(drawn_delay), short(*delay), short(up.slack())));
+                }
+            }
+
+            // the last dash of the uncoupled delay is the line drawn just before the curve
+            let index = lines.iter().position(|other| std::ptr::eq(other, *line)).unwrap_or(0);
+            let dash = index.checked_sub(1).map(|before| &lines[before]);
+            let Some(dash) = dash.filter(|dash| dash.width == "1" && dash.stroke == line.stroke && dash.points.len() == 2 && dash.points[0].1 == dash.points[1].1 && inside(dash.points[0], panel)) else {
+                return setup(format!("{file}: the {title} panel draws no dashed uncoupled delay of {configuration} before its curve"));
+            };
+            let uncoupled = curve.uncoupled_delay * PICOSECONDS;
+            let drawn_uncoupled = up.value(dash.points[0].1 as f64);
+            // written so that a NaN fails too
+            if !((drawn_uncoupled - uncoupled).abs() <= up.slack()) {
+                return setup(format!(
+                    "{file}: the uncoupled delay of {configuration} in the {title} panel reads {} ps on the axis, not {} within {}",
+                    short(drawn_uncoupled),
+                    short(uncoupled),
+                    short(up.slack())
+                ));
+            }
+        }
+    }
+    let width = CURVE_WIDTH.to_string();
+    let all = lines.iter().filter(|line| line.width == width).count();
+    if all != drawn {
+        return setup(format!("{file}: {} curves lie outside the panels", all - drawn));
+    }
+    Ok(drawn)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -725,18 +810,21 @@ mod tests {
     }
 
     // the fall hold panel has no search and rise_b's hold search missed before its first run, so neither draws a curve
-    #[test]
-    fn coupling_draws_one_curve_for_each_search_with_runs() {
-        let out = folder("coupling");
-        let path = out.join("ss_100C_1v60/cell_coupling.svg");
-        let searches = [
+    fn searches() -> Vec<CouplingCurve> {
+        vec![
             search("rise_x0.25_s2_a0.25", "setup", &runs(0.0)),
             search("rise_x0.25_s2_a0.25", "hold", &runs(1.0)[..5]),
             search("rise_b", "setup", &runs(2.0)[..11]),
             search("rise_b", "hold", &[]),
             search("fall_a", "setup", &runs(3.0)),
-        ];
-        write_coupling("cell", "ss_100C_1v60", &searches, &path).unwrap();
+        ]
+    }
+
+    #[test]
+    fn coupling_draws_one_curve_for_each_search_with_runs() {
+        let out = folder("coupling");
+        let path = out.join("ss_100C_1v60/cell_coupling.svg");
+        write_coupling("cell", "ss_100C_1v60", &searches(), &path).unwrap();
         let (lines, labels) = elements(&std::fs::read_to_string(&path).unwrap(), "cell_coupling.svg").unwrap();
         let points: Vec<Vec<usize>> = (0..4).map(|panel| curves(&lines, panel).iter().map(|curve| curve.points.len()).collect()).collect();
         assert_eq!(points, [vec![14, 11], vec![14], vec![5], vec![]]);
@@ -790,6 +878,89 @@ mod tests {
             assert!(error.contains(message), "{error}");
         }
         assert!(!out.exists());
+    }
+
+    #[test]
+    fn coupling_check_passes_a_clean_plot() {
+        let out = folder("clean");
+        let path = out.join("cell_coupling.svg");
+        write_coupling("cell", "tt", &searches(), &path).unwrap();
+        assert_eq!(check_coupling(&path, &searches()).unwrap(), 4);
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    // the error of reading back, against the true searches, a plot written from altered ones
+    fn misdrawn(name: &str, drawn: &[CouplingCurve]) -> String {
+        let out = folder(name);
+        let path = out.join("cell_coupling.svg");
+        write_coupling("cell", "tt", drawn, &path).unwrap();
+        let error = check_coupling(&path, &searches()).err().unwrap().to_string();
+        std::fs::remove_dir_all(&out).unwrap();
+        error
+    }
+
+    #[test]
+    fn coupling_check_fails_delays_in_nanoseconds() {
+        let mut drawn = searches();
+        for curve in &mut drawn {
+            curve.uncoupled_delay *= 1e-3;
+            curve.runs.iter_mut().for_each(|run| run.1 *= 1e-3);
+        }
+        let error = misdrawn("nanoseconds", &drawn);
+        assert!(error.contains("the rise setup curve of rise_x0.25_s2_a0.25 at offset -50.00 ps is 33.00 ps, beyond the axis"), "{error}");
+    }
+
+    #[test]
+    fn coupling_check_fails_delays_less_uncoupled() {
+        let mut drawn = searches();
+        for curve in &mut drawn {
+            let uncoupled = curve.uncoupled_delay;
+            curve.runs.iter_mut().for_each(|run| run.1 -= uncoupled);
+        }
+        let error = misdrawn("uncoupled", &drawn);
+        assert!(error.contains("the rise setup curve of rise_x0.25_s2_a0.25 at offset -50.00 ps reads"), "{error}");
+    }
+
+    #[test]
+    fn coupling_check_fails_a_moved_uncoupled_delay() {
+        let mut drawn = searches();
+        drawn[2].uncoupled_delay += 5e-12;
+        let error = misdrawn("moved", &drawn);
+        assert!(error.contains("the uncoupled delay of rise_b in the rise setup panel reads 44.97 ps on the axis, not 40.00 within"), "{error}");
+    }
+
+    #[test]
+    fn coupling_check_fails_a_missing_curve() {
+        let error = misdrawn("fewer", &searches()[1..]);
+        assert!(error.contains("the rise setup panel draws 1 curves, not one for each of its 2 searches with runs"), "{error}");
+    }
+
+    #[test]
+    fn coupling_check_fails_a_missing_file() {
+        let error = check_coupling(&folder("missing").join("cell_coupling.svg"), &searches()).err().unwrap().to_string();
+        assert!(error.contains("no coupling plot"), "{error}");
+    }
+
+    // the vertical axes' tick labels are the only texts aligned right
+    #[test]
+    fn coupling_check_needs_tick_labels_and_whole_texts() {
+        let out = folder("labels");
+        let path = out.join("cell_coupling.svg");
+        write_coupling("cell", "tt", &searches(), &path).unwrap();
+        let svg = std::fs::read_to_string(&path).unwrap();
+        let blank: Vec<String> = svg
+            .split("<text ")
+            .map(|part| match part.split_once("</text>") {
+                Some((text, rest)) if text.contains("text-anchor=\"end\"") => format!("{}></text>{rest}", &text[..text.find('>').unwrap()]),
+                _ => part.to_string(),
+            })
+            .collect();
+        for (altered, message) in [(blank.join("<text "), "the rise setup panel's delay axis has 0 tick labels"), (svg.replacen("<text x=\"", "<text x=\"?", 1), "a garbled text")] {
+            std::fs::write(&path, altered).unwrap();
+            let error = check_coupling(&path, &searches()).err().unwrap().to_string();
+            assert!(error.contains(message), "{error}");
+        }
+        std::fs::remove_dir_all(&out).unwrap();
     }
 
     fn span_of(table: &Table) -> (f64, f64) {
