@@ -851,7 +851,9 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
         if curves.is_empty() {
             lines.push(format!("{corner_name} {cell_name}: no coupling plot, since no configuration has an uncoupled run"));
         } else {
-            crate::plot::write_coupling(cell_name, corner_name, &curves, &plot_path(&outputs.plots, corner_name, cell_name))?;
+            let path = plot_path(&outputs.plots, corner_name, cell_name);
+            crate::plot::write_coupling(cell_name, corner_name, &curves, &path)?;
+            crate::plot::check_coupling(&path, &curves)?;
         }
         let mut events = 0;
         for outcome in &outcomes {

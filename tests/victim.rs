@@ -13,14 +13,15 @@ const INVERTER: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
 // clkinvkapwr_1 at tt_025C_1v80 at x = 0.5 with the second input transition and the quarter-speed aggressor, where
 // the setup search meets a return past the margin
-fn measured(rising: bool) -> (tilk::plan::Setting, Configuration, VictimDeck, victim::Outcome, std::path::PathBuf, String) {
+fn measured(rising: bool, test: &str) -> (tilk::plan::Setting, Configuration, VictimDeck, victim::Outcome, std::path::PathBuf, String) {
     let netlist = tilk::kit::read_netlist().unwrap();
     let setting = tilk::plan::setting(&tilk::plan::choose(root(), &[INVERTER.to_string()]).unwrap(), "tt_025C_1v80", &netlist).unwrap();
     let pick = Pick { cells: Vec::new(), x: 0.5, slew_index: 1, share: 0.25 };
     let configuration = victim::configurations(&setting, 0, &[pick]).unwrap().into_iter().find(|found| found.rising == rising).unwrap();
     let templates = victim::Templates::read(root()).unwrap();
     let deck = victim::victim_deck(&setting, 0, &configuration, coupling::NOISE_MARGIN, &templates).unwrap();
-    let run = folder(&format!("victim-inverter-{rising}"));
+    // each test its own folder, since the tests of a file run at once
+    let run = folder(&format!("victim-{test}-{rising}"));
     let done = run_deck(&run, &deck.deck).unwrap();
     let outcome = victim::measure(&run, &deck, &configuration, &done.log).unwrap();
     (setting, configuration, deck, outcome, run, done.log)
@@ -66,7 +67,7 @@ fn grounded_delay(setting: &tilk::plan::Setting, deck: &VictimDeck, load: f64, l
 #[test]
 fn a_second_simulation_of_the_inverter() {
     for rising in [true, false] {
-        let (setting, configuration, deck, outcome, run, _) = measured(rising);
+        let (setting, configuration, deck, outcome, run, _) = measured(rising, "second");
         let uncoupled = outcome.uncoupled.unwrap();
         let seen = |values: f64| if rising { values } else { deck.frame.vdd - values };
 
@@ -127,7 +128,7 @@ fn copied(run: &std::path::Path, label: &str) -> std::path::PathBuf {
 
 #[test]
 fn a_missing_or_garbled_waveform_or_log_fails() {
-    let (_, configuration, deck, _, run, log) = measured(true);
+    let (_, configuration, deck, _, run, log) = measured(true, "files");
     let missing = copied(&run, "victim-missing");
     std::fs::remove_file(missing.join("setup_run3")).unwrap();
     assert!(victim::measure(&missing, &deck, &configuration, &log).is_err());
