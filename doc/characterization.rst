@@ -789,11 +789,26 @@ bisection of the section Bisection, on the same driver with the aggressor remove
 
 The deck finds the crossings with ``meas`` and vector arithmetic in ``.control``, and writes every run's waveform. Tilk
 measures each one again (``coupling::margin_crossings``): the input's crossing, the first and last crossings and their
-count, and the excursion. These must equal the deck's to 1e-6 of the time and of V. Tilk then replays both searches and
-both bisections on the deck's numbers (``coupling::replay_search`` and ``coupling::replay``). k_charge is taken from the
+count, the excursion, and the delay to the crossing that the search uses. These must equal the deck's to 1e-6 of the
+time and of V. It also reads each run's aggressor: at its rail at time zero (so its ramp did not begin before the run),
+one 50 percent crossing in the search's direction at the victim's uncoupled 50 percent crossing plus the offset, and its
+transition equal to the share of the victim's. Tilk then replays both searches and both bisections on the deck's numbers
+(``coupling::replay_search`` and ``coupling::replay``). A deck that ngspice cannot run, an uncoupled or coupled run that
+does not settle, an extreme at an end of the range and a bisection that is not bracketed are misses of that
+configuration. A log or waveform that disagrees with Tilk's measure is no miss: it fails the run, and no pending row can
+stand for it. k_charge is taken from the
 extreme run's waveform over t0 of the uncoupled run to the crossing used (the last for setup, the first for hold). The
 coupled transition is the time between the slew thresholds at the crossing used: for the last crossing the last upper one
-and the last lower one before it, for the first the first lower one and the first upper one after it.
+and the last lower one before it, for the first the first lower one and the first upper one after it. Note that when a
+setup extreme returns past the margin without going back below the lower threshold, its transition spans the whole noise
+event: 330.6 ps for clkinvkapwr_1 fall_x0.5_s2_a0.25 in the CI sample, against an uncoupled transition of 182.5 ps
+(four times the aggressor's 45.6 ps).
+
+Two properties of the definitions are worth knowing. The margin applies to returns only, so the first crossing of a hold
+search counts however little the victim passes theta V before it falls back; every hold search of the main job's run
+had a single crossing, so no factor rests on such a glitch. And with the fifth input transition the ends of the offset
+range are not quiet: at the range's left end the hold delay of clkinvkapwr_1 rise_x0.5_s5_a0.25 is 167 ps against 254
+ps uncoupled, so at a slower corner the hold extreme could lie at the end, which is then a miss.
 
 ====================================  ===============================================================================
 file                                  content
@@ -807,6 +822,11 @@ build/miller/misses.csv               every miss with its cell, corner, configur
 build/plots/CORNER/CELL_coupling.svg  the coupled delay against the offset for every search of the cell, in four panels
                                       (rise and fall, setup and hold), each configuration's uncoupled delay dashed
 ====================================  ===============================================================================
+
+After writing each coupling plot, ``tilk victims`` reads it back (``plot::check_coupling``): the curves of each panel,
+every drawn point within 1.5 pixels of its run on the scales fitted through the tick labels, and each dashed
+uncoupled delay. ``tilk victims --margin SHARE`` runs a margin study into build/miller/margin_SHARE and
+build/plots/margin_SHARE, so that it never takes the place of the k tables, and refuses ``--pending``.
 
 ``tilk victims`` (``make victims``, part of ``make``) also prints each search's factors and, for each cell and corner,
 its largest setup k_delay and smallest hold k_delay. These are report figures and are never applied to a net, since k

@@ -1049,7 +1049,9 @@ inside it, so that factor tells nothing about the cell there.
        against the guard and each run's input crossing against the uncoupled one. tests/victim.rs also runs a falling
        configuration, asserts that the setup delay lies above and the hold delay below the uncoupled one, and asserts
        that the hand k_charge window holds part of the aggressor ramp.
-     - open
+     - resolved: each run's aggressor is read from its waveform (at its rail at time zero, one 50 percent crossing in
+       the search's direction at t50 plus the offset, its transition); tests/victim.rs runs both edges at x = 0.5,
+       and the swapped hold direction now fails both victim tests (run by hand, the edit then undone)
    * - V2
      - The delay that each run prints, which the search ranks and the bisection matches, is never held to Tilk's
        crossing of the search's kind. Only first, last, the count and the excursion are compared. With the deck's setup
@@ -1061,7 +1063,8 @@ inside it, so that factor tells nothing about the cell there.
      - search_result compares each printed delay with Tilk's last crossing (setup) or first crossing (hold) minus the
        input crossing, to SAME_TIME, and a unit test feeds measure a two-crossing run whose printed delay uses the
        other crossing.
-     - open
+     - resolved: each run's printed delay is held to Tilk's own crossing of the search (last or first); the setup
+       search given the first crossing now fails both victim tests (run by hand, the edit then undone)
    * - V3
      - A run error whose text does not begin with the deck's name loses its configuration. This covers a missing or
        garbled waveform, a missing column and a waveform without its crossings. The key then becomes
@@ -1076,7 +1079,9 @@ inside it, so that factor tells nothing about the cell there.
        garbled waveform and any disagreement between deck and Tilk fail the run, and a row cannot list them. The
        cell's earlier table and plot are removed before its configurations run. A test covers a listed miss, an
        unlisted miss, a stale row and a row of a configuration that did not run.
-     - open
+     - resolved: a job carries its configuration; a deck that ngspice cannot run is a miss of that configuration, a
+       disagreement between deck and Tilk fails the run and cannot be listed, a failed configuration keeps its miss rows
+       in the table; victim::listing holds the pending logic with a unit test
    * - V4
      - Tests that the issue lists are missing or do not bite. No test gives measure a missing or garbled waveform
        (only read_log is tested). START_SHARE = 0.1 (t0 at 10 percent, setup k_charge 3.5 in place of 3.041) and
@@ -1089,7 +1094,9 @@ inside it, so that factor tells nothing about the cell there.
        failing with the file's name. tests/victim.rs finds t0 itself on the uncoupled waveform, and checks cg, cc and
        the input transition in the deck against the kit's fifth load and second slew read by hand. It also runs the
        x = 0.5 setup, which has two crossings (97 mV), so that the deck's loop and margin_crossings meet on a real dip.
-     - open
+     - resolved: tests/victim.rs checks the kit's fifth load and second transition by their values read off the
+       Liberty, t0 at 1 percent of V on the uncoupled waveform, two crossings at the x = 0.5 setup extreme, and fails a
+       missing, garbled or swapped waveform and a garbled log
    * - V5
      - The margin guards returns only. A hold search takes the first crossing however little the victim rises past
        theta V, so a poke of a few millivolts above it, followed by a return past the margin, sets the hold delay.
@@ -1099,7 +1106,8 @@ inside it, so that factor tells nothing about the cell there.
      - The hold crossing counts only when the victim goes on to theta V plus the margin before any return, or the
        manual states that the rule guards returns only and gives the number of hold searches with more than one
        crossing in the main job's run.
-     - open
+     - kept: the margin applies to returns, as the plan defines it; the manual states the property and that no hold
+       search of the main job's run had more than one crossing
    * - V6
      - The coupled transition of a two-crossing setup spans the noise event. For fall_x0.5_s2_a0.25 it runs from the
        lower crossing at 343.3 ps to the upper crossing at 673.9 ps, 330.6 ps against 182.5 ps uncoupled, while the
@@ -1109,7 +1117,8 @@ inside it, so that factor tells nothing about the cell there.
      - The manual defines the coupled transition of a run with several crossings. The table also gives the transition
        at the crossing used (the swing between the slew thresholds over the slope at t_theta), and the path check
        decides which of the two the SDF takes.
-     - open
+     - kept: the definition stands and the manual states it with the 330.6 ps case; the path design issue decides
+       which transition its next stage takes
    * - V7
      - The left end of the range is not quiet with the fifth input transition. For rise_x0.5_s5_a0.25 the hold run at
        -(Tv + Ta) gives 167 ps against 254 ps uncoupled (fall 159 against 253), because the input's 282 ps ramp begins
@@ -1118,7 +1127,7 @@ inside it, so that factor tells nothing about the cell there.
      - low
      - The manual gives the delay at both ends of the range for the fifth slew. If the main job's run shows hold misses
        at the left end, the left end follows the start of the input ramp, as a change to the plan after a review.
-     - open
+     - kept: the range is the plan's; the manual states the case, and an extreme at the end stays a miss
    * - V8
      - The coupling plot's values are never read back. With the scale set to 1e9 (offsets and delays drawn in
        nanoseconds under axes in ps), and again with each curve drawn less its uncoupled delay, the plot tests passed.
@@ -1126,7 +1135,9 @@ inside it, so that factor tells nothing about the cell there.
      - low
      - A test reads the coupling plot's scales off its tick labels, as ``tilk plots`` does, and holds every point and
        each dashed uncoupled line to its value within 1.5 pixels.
-     - open
+     - resolved: plot::check_coupling reads every coupling plot back after it is written (each point within 1.5
+       pixels on the tick-label scales, each uncoupled delay); tests fail a plot in ns, one minus its uncoupled delay,
+       a missing curve, a moved uncoupled delay
    * - V9
      - ``--margin`` changes neither the output paths nor the pending keys. The margin study that the issue asks for, run
        into the default build, overwrites build/miller/CORNER/CELL.csv and misses.csv, and its misses are judged against
@@ -1134,4 +1145,5 @@ inside it, so that factor tells nothing about the cell there.
      - low
      - A margin other than the default writes under its own folder (miller/margin_0.03) and skips the pending check,
        or needs a build folder of its own.
-     - open
+     - resolved: a margin other than 0.05 writes to build/miller/margin_SHARE and build/plots/margin_SHARE, and
+       --pending is refused with it
