@@ -1167,25 +1167,27 @@ each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fa
 configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
 own:ITEM are the project's and reach every build.
 
-CI of commit 314c2a5 on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 6 min 13 s
-and ended with status 0, with both configurations ``SIGNOFF PASS`` and both faults caught. CI of commit ba96e52, before
-the Miller benches, took 13 min 19 s, CI of commit 64407db, before the views and the larger sample at ss and ff, 9 min
-19 s, and CI of commit 1320077, the last before the cell decks, 23 min 29 s. The stages of ``make check``, against the
-plan's budgets:
+CI of commit a018d44 on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 6 min 46 s
+and ended with status 0, with both configurations ``SIGNOFF PASS`` and both faults caught. CI of commit 314c2a5, before
+the victim sample, took 6 min 13 s, CI of commit ba96e52, before the Miller benches, 13 min 19 s, CI of commit 64407db,
+before the views and the larger sample at ss and ff, 9 min 19 s, and CI of commit 1320077, the last before the cell
+decks, 23 min 29 s. The stages of ``make check``, against the plan's budgets:
 
 =====================================================  ===========  ===========  ===========  ===========  ========
-stage on two cores                                     1320077      64407db      ba96e52      314c2a5      budget
+stage on two cores                                     64407db      ba96e52      314c2a5      a018d44      budget
 =====================================================  ===========  ===========  ===========  ===========  ========
-install, build, unit tests and the ngspice tests       5 min 51 s   3 min 29 s   4 min 39 s   1 min 49 s   5 min
-Miller benches (``make miller``)                       (none)       (none)       (none)       2 s          2 min
-Liberty sample (six cells at tt, and at ss and ff the  15 min 48 s  4 min 11 s   7 min 2 s    3 min 13 s   10 min
+install, build, unit tests and the ngspice tests       3 min 29 s   4 min 39 s   1 min 49 s   2 min 4 s    5 min
+Miller benches (``make miller``)                       (none)       (none)       2 s          2 s          2 min
+Liberty sample (six cells at tt, and at ss and ff the  4 min 11 s   7 min 2 s    3 min 13 s   3 min 4 s    10 min
 inverter, from ba96e52 with the buffer and
 inputiso1n_1)
-signoff of the two CI configurations with the fault    1 min 50 s   1 min 39 s   1 min 38 s   1 min 9 s    5 min
+victim sample (``make victim-sample``, 14              (none)       (none)       (none)       34 s         6 min
+configurations)
+signoff of the two CI configurations with the fault    1 min 39 s   1 min 38 s   1 min 9 s    1 min 2 s    5 min
 builds, tilk pending, histograms and
 ``tilk pin-energy``
-OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      (in the      2 s          1 s          1 min
-(``make map``) checks                                  row above)   row above)
+OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      2 s          1 s          1 s          1 min
+(``make map``) checks                                  row above)
 =====================================================  ===========  ===========  ===========  ===========  ========
 
 In the run of ba96e52 the sample's ngspice processes took 815.8 s of CPU time against 8.7 s for Tilk (494.8 s in the
@@ -1198,8 +1200,8 @@ In the run of 314c2a5 the same sample's ngspice processes took 378.7 s of CPU ti
 release builds took 31.7 s and 27.2 s. No deck of the sample changed between ba96e52 and 314c2a5, and the load that
 other work put on the machine during the earlier runs was not recorded, so the fall of the sample's CPU time by half is
 not explained here. The signoff stage holds the builds of both faults (51 s of its 69 s). The Miller benches' 26 decks
-take about 1 s of ngspice on two workers, far under their 2 minutes. The whole run stays 38 minutes under the
-45-minute mark.
+take about 1 s of ngspice on two workers, far under their 2 minutes. In the run of a018d44 the victim sample took 34 s
+on two workers against its 6 minutes, and the whole run stays 38 minutes under the 45-minute mark.
 
 Releases
 --------
