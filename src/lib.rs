@@ -6,6 +6,7 @@ pub mod content;
 pub mod corner;
 pub mod coupling;
 pub mod deck;
+pub mod design;
 pub mod error;
 pub mod function;
 pub mod header;
