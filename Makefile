@@ -15,9 +15,9 @@ CI_BUILD := build/ci
 CI_CONFIGS := signoff/ci.toml signoff/ci_corners.toml
 MAIN_CONFIGS := signoff/tilk.toml
 
-.PHONY: all build characterize victims victim-sample sample test miller sta judge check signoff histograms fault-kapwr-floating model-load
+.PHONY: all build characterize victims victim-sample design design-reads sample test miller sta judge check signoff histograms fault-kapwr-floating model-load
 
-all: characterize victims
+all: characterize victims design
 
 build:
 	cargo build --release --locked
@@ -47,6 +47,40 @@ victim-sample: build
 	rm -rf $(CI_BUILD)/miller/tt_025C_1v80 $(CI_BUILD)/plots/tt_025C_1v80/*_coupling.svg
 	$(TILK) victims $(VICTIM_SAMPLE) --build $(CI_BUILD) --pending signoff/pending
 
+# the path design: its nets measured as victims at each corner, then the coupled and folded SPEF and the SDF, which
+# OpenSTA and Yosys read in design-reads; a net that misses passes only while signoff/pending lists it
+design: build
+	$(TILK) design --corners $(CORNERS) --build $(BUILD) --pending signoff/pending
+	$(MAKE) design-reads CORNERS=$(CORNERS) BUILD=$(BUILD)
+
+# OpenSTA reads each view of the design in a run of its own and must print what sta/path_design.ok holds, so that any
+# warning fails; the totals of the longest and shortest path follow. Yosys then reads the netlist with the libraries.
+DESIGN_VIEWS := coupled sdf min max
+design-reads:
+	for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	  out=$(BUILD)/design/$$corner/sta; \
+	  rm -rf $$out; \
+	  mkdir -p $$out; \
+	  for view in $(DESIGN_VIEWS); do \
+	    STA_LIBERTY=$(BUILD)/liberty/$$corner STA_DESIGN=$(BUILD)/design/$$corner STA_VIEW=$$view STA_OUT=$$out \
+	      sta -no_init -no_splash -exit sta/path_design.tcl >> $$out/reads 2>&1 || { cat $$out/reads; exit 1; }; \
+	  done; \
+	  diff -u sta/path_design.ok $$out/reads || exit 1; \
+	  for view in $(DESIGN_VIEWS); do \
+	    for kind in max min; do \
+	      total=$$(awk '/data arrival time/ { print $$1; exit }' $$out/$$view.$$kind); \
+	      [ -n "$$total" ] || { echo "design: no path in $$out/$$view.$$kind"; exit 1; }; \
+	      echo "design: $$corner $$view $$kind path $$total ns"; \
+	    done; \
+	  done; \
+	  script=""; \
+	  for library in $(BUILD)/liberty/$$corner/*.lib; do script="$$script read_liberty -lib $$library;"; done; \
+	  TMPDIR=/tmp yosys -p "$$script read_verilog tests/cases/lpflow_path.v; hierarchy -check -top lpflow_path" > $$out/yosys.log 2>&1 \
+	    || { tail -n 20 $$out/yosys.log; exit 1; }; \
+	  ! grep -i -E 'warning|error' $$out/yosys.log || { echo "design: Yosys warned at $$corner, see $$out/yosys.log"; exit 1; }; \
+	  echo "design: $$corner: Yosys read the netlist with no warning"; \
+	done
+
 # the Miller coupling benches against their closed forms; a bench that misses passes only while signoff/pending lists it
 miller: build
 	$(TILK) miller benches --build $(BUILD) --pending signoff/pending
@@ -60,7 +94,7 @@ sta:
 	  out=$(BUILD)/sta/$$corner; \
 	  mkdir -p $$out; \
 	  ls $(BUILD)/liberty/$$corner 2>/dev/null | sed -n 's/\.lib$$//p' > $$out/written; \
-	  for script in sta/*.tcl; do \
+	  for script in $$(ls sta/*.tcl | grep -v path_design); do \
 	    name=$$(basename $$script .tcl); \
 	    STA_LIBERTY=$(BUILD)/liberty/$$corner STA_OUT=$$out sta -no_init -no_splash -exit $$script > $$out/$$name.out 2>&1 || { cat $$out/$$name.out; exit 1; }; \
 	    awk -v corner=$$corner 'FILENAME == ARGV[1] { known[$$1]; next } FILENAME == ARGV[2] { written[$$1]; next } \
@@ -97,6 +131,7 @@ judge:
 signoff: build
 	status=0; \
 	$(MAKE) miller || status=1; \
+	$(MAKE) design-reads || status=1; \
 	$(MAKE) judge CONFIGS="$(MAIN_CONFIGS)" || status=1; \
 	exit $$status
 
@@ -110,6 +145,8 @@ check:
 	  echo "check: the Liberty sample took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) victim-sample || exit 1; \
 	  echo "check: the victim sample took $$(( $$(date +%s) - started )) s"
+	started=$$(date +%s); $(MAKE) design CORNERS=tt_025C_1v80 BUILD=$(CI_BUILD) || exit 1; \
+	  echo "check: the path design took $$(( $$(date +%s) - started )) s"
 	started=$$(date +%s); $(MAKE) judge CONFIGS="$(CI_CONFIGS)" CORNERS=$(EVERY_CORNER) BUILD=$(CI_BUILD) SELECTION="$(CI_SAMPLE)"; status=$$?; \
 	  echo "check: signoff and the own checks took $$(( $$(date +%s) - started )) s"; exit $$status
 

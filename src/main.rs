@@ -5,7 +5,7 @@ use tilk::characterize::{self, Options};
 use tilk::error::Error;
 use tilk::records;
 
-const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN\n       tilk miller step --x X --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller ramps --victim-ramp T --aggressor-ramp T --offset T --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller benches [--only BENCH,...] [--pending FILE] [--workers N] [--corner CORNER] [--build DIR]\n       tilk victims [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--pick [CELL,...=]X:SLEW:SHARE]... [--margin SHARE] [--pending FILE] [--workers N] [--build DIR]";
+const USAGE: &str = "usage: tilk characterize [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--workers N] [--build DIR]\n       tilk decks [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk views [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk specify [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk plots [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--build DIR]\n       tilk pending PENDING MISSES REFINED CONFIG...\n       tilk histograms CONFIG SIGNOFF_FOLDER OUT\n       tilk compare BEFORE AFTER\n       tilk merge LIBERTY_FOLDER OUT\n       tilk pin-energy --library PATH --cell CELL --corner CORNER --pin PIN\n       tilk miller step --x X --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller ramps --victim-ramp T --aggressor-ramp T --offset T --aggressor opposite|same [--victim rise|fall] [--corner CORNER] [--build DIR]\n       tilk miller benches [--only BENCH,...] [--pending FILE] [--workers N] [--corner CORNER] [--build DIR]\n       tilk victims [--cells CELL,...] [--corners CORNER,...] [--at CORNER=CELL,...]... [--pick [CELL,...=]X:SLEW:SHARE]... [--margin SHARE] [--pending FILE] [--workers N] [--build DIR]\n       tilk design [--corners CORNER,...] [--netlist FILE] [--nets FILE] [--sdc FILE] [--pending FILE] [--workers N] [--build DIR]";
 
 const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -343,6 +343,96 @@ fn victims(arguments: &[String]) -> Result<bool, Error> {
     Ok(listing.unlisted.is_empty() && listing.stale.is_empty() && ran.failures.is_empty())
 }
 
+// status 1 where a net misses without its row on signoff/pending, or a row stands for a net that was met
+fn design(arguments: &[String]) -> Result<bool, Error> {
+    use tilk::coupling::Found;
+    let found = miller_options(arguments, &["--corners", "--netlist", "--nets", "--sdc", "--pending", "--workers", "--build"])?;
+    let text = |key: &str, default: &str| found.get(key).cloned().unwrap_or(default.to_string());
+    let corners: Vec<String> = text("--corners", &tilk::corner::DEFAULT.join(",")).split(',').filter(|corner| !corner.is_empty()).map(str::to_string).collect();
+    let build = std::path::PathBuf::from(text("--build", "build"));
+    let workers = match found.get("--workers") {
+        Some(count) => count.parse::<usize>().ok().filter(|count| *count > 0).ok_or_else(|| Error::Setup(format!("--workers takes a count, not {count}")))?,
+        None => tilk::ngspice::workers_default(),
+    };
+    let root = std::path::Path::new(".");
+    let inputs = tilk::design::read_inputs(
+        std::path::Path::new(&text("--netlist", "tests/cases/lpflow_path.v")),
+        std::path::Path::new(&text("--nets", "tests/cases/lpflow_path.nets.toml")),
+        std::path::Path::new(&text("--sdc", "tests/cases/lpflow_path.sdc")),
+    )?;
+    let rows = match found.get("--pending") {
+        Some(file) => tilk::pending::parse(&tilk::pending::read(std::path::Path::new(file))?, file)?,
+        None => Vec::new(),
+    };
+    let netlist = tilk::kit::read_netlist()?;
+    let mut cells: Vec<String> = Vec::new();
+    for instance in &inputs.netlist.instances {
+        if !cells.contains(&instance.cell) {
+            cells.push(instance.cell.clone());
+        }
+    }
+    let mut clean = true;
+    let mut missed_keys = Vec::new();
+    for corner in &corners {
+        let started = std::time::Instant::now();
+        let folder = tilk::design::folder(&build, corner);
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).map_err(|error| Error::Setup(format!("{}: {error}", folder.display())))?;
+        let libraries = build.join("liberty").join(corner);
+        tilk::design::check_inputs(&inputs, &libraries)?;
+        let setting = tilk::plan::setting(&tilk::plan::choose(root, &cells)?, corner, &netlist)?;
+        let (results, runs) = tilk::design::victims::measure(root, &setting, &libraries, &inputs.netlist, &inputs.nets, &inputs.constraints, &folder.join("run"), workers)?;
+        let table = folder.join("nets.csv");
+        std::fs::write(&table, tilk::design::victims::table(&results)).map_err(|error| Error::Setup(format!("{}: {error}", table.display())))?;
+        for result in &results {
+            for edge in &result.edges {
+                let shown = |search: &Found<tilk::victim::SearchResult>| match search {
+                    Found::Value(found) => format!("{:.3}{}", found.k_delay, if found.pinned { " pinned" } else { "" }),
+                    Found::Miss(_) => "a miss".to_string(),
+                };
+                println!(
+                    "tilk: design {corner} {} {}: setup k {}, hold k {}, input transitions {:.1} : {:.1} : {:.1} ps",
+                    result.net,
+                    if edge.rising { "rise" } else { "fall" },
+                    shown(&edge.setup),
+                    shown(&edge.hold),
+                    edge.slews[0] * 1e12,
+                    edge.slews[1] * 1e12,
+                    edge.slews[2] * 1e12
+                );
+            }
+        }
+        let misses = tilk::design::victims::misses(&results);
+        if misses.is_empty() {
+            for path in tilk::design::views::write(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints, &folder)? {
+                println!("tilk: design: wrote {}", path.display());
+            }
+        } else {
+            println!("tilk: design {corner}: no SDF and no folded SPEF, since nets missed");
+        }
+        for (key, reason) in &misses {
+            let key = format!("own:design:{corner}/{key}");
+            match rows.iter().find(|row| row.key == key) {
+                Some(row) => println!("tilk: design: a listed miss {key} ({}): {reason}", row.reason),
+                None => {
+                    eprintln!("tilk: design: {key} misses, and no row lists it: {reason}");
+                    clean = false;
+                }
+            }
+            missed_keys.push(key);
+        }
+        println!("tilk: design {corner}: {} nets in {runs} ngspice runs, {:.0} s", results.len(), started.elapsed().as_secs_f64());
+    }
+    for row in rows.iter().filter(|row| row.key.starts_with("own:design:")) {
+        let judged = corners.iter().any(|corner| row.key.starts_with(&format!("own:design:{corner}/")));
+        if judged && !missed_keys.contains(&row.key) {
+            eprintln!("tilk: design: nothing misses under {}, so its row must go", row.key);
+            clean = false;
+        }
+    }
+    Ok(clean)
+}
+
 // --library, --cell, --corner and --pin, each once
 fn pin_energy_options(arguments: &[String]) -> Result<[String; 4], String> {
     const NAMES: [&str; 4] = ["--library", "--cell", "--corner", "--pin"];
@@ -484,6 +574,16 @@ fn main() -> ExitCode {
             Ok(false) => ExitCode::from(1),
             Err(error) => {
                 eprintln!("tilk: victims: {error}");
+                ExitCode::from(2)
+            }
+        };
+    }
+    if arguments.first().map(String::as_str) == Some("design") {
+        return match design(&arguments[1..]) {
+            Ok(true) => ExitCode::SUCCESS,
+            Ok(false) => ExitCode::from(1),
+            Err(error) => {
+                eprintln!("tilk: design: {error}");
                 ExitCode::from(2)
             }
         };

@@ -28,29 +28,40 @@ const TRIES: u32 = 6;
 // a crossing of the deck and Tilk's of the same waveform agree to this share of the time
 const SAME_TIME: f64 = 1e-6;
 
-/// One victim configuration of a cell's data arc at a corner.
+/// One victim configuration of a cell's data arc at a corner: the victim's edge, its ground and coupling capacitance,
+/// the driver's input transition and the aggressor's share of the victim's transition.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Configuration {
+    pub name: String,
     pub rising: bool,
     pub x: f64,
-    // index into the kit's input transitions, from 0
-    pub slew_index: usize,
     pub slew: f64,
-    pub total: f64,
+    pub ground: f64,
+    pub coupling: f64,
     pub share: f64,
 }
 
 impl Configuration {
+    // one of the k table: x of the total, the kit's slew index counted from 0
+    pub fn of_table(rising: bool, x: f64, slew_index: usize, slew: f64, total: f64, share: f64) -> Configuration {
+        let name = format!("{}_x{}_s{}_a{}", if rising { "rise" } else { "fall" }, x, slew_index + 1, share);
+        Configuration { name, rising, x, slew, ground: (1.0 - x) * total, coupling: x * total, share }
+    }
+
     pub fn name(&self) -> String {
-        format!("{}_x{}_s{}_a{}", if self.rising { "rise" } else { "fall" }, self.x, self.slew_index + 1, self.share)
+        self.name.clone()
+    }
+
+    pub fn total(&self) -> f64 {
+        self.ground + self.coupling
     }
 
     pub fn ground(&self) -> f64 {
-        (1.0 - self.x) * self.total
+        self.ground
     }
 
     pub fn coupling(&self) -> f64 {
-        self.x * self.total
+        self.coupling
     }
 }
 
@@ -114,7 +125,7 @@ pub fn configurations(setting: &Setting, cell: usize, picks: &[Pick]) -> Result<
                         });
                     if wanted {
                         let (slew, total) = (slews[slew_index] * header.time_unit, load * header.capacitance_unit);
-                        found.push(Configuration { rising, x, slew_index, slew, total, share });
+                        found.push(Configuration::of_table(rising, x, slew_index, slew, total, share));
                     }
                 }
             }
@@ -189,13 +200,21 @@ pub struct VictimDeck {
     pub input_rising: bool,
     pub input_level: f64,
     pub plan: coupling::Plan,
+    pub searches: Vec<String>,
 }
 
 fn number(value: f64) -> String {
     format!("{value:e}")
 }
 
-pub fn victim_deck(setting: &Setting, cell: usize, configuration: &Configuration, margin: f64, templates: &Templates) -> Result<VictimDeck> {
+/// The searches of a deck: both for the k tables; the path design runs each alone, at its own input transition, or
+/// neither, for the uncoupled run alone.
+pub const BOTH: [&str; 2] = ["setup", "hold"];
+
+pub fn victim_deck(setting: &Setting, cell: usize, configuration: &Configuration, margin: f64, searches: &[&str], templates: &Templates) -> Result<VictimDeck> {
+    if let Some(stranger) = searches.iter().find(|label| !BOTH.contains(label)) {
+        return setup(format!("no search {stranger}: a victim deck runs setup, hold or both"));
+    }
     let header = &setting.kit.header;
     let corner = &setting.corner;
     let the_cell = &setting.cells[cell];
@@ -229,6 +248,9 @@ pub fn victim_deck(setting: &Setting, cell: usize, configuration: &Configuration
     // searches and bisections
     let plan = coupling::plan(configuration.ground(), configuration.coupling())?;
     let search = |label: &str, goal: Goal, crossing: &str| -> Result<String> {
+        if !searches.contains(&label) {
+            return Ok(format!("* no {label} search in this deck\nlet found_{label} = 0\nlet extreme_{label} = 0"));
+        }
         let (aggressor_from, aggressor_to) = match (goal, configuration.rising) {
             (Goal::Largest, true) | (Goal::Smallest, false) => (vdd, 0.0),
             (Goal::Largest, false) | (Goal::Smallest, true) => (0.0, vdd),
@@ -306,6 +328,7 @@ pub fn victim_deck(setting: &Setting, cell: usize, configuration: &Configuration
         input_rising,
         input_level,
         plan,
+        searches: searches.iter().map(|label| label.to_string()).collect(),
     })
 }
 
@@ -472,7 +495,7 @@ pub fn measure(folder: &Path, victim: &VictimDeck, configuration: &Configuration
     // the uncoupled run, measured again
     let Some(uncoupled) = found.uncoupled else {
         let reason = found.unsettled.clone().map(|what| format!("the {what} did not settle")).unwrap_or("no uncoupled run".into());
-        let searches = vec![("setup".to_string(), Found::Miss(reason.clone())), ("hold".to_string(), Found::Miss(reason))];
+        let searches = victim.searches.iter().map(|label| (label.clone(), Found::Miss(reason.clone()))).collect();
         return Ok(Outcome { configuration: configuration.clone(), uncoupled: None, uncoupled_delay: f64::NAN, uncoupled_transition: f64::NAN, aggressor_transition: f64::NAN, runs: Vec::new(), searches });
     };
     let wave = read("uncoupled")?;
@@ -507,6 +530,9 @@ pub fn measure(folder: &Path, victim: &VictimDeck, configuration: &Configuration
         searches: Vec::new(),
     };
     for (label, goal, last) in [("setup", Goal::Largest, true), ("hold", Goal::Smallest, false)] {
+        if !victim.searches.iter().any(|ran| ran == label) {
+            continue;
+        }
         let printed_runs = found.searches.get(label).cloned().unwrap_or_default();
         outcome.runs.push((label.to_string(), printed_runs.iter().map(|one| SearchRun { offset: one.offset, delay: one.delay }).collect()));
         let result = search_result(folder, victim, label, goal, last, &reference, &printed_runs, &found, log)?;
@@ -821,9 +847,9 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
     let folder = outputs.miller.join("run");
     let finished = ngspice::pool(jobs, workers, &slots, &folder, "victims", |folder, job| -> (usize, usize, Result<Outcome>) {
         let setting = &settings[job.corner];
-        let result = victim_deck(setting, job.cell, &job.configuration, margin, &templates).and_then(|victim| match ngspice::run_deck(folder, &victim.deck) {
+        let result = victim_deck(setting, job.cell, &job.configuration, margin, &BOTH, &templates).and_then(|victim| match ngspice::run_deck(folder, &victim.deck) {
             Ok(done) => measure(folder, &victim, &job.configuration, &done.log),
-            Err(Error::Run(text)) => Ok(missed(&job.configuration, &format!("the deck failed: {text}"))),
+            Err(Error::Run(text)) => Ok(missed(&job.configuration, &BOTH, &format!("the deck failed: {text}"))),
             Err(error) => Err(error),
         });
         (job.corner, job.cell, result)
@@ -900,8 +926,8 @@ pub fn run_all(root: &Path, build: &Path, at: &[(String, Vec<String>)], picks: &
     Ok(Ran { lines, misses, failures, configurations: ran })
 }
 
-// both searches of a configuration whose deck gave no measurement
-fn missed(configuration: &Configuration, reason: &str) -> Outcome {
+// the searches of a configuration whose deck gave no measurement
+pub fn missed(configuration: &Configuration, searches: &[&str], reason: &str) -> Outcome {
     Outcome {
         configuration: configuration.clone(),
         uncoupled: None,
@@ -909,7 +935,7 @@ fn missed(configuration: &Configuration, reason: &str) -> Outcome {
         uncoupled_transition: f64::NAN,
         aggressor_transition: f64::NAN,
         runs: Vec::new(),
-        searches: vec![("setup".to_string(), Found::Miss(reason.to_string())), ("hold".to_string(), Found::Miss(reason.to_string()))],
+        searches: searches.iter().map(|label| (label.to_string(), Found::Miss(reason.to_string()))).collect(),
     }
 }
 
@@ -1039,7 +1065,7 @@ mod tests {
     fn outcome(name_x: f64, setup: f64, hold: f64) -> Outcome {
         let result = |label: &str, k: f64| SearchResult { label: label.into(), index: 0, offset: 0.0, delay: 1e-10, transition: 1e-10, k_delay: k, pinned: false, k_charge: k, crossings: 1, excursion: 0.0, runs: 33 };
         Outcome {
-            configuration: Configuration { rising: true, x: name_x, slew_index: 1, slew: 2e-11, total: 1e-13, share: 0.25 },
+            configuration: Configuration::of_table(true, name_x, 1, 2e-11, 1e-13, 0.25),
             uncoupled: None,
             uncoupled_delay: 1e-10,
             uncoupled_transition: 1e-10,

@@ -19,7 +19,7 @@ fn measured(rising: bool, test: &str) -> (tilk::plan::Setting, Configuration, Vi
     let pick = Pick { cells: Vec::new(), x: 0.5, slew_index: 1, share: 0.25 };
     let configuration = victim::configurations(&setting, 0, &[pick]).unwrap().into_iter().find(|found| found.rising == rising).unwrap();
     let templates = victim::Templates::read(root()).unwrap();
-    let deck = victim::victim_deck(&setting, 0, &configuration, coupling::NOISE_MARGIN, &templates).unwrap();
+    let deck = victim::victim_deck(&setting, 0, &configuration, coupling::NOISE_MARGIN, &victim::BOTH, &templates).unwrap();
     // each test its own folder, since the tests of a file run at once
     let run = folder(&format!("victim-{test}-{rising}"));
     let done = run_deck(&run, &deck.deck).unwrap();
@@ -73,7 +73,7 @@ fn a_second_simulation_of_the_inverter() {
 
         // the kit's fifth load and second input transition of clkinvkapwr_1 A to Y at tt_025C_1v80, read off its
         // Liberty: 0.0263562 pF and 0.0230506 ns
-        assert!((configuration.total - 0.0263562e-12).abs() < 1e-21, "{configuration:?}");
+        assert!((configuration.total() - 0.0263562e-12).abs() < 1e-21, "{configuration:?}");
         assert!((configuration.slew - 0.0230506e-9).abs() < 1e-18, "{configuration:?}");
 
         // t0: the uncoupled victim 1 percent of V from its rail

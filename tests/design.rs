@@ -1,0 +1,158 @@
+use std::path::Path;
+
+use tilk::coupling::Found;
+use tilk::design::victims::{Edge, NetResult};
+use tilk::design::{netlist, nets, sdc, spef, views};
+use tilk::plan::Setting;
+use tilk::victim::SearchResult;
+
+mod common;
+use common::root;
+
+const INVERTER: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+const BUFFER: &str = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8";
+
+fn setting(cells: &[&str]) -> Setting {
+    let names: Vec<String> = cells.iter().map(|cell| cell.to_string()).collect();
+    tilk::plan::setting(&tilk::plan::choose(root(), &names).unwrap(), "tt_025C_1v80", &tilk::kit::read_netlist().unwrap()).unwrap()
+}
+
+fn search(k: f64, transition: f64, delay: f64) -> Found<SearchResult> {
+    Found::Value(SearchResult { label: String::new(), index: 0, offset: 0.0, delay, transition, k_delay: k, pinned: false, k_charge: k, crossings: 1, excursion: 0.0, runs: 33 })
+}
+
+// (setup k, setup transition, hold k, hold transition, uncoupled transition) of the rising and the falling edge, ps
+type Figures = [(f64, f64, f64, f64, f64); 2];
+
+fn net(name: &str, driver: (&str, &str), cell: &str, ground: f64, pins: f64, coupling: f64, figures: Figures) -> NetResult {
+    let edge = |rising: bool, (setup, setup_transition, hold, hold_transition, uncoupled): (f64, f64, f64, f64, f64)| Edge {
+        rising,
+        slews: [0.0; 3],
+        setup: search(setup, setup_transition * 1e-12, 200e-12),
+        hold: search(hold, hold_transition * 1e-12, 50e-12),
+        uncoupled_delay: 100e-12,
+        uncoupled_transition: uncoupled * 1e-12,
+        outcomes: Vec::new(),
+    };
+    NetResult {
+        net: name.into(),
+        driver: (driver.0.into(), driver.1.into()),
+        cell: cell.into(),
+        ground: ground * 1e-15,
+        pins: pins * 1e-15,
+        coupling: coupling * 1e-15,
+        aggressor: format!("agg_{}", &name[2..]),
+        edges: vec![edge(true, figures[0]), edge(false, figures[1])],
+    }
+}
+
+// n_ck: its rising setup k above its falling one; n_ckb: the other way, and a rising hold k of -3.5 below -Cg/Cc = -3
+fn results() -> Vec<NetResult> {
+    vec![
+        net("n_ck", ("u_ckbuf", "X"), BUFFER, 18.0, 2.4, 2.0, [(3.1, 40.0, -0.8, 30.0, 35.0), (2.9, 45.0, -0.6, 28.0, 38.0)]),
+        net("n_ckb", ("u_ckinv", "Y"), INVERTER, 9.0, 2.2, 3.0, [(2.7, 60.0, -3.5, 50.0, 55.0), (3.3, 65.0, -1.0, 48.0, 52.0)]),
+    ]
+}
+
+fn design() -> (netlist::Netlist, sdc::Constraints) {
+    (netlist::read(&root().join("tests/cases/lpflow_path.v")).unwrap(), sdc::read(&root().join("tests/cases/lpflow_path.sdc")).unwrap())
+}
+
+// the cell_rise or cell_fall table of clkinvkapwr_1 A to Y in the committed library, looked up by hand from the four
+// entries around the point (ns and pF)
+fn by_hand(kind: &str, slew: f64, load: f64) -> f64 {
+    let path = root().join(format!("liberty/tt_025C_1v80/{INVERTER}.lib"));
+    let library = tilk::liberty::read(&path).unwrap();
+    let cell = library.groups("cell").next().unwrap();
+    let pin = cell.groups("pin").find(|pin| pin.names[0] == "Y").unwrap();
+    let timing = pin.groups("timing").next().unwrap();
+    let table = tilk::table::read(timing.groups(kind).next().unwrap(), "inverter").unwrap();
+    let (slew, load) = (slew * 1e9, load * 1e12);
+    let row = table.index_1.windows(2).position(|pair| pair[1] >= slew).unwrap();
+    let column = table.index_2.windows(2).position(|pair| pair[1] >= load).unwrap();
+    let (s0, s1, l0, l1) = (table.index_1[row], table.index_1[row + 1], table.index_2[column], table.index_2[column + 1]);
+    let v = &table.values;
+    let (a, b) = ((slew - s0) / (s1 - s0), (load - l0) / (l1 - l0));
+    let low = v[row][column] * (1.0 - b) + v[row][column + 1] * b;
+    let high = v[row + 1][column] * (1.0 - b) + v[row + 1][column + 1] * b;
+    (low * (1.0 - a) + high * a) * 1e-9
+}
+
+#[test]
+fn sdf_triple_against_a_hand_lookup() {
+    let setting = setting(&[INVERTER, BUFFER]);
+    let (netlist, constraints) = design();
+    let instance = netlist.instances.iter().find(|instance| instance.name == "u_ckinv").unwrap();
+    let paths = views::instance_paths(&setting, &root().join("liberty/tt_025C_1v80"), &netlist, instance, &results(), &constraints).unwrap();
+    let [path] = paths.as_slice() else { panic!("{paths:?}") };
+    assert_eq!((path.from.as_str(), path.to.as_str()), ("A", "Y"));
+
+    // a rising Y follows a falling n_ck: its hold, uncoupled and setup transitions, on the loads of n_ckb's rising
+    // edge, Cg + Cpin + k Cc = 11.2 fF + k 3 fF for k = -3.5, 1 and 2.7
+    let rise = [by_hand("cell_rise", 28e-12, 0.7e-15), by_hand("cell_rise", 38e-12, 14.2e-15), by_hand("cell_rise", 45e-12, 19.3e-15)];
+    // a falling Y follows a rising n_ck, on n_ckb's falling loads for k = -1, 1 and 3.3
+    let fall = [by_hand("cell_fall", 30e-12, 8.2e-15), by_hand("cell_fall", 35e-12, 14.2e-15), by_hand("cell_fall", 40e-12, 21.1e-15)];
+    for column in 0..3 {
+        assert!((path.rise[column] - rise[column]).abs() < 0.1e-12, "the IOPATH differs from the hand lookup: rise {column}: {:e} against {:e}", path.rise[column], rise[column]);
+        assert!((path.fall[column] - fall[column]).abs() < 0.1e-12, "the IOPATH differs from the hand lookup: fall {column}: {:e} against {:e}", path.fall[column], fall[column]);
+    }
+}
+
+// the capacitance of one net's driver node in a SPEF text, fF
+fn capacitances(text: &str, net: &str) -> Vec<String> {
+    let start = text.find(&format!("*D_NET {net} ")).unwrap();
+    let section = &text[start..];
+    let cap = section.find("*CAP").unwrap();
+    section[cap + 4..].lines().skip(1).take_while(|line| !line.starts_with('*')).filter(|line| !line.trim().is_empty()).map(str::to_string).collect()
+}
+
+fn last_number(line: &str) -> f64 {
+    line.split_whitespace().last().unwrap().parse().unwrap()
+}
+
+#[test]
+fn folded_spef_against_a_hand_calculation() {
+    let setting = setting(&[INVERTER, BUFFER]);
+    let (netlist, _) = design();
+    let results = results();
+    let nets = views::spef_nets(&setting, &netlist, &results);
+    let (smallest, largest) = views::folds(&results).unwrap();
+    let min = spef::write("lpflow_path", &netlist.inputs, &netlist.outputs, &nets, &spef::Fold::Folded(smallest)).unwrap();
+    let max = spef::write("lpflow_path", &netlist.inputs, &netlist.outputs, &nets, &spef::Fold::Folded(largest)).unwrap();
+    // n_ck: max with its rising setup k 3.1, 18 + 2.4 + 3.1 * 2; min with its rising hold k -0.8
+    // n_ckb: max with its falling setup k 3.3, 9 + 2.2 + 3.3 * 3; min with its rising hold k -3.5, below -Cg/Cc
+    for (text, net, hand) in [(&max, "n_ck", 26.6), (&min, "n_ck", 18.8), (&max, "n_ckb", 21.1), (&min, "n_ckb", 0.7)] {
+        let found = capacitances(text, net);
+        assert_eq!(found.len(), 1, "{net}: {found:?}");
+        assert!((last_number(&found[0]) - hand).abs() < 1e-6, "{net}: {} against {hand} fF by hand", found[0]);
+    }
+}
+
+#[test]
+fn coupled_spef_holds_the_nets_file() {
+    let cells = ["sky130_fd_sc_hd__lpflow_clkbufkapwr_8", INVERTER, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_2", "sky130_fd_sc_hd__lpflow_isobufsrc_16"];
+    let setting = setting(&cells);
+    let (netlist, _) = design();
+    let file = nets::read(&root().join("tests/cases/lpflow_path.nets.toml")).unwrap();
+    let figures: Figures = [(3.0, 50.0, -1.0, 40.0, 45.0); 2];
+    let results: Vec<NetResult> = file
+        .nets
+        .iter()
+        .map(|entry| {
+            let (instance, pin) = tilk::design::victims::driver(&setting, &netlist, &entry.name).unwrap();
+            let mut result = net(&entry.name, (&instance.name, pin), &instance.cell, entry.ground * 1e15, 2.0, entry.coupling * 1e15, figures);
+            result.aggressor = entry.aggressor.clone();
+            result
+        })
+        .collect();
+    let text = spef::write("lpflow_path", &netlist.inputs, &netlist.outputs, &views::spef_nets(&setting, &netlist, &results), &spef::Fold::Coupled).unwrap();
+    assert_eq!(file.nets.len(), 4);
+    for entry in &file.nets {
+        let found = capacitances(&text, &entry.name);
+        assert_eq!(found.len(), 2, "{}: {found:?}", entry.name);
+        assert!((last_number(&found[0]) - entry.ground * 1e15).abs() < 1e-9, "{}: {}", entry.name, found[0]);
+        assert!(found[1].split_whitespace().any(|word| word == entry.aggressor), "{}: {}", entry.name, found[1]);
+        assert!((last_number(&found[1]) - entry.coupling * 1e15).abs() < 1e-9, "{}: {}", entry.name, found[1]);
+    }
+    assert!(Path::new(&root().join("tests/cases/lpflow_path.nets.toml")).is_file());
+}
