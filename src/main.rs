@@ -355,6 +355,10 @@ fn design(arguments: &[String]) -> Result<bool, Error> {
         None => tilk::ngspice::workers_default(),
     };
     let root = std::path::Path::new(".");
+    // no view of an earlier run outlives bad input
+    for corner in &corners {
+        let _ = std::fs::remove_dir_all(tilk::design::folder(&build, corner));
+    }
     let inputs = tilk::design::read_inputs(
         std::path::Path::new(&text("--netlist", "tests/cases/lpflow_path.v")),
         std::path::Path::new(&text("--nets", "tests/cases/lpflow_path.nets.toml")),

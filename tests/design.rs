@@ -156,3 +156,60 @@ fn coupled_spef_holds_the_nets_file() {
     }
     assert!(Path::new(&root().join("tests/cases/lpflow_path.nets.toml")).is_file());
 }
+
+fn inputs_with(nets_text: &str) -> tilk::design::Inputs {
+    let (netlist, constraints) = design();
+    tilk::design::Inputs { netlist, nets: nets::parse(nets_text, "bad.nets.toml").unwrap(), constraints }
+}
+
+fn nets_text() -> String {
+    std::fs::read_to_string(root().join("tests/cases/lpflow_path.nets.toml")).unwrap()
+}
+
+#[test]
+fn inputs_that_disagree_stop_with_the_file_and_line() {
+    let libraries = root().join("liberty/tt_025C_1v80");
+    let all = |inputs: &tilk::design::Inputs| tilk::design::check_inputs(inputs, &libraries).unwrap_err().to_string();
+
+    // a net that the netlist lacks, at its own line
+    let extra = nets_text() + "\n[[net]]\nname = \"n_extra\"\nground = 1.0\ncoupling = 1.0\naggressor = \"agg_ck\"\nshare = 1.0\n";
+    let line = extra.lines().position(|line| line.contains("n_extra")).unwrap() + 1;
+    let error = all(&inputs_with(&extra));
+    assert!(error.contains(&format!("bad.nets.toml:{line}")) && error.contains("n_extra"), "{error}");
+
+    // an internal net missing from the nets file
+    let text = nets_text();
+    let start = text.find("[[net]]\nname = \"n_iso\"").unwrap();
+    let error = all(&inputs_with(&text[..start]));
+    assert!(error.contains("n_iso") && error.contains("missing"), "{error}");
+
+    // an aggressor that is no port
+    let error = all(&inputs_with(&text.replace("aggressor = \"agg_d1\"", "aggressor = \"agg_nowhere\"")));
+    assert!(error.contains("agg_nowhere") && error.contains("bad.nets.toml:"), "{error}");
+
+    // an instance of a cell with no written library: the committed samples hold three of the six cells
+    let error = all(&inputs_with(&text));
+    assert!(error.contains("lpflow_path.v:") && error.contains("has no written library"), "{error}");
+}
+
+#[test]
+fn bad_input_writes_no_design_view() {
+    let build = common::folder("design-bad-input");
+    let corner = build.join("design/tt_025C_1v80");
+    std::fs::create_dir_all(&corner).unwrap();
+    std::fs::write(corner.join("lpflow_path.sdf"), "a view of an earlier run\n").unwrap();
+    let bad = build.join("bad.nets.toml");
+    std::fs::write(&bad, nets_text().replace("ground = 6.0", "ground = 0.0")).unwrap();
+    let done = std::process::Command::new(env!("CARGO_BIN_EXE_tilk"))
+        .args(["design", "--corners", "tt_025C_1v80", "--build"])
+        .arg(&build)
+        .arg("--nets")
+        .arg(&bad)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&done.stderr);
+    assert_eq!(done.status.code(), Some(2), "{said}");
+    assert!(said.contains("bad.nets.toml:"), "{said}");
+    assert!(!corner.join("lpflow_path.sdf").exists() && !corner.join("lpflow_path.spef").exists());
+}
