@@ -936,6 +936,100 @@ just counts, so each margin moves the extreme to its own edge. A wider margin mo
 k, by 0.07 to 0.17 from 3 to 10 percent. With the full-speed aggressor no return reaches any of the margins, and the
 factor does not change.
 
+Path design
+~~~~~~~~~~~
+
+tests/cases/lpflow_path.v is a gate-level netlist of the six cells. The clock branch runs from clk_in through
+clkbufkapwr_8 (u_ckbuf, net n_ck) and clkinvkapwr_1 (u_ckinv, net n_ckb), on through inputiso1n_1 (u_iso1n, net n_d1,
+SLEEP_B from sleep_b) and inputiso0p_1 (u_iso0p, SLEEP from sleep) to d_out. The second branch runs from a_in through
+isobufsrc_2 (u_isobuf, net n_iso) and isobufsrc_16 (u_isobig), both slept by iso_sleep, to iso_out. The checked path of
+the next issue runs from clk_in to d_out: four stages, three coupled nets, and no isobufsrc_16. tests/cases/lpflow_path.sdc
+gives the primary inputs' transition (the kit's second slew index, 23.05 ps), 5 fF on each output, and the side states
+(sleep_b high, sleep and iso_sleep low). tests/cases/lpflow_path.nets.toml gives each internal net:
+
+=======  =========  ==========  ====  ==========  ===========
+net      Cg (fF)    Cc (fF)     x     aggressor   share
+=======  =========  ==========  ====  ==========  ===========
+n_ck     18         2           0.1   agg_ck      1
+n_ckb    9          3           0.25  agg_ckb     0.25
+n_d1     6          6           0.5   agg_d1      0.25
+n_iso    14         6           0.3   agg_iso     1
+=======  =========  ==========  ====  ==========  ===========
+
+``tilk design`` (``make design``, part of ``make``) reads the three files (src/design/netlist.rs, nets.rs and sdc.rs), and
+stops with the file and line, writing no view, on a net that the netlist lacks, an internal net missing from the nets
+file, a capacitance at or below zero, an aggressor that is no input port or an instance whose cell has no written library
+at the corner. It then measures each internal net as its own victim with the engine of the section Victim nets, in path
+order (src/design/victims.rs). The load is Cg plus the receivers' pin capacitance Cpin from the written libraries, so k
+can reach -(Cg + Cpin)/Cc. The driver's input transition is the primary inputs' for the first stage. Further on it is the
+transition measured on the upstream net, on the edge that causes the stage's output edge: the upstream setup search's
+coupled transition for the setup search, the hold search's for the hold search, and the uncoupled one for the typical
+run. Each net and edge thus takes three decks, one a search at its own input transition and one for the uncoupled run
+alone. A miss stops the corner's SDF and folded SPEF, with the net named, and stands on signoff/pending as
+own:design:CORNER/NET/EDGE/SEARCH. build/design/CORNER/nets.csv holds a row a net, edge and search with the k tables'
+columns.
+
+src/design/spef.rs writes three SPEF files (IEEE 1481) for each corner. lpflow_path.spef holds each net's Cg at its
+driver pin and Cc to its aggressor port, with 1 mOhm from the driver to each receiver so that the net is connected;
+OpenSTA adds the pins from the libraries and grounds the coupling by default. lpflow_path.min.spef and .max.spef fold
+the coupling to ground with the pins included, Cg + Cpin + k Cc, and are read with ``read_spef -pin_cap_included``. The
+max file takes the larger of the net's two edges' setup factors, the min file the smaller of its two hold factors. Note
+that where a folded value lies below the pins' own capacitance, OpenSTA keeps the library's pin capacitance and floors
+the wire at zero, so it sees more load than the file gives. Every min fold of this design lies above its net's pins;
+the closest is n_d1, folded to 1.32 to 1.44 fF at the three corners against 0.96 fF of pin capacitance at tt_025C_1v80.
+src/design/sdf.rs writes lpflow_path.sdf (SDF 3.0, times in ns to 0.01 ps) with an IOPATH for each arc of each
+instance. Each rise and fall triple is the stage's delay looked up with Tilk's table interpolation in the written
+library at the loads Cg + Cpin + k Cc for k = the net's hold factor, 1 and its setup factor of that output edge, and at
+the input transitions above. Where k is pinned, the triple carries the measured coupled delay. The side inputs' arcs
+(SLEEP, SLEEP_B) take the primary inputs' transition and the net's factors of the data arc, and the stages that drive
+an output port take its load from the SDC.
+
+``make design-reads`` runs OpenSTA on each view in a run of its own (sta/path_design.tcl: the corner's libraries, the
+netlist, the SDC, then the coupled SPEF, the SDF, or a folded SPEF) and compares its output with sta/path_design.ok, so
+that any warning fails, and prints the longest and shortest path. Yosys then reads the netlist with the corner's libraries
+(``read_liberty -lib``, ``hierarchy -check``), and a warning or error in its log fails. tests/design.rs holds a hand
+lookup of u_ckinv's IOPATH from the four written table entries around each point (both edges, hold, typical and setup
+columns, 0.1 ps), a hand calculation of the folded capacitance of a net whose rising setup factor is the larger, of one
+where it is the falling one, and of one whose hold factor lies below -Cg/Cc, the coupled SPEF against the nets file, the
+inputs that disagree, and bad input that leaves no view behind. The sdf_swap fault of signoff/ci.toml and tilk.toml swaps
+the setup and hold factors in the triple, which the hand lookup catches.
+
+The run of ``make`` at commit 558bb19 on eight workers (7 min 23 s for the characterisation, the victims and the design)
+measured every net at the three corners with no miss, in 571, 571 and 569 ngspice runs (8 s a corner). Its factors
+(setup / hold k_delay):
+
+=====  =====  ===============  ===============  ===============
+net    edge   tt_025C_1v80     ss_100C_1v60     ff_n40C_1v95
+=====  =====  ===============  ===============  ===============
+n_ck   rise   2.638 / -0.531   2.732 / -0.664   2.486 / -0.350
+n_ck   fall   2.679 / -0.617   2.689 / -0.635   2.637 / -0.578
+n_ckb  rise   3.189 / -0.973   3.170 / -0.980   3.213 / -0.968
+n_ckb  fall   3.097 / -0.955   3.110 / -0.955   3.111 / -0.957
+n_d1   rise   3.291 / -0.766   3.260 / -0.817   3.328 / -0.702
+n_d1   fall   3.233 / -0.928   3.227 / -0.930   3.268 / -0.929
+n_iso  rise   2.264 / 0.115    2.337 / 0.073    2.196 / 0.158
+n_iso  fall   2.841 / -0.718   2.848 / -0.738   2.814 / -0.679
+=====  =====  ===============  ===============  ===============
+
+OpenSTA's longest path runs from clk_in to d_out and its shortest from a_in to iso_out in every view (ns, ``make
+design-reads`` in the same run):
+
+============  ==============  ================  ================  =================  ==============
+corner        path            coupled SPEF      SDF               min folded SPEF    max folded SPEF
+============  ==============  ================  ================  =================  ==============
+tt_025C_1v80  longest         0.5860            0.7068            0.4491             0.7189
+tt_025C_1v80  shortest        0.3174            0.3052            0.2879             0.3493
+ss_100C_1v60  longest         0.9684            1.1645            0.7418             1.1836
+ss_100C_1v60  shortest        0.4893            0.4698            0.4408             0.5386
+ff_n40C_1v95  longest         0.4084            0.5263            0.3143             0.5298
+ff_n40C_1v95  shortest        0.2374            0.2285            0.2177             0.2582
+============  ==============  ================  ================  =================  ==============
+
+The coupled SPEF grounds each coupling at k = 1, so its totals lie between the folded ones. The SDF's longest path
+uses each stage's setup factor and the setup transitions from upstream and lies within 2 percent of the max folded
+SPEF, which takes the larger factor of the two edges on every stage. Whether these totals bound the transistor-level
+path is the next issue's check.
+
 Failure handling
 ----------------
 

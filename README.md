@@ -31,6 +31,8 @@ The Miller coupling factor benches (`make miller`, part of `make check` and `mak
 
 `make` also measures the Miller coupling factor of victim nets that the six cells drive through their data arcs (`make victims`, the manual's section Victim nets): for each cell and corner, 24 configurations of net load split, input transition, aggressor speed and edge, each with a setup search (aggressor opposite) and a hold search (aggressor the same way). It writes build/miller/CORNER/CELL.csv (one row a search, with k_delay, k_charge, the coupled delay and transition, crossings and noise excursion), CELL_runs.csv, build/miller/misses.csv and build/plots/CORNER/CELL_coupling.svg. `tilk victims` takes the options of `tilk characterize`, `--pick [CELL,...=]X:SLEW:SHARE` to run only some configurations, and `--margin` for the noise margin (0.05 of V).
 
+`make` then builds the path design (`make design`, the manual's section Path design): tests/cases/lpflow_path.v with its nets file and constraints, each internal net measured as its own victim, and at each corner build/design/CORNER/nets.csv, the coupled SPEF lpflow_path.spef, the folded lpflow_path.min.spef and lpflow_path.max.spef and the SDF lpflow_path.sdf, which `make design-reads` (also in `make signoff`) reads in OpenSTA and Yosys.
+
 `make histograms` redraws the histograms from the last sign-off run of the main configuration (`CONFIGS=` names others). `make` accepts `CELLS=` and `CORNERS=` (comma-separated), and `target/release/tilk characterize --cells CELL,... --corners CORNER,... --workers N --build DIR` does the same directly. Its exit status is 0 when every requested library was written, 3 when cells were lost (each in build/misses.csv with ngspice's message) or arcs left out (build/refined.csv), and 2 when Tilk could not run. `--at CORNER=CELL,...`, once for each corner, gives each corner its own cells instead, as the CI sample does. `tilk decks` with the same options writes the base decks (one for each cell, split as the run would split it) and netlists under DIR/decks/CORNER without running them, for a run by hand. `tilk views` with the same options writes the Verilog models and plots again from the libraries under DIR/liberty, and `tilk specify` checks each model against its library and in Icarus (status 1 where a path differs). `tilk compare BEFORE AFTER` pairs the libraries of two build folders and prints, for each kind of figure, how many entries moved and by how much (status 1 past the limits in the manual's section Cell decks before and after, 2 where the libraries differ in structure), and `make model-load` times a deck that only loads the models at each corner. `make map` maps tests/cases/iso_mux.v with Yosys at each corner of `CORNERS=` in `BUILD=` and proves the netlist equal to the RTL with the cells' Verilog models. ABC reads one library of at least three cell classes, so `tilk merge FOLDER OUT` first writes the libraries of the corner's folder as one (BUILD/yosys/CORNER/lpflow.lib). Any warning in the log fails the run, except ABC's two about its supergate mapper, which the &nf mapper does not use.
 
 CI runs `.ci/run`, which installs what it needs, builds with an empty HOME and runs `make check`. The whole library does not fit CI's time on two cores, so CI judges the fixed sample and the main job judges the rest.
