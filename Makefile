@@ -53,20 +53,34 @@ design: build
 	$(TILK) design --corners $(CORNERS) --build $(BUILD) --pending signoff/pending
 	$(MAKE) design-reads CORNERS=$(CORNERS) BUILD=$(BUILD)
 
-# OpenSTA reads each view of the design in a run of its own and must print what sta/path_design.ok holds, so that any
-# warning fails; the totals of the longest and shortest path follow. Yosys then reads the netlist with the libraries.
-DESIGN_VIEWS := coupled sdf min max
+# OpenSTA reads each view of the design in a run of its own and must print what sta/path_design.ok holds for it, so
+# that any warning fails; the totals of the longest and shortest path follow. A view is missing only where nets missed
+# (BUILD/design/CORNER/misses.csv). Yosys then reads the netlist with the libraries.
+DESIGN_VIEWS := coupled:lpflow_path.spef sdf:lpflow_path.sdf min:lpflow_path.min.spef max:lpflow_path.max.spef
 design-reads:
 	for corner in $$(echo $(CORNERS) | tr , ' '); do \
-	  out=$(BUILD)/design/$$corner/sta; \
+	  design=$(BUILD)/design/$$corner; \
+	  out=$$design/sta; \
 	  rm -rf $$out; \
 	  mkdir -p $$out; \
-	  for view in $(DESIGN_VIEWS); do \
-	    STA_LIBERTY=$(BUILD)/liberty/$$corner STA_DESIGN=$(BUILD)/design/$$corner STA_VIEW=$$view STA_OUT=$$out \
+	  : > $$out/reads; \
+	  : > $$out/expected; \
+	  read=""; \
+	  for pair in $(DESIGN_VIEWS); do \
+	    view=$${pair%%:*}; \
+	    if [ ! -f $$design/$${pair#*:} ]; then \
+	      if [ -f $$design/misses.csv ] && [ $$(wc -l < $$design/misses.csv) -gt 1 ]; then \
+	        echo "design: $$corner: no $$view view, since nets missed ($$design/misses.csv)"; continue; \
+	      fi; \
+	      echo "design: $$corner: the $$view view $$design/$${pair#*:} is missing"; exit 1; \
+	    fi; \
+	    STA_LIBERTY=$(BUILD)/liberty/$$corner STA_DESIGN=$$design STA_VIEW=$$view STA_OUT=$$out \
 	      sta -no_init -no_splash -exit sta/path_design.tcl >> $$out/reads 2>&1 || { cat $$out/reads; exit 1; }; \
+	    grep "^$$view:" sta/path_design.ok >> $$out/expected; \
+	    read="$$read $$view"; \
 	  done; \
-	  diff -u sta/path_design.ok $$out/reads || exit 1; \
-	  for view in $(DESIGN_VIEWS); do \
+	  diff -u $$out/expected $$out/reads || exit 1; \
+	  for view in $$read; do \
 	    for kind in max min; do \
 	      total=$$(awk '/data arrival time/ { print $$1; exit }' $$out/$$view.$$kind); \
 	      [ -n "$$total" ] || { echo "design: no path in $$out/$$view.$$kind"; exit 1; }; \

@@ -956,18 +956,23 @@ n_d1     6          6           0.5   agg_d1      0.25
 n_iso    14         6           0.3   agg_iso     1
 =======  =========  ==========  ====  ==========  ===========
 
-``tilk design`` (``make design``, part of ``make``) reads the three files (src/design/netlist.rs, nets.rs and sdc.rs), and
-stops with the file and line, writing no view, on a net that the netlist lacks, an internal net missing from the nets
-file, a capacitance at or below zero, an aggressor that is no input port or an instance whose cell has no written library
-at the corner. It then measures each internal net as its own victim with the engine of the section Victim nets, in path
-order (src/design/victims.rs). The load is Cg plus the receivers' pin capacitance Cpin from the written libraries, so k
-can reach -(Cg + Cpin)/Cc. The driver's input transition is the primary inputs' for the first stage. Further on it is the
-transition measured on the upstream net, on the edge that causes the stage's output edge: the upstream setup search's
-coupled transition for the setup search, the hold search's for the hold search, and the uncoupled one for the typical
-run. Each net and edge thus takes three decks, one a search at its own input transition and one for the uncoupled run
-alone. A miss stops the corner's SDF and folded SPEF, with the net named, and stands on signoff/pending as
-own:design:CORNER/NET/EDGE/SEARCH. build/design/CORNER/nets.csv holds a row a net, edge and search with the k tables'
-columns.
+``tilk design`` (``make design``, part of ``make``) reads the three files (src/design/netlist.rs, nets.rs and sdc.rs),
+and stops with the file and line, writing no view, on a net that the netlist lacks, an internal net missing from the
+nets file, a capacitance at or below zero, an aggressor that is no input port or an instance whose cell has no written
+library at the corner. With the cell file it also refuses a pin that the cell lacks or an instance that leaves one
+open, a net with two drivers, a side input whose case analysis is not the data arc's side state, an aggressor that an
+instance reads or two nets share, and a checked path that does not run from its start to its end through data pins, is
+shorter than three stages or two coupled nets, or passes isobufsrc_16. It then measures each internal net as its own
+victim with the engine of the section Victim nets, in path order (src/design/victims.rs). The load is Cg plus the
+receivers' pin capacitance Cpin from the written libraries, so k can reach -(Cg + Cpin)/Cc. The driver's input
+transition is the primary inputs' for the first stage. Further on it is the transition measured on the upstream net, on
+the edge that causes the stage's output edge: the upstream setup search's coupled transition for the setup search, the
+hold search's for the hold search, and the uncoupled one for the typical run. Each net and edge thus takes three decks,
+one a search at its own input transition and one for the uncoupled run alone. A miss stops the corner's SDF and folded
+SPEF, with the net named, and stands on signoff/pending as own:design:CORNER/NET/EDGE/SEARCH; a net downstream of a
+miss is a miss of its own, and the coupled SPEF, nets.csv and build/design/CORNER/misses.csv are written whatever
+misses. nets.csv holds a row a net, edge and search with the k tables' columns, and a typ row with the typical run's
+input transition, uncoupled delay and transition.
 
 src/design/spef.rs writes three SPEF files (IEEE 1481) for each corner. lpflow_path.spef holds each net's Cg at its
 driver pin and Cc to its aggressor port, with 1 mOhm from the driver to each receiver so that the net is connected;
@@ -975,24 +980,29 @@ OpenSTA adds the pins from the libraries and grounds the coupling by default. lp
 the coupling to ground with the pins included, Cg + Cpin + k Cc, and are read with ``read_spef -pin_cap_included``. The
 max file takes the larger of the net's two edges' setup factors, the min file the smaller of its two hold factors. Note
 that where a folded value lies below the pins' own capacitance, OpenSTA keeps the library's pin capacitance and floors
-the wire at zero, so it sees more load than the file gives. Every min fold of this design lies above its net's pins;
-the closest is n_d1, folded to 1.32 to 1.44 fF at the three corners against 0.96 fF of pin capacitance at tt_025C_1v80.
-src/design/sdf.rs writes lpflow_path.sdf (SDF 3.0, times in ns to 0.01 ps) with an IOPATH for each arc of each
-instance. Each rise and fall triple is the stage's delay looked up with Tilk's table interpolation in the written
+the wire at zero, so it sees more load than the file gives. A net whose min fold lies below its pins therefore stands
+as a miss (own:design:CORNER/NET/min_fold), and the min file is not written. Every min fold of this design lies above
+its net's pins; the closest is n_d1, folded to 1.32 to 1.44 fF at the three corners against 0.96 fF of pin capacitance
+at tt_025C_1v80. Tilk takes Cpin from each pin's capacitance, while OpenSTA takes off the rise or fall capacitance of
+the edge. src/design/sdf.rs writes lpflow_path.sdf (SDF 3.0, times in ns to 0.01 ps) with an IOPATH for each arc of
+each instance. Each rise and fall triple is the stage's delay looked up with Tilk's table interpolation in the written
 library at the loads Cg + Cpin + k Cc for k = the net's hold factor, 1 and its setup factor of that output edge, and at
 the input transitions above. Where k is pinned, the triple carries the measured coupled delay. The side inputs' arcs
-(SLEEP, SLEEP_B) take the primary inputs' transition and the net's factors of the data arc, and the stages that drive
-an output port take its load from the SDC.
+(SLEEP, SLEEP_B) take the primary inputs' transition and the net's factors of the data arc, which case analysis turns
+off in every OpenSTA run, and the stages that drive an output port take its load from the SDC. The minimum column takes
+the upstream hold search's transition, which can be the slower one, so a triple can come out of order; ``tilk design``
+prints each such triple (u_isobig A to X fall at every corner, 138.14 : 136.82 : 137.78 ps at tt_025C_1v80).
 
 ``make design-reads`` runs OpenSTA on each view in a run of its own (sta/path_design.tcl: the corner's libraries, the
 netlist, the SDC, then the coupled SPEF, the SDF, or a folded SPEF) and compares its output with sta/path_design.ok, so
-that any warning fails, and prints the longest and shortest path. Yosys then reads the netlist with the corner's libraries
-(``read_liberty -lib``, ``hierarchy -check``), and a warning or error in its log fails. tests/design.rs holds a hand
-lookup of u_ckinv's IOPATH from the four written table entries around each point (both edges, hold, typical and setup
-columns, 0.1 ps), a hand calculation of the folded capacitance of a net whose rising setup factor is the larger, of one
-where it is the falling one, and of one whose hold factor lies below -Cg/Cc, the coupled SPEF against the nets file, the
-inputs that disagree, and bad input that leaves no view behind. The sdf_swap fault of signoff/ci.toml and tilk.toml swaps
-the setup and hold factors in the triple, which the hand lookup catches.
+that any warning fails, and prints the longest and shortest path. A view is missing only where misses.csv explains it.
+Yosys then reads the netlist with the corner's libraries (``read_liberty -lib``, ``hierarchy -check``), and a warning
+or error in its log fails. tests/design.rs holds a hand lookup of u_ckinv's IOPATH from the four written table entries
+around each point (both edges, hold, typical and setup columns, 0.1 ps), a hand calculation of the folded capacitance
+of a net whose rising setup factor is the larger, of one where it is the falling one, and of one whose hold factor lies
+below -Cg/Cc, the coupled SPEF against the nets file, the inputs that disagree, and bad input that leaves no view
+behind. The sdf_swap fault of signoff/ci.toml and tilk.toml swaps the setup and hold factors in the triple, which the
+hand lookup catches.
 
 The run of ``make`` at commit 558bb19 on eight workers (7 min 23 s for the characterisation, the victims and the design)
 measured every net at the three corners with no miss, in 571, 571 and 569 ngspice runs (8 s a corner). Its factors
@@ -1483,6 +1493,17 @@ victim nets                                   ``make victims`` (``make``) and ``
                                               k_delay lies within a twentieth of that bracket, and k_charge
                                               against delta a integrated by hand from the ideal ramp over the
                                               measured window (1e-3)
+path design                                   ``make design`` (``make``, and at tt_025C_1v80 ``make check``) and
+                                              ``make design-reads`` (also ``make signoff``): OpenSTA reads every view
+                                              against sta/path_design.ok and Yosys the netlist, with no warning;
+                                              tests/design.rs: u_ckinv's IOPATH against a hand lookup of the four
+                                              written entries around each point (0.1 ps), a pinned column, the
+                                              folded capacitance of three nets by hand, the coupled SPEF against
+                                              the nets file, the decks' loads and transitions, the receivers' pin
+                                              capacitance, a miss upstream, inputs that disagree and checks
+                                              against the cells (the path's limits both ways), bad input that
+                                              leaves no view; src/design/ unit tests of the readers and writers;
+                                              the sdf_swap fault
 kit error histograms and ratio study          ``tilk histograms`` in ``make check`` fails where its median
                                               differs from signoff's figure by 0.005 points; src/reference.rs,
                                               src/kit_error.rs and src/histogram.rs unit tests: hand errors

@@ -1147,3 +1147,149 @@ inside it, so that factor tells nothing about the cell there.
        or needs a build folder of its own.
      - resolved: a margin other than 0.05 writes to build/miller/margin_SHARE and build/plots/margin_SHARE, and
        --pending is refused with it
+
+Review of the changes of issue 23
+---------------------------------
+
+This review was made without earlier work on the code. Issue 23, commits 4f93061 to 5a4ad85, the plan's section Small
+design, SDF and paths, findings P2, P3, P9 and Q1 to Q6 of the plan's review, the reviews of issues 17 and 18 and the
+manual's section Path design were read, with src/design/, the ``design`` function of src/main.rs, the victim.rs changes,
+tests/design.rs, the three case files, sta/path_design.tcl and .ok, the Makefile targets design and design-reads and the
+sdf_swap fault. On cores 4 to 7 OpenSTA was run by hand on the main job's tt_025C_1v80 files (report_net and
+report_checks with capacitance and slew of each view, the SDF from clk_in to d_out with each launch edge, and copies of
+the min SPEF with n_d1 set to 0.5 fF under ``-pin_cap_included`` and to -0.4 fF without it). u_iso1n's IOPATH was looked
+up again by a short script from the written library, the nets.csv rows and the pin capacitance, and agrees to 0.01 ps
+on both edges and columns. In a worktree of 5a4ad85 with its own target folder, ``cargo test --release --test design``
+and ``--lib design::`` were run on one batch of four edits, and a release ``tilk design --corners tt_025C_1v80 --workers
+2`` was run with n_ck's rising setup forced to a miss and a pending file that lists it. Each edit was undone afterwards
+and the worktree removed. ``make check``, ``.ci/run`` and ``signoff`` were not run. These checks held. Each stage's input
+transition follows its sense: n_ckb's rising decks take n_ck's falling coupled transitions and n_d1's take n_ckb's
+rising ones, in nets.csv and in the SDF. OpenSTA takes the SDF's min and max columns (a rising launch from clk_in gives
+0.48120 ns at min and 0.70683 ns at max, the columns summed), and the typical column agrees with
+OpenSTA's arc delays on the coupled SPEF within 0.5 ps on every stage of the longest path. The coupled SPEF gives
+OpenSTA Cg + Cc + Cpin on every net, and the fold choice is the one that the issue names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 36 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - status
+   * - D1
+     - A miss anywhere but on the last net of a branch stops Tilk instead of standing on the pending list. With n_ck's
+       rising setup forced to a miss and a row listing own:design:tt_025C_1v80/n_ck/rise/setup, ``tilk design`` ended
+       with status 2 after the first level ("the net n_ck upstream missed, so its transitions are not known"). No
+       nets.csv was written, nothing was judged against the row, and under ``make`` the later corners never run. The
+       ``?`` on ``victims::slews`` in ``measure`` turns the upstream miss into a run error. A listed miss on a last
+       net does not pass either: ``views::write`` is skipped as a whole, so the coupled SPEF goes too, and ``make
+       design-reads`` then fails on the missing files.
+     - high
+     - A net whose upstream missed becomes a miss of its own ("upstream n_ck missed") with what was measured, nets.csv
+       is written, and the rows are judged. The coupled SPEF is written whatever misses, since it takes no k.
+       design-reads reads the SDF and folded views only of a corner that has them, and fails when one is missing
+       without a listed miss. A test forces a miss on the first net and on a last net.
+     - resolved: a net downstream of a miss is a miss of its own and the run goes on; nets.csv, misses.csv and the
+       coupled SPEF are written whatever misses, and design-reads skips only the views that misses.csv explains; a
+       unit test takes a missed upstream edge
+   * - D2
+     - Q3's case is still wrong in OpenSTA and is only documented. With ``-pin_cap_included`` OpenSTA floors the wire at
+       zero, and it does so without the option too: n_d1 written as 0.5 fF, or as -0.4 fF without the option, read
+       as 0.91 to 1.01 fF, the pins alone. A min fold below the receivers' pins, which is exactly a hold k below
+       -Cg/Cc, so gives a hold total that is too slow, as Q3 said. Tilk neither refuses nor lists such a net. The
+       folded test's n_ckb case (0.7 fF against 2.2 fF of pins) checks the text, which OpenSTA reads as 2.2 fF. No
+       net of the main job's run reaches the case (n_d1's hold k of -0.93 against -1 comes closest).
+     - medium
+     - ``tilk design`` compares each min fold with the larger of the receivers' rise_capacitance and fall_capacitance
+       and writes such a net as a miss of the min SPEF (own:design:CORNER/NET/min_fold), which leaves the SDF, where
+       the lookup takes the load down to zero, as the only view that holds it. A test reads a folded file with such a
+       net in OpenSTA and asserts the load that report_net gives.
+     - resolved as a miss: a net whose min fold lies below its pins stands as own:design:CORNER/NET/min_fold and the
+       min SPEF is not written; no net of the main job's run reaches it
+   * - D3
+     - The tests pass with a broken measurement or a broken pinned triple. With four edits at once (the setup deck at
+       the upstream hold transition and the hold deck at the setup one, Cpin left out of the victim's load,
+       ``pin_capacitance`` also counting the driver's output pin, and the setup and hold measured delays swapped in
+       the pinned triple), the five tests of tests/design.rs and the 18 unit tests of design:: passed. No test builds
+       the victim jobs or calls ``pin_capacitance``, and every search of the triple test has pinned = false.
+     - medium
+     - The jobs of ``measure`` are built by a function of their own, and a test holds each net's three decks to the
+       upstream transitions of the causing edge and to ground = Cg + Cpin. ``pin_capacitance`` is held to the
+       committed library's A pin by hand (clkinvkapwr_1 for n_ck). The triple test gets a net with a pinned hold k on
+       one edge and asserts that its measured delay stands in the min column alone.
+     - resolved: tests of the decks' loads and transitions (deck_configurations), of the receivers' pin capacitance
+       against the committed library, and of a pinned column
+   * - D4
+     - A triple can come out unordered. u_isobig A to X fall reads (0.13814:0.13682:0.13778) at tt_025C_1v80,
+       (0.20776:0.20546:0.20696) at ss_100C_1v60 and (0.10764:0.10675:0.10728) at ff_n40C_1v95, so the min lies above
+       the max. The load is the port's own at every column, and the min column takes n_iso's falling hold transition
+       (81.1 ps at tt), which is slower than the setup one (80.3 ps) and, by the typical column, than the uncoupled
+       one. A hold alignment does not give the fastest input edge, and nothing checks the order.
+     - medium
+     - Every triple is checked for min <= typ <= max before the SDF is written, and a triple that fails is reported
+       with the stage and the transitions. The manual states which transition the min and max columns take when the
+       hold run's transition is the slower one, for example the smaller and the larger of the three measured
+       transitions, as a change to the plan.
+     - kept: the triple follows the issue's construction; tilk design prints each triple out of order (u_isobig A to X
+       fall at every corner) and the manual states why
+   * - D5
+     - The checked path and the aggressors are not checked, though the path check of issue 24 builds on them.
+       ``check_inputs`` asks only that start and end are ports. A reversed [path] (start = "d_out", end = "clk_in"), a
+       path that does not connect, one of fewer than three stages or two coupled nets, or one through isobufsrc_16
+       is accepted. An aggressor may be any input port, so clk_in, sleep or another net's aggressor passes, although
+       the path check launches, holds or searches that port on its own.
+     - medium
+     - ``check_inputs`` requires an input start and an output end joined by a chain of instances through nets of the
+       file, with at least three stages, two coupled nets and no isobufsrc_16. Each aggressor must be an input port
+       that nothing else in the netlist uses, one a net. Each rule has a case in
+       inputs_that_disagree_stop_with_the_file_and_line.
+     - resolved: check_design refuses a checked path that does not run from its start to its end through data pins,
+       one shorter than three stages or two coupled nets (the limit tested both ways) or through isobufsrc_16, and an
+       aggressor that an instance reads or that two nets share
+   * - D6
+     - Other inputs are accepted that should stop with the file and line. The SDC's set_case_analysis rows are read
+       into ``Constraints::cases`` and used nowhere, so an SDC that isolates u_iso1n (sleep_b at 0) or leaves iso_sleep
+       without a case is accepted, while the victim decks hold the side states of the cell file. A wire with two
+       driving outputs is accepted, and the first driver is measured while the second is left out of the SPEF's
+       ``*CONN``. A pin that the cell lacks is accepted on a port net. The SDC's units are fixed at ns and pF, not taken
+       from the library's header.
+     - low
+     - ``check_inputs`` holds each side input of the netlist to a case of the SDC equal to the state of the cell file's
+       data arc, and refuses a net with two drivers and a pin that the cell file lacks. The SDC values are scaled by
+       the header's time and capacitance units. Each rule gets a case in the test.
+     - resolved in part: pins the cell lacks or leaves open, a net with two drivers, and a side input whose case
+       analysis differs from the data arc's side state are refused; the SDC's units stay ns and pF, the kit's
+   * - D7
+     - What issue 24 reads is not all written. nets.csv has no row for the typical decks, so the uncoupled transition
+       that feeds the next stage's typical column and the typical decks' input transitions are printed only on stdout.
+       The SDC has no clock and no output delay, so ``report_checks -rise_from clk_in -to d_out`` prints "No paths
+       found" unless ``-unconstrained`` is given, as design-reads does. A create_clock on clk_in would make u_ckbuf
+       and u_ckinv an ideal clock network of zero delay.
+     - low
+     - nets.csv takes a row for each typical deck (search "typ", with its input and uncoupled transitions). The
+       manual's section Path design says that the path check reports with ``-unconstrained`` and that the design has
+       no clock.
+     - resolved in part: nets.csv holds a typ row for each net and edge; the clock question is the path check's
+   * - D8
+     - The SPEF's pin capacitance does not mean what OpenSTA takes. The folded files say ``*DESIGN_FLOW "PIN_CAP
+       INCLUDED"``, which is not one of IEEE 1481's values (NONE, INPUT_OUTPUT, INPUT_ONLY). Tilk's Cpin is the pins'
+       ``capacitance``, while OpenSTA subtracts rise_capacitance or fall_capacitance by edge. n_d1's min fold, written
+       as 1.395 fF, is read as 1.30 to 1.49 fF, about 7 percent either way, and the coupled view's pin load differs by
+       up to 0.05 fF from the one that k was measured with.
+     - low
+     - The folded files say ``PIN_CAP INPUT_ONLY``. The manual gives OpenSTA's reading of n_d1 in the min view and the
+       spread of rise and fall pin capacitance on the checked path's nets, or the victim decks take the larger of the
+       two pin capacitances.
+     - resolved in part: the folded files say PIN_CAP INPUT_ONLY; Cpin stays the pins' capacitance, which the manual
+       states
+   * - D9
+     - The side inputs' IOPATHs (SLEEP, SLEEP_B) carry the factors of the A arc, whose output edge comes through other
+       devices (isobufsrc's SLEEP pull-up against A through the inner inverter). Every OpenSTA run disables these arcs
+       by case analysis, and no test looks at them, so a wrong triple there is never seen.
+     - low
+     - The manual states that these triples are written for other readers and are not checked. Alternatively they
+       take k = 1 in all three columns (the coupled SPEF's delay), which claims nothing that was not measured.
+     - kept: the side inputs' arcs take the data arc's factors, as the manual states; case analysis turns them off in
+       every OpenSTA run

@@ -385,6 +385,7 @@ fn design(arguments: &[String]) -> Result<bool, Error> {
         let libraries = build.join("liberty").join(corner);
         tilk::design::check_inputs(&inputs, &libraries)?;
         let setting = tilk::plan::setting(&tilk::plan::choose(root, &cells)?, corner, &netlist)?;
+        tilk::design::check_design(&inputs, &setting)?;
         let (results, runs) = tilk::design::victims::measure(root, &setting, &libraries, &inputs.netlist, &inputs.nets, &inputs.constraints, &folder.join("run"), workers)?;
         let table = folder.join("nets.csv");
         std::fs::write(&table, tilk::design::victims::table(&results)).map_err(|error| Error::Setup(format!("{}: {error}", table.display())))?;
@@ -406,14 +407,27 @@ fn design(arguments: &[String]) -> Result<bool, Error> {
                 );
             }
         }
-        let misses = tilk::design::victims::misses(&results);
+        let mut misses = tilk::design::victims::misses(&results);
+        println!("tilk: design: wrote {}", tilk::design::views::write_coupled(&setting, &inputs.netlist, &results, &folder)?.display());
         if misses.is_empty() {
-            for path in tilk::design::views::write(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints, &folder)? {
+            for (net, folded, pins) in tilk::design::views::below_pins(&results)? {
+                misses.push((format!("{net}/min_fold"), format!("folded to {:.4} fF, below its pins' {:.4} fF, which OpenSTA keeps", folded * 1e15, pins * 1e15)));
+            }
+            for path in tilk::design::views::write_folded(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints, &folder)? {
                 println!("tilk: design: wrote {}", path.display());
+            }
+            for line in tilk::design::views::unordered(&tilk::design::views::iopaths(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints)?) {
+                println!("tilk: design {corner}: a triple out of order, {line}");
             }
         } else {
             println!("tilk: design {corner}: no SDF and no folded SPEF, since nets missed");
         }
+        let mut listed = String::from("key,reason\n");
+        for (key, reason) in &misses {
+            listed.push_str(&format!("own:design:{corner}/{key},{}\n", reason.replace(',', ";")));
+        }
+        let misses_file = folder.join("misses.csv");
+        std::fs::write(&misses_file, listed).map_err(|error| Error::Setup(format!("{}: {error}", misses_file.display())))?;
         for (key, reason) in &misses {
             let key = format!("own:design:{corner}/{key}");
             match rows.iter().find(|row| row.key == key) {

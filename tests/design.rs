@@ -213,3 +213,104 @@ fn bad_input_writes_no_design_view() {
     assert!(said.contains("bad.nets.toml:"), "{said}");
     assert!(!corner.join("lpflow_path.sdf").exists() && !corner.join("lpflow_path.spef").exists());
 }
+
+#[test]
+fn a_nets_decks_take_its_pins_and_their_own_transitions() {
+    let file = nets::read(&root().join("tests/cases/lpflow_path.nets.toml")).unwrap();
+    let n_d1 = file.nets.iter().find(|net| net.name == "n_d1").unwrap();
+    let decks = tilk::design::victims::deck_configurations("n_d1", true, n_d1, 1e-15, [30e-12, 40e-12, 50e-12]);
+    let find = |label: &str| decks.iter().find(|(configuration, _)| configuration.name == format!("n_d1_rise_{label}")).unwrap();
+    // the load is Cg 6 fF with the pins' 1 fF, and each search runs at its own upstream transition
+    for (label, slew, searches) in [("setup", 50e-12, vec!["setup"]), ("hold", 30e-12, vec!["hold"]), ("typ", 40e-12, Vec::new())] {
+        let (configuration, ran) = find(label);
+        assert!((configuration.ground - 7e-15).abs() < 1e-24 && (configuration.coupling - 6e-15).abs() < 1e-24, "{configuration:?}");
+        assert_eq!((configuration.slew, ran), (slew, &searches), "{label}");
+    }
+}
+
+#[test]
+fn pin_capacitance_of_the_receivers_alone() {
+    // n_ck's one receiver is u_ckinv's A; the driver's X does not count
+    let setting = setting(&[INVERTER, BUFFER]);
+    let (netlist, _) = design();
+    let found = tilk::design::victims::pin_capacitance(&setting, &root().join("liberty/tt_025C_1v80"), &netlist, "n_ck").unwrap();
+    let text = std::fs::read_to_string(root().join(format!("liberty/tt_025C_1v80/{INVERTER}.lib"))).unwrap();
+    let pin = text.find("pin (\"A\")").unwrap();
+    let at = text[pin..].find("capacitance :").unwrap() + pin;
+    let hand: f64 = text[at..].split(':').nth(1).unwrap().split(';').next().unwrap().trim().parse().unwrap();
+    assert!((found - hand * 1e-12).abs() < 1e-21, "{found:e} against {hand} pF");
+}
+
+#[test]
+fn a_pinned_column_carries_the_measured_delay() {
+    let setting = setting(&[INVERTER, BUFFER]);
+    let (netlist, constraints) = design();
+    let mut results = results();
+    let Found::Value(hold) = &mut results[1].edges[0].hold else { panic!() };
+    hold.pinned = true;
+    hold.delay = 7.7e-12;
+    let instance = netlist.instances.iter().find(|instance| instance.name == "u_ckinv").unwrap();
+    let paths = views::instance_paths(&setting, &root().join("liberty/tt_025C_1v80"), &netlist, instance, &results, &constraints).unwrap();
+    assert_eq!(paths[0].rise[0], 7.7e-12);
+    assert!((paths[0].rise[2] - by_hand("cell_rise", 45e-12, 19.3e-15)).abs() < 0.1e-12);
+    assert!((paths[0].fall[0] - by_hand("cell_fall", 30e-12, 8.2e-15)).abs() < 0.1e-12);
+}
+
+fn check_with(netlist_text: &str, nets_text: &str, sdc_text: &str) -> String {
+    let cells = [BUFFER, INVERTER, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_2", "sky130_fd_sc_hd__lpflow_isobufsrc_16"];
+    let inputs = tilk::design::Inputs {
+        netlist: netlist::parse(netlist_text, "bad.v").unwrap(),
+        nets: nets::parse(nets_text, "bad.nets.toml").unwrap(),
+        constraints: sdc::parse(sdc_text, "bad.sdc").unwrap(),
+    };
+    match tilk::design::check_design(&inputs, &setting(&cells)) {
+        Ok(()) => "passes".into(),
+        Err(error) => error.to_string(),
+    }
+}
+
+#[test]
+fn the_design_checks_against_the_cells() {
+    let read = |name: &str| std::fs::read_to_string(root().join(format!("tests/cases/lpflow_path.{name}"))).unwrap();
+    let (verilog, nets_file, constraints) = (read("v"), read("nets.toml"), read("sdc"));
+    assert_eq!(check_with(&verilog, &nets_file, &constraints), "passes");
+
+    // the limits of the checked path: three stages and two coupled nets pass, one coupled net fewer fails
+    let shorter = verilog.replace("  sky130_fd_sc_hd__lpflow_clkbufkapwr_8 u_ckbuf (.A(clk_in), .X(n_ck));\n", "").replace(".A(n_ck), .Y(n_ckb)", ".A(clk_in), .Y(n_ckb)");
+    assert_eq!(check_with(&shorter, &nets_file, &constraints), "passes");
+    let start = nets_file.find("[[net]]\nname = \"n_ckb\"").unwrap();
+    let end = nets_file[start..].find("[[net]]\nname = \"n_d1\"").unwrap() + start;
+    let fewer = format!("{}{}", &nets_file[..start], &nets_file[end..]);
+    assert!(check_with(&shorter, &fewer, &constraints).contains("3 stages and 1 coupled nets"));
+    for (what, verilog, nets_file, constraints, says) in [
+        ("a side input without its case", verilog.clone(), nets_file.clone(), constraints.replace("set_case_analysis 0 [get_ports sleep]\n", ""), "by case analysis"),
+        ("a case against the side state", verilog.clone(), nets_file.clone(), constraints.replace("set_case_analysis 1 [get_ports sleep_b]", "set_case_analysis 0 [get_ports sleep_b]"), "by case analysis"),
+        ("a pin the cell lacks", verilog.replace(".A(clk_in), .X(n_ck)", ".A(clk_in), .B(sleep), .X(n_ck)"), nets_file.clone(), constraints.clone(), "has no pin B"),
+        ("a net with two drivers", verilog.replace(".A(a_in), .SLEEP(iso_sleep), .X(n_iso)", ".A(a_in), .SLEEP(iso_sleep), .X(n_d1)"), nets_file.clone(), constraints.clone(), "drivers"),
+        ("an aggressor that an instance reads", verilog.replace(".A(a_in), .SLEEP", ".A(agg_iso), .SLEEP"), nets_file.clone(), constraints.clone(), "no instance reads"),
+        ("an aggressor of two nets", verilog.clone(), nets_file.replace("aggressor = \"agg_ckb\"", "aggressor = \"agg_ck\""), constraints.clone(), "of its own"),
+        ("a path through isobufsrc_16", verilog.clone(), nets_file.replace("start = \"clk_in\"\nend = \"d_out\"", "start = \"a_in\"\nend = \"iso_out\""), constraints.clone(), "keep off"),
+        ("a path that does not reach its end", verilog.clone(), nets_file.replace("start = \"clk_in\"", "start = \"sleep\""), constraints.clone(), "does not reach"),
+    ] {
+        let said = check_with(&verilog, &nets_file, &constraints);
+        assert!(said.contains(says), "{what}: {said}");
+    }
+}
+
+#[test]
+fn a_net_downstream_of_a_miss_is_a_miss() {
+    let setting = setting(&[INVERTER, BUFFER]);
+    let (_, constraints) = design();
+    let mut done = std::collections::BTreeMap::new();
+    let mut upstream = results().remove(0);
+    upstream.edges[1].setup = Found::Miss("the largest delay lies at the end of the offset range".into());
+    done.insert("n_ck".to_string(), upstream.clone());
+    let inverter = setting.cells.iter().position(|cell| cell.name == INVERTER).unwrap();
+    // a rising n_ckb follows a falling n_ck, whose setup missed; a falling one follows its rising edge, which was met
+    let error = tilk::design::victims::slews(&setting, inverter, "n_ck", true, &done, &constraints).unwrap_err();
+    assert!(matches!(error, tilk::error::Error::Run(_)) && error.to_string().contains("n_ck"), "{error}");
+    assert_eq!(tilk::design::victims::slews(&setting, inverter, "n_ck", false, &done, &constraints).unwrap(), [30e-12, 35e-12, 40e-12]);
+    let listed = tilk::design::victims::misses(&[upstream]);
+    assert_eq!(listed.len(), 1);
+    assert_eq!(listed[0].0, "n_ck/fall/setup");
+}

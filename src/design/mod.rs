@@ -55,3 +55,75 @@ pub fn check_inputs(inputs: &Inputs, libraries: &Path) -> Result<()> {
 pub fn folder(build: &Path, corner: &str) -> PathBuf {
     build.join("design").join(corner)
 }
+
+/// The checks that need the cell file: every instance's pins are its cell's and all connected, no net has two drivers,
+/// each aggressor is an input port of its own that no instance reads, every side input of a data arc is a port whose
+/// case analysis is the arc's side state, and the checked path runs from its start to its end through the data pins, with
+/// at least three stages and two coupled nets and no isobufsrc_16.
+pub fn check_design(inputs: &Inputs, setting: &crate::plan::Setting) -> Result<()> {
+    let (netlist, nets, constraints) = (&inputs.netlist, &inputs.nets, &inputs.constraints);
+    let here = |line: usize| format!("{}:{line}", netlist.file);
+    for instance in &netlist.instances {
+        let Some(cell) = setting.cells.iter().position(|cell| cell.name == instance.cell) else {
+            return setup(format!("{}: {} is no cell of cells/lpflow.toml", here(instance.line), instance.cell));
+        };
+        let the_cell = &setting.cells[cell];
+        for (pin, _) in &instance.pins {
+            if the_cell.pin(pin).is_none() {
+                return setup(format!("{}: {} has no pin {pin}", here(instance.line), instance.cell));
+            }
+        }
+        for pin in &the_cell.pin {
+            if !instance.pins.iter().any(|(connected, _)| connected == &pin.name) {
+                return setup(format!("{}: {} leaves {} open", here(instance.line), instance.name, pin.name));
+            }
+        }
+        let arc = crate::victim::data_arc(setting, cell)?;
+        for (side, high) in &arc.states[0] {
+            let net = &instance.pins.iter().find(|(pin, _)| pin == side).expect("checked above").1;
+            match constraints.cases.iter().find(|(port, _)| port == net) {
+                Some((_, level)) if level == high => {}
+                _ => return setup(format!("{}: {} of {} must be held {} by case analysis, as its data arc needs", here(instance.line), side, instance.name, *high as u8)),
+            }
+        }
+    }
+    let mut wires: Vec<&str> = netlist.wires.iter().map(String::as_str).collect();
+    wires.extend(netlist.outputs.iter().map(String::as_str));
+    for net in wires {
+        let drivers = netlist.instances.iter().flat_map(|instance| instance.pins.iter().map(move |pin| (instance, pin))).filter(|(instance, (pin, connected))| connected == net && victims::is_output(setting, &instance.cell, pin)).count();
+        if drivers > 1 {
+            return setup(format!("{}: the net {net} has {drivers} drivers", netlist.file));
+        }
+    }
+    for net in &nets.nets {
+        let read = netlist.instances.iter().any(|instance| instance.pins.iter().any(|(_, connected)| connected == &net.aggressor));
+        let shared = nets.nets.iter().filter(|other| other.aggressor == net.aggressor).count();
+        if read || shared > 1 {
+            return setup(format!("{}:{}: the aggressor {} must be a port of its own that no instance reads", nets.file, net.line, net.aggressor));
+        }
+    }
+
+    // the checked path through the data pins
+    if !netlist.inputs.contains(&nets.start) || !netlist.outputs.contains(&nets.end) {
+        return setup(format!("{}: the checked path runs from an input port to an output port, not from {} to {}", nets.file, nets.start, nets.end));
+    }
+    let (mut net, mut stages, mut coupled) = (nets.start.clone(), 0, 0);
+    while net != nets.end {
+        let next: Vec<_> = netlist.instances.iter().filter(|instance| instance.pins.iter().any(|(pin, connected)| pin == "A" && connected == &net)).collect();
+        let [instance] = next.as_slice() else { return setup(format!("{}: the checked path from {} does not reach {} through one data pin at a time", nets.file, nets.start, nets.end)) };
+        if instance.cell.ends_with("isobufsrc_16") {
+            return setup(format!("{}: the checked path runs through {}, which it must keep off", nets.file, instance.name));
+        }
+        let Some((_, output)) = instance.pins.iter().find(|(pin, _)| victims::is_output(setting, &instance.cell, pin)) else { return setup(format!("{}: {} drives nothing", here(instance.line), instance.name)) };
+        net = output.clone();
+        stages += 1;
+        coupled += nets.nets.iter().filter(|entry| entry.name == net).count();
+        if stages > netlist.instances.len() {
+            return setup(format!("{}: the checked path loops", nets.file));
+        }
+    }
+    if stages < 3 || coupled < 2 {
+        return setup(format!("{}: the checked path has {stages} stages and {coupled} coupled nets, where it needs three and two", nets.file));
+    }
+    Ok(())
+}

@@ -81,7 +81,7 @@ pub fn write(design: &str, inputs: &[String], outputs: &[String], nets: &[SpefNe
     // header
     let pin_cap = match fold {
         Fold::Coupled => "NONE",
-        Fold::Folded(_) => "INCLUDED",
+        Fold::Folded(_) => "INPUT_ONLY",
     };
     let mut text = String::new();
     writeln!(text, "*SPEF \"IEEE 1481-1998\"").unwrap();
@@ -197,7 +197,7 @@ mod tests {
 
         let (inputs, outputs) = ports();
         let text = write("lpflow_path", &inputs, &outputs, std::slice::from_ref(&net), &Fold::Folded(vec![1.6])).unwrap();
-        assert!(text.contains("*DESIGN_FLOW \"PIN_CAP INCLUDED\"\n"));
+        assert!(text.contains("*DESIGN_FLOW \"PIN_CAP INPUT_ONLY\"\n"));
         assert!(text.contains("\n*D_NET n_ckb 15.55\n"));
         assert!(text.contains("\n*CAP\n1 u_ckinv:Y 15.55\n*RES\n"));
         assert!(!text.contains("agg_ckb 3"));

@@ -115,6 +115,21 @@ pub fn slews(setting: &Setting, cell: usize, input: &str, rising: bool, done: &B
     }
 }
 
+/// The three decks of a net's edge: the setup search at the upstream setup transition, the hold search at the hold one,
+/// and the uncoupled run alone at the typical one; the load is the net's Cg with its receivers' pins.
+pub fn deck_configurations(name: &str, rising: bool, net: &crate::design::nets::Net, pins: f64, slews: [f64; 3]) -> Vec<(Configuration, Vec<&'static str>)> {
+    let make = |slew: f64, label: &str| Configuration {
+        name: format!("{name}_{}_{label}", if rising { "rise" } else { "fall" }),
+        rising,
+        x: net.coupling / (net.ground + pins + net.coupling),
+        slew,
+        ground: net.ground + pins,
+        coupling: net.coupling,
+        share: net.share,
+    };
+    vec![(make(slews[2], "setup"), vec!["setup"]), (make(slews[0], "hold"), vec!["hold"]), (make(slews[1], "typ"), Vec::new())]
+}
+
 pub struct Job {
     pub net: String,
     pub cell: usize,
@@ -169,19 +184,27 @@ pub fn measure(
                 },
             );
             for rising in [true, false] {
-                let slews = slews(setting, cell, &input, rising, &done, constraints)?;
-                let make = |slew: f64, label: &str| Configuration {
-                    name: format!("{name}_{}_{label}", if rising { "rise" } else { "fall" }),
-                    rising,
-                    x: net.coupling / (net.ground + pins + net.coupling),
-                    slew,
-                    ground: net.ground + pins,
-                    coupling: net.coupling,
-                    share: net.share,
+                let slews = match slews(setting, cell, &input, rising, &done, constraints) {
+                    Ok(slews) => slews,
+                    Err(Error::Run(reason)) => {
+                        // nothing downstream of a miss can be measured, and it stands as a miss of its own
+                        let missed = Edge {
+                            rising,
+                            slews: [f64::NAN; 3],
+                            setup: Found::Miss(reason.clone()),
+                            hold: Found::Miss(reason),
+                            uncoupled_delay: f64::NAN,
+                            uncoupled_transition: f64::NAN,
+                            outcomes: Vec::new(),
+                        };
+                        partial.get_mut(name).expect("inserted above").edges.push(missed);
+                        continue;
+                    }
+                    Err(error) => return Err(error),
                 };
-                jobs.push(Job { net: name.clone(), cell, configuration: make(slews[2], "setup"), searches: vec!["setup"] });
-                jobs.push(Job { net: name.clone(), cell, configuration: make(slews[0], "hold"), searches: vec!["hold"] });
-                jobs.push(Job { net: name.clone(), cell, configuration: make(slews[1], "typ"), searches: Vec::new() });
+                for (configuration, searches) in deck_configurations(name, rising, net, pins, slews) {
+                    jobs.push(Job { net: name.clone(), cell, configuration, searches });
+                }
             }
         }
         let finished = ngspice::pool(jobs, workers, &slots, folder, "design nets", |folder, job| -> (String, Configuration, Result<(Outcome, usize)>) {
@@ -212,7 +235,7 @@ pub fn measure(
                     .map(|(_, result)| result.clone())
                     .unwrap_or(Found::Miss(format!("no {label} search ran")))
             };
-            let typ = outcomes.iter().find(|outcome| outcome.configuration.name.ends_with("_typ")).expect("every edge has its typical deck");
+            let Some(typ) = outcomes.iter().find(|outcome| outcome.configuration.name.ends_with("_typ")) else { return run(format!("the net {net} has no typical deck")) };
             let slews = [
                 outcomes.iter().find(|outcome| outcome.configuration.name.ends_with("_hold")).map(|outcome| outcome.configuration.slew).unwrap_or(f64::NAN),
                 typ.configuration.slew,
@@ -274,6 +297,12 @@ pub fn table(results: &[NetResult]) -> String {
             for line in rows.lines().skip(1) {
                 text.push_str(&format!("{},{line}\n", result.net));
             }
+            // the typical run: its input transition, uncoupled delay and transition
+            let edge_name = if edge.rising { "rise" } else { "fall" };
+            text.push_str(&format!(
+                "{0},{0}_{edge_name}_typ,{edge_name},,{1:.6e},,,typ,,,{2:.6e},{3:.6e},1,,,,,,\n",
+                result.net, edge.slews[1], edge.uncoupled_transition, edge.uncoupled_delay
+            ));
         }
     }
     text

@@ -144,28 +144,64 @@ pub fn instance_paths(setting: &Setting, libraries: &Path, netlist: &Netlist, in
     Ok(paths)
 }
 
-/// The three SPEF files and the SDF of a corner, into its design folder.
-pub fn write(setting: &Setting, libraries: &Path, netlist: &Netlist, results: &[NetResult], constraints: &Constraints, folder: &Path) -> Result<Vec<std::path::PathBuf>> {
+/// The nets whose min fold lies below their receivers' pin capacitance, with the fold and the pins in F: OpenSTA keeps
+/// the library's pins and floors the wire at zero, so it would see more load than the file gives.
+pub fn below_pins(results: &[NetResult]) -> Result<Vec<(String, f64, f64)>> {
+    let (smallest, _) = folds(results)?;
+    Ok(results
+        .iter()
+        .zip(smallest)
+        .map(|(result, k)| (result.net.clone(), result.ground + result.pins + k * result.coupling, result.pins))
+        .filter(|(_, folded, pins)| folded < pins)
+        .collect())
+}
+
+fn save(folder: &Path, name: &str, text: &str) -> Result<std::path::PathBuf> {
+    let path = folder.join(name);
+    std::fs::write(&path, text).map_err(|error| crate::error::Error::Setup(format!("{}: {error}", path.display())))?;
+    Ok(path)
+}
+
+/// The coupled SPEF, which needs no factor.
+pub fn write_coupled(setting: &Setting, netlist: &Netlist, results: &[NetResult], folder: &Path) -> Result<std::path::PathBuf> {
+    let design = &netlist.module;
+    save(folder, &format!("{design}.spef"), &spef::write(design, &netlist.inputs, &netlist.outputs, &spef_nets(setting, netlist, results), &Fold::Coupled)?)
+}
+
+/// The folded SPEF files and the SDF, which every net's factors must stand behind; the min file only where no net's
+/// min fold lies below its pins.
+pub fn write_folded(setting: &Setting, libraries: &Path, netlist: &Netlist, results: &[NetResult], constraints: &Constraints, folder: &Path) -> Result<Vec<std::path::PathBuf>> {
     let nets = spef_nets(setting, netlist, results);
     let (smallest, largest) = folds(results)?;
     let design = &netlist.module;
-    let texts = [
-        (format!("{design}.spef"), spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Coupled)?),
-        (format!("{design}.min.spef"), spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Folded(smallest))?),
-        (format!("{design}.max.spef"), spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Folded(largest))?),
-        (
-            format!("{design}.sdf"),
-            sdf::write(
-                &sdf::Header { design: design.clone(), voltage: setting.corner.vdd, process: setting.corner.process.clone(), temperature: setting.corner.temp },
-                &iopaths(setting, libraries, netlist, results, constraints)?,
-            )?,
-        ),
-    ];
     let mut written = Vec::new();
-    for (name, text) in texts {
-        let path = folder.join(name);
-        std::fs::write(&path, text).map_err(|error| crate::error::Error::Setup(format!("{}: {error}", path.display())))?;
-        written.push(path);
+    if below_pins(results)?.is_empty() {
+        written.push(save(folder, &format!("{design}.min.spef"), &spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Folded(smallest))?)?);
     }
+    written.push(save(folder, &format!("{design}.max.spef"), &spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Folded(largest))?)?);
+    let header = sdf::Header { design: design.clone(), voltage: setting.corner.vdd, process: setting.corner.process.clone(), temperature: setting.corner.temp };
+    written.push(save(folder, &format!("{design}.sdf"), &sdf::write(&header, &iopaths(setting, libraries, netlist, results, constraints)?)?)?);
     Ok(written)
+}
+
+/// Triples whose minimum lies above their typical value or their typical value above their maximum: the hold column
+/// takes the hold search's transition from upstream, which can be the slower one.
+pub fn unordered(paths: &[Iopath]) -> Vec<String> {
+    let mut found = Vec::new();
+    for path in paths {
+        for (edge, triple) in [("rise", path.rise), ("fall", path.fall)] {
+            if triple[0] > triple[1] || triple[1] > triple[2] {
+                found.push(format!(
+                    "{} {} to {} {edge}: {:.2} : {:.2} : {:.2} ps",
+                    path.instance,
+                    path.from,
+                    path.to,
+                    triple[0] * 1e12,
+                    triple[1] * 1e12,
+                    triple[2] * 1e12
+                ));
+            }
+        }
+    }
+    found
 }
