@@ -1271,27 +1271,29 @@ each, and ``*:`` suits only an item that fails in all three. ``tilk pending`` fa
 configurations in signoff/, and a lost cell that lacks its row under any configuration that judges it. Rows keyed
 own:ITEM are the project's and reach every build.
 
-CI of commit a018d44 on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 6 min 46 s
-and ended with status 0, with both configurations ``SIGNOFF PASS`` and both faults caught. CI of commit 314c2a5, before
-the victim sample, took 6 min 13 s, CI of commit ba96e52, before the Miller benches, 13 min 19 s, CI of commit 64407db,
-before the views and the larger sample at ss and ff, 9 min 19 s, and CI of commit 1320077, the last before the cell
-decks, 23 min 29 s. The stages of ``make check``, against the plan's budgets:
+CI of commit 90bdcff on a clean clone (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``) took 7 min 31 s
+and ended with status 0, with both configurations ``SIGNOFF PASS`` and all three faults caught. CI of commit a018d44,
+before the path design, took 6 min 46 s, CI of commit 314c2a5, before the victim sample, 6 min 13 s, CI of commit
+ba96e52, before the Miller benches, 13 min 19 s, CI of commit 64407db, before the views and the larger sample at ss and
+ff, 9 min 19 s, and CI of commit 1320077, the last before the cell decks, 23 min 29 s. The stages of ``make check``,
+against the plan's budgets:
 
 =====================================================  ===========  ===========  ===========  ===========  ========
-stage on two cores                                     64407db      ba96e52      314c2a5      a018d44      budget
+stage on two cores                                     ba96e52      314c2a5      a018d44      90bdcff      budget
 =====================================================  ===========  ===========  ===========  ===========  ========
-install, build, unit tests and the ngspice tests       3 min 29 s   4 min 39 s   1 min 49 s   2 min 4 s    5 min
-Miller benches (``make miller``)                       (none)       (none)       2 s          2 s          2 min
-Liberty sample (six cells at tt, and at ss and ff the  4 min 11 s   7 min 2 s    3 min 13 s   3 min 4 s    10 min
-inverter, from ba96e52 with the buffer and
-inputiso1n_1)
-victim sample (``make victim-sample``, 14              (none)       (none)       (none)       34 s         6 min
+install, build, unit tests and the ngspice tests       4 min 39 s   1 min 49 s   2 min 4 s    2 min 9 s    5 min
+Miller benches (``make miller``)                       (none)       2 s          2 s          2 s          2 min
+Liberty sample (six cells at tt, and at ss and ff the  7 min 2 s    3 min 13 s   3 min 4 s    3 min 2 s    10 min
+inverter, the buffer and inputiso1n_1)
+victim sample (``make victim-sample``, 14              (none)       (none)       34 s         34 s         6 min
 configurations)
-signoff of the two CI configurations with the fault    1 min 39 s   1 min 38 s   1 min 9 s    1 min 2 s    5 min
+path design at tt_025C_1v80 (``make design``, its    (none)       (none)       (none)       17 s         6 min
+nets, views and the OpenSTA and Yosys reads)
+signoff of the two CI configurations with the fault    1 min 38 s   1 min 9 s    1 min 2 s    1 min 27 s   5 min
 builds, tilk pending, histograms and
 ``tilk pin-energy``
-OpenSTA, Icarus (``tilk specify``), plot and Yosys     (in the      2 s          1 s          1 s          1 min
-(``make map``) checks                                  row above)
+OpenSTA, Icarus (``tilk specify``), plot and Yosys     2 s          1 s          1 s          1 s          1 min
+(``make map``) checks
 =====================================================  ===========  ===========  ===========  ===========  ========
 
 In the run of ba96e52 the sample's ngspice processes took 815.8 s of CPU time against 8.7 s for Tilk (494.8 s in the
@@ -1305,7 +1307,9 @@ release builds took 31.7 s and 27.2 s. No deck of the sample changed between ba9
 other work put on the machine during the earlier runs was not recorded, so the fall of the sample's CPU time by half is
 not explained here. The signoff stage holds the builds of both faults (51 s of its 69 s). The Miller benches' 26 decks
 take about 1 s of ngspice on two workers, far under their 2 minutes. In the run of a018d44 the victim sample took 34 s
-on two workers against its 6 minutes, and the whole run stays 38 minutes under the 45-minute mark.
+on two workers against its 6 minutes. In the run of 90bdcff the path design took 17 s at tt_025C_1v80 (571 ngspice runs)
+against its 6 minutes, and the sdf_swap fault's test build runs in the signoff stage, whose three faults took 72 s; the
+whole run stays 37 minutes under the 45-minute mark.
 
 Releases
 --------
