@@ -1287,7 +1287,7 @@ Liberty sample (six cells at tt, and at ss and ff the  7 min 2 s    3 min 13 s  
 inverter, the buffer and inputiso1n_1)
 victim sample (``make victim-sample``, 14              (none)       (none)       34 s         34 s         6 min
 configurations)
-path design at tt_025C_1v80 (``make design``, its    (none)       (none)       (none)       17 s         6 min
+path design at tt_025C_1v80 (``make design``, its      (none)       (none)       (none)       17 s         6 min
 nets, views and the OpenSTA and Yosys reads)
 signoff of the two CI configurations with the fault    1 min 38 s   1 min 9 s    1 min 2 s    1 min 27 s   5 min
 builds, tilk pending, histograms and
