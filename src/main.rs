@@ -571,40 +571,31 @@ fn plots(options: &Options) -> ExitCode {
     ExitCode::SUCCESS
 }
 
+// status 0 where a check passed, 1 where it failed and 2 where it could not run
+fn verdict(command: &str, result: Result<bool, Error>) -> ExitCode {
+    match result {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::from(1),
+        Err(error) => {
+            eprintln!("tilk: {command}: {error}");
+            ExitCode::from(2)
+        }
+    }
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.first().map(String::as_str) == Some("pin-energy") {
         return pin_energy(&arguments[1..]);
     }
     if arguments.first().map(String::as_str) == Some("miller") {
-        return match miller(&arguments[1..]) {
-            Ok(true) => ExitCode::SUCCESS,
-            Ok(false) => ExitCode::from(1),
-            Err(error) => {
-                eprintln!("tilk: miller: {error}");
-                ExitCode::from(2)
-            }
-        };
+        return verdict("miller", miller(&arguments[1..]));
     }
     if arguments.first().map(String::as_str) == Some("victims") {
-        return match victims(&arguments[1..]) {
-            Ok(true) => ExitCode::SUCCESS,
-            Ok(false) => ExitCode::from(1),
-            Err(error) => {
-                eprintln!("tilk: victims: {error}");
-                ExitCode::from(2)
-            }
-        };
+        return verdict("victims", victims(&arguments[1..]));
     }
     if arguments.first().map(String::as_str) == Some("design") {
-        return match design(&arguments[1..]) {
-            Ok(true) => ExitCode::SUCCESS,
-            Ok(false) => ExitCode::from(1),
-            Err(error) => {
-                eprintln!("tilk: design: {error}");
-                ExitCode::from(2)
-            }
-        };
+        return verdict("design", design(&arguments[1..]));
     }
     if arguments.first().map(String::as_str) == Some("histograms") {
         return match histograms(&arguments[1..]) {
