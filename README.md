@@ -19,7 +19,7 @@ The kit is reached through `$PDK_ROOT` (sky130A under it). `signoff run signoff/
 
 ## Commands
 
-The main job characterises the default cells and corners, the whole library (`make`, 5 min 45 s on eight cores in its last run, beside other builds), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`):
+The main job characterises the default cells and corners, the whole library, measures the victim nets' k tables and builds the path design (`make`, 7 min 23 s on eight cores in the run of commit 558bb19), and then judges it with `signoff run signoff/tilk.toml` and the project's own checks (`make signoff`, 58 s in the run of commit 5a4ad85):
 
     make && make signoff
 
