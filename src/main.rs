@@ -413,10 +413,11 @@ fn design(arguments: &[String]) -> Result<bool, Error> {
             for (net, folded, pins) in tilk::design::views::below_pins(&results)? {
                 misses.push((format!("{net}/min_fold"), format!("folded to {:.4} fF, below its pins' {:.4} fF, which OpenSTA keeps", folded * 1e15, pins * 1e15)));
             }
-            for path in tilk::design::views::write_folded(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints, &folder)? {
+            let (written, paths) = tilk::design::views::write_folded(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints, &folder)?;
+            for path in written {
                 println!("tilk: design: wrote {}", path.display());
             }
-            for line in tilk::design::views::unordered(&tilk::design::views::iopaths(&setting, &libraries, &inputs.netlist, &results, &inputs.constraints)?) {
+            for line in tilk::design::views::unordered(&paths) {
                 println!("tilk: design {corner}: a triple out of order, {line}");
             }
         } else {

@@ -169,8 +169,8 @@ pub fn write_coupled(setting: &Setting, netlist: &Netlist, results: &[NetResult]
 }
 
 /// The folded SPEF files and the SDF, which every net's factors must stand behind; the min file only where no net's
-/// min fold lies below its pins.
-pub fn write_folded(setting: &Setting, libraries: &Path, netlist: &Netlist, results: &[NetResult], constraints: &Constraints, folder: &Path) -> Result<Vec<std::path::PathBuf>> {
+/// min fold lies below its pins. The SDF's paths come back with the files written.
+pub fn write_folded(setting: &Setting, libraries: &Path, netlist: &Netlist, results: &[NetResult], constraints: &Constraints, folder: &Path) -> Result<(Vec<std::path::PathBuf>, Vec<Iopath>)> {
     let nets = spef_nets(setting, netlist, results);
     let (smallest, largest) = folds(results)?;
     let design = &netlist.module;
@@ -180,8 +180,9 @@ pub fn write_folded(setting: &Setting, libraries: &Path, netlist: &Netlist, resu
     }
     written.push(save(folder, &format!("{design}.max.spef"), &spef::write(design, &netlist.inputs, &netlist.outputs, &nets, &Fold::Folded(largest))?)?);
     let header = sdf::Header { design: design.clone(), voltage: setting.corner.vdd, process: setting.corner.process.clone(), temperature: setting.corner.temp };
-    written.push(save(folder, &format!("{design}.sdf"), &sdf::write(&header, &iopaths(setting, libraries, netlist, results, constraints)?)?)?);
-    Ok(written)
+    let paths = iopaths(setting, libraries, netlist, results, constraints)?;
+    written.push(save(folder, &format!("{design}.sdf"), &sdf::write(&header, &paths)?)?);
+    Ok((written, paths))
 }
 
 /// Triples whose minimum lies above their typical value or their typical value above their maximum: the hold column
